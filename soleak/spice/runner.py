@@ -1,0 +1,161 @@
+"""ngspice runs, one folder and one thread each, started by a process pool."""
+
+import hashlib
+import json
+import math
+import os
+import re
+import shlex
+import shutil
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+from string import Template
+
+from soleak import SoleakError, kit
+
+DECK_DIR = Path(__file__).parent / "decks"
+MEASURE = re.compile(r"^(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|[-+]?nan|[-+]?inf)\b", re.I)
+FAILED = re.compile(r"^\s*\.?meas\w*\s+\w+\s+(\w+)\b.*failed!", re.I)
+ERROR = re.compile(r"^\s*(?:error|fatal)\b", re.I)
+
+
+class RunError(SoleakError):
+    pass
+
+
+class BudgetError(SoleakError):
+    pass
+
+
+def template(name):
+    path = DECK_DIR / f"{name}.sp"
+    if not path.is_file():
+        raise SoleakError(f"no deck template {path}")
+    return Template(path.read_text())
+
+
+def render(name, **values):
+    try:
+        return template(name).substitute(**values)
+    except KeyError as error:
+        raise SoleakError(f"deck template {name}: no value for {error}") from error
+
+
+@dataclass
+class Deck:
+    """One ngspice run: the deck, the measures it must print, files it needs beside it."""
+
+    name: str
+    text: str
+    measures: list = field(default_factory=list)
+    files: dict = field(default_factory=dict)
+    outputs: list = field(default_factory=list)
+
+    @property
+    def transient(self):
+        return re.search(r"^\s*\.?tran\s", self.text, re.M | re.I) is not None
+
+    def key(self):
+        digest = hashlib.sha256(self.text.encode())
+        for name in sorted(self.files):
+            digest.update(name.encode())
+            digest.update(Path(self.files[name]).read_bytes())
+        return digest.hexdigest()
+
+
+@dataclass
+class Result:
+    folder: Path
+    values: dict
+
+    def __getitem__(self, name):
+        return self.values[name]
+
+    def file(self, name):
+        return self.folder / name
+
+
+def parse_log(text, measures, folder):
+    """Measured values of a log; a failed, missing or non-finite measure is an error."""
+    values = {}
+    for line in text.splitlines():
+        failed = FAILED.match(line)
+        if failed:
+            raise RunError(f"{folder}: measure {failed.group(1)} failed")
+        if ERROR.match(line):
+            raise RunError(f"{folder}: ngspice says {line.strip()}")
+        match = MEASURE.match(line.strip())
+        if match and match.group(1).lower() in measures:
+            values[match.group(1).lower()] = float(match.group(2))
+    for name in measures:
+        if name not in values:
+            raise RunError(f"{folder}: measure {name} missing from the log")
+        if not math.isfinite(values[name]):
+            raise RunError(f"{folder}: measure {name} is {values[name]}")
+    return values
+
+
+class Runner:
+    """Runs decks under ROOT/NAME, reusing a folder whose deck and files are unchanged."""
+
+    def __init__(self, root, jobs=None, limit=None, step="run"):
+        self.root = Path(root)
+        self.jobs = jobs or os.cpu_count() or 1
+        self.limit = limit
+        self.step = step
+        self.transients = 0
+        self.simulated = 0
+
+    def run(self, decks):
+        names = [deck.name for deck in decks]
+        if len(set(names)) != len(names):
+            raise RunError(f"{self.step}: two decks share a folder name")
+        count = sum(deck.transient for deck in decks)
+        if self.limit is not None and self.transients + count > self.limit:
+            raise BudgetError(
+                f"{self.step}: {self.transients + count} transients exceed the budget of {self.limit}"
+            )
+        self.transients += count
+        if self.jobs == 1 or len(decks) == 1:
+            return [self._run_one(deck) for deck in decks]
+        with ThreadPoolExecutor(max_workers=self.jobs) as pool:
+            return list(pool.map(self._run_one, decks))
+
+    def _run_one(self, deck):
+        folder = self.root / deck.name
+        key = deck.key()
+        stamp = folder / "result.json"
+        measures = [name.lower() for name in deck.measures]
+        if stamp.is_file():
+            saved = json.loads(stamp.read_text())
+            if saved.get("key") == key and sorted(saved["values"]) == sorted(measures):
+                return Result(folder, saved["values"])
+        if folder.exists():
+            shutil.rmtree(folder)
+        folder.mkdir(parents=True)
+        shutil.copy(kit.spiceinit(), folder / ".spiceinit")
+        for name, source in deck.files.items():
+            shutil.copy(source, folder / name)
+        (folder / "deck.sp").write_text(deck.text)
+        command = shlex.split(os.environ.get("SOLEAK_RUNNER", "")) + [
+            "ngspice", "-b", "deck.sp", "-o", "run.log",
+        ]
+        try:
+            process = subprocess.run(
+                command, cwd=folder, env=kit.environment(), capture_output=True, text=True
+            )
+        except FileNotFoundError as error:
+            raise RunError(f"{folder}: cannot start {command[0]}") from error
+        (folder / "run.out").write_text(process.stdout + process.stderr)
+        if process.returncode != 0:
+            raise RunError(f"{folder}: ngspice exited with {process.returncode}")
+        log = (folder / "run.log").read_text(errors="replace") if (folder / "run.log").exists() else ""
+        values = parse_log(log + "\n" + process.stdout, measures, folder)
+        for name in deck.outputs:
+            if not (folder / name).is_file():
+                raise RunError(f"{folder}: ngspice wrote no {name}")
+        self.simulated += deck.transient
+        stamp.write_text(json.dumps({"key": key, "values": values}, indent=1))
+        return Result(folder, values)
