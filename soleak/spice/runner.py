@@ -130,7 +130,8 @@ class Runner:
         measures = [name.lower() for name in deck.measures]
         if stamp.is_file():
             saved = json.loads(stamp.read_text())
-            if saved.get("key") == key and sorted(saved["values"]) == sorted(measures):
+            present = all((folder / name).is_file() for name in deck.outputs)
+            if saved.get("key") == key and sorted(saved["values"]) == sorted(measures) and present:
                 return Result(folder, saved["values"])
         if folder.exists():
             shutil.rmtree(folder)

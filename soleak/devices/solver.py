@@ -1,0 +1,171 @@
+"""Output transition time from an output device's table, and its check against ngspice.
+
+The output node holds the load and the device's drain capacitance, and only
+the output device drives it, with its gate fully on from t = 0:
+
+    C(V) dV/dt = -I(V),   C(V) = cload + cdrain(V)
+
+on the |Vds| axis of the table. The equation separates, so the time to reach
+the threshold is the integral of C/I over |Vds| from Vdd to the end of the
+range. The solver takes I and C as linear between the table's points and
+integrates C/I on each interval in closed form. This is the exact solution
+for the interpolated curves, so a current that is linear in |Vds| with a
+constant C gives R C ln(Vdd/V) with no discretisation error.
+
+The model starts with the gate already on. The charge that a real gate step
+couples into the output through the gate-drain capacitance is left out, and
+at the lightest loads an ngspice transient with a gate step runs a few
+picoseconds longer than t50.
+"""
+
+import math
+
+import numpy as np
+
+from soleak import SoleakError
+from soleak.devices.sweep import DEVICE_DIR, as_corner, model_library, output_device, sweep
+from soleak.devices.rswitch import (
+    SWITCHING_THRESHOLD,
+    check_threshold,
+    rswitch,
+    section,
+    switching_range,
+    trapezoid,
+)
+from soleak.spice.runner import Deck, render
+
+GATE_RAMP = 1e-12
+# the transient runs to WINDOW solver t50 past the gate step plus MARGIN, with
+# at least STEPS time steps a solver t50
+WINDOW = 3
+STEPS = 1000
+MARGIN = 10e-12
+BOUND_RELATIVE = 0.05
+BOUND_ABSOLUTE = 2e-12
+
+
+class SolverError(SoleakError):
+    pass
+
+
+def check_load(cload):
+    cload = float(cload)
+    if not math.isfinite(cload) or cload < 0:
+        raise SolverError(f"load {cload:g} F is not a capacitance")
+    return cload
+
+
+def segment_integrals(vds, ids, capacitance):
+    """Integral of C/I over each interval, with I and C linear in |Vds| on it."""
+    width = np.diff(vds)
+    i0, i1 = ids[:-1], ids[1:]
+    c0, c1 = capacitance[:-1], capacitance[1:]
+    d = i1 / i0 - 1
+    small = np.abs(d) < 1e-4
+    safe = np.where(small, 1.0, d)
+    # L = ln(1 + d) / d and G = (1 - L) / d, by series where d is small
+    logarithm = np.where(small, 1 - d / 2 + d**2 / 3 - d**3 / 4, np.log1p(safe) / safe)
+    gradient = np.where(small, 0.5 - d / 3 + d**2 / 4 - d**3 / 5, (1 - logarithm) / safe)
+    return width / i0 * (c0 * logarithm + (c1 - c0) * gradient)
+
+
+def t50(iv, cload, threshold=0.5):
+    """Seconds from the gate step until the output crosses THRESHOLD times vdd.
+
+    The output starts at its rail (vdd for a falling edge, 0 for a rising one)
+    and the load CLOAD in F is added to the tabulated drain capacitance.
+    """
+    cload = check_load(cload)
+    low, high = switching_range(iv, threshold)
+    vds, ids, cdrain = section(iv, low, high)
+    if np.any(ids <= 0):
+        k = int(np.flatnonzero(ids <= 0)[0])
+        raise SolverError(
+            f"{iv.device}: |Ids| is {ids[k]:g} A at |Vds| = {vds[k]:g} V, the output would not move"
+        )
+    return float(np.sum(segment_integrals(vds, ids, cload + cdrain)))
+
+
+def mean_drain_capacitance(iv):
+    """Voltage-weighted mean of the drain capacitance over the R_switch range."""
+    low, high = switching_range(iv, SWITCHING_THRESHOLD)
+    vds, _, cdrain = section(iv, low, high)
+    return trapezoid(cdrain, vds) / (high - low)
+
+
+def rc_ln2(iv, cload):
+    """R_switch times (CLOAD plus the mean drain capacitance over the range) times ln 2, in s."""
+    cload = check_load(cload)
+    return rswitch(iv) * (cload + mean_drain_capacitance(iv)) * math.log(2)
+
+
+def ratio(iv_target, iv_anchor, cload, threshold=0.5):
+    """t50 at the target corner over t50 at the anchor corner, for one device and edge."""
+    for key in ("cell", "pin", "edge", "device", "polarity"):
+        if getattr(iv_target, key) != getattr(iv_anchor, key):
+            raise SolverError(
+                f"ratio of different devices: target {key} {getattr(iv_target, key)},"
+                f" anchor {key} {getattr(iv_anchor, key)}"
+            )
+    return t50(iv_target, cload, threshold) / t50(iv_anchor, cload, threshold)
+
+
+def bound(reference):
+    """The allowed difference from an ngspice t50: 5% or 2 ps, whichever is larger."""
+    return max(BOUND_RELATIVE * abs(reference), BOUND_ABSOLUTE)
+
+
+def check_deck(iv, device, corner, cload, threshold, estimate):
+    """A transient of the device's instance line driving CLOAD, gate stepped on at t = 0."""
+    vdd = corner.vdd
+    if device.polarity == "n":
+        rail, gate_off, gate_on, gate_edge = 0.0, 0.0, vdd, "rise"
+        start, output_edge = vdd, "fall"
+    else:
+        rail, gate_off, gate_on, gate_edge = vdd, vdd, 0.0, "fall"
+        start, output_edge = 0.0, "rise"
+    step = estimate / STEPS
+    stop = GATE_RAMP + WINDOW * estimate + MARGIN
+    text = render(
+        "solver_check",
+        device=device.name,
+        model=device.model,
+        library=model_library(device.model),
+        corner=corner.name,
+        process=corner.process,
+        temp=f"{corner.temp:g}",
+        rail=f"{rail:.6g}",
+        gate_off=f"{gate_off:.6g}",
+        gate_on=f"{gate_on:.6g}",
+        ramp=f"{GATE_RAMP:.6g}",
+        instance=device.instance(device.name, "out", "gate", "rail", "rail"),
+        cload=f"{cload:.6g}",
+        start=f"{start:.6g}",
+        step=f"{step:.4g}",
+        stop=f"{stop:.4g}",
+        gate_middle=f"{vdd / 2:.6g}",
+        gate_edge=gate_edge,
+        target=f"{threshold * vdd:.6g}",
+        output_edge=output_edge,
+    )
+    name = f"check.{corner.name}.{iv.cell}.{iv.pin}.{iv.edge}.{cload * 1e15:g}fF.{threshold * 100:g}pct"
+    return Deck(name, text, measures=["t50"])
+
+
+def check(cell, pin, edge, corner, cload, runner, netlist_path, threshold=0.5, folder=DEVICE_DIR):
+    """(t50 of the solver, t50 of ngspice) in s for one output device, load and corner.
+
+    The device is swept first, and the same instance line then drives CLOAD
+    in an ngspice transient. The output starts at its rail (.ic), the gate
+    ramps fully on from t = 0 to 1 ps, and t50 runs from the gate's midpoint
+    to the output crossing THRESHOLD times vdd. The comparison bound is bound().
+    """
+    threshold = check_threshold(threshold)
+    cload = check_load(cload)
+    corner = as_corner(corner)
+    iv = sweep(cell, pin, edge, corner, runner, netlist_path, folder)
+    device = output_device(cell, pin, edge, netlist_path)
+    solver_t50 = t50(iv, cload, threshold)
+    deck = check_deck(iv, device, corner, cload, threshold, solver_t50)
+    (result,) = runner.run([deck])
+    return solver_t50, result.values["t50"]

@@ -1,0 +1,280 @@
+"""Operations on a library. Each works on a copy and returns it with the edits it declares."""
+
+import re
+
+from soleak.liberty.model import (
+    Attribute, ComplexAttribute, Edit, Group, LibertyError, ROOT, differences, join, number_text,
+    parse_number, round5, segments,
+)
+
+TOKEN = re.compile(r"[A-Za-z0-9_.+\-]+")
+PG_TYPES = {"VDD": "primary_power", "VSS": "primary_ground"}
+
+
+def _library(library):
+    if not isinstance(library, Group) or library.type != ROOT:
+        raise LibertyError(f"{library!r} is not a library group")
+    return library
+
+
+def _token(text):
+    """TEXT as a Liberty value: bare where it is one word, quoted otherwise."""
+    text = str(text)
+    if '"' in text or "\n" in text or not text:
+        raise LibertyError(f"{text!r} cannot be written as a Liberty value")
+    return text if TOKEN.fullmatch(text) else f'"{text}"'
+
+
+def _value(value):
+    """The text and the number of VALUE; numbers are rounded to five significant digits."""
+    if isinstance(value, bool):
+        return ("true" if value else "false"), None
+    if isinstance(value, (int, float)):
+        return number_text(value), round5(value)
+    return str(value), None
+
+
+def _child_path(prefix, parent, child):
+    for segment, statement in zip(segments(parent.statements), parent.statements):
+        if statement is child:
+            return join(prefix, segment)
+    raise LibertyError(f"{parent.label()}: {child!r} is not a statement of this group")
+
+
+def _cell(library, name):
+    cell = library.cell(name)
+    return cell, _child_path("", library, cell)
+
+
+def _insert_before_groups(group, statement, after=None):
+    """Insert STATEMENT after the last statement named AFTER, else before the first child group."""
+    if after is not None:
+        last = [i for i, s in enumerate(group.statements) if getattr(s, "name", None) == after
+                and not isinstance(s, Group)]
+        if last:
+            group.statements.insert(last[-1] + 1, statement)
+            return statement
+    first = next((i for i, s in enumerate(group.statements) if isinstance(s, Group)), len(group.statements))
+    group.statements.insert(first, statement)
+    return statement
+
+
+def subset(library, cells):
+    """The library with only the cells named in CELLS; every other statement is kept."""
+    _library(library)
+    wanted = [cells] if isinstance(cells, str) else list(cells)
+    present = {cell.name for cell in library.cells()}
+    unknown = [name for name in wanted if name not in present]
+    if unknown:
+        raise LibertyError(f"library {library.name}: no cell {', '.join(unknown)}")
+    keep = set(wanted)
+    statements = []
+    edits = []
+    for segment, statement in zip(segments(library.statements), library.statements):
+        if isinstance(statement, Group) and statement.type == "cell" and statement.name not in keep:
+            edits.append(Edit("remove", segment, "cell not in the subset"))
+            continue
+        statements.append(statement.clone())
+    result = Group(library.type, library.names, statements, library.line, library.column, library.source)
+    return result, edits
+
+
+def _header(library):
+    statements = [s for s in library.statements if not (isinstance(s, Group) and s.type == "cell")]
+    return Group(library.type, library.names, statements)
+
+
+def _input(libraries, position):
+    source = libraries[position].source
+    return f"input {position + 1}" + (f" ({source})" if source else "")
+
+
+def merge(libraries):
+    """One library holding the cells of all LIBRARIES, whose headers must be equal."""
+    libraries = [_library(library) for library in libraries]
+    if not libraries:
+        raise LibertyError("merge needs at least one library")
+    header = _header(libraries[0])
+    owner = {cell.name: 0 for cell in libraries[0].cells()}
+    result = libraries[0].clone()
+    last = max((i for i, s in enumerate(result.statements) if isinstance(s, Group) and s.type == "cell"),
+               default=len(result.statements) - 1)
+    added = []
+    for position, library in enumerate(libraries[1:], start=1):
+        changed = differences(header, _header(library))
+        if changed:
+            raise LibertyError(f"merge: the header of {_input(libraries, position)} differs from that of "
+                               f"{_input(libraries, 0)} at {changed[0]}")
+        for cell in library.cells():
+            if cell.name in owner:
+                raise LibertyError(f"merge: cell {cell.name} is in {_input(libraries, owner[cell.name])} "
+                                   f"and in {_input(libraries, position)}")
+            owner[cell.name] = position
+            last += 1
+            copy = cell.clone()
+            result.statements.insert(last, copy)
+            added.append((copy, _input(libraries, position)))
+    return result, [Edit("add", _child_path("", result, copy), f"cell merged from {name}") for copy, name in added]
+
+
+def rename_corner(library, corner, name):
+    """The library renamed to NAME with the conditions of CORNER (its name, vdd and temp).
+
+    The default operating_conditions group takes the corner's name, voltage and
+    temperature; default_operating_conditions, nom_voltage and nom_temperature
+    follow. A voltage_map entry at the old supply moves to the new one.
+    """
+    _library(library)
+    result = library.clone()
+    edits = [Edit("set", ROOT, f"library named {name}")]
+    result.names = [_token(name)]
+    default = result.get("default_operating_conditions")
+    if default is None:
+        raise LibertyError(f"library {library.name}: no default_operating_conditions")
+    conditions = result.group("operating_conditions", default)
+    old_path = _child_path("", result, conditions)
+    old_voltage = conditions.attribute("voltage")
+    if old_voltage is None or old_voltage.number is None:
+        raise LibertyError(f"library {library.name}: {old_path} has no voltage")
+    old_voltage = old_voltage.number
+    reason = f"corner {corner.name}: {corner.vdd:g} V, {corner.temp:g} C"
+    conditions.names = [_token(corner.name)]
+    for attribute, number in (("voltage", corner.vdd), ("temperature", corner.temp)):
+        conditions.set(attribute, number_text(number), round5(number))
+    edits.append(Edit("set", old_path, reason))
+    new_path = _child_path("", result, conditions)
+    if new_path != old_path:
+        edits.append(Edit("set", new_path, reason))
+    for attribute, text, number in (
+        ("default_operating_conditions", _token(corner.name), None),
+        ("nom_voltage", number_text(corner.vdd), round5(corner.vdd)),
+        ("nom_temperature", number_text(corner.temp), round5(corner.temp)),
+    ):
+        result.set(attribute, text, number)
+        edits.append(Edit("set", attribute, reason))
+    for entry in result.attributes("voltage_map"):
+        values = entry.values if isinstance(entry, ComplexAttribute) else []
+        voltage = parse_number(values[1].strip()) if len(values) == 2 else None
+        if voltage is not None and voltage != 0 and voltage == old_voltage:
+            path = _child_path("", result, entry)
+            entry.texts = [entry.texts[0], number_text(corner.vdd)]
+            edits.append(Edit("set", path, reason))
+    return result, edits
+
+
+def _descendants(group, prefix):
+    """(parent, statement, path) for every statement below GROUP, parents before children."""
+    for segment, statement in zip(segments(group.statements), group.statements):
+        path = join(prefix, segment)
+        yield group, statement, path
+        if isinstance(statement, Group):
+            yield from _descendants(statement, path)
+
+
+def remove_groups(library, cell, predicate, reason):
+    """Remove every group below CELL for which PREDICATE(group) is true."""
+    _library(library)
+    result = library.clone()
+    target, prefix = _cell(result, cell)
+    found = []
+    skip = set()
+    for parent, statement, path in _descendants(target, prefix):
+        if id(parent) in skip:
+            skip.add(id(statement))
+            continue
+        if isinstance(statement, Group) and predicate(statement):
+            found.append((parent, statement, path))
+            skip.add(id(statement))
+    for parent, statement, _ in found:
+        parent.remove(statement)
+    return result, [Edit("remove", path, reason) for _, _, path in found]
+
+
+def remove_attributes(library, cell, names, reason):
+    """Remove the attributes called NAMES at any depth below CELL."""
+    _library(library)
+    names = {names} if isinstance(names, str) else set(names)
+    result = library.clone()
+    target, prefix = _cell(result, cell)
+    found = [(parent, statement, path) for parent, statement, path in _descendants(target, prefix)
+             if isinstance(statement, (Attribute, ComplexAttribute)) and statement.name in names]
+    for parent, statement, _ in found:
+        parent.remove(statement)
+    return result, [Edit("remove", path, reason) for _, _, path in found]
+
+
+def set_attribute(library, group_path, name, value, reason=None):
+    """Set the simple attribute NAME of the group at GROUP_PATH to VALUE.
+
+    VALUE is a number, rounded to five significant digits, or a text as it is
+    written, quotes included.
+    """
+    _library(library)
+    result = library.clone()
+    group = result.find(group_path)
+    if not isinstance(group, Group):
+        raise LibertyError(f"{group_path} is not a group")
+    text, number = _value(value)
+    attribute = group.set(name, text, number)
+    prefix = "" if group_path in ("", ROOT) else group_path
+    path = _child_path(prefix, group, attribute)
+    return result, [Edit("set", path, reason or f"{name} set to {text}")]
+
+
+def add_power_pins(library, cell, supplies, vdd):
+    """Declare the supplies of CELL: voltage_map in the header, pg_pin groups, and the related pins.
+
+    SUPPLIES names the supply ports of the cell's subcircuit, one power (VDD)
+    and one ground (VSS). Internal pins take no related power pins.
+    """
+    _library(library)
+    supplies = list(supplies)
+    unknown = [name for name in supplies if name not in PG_TYPES]
+    if unknown:
+        raise LibertyError(f"cell {cell}: supply {', '.join(unknown)} is neither of {', '.join(PG_TYPES)}")
+    power = [name for name in supplies if PG_TYPES[name] == "primary_power"]
+    ground = [name for name in supplies if PG_TYPES[name] == "primary_ground"]
+    if len(power) != 1 or len(ground) != 1:
+        raise LibertyError(f"cell {cell}: supplies {supplies} must be one power and one ground")
+    power, ground = power[0], ground[0]
+    result = library.clone()
+    target, prefix = _cell(result, cell)
+    reason = f"supply pins of {cell}, kit Liberty has none"
+    added = []
+    existing = {}
+    for entry in result.attributes("voltage_map"):
+        values = entry.values if isinstance(entry, ComplexAttribute) else []
+        if len(values) != 2:
+            raise LibertyError(f"library {library.name}: voltage_map must be (name, voltage)")
+        existing[values[0].strip()] = values[1].strip()
+    for name, voltage in ((power, vdd), (ground, 0.0)):
+        text = number_text(voltage)
+        if name in existing:
+            if parse_number(existing[name]) != round5(voltage):
+                raise LibertyError(f"library {library.name}: voltage_map {name} is {existing[name]}, not {text}")
+            continue
+        added.append((result, "", _insert_before_groups(result, ComplexAttribute("voltage_map", [name, text]),
+                                                         after="voltage_map")))
+    if target.groups("pg_pin"):
+        raise LibertyError(f"cell {cell}: already has pg_pin groups")
+    first_pin = next((i for i, s in enumerate(target.statements) if isinstance(s, Group)), len(target.statements))
+    for offset, name in enumerate((power, ground)):
+        pin = Group("pg_pin", [name], [Attribute("pg_type", PG_TYPES[name]), Attribute("voltage_name", name)])
+        target.statements.insert(first_pin + offset, pin)
+        added.append((target, prefix, pin))
+    for pin in target.pins():
+        if pin.get("direction") == "internal":
+            continue
+        for attribute, name in (("related_power_pin", power), ("related_ground_pin", ground)):
+            present = pin.get(attribute)
+            if present == name:
+                continue
+            if present is not None:
+                raise LibertyError(f"cell {cell}, pin {pin.name}: {attribute} is {present}, not {name}")
+            added.append((pin, None, _insert_before_groups(pin, Attribute(attribute, name))))
+    edits = []
+    for parent, parent_path, statement in added:
+        if parent_path is None:
+            parent_path = _child_path(prefix, target, parent)
+        edits.append(Edit("add", _child_path(parent_path, parent, statement), reason))
+    return result, edits

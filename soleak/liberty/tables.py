@@ -1,0 +1,119 @@
+"""Lookup tables: reading index_1, index_2 and values, and building table groups."""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from soleak.liberty.model import ComplexAttribute, Group, LibertyError, number_text, round5
+
+DELAY_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+@dataclass
+class Table:
+    """A table in library units; values has one row per index_1 entry and one column per index_2 entry."""
+
+    template: str
+    index_1: np.ndarray
+    index_2: np.ndarray | None
+    values: np.ndarray
+
+
+def _numbers(group, name):
+    attribute = group.attribute(name)
+    if attribute is None:
+        return None
+    if not isinstance(attribute, ComplexAttribute):
+        raise LibertyError(f"{group.label()}: {name} is not a complex attribute")
+    return attribute
+
+
+def read_table(group):
+    """The Table of a table group such as cell_rise; a scalar table has no indices."""
+    if not isinstance(group, Group):
+        raise LibertyError(f"{group!r} is not a table group")
+    where = group.label()
+    if _numbers(group, "index_3") is not None:
+        raise LibertyError(f"{where}: three-dimensional tables are not read")
+    index_1 = _numbers(group, "index_1")
+    index_2 = _numbers(group, "index_2")
+    values = _numbers(group, "values")
+    if values is None:
+        raise LibertyError(f"{where}: no values")
+    if index_2 is not None and index_1 is None:
+        raise LibertyError(f"{where}: index_2 without index_1")
+    first = None if index_1 is None else np.array(index_1.numbers)
+    second = None if index_2 is None else np.array(index_2.numbers)
+    rows = _rows(values)
+    if first is None:
+        if len(rows) != 1 or len(rows[0]) != 1:
+            raise LibertyError(f"{where}: a table without indices must hold one value")
+        return Table(group.name, None, None, np.array(rows[0][0]))
+    if second is None:
+        if len(rows) != 1 or len(rows[0]) != len(first):
+            raise LibertyError(f"{where}: values must be one row of {len(first)} numbers")
+        return Table(group.name, first, None, np.array(rows[0]))
+    if len(rows) != len(first):
+        raise LibertyError(f"{where}: {len(rows)} rows of values for {len(first)} index_1 entries")
+    for position, row in enumerate(rows):
+        if len(row) != len(second):
+            raise LibertyError(f"{where}: row {position + 1} holds {len(row)} values for "
+                               f"{len(second)} index_2 entries")
+    return Table(group.name, first, second, np.array(rows))
+
+
+def _rows(values):
+    """The numbers of values, one list a quoted row."""
+    flat = values.numbers
+    rows = []
+    start = 0
+    for value in values.values:
+        count = len(value.split(","))
+        rows.append(flat[start:start + count])
+        start += count
+    return rows
+
+
+def _text(numbers):
+    return '"' + ", ".join(number_text(x) for x in numbers) + '"'
+
+
+def _rounded(name, numbers, where):
+    array = np.asarray(numbers, dtype=float)
+    if array.ndim != 1 or array.size == 0:
+        raise LibertyError(f"{where}: {name} must be a non-empty list of numbers")
+    if not np.all(np.isfinite(array)):
+        raise LibertyError(f"{where}: {name} holds a non-finite number")
+    return [round5(x) for x in array]
+
+
+def index_attribute(name, numbers, where=""):
+    rounded = _rounded(name, numbers, where or name)
+    if any(b <= a for a, b in zip(rounded, rounded[1:])):
+        raise LibertyError(f"{where or name}: {name} must rise strictly after rounding")
+    return ComplexAttribute(name, [_text(rounded)], rounded)
+
+
+def table_group(kind, template, index_1, index_2, values):
+    """A table group (cell_rise and the like) with numbers rounded to five significant digits."""
+    where = f"{kind} ({template})"
+    statements = [index_attribute("index_1", index_1, where)]
+    array = np.asarray(values, dtype=float)
+    if index_2 is None:
+        if array.shape != (len(index_1),):
+            raise LibertyError(f"{where}: values of shape {array.shape} for {len(index_1)} index_1 entries")
+        rows = [array]
+    else:
+        statements.append(index_attribute("index_2", index_2, where))
+        if array.shape != (len(index_1), len(index_2)):
+            raise LibertyError(f"{where}: values of shape {array.shape} for "
+                               f"{len(index_1)} by {len(index_2)} indices")
+        rows = list(array)
+    texts = []
+    numbers = []
+    for row in rows:
+        rounded = _rounded("values", row, where)
+        texts.append(_text(rounded))
+        numbers.extend(rounded)
+    statements.append(ComplexAttribute("values", texts, numbers))
+    return Group(kind, [template], statements)

@@ -1,0 +1,97 @@
+"""Printing the model as Liberty text, and writing it only when it reads back unchanged."""
+
+import os
+import tempfile
+from pathlib import Path
+
+from soleak.liberty.model import Attribute, ComplexAttribute, Group, LibertyError, differences
+from soleak.liberty.parse import parse_file
+
+INDENT = "  "
+
+
+class WriteError(LibertyError):
+    pass
+
+
+def format_library(group):
+    """Liberty text of GROUP in the kit's layout: two-space indent, one table row a line."""
+    if not isinstance(group, Group):
+        raise WriteError(f"cannot format {group!r}: a library is a group")
+    lines = []
+    _group(group, 0, lines)
+    lines.append("")
+    return "\n".join(lines)
+
+
+def _group(group, depth, lines):
+    pad = INDENT * depth
+    lines.append(f"{pad}{group.type} ({', '.join(group.names)}) {{")
+    for statement in group.statements:
+        if isinstance(statement, Group):
+            _group(statement, depth + 1, lines)
+        elif isinstance(statement, Attribute):
+            lines.append(f"{pad}{INDENT}{statement.name} : {statement.text};")
+        elif isinstance(statement, ComplexAttribute):
+            _complex(statement, depth + 1, lines)
+        else:
+            raise WriteError(f"{group.label()}: cannot format {statement!r}")
+    lines.append(f"{pad}}}")
+
+
+def _complex(attribute, depth, lines):
+    pad = INDENT * depth
+    if attribute.name == "values" and attribute.texts:
+        lines.append(f"{pad}{attribute.name} ( \\")
+        last = len(attribute.texts) - 1
+        for position, text in enumerate(attribute.texts):
+            end = " \\" if position == last else ", \\"
+            lines.append(f"{pad}{INDENT}{text}{end}")
+        lines.append(f"{pad});")
+        return
+    lines.append(f"{pad}{attribute.name} ({', '.join(attribute.texts)});")
+
+
+def undeclared(source, library, edits):
+    """Differences between SOURCE and LIBRARY that no edit declares."""
+    return [d for d in differences(source, library) if not any(e.covers(d.path) for e in edits)]
+
+
+def write_library(group, path, source=None, edits=()):
+    """Write GROUP to PATH when its text reads back to the same tree.
+
+    With SOURCE, the model GROUP was made from, every difference between the
+    two must lie under the path of one of EDITS. On any refusal nothing is
+    written and an existing file at PATH is left as it was.
+    """
+    path = Path(path)
+    edits = list(edits)
+    if source is not None:
+        extra = undeclared(source, group, edits)
+        if extra:
+            raise WriteError(f"{path}: not written, {len(extra)} undeclared differences from the source, "
+                             f"the first at {extra[0]}")
+    text = format_library(group)
+    folder = path.parent
+    if not folder.is_dir():
+        raise WriteError(f"{path}: not written, no folder {folder}")
+    handle, temporary = tempfile.mkstemp(prefix=f".{path.name}.", suffix=".tmp", dir=folder)
+    try:
+        with os.fdopen(handle, "w", encoding="utf-8") as stream:
+            stream.write(text)
+        # mkstemp creates the file readable by its owner only
+        os.chmod(temporary, 0o644)
+        try:
+            printed = parse_file(temporary)
+        except LibertyError as error:
+            raise WriteError(f"{path}: not written, the printed text does not parse: {error}") from None
+        changed = differences(group, printed)
+        if changed:
+            raise WriteError(f"{path}: not written, printing changes {len(changed)} statements, "
+                             f"the first at {changed[0]}")
+        os.replace(temporary, path)
+    except BaseException:
+        if os.path.exists(temporary):
+            os.unlink(temporary)
+        raise
+    return path

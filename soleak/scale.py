@@ -1,0 +1,51 @@
+"""Anchor tables rescaled to a target corner: measured light columns plus the scaled load increment."""
+
+import numpy as np
+
+from soleak import SoleakError
+from soleak.liberty.model import round5
+
+LIGHT_COLUMNS = 2
+RATIO_EDGE = {"cell_rise": "rise", "rise_transition": "rise", "cell_fall": "fall", "fall_transition": "fall"}
+
+
+class ScaleError(SoleakError):
+    pass
+
+
+def middle_load(index_2):
+    """The table's middle load, where the solver ratio is taken."""
+    return index_2[len(index_2) // 2]
+
+
+def two_part(anchor, light, ratio):
+    """ANCHOR is the anchor table (slews by loads); LIGHT holds the target's measured two
+    lightest columns. Each heavier load takes the target's second column plus RATIO times the
+    anchor's increment over its own second column."""
+    anchor = np.asarray(anchor, dtype=float)
+    light = np.asarray(light, dtype=float)
+    if anchor.ndim != 2 or anchor.shape[1] <= LIGHT_COLUMNS:
+        raise ScaleError(f"a table of shape {anchor.shape} has no column beyond the light ones")
+    if light.shape != (anchor.shape[0], LIGHT_COLUMNS):
+        raise ScaleError(f"light columns of shape {light.shape} do not fit a table of shape {anchor.shape}")
+    if not np.isfinite(ratio) or ratio <= 0:
+        raise ScaleError(f"ratio {ratio} is not a positive number")
+    last = LIGHT_COLUMNS - 1
+    scaled = np.empty_like(anchor)
+    scaled[:, :LIGHT_COLUMNS] = light
+    scaled[:, LIGHT_COLUMNS:] = light[:, last:last + 1] + ratio * (anchor[:, LIGHT_COLUMNS:] - anchor[:, last:last + 1])
+    return np.vectorize(round5)(scaled)
+
+
+def single_ratio(anchor, ratio):
+    """The whole anchor table times one ratio, reported beside the written table."""
+    if not np.isfinite(ratio) or ratio <= 0:
+        raise ScaleError(f"ratio {ratio} is not a positive number")
+    return np.vectorize(round5)(np.asarray(anchor, dtype=float) * ratio)
+
+
+def solver_ratio(t50_target, t50_anchor):
+    """The delay ratio of a table's output device, target over anchor."""
+    if not (t50_target > 0 and t50_anchor > 0):
+        raise ScaleError(f"t50 values {t50_target}, {t50_anchor} must be positive")
+    return t50_target / t50_anchor

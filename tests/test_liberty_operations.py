@@ -1,0 +1,278 @@
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+from soleak import kit
+from soleak.liberty import (
+    Edit, Group, Header, LibertyError, WriteError, add_power_pins, differences, merge, parse_file,
+    remove_attributes, remove_groups, rename_corner, set_attribute, subset, undeclared, write_library,
+)
+
+CASES = Path(__file__).parent / "cases" / "liberty"
+CELL = "sg13g2_dfrbp_2"
+CONSTRAINTS = {"setup_rising", "hold_rising", "recovery_rising", "removal_rising", "min_pulse_width"}
+STANDBY = SimpleNamespace(name="sensor_standby", vdd=0.9, temp=25.0)
+
+
+@pytest.fixture(scope="module")
+def typ():
+    return parse_file(kit.stdcell_liberty("typ_1p20V_25C"))
+
+
+@pytest.fixture(scope="module")
+def single(typ):
+    return subset(typ, [CELL])
+
+
+@pytest.fixture
+def small():
+    return parse_file(CASES / "small.lib")
+
+
+def _arcs(cell):
+    return [(pin.name, t.get("related_pin"), t.get("timing_type"), t.get("timing_sense"), t.get("when"))
+            for pin in cell.pins() for t in pin.timings()]
+
+
+def _constraint(group):
+    return group.type == "internal_power" or (group.type == "timing" and group.get("timing_type") in CONSTRAINTS)
+
+
+def _declared(source, result, edits):
+    assert undeclared(source, result, edits) == []
+
+
+# subset
+
+def test_subset_keeps_the_cell_and_the_header(typ, single):
+    library, edits = single
+    assert [cell.name for cell in library.cells()] == [CELL]
+    assert len(edits) == 83 and all(e.action == "remove" and e.path.startswith("cell(") for e in edits)
+    assert differences(typ.cell(CELL), library.cell(CELL), f"cell({CELL})") == []
+    cell = library.cell(CELL)
+    assert cell.group("ff", "IQ,IQN").get("next_state") == "D"
+    assert [pin.get("function") for pin in cell.pins()][:2] == ["IQ", "IQN"]
+    assert _arcs(cell) == _arcs(typ.cell(CELL))
+    header = [s for s in typ.statements if not (isinstance(s, Group) and s.type == "cell")]
+    assert [s for s in library.statements if not (isinstance(s, Group) and s.type == "cell")] == header
+    _declared(typ, library, edits)
+
+
+def test_subset_is_a_copy(typ, single):
+    library, _ = single
+    assert library.cell(CELL) is not typ.cell(CELL)
+    library.cell(CELL).set("area", "1")
+    assert typ.cell(CELL).get("area") != "1"
+    library.cell(CELL).set("area", typ.cell(CELL).get("area"))
+
+
+def test_subset_of_an_unknown_cell_fails(typ):
+    with pytest.raises(LibertyError, match="no cell sg13g2_nocell"):
+        subset(typ, [CELL, "sg13g2_nocell"])
+
+
+# merge
+
+def test_merge_joins_split_libraries(typ, single):
+    other, _ = subset(typ, ["sg13g2_dlhq_1"])
+    merged, edits = merge([single[0], other])
+    assert [cell.name for cell in merged.cells()] == [CELL, "sg13g2_dlhq_1"]
+    assert [str(e) for e in edits] == ["add cell(sg13g2_dlhq_1): cell merged from input 2 (" + str(typ.source) + ")"]
+    _declared(single[0], merged, edits)
+
+
+def test_merge_refuses_a_cell_in_two_inputs(single):
+    with pytest.raises(LibertyError, match=f"cell {CELL} is in input 1 .* and in input 2 "):
+        merge([single[0], single[0]])
+
+
+def test_merge_refuses_differing_headers(typ, single):
+    other, _ = subset(typ, ["sg13g2_dlhq_1"])
+    other.set("nom_voltage", "1.25")
+    with pytest.raises(LibertyError, match="header of input 2 .* differs .* at nom_voltage"):
+        merge([single[0], other])
+    with pytest.raises(LibertyError, match="header of input 2 .* differs .* at nom_voltage"):
+        merge([other, single[0]])
+
+
+def test_merge_refuses_a_differing_library_name(single):
+    renamed, _ = rename_corner(single[0], STANDBY, "sg13g2_stdcell_sensor_standby")
+    stripped, _ = subset(renamed, [])
+    with pytest.raises(LibertyError, match="differs .* at library"):
+        merge([single[0], stripped])
+
+
+def test_merge_of_nothing_fails():
+    with pytest.raises(LibertyError, match="at least one library"):
+        merge([])
+
+
+# rename_corner
+
+def test_rename_corner(single):
+    library, _ = single
+    renamed, edits = rename_corner(library, STANDBY, "sg13g2_stdcell_sensor_standby")
+    header = Header.read(renamed)
+    assert renamed.name == "sg13g2_stdcell_sensor_standby"
+    assert header.default_operating_conditions == "sensor_standby"
+    assert header.conditions.voltage == 0.9 and header.conditions.temperature == 25.0
+    assert header.nom_voltage == 0.9 and header.nom_temperature == 25.0
+    assert header.nom_process == Header.read(library).nom_process
+    assert {e.path for e in edits} == {
+        "library", "operating_conditions(sg13g2_stdcell_typ_1p20V_25C)", "operating_conditions(sensor_standby)",
+        "default_operating_conditions", "nom_voltage", "nom_temperature"}
+    _declared(library, renamed, edits)
+    assert library.name == "sg13g2_stdcell_typ_1p20V_25C"
+
+
+def test_rename_corner_moves_the_supply_of_voltage_map(single):
+    powered, _ = add_power_pins(single[0], CELL, ("VDD", "VSS"), 1.2)
+    renamed, edits = rename_corner(powered, STANDBY, "sg13g2_stdcell_sensor_standby")
+    assert Header.read(renamed).voltage_map == {"VDD": 0.9, "VSS": 0.0}
+    _declared(powered, renamed, edits)
+
+
+def test_rename_corner_without_default_conditions_fails(small):
+    small.remove(small.attribute("default_operating_conditions"))
+    with pytest.raises(LibertyError, match="no default_operating_conditions"):
+        rename_corner(small, STANDBY, "small_standby")
+
+
+# remove_groups and remove_attributes
+
+def test_remove_constraint_groups(single):
+    library, _ = single
+    result, edits = remove_groups(library, CELL, _constraint, "not measured in this release")
+    cell = result.cell(CELL)
+    assert {t.get("timing_type") for p in cell.pins() for t in p.timings()} == {"rising_edge", "clear", "preset"}
+    assert not [g for _, g in cell.walk() if isinstance(g, Group) and g.type == "internal_power"]
+    assert "remove cell(sg13g2_dfrbp_2)/pin(D)/timing(CLK,setup_rising): not measured in this release" in map(str, edits)
+    assert len(edits) == 26
+    assert cell.group("ff", "IQ,IQN") is not None
+    _declared(library, result, edits)
+    assert len(library.cell(CELL).pin("D").timings()) == 2
+
+
+def test_remove_one_of_two_like_siblings(small):
+    result, edits = remove_groups(small, "dff_cell", lambda g: g.get("sdf_cond") is not None, "test")
+    assert [e.path for e in edits] == ["cell(dff_cell)/pin(CK)/timing(CK,min_pulse_width,RN)#2"]
+    _declared(small, result, edits)
+    result, edits = remove_groups(small, "dff_cell", lambda g: g.type == "timing" and g.get("sdf_cond") is None, "test")
+    assert [e.path for e in edits] == ["cell(dff_cell)/pin(CK)/timing(CK,min_pulse_width,RN)#1",
+                                       "cell(dff_cell)/pin(Q)/timing(CK,rising_edge)"]
+    _declared(small, result, edits)
+
+
+def test_remove_groups_of_an_unknown_cell_fails(small):
+    with pytest.raises(LibertyError, match="no groups cell \\(nocell\\)"):
+        remove_groups(small, "nocell", lambda g: True, "test")
+
+
+def test_remove_attributes_at_any_depth(single):
+    library, _ = single
+    result, edits = remove_attributes(library, CELL, ["sdf_edges", "nextstate_type"], "not written")
+    assert not [s for _, s in result.cell(CELL).walk() if getattr(s, "name", None) in ("sdf_edges", "nextstate_type")]
+    assert "remove cell(sg13g2_dfrbp_2)/pin(Q)/timing(CLK,rising_edge)/sdf_edges: not written" in map(str, edits)
+    _declared(library, result, edits)
+
+
+# set_attribute
+
+def test_set_attribute_rounds_numbers(single):
+    library, _ = single
+    result, edits = set_attribute(library, f"cell({CELL})/pin(CLK)", "capacitance", 0.00123456789)
+    assert result.cell(CELL).pin("CLK").attribute("capacitance").text == "0.0012346"
+    assert [str(e) for e in edits] == [f"set cell({CELL})/pin(CLK)/capacitance: capacitance set to 0.0012346"]
+    _declared(library, result, edits)
+
+
+def test_set_attribute_in_the_header(small):
+    result, edits = set_attribute(small, "library", "comment", '"made up"', "note")
+    assert result.get("comment") == "made up"
+    assert [e.path for e in edits] == ["comment"]
+
+
+def test_set_attribute_on_a_missing_path_fails(small):
+    with pytest.raises(LibertyError, match="nothing called pin\\(X\\)"):
+        set_attribute(small, "cell(dff_cell)/pin(X)", "capacitance", 1.0)
+
+
+# add_power_pins
+
+def test_add_power_pins(single):
+    library, _ = single
+    result, edits = add_power_pins(library, CELL, ("VDD", "VSS"), 0.9)
+    assert Header.read(result).voltage_map == {"VDD": 0.9, "VSS": 0.0}
+    cell = result.cell(CELL)
+    vdd = cell.group("pg_pin", "VDD")
+    assert (vdd.get("pg_type"), vdd.get("voltage_name")) == ("primary_power", "VDD")
+    vss = cell.group("pg_pin", "VSS")
+    assert (vss.get("pg_type"), vss.get("voltage_name")) == ("primary_ground", "VSS")
+    for pin in cell.pins():
+        assert (pin.get("related_power_pin"), pin.get("related_ground_pin")) == ("VDD", "VSS")
+    assert len(edits) == 2 + 2 + 2 * len(cell.pins())
+    _declared(library, result, edits)
+
+
+def test_add_power_pins_twice_keeps_one_voltage_map(typ):
+    library, _ = subset(typ, [CELL, "sg13g2_lgcp_1"])
+    first, _ = add_power_pins(library, CELL, ("VDD", "VSS"), 0.9)
+    second, edits = add_power_pins(first, "sg13g2_lgcp_1", ("VSS", "VDD"), 0.9)
+    assert len(second.attributes("voltage_map")) == 2
+    internal = second.cell("sg13g2_lgcp_1").pin("int_GATE")
+    assert internal.get("related_power_pin") is None
+    assert not [e for e in edits if e.path.startswith("voltage_map")]
+    _declared(first, second, edits)
+
+
+@pytest.mark.parametrize("supplies, vdd, reason", [
+    (("VDD", "VSS", "VNW"), 0.9, "supply VNW is neither"),
+    (("VDD",), 0.9, "one power and one ground"),
+    (("VDD", "VDD", "VSS"), 0.9, "one power and one ground"),
+])
+def test_add_power_pins_refuses_bad_supplies(single, supplies, vdd, reason):
+    with pytest.raises(LibertyError, match=reason):
+        add_power_pins(single[0], CELL, supplies, vdd)
+
+
+def test_add_power_pins_refuses_another_supply_voltage(single):
+    first, _ = add_power_pins(single[0], CELL, ("VDD", "VSS"), 0.9)
+    with pytest.raises(LibertyError, match="voltage_map VDD is 0.9, not 1.2"):
+        add_power_pins(first, CELL, ("VDD", "VSS"), 1.2)
+
+
+def test_add_power_pins_refuses_a_second_pass(single):
+    first, _ = add_power_pins(single[0], CELL, ("VDD", "VSS"), 0.9)
+    with pytest.raises(LibertyError, match="already has pg_pin"):
+        add_power_pins(first, CELL, ("VDD", "VSS"), 0.9)
+
+
+# the whole chain, written
+
+def test_chain_is_written_with_every_edit_declared(typ, single, tmp_path):
+    library, edits = single
+    steps = [
+        lambda m: remove_groups(m, CELL, _constraint, "not measured in this release"),
+        lambda m: rename_corner(m, STANDBY, "sg13g2_stdcell_sensor_standby"),
+        lambda m: add_power_pins(m, CELL, ("VDD", "VSS"), STANDBY.vdd),
+        lambda m: set_attribute(m, f"cell({CELL})", "cell_leakage_power", 123.456789, "measured"),
+    ]
+    edits = list(edits)
+    for step in steps:
+        library, more = step(library)
+        edits += more
+    path = write_library(library, tmp_path / "sensor_standby.lib", source=typ, edits=edits)
+    written = parse_file(path)
+    assert written == library
+    assert written.cell(CELL).get("cell_leakage_power") == "123.46"
+    missing = [e for e in edits if "pg_pin(VSS)" not in e.path]
+    with pytest.raises(WriteError, match=r"the first at cell\(sg13g2_dfrbp_2\)/pg_pin\(VSS\): pg_pin \(VSS\) added"):
+        write_library(library, tmp_path / "other.lib", source=typ, edits=missing)
+    assert sorted(p.name for p in tmp_path.iterdir()) == ["sensor_standby.lib"]
+
+
+def test_edits_are_plain_records():
+    edit = Edit("remove", "cell(a)/pin(B)", "why")
+    assert edit.covers("cell(a)/pin(B)/timing(C)") and edit.covers("cell(a)/pin(B)")
+    assert not edit.covers("cell(a)/pin(BB)")
