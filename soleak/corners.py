@@ -59,11 +59,11 @@ def parse_corner(data, source):
     role = data.get("role", "target")
     if role not in ROLES:
         raise CornerError(f"{source}: role {role!r} is not one of {ROLES}")
-    try:
-        vdd = float(data["vdd"])
-        temp = float(data["temp"])
-    except (TypeError, ValueError) as error:
-        raise CornerError(f"{source}: vdd and temp must be numbers") from error
+    for key in ("vdd", "temp"):
+        if isinstance(data[key], bool) or not isinstance(data[key], (int, float)):
+            raise CornerError(f"{source}: {key} must be a number, not {data[key]!r}")
+    vdd = float(data["vdd"])
+    temp = float(data["temp"])
     if not 0.1 <= vdd <= 2.0:
         raise CornerError(f"{source}: vdd {vdd} V is outside 0.1 to 2.0 V")
     return Corner(str(data["name"]), data["process"], vdd, temp, role)

@@ -96,38 +96,56 @@ def corners_of(index_1, index_2):
     return [(index_1[0], index_2[0]), (index_1[0], index_2[-1]), (index_1[-1], index_2[0]), (index_1[-1], index_2[-1])]
 
 
-def screen(arc, bench, runner, name):
-    """The slowest state of each edge of ARC at the four grid corners."""
-    sequential = bench.sequential
-    probes, chosen, screened = [], {}, {}
-    for edge in arc.edges:
-        states = arc.states(sequential, edge)
-        if len(states) == 1:
-            chosen[edge] = states[0]
-            continue
-        for number, state in enumerate(states):
-            for corner, (slew, load) in enumerate(corners_of(arc.index_1, arc.index_2)):
-                probes.append(
-                    Probe(
-                        f"{edge}/{number}/{corner}",
-                        [Segment(state, _edge(arc, edge, state, slew))],
-                        {arc.pin: load},
+class Screening:
+    """One transient that holds every side state of ARC's edges at each of the four grid corners.
+    The states slowest at one or more corners are characterised."""
+
+    def __init__(self, arc, bench, name, index_1=None, index_2=None):
+        index_1 = arc.index_1 if index_1 is None else index_1
+        index_2 = arc.index_2 if index_2 is None else index_2
+        self.arc, self.bench = arc, bench
+        self.winners, self.screened, probes = {}, {}, []
+        for edge in arc.edges:
+            states = arc.states(bench.sequential, edge)
+            if len(states) == 1:
+                self.winners[edge] = states
+                continue
+            for number, state in enumerate(states):
+                for corner, (slew, load) in enumerate(corners_of(index_1, index_2)):
+                    probes.append(
+                        Probe(f"{edge}/{number}/{corner}", [Segment(state, _edge(arc, edge, state, slew))], {arc.pin: load})
                     )
-                )
-        screened[edge] = states
-    if not probes:
-        return chosen, {}
-    deck, context = bench.deck(name, probes)
-    values = bench.read(runner.run([deck])[0], context)
-    report = {}
-    for edge, states in screened.items():
-        delays = {
-            state: [values[(f"{edge}/{n}/{c}", 0)][0] for c in range(4)]
-            for n, state in enumerate(states)
-        }
-        chosen[edge] = slowest(states, delays)
-        report[edge] = {state.label(): delays[state] for state in states}
-    return chosen, report
+            self.screened[edge] = states
+        self.decks, self.context = [], None
+        if probes:
+            deck, self.context = bench.deck(name, probes)
+            self.decks = [deck]
+
+    def read(self, results):
+        """The slowest states by edge, and the screened delays by state label."""
+        report = {}
+        if not self.decks:
+            return self.winners, report
+        values = self.bench.read(results[0], self.context)
+        for edge, states in self.screened.items():
+            delays = {
+                state: [values[(f"{edge}/{n}/{c}", 0)][0] for c in range(4)]
+                for n, state in enumerate(states)
+            }
+            self.winners[edge] = slowest_states(states, delays)
+            report[edge] = {state.label(): delays[state] for state in states}
+        return self.winners, report
+
+
+def slowest_states(states, delays):
+    """Every state that is slowest at one or more points, the one slowest at the most first."""
+    first = slowest(states, delays)
+    found = [first]
+    for index in range(len(delays[first])):
+        worst = max(states, key=lambda s: delays[s][index])
+        if worst not in found:
+            found.append(worst)
+    return found
 
 
 def _edge(arc, edge, state, slew):
@@ -135,34 +153,64 @@ def _edge(arc, edge, state, slew):
     return Edge(arc.related, not level, slew, arc.pin, edge == "rise")
 
 
-def measure_rows(arc, chosen, slews, loads, bench, runner, prefix):
-    """Tables over SLEWS by LOADS, one deck a slew with one instance a load."""
-    decks, contexts = [], []
-    for row, slew in enumerate(slews):
-        probes = [
-            Probe(
-                f"{column}",
-                [Segment(chosen[edge], _edge(arc, edge, chosen[edge], slew)) for edge in arc.edges],
-                {arc.pin: load},
-            )
-            for column, load in enumerate(loads)
-        ]
-        deck, context = bench.deck(f"{prefix}.row{row}", probes)
-        decks.append(deck)
-        contexts.append(context)
-    results = runner.run(decks)
-    tables = {kind: np.zeros((len(slews), len(loads))) for kind in arc.kinds}
-    for row, (result, context) in enumerate(zip(results, contexts)):
-        values = bench.read(result, context)
-        for segment, edge in enumerate(arc.edges):
-            delay_kind, transition_kind = KINDS[edge]
-            for column in range(len(loads)):
-                delay, transition = values[(f"{column}", segment)]
-                if delay_kind in tables:
-                    tables[delay_kind][row, column] = delay
-                if transition_kind in tables:
-                    tables[transition_kind][row, column] = transition
-    return {kind: np.vectorize(round5)(table) for kind, table in tables.items()}
+class Rows:
+    """Tables over SLEWS by LOADS: one deck a slew with one instance a load and state set, or
+    one deck for all with ROWS_IN_ONE. Where an edge has several slowest states, each point
+    takes the slowest of them."""
+
+    def __init__(self, arc, winners, slews, loads, bench, prefix, rows_in_one=False):
+        self.arc, self.bench, self.prefix = arc, bench, prefix
+        self.shape = (len(slews), len(loads))
+        sets = max(len(states) for states in winners.values())
+
+        def probes_of(row, slew):
+            return [
+                Probe(
+                    f"{row}/{column}/{choice}",
+                    [
+                        Segment(state, _edge(arc, edge, state, slew))
+                        for edge in arc.edges
+                        for state in [winners[edge][min(choice, len(winners[edge]) - 1)]]
+                    ],
+                    {arc.pin: load},
+                )
+                for column, load in enumerate(loads)
+                for choice in range(sets)
+            ]
+
+        groups = [list(enumerate(slews))] if rows_in_one else [[(row, slew)] for row, slew in enumerate(slews)]
+        self.decks, self.contexts = [], []
+        for number, group in enumerate(groups):
+            probes = [probe for row, slew in group for probe in probes_of(row, slew)]
+            name = f"{prefix}.all" if rows_in_one else f"{prefix}.row{number}"
+            deck, context = bench.deck(name, probes)
+            self.decks.append(deck)
+            self.contexts.append(context)
+
+    def read(self, results):
+        tables = {kind: np.full(self.shape, -np.inf) for kind in self.arc.kinds}
+        for result, context in zip(results, self.contexts):
+            for (label, segment), (delay, transition) in self.bench.read(result, context).items():
+                row, column, _ = (int(part) for part in label.split("/"))
+                delay_kind, transition_kind = KINDS[self.arc.edges[segment]]
+                for kind, value in ((delay_kind, delay), (transition_kind, transition)):
+                    if kind in tables:
+                        tables[kind][row, column] = max(tables[kind][row, column], value)
+        for kind, table in tables.items():
+            if not np.all(np.isfinite(table)):
+                raise ArcError(f"{self.prefix}: {kind} has points no run measured")
+        return {kind: np.vectorize(round5)(table) for kind, table in tables.items()}
+
+
+def run_all(runner, jobs):
+    """Run the decks of every job in one pool and hand each job its results."""
+    decks = [deck for job in jobs for deck in job.decks]
+    results = runner.run(decks) if decks else []
+    found, start = [], 0
+    for job in jobs:
+        found.append(job.read(results[start:start + len(job.decks)]))
+        start += len(job.decks)
+    return found
 
 
 def midpoint_errors(slews, loads, tables, rows, columns, picosecond):
@@ -193,17 +241,22 @@ def refine(slews, loads, tables, picosecond):
     added = {"index_1": [], "index_2": []}
     while True:
         errors = midpoint_errors(slews, loads, tables, rows, columns, picosecond)
-        candidates = []
+        # a line is ranked first by its points that lie on the other axis's grid, which only
+        # it can mend, then by all its points; a centre miss alone does not pick the axis
+        lines = {}
         for (r, c), (ratio, *_rest) in errors.items():
             if ratio <= 1:
                 continue
             if r not in rows and len(added["index_1"]) < ADDED_LIMIT:
-                candidates.append((ratio, "index_1", r))
+                own, every = lines.get(("index_1", r), (0.0, 0.0))
+                lines[("index_1", r)] = (max(own, ratio if c in columns else 0.0), max(every, ratio))
             if c not in columns and len(added["index_2"]) < ADDED_LIMIT:
-                candidates.append((ratio, "index_2", c))
+                own, every = lines.get(("index_2", c), (0.0, 0.0))
+                lines[("index_2", c)] = (max(own, ratio if r in rows else 0.0), max(every, ratio))
+        candidates = [(own, every, axis, point) for (axis, point), (own, every) in lines.items()]
         if not candidates:
             break
-        ratio, axis, point = max(candidates, key=lambda item: (item[0], item[1] == "index_1", -item[2]))
+        _, _, axis, point = max(candidates, key=lambda item: (item[0], item[1], item[2] == "index_1", -item[3]))
         added[axis].append(point)
         (rows if axis == "index_1" else columns).append(point)
         rows.sort()
@@ -216,24 +269,32 @@ def refine(slews, loads, tables, picosecond):
     return rows, columns, added, misses
 
 
-def characterise(arc, bench, runner, prefix, picosecond):
-    """Screening, rows over the dense grid and refinement of one arc; a dict for JSON."""
-    chosen, screening = screen(arc, bench, runner, f"{prefix}.screen")
-    slews, loads = dense(arc.index_1), dense(arc.index_2)
-    tables = measure_rows(arc, chosen, slews, loads, bench, runner, prefix)
-    rows, columns, added, misses = refine(slews, loads, tables, picosecond)
-    return {
-        "pin": arc.pin,
-        "related_pin": arc.related,
-        "timing_type": arc.timing_type,
-        "when": arc.when,
-        "template": arc.template,
-        "states": {edge: state.label() for edge, state in chosen.items()},
-        "screening": screening,
-        "index_1": [slews[r] for r in rows],
-        "index_2": [loads[c] for c in columns],
-        "tables": {kind: table[np.ix_(rows, columns)].tolist() for kind, table in tables.items()},
-        "dense": {"index_1": slews, "index_2": loads, "tables": {k: t.tolist() for k, t in tables.items()}},
-        "added": {axis: [(slews if axis == "index_1" else loads)[p] for p in points] for axis, points in added.items()},
-        "misses": misses,
-    }
+def characterise(arcs, bench, runner, prefixes, picosecond):
+    """Screening, rows over the dense grid and refinement of every arc; a dict each for JSON."""
+    screenings = [Screening(arc, bench, f"{prefix}.screen") for arc, prefix in zip(arcs, prefixes)]
+    chosen = run_all(runner, screenings)
+    grids = [(dense(arc.index_1), dense(arc.index_2)) for arc in arcs]
+    rows = [
+        Rows(arc, winners, slews, loads, bench, prefix)
+        for arc, (winners, _), (slews, loads), prefix in zip(arcs, chosen, grids, prefixes)
+    ]
+    measured = run_all(runner, rows)
+    found = []
+    for arc, (winners, screening), (slews, loads), tables in zip(arcs, chosen, grids, measured):
+        kept_rows, kept_columns, added, misses = refine(slews, loads, tables, picosecond)
+        found.append({
+            "pin": arc.pin,
+            "related_pin": arc.related,
+            "timing_type": arc.timing_type,
+            "when": arc.when,
+            "template": arc.template,
+            "states": {edge: [state.label() for state in states] for edge, states in winners.items()},
+            "screening": screening,
+            "index_1": [slews[r] for r in kept_rows],
+            "index_2": [loads[c] for c in kept_columns],
+            "tables": {kind: table[np.ix_(kept_rows, kept_columns)].tolist() for kind, table in tables.items()},
+            "dense": {"index_1": slews, "index_2": loads, "tables": {k: t.tolist() for k, t in tables.items()}},
+            "added": {axis: [(slews if axis == "index_1" else loads)[p] for p in points] for axis, points in added.items()},
+            "misses": misses,
+        })
+    return found

@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 from soleak import SoleakError
 from soleak.spice.runner import Deck, RunError, render
 
-STEP = 50e-12
+STEP = 100e-12
 SETTLED = 0.02
 
 

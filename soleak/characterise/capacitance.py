@@ -48,7 +48,7 @@ def probes_for(sequential, pin, slew):
     return probes
 
 
-def measure(bench, runner, pins, slew, prefix):
+def measure(bench, runner, pins, slew, prefix, netlist_name=None):
     """Capacitance of each pin in library units: the larger of the rising and falling charge
     over the swing, the largest over the held states; with the range seen."""
     vdd = bench.corner.vdd
@@ -56,7 +56,7 @@ def measure(bench, runner, pins, slew, prefix):
     decks, contexts, groups = [], [], []
     for pin in pins:
         probes = probes_for(bench.sequential, pin, slew)
-        deck, context = bench.deck(f"{prefix}.{pin}", probes)
+        deck, context = bench.deck(f"{prefix}.{pin}", probes, netlist_name=netlist_name)
         decks.append(deck)
         contexts.append(context)
         groups.append((pin, probes))

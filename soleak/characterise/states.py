@@ -115,8 +115,15 @@ class Sequential:
         return tuple(stored)
 
     def holds(self, inputs, stored):
-        """Whether STORED can stand with INPUTS held, given clear and preset."""
-        return self.next_stored(inputs, inputs, tuple(stored)) == tuple(stored)
+        """Whether STORED can stand with INPUTS held, given clear and preset. The variables
+        differ except where clear and preset together give clear_preset_var values."""
+        stored = tuple(stored)
+        if stored[0] == stored[1]:
+            state = dict(zip(self.variables, stored))
+            both = all(e is not None and e.evaluate(inputs | state) for e in (self.clear, self.preset))
+            if not both:
+                return False
+        return self.next_stored(inputs, inputs, stored) == stored
 
     def outputs(self, inputs, stored):
         values = dict(inputs) | dict(zip(self.variables, stored))

@@ -278,3 +278,26 @@ def add_power_pins(library, cell, supplies, vdd):
             parent_path = _child_path(prefix, target, parent)
         edits.append(Edit("add", _child_path(parent_path, parent, statement), reason))
     return result, edits
+
+
+def set_table(library, cell, pin, timing, kind, index_1, index_2, values, reason):
+    """Replace table KIND of the timing group of CELL's PIN for which TIMING(group) is true."""
+    from soleak.liberty.tables import table_group
+
+    _library(library)
+    result = library.clone()
+    target, prefix = _cell(result, cell)
+    owner = target.pin(pin)
+    found = [group for group in owner.timings() if timing(group)]
+    if len(found) != 1:
+        raise LibertyError(f"cell {cell} pin {pin}: {len(found)} timing groups match, expected one")
+    group = found[0]
+    old = [table for table in group.groups(kind)]
+    if len(old) != 1:
+        raise LibertyError(f"cell {cell} pin {pin}: {len(old)} {kind} tables, expected one")
+    position = group.statements.index(old[0])
+    new = table_group(kind, old[0].name, index_1, index_2, values)
+    group.statements[position] = new
+    path = join(join(join(prefix, _child_path("", target, owner)), _child_path("", owner, group)),
+                _child_path("", group, new))
+    return result, [Edit("set", path, reason)]

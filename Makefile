@@ -1,0 +1,105 @@
+PYTHON ?= python3
+VENV := .venv
+SOLEAK := $(VENV)/bin/soleak
+JOBS ?= $(shell nproc)
+
+CELLS := sg13g2_dfrbp_2
+ANCHOR := typ_1p20V_25C
+TARGETS := sensor_standby
+CORNERS := $(ANCHOR) $(TARGETS)
+
+SOURCES := $(shell find soleak -name '*.py' -o -name '*.sp' -o -name '*.lark') pyproject.toml
+CORNER_FILES := $(CORNERS:%=corners/%.toml)
+PY_STAMP := $(VENV)/installed
+
+.PHONY: all libraries reports check test signoff samples tools clean
+.DELETE_ON_ERROR:
+
+all: libraries reports
+
+$(PY_STAMP): pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q -e '.[test]'
+	touch $@
+
+build/netlists/%.sp: $(PY_STAMP) $(SOURCES)
+	$(SOLEAK) netlist $*
+
+build/skeleton/%.lib: $(PY_STAMP) $(SOURCES) corners/$(ANCHOR).toml
+	$(SOLEAK) skeleton $*
+
+# rules a corner and cell
+define DEVICES
+build/devices/$(1)/$(2).json: build/netlists/$(2).sp build/skeleton/$(2).lib corners/$(1).toml
+	$(SOLEAK) devices $(1) $(2) -j $(JOBS)
+endef
+$(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(eval $(call DEVICES,$(corner),$(cell)))))
+
+build/anchor/%.json: build/devices/$(ANCHOR)/%.json
+	$(SOLEAK) anchor $* -j $(JOBS)
+
+define TARGET
+build/scaled/$(1)/$(2).json: build/anchor/$(2).json build/devices/$(1)/$(2).json
+	$(SOLEAK) scale $(1) $(2) -j $(JOBS)
+build/samples/$(1)/$(2).json: build/scaled/$(1)/$(2).json
+	$(SOLEAK) sample $(1) $(2) -j $(JOBS)
+endef
+$(foreach corner,$(TARGETS),$(foreach cell,$(CELLS),$(eval $(call TARGET,$(corner),$(cell)))))
+
+build/samples/$(ANCHOR)/%.json: build/anchor/%.json
+	$(SOLEAK) sample $(ANCHOR) $* -j $(JOBS)
+
+# a cell whose fixed sample misses is left out: CELL.omitted stands in for CELL.lib
+define WRITE
+build/lib/$(1)/$(2).done: build/samples/$(1)/$(2).json
+	$(SOLEAK) write $(1) $(2)
+	touch $$@
+endef
+$(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(eval $(call WRITE,$(corner),$(cell)))))
+
+build/lib/%.lib: $(foreach cell,$(CELLS),build/lib/%/$(cell).done)
+	$(SOLEAK) merge $*
+
+build/reports/scale.%.txt: $(foreach cell,$(CELLS),build/samples/%/$(cell).json)
+	$(SOLEAK) report $* $(CELLS)
+
+libraries: $(CORNERS:%=build/lib/%.lib)
+
+reports: $(TARGETS:%=build/reports/scale.%.txt)
+
+# the own gates; check-anchor and check-scale serve the fault entries
+check: libraries reports
+	$(SOLEAK) check --corners $(CORNERS) --cells $(CELLS)
+
+check-anchor: $(foreach cell,$(CELLS),build/lib/$(ANCHOR)/$(cell).done)
+	$(SOLEAK) check --corners $(ANCHOR) --cells $(CELLS)
+
+check-scale: $(foreach corner,$(TARGETS),$(foreach cell,$(CELLS),build/lib/$(corner)/$(cell).done))
+	$(SOLEAK) check --corners $(TARGETS) --cells $(CELLS)
+
+# committed samples of the written libraries, compared with each build by sign-off
+samples: libraries
+	for corner in $(CORNERS); do for cell in $(CELLS); do \
+	  if [ -f build/lib/$$corner/$$cell.lib ]; then cp build/lib/$$corner/$$cell.lib lib/$$cell.$$corner.lib; fi; \
+	done; done
+
+tools:
+	@for tool in ngspice sta yosys signoff; do \
+	  command -v $$tool >/dev/null || { echo "make: $$tool is not on PATH; soleak needs it"; exit 1; }; \
+	done
+
+signoff: libraries
+	for name in anchor scaled; do \
+	  signoff run signoff/$$name.toml > build/signoff.$$name.out 2>&1; status=$$?; \
+	  cat build/signoff.$$name.out; \
+	  last=$$(tail -n 1 build/signoff.$$name.out); \
+	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "make: signoff $$name ended: $$last"; exit 1;; esac; \
+	done
+
+test: tools $(PY_STAMP)
+	$(VENV)/bin/pytest -q
+	$(MAKE) check
+	$(MAKE) signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,133 @@
+"""The fixed sample: written tables against direct runs that include the kit's SPICE file."""
+
+import numpy as np
+
+from soleak import SoleakError
+from soleak.characterise import capacitance
+from soleak.characterise.arcs import KINDS, _edge, run_all
+from soleak.characterise.bench import Probe, Segment
+from soleak.characterise.interpolate import bilinear
+from soleak.liberty.model import round5
+
+BOUND_PCT = 5.0
+BOUND_PS = 2.0
+CAPACITANCE_PCT = 5.0
+
+
+class SampleError(SoleakError):
+    pass
+
+
+def points(index_1, index_2):
+    """The four grid corners, the centre and the two slowest-slew midpoints (the middle of the
+    first and of the last load interval at the slowest slew), as (name, slew, load)."""
+    if len(index_1) < 2 or len(index_2) < 2:
+        raise SampleError("a table needs two or more entries on each axis")
+    first, last = index_1[0], index_1[-1]
+    centre = (index_1[len(index_1) // 2], index_2[len(index_2) // 2])
+    return [
+        ("fastest, lightest", first, index_2[0]),
+        ("fastest, heaviest", first, index_2[-1]),
+        ("slowest, lightest", last, index_2[0]),
+        ("slowest, heaviest", last, index_2[-1]),
+        ("centre", *centre),
+        ("slowest, first midpoint", last, round5((index_2[0] + index_2[1]) / 2)),
+        ("slowest, last midpoint", last, round5((index_2[-2] + index_2[-1]) / 2)),
+    ]
+
+
+def error_of(value, direct, picosecond):
+    """Error of VALUE against DIRECT, its bound (5% or 2 ps, whichever is larger) and the
+    error as a share of that bound."""
+    bound = max(BOUND_PCT / 100 * abs(direct), BOUND_PS * picosecond)
+    error = value - direct
+    return {"error": error, "error_pct": 100 * error / direct if direct else float("inf"),
+            "bound": bound, "share": abs(error) / bound}
+
+
+def worst(rows, key="share"):
+    """The row with the largest KEY by magnitude; the first of equal rows."""
+    if not rows:
+        raise SampleError("no sample point to choose from")
+    best = rows[0]
+    for row in rows[1:]:
+        if abs(row[key]) > abs(best[key]):
+            best = row
+    return best
+
+
+class DirectRuns:
+    """Every side state of ARC at each sample point, from decks that include the kit's SPICE
+    file; read() gives the slowest delay and transition by (edge, slew, load)."""
+
+    def __init__(self, arc, sample, bench, kit_netlist, prefix):
+        self.bench = bench
+        by_slew = {}
+        for _, slew, load in sample:
+            loads = by_slew.setdefault(slew, [])
+            if load not in loads:
+                loads.append(load)
+        self.decks, self.contexts, self.keys = [], [], []
+        for number, (slew, loads) in enumerate(sorted(by_slew.items())):
+            probes = [
+                Probe(f"{edge}/{state_number}/{column}", [Segment(state, _edge(arc, edge, state, slew))], {arc.pin: load})
+                for edge in arc.edges
+                for state_number, state in enumerate(arc.states(bench.sequential, edge))
+                for column, load in enumerate(loads)
+            ]
+            deck, context = bench.deck(f"{prefix}.slew{number}", probes, netlist_name=kit_netlist)
+            self.decks.append(deck)
+            self.contexts.append(context)
+            self.keys.append((slew, loads))
+
+    def read(self, results):
+        found = {}
+        for result, context, (slew, loads) in zip(results, self.contexts, self.keys):
+            for (label, _), (delay, transition) in self.bench.read(result, context).items():
+                edge, _, column = label.split("/")
+                point = (edge, slew, loads[int(column)])
+                old = found.get(point, (-np.inf, -np.inf))
+                found[point] = (max(old[0], delay), max(old[1], transition))
+        return found
+
+
+def check(data, arcs, bench, runner, header, kit_netlist):
+    """Errors of the written (and, where present, the single-ratio) tables at the sample."""
+    from soleak.steps import arc_of
+
+    picosecond = 1e-12 / header.time_unit
+    entries = [(arc_of(arcs, entry), entry) for entry in data["arcs"]]
+    prefixes = [f"{arc.pin}.{arc.related}.{arc.timing_type}.{n}" for n, (arc, _) in enumerate(entries)]
+    samples = [points(entry["index_1"], entry["index_2"]) for _, entry in entries]
+    jobs = [DirectRuns(arc, sample, bench, kit_netlist, prefix) for (arc, _), sample, prefix in zip(entries, samples, prefixes)]
+    rows = []
+    for (arc, entry), sample, prefix, direct in zip(entries, samples, prefixes, run_all(runner, jobs)):
+        for kind, table in entry["tables"].items():
+            edge = "rise" if kind in KINDS["rise"] else "fall"
+            slot = 0 if kind.startswith("cell_") else 1
+            for name, slew, load in sample:
+                reference = direct[(edge, slew, load)][slot]
+                written = bilinear(entry["index_1"], entry["index_2"], table, slew, load)
+                row = {"arc": prefix, "table": kind, "point": name, "slew": slew, "load": load,
+                       "direct": reference, "written": written} | error_of(written, reference, picosecond)
+                if "single" in entry:
+                    single = bilinear(entry["index_1"], entry["index_2"], entry["single"][kind], slew, load)
+                    other = error_of(single, reference, picosecond)
+                    row |= {"single": single, "single_error_pct": other["error_pct"], "single_share": other["share"]}
+                rows.append(row)
+    misses = [row for row in rows if row["share"] > 1]
+    pin = bench.sequential.inputs[0]
+    slew = entry["index_1"][len(entry["index_1"]) // 2]
+    second = capacitance.measure(bench, runner, [pin], slew, "capacitance", netlist_name=kit_netlist)[pin]
+    written = data["capacitance"][pin]["capacitance"]
+    difference = 100 * (written - second["capacitance"]) / second["capacitance"]
+    result = {
+        "rows": rows,
+        "misses": misses,
+        "worst": worst(rows),
+        "capacitance": {"pin": pin, "written": written, "direct": second["capacitance"],
+                        "error_pct": difference, "pass": abs(difference) <= CAPACITANCE_PCT},
+    }
+    if any("single" in row for row in rows):
+        result["worst_single"] = worst(rows, "single_share")
+    return result

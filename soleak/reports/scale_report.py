@@ -1,0 +1,101 @@
+"""The scale report of a target corner: ratios, t50 beside R_switch C ln 2, and sample errors."""
+
+import subprocess
+
+from soleak.corners import anchor_corner, load_corner
+from soleak.reports.sample import worst
+from soleak.steps import BUILD, read_json, write_json
+
+
+def commit():
+    try:
+        done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True)
+    except (OSError, subprocess.CalledProcessError):
+        return "no git commit"
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True)
+    return done.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
+
+
+def table_rows(scaled, sample):
+    """One row a table: its ratio and devices, and the worst sample errors of both methods."""
+    rows = []
+    for number, entry in enumerate(scaled["arcs"]):
+        prefix = f"{entry['pin']}.{entry['related_pin']}.{entry['timing_type']}.{number}"
+        for kind in entry["tables"]:
+            points = [r for r in sample["rows"] if r["arc"] == prefix and r["table"] == kind]
+            written = worst(points, "share")
+            single = worst(points, "single_share")
+            device = entry["devices"][kind]
+            rows.append({
+                "arc": f"{entry['pin']} from {entry['related_pin']} ({entry['timing_type']})",
+                "table": kind,
+                "device": device["device"],
+                "ratio": entry["ratio"][kind],
+                "t50_anchor_ps": device["t50_anchor"] * 1e12,
+                "t50_target_ps": device["t50_target"] * 1e12,
+                "rc_ln2_anchor_ps": device["rc_ln2_anchor"] * 1e12,
+                "rc_ln2_target_ps": device["rc_ln2_target"] * 1e12,
+                "written_pct": written["error_pct"],
+                "written_point": written["point"],
+                "written_pass": all(p["share"] <= 1 for p in points),
+                "single_pct": single["single_error_pct"],
+                "single_point": single["point"],
+            })
+    return rows
+
+
+def make(corner_name, cells):
+    corner = load_corner(corner_name)
+    anchor = anchor_corner()
+    lines = [
+        f"Scale report, {corner.note()}",
+        f"Anchor {anchor.name}. Made by soleak report {corner.name} {' '.join(cells)} at commit {commit()}.",
+        "Errors are against direct ngspice runs of the kit's SPICE file at the fixed sample (four grid corners,",
+        "the centre and the two slowest-slew midpoints); the bound is 5% or 2 ps, whichever is larger.",
+        "",
+    ]
+    summary = {"corner": corner.name, "anchor": anchor.name, "cells": {}}
+    for cell in cells:
+        scaled = read_json(BUILD / "scaled" / corner.name / f"{cell}.json")
+        sample = read_json(BUILD / "samples" / corner.name / f"{cell}.json")
+        rows = table_rows(scaled, sample)
+        best = worst(sample["rows"], "share")
+        single = worst(sample["rows"], "single_share")
+        summary["cells"][cell] = {
+            "tables": rows,
+            "worst_written_pct": best["error_pct"],
+            "worst_written": f"{best['arc']} {best['table']} at {best['point']}",
+            "worst_single_pct": single["single_error_pct"],
+            "worst_single": f"{single['arc']} {single['table']} at {single['point']}",
+            "capacitance": sample["capacitance"],
+            "written": not sample["misses"],
+        }
+        lines.append(f"{cell}: {'written' if not sample['misses'] else 'left out, the sample misses'}")
+        lines.append(
+            f"{'arc':34} {'table':16} {'device':6} {'ratio':>7} {'t50 a':>8} {'RCln2 a':>8} "
+            f"{'t50 t':>8} {'RCln2 t':>8} {'written':>8} {'single':>8}"
+        )
+        for row in rows:
+            lines.append(
+                f"{row['arc']:34} {row['table']:16} {row['device']:6} {row['ratio']:7.4f} "
+                f"{row['t50_anchor_ps']:8.2f} {row['rc_ln2_anchor_ps']:8.2f} {row['t50_target_ps']:8.2f} "
+                f"{row['rc_ln2_target_ps']:8.2f} {row['written_pct']:+7.2f}% {row['single_pct']:+7.2f}%"
+            )
+        lines.append(
+            f"worst written {best['error_pct']:+.2f}% ({summary['cells'][cell]['worst_written']}); "
+            f"worst single-ratio {single['single_error_pct']:+.2f}% ({summary['cells'][cell]['worst_single']})"
+        )
+        cap = sample["capacitance"]
+        lines.append(
+            f"capacitance of {cap['pin']}: written {cap['written']:.5g}, second simulation of the kit's SPICE file "
+            f"{cap['direct']:.5g} ({cap['error_pct']:+.2f}%)"
+        )
+        lines.append("")
+    lines.append("t50 and RCln2 in ps at the table's middle load, a = anchor, t = target; errors are the worst by share of the bound.")
+    folder = BUILD / "reports"
+    folder.mkdir(parents=True, exist_ok=True)
+    text = "\n".join(lines) + "\n"
+    (folder / f"scale.{corner.name}.txt").write_text(text)
+    write_json(folder / f"scale.{corner.name}.json", summary)
+    print(text, end="")
+    return folder / f"scale.{corner.name}.txt"

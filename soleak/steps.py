@@ -1,0 +1,413 @@
+"""The build steps that make calls: each reads and writes files under build/."""
+
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+
+from soleak import SoleakError, kit
+from soleak.characterise import arcs as arcsmod
+from soleak.characterise import capacitance
+from soleak.characterise.bench import Bench
+from soleak.characterise.states import Sequential
+from soleak.corners import anchor_corner, load_corner
+from soleak.devices import solver
+from soleak.devices.sweep import iv_path, load_iv, sweep
+from soleak.liberty.header import Header
+from soleak.liberty.operations import subset
+from soleak.liberty.parse import parse_file
+from soleak.liberty.write import write_library
+from soleak.scale import LIGHT_COLUMNS, RATIO_EDGE, middle_load, single_ratio, solver_ratio, two_part
+from soleak.spice import netlist
+from soleak.spice.runner import Runner
+
+BUILD = Path("build")
+KIT_NETLIST = "sg13g2_stdcell.spice"
+# the settle time after each input change, in solver t50 of the slowest output at its
+# largest load; the outputs must then lie within 2% of a rail or the run fails
+SETTLE_T50 = 6
+SETTLE_GRAIN = 0.5e-9
+
+
+class StepError(SoleakError):
+    pass
+
+
+def read_json(path):
+    path = Path(path)
+    if not path.is_file():
+        raise StepError(f"no file {path}; run its step first")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise StepError(f"{path}: {error}") from error
+
+
+def write_json(path, data):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_name(path.name + ".partial")
+    partial.write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
+    partial.replace(path)
+    return path
+
+
+def runner(step, corner, cell, jobs):
+    return Runner(BUILD / "runs" / corner.name / cell / step, jobs=jobs, step=step)
+
+
+def record(step, corner, cell, used):
+    """Transients a step needed (reused folders included), for the budget check."""
+    write_json(
+        BUILD / "counts" / f"{step}.{corner.name}.{cell}.json",
+        {"step": step, "corner": corner.name, "cell": cell, "transients": used.transients,
+         "simulated": used.simulated},
+    )
+
+
+def netlist_path(cell):
+    return BUILD / "netlists" / f"{cell}.sp"
+
+
+def skeleton_path(cell):
+    return BUILD / "skeleton" / f"{cell}.lib"
+
+
+def make_netlist(cell):
+    return netlist.write(cell, BUILD / "netlists")
+
+
+def make_skeleton(cell):
+    """The kit's anchor-corner library cut down to CELL: the structure every step reads."""
+    anchor = anchor_corner()
+    library = parse_file(kit.stdcell_liberty(anchor.name))
+    result, edits = subset(library, [cell])
+    path = skeleton_path(cell)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    return write_library(result, path, source=library, edits=edits)
+
+
+def load_skeleton(cell):
+    library = parse_file(skeleton_path(cell))
+    return library, library.cell(cell), Header.read(library)
+
+
+def output_pins(cell_group):
+    return [pin.name for pin in cell_group.pins() if pin.get("direction") == "output"]
+
+
+def max_load(cell_group, pin):
+    """The pin's max_capacitance, or the largest load of its tables."""
+    value = cell_group.pin(pin).get("max_capacitance")
+    if value is not None:
+        return float(value)
+    loads = [max(arc.index_2) for arc in arcsmod.arcs_of(cell_group) if arc.pin == pin]
+    if not loads:
+        raise StepError(f"{cell_group.name}: output {pin} has no max_capacitance and no table")
+    return max(loads)
+
+
+def device_tables(corner, cell):
+    """The I-V tables of CELL's output devices at CORNER, by (pin, edge)."""
+    _, cell_group, _ = load_skeleton(cell)
+    return {
+        (pin, edge): load_iv(iv_path(cell, pin, edge, corner, BUILD / "devices"))
+        for pin in output_pins(cell_group)
+        for edge in ("rise", "fall")
+    }
+
+
+def make_devices(corner_name, cell, jobs=None):
+    """Sweeps of every output device and the solver against ngspice at each table's middle load."""
+    corner = load_corner(corner_name)
+    _, cell_group, header = load_skeleton(cell)
+    used = runner("devices", corner, cell, jobs)
+    threshold = {edge: header.output_threshold(edge == "rise") for edge in ("rise", "fall")}
+    found = {}
+    for pin in output_pins(cell_group):
+        loads = [arc.index_2 for arc in arcsmod.arcs_of(cell_group) if arc.pin == pin]
+        if not loads:
+            continue
+        middle = middle_load(loads[0]) * header.capacitance_unit
+        for edge in ("rise", "fall"):
+            iv = sweep(cell, pin, edge, corner, used, netlist_path(cell), BUILD / "devices")
+            t50_solver, t50_ngspice = solver.check(
+                cell, pin, edge, corner, middle, used, netlist_path(cell), threshold[edge], BUILD / "devices"
+            )
+            error = t50_solver - t50_ngspice
+            found[f"{pin}/{edge}"] = {
+                "device": iv.device,
+                "load": middle,
+                "t50_solver": t50_solver,
+                "t50_ngspice": t50_ngspice,
+                "rc_ln2": solver.rc_ln2(iv, middle),
+                "rswitch": solver.rswitch(iv),
+                "error": error,
+                "bound": solver.bound(t50_ngspice),
+                "pass": abs(error) <= solver.bound(t50_ngspice),
+            }
+    record("devices", corner, cell, used)
+    return write_json(BUILD / "devices" / corner.name / f"{cell}.json", {"cell": cell, "corner": corner.name, "checks": found})
+
+
+def settle_time(corner, cell, cell_group, header):
+    """Time a planned step waits, from the solver t50 of the slowest output at its largest load."""
+    slowest = 0.0
+    for (pin, edge), iv in device_tables(corner, cell).items():
+        load = max_load(cell_group, pin) * header.capacitance_unit
+        slowest = max(slowest, solver.t50(iv, load, header.output_threshold(edge == "rise")))
+    return math.ceil(SETTLE_T50 * slowest / SETTLE_GRAIN) * SETTLE_GRAIN
+
+
+def bench_for(corner, cell, include_kit=False):
+    library, cell_group, header = load_skeleton(cell)
+    sequential = Sequential(cell_group)
+    subcircuit = netlist.read(netlist_path(cell))
+    arcs = arcsmod.arcs_of(cell_group)
+    fast = min(min(arc.index_1) for arc in arcs)
+    settle = settle_time(corner, cell, cell_group, header)
+    bench = Bench(sequential, subcircuit, header, corner, netlist_path(cell), settle, fast)
+    return bench, arcs, cell_group, header
+
+
+def middle_slew(arcs):
+    index = arcs[0].index_1
+    return index[len(index) // 2]
+
+
+def make_anchor(cell, jobs=None):
+    corner = anchor_corner()
+    bench, arcs, cell_group, header = bench_for(corner, cell)
+    picosecond = 1e-12 / header.time_unit
+    used = runner("anchor", corner, cell, jobs)
+    prefixes = [f"{arc.pin}.{arc.related}.{arc.timing_type}.{number}" for number, arc in enumerate(arcs)]
+    results = arcsmod.characterise(arcs, bench, used, prefixes, picosecond)
+    record("anchor", corner, cell, used)
+    measured = runner("capacitance", corner, cell, jobs)
+    pins = capacitance.measure(bench, measured, bench.sequential.inputs, middle_slew(arcs), "capacitance")
+    record("capacitance", corner, cell, measured)
+    return write_json(
+        BUILD / "anchor" / f"{cell}.json",
+        {"cell": cell, "corner": corner.name, "settle": bench.settle, "arcs": results, "capacitance": pins},
+    )
+
+
+def arc_of(arcs, data):
+    for arc in arcs:
+        if (arc.pin, arc.related, arc.timing_type, arc.when) == (
+            data["pin"], data["related_pin"], data["timing_type"], data["when"]
+        ):
+            return arc
+    raise StepError(f"no timing group {data['pin']} {data['related_pin']} {data['timing_type']} in the skeleton")
+
+
+def make_scale(corner_name, cell, jobs=None):
+    """Light columns measured at the target, heavier loads from the anchor increment times the ratio."""
+    corner = load_corner(corner_name)
+    anchor = anchor_corner()
+    if corner.name == anchor.name:
+        raise StepError(f"{corner.name} is the anchor corner; it is characterised, not scaled")
+    source = read_json(BUILD / "anchor" / f"{cell}.json")
+    bench, arcs, cell_group, header = bench_for(corner, cell)
+    picosecond = 1e-12 / header.time_unit
+    target_devices = device_tables(corner, cell)
+    anchor_devices = device_tables(anchor, cell)
+    used = runner("scale", corner, cell, jobs)
+    entries = [(arc_of(arcs, data), data) for data in source["arcs"]]
+    prefixes = [f"{arc.pin}.{arc.related}.{arc.timing_type}.{n}" for n, (arc, _) in enumerate(entries)]
+    screenings = [
+        arcsmod.Screening(arc, bench, f"{prefix}.screen", data["index_1"], data["index_2"])
+        for (arc, data), prefix in zip(entries, prefixes)
+    ]
+    chosen = arcsmod.run_all(used, screenings)
+    columns = [
+        arcsmod.Rows(arc, winners, data["index_1"], data["index_2"][:LIGHT_COLUMNS], bench, f"{prefix}.light", rows_in_one=True)
+        for (arc, data), (winners, _), prefix in zip(entries, chosen, prefixes)
+    ]
+    lights = arcsmod.run_all(used, columns)
+    results = []
+    for (arc, data), (winners, screening), light in zip(entries, chosen, lights):
+        index_2 = data["index_2"]
+        load = middle_load(index_2) * header.capacitance_unit
+        tables, singles, ratios, devices = {}, {}, {}, {}
+        for kind, table in data["tables"].items():
+            edge = RATIO_EDGE[kind]
+            target_iv, anchor_iv = target_devices[(arc.pin, edge)], anchor_devices[(arc.pin, edge)]
+            threshold = header.output_threshold(edge == "rise")
+            t50_target = solver.t50(target_iv, load, threshold)
+            t50_anchor = solver.t50(anchor_iv, load, threshold)
+            ratio = solver_ratio(t50_target, t50_anchor)
+            ratios[kind] = ratio
+            devices[kind] = {
+                "device": target_iv.device,
+                "load": load,
+                "t50_anchor": t50_anchor,
+                "t50_target": t50_target,
+                "rc_ln2_anchor": solver.rc_ln2(anchor_iv, load),
+                "rc_ln2_target": solver.rc_ln2(target_iv, load),
+            }
+            tables[kind] = two_part(table, light[kind], ratio).tolist()
+            singles[kind] = single_ratio(table, ratio).tolist()
+        results.append(
+            {key: data[key] for key in ("pin", "related_pin", "timing_type", "when", "template", "index_1", "index_2")}
+            | {
+                "states": {edge: [s.label() for s in states] for edge, states in winners.items()},
+                "screening": screening,
+                "light": {kind: light[kind].tolist() for kind in light},
+                "ratio": ratios,
+                "devices": devices,
+                "tables": tables,
+                "single": singles,
+            }
+        )
+    record("scale", corner, cell, used)
+    measured = runner("capacitance", corner, cell, jobs)
+    pins = capacitance.measure(bench, measured, bench.sequential.inputs, middle_slew(arcs), "capacitance")
+    record("capacitance", corner, cell, measured)
+    return write_json(
+        BUILD / "scaled" / corner.name / f"{cell}.json",
+        {"cell": cell, "corner": corner.name, "anchor": anchor.name, "settle": bench.settle,
+         "arcs": results, "capacitance": pins},
+    )
+
+
+def tables_path(corner, cell):
+    if corner.name == anchor_corner().name:
+        return BUILD / "anchor" / f"{cell}.json"
+    return BUILD / "scaled" / corner.name / f"{cell}.json"
+
+
+def make_sample(corner_name, cell, jobs=None):
+    """The fixed sample of every written table against direct runs of the kit's SPICE file."""
+    from soleak.reports import sample
+
+    corner = load_corner(corner_name)
+    data = read_json(tables_path(corner, cell))
+    bench, arcs, cell_group, header = bench_for(corner, cell)
+    used = runner("sample", corner, cell, jobs)
+    result = sample.check(data, arcs, bench, used, header, KIT_NETLIST)
+    record("sample", corner, cell, used)
+    return write_json(BUILD / "samples" / corner.name / f"{cell}.json", result | {"cell": cell, "corner": corner.name})
+
+
+LIBRARY_NAME = "soleak_sg13g2_stdcell_{corner}"
+SIZE_LIMIT = 50 * 1024
+REMOVED_ATTRIBUTES = (
+    "cell_leakage_power", "rise_capacitance", "fall_capacitance",
+    "rise_capacitance_range", "fall_capacitance_range",
+)
+
+
+def lib_path(corner, cell):
+    return BUILD / "lib" / corner.name / f"{cell}.lib"
+
+
+def omitted_path(corner, cell):
+    return BUILD / "lib" / corner.name / f"{cell}.omitted"
+
+
+def library_comment(corner):
+    anchor = anchor_corner()
+    return (
+        f'"soleak: {corner.note()}. Structure and header from the kit\'s sg13g2_stdcell '
+        f'{anchor.name} Liberty; tables and capacitance from soleak\'s ngspice runs."'
+    )
+
+
+def liberty_edits(corner, cell, data):
+    """The cell's skeleton with own tables and capacitance, with every edit it declares."""
+    from soleak.liberty import operations as ops
+
+    skeleton, cell_group, _ = load_skeleton(cell)
+    measured = set(arcsmod.MEASURED_TYPES)
+    library, edits = ops.rename_corner(skeleton, corner, LIBRARY_NAME.format(corner=corner.name))
+    steps = [
+        lambda lib: ops.set_attribute(lib, "", "comment", library_comment(corner), "the corner and the origin of its figures"),
+        lambda lib: ops.remove_groups(
+            lib, cell, lambda g: g.type == "timing" and (g.get("timing_type") or "combinational") not in measured,
+            "constraints are not measured in this release",
+        ),
+        lambda lib: ops.remove_groups(lib, cell, lambda g: g.type == "internal_power", "internal power is not measured in this release"),
+        lambda lib: ops.remove_groups(lib, cell, lambda g: g.type == "leakage_power", "leakage is not measured in this release"),
+        lambda lib: ops.remove_attributes(lib, cell, REMOVED_ATTRIBUTES, "the kit's figures, not measured here"),
+    ]
+    for step in steps:
+        library, more = step(library)
+        edits += more
+    for entry in data["arcs"]:
+        def matches(group, entry=entry):
+            return (
+                group.get("related_pin") == entry["related_pin"]
+                and (group.get("timing_type") or "combinational") == entry["timing_type"]
+                and group.get("when") == entry["when"]
+            )
+
+        for kind, values in entry["tables"].items():
+            library, more = ops.set_table(
+                library, cell, entry["pin"], matches, kind, entry["index_1"], entry["index_2"], values,
+                f"measured at {corner.name}" if corner.name == data.get("anchor", corner.name) or "anchor" not in data
+                else f"scaled from {data['anchor']} with light columns measured at {corner.name}",
+            )
+            edits += more
+    cell_path = library.path(library.cell(cell))
+    for pin, figures in data["capacitance"].items():
+        pin_group = library.cell(cell).pin(pin)
+        library, more = ops.set_attribute(
+            library, f"{cell_path}/{library.cell(cell).path(pin_group)}", "capacitance", figures["capacitance"],
+            f"charge over swing at {corner.name}",
+        )
+        edits += more
+    supplies = netlist.read(netlist_path(cell)).supplies
+    library, more = ops.add_power_pins(library, cell, supplies, corner.vdd)
+    edits += more
+    return skeleton, library, edits
+
+
+def make_write(corner_name, cell):
+    """Write the cell's library at CORNER, or leave it out when its fixed sample misses."""
+    corner = load_corner(corner_name)
+    data = read_json(tables_path(corner, cell))
+    sample = read_json(BUILD / "samples" / corner.name / f"{cell}.json")
+    path, omitted = lib_path(corner, cell), omitted_path(corner, cell)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    for stale in (path, omitted):
+        stale.unlink(missing_ok=True)
+    if sample["misses"] or not sample["capacitance"]["pass"]:
+        write_json(omitted, {"cell": cell, "corner": corner.name, "misses": sample["misses"],
+                             "capacitance": sample["capacitance"]})
+        return omitted
+    skeleton, library, edits = liberty_edits(corner, cell, data)
+    write_library(library, path, source=skeleton, edits=edits)
+    size = path.stat().st_size
+    if size >= SIZE_LIMIT:
+        path.unlink()
+        raise StepError(f"{path}: {size} bytes, the limit is under {SIZE_LIMIT}")
+    return path
+
+
+def make_merge(corner_name, output=None):
+    """Join the corner's cell libraries; with none, the corner's header alone."""
+    from soleak.liberty import operations as ops
+
+    corner = load_corner(corner_name)
+    folder = BUILD / "lib" / corner.name
+    inputs = sorted(folder.glob("*.lib"))
+    output = Path(output) if output else BUILD / "lib" / f"{corner.name}.lib"
+    output.parent.mkdir(parents=True, exist_ok=True)
+    if inputs:
+        libraries = [parse_file(path) for path in inputs]
+        merged, edits = ops.merge(libraries)
+        return write_library(merged, output, source=libraries[0], edits=edits)
+    skeletons = sorted((BUILD / "skeleton").glob("*.lib"))
+    if not skeletons:
+        raise StepError(f"{folder}: no cell library and no skeleton to take a header from")
+    skeleton = parse_file(skeletons[0])
+    library, edits = ops.rename_corner(skeleton, corner, LIBRARY_NAME.format(corner=corner.name))
+    library, more = ops.set_attribute(library, "", "comment", library_comment(corner), "the corner and the origin of its figures")
+    edits += more
+    for cell in library.cells():
+        library, more = ops.subset(library, [])
+        edits += more
+        break
+    return write_library(library, output, source=skeleton, edits=edits)

@@ -1,0 +1,4 @@
+name = "boolean_supply"
+process = "tt"
+vdd = true
+temp = 25

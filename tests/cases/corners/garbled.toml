@@ -1,0 +1,4 @@
+name = "garbled"
+process = "tt
+vdd = 0.9
+temp = 25

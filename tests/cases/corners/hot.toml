@@ -1,0 +1,4 @@
+name = "hot"
+process = "ss"
+vdd = 0.9
+temp = 150

@@ -1,0 +1,4 @@
+name = "another_name"
+process = "tt"
+vdd = 0.9
+temp = 25

@@ -1,0 +1,3 @@
+name = "missing_key"
+process = "tt"
+vdd = 0.9
