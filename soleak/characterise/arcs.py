@@ -113,7 +113,7 @@ class Screening:
             for number, state in enumerate(states):
                 for corner, (slew, load) in enumerate(corners_of(index_1, index_2)):
                     probes.append(
-                        Probe(f"{edge}/{number}/{corner}", [Segment(state, _edge(arc, edge, state, slew))], {arc.pin: load})
+                        Probe(f"{edge}/{number}/{corner}", [Segment(state, _edge(arc, edge, state, slew))], bench.loads(load))
                     )
             self.screened[edge] = states
         self.decks, self.context = [], None
@@ -172,7 +172,7 @@ class Rows:
                         for edge in arc.edges
                         for state in [winners[edge][min(choice, len(winners[edge]) - 1)]]
                     ],
-                    {arc.pin: load},
+                    bench.loads(load),
                 )
                 for column, load in enumerate(loads)
                 for choice in range(sets)
@@ -234,39 +234,143 @@ def midpoint_errors(slews, loads, tables, rows, columns, picosecond):
     return errors
 
 
-def refine(slews, loads, tables, picosecond):
-    """Grid rows and columns of the dense data after adding at most two midpoints an axis."""
-    rows = list(range(0, len(slews), 2))
-    columns = list(range(0, len(loads), 2))
-    added = {"index_1": [], "index_2": []}
-    while True:
-        errors = midpoint_errors(slews, loads, tables, rows, columns, picosecond)
-        # a line is ranked first by its points that lie on the other axis's grid, which only
-        # it can mend, then by all its points; a centre miss alone does not pick the axis
-        lines = {}
-        for (r, c), (ratio, *_rest) in errors.items():
-            if ratio <= 1:
-                continue
-            if r not in rows and len(added["index_1"]) < ADDED_LIMIT:
-                own, every = lines.get(("index_1", r), (0.0, 0.0))
-                lines[("index_1", r)] = (max(own, ratio if c in columns else 0.0), max(every, ratio))
-            if c not in columns and len(added["index_2"]) < ADDED_LIMIT:
-                own, every = lines.get(("index_2", c), (0.0, 0.0))
-                lines[("index_2", c)] = (max(own, ratio if r in rows else 0.0), max(every, ratio))
-        candidates = [(own, every, axis, point) for (axis, point), (own, every) in lines.items()]
-        if not candidates:
-            break
-        _, _, axis, point = max(candidates, key=lambda item: (item[0], item[1], item[2] == "index_1", -item[3]))
-        added[axis].append(point)
-        (rows if axis == "index_1" else columns).append(point)
-        rows.sort()
-        columns.sort()
-    misses = {
+def choose(slews, loads, tables, rows, columns, added, picosecond):
+    """The next line to add to the grid as (axis, dense position), or None, and the errors.
+    A line is ranked first by its misses on the other axis's grid lines, which only it can
+    mend, then by all its misses; a centre miss alone does not pick the axis."""
+    errors = midpoint_errors(slews, loads, tables, rows, columns, picosecond)
+    lines = {}
+    for (r, c), (ratio, *_rest) in errors.items():
+        if ratio <= 1:
+            continue
+        if r not in rows and len(added["index_1"]) < ADDED_LIMIT:
+            own, every = lines.get(("index_1", r), (0.0, 0.0))
+            lines[("index_1", r)] = (max(own, ratio if c in columns else 0.0), max(every, ratio))
+        if c not in columns and len(added["index_2"]) < ADDED_LIMIT:
+            own, every = lines.get(("index_2", c), (0.0, 0.0))
+            lines[("index_2", c)] = (max(own, ratio if r in rows else 0.0), max(every, ratio))
+    if not lines:
+        return None, errors
+    (own, every), (axis, point) = max(
+        ((value, key) for key, value in lines.items()),
+        key=lambda item: (item[0][0], item[0][1], item[1][0] == "index_1", -item[1][1]),
+    )
+    return (axis, point), errors
+
+
+def misses_of(slews, loads, errors):
+    return {
         f"{slews[r]:g},{loads[c]:g}": {"ratio": ratio, "table": kind, "interpolated": predicted, "simulated": simulated}
         for (r, c), (ratio, kind, predicted, simulated) in sorted(errors.items())
         if ratio > 1
     }
-    return rows, columns, added, misses
+
+
+def refine(slews, loads, tables, picosecond):
+    """Grid rows and columns of fixed dense data after adding at most two midpoints an axis."""
+    rows = list(range(0, len(slews), 2))
+    columns = list(range(0, len(loads), 2))
+    added = {"index_1": [], "index_2": []}
+    while True:
+        choice, errors = choose(slews, loads, tables, rows, columns, added, picosecond)
+        if choice is None:
+            break
+        axis, point = choice
+        added[axis].append(point)
+        (rows if axis == "index_1" else columns).append(point)
+        rows.sort()
+        columns.sort()
+    return rows, columns, added, misses_of(slews, loads, errors)
+
+
+def halves(index, value):
+    """Midpoints of the two grid intervals on either side of VALUE."""
+    position = index.index(value)
+    found = []
+    if position > 0:
+        found.append(round5((index[position - 1] + value) / 2))
+    if position < len(index) - 1:
+        found.append(round5((value + index[position + 1]) / 2))
+    return found
+
+
+class Refiner:
+    """Refinement of one arc over simulated points that grow: every midpoint of an interval
+    that an added point makes is simulated too, so that every interval's midpoint is checked."""
+
+    def __init__(self, arc, winners, slews, loads, tables, bench, prefix, picosecond):
+        self.arc, self.winners, self.bench, self.prefix = arc, winners, bench, prefix
+        self.picosecond = picosecond
+        self.slews, self.loads, self.tables = list(slews), list(loads), dict(tables)
+        self.grid = {"index_1": list(arc.index_1), "index_2": list(arc.index_2)}
+        self.added = {"index_1": [], "index_2": []}
+        self.errors = {}
+        self.pending = None
+
+    def _positions(self):
+        rows = [self.slews.index(v) for v in self.grid["index_1"]]
+        columns = [self.loads.index(v) for v in self.grid["index_2"]]
+        return rows, columns
+
+    def next_job(self):
+        """Rows still to simulate, or None when the grid is final."""
+        while True:
+            rows, columns = self._positions()
+            added = {axis: list(values) for axis, values in self.added.items()}
+            choice, self.errors = choose(self.slews, self.loads, self.tables, rows, columns, added, self.picosecond)
+            if choice is None:
+                return None
+            axis, point = choice
+            value = (self.slews if axis == "index_1" else self.loads)[point]
+            self.added[axis].append(value)
+            self.grid[axis] = sorted(self.grid[axis] + [value])
+            known = self.slews if axis == "index_1" else self.loads
+            needed = [m for m in halves(self.grid[axis], value) if m not in known]
+            if needed:
+                number = len(self.added["index_1"]) + len(self.added["index_2"])
+                name = f"{self.prefix}.more{number}"
+                if axis == "index_1":
+                    job = Rows(self.arc, self.winners, needed, self.loads, self.bench, name)
+                else:
+                    job = Rows(self.arc, self.winners, self.slews, needed, self.bench, name)
+                self.pending = (axis, needed)
+                return job
+
+    def absorb(self, tables):
+        axis, needed = self.pending
+        self.pending = None
+        if axis == "index_1":
+            slews = self.slews + needed
+            order = np.argsort(slews)
+            self.slews = [slews[i] for i in order]
+            self.tables = {k: np.vstack([self.tables[k], tables[k]])[order] for k in self.tables}
+        else:
+            loads = self.loads + needed
+            order = np.argsort(loads)
+            self.loads = [loads[i] for i in order]
+            self.tables = {k: np.hstack([self.tables[k], tables[k]])[:, order] for k in self.tables}
+
+    def result(self):
+        rows, columns = self._positions()
+        return {
+            "index_1": self.grid["index_1"],
+            "index_2": self.grid["index_2"],
+            "tables": {kind: table[np.ix_(rows, columns)].tolist() for kind, table in self.tables.items()},
+            "dense": {"index_1": self.slews, "index_2": self.loads,
+                      "tables": {k: t.tolist() for k, t in self.tables.items()}},
+            "added": self.added,
+            "misses": misses_of(self.slews, self.loads, self.errors),
+        }
+
+
+class _Job:
+    """A Rows job whose results go to a refiner."""
+
+    def __init__(self, refiner, rows):
+        self.refiner, self.rows, self.decks = refiner, rows, rows.decks
+
+    def read(self, results):
+        self.refiner.absorb(self.rows.read(results))
 
 
 def characterise(arcs, bench, runner, prefixes, picosecond):
@@ -279,10 +383,17 @@ def characterise(arcs, bench, runner, prefixes, picosecond):
         for arc, (winners, _), (slews, loads), prefix in zip(arcs, chosen, grids, prefixes)
     ]
     measured = run_all(runner, rows)
-    found = []
-    for arc, (winners, screening), (slews, loads), tables in zip(arcs, chosen, grids, measured):
-        kept_rows, kept_columns, added, misses = refine(slews, loads, tables, picosecond)
-        found.append({
+    refiners = [
+        Refiner(arc, winners, slews, loads, tables, bench, prefix, picosecond)
+        for arc, (winners, _), (slews, loads), tables, prefix in zip(arcs, chosen, grids, measured, prefixes)
+    ]
+    while True:
+        jobs = [_Job(r, job) for r in refiners for job in [r.next_job()] if job is not None]
+        if not jobs:
+            break
+        run_all(runner, jobs)
+    return [
+        {
             "pin": arc.pin,
             "related_pin": arc.related,
             "timing_type": arc.timing_type,
@@ -290,11 +401,6 @@ def characterise(arcs, bench, runner, prefixes, picosecond):
             "template": arc.template,
             "states": {edge: [state.label() for state in states] for edge, states in winners.items()},
             "screening": screening,
-            "index_1": [slews[r] for r in kept_rows],
-            "index_2": [loads[c] for c in kept_columns],
-            "tables": {kind: table[np.ix_(kept_rows, kept_columns)].tolist() for kind, table in tables.items()},
-            "dense": {"index_1": slews, "index_2": loads, "tables": {k: t.tolist() for k, t in tables.items()}},
-            "added": {axis: [(slews if axis == "index_1" else loads)[p] for p in points] for axis, points in added.items()},
-            "misses": misses,
-        })
-    return found
+        } | refiner.result()
+        for arc, (winners, screening), refiner in zip(arcs, chosen, refiners)
+    ]

@@ -65,6 +65,11 @@ class Bench:
                 f"{subcircuit.name}: Liberty pins {sorted(pins)} differ from subcircuit ports {sorted(ports)}"
             )
 
+    def loads(self, load):
+        """Every output carries the table's load, so that one output's slow edge acts on the
+        other through the cell as it does where both are loaded alike (design review R11)."""
+        return {pin: load for pin in self.sequential.functions}
+
     def ramp(self, slew, rise):
         """Full-swing time of a straight ramp whose threshold-to-threshold time is SLEW."""
         lower, upper = self.header.slew_thresholds(rise)

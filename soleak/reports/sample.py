@@ -70,7 +70,7 @@ class DirectRuns:
         self.decks, self.contexts, self.keys = [], [], []
         for number, (slew, loads) in enumerate(sorted(by_slew.items())):
             probes = [
-                Probe(f"{edge}/{state_number}/{column}", [Segment(state, _edge(arc, edge, state, slew))], {arc.pin: load})
+                Probe(f"{edge}/{state_number}/{column}", [Segment(state, _edge(arc, edge, state, slew))], bench.loads(load))
                 for edge in arc.edges
                 for state_number, state in enumerate(arc.states(bench.sequential, edge))
                 for column, load in enumerate(loads)

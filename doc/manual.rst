@@ -1,0 +1,178 @@
+soleak reference manual
+=======================
+
+soleak writes Liberty for the IHP sg13g2_stdcell sequential cells at corners that the kit does not ship. This manual describes the design as built. The parts that are not built yet are listed at the end and stand on ``signoff/pending``.
+
+Design
+------
+
+Each cell is characterised once at the anchor corner, typ_1p20V_25C, by soleak's own ngspice runs. Its delay and transition tables are then rescaled to each target corner in two parts. The two lightest-load columns are measured at the target by direct transients. Every heavier column takes the target's second column plus the anchor's increment over its own second column, multiplied by the delay ratio of the table's output device. The ratio comes from soleak's transient solver on the device's I-V curve. Pin capacitance is measured at every corner. The kit's shipped Liberty gives each cell's structure and the library header. No table value of the kit is written.
+
+The build runs these steps for each cell. Each reads and writes files under ``build/``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - command
+     - reads
+     - writes
+   * - netlist
+     - ``soleak netlist CELL``
+     - the kit's sg13g2_stdcell.spice
+     - ``build/netlists/CELL.sp``
+   * - skeleton
+     - ``soleak skeleton CELL``
+     - the kit's anchor Liberty
+     - ``build/skeleton/CELL.lib``
+   * - devices
+     - ``soleak devices CORNER CELL``
+     - netlist, skeleton
+     - ``build/devices/CORNER/CELL.PIN.EDGE.iv`` and ``CELL.json``
+   * - anchor
+     - ``soleak anchor CELL``
+     - netlist, skeleton, devices
+     - ``build/anchor/CELL.json``
+   * - scale
+     - ``soleak scale CORNER CELL``
+     - anchor tables, devices at both corners
+     - ``build/scaled/CORNER/CELL.json``
+   * - sample
+     - ``soleak sample CORNER CELL``
+     - tables, the kit's SPICE file
+     - ``build/samples/CORNER/CELL.json``
+   * - write
+     - ``soleak write CORNER CELL``
+     - skeleton, tables, sample
+     - ``build/lib/CORNER/CELL.lib`` or ``CELL.omitted``
+   * - merge
+     - ``soleak merge CORNER``
+     - the cell libraries
+     - ``build/lib/CORNER.lib``
+   * - report
+     - ``soleak report CORNER CELL...``
+     - scaled tables, samples
+     - ``build/reports/scale.CORNER.txt``
+   * - check
+     - ``soleak check``
+     - all of the above, ``signoff/pending``, ``budget.toml``
+     - the own gates' verdicts
+
+Each ngspice run has its own folder under ``build/runs/CORNER/CELL/STEP/``, with the deck, a copy of the kit's ``.spiceinit``, the cell's netlist where the deck reads it, and the log. A folder whose deck and files are unchanged is reused. Runs are single-threaded and are started by a pool of ``-j`` workers. A non-zero exit, an ngspice error line, a failed, missing or non-finite measure, or an output off its expected rail raises an error that names the folder. The runner prefix ``SOLEAK_RUNNER`` sends each run through a site's batch system.
+
+Corners
+-------
+
+A corner is a TOML file in ``corners/`` with ``name``, ``role`` (anchor, validation or target), ``process`` (tt, ss, ff, sf or fs, which selects ``mos_PROCESS`` of the kit's model library), ``vdd`` in volts and ``temp`` in degrees C. A temperature outside -40 to 125 C is flagged as extrapolated in the written library's comment and in every report. The kit's shipped corners are recognised by their conditions.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - role
+     - process
+     - vdd (V)
+     - temp (C)
+   * - typ_1p20V_25C
+     - anchor
+     - tt
+     - 1.20
+     - 25
+   * - sensor_standby
+     - target
+     - tt
+     - 0.90
+     - 25
+
+Characterisation at the anchor
+------------------------------
+
+Every timing group of the cell whose timing_type is combinational (or absent), rising_edge, falling_edge, clear or preset gets own tables for each of cell_rise, cell_fall, rise_transition and fall_transition that the kit's group holds. Delay runs from the input crossing input_threshold_pct to the output crossing output_threshold_pct. Transition runs between slew_lower_threshold_pct and slew_upper_threshold_pct and is divided by slew_derate_from_library. The input is a straight ramp whose threshold-to-threshold time is the index value times slew_derate_from_library. All thresholds and units are read from the kit's header.
+
+States and sequences
+  A state is an assignment of the input pins and the stored variables of the cell's ff or latch group. The planner reads the group (clocked_on, next_state, enable, data_in, clear, preset, clear_preset_var) and searches, one input change a step, for the shortest sequence that reaches the wanted state from whatever stored value power-up leaves. Each step lasts a settle time of six solver t50 of the slowest output device at its largest load. Before and after each measured edge every output must lie within 2% of the rail that the function gives, or the run fails. No state is set by ``.ic``.
+
+Timing groups and side states
+  For each edge of a timing group the planner lists every state from which one change of the related pin moves the output that way. For clear and preset groups the timing type names the output's change: the preset group of Q_N comes from the ff's clear. Where a group allows several such states, one screening transient holds one instance for every state at each of the four corners of the grid. Every state that is slowest at one or more of the four corners is characterised over the grid, and each point of the table takes the slowest of them. On sg13g2_dfrbp_2 the clear of Q is slowest with CLK low at the fastest slew and with CLK high at the slowest slew, so both are characterised (design review R10).
+
+Grid and refinement
+  The grid starts from the kit's index_1 and index_2 for the group. One deck a slew holds one instance a load, with the other output unloaded, and gives a whole row. The rows cover the grid and the midpoint of every interval in both axes, which gives every midpoint and every centre. Where bilinear interpolation of the grid misses a simulated midpoint by more than 2.5% or 1 ps, that midpoint is added to its axis, up to two added points an axis. A line is chosen first by its misses on the other axis's grid lines, which only it can mend. A table that still misses is left out with its cell.
+
+Pin capacitance
+  The capacitance of an input pin is the charge drawn from its source over the swing, for a rising and a falling ramp at the middle slew. The held states are those in which the pin's rise and fall change no stored value and no output. The written capacitance is the largest over states and both edges. It is measured at every corner and written to that corner's library.
+
+Switching resistance and the solver
+-----------------------------------
+
+For each output pin and edge the output device is the transistor between the pin and the rail: the pull-down for falling tables, the pull-up for rising tables. ngspice sweeps its instance line at each corner, Ids over Vds from 0 to Vdd in 5 mV steps at Vgs = Vdd, and tabulates its drain capacitance with the gate on from equal-rate ramps up and down. R_switch is the voltage-weighted mean of |Vds|/|Ids| over the output's switching range, Vdd to Vdd/2 falling and 0 to Vdd/2 rising. The solver integrates C(V) dV/dt = -I(V) from the starting rail to the output threshold, with C the load plus the drain capacitance, and reports t50 with R_switch C ln 2 beside it. At each corner the solver is compared with an ngspice transient of the same instance line and load with the gate stepped on, at the middle load of the pin's tables. The bound is 5% or 2 ps, whichever is larger.
+
+Scaling to a target corner
+--------------------------
+
+The ratio of a table is t50 at the target over t50 at the anchor of the table's output device at the table's middle load. At the target, a screening transient picks the slowest states as at the anchor, and one transient a timing group measures the two lightest-load columns for every slew of the anchor's grid and every edge. Each heavier column is
+
+    target[i][j] = target[i][1] + ratio * (anchor[i][j] - anchor[i][1])
+
+with column 1 the second lightest. The single-ratio table, the anchor table times the ratio, is computed too and reported beside the written one.
+
+Checks and gates
+----------------
+
+The own checks simulate the kit's SPICE file directly, never the project's copies, so that a fault in the netlist step shows as a miss (design review R9). Each check reads a fixed sample of points, never a random draw. Every accuracy gate fails CI when missed and never stands on ``signoff/pending``. A cell whose model misses a gate is left out of the written library and stands on ``signoff/pending`` by name with its measured error.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - bound
+     - where it is judged
+   * - every written delay and transition table at the fixed sample, against direct runs of every side state (slowest taken), at every corner
+     - 5% or 2 ps, whichever is larger
+     - ``soleak check`` (the scale report at targets)
+   * - the solver against an ngspice transient at each table's middle load
+     - 5% or 2 ps
+     - ``soleak check``
+   * - one pin's capacitance a corner against a second simulation of the kit's SPICE file
+     - 5%
+     - ``soleak check``
+   * - each written cell library
+     - under 50 KB
+     - ``soleak write``, ``soleak check``
+   * - transients of each kind of work
+     - ``budget.toml``
+     - ``soleak check``
+   * - delays, transitions, capacitance against fresh ngspice runs
+     - 5% or 2 ps
+     - ``signoff run``, check arcs
+   * - OpenSTA and Yosys read every written library
+     - no error or warning
+     - ``signoff run``, check liberty
+
+The fixed sample of a table is its four grid corners, its centre and the two slowest-slew midpoints (the middle of the first and of the last load interval at the slowest slew). Every class of timing group is held to 5% or 2 ps at every corner, the scaled ones included; no bound is widened where a model misses.
+
+The build counts its transients, reused folders included, and ``soleak check`` compares the sums with ``budget.toml``. There is no reduced CI set: a cell that CI cannot build and sign off within 60 minutes is left out of the release and stands on ``signoff/pending`` by name.
+
+Faults
+------
+
+Each fault is a patch under ``tests/faults/`` whose first lines say that it is a deliberate test bug. It is listed as a ``[[fault]]`` in the sign-off configuration whose own check catches it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - fault
+     - patch
+     - caught by
+   * - scale ratio inverted
+     - ``ratio_inverted.patch``: the ratio is t50 at the anchor over t50 at the target
+     - ``make check-scale``, the fixed sample at sensor_standby
+   * - pull-down length doubled in the output stage of sg13g2_dfrbp_2
+     - ``pull_down_doubled.patch``: the netlist step doubles l of XN16 in the project's copy
+     - ``make check-anchor``, the anchor's fixed sample, whose decks include the kit's SPICE file
+
+Not built yet
+-------------
+
+These parts of the design stand on ``signoff/pending`` under the project's own ``unbuilt:`` keys: the other five cells of the CI set, the validation corners typ_1p50V_25C and slow_1p08V_125C, leakage, constraints, internal power, the timed path and its formats, the device report of every flavour, the solver check at the smallest and largest loads, and the three leakage faults.
+
+Leakage, when built, follows one more rule (design review P1). In each direct run the node voltages reached by the sequence are taken as nodesets for a DC operating point, the run confirms that the state held, and the session's leakage is compared with that DC power. A transient window of tens of nanoseconds is not a settled state: on sg13g2_dfrbp_2 at typ_1p20V_25C the state !CLK&!D&RESET_B with IQ low drew 805 pW averaged from 25 to 36 ns and 563 pW from 15 to 20 us.
