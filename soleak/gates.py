@@ -5,7 +5,7 @@ from pathlib import Path
 
 from soleak import SoleakError
 from soleak.corners import anchor_corner, load_corner
-from soleak.steps import BUILD, SIZE_LIMIT, lib_path, omitted_path, read_json
+from soleak.steps import BUILD, SIZE_LIMIT, lib_path, omitted_path, read_json, refinement_misses
 
 SIGNOFF_ACCURACY = {"arcs", "reference"}
 OWN_ACCURACY = {"sample", "solver", "capacitance", "leakage", "paths", "median"}
@@ -98,6 +98,8 @@ def check(corners, cells, pending):
         for cell in cells:
             sample = read_json(BUILD / "samples" / corner.name / f"{cell}.json")
             misses = list(sample["misses"])
+            for arc, points in refinement_misses(cell).items():
+                misses += [{"table": entry["table"], "arc": arc, "point": point} for point, entry in points.items()]
             if not sample["capacitance"]["pass"]:
                 misses.append({"table": "capacitance", "error_pct": sample["capacitance"]["error_pct"]})
             key = f"{config_name(corner)}:liberty:{cell}/{corner.name}/present"

@@ -215,19 +215,28 @@ def make_scale(corner_name, cell, jobs=None):
     anchor_devices = device_tables(anchor, cell)
     used = runner("scale", corner, cell, jobs)
     entries = [(arc_of(arcs, data), data) for data in source["arcs"]]
-    prefixes = [f"{arc.pin}.{arc.related}.{arc.timing_type}.{n}" for n, (arc, _) in enumerate(entries)]
+    grids = [(data["index_1"], data["index_2"][:LIGHT_COLUMNS]) for _, data in entries]
+    groups = arcsmod.groups_of([arc for arc, _ in entries], grids)
+    names = [f"{entries[g[0]][0].related}.{n}" for n, g in enumerate(groups)]
     screenings = [
-        arcsmod.Screening(arc, bench, f"{prefix}.screen", data["index_1"], data["index_2"])
-        for (arc, data), prefix in zip(entries, prefixes)
+        arcsmod.Screening([entries[i][0] for i in group], bench, f"{name}.screen",
+                          entries[group[0]][1]["index_1"], entries[group[0]][1]["index_2"])
+        for group, name in zip(groups, names)
     ]
-    chosen = arcsmod.run_all(used, screenings)
+    winners, screened = {}, {}
+    for found, report in arcsmod.run_all(used, screenings):
+        winners |= found
+        screened |= report
     columns = [
-        arcsmod.Rows(arc, winners, data["index_1"], data["index_2"][:LIGHT_COLUMNS], bench, f"{prefix}.light", rows_in_one=True)
-        for (arc, data), (winners, _), prefix in zip(entries, chosen, prefixes)
+        arcsmod.Rows([entries[i][0] for i in group], winners, *grids[group[0]], bench, f"{name}.light", rows_in_one=True)
+        for group, name in zip(groups, names)
     ]
-    lights = arcsmod.run_all(used, columns)
+    lights = {}
+    for found in arcsmod.run_all(used, columns):
+        lights |= found
     results = []
-    for (arc, data), (winners, screening), light in zip(entries, chosen, lights):
+    for arc, data in entries:
+        light = lights[arc.key]
         index_2 = data["index_2"]
         load = middle_load(index_2) * header.capacitance_unit
         tables, singles, ratios, devices = {}, {}, {}, {}
@@ -252,8 +261,8 @@ def make_scale(corner_name, cell, jobs=None):
         results.append(
             {key: data[key] for key in ("pin", "related_pin", "timing_type", "when", "template", "index_1", "index_2")}
             | {
-                "states": {edge: [s.label() for s in states] for edge, states in winners.items()},
-                "screening": screening,
+                "states": {edge: [s.label() for s in winners[(arc.key, edge)]] for edge in arc.edges},
+                "screening": {k: v for k, v in screened.items() if k.startswith(arc.key + " ")},
                 "light": {kind: light[kind].tolist() for kind in light},
                 "ratio": ratios,
                 "devices": devices,
@@ -364,6 +373,16 @@ def liberty_edits(corner, cell, data):
     return skeleton, library, edits
 
 
+def refinement_misses(cell):
+    """Points of the anchor's tables that refinement could not mend, by arc; a cell with any
+    is left out at every corner, since the scaled tables keep the anchor's grid."""
+    data = read_json(BUILD / "anchor" / f"{cell}.json")
+    return {
+        f"{arc['pin']}/{arc['related_pin']}/{arc['timing_type']}": arc["misses"]
+        for arc in data["arcs"] if arc["misses"]
+    }
+
+
 def make_write(corner_name, cell):
     """Write the cell's library at CORNER, or leave it out when its fixed sample misses."""
     corner = load_corner(corner_name)
@@ -373,9 +392,10 @@ def make_write(corner_name, cell):
     path.parent.mkdir(parents=True, exist_ok=True)
     for stale in (path, omitted):
         stale.unlink(missing_ok=True)
-    if sample["misses"] or not sample["capacitance"]["pass"]:
+    refinement = refinement_misses(cell)
+    if sample["misses"] or refinement or not sample["capacitance"]["pass"]:
         write_json(omitted, {"cell": cell, "corner": corner.name, "misses": sample["misses"],
-                             "capacitance": sample["capacitance"]})
+                             "refinement": refinement, "capacitance": sample["capacitance"]})
         return omitted
     skeleton, library, edits = liberty_edits(corner, cell, data)
     write_library(library, path, source=skeleton, edits=edits)

@@ -27,10 +27,10 @@ SKEWED = {
 }
 SOURCE = re.compile(r"^v(\d+)_(\w+) (\S+) 0 pwl\((.*)\)$")
 DELAY = re.compile(
-    r"^\.meas tran p(\d+)s0d trig v\((\w+)\) val=(\S+) td=\S+ (rise|fall)=1 targ v\((\w+)\) val=(\S+) td=\S+ (rise|fall)=1$"
+    r"^\.meas tran p(\d+)s0d0 trig v\((\w+)\) val=(\S+) td=\S+ (rise|fall)=1 targ v\((\w+)\) val=(\S+) td=\S+ (rise|fall)=1$"
 )
 TRANSITION = re.compile(
-    r"^\.meas tran p(\d+)s0t trig v\((\w+)\) val=(\S+) td=\S+ (rise|fall)=1 targ v\((\w+)\) val=(\S+) td=\S+ (rise|fall)=1$"
+    r"^\.meas tran p(\d+)s0t0 trig v\((\w+)\) val=(\S+) td=\S+ (rise|fall)=1 targ v\((\w+)\) val=(\S+) td=\S+ (rise|fall)=1$"
 )
 
 
@@ -60,8 +60,8 @@ def two_probes(bench):
     clock = arc_state(bench, "Q/CLK/rising_edge", "rise")
     clear = arc_state(bench, "Q/RESET_B/clear", "fall")
     return [
-        Probe("clock", [Segment(clock, Edge("CLK", True, 0.05, "Q", True))], {"Q": 0.002}),
-        Probe("clear", [Segment(clear, Edge("RESET_B", False, 0.4, "Q", False))], {"Q": 0.01}),
+        Probe("clock", [Segment(clock, Edge("CLK", True, 0.05, (("Q", True),)))], {"Q": 0.002}),
+        Probe("clear", [Segment(clear, Edge("RESET_B", False, 0.4, (("Q", False),)))], {"Q": 0.01}),
     ]
 
 
@@ -148,7 +148,7 @@ def test_measures_at_the_library_thresholds(tmp_path, header):
     assert float(falling[2]) == pytest.approx(level["slew_upper_threshold_pct_fall"], rel=1e-6)
     assert float(falling[5]) == pytest.approx(level["slew_lower_threshold_pct_fall"], rel=1e-6)
     for number in (0, 1):
-        names = [f"p{number}s0{tag}" for tag in ("b0", "a0", "b1", "a1", "d", "t")]
+        names = [f"p{number}s0{tag}" for tag in ("b0", "a0", "b1", "a1", "d0", "t0")]
         assert set(names) <= set(deck.measures)
     assert len(deck.measures) == 12
 
@@ -159,28 +159,28 @@ def test_edge_that_does_not_move_the_output_is_refused(tmp_path):
     bench = make_bench(tmp_path)
     held = bench.sequential.state({"CLK": False, "D": False, "RESET_B": True}, (False, True))
     with pytest.raises(BenchError, match="does not move Q as asked"):
-        bench.deck("still", [Probe("still", [Segment(held, Edge("CLK", True, 0.05, "Q", True))])])
+        bench.deck("still", [Probe("still", [Segment(held, Edge("CLK", True, 0.05, (("Q", True),)))])])
 
 
 def test_edge_that_moves_the_output_the_other_way_is_refused(tmp_path):
     bench = make_bench(tmp_path)
     state = arc_state(bench, "Q/CLK/rising_edge", "rise")
     with pytest.raises(BenchError, match="does not move Q as asked"):
-        bench.deck("wrong", [Probe("wrong", [Segment(state, Edge("CLK", True, 0.05, "Q", False))])])
+        bench.deck("wrong", [Probe("wrong", [Segment(state, Edge("CLK", True, 0.05, (("Q", False),)))])])
 
 
 def test_edge_from_the_level_it_goes_to_is_refused(tmp_path):
     bench = make_bench(tmp_path)
     high = bench.sequential.state({"CLK": True, "D": True, "RESET_B": True}, (False, True))
     with pytest.raises(BenchError, match="already at the level"):
-        bench.deck("level", [Probe("level", [Segment(high, Edge("CLK", True, 0.05, "Q", True))])])
+        bench.deck("level", [Probe("level", [Segment(high, Edge("CLK", True, 0.05, (("Q", True),)))])])
 
 
 def test_quiet_edge_that_changes_the_state_is_refused(tmp_path):
     bench = make_bench(tmp_path)
     state = arc_state(bench, "Q/CLK/rising_edge", "rise")
     with pytest.raises(BenchError, match="changes the cell's state"):
-        bench.deck("loud", [Probe("loud", [Segment(state, Edge("CLK", True, 0.05, None, True))])])
+        bench.deck("loud", [Probe("loud", [Segment(state, Edge("CLK", True, 0.05))])])
 
 
 def test_probes_with_different_segment_counts_are_refused(tmp_path):
@@ -210,8 +210,8 @@ def levels(changes=None):
         for slot in (0, 1):
             values[f"p{number}s0b{slot}"] = before[slot]
             values[f"p{number}s0a{slot}"] = after[slot]
-        values[f"p{number}s0d"] = 1e-10 * (number + 1)
-        values[f"p{number}s0t"] = 2e-10 * (number + 1)
+        values[f"p{number}s0d0"] = 1e-10 * (number + 1)
+        values[f"p{number}s0t0"] = 2e-10 * (number + 1)
     return values | (changes or {})
 
 
@@ -223,8 +223,8 @@ def test_read_converts_to_library_units(tmp_path, header, derate):
     values = levels()
     assert set(values) == set(deck.measures)
     found = bench.read(Result(tmp_path, values), context)
-    assert found[("clock", 0)] == (pytest.approx(0.1, rel=1e-12), pytest.approx(0.2 / derate, rel=1e-12))
-    assert found[("clear", 0)] == (pytest.approx(0.2, rel=1e-12), pytest.approx(0.4 / derate, rel=1e-12))
+    assert found[("clock", 0, "Q")] == (pytest.approx(0.1, rel=1e-12), pytest.approx(0.2 / derate, rel=1e-12))
+    assert found[("clear", 0, "Q")] == (pytest.approx(0.2, rel=1e-12), pytest.approx(0.4 / derate, rel=1e-12))
 
 
 @pytest.mark.parametrize("name, rail, sign", [("p0s0b0", 0.0, 1), ("p0s0a0", VDD, -1), ("p1s0a1", VDD, -1)])
@@ -286,13 +286,13 @@ def test_clock_to_q_against_a_deck_written_by_hand(tmp_path):
     assert header.input_threshold(True) == header.output_threshold(True) == 0.5
     slew = bench.fast_slew
     state = arc_state(bench, "Q/CLK/rising_edge", "rise")
-    probe = Probe("clock", [Segment(state, Edge("CLK", True, slew, "Q", True))], {"Q": 0.001})
+    probe = Probe("clock", [Segment(state, Edge("CLK", True, slew, (("Q", True),)))], {"Q": 0.001})
     deck, context = bench.deck("bench", [probe])
     top = 3e-9 + slew * 1e-9 / 0.6
     hand = Deck("hand", HAND_DECK.format(spice=kit.stdcell_spice(), top=top), ["delay", "transition", "low", "high"])
     runner = Runner(tmp_path / "runs", jobs=2)
     measured, direct = runner.run([deck, hand])
     assert direct["low"] < 0.02 * VDD and direct["high"] > 0.98 * VDD
-    delay, transition = bench.read(measured, context)[("clock", 0)]
+    delay, transition = bench.read(measured, context)[("clock", 0, "Q")]
     assert delay == pytest.approx(direct["delay"] / 1e-9, rel=0.05)
     assert transition == pytest.approx(direct["transition"] / 1e-9, rel=0.05)

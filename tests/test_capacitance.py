@@ -59,8 +59,8 @@ def test_probes_rise_then_fall():
     assert len(probes) == 4
     for probe in probes:
         rise, fall = probe.segments
-        assert (rise.edge.pin, rise.edge.rise, rise.edge.output) == ("CLK", True, None)
-        assert (fall.edge.pin, fall.edge.rise, fall.edge.output) == ("CLK", False, None)
+        assert (rise.edge.pin, rise.edge.rise, rise.edge.outputs) == ("CLK", True, ())
+        assert (fall.edge.pin, fall.edge.rise, fall.edge.outputs) == ("CLK", False, ())
         assert dict(rise.target.inputs)["CLK"] is False and dict(fall.target.inputs)["CLK"] is True
         assert rise.target.stored == fall.target.stored
         assert probe.loads == {}

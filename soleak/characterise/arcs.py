@@ -15,6 +15,9 @@ KINDS = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_t
 REFINE_PCT = 2.5
 REFINE_PS = 1.0
 ADDED_LIMIT = 2
+# points simulated beyond the kit grid's midpoints are held to the accuracy bound
+BOUND_PCT = 5.0
+BOUND_PS = 2.0
 
 
 class ArcError(SoleakError):
@@ -96,44 +99,70 @@ def corners_of(index_1, index_2):
     return [(index_1[0], index_2[0]), (index_1[0], index_2[-1]), (index_1[-1], index_2[0]), (index_1[-1], index_2[-1])]
 
 
-class Screening:
-    """One transient that holds every side state of ARC's edges at each of the four grid corners.
-    The states slowest at one or more corners are characterised."""
+def outputs_moved(sequential, state, related):
+    """The outputs that one change of RELATED moves from STATE, with their direction."""
+    before = dict(state.inputs)
+    after = before | {related: not before[related]}
+    stored = tuple(v for _, v in state.stored)
+    old = sequential.outputs(before, stored)
+    new = sequential.outputs(after, sequential.next_stored(before, after, stored))
+    return tuple((pin, new[pin]) for pin in sorted(old) if old[pin] != new[pin])
 
-    def __init__(self, arc, bench, name, index_1=None, index_2=None):
-        index_1 = arc.index_1 if index_1 is None else index_1
-        index_2 = arc.index_2 if index_2 is None else index_2
-        self.arc, self.bench = arc, bench
-        self.winners, self.screened, probes = {}, {}, []
-        for edge in arc.edges:
-            states = arc.states(bench.sequential, edge)
-            if len(states) == 1:
-                self.winners[edge] = states
-                continue
-            for number, state in enumerate(states):
-                for corner, (slew, load) in enumerate(corners_of(index_1, index_2)):
-                    probes.append(
-                        Probe(f"{edge}/{number}/{corner}", [Segment(state, _edge(arc, edge, state, slew))], bench.loads(load))
-                    )
-            self.screened[edge] = states
+
+def edge_from(sequential, state, related, slew):
+    """The change of RELATED from STATE at SLEW, measuring every output it moves."""
+    level = dict(state.inputs)[related]
+    return Edge(related, not level, slew, outputs_moved(sequential, state, related))
+
+
+def groups_of(arcs, grids):
+    """Arcs that one stimulus serves, by position: the same related pin and the same grid.
+    Every output is loaded alike, so one instance measures each output that an edge moves."""
+    found = {}
+    for number, (arc, (slews, loads)) in enumerate(zip(arcs, grids)):
+        found.setdefault((arc.related, tuple(slews), tuple(loads)), []).append(number)
+    return list(found.values())
+
+
+class Screening:
+    """One transient that holds every side state of the ARCS' edges at each of the four grid
+    corners. The states slowest at one or more corners are characterised."""
+
+    def __init__(self, arcs, bench, name, index_1, index_2):
+        self.arcs, self.bench = arcs, bench
+        self.winners, self.screened, self.states, probes = {}, {}, [], []
+        for arc in arcs:
+            for edge in arc.edges:
+                states = arc.states(bench.sequential, edge)
+                if len(states) == 1:
+                    self.winners[(arc.key, edge)] = states
+                    continue
+                self.screened[(arc.key, edge)] = states
+                self.states += [state for state in states if state not in self.states]
+        for number, state in enumerate(self.states):
+            for corner, (slew, load) in enumerate(corners_of(index_1, index_2)):
+                edge = edge_from(bench.sequential, state, arcs[0].related, slew)
+                probes.append(Probe(f"{number}/{corner}", [Segment(state, edge)], bench.loads(load)))
         self.decks, self.context = [], None
         if probes:
             deck, self.context = bench.deck(name, probes)
             self.decks = [deck]
 
     def read(self, results):
-        """The slowest states by edge, and the screened delays by state label."""
+        """The slowest states by (arc key, edge), and the screened delays by state label."""
         report = {}
         if not self.decks:
             return self.winners, report
         values = self.bench.read(results[0], self.context)
-        for edge, states in self.screened.items():
+        by_arc = {arc.key: arc for arc in self.arcs}
+        for (key, edge), states in self.screened.items():
+            pin = by_arc[key].pin
             delays = {
-                state: [values[(f"{edge}/{n}/{c}", 0)][0] for c in range(4)]
-                for n, state in enumerate(states)
+                state: [values[(f"{self.states.index(state)}/{c}", 0, pin)][0] for c in range(4)]
+                for state in states
             }
-            self.winners[edge] = slowest_states(states, delays)
-            report[edge] = {state.label(): delays[state] for state in states}
+            self.winners[(key, edge)] = slowest_states(states, delays)
+            report[f"{key} {edge}"] = {state.label(): delays[state] for state in states}
         return self.winners, report
 
 
@@ -148,35 +177,24 @@ def slowest_states(states, delays):
     return found
 
 
-def _edge(arc, edge, state, slew):
-    level = dict(state.inputs)[arc.related]
-    return Edge(arc.related, not level, slew, arc.pin, edge == "rise")
-
-
 class Rows:
-    """Tables over SLEWS by LOADS: one deck a slew with one instance a load and state set, or
-    one deck for all with ROWS_IN_ONE. Where an edge has several slowest states, each point
-    takes the slowest of them."""
+    """Tables of the ARCS over SLEWS by LOADS: one deck a slew (or one for all, with
+    ROWS_IN_ONE) with one instance a load, whose segments visit every slowest state of every
+    arc and edge in turn. Where an edge has several slowest states, each point takes the
+    slowest of them."""
 
-    def __init__(self, arc, winners, slews, loads, bench, prefix, rows_in_one=False):
-        self.arc, self.bench, self.prefix = arc, bench, prefix
+    def __init__(self, arcs, winners, slews, loads, bench, prefix, rows_in_one=False):
+        self.arcs, self.winners, self.bench, self.prefix = arcs, winners, bench, prefix
         self.shape = (len(slews), len(loads))
-        sets = max(len(states) for states in winners.values())
+        self.states = []
+        for arc in arcs:
+            for edge in arc.edges:
+                self.states += [s for s in winners[(arc.key, edge)] if s not in self.states]
+        related = arcs[0].related
 
         def probes_of(row, slew):
-            return [
-                Probe(
-                    f"{row}/{column}/{choice}",
-                    [
-                        Segment(state, _edge(arc, edge, state, slew))
-                        for edge in arc.edges
-                        for state in [winners[edge][min(choice, len(winners[edge]) - 1)]]
-                    ],
-                    bench.loads(load),
-                )
-                for column, load in enumerate(loads)
-                for choice in range(sets)
-            ]
+            segments = [Segment(state, edge_from(bench.sequential, state, related, slew)) for state in self.states]
+            return [Probe(f"{row}/{column}", segments, bench.loads(load)) for column, load in enumerate(loads)]
 
         groups = [list(enumerate(slews))] if rows_in_one else [[(row, slew)] for row, slew in enumerate(slews)]
         self.decks, self.contexts = [], []
@@ -188,18 +206,29 @@ class Rows:
             self.contexts.append(context)
 
     def read(self, results):
-        tables = {kind: np.full(self.shape, -np.inf) for kind in self.arc.kinds}
+        """Tables by arc key and kind."""
+        values = {}
         for result, context in zip(results, self.contexts):
-            for (label, segment), (delay, transition) in self.bench.read(result, context).items():
-                row, column, _ = (int(part) for part in label.split("/"))
-                delay_kind, transition_kind = KINDS[self.arc.edges[segment]]
-                for kind, value in ((delay_kind, delay), (transition_kind, transition)):
-                    if kind in tables:
-                        tables[kind][row, column] = max(tables[kind][row, column], value)
-        for kind, table in tables.items():
-            if not np.all(np.isfinite(table)):
-                raise ArcError(f"{self.prefix}: {kind} has points no run measured")
-        return {kind: np.vectorize(round5)(table) for kind, table in tables.items()}
+            values |= self.bench.read(result, context)
+        found = {}
+        for arc in self.arcs:
+            tables = {}
+            for edge in arc.edges:
+                segments = [self.states.index(s) for s in self.winners[(arc.key, edge)]]
+                for slot, kind in enumerate(KINDS[edge]):
+                    if kind not in arc.kinds:
+                        continue
+                    table = np.full(self.shape, -np.inf)
+                    for row in range(self.shape[0]):
+                        for column in range(self.shape[1]):
+                            for segment in segments:
+                                value = values[(f"{row}/{column}", segment, arc.pin)][slot]
+                                table[row, column] = max(table[row, column], value)
+                    if not np.all(np.isfinite(table)):
+                        raise ArcError(f"{self.prefix}: {kind} of {arc.key} has points no run measured")
+                    tables[kind] = np.vectorize(round5)(table)
+            found[arc.key] = tables
+        return found
 
 
 def run_all(runner, jobs):
@@ -330,9 +359,9 @@ class Refiner:
                 number = len(self.added["index_1"]) + len(self.added["index_2"])
                 name = f"{self.prefix}.more{number}"
                 if axis == "index_1":
-                    job = Rows(self.arc, self.winners, needed, self.loads, self.bench, name)
+                    job = Rows([self.arc], self.winners, needed, self.loads, self.bench, name)
                 else:
-                    job = Rows(self.arc, self.winners, self.slews, needed, self.bench, name)
+                    job = Rows([self.arc], self.winners, self.slews, needed, self.bench, name)
                 self.pending = (axis, needed)
                 return job
 
@@ -350,8 +379,28 @@ class Refiner:
             self.loads = [loads[i] for i in order]
             self.tables = {k: np.hstack([self.tables[k], tables[k]])[:, order] for k in self.tables}
 
+    def misses(self):
+        """Kit-grid midpoints that miss the refinement limit, and other simulated points that
+        miss the accuracy bound, after the last added point."""
+        first_slews, first_loads = set(dense(self.arc.index_1)), set(dense(self.arc.index_2))
+        found, over = {}, {}
+        for (r, c), (ratio, kind, predicted, simulated) in sorted(self.errors.items()):
+            slew, load = self.slews[r], self.loads[c]
+            entry = {"ratio": ratio, "table": kind, "interpolated": predicted, "simulated": simulated}
+            if slew in first_slews and load in first_loads:
+                if ratio > 1:
+                    found[f"{slew:g},{load:g}"] = entry
+                continue
+            bound = max(BOUND_PCT / 100 * abs(simulated), BOUND_PS * self.picosecond)
+            if abs(predicted - simulated) > bound:
+                found[f"{slew:g},{load:g}"] = entry
+            elif ratio > 1:
+                over[f"{slew:g},{load:g}"] = entry
+        return found, over
+
     def result(self):
         rows, columns = self._positions()
+        misses, over = self.misses()
         return {
             "index_1": self.grid["index_1"],
             "index_2": self.grid["index_2"],
@@ -359,7 +408,8 @@ class Refiner:
             "dense": {"index_1": self.slews, "index_2": self.loads,
                       "tables": {k: t.tolist() for k, t in self.tables.items()}},
             "added": self.added,
-            "misses": misses_of(self.slews, self.loads, self.errors),
+            "misses": misses,
+            "over_refinement_limit": over,
         }
 
 
@@ -370,22 +420,32 @@ class _Job:
         self.refiner, self.rows, self.decks = refiner, rows, rows.decks
 
     def read(self, results):
-        self.refiner.absorb(self.rows.read(results))
+        self.refiner.absorb(self.rows.read(results)[self.refiner.arc.key])
 
 
 def characterise(arcs, bench, runner, prefixes, picosecond):
     """Screening, rows over the dense grid and refinement of every arc; a dict each for JSON."""
-    screenings = [Screening(arc, bench, f"{prefix}.screen") for arc, prefix in zip(arcs, prefixes)]
-    chosen = run_all(runner, screenings)
-    grids = [(dense(arc.index_1), dense(arc.index_2)) for arc in arcs]
-    rows = [
-        Rows(arc, winners, slews, loads, bench, prefix)
-        for arc, (winners, _), (slews, loads), prefix in zip(arcs, chosen, grids, prefixes)
+    grids = [(arc.index_1, arc.index_2) for arc in arcs]
+    groups = groups_of(arcs, grids)
+    names = [f"{arcs[g[0]].related}.{n}" for n, g in enumerate(groups)]
+    screenings = [
+        Screening([arcs[i] for i in group], bench, f"{name}.screen", *grids[group[0]])
+        for group, name in zip(groups, names)
     ]
-    measured = run_all(runner, rows)
+    winners, screened = {}, {}
+    for found, report in run_all(runner, screenings):
+        winners |= found
+        screened |= report
+    rows = [
+        Rows([arcs[i] for i in group], winners, dense(grids[group[0]][0]), dense(grids[group[0]][1]), bench, name)
+        for group, name in zip(groups, names)
+    ]
+    tables = {}
+    for found in run_all(runner, rows):
+        tables |= found
     refiners = [
-        Refiner(arc, winners, slews, loads, tables, bench, prefix, picosecond)
-        for arc, (winners, _), (slews, loads), tables, prefix in zip(arcs, chosen, grids, measured, prefixes)
+        Refiner(arc, winners, dense(arc.index_1), dense(arc.index_2), tables[arc.key], bench, prefix, picosecond)
+        for arc, prefix in zip(arcs, prefixes)
     ]
     while True:
         jobs = [_Job(r, job) for r in refiners for job in [r.next_job()] if job is not None]
@@ -399,8 +459,8 @@ def characterise(arcs, bench, runner, prefixes, picosecond):
             "timing_type": arc.timing_type,
             "when": arc.when,
             "template": arc.template,
-            "states": {edge: [state.label() for state in states] for edge, states in winners.items()},
-            "screening": screening,
+            "states": {edge: [state.label() for state in winners[(arc.key, edge)]] for edge in arc.edges},
+            "screening": {k: v for k, v in screened.items() if k.startswith(arc.key + " ")},
         } | refiner.result()
-        for arc, (winners, screening), refiner in zip(arcs, chosen, refiners)
+        for arc, refiner in zip(arcs, refiners)
     ]

@@ -15,13 +15,13 @@ class BenchError(SoleakError):
 
 @dataclass(frozen=True)
 class Edge:
-    """A measured change of input PIN and the output change it must cause."""
+    """A measured change of input PIN and the output changes it must cause, as (output pin,
+    rises) pairs; with no outputs, nothing stored and no output may change."""
 
     pin: str
     rise: bool
     slew: float
-    output: str
-    output_rise: bool
+    outputs: tuple = ()
 
 
 @dataclass(frozen=True)
@@ -94,11 +94,12 @@ class Bench:
             new_stored = self.sequential.next_stored(before, after, stored_values)
             expect_before = self.sequential.outputs(before, stored_values)
             expect_after = self.sequential.outputs(after, new_stored)
-            if edge.output is None:
+            if not edge.outputs:
                 if expect_before != expect_after or new_stored != stored_values:
                     raise BenchError(f"{probe.label}: the edge of {edge.pin} changes the cell's state")
-            elif expect_before[edge.output] == expect_after[edge.output] or expect_after[edge.output] != edge.output_rise:
-                raise BenchError(f"{probe.label}: the edge of {edge.pin} does not move {edge.output} as asked")
+            for output, rises in edge.outputs:
+                if expect_before[output] == expect_after[output] or expect_after[output] != rises:
+                    raise BenchError(f"{probe.label}: the edge of {edge.pin} does not move {output} as asked")
             plans.append((steps, before, after, expect_before, expect_after))
             inputs = after
             beliefs = [new_stored]
@@ -200,34 +201,36 @@ class Bench:
                 names += [f"{prefix}b{slot}", f"{prefix}a{slot}"]
             if not segment.measure:
                 continue
-            if edge.output is None:
+            if not edge.outputs:
                 lines.append(
                     f".meas tran {prefix}q integ i(v{number}_{edge.pin.lower()}) from={start:.9g} to={end:.9g}"
                 )
                 names.append(f"{prefix}q")
                 continue
             source = f"p{number}_{edge.pin}".lower()
-            node = f"p{number}_{edge.output}".lower()
             into = "rise" if edge.rise else "fall"
-            out = "rise" if edge.output_rise else "fall"
             vin = self.header.input_threshold(edge.rise) * vdd
-            vout = self.header.output_threshold(edge.output_rise) * vdd
-            lower, upper = (x * vdd for x in self.header.slew_thresholds(edge.output_rise))
-            first, second = (lower, upper) if edge.output_rise else (upper, lower)
-            lines.append(
-                f".meas tran {prefix}d trig v({source}) val={vin:.6g} td={start:.9g} {into}=1 "
-                f"targ v({node}) val={vout:.6g} td={start:.9g} {out}=1"
-            )
-            lines.append(
-                f".meas tran {prefix}t trig v({node}) val={first:.6g} td={start:.9g} {out}=1 "
-                f"targ v({node}) val={second:.6g} td={start:.9g} {out}=1"
-            )
-            names += [f"{prefix}d", f"{prefix}t"]
+            for slot, (output, rises) in enumerate(edge.outputs):
+                node = f"p{number}_{output}".lower()
+                out = "rise" if rises else "fall"
+                vout = self.header.output_threshold(rises) * vdd
+                lower, upper = (x * vdd for x in self.header.slew_thresholds(rises))
+                first, second = (lower, upper) if rises else (upper, lower)
+                lines.append(
+                    f".meas tran {prefix}d{slot} trig v({source}) val={vin:.6g} td={start:.9g} {into}=1 "
+                    f"targ v({node}) val={vout:.6g} td={start:.9g} {out}=1"
+                )
+                lines.append(
+                    f".meas tran {prefix}t{slot} trig v({node}) val={first:.6g} td={start:.9g} {out}=1 "
+                    f"targ v({node}) val={second:.6g} td={start:.9g} {out}=1"
+                )
+                names += [f"{prefix}d{slot}", f"{prefix}t{slot}"]
         return lines, names
 
     def read(self, result, context):
-        """Delays and transitions by (probe label, segment), in library time units, after the
-        output levels before and after every edge have been checked."""
+        """Delays and transitions by (probe label, segment, output), in library time units, and
+        charges by (probe label, segment), after the output levels before and after every edge
+        have been checked."""
         probes, plans, _ = context
         vdd = self.corner.vdd
         outputs = sorted(self.sequential.functions)
@@ -245,10 +248,12 @@ class Bench:
                                 f"{result.folder}: probe {probe.label}, {pin} is {level:.4g} V {moment} "
                                 f"edge {index + 1}, expected {rail:g} V"
                             )
-                if segment.measure and segment.edge.output is None:
+                if not segment.measure:
+                    continue
+                if not segment.edge.outputs:
                     values[(probe.label, index)] = result[f"{prefix}q"]
-                elif segment.measure:
-                    delay = result[f"{prefix}d"] / unit
-                    transition = result[f"{prefix}t"] / unit / self.header.slew_derate
-                    values[(probe.label, index)] = (delay, transition)
+                for slot, (output, _) in enumerate(segment.edge.outputs):
+                    delay = result[f"{prefix}d{slot}"] / unit
+                    transition = result[f"{prefix}t{slot}"] / unit / self.header.slew_derate
+                    values[(probe.label, index, output)] = (delay, transition)
         return values

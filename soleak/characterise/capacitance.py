@@ -40,8 +40,8 @@ def probes_for(sequential, pin, slew):
             Probe(
                 f"{pin}/{number}",
                 [
-                    Segment(state, Edge(pin, True, slew, None, True)),
-                    Segment(raised, Edge(pin, False, slew, None, False)),
+                    Segment(state, Edge(pin, True, slew)),
+                    Segment(raised, Edge(pin, False, slew)),
                 ],
             )
         )

@@ -4,7 +4,7 @@ import numpy as np
 
 from soleak import SoleakError
 from soleak.characterise import capacitance
-from soleak.characterise.arcs import KINDS, _edge, run_all
+from soleak.characterise.arcs import KINDS, edge_from, run_all
 from soleak.characterise.bench import Probe, Segment
 from soleak.characterise.interpolate import bilinear
 from soleak.liberty.model import round5
@@ -61,7 +61,7 @@ class DirectRuns:
     file; read() gives the slowest delay and transition by (edge, slew, load)."""
 
     def __init__(self, arc, sample, bench, kit_netlist, prefix):
-        self.bench = bench
+        self.bench, self.pin = bench, arc.pin
         by_slew = {}
         for _, slew, load in sample:
             loads = by_slew.setdefault(slew, [])
@@ -70,7 +70,8 @@ class DirectRuns:
         self.decks, self.contexts, self.keys = [], [], []
         for number, (slew, loads) in enumerate(sorted(by_slew.items())):
             probes = [
-                Probe(f"{edge}/{state_number}/{column}", [Segment(state, _edge(arc, edge, state, slew))], bench.loads(load))
+                Probe(f"{edge}/{state_number}/{column}",
+                      [Segment(state, edge_from(bench.sequential, state, arc.related, slew))], bench.loads(load))
                 for edge in arc.edges
                 for state_number, state in enumerate(arc.states(bench.sequential, edge))
                 for column, load in enumerate(loads)
@@ -83,7 +84,9 @@ class DirectRuns:
     def read(self, results):
         found = {}
         for result, context, (slew, loads) in zip(results, self.contexts, self.keys):
-            for (label, _), (delay, transition) in self.bench.read(result, context).items():
+            for (label, _, pin), (delay, transition) in self.bench.read(result, context).items():
+                if pin != self.pin:
+                    continue
                 edge, _, column = label.split("/")
                 point = (edge, slew, loads[int(column)])
                 old = found.get(point, (-np.inf, -np.inf))
