@@ -58,7 +58,7 @@ The build runs these steps for each cell. Each reads and writes files under ``bu
      - all of the above, ``signoff/pending``, ``budget.toml``
      - the own gates' verdicts
 
-Each ngspice run has its own folder under ``build/runs/CORNER/CELL/STEP/``, with the deck, a copy of the kit's ``.spiceinit``, the cell's netlist where the deck reads it, and the log. A folder whose deck and files are unchanged is reused. Runs are single-threaded and are started by a pool of ``-j`` workers. A non-zero exit, an ngspice error line, a failed, missing or non-finite measure, or an output off its expected rail raises an error that names the folder. The runner prefix ``SOLEAK_RUNNER`` sends each run through a site's batch system.
+Each ngspice run has its own folder under ``build/runs/CORNER/CELL/STEP/``, with the deck, a copy of the kit's ``.spiceinit``, the cell's netlist where the deck reads it, and the log. A folder is reused when its deck, its files, the kit's SPICE, model, OSDI and ``.spiceinit`` files and the ngspice version are all unchanged. Runs are single-threaded and are started by a pool of ``-j`` workers. A non-zero exit, an ngspice error line, a failed, missing or non-finite measure, or an output off its expected rail raises an error that names the folder. The runner prefix ``SOLEAK_RUNNER`` sends each run through a site's batch system.
 
 Corners
 -------
@@ -90,16 +90,19 @@ Characterisation at the anchor
 Every timing group of the cell whose timing_type is combinational (or absent), rising_edge, falling_edge, clear or preset gets own tables for each of cell_rise, cell_fall, rise_transition and fall_transition that the kit's group holds. Delay runs from the input crossing input_threshold_pct to the output crossing output_threshold_pct. Transition runs between slew_lower_threshold_pct and slew_upper_threshold_pct and is divided by slew_derate_from_library. The input is a straight ramp whose threshold-to-threshold time is the index value times slew_derate_from_library. All thresholds and units are read from the kit's header.
 
 States and sequences
-  A state is an assignment of the input pins and the stored variables of the cell's ff or latch group. The planner reads the group (clocked_on, next_state, enable, data_in, clear, preset, clear_preset_var) and searches, one input change a step, for the shortest sequence that reaches the wanted state from whatever stored value power-up leaves. Each step lasts a settle time of six solver t50 of the slowest output device at its largest load. Before and after each measured edge every output must lie within 2% of the rail that the function gives, or the run fails. No state is set by ``.ic``.
+  A state is an assignment of the input pins and the stored variables of the cell's ff or latch group. The planner reads the group (clocked_on, next_state, enable, data_in, clear, preset, clear_preset_var) and searches, one input change a step, for the shortest sequence that reaches the wanted state from whatever stored value power-up leaves. Each step lasts a settle time of six solver t50 of the slowest output device at its largest load, counted from the end of its input ramp. Before and after each measured edge every output must lie within 2% of the rail that the function gives, or the run fails. No state is set by ``.ic``.
 
 Timing groups and side states
   For each edge of a timing group the planner lists every state from which one change of the related pin moves the output that way. For clear and preset groups the timing type names the output's change: the preset group of Q_N comes from the ff's clear. Where a group allows several such states, one screening transient holds one instance for every state at each of the four corners of the grid. Every state that is slowest at one or more of the four corners is characterised over the grid, and each point of the table takes the slowest of them. On sg13g2_dfrbp_2 the clear of Q is slowest with CLK low at the fastest slew and with CLK high at the slowest slew, so both are characterised (design review R10).
 
+Loads and stimuli
+  Every output of an instance carries the table's load. The timing groups that share a related pin and a grid are measured together: each instance visits every slowest state of every such group in turn, and at each edge the delay and transition of every output that the edge moves are measured. On sg13g2_dfrbp_2 one stimulus serves the rising_edge groups of Q and Q_N, and another the clear group of Q and the preset group of Q_N (design review R11).
+
 Grid and refinement
-  The grid starts from the kit's index_1 and index_2 for the group. One deck a slew holds one instance a load, with the other output unloaded, and gives a whole row. The rows cover the grid and the midpoint of every interval in both axes, which gives every midpoint and every centre. Where bilinear interpolation of the grid misses a simulated midpoint by more than 2.5% or 1 ps, that midpoint is added to its axis, up to two added points an axis. A line is chosen first by its misses on the other axis's grid lines, which only it can mend. A table that still misses is left out with its cell.
+  The grid starts from the kit's index_1 and index_2 for the group. One deck a slew holds one instance a load and gives a whole row. The rows cover the grid and the midpoint of every interval in both axes, which gives every midpoint and every centre. Where bilinear interpolation of the grid misses a simulated midpoint by more than 2.5% or 1 ps, that midpoint is added to its axis, up to two added points an axis. A line is chosen first by its misses on the other axis's grid lines, which only it can mend. When a point is added, the midpoints of the two intervals it makes are simulated too, at every simulated point of the other axis, so that every interval of the written grid has its midpoint checked (design review R13). A table is left out with its cell where a midpoint of the kit's grid still misses the refinement limit, or where any other simulated point misses the accuracy bound of 5% or 2 ps.
 
 Pin capacitance
-  The capacitance of an input pin is the charge drawn from its source over the swing, for a rising and a falling ramp at the middle slew. The held states are those in which the pin's rise and fall change no stored value and no output. The written capacitance is the largest over states and both edges. It is measured at every corner and written to that corner's library.
+  The capacitance of an input pin is the charge drawn from its source over the swing, for a rising and a falling ramp at the middle slew of the kit's grid. The held states are those in which the pin's rise and fall change no stored value and no output. rise_capacitance and fall_capacitance are the largest over the held states, rise_capacitance_range and fall_capacitance_range run from the least to the largest, and capacitance is the larger of the two edges. They replace the kit's figures as declared edits. Capacitance is measured at every corner and written to that corner's library.
 
 Switching resistance and the solver
 -----------------------------------
@@ -109,7 +112,7 @@ For each output pin and edge the output device is the transistor between the pin
 Scaling to a target corner
 --------------------------
 
-The ratio of a table is t50 at the target over t50 at the anchor of the table's output device at the table's middle load. At the target, a screening transient picks the slowest states as at the anchor, and one transient a timing group measures the two lightest-load columns for every slew of the anchor's grid and every edge. Each heavier column is
+The ratio of a delay table is t50 at the target over t50 at the anchor of the table's output device at the table's middle load. The ratio of a transition table is the solver's time between the slew thresholds at the target over that at the anchor, since the output device's transition and its t50 scale differently (design review H7). At the target, a screening transient picks the slowest states as at the anchor, and one transient a timing group measures the two lightest-load columns for every slew of the anchor's grid and every edge. Each heavier column is
 
     target[i][j] = target[i][1] + ratio * (anchor[i][j] - anchor[i][1])
 
@@ -132,13 +135,13 @@ The own checks simulate the kit's SPICE file directly, never the project's copie
    * - the solver against an ngspice transient at each table's middle load
      - 5% or 2 ps
      - ``soleak check``
-   * - one pin's capacitance a corner against a second simulation of the kit's SPICE file
+   * - every pin's capacitance, rise and fall capacitance and their ranges at every corner, against a second simulation of the kit's SPICE file
      - 5%
      - ``soleak check``
    * - each written cell library
      - under 50 KB
      - ``soleak write``, ``soleak check``
-   * - transients of each kind of work
+   * - transients and instance-microseconds (instances times simulated time) of each kind of work
      - ``budget.toml``
      - ``soleak check``
    * - delays, transitions, capacitance against fresh ngspice runs
@@ -150,7 +153,9 @@ The own checks simulate the kit's SPICE file directly, never the project's copie
 
 The fixed sample of a table is its four grid corners, its centre and the two slowest-slew midpoints (the middle of the first and of the last load interval at the slowest slew). Every class of timing group is held to 5% or 2 ps at every corner, the scaled ones included; no bound is widened where a model misses.
 
-The build counts its transients, reused folders included, and ``soleak check`` compares the sums with ``budget.toml``. There is no reduced CI set: a cell that CI cannot build and sign off within 60 minutes is left out of the release and stands on ``signoff/pending`` by name.
+A cell that is left out stands on ``signoff/pending`` under sign-off's key ``NAME:liberty:CELL/CORNER/present``, and its row must give the measured error that ``soleak check`` finds. A row for a cell that no longer misses fails the check.
+
+The build counts its transients and instance-microseconds, reused folders included, and ``soleak check`` compares the sums with ``budget.toml``. A transient's cost follows its instance-microseconds: on this machine a cell deck took 30 to 50 s of one core for each. Sign-off's fault entry pull_down_doubled characterises the anchor once more in its copy of the project, which CI's wall time includes. There is no reduced CI set: a cell that CI cannot build and sign off within 60 minutes is left out of the release and stands on ``signoff/pending`` by name.
 
 Faults
 ------
@@ -175,4 +180,4 @@ Not built yet
 
 These parts of the design stand on ``signoff/pending`` under the project's own ``unbuilt:`` keys: the other five cells of the CI set, the validation corners typ_1p50V_25C and slow_1p08V_125C, leakage, constraints, internal power, the timed path and its formats, the device report of every flavour, the solver check at the smallest and largest loads, and the three leakage faults.
 
-Leakage, when built, follows one more rule (design review P1). In each direct run the node voltages reached by the sequence are taken as nodesets for a DC operating point, the run confirms that the state held, and the session's leakage is compared with that DC power. A transient window of tens of nanoseconds is not a settled state: on sg13g2_dfrbp_2 at typ_1p20V_25C the state !CLK&!D&RESET_B with IQ low drew 805 pW averaged from 25 to 36 ns and 563 pW from 15 to 20 us.
+Leakage, when built, follows one more rule (design review P1 and H4). In the session and in each direct run the node voltages reached by the sequence are taken as nodesets for a DC operating point, the run confirms that the state held, and leakage is read at that operating point. The transient only reaches and confirms the state. A transient window of tens of nanoseconds is not a settled state: on sg13g2_dfrbp_2 at typ_1p20V_25C the state !CLK&!D&RESET_B with IQ low drew 805 pW averaged from 25 to 36 ns and 563 pW from 15 to 20 us.

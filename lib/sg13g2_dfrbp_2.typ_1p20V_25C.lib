@@ -216,59 +216,55 @@ library (soleak_sg13g2_stdcell_typ_1p20V_25C) {
         timing_sense : non_unate;
         timing_type : rising_edge;
         cell_rise (TIMING_DELAY_7x7ds1) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.2517, 0.3294, 0.6408, 1.263, 2.5074");
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0239, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.22102, 0.26055, 0.29266, 0.33586, 0.40712, 0.52599, 0.72443, 1.0549", \
-            "0.2541, 0.29363, 0.32575, 0.36894, 0.4402, 0.55908, 0.75752, 1.0879", \
-            "0.28096, 0.32047, 0.35258, 0.39577, 0.46704, 0.58593, 0.78436, 1.1147", \
-            "0.30253, 0.34205, 0.37413, 0.41735, 0.48852, 0.60764, 0.80579, 1.1364", \
-            "0.32089, 0.36044, 0.39255, 0.43574, 0.507, 0.62588, 0.82432, 1.1547", \
-            "0.37737, 0.41692, 0.44902, 0.49222, 0.5634, 0.68249, 0.88076, 1.2111", \
-            "0.45722, 0.4968, 0.52889, 0.57208, 0.64331, 0.76231, 0.96062, 1.2912", \
-            "0.57021, 0.60994, 0.64204, 0.68517, 0.75647, 0.87545, 1.0738, 1.404" \
+            "0.22013, 0.24516, 0.27433, 0.31623, 0.38662, 0.50512, 0.70303, 1.0331", \
+            "0.25317, 0.2782, 0.30735, 0.34925, 0.41964, 0.53814, 0.73605, 1.0662", \
+            "0.28005, 0.30509, 0.33429, 0.37616, 0.44654, 0.56504, 0.76295, 1.0931", \
+            "0.31988, 0.34492, 0.37412, 0.416, 0.48637, 0.60486, 0.80276, 1.1329", \
+            "0.37639, 0.40149, 0.43066, 0.47253, 0.54288, 0.66136, 0.85929, 1.1894", \
+            "0.45622, 0.48123, 0.51035, 0.55216, 0.62249, 0.74098, 0.93887, 1.269", \
+            "0.56913, 0.59319, 0.62199, 0.66367, 0.73393, 0.85232, 1.0502, 1.3803" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.2517, 0.3294, 0.6408, 1.263, 2.5074");
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0239, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.02071, 0.059309, 0.10313, 0.1651, 0.26739, 0.44135, 0.72901, 1.2082", \
-            "0.020719, 0.05932, 0.10312, 0.1651, 0.26733, 0.44137, 0.7289, 1.2081", \
-            "0.020607, 0.05932, 0.10312, 0.1651, 0.26736, 0.44139, 0.72876, 1.208", \
-            "0.020762, 0.059098, 0.10311, 0.16494, 0.26808, 0.44035, 0.73005, 1.2086", \
-            "0.020747, 0.059319, 0.10313, 0.1651, 0.26739, 0.44135, 0.729, 1.2082", \
-            "0.020751, 0.059322, 0.10314, 0.16488, 0.26811, 0.44087, 0.72925, 1.2081", \
-            "0.02086, 0.059341, 0.10319, 0.1651, 0.26779, 0.44098, 0.72998, 1.2086", \
-            "0.021274, 0.05959, 0.1031, 0.16506, 0.26779, 0.44142, 0.72804, 1.2072" \
+            "0.021123, 0.059824, 0.10327, 0.16462, 0.26747, 0.43993, 0.72746, 1.2072", \
+            "0.020894, 0.059846, 0.10326, 0.16462, 0.26747, 0.43993, 0.72747, 1.2072", \
+            "0.02098, 0.059868, 0.10326, 0.16462, 0.26747, 0.43993, 0.72747, 1.2072", \
+            "0.021149, 0.059689, 0.10308, 0.16473, 0.26732, 0.43985, 0.72759, 1.2071", \
+            "0.02123, 0.05982, 0.10316, 0.16471, 0.26745, 0.43978, 0.72756, 1.2069", \
+            "0.021355, 0.05993, 0.10328, 0.16461, 0.26747, 0.43995, 0.72748, 1.2073", \
+            "0.021816, 0.060217, 0.10338, 0.16474, 0.26748, 0.43985, 0.72749, 1.207" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.2517, 0.3294, 0.6408, 1.263, 2.5074");
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0239, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.18783, 0.22265, 0.24913, 0.28387, 0.34069, 0.4355, 0.59333, 0.85627", \
-            "0.22134, 0.25614, 0.28262, 0.31736, 0.37419, 0.469, 0.62683, 0.88976", \
-            "0.24787, 0.28269, 0.30917, 0.34391, 0.40074, 0.49555, 0.65338, 0.91631", \
-            "0.26891, 0.30367, 0.33015, 0.36489, 0.42171, 0.51652, 0.67435, 0.93728", \
-            "0.28646, 0.32123, 0.34772, 0.38246, 0.43928, 0.53409, 0.69192, 0.95485", \
-            "0.33912, 0.37386, 0.40034, 0.43508, 0.49191, 0.58672, 0.74456, 1.0075", \
-            "0.40883, 0.44365, 0.47013, 0.50487, 0.56169, 0.65651, 0.81434, 1.0773", \
-            "0.49904, 0.53384, 0.56032, 0.59505, 0.65187, 0.74669, 0.90451, 1.1675" \
+            "0.18718, 0.21332, 0.23833, 0.27238, 0.32877, 0.42332, 0.58099, 0.84384", \
+            "0.22057, 0.24675, 0.27177, 0.30582, 0.36221, 0.45676, 0.61442, 0.87727", \
+            "0.2471, 0.27327, 0.29828, 0.33233, 0.38873, 0.48327, 0.64095, 0.90379", \
+            "0.2855, 0.31167, 0.33669, 0.37075, 0.42715, 0.5217, 0.67937, 0.94222", \
+            "0.33838, 0.36454, 0.38955, 0.42361, 0.48001, 0.57456, 0.73223, 0.99506", \
+            "0.40807, 0.43422, 0.45924, 0.49329, 0.54969, 0.64424, 0.80192, 1.0647", \
+            "0.49808, 0.52424, 0.54926, 0.58331, 0.63972, 0.73427, 0.89194, 1.1548" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.2517, 0.3294, 0.6408, 1.263, 2.5074");
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0239, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.017482, 0.047999, 0.080286, 0.12556, 0.20164, 0.32966, 0.54328, 0.89953", \
-            "0.017387, 0.048036, 0.080234, 0.12556, 0.20162, 0.32965, 0.54335, 0.89936", \
-            "0.017469, 0.04804, 0.080216, 0.12556, 0.20161, 0.32964, 0.54334, 0.89933", \
-            "0.017357, 0.047979, 0.080264, 0.12557, 0.20163, 0.32966, 0.54335, 0.89943", \
-            "0.017296, 0.047979, 0.080258, 0.12558, 0.20163, 0.32966, 0.54335, 0.89942", \
-            "0.017421, 0.047969, 0.080249, 0.12557, 0.20158, 0.32961, 0.54331, 0.89949", \
-            "0.017464, 0.04806, 0.080261, 0.12557, 0.20163, 0.32966, 0.54332, 0.89952", \
-            "0.017504, 0.047971, 0.080289, 0.12554, 0.20163, 0.32965, 0.54324, 0.89955" \
+            "0.017591, 0.048418, 0.080379, 0.12556, 0.20162, 0.32959, 0.54321, 0.89956", \
+            "0.017652, 0.048406, 0.080369, 0.12565, 0.20169, 0.32969, 0.5433, 0.89955", \
+            "0.017748, 0.04846, 0.080364, 0.12557, 0.20157, 0.32958, 0.54327, 0.89953", \
+            "0.017506, 0.048447, 0.080351, 0.1256, 0.2016, 0.32963, 0.54331, 0.89946", \
+            "0.017607, 0.048425, 0.080385, 0.12558, 0.20167, 0.32969, 0.54336, 0.89946", \
+            "0.017745, 0.048462, 0.080348, 0.12559, 0.20158, 0.32962, 0.54333, 0.89944", \
+            "0.017686, 0.048362, 0.08036, 0.12558, 0.20163, 0.32959, 0.54321, 0.89956" \
           );
         }
       }
@@ -281,26 +277,26 @@ library (soleak_sg13g2_stdcell_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.28517, 0.34811, 0.38294, 0.43981, 0.53461, 0.69242, 0.95536", \
-            "0.31804, 0.38096, 0.41579, 0.47265, 0.56745, 0.72526, 0.98819", \
-            "0.34721, 0.41012, 0.44495, 0.50181, 0.59661, 0.75441, 1.0173", \
-            "0.38948, 0.45241, 0.48724, 0.5441, 0.6389, 0.79671, 1.0596", \
-            "0.47712, 0.53813, 0.57287, 0.6297, 0.72452, 0.88236, 1.1453", \
-            "0.60368, 0.66469, 0.69942, 0.75624, 0.85106, 1.0089, 1.2718", \
-            "0.77261, 0.83367, 0.86841, 0.92525, 1.0201, 1.1779, 1.4408" \
+            "0.28377, 0.32761, 0.36119, 0.41728, 0.51163, 0.66917, 0.93193", \
+            "0.31696, 0.36078, 0.39436, 0.45045, 0.5448, 0.70234, 0.96509", \
+            "0.34478, 0.38856, 0.42213, 0.47823, 0.57258, 0.73012, 0.99288", \
+            "0.38804, 0.43542, 0.46948, 0.52589, 0.62046, 0.77814, 1.041", \
+            "0.47577, 0.52674, 0.56078, 0.61719, 0.71174, 0.86943, 1.1323", \
+            "0.6025, 0.65327, 0.68731, 0.74371, 0.83826, 0.99594, 1.2588", \
+            "0.7706, 0.82097, 0.85499, 0.91137, 1.0059, 1.1636, 1.4264" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.020288, 0.081295, 0.12614, 0.2019, 0.32969, 0.54327, 0.89954", \
-            "0.020144, 0.081315, 0.12622, 0.20198, 0.32979, 0.54334, 0.89946", \
-            "0.020025, 0.081334, 0.12621, 0.20198, 0.32979, 0.54334, 0.89948", \
-            "0.020106, 0.081335, 0.12623, 0.20199, 0.32981, 0.54338, 0.8995", \
-            "0.020315, 0.081279, 0.12616, 0.20189, 0.3298, 0.54328, 0.89954", \
-            "0.020542, 0.081303, 0.12618, 0.20194, 0.32971, 0.54336, 0.89945", \
-            "0.020579, 0.081284, 0.12617, 0.20188, 0.32966, 0.54334, 0.89948" \
+            "0.020961, 0.081347, 0.12623, 0.20196, 0.32981, 0.5434, 0.89956", \
+            "0.021232, 0.081372, 0.12624, 0.20197, 0.32983, 0.54342, 0.89956", \
+            "0.021089, 0.081384, 0.12618, 0.2019, 0.32976, 0.54334, 0.89953", \
+            "0.020802, 0.081343, 0.12621, 0.20193, 0.32979, 0.54337, 0.89954", \
+            "0.021187, 0.08137, 0.12627, 0.20201, 0.32985, 0.5434, 0.89956", \
+            "0.021343, 0.081441, 0.12617, 0.20193, 0.32972, 0.54337, 0.89955", \
+            "0.021299, 0.081438, 0.12619, 0.2019, 0.32975, 0.54337, 0.89952" \
           );
         }
       }
@@ -319,54 +315,54 @@ library (soleak_sg13g2_stdcell_typ_1p20V_25C) {
         timing_type : rising_edge;
         cell_rise (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0239, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
+          index_2 ("0.001, 0.01245, 0.0239, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.12413, 0.17626, 0.21304, 0.25858, 0.33055, 0.44971, 0.6483, 0.97873", \
-            "0.15741, 0.20953, 0.24631, 0.29183, 0.36378, 0.48298, 0.68155, 1.0121", \
-            "0.18409, 0.23618, 0.27294, 0.31846, 0.39045, 0.5097, 0.70818, 1.0384", \
-            "0.2226, 0.27465, 0.31141, 0.35691, 0.42879, 0.54818, 0.74643, 1.0772", \
-            "0.27522, 0.32737, 0.36414, 0.40966, 0.48157, 0.60083, 0.79941, 1.1297", \
-            "0.34514, 0.39712, 0.43389, 0.4794, 0.55137, 0.67066, 0.86915, 1.1998", \
-            "0.4354, 0.48713, 0.52381, 0.56932, 0.64119, 0.76057, 0.95885, 1.2896" \
+            "0.12413, 0.15461, 0.1764, 0.21347, 0.25856, 0.33039, 0.44966, 0.64808, 0.97849", \
+            "0.15757, 0.18787, 0.20984, 0.2469, 0.29199, 0.36382, 0.4831, 0.68149, 1.0119", \
+            "0.1841, 0.21448, 0.23634, 0.27339, 0.31849, 0.3903, 0.50957, 0.70799, 1.0384", \
+            "0.22255, 0.25295, 0.27477, 0.31181, 0.35689, 0.42872, 0.548, 0.74641, 1.0768", \
+            "0.27532, 0.30569, 0.32761, 0.36467, 0.40975, 0.48157, 0.60087, 0.79925, 1.1297", \
+            "0.34513, 0.37542, 0.39727, 0.43433, 0.47943, 0.55124, 0.67053, 0.86895, 1.1994", \
+            "0.43539, 0.46554, 0.48728, 0.52424, 0.56931, 0.64113, 0.7604, 0.95884, 1.2893" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0239, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
+          index_2 ("0.001, 0.01245, 0.0239, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.023727, 0.070498, 0.11349, 0.17247, 0.27171, 0.44385, 0.73069, 1.2101", \
-            "0.023585, 0.070535, 0.11351, 0.17249, 0.27172, 0.44369, 0.7314, 1.2104", \
-            "0.024025, 0.070479, 0.11339, 0.17233, 0.27213, 0.44379, 0.73072, 1.2097", \
-            "0.024142, 0.070549, 0.11338, 0.17188, 0.27249, 0.44251, 0.73215, 1.2107", \
-            "0.023791, 0.070624, 0.11352, 0.17217, 0.27204, 0.44384, 0.73002, 1.2094", \
-            "0.023989, 0.070568, 0.11337, 0.17243, 0.27226, 0.44368, 0.73131, 1.2104", \
-            "0.023779, 0.070364, 0.11329, 0.17192, 0.27248, 0.44259, 0.73215, 1.2107" \
+            "0.02367, 0.04864, 0.070983, 0.11315, 0.17151, 0.27114, 0.44219, 0.72971, 1.2092", \
+            "0.023685, 0.048643, 0.070959, 0.11318, 0.17142, 0.2711, 0.44226, 0.7297, 1.2093", \
+            "0.023977, 0.04873, 0.07105, 0.11313, 0.17151, 0.27113, 0.44214, 0.72968, 1.2091", \
+            "0.024166, 0.048716, 0.070981, 0.11313, 0.17149, 0.27111, 0.44212, 0.72963, 1.2091", \
+            "0.023608, 0.048692, 0.071033, 0.11319, 0.17155, 0.27104, 0.44225, 0.72961, 1.2093", \
+            "0.023975, 0.048763, 0.071128, 0.11319, 0.17157, 0.27115, 0.4421, 0.72961, 1.2092", \
+            "0.023766, 0.048559, 0.070814, 0.11308, 0.17151, 0.27115, 0.44217, 0.72969, 1.2092" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0239, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
+          index_2 ("0.001, 0.01245, 0.0239, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.14322, 0.20378, 0.24163, 0.28356, 0.34447, 0.441, 0.59938, 0.86256", \
-            "0.1765, 0.237, 0.27487, 0.31681, 0.37772, 0.47425, 0.63264, 0.89581", \
-            "0.20328, 0.26372, 0.30158, 0.34354, 0.40446, 0.50099, 0.65939, 0.92257", \
-            "0.24312, 0.30365, 0.34153, 0.3835, 0.44444, 0.54098, 0.69938, 0.96258", \
-            "0.29964, 0.36009, 0.39798, 0.43999, 0.50096, 0.59754, 0.75594, 1.0192", \
-            "0.37909, 0.43985, 0.4778, 0.51985, 0.58086, 0.67747, 0.83589, 1.0991", \
-            "0.48831, 0.55163, 0.59002, 0.63228, 0.69341, 0.79007, 0.94854, 1.2118" \
+            "0.14322, 0.17955, 0.20416, 0.24249, 0.2839, 0.34462, 0.44111, 0.59949, 0.86268", \
+            "0.17631, 0.21284, 0.23719, 0.27553, 0.31694, 0.37766, 0.47416, 0.63255, 0.89573", \
+            "0.20334, 0.23965, 0.26405, 0.3024, 0.34383, 0.40456, 0.50106, 0.65946, 0.92264", \
+            "0.24304, 0.27933, 0.30384, 0.34222, 0.38366, 0.44441, 0.54091, 0.69932, 0.96253", \
+            "0.29971, 0.33593, 0.36035, 0.39874, 0.44021, 0.50099, 0.59754, 0.75595, 1.0192", \
+            "0.37917, 0.41559, 0.44, 0.47844, 0.51996, 0.58078, 0.67735, 0.83579, 1.099", \
+            "0.48814, 0.52682, 0.55188, 0.59079, 0.63248, 0.69342, 0.79005, 0.94851, 1.2117" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0239, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
+          index_2 ("0.001, 0.01245, 0.0239, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.032382, 0.076025, 0.10841, 0.14922, 0.21802, 0.33973, 0.54998, 0.90494", \
-            "0.032904, 0.076034, 0.10843, 0.14924, 0.21803, 0.33973, 0.54998, 0.90493", \
-            "0.032488, 0.076125, 0.10842, 0.14928, 0.2181, 0.33967, 0.54995, 0.90492", \
-            "0.032782, 0.076149, 0.10848, 0.14931, 0.21813, 0.33967, 0.54991, 0.905", \
-            "0.03305, 0.076384, 0.10865, 0.14941, 0.21822, 0.33982, 0.54997, 0.90506", \
-            "0.034147, 0.076996, 0.1091, 0.14957, 0.21831, 0.33988, 0.55003, 0.90504", \
-            "0.039888, 0.080123, 0.1109, 0.15085, 0.219, 0.3401, 0.5501, 0.90507" \
+            "0.032677, 0.057405, 0.076868, 0.10854, 0.14862, 0.21727, 0.33948, 0.54992, 0.90486", \
+            "0.032376, 0.057569, 0.076911, 0.10857, 0.14864, 0.21727, 0.33948, 0.54992, 0.90484", \
+            "0.03219, 0.057403, 0.076909, 0.1086, 0.14865, 0.21726, 0.33948, 0.54992, 0.90484", \
+            "0.032704, 0.057638, 0.077044, 0.10859, 0.14874, 0.21736, 0.33943, 0.54977, 0.90504", \
+            "0.032707, 0.057977, 0.077203, 0.10875, 0.14884, 0.21741, 0.33955, 0.5499, 0.90506", \
+            "0.034185, 0.058717, 0.077914, 0.10918, 0.14906, 0.21743, 0.33957, 0.54997, 0.90487", \
+            "0.039616, 0.062511, 0.080918, 0.1111, 0.1502, 0.21814, 0.33993, 0.55012, 0.90505" \
           );
         }
       }
@@ -376,29 +372,33 @@ library (soleak_sg13g2_stdcell_typ_1p20V_25C) {
         timing_sense : negative_unate;
         timing_type : preset;
         cell_rise (TIMING_DELAY_7x7ds1) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0239, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
+          index_1 ("0.0186, 0.0966, 0.174, 0.2517, 0.29055, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.01245, 0.0239, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.20209, 0.26719, 0.3085, 0.35711, 0.43078, 0.55082, 0.74944, 1.0803", \
-            "0.23499, 0.30006, 0.34136, 0.38997, 0.46365, 0.58368, 0.78229, 1.1132", \
-            "0.26406, 0.32918, 0.37048, 0.41911, 0.49285, 0.61281, 0.8115, 1.1421", \
-            "0.32296, 0.37362, 0.41278, 0.4614, 0.5351, 0.65505, 0.85384, 1.1846", \
-            "0.41417, 0.46494, 0.50079, 0.54598, 0.61794, 0.73719, 0.9358, 1.2663", \
-            "0.54, 0.59136, 0.62726, 0.67249, 0.74438, 0.86369, 1.062, 1.3928", \
-            "0.70772, 0.76008, 0.79606, 0.84124, 0.91315, 1.0325, 1.231, 1.5614" \
+            "0.20208, 0.24136, 0.26753, 0.30932, 0.35732, 0.4308, 0.55074, 0.74941, 1.08", \
+            "0.23534, 0.27416, 0.3007, 0.34248, 0.39048, 0.46397, 0.58391, 0.78259, 1.1132", \
+            "0.26303, 0.30315, 0.32848, 0.37026, 0.41826, 0.49175, 0.61168, 0.81035, 1.1409", \
+            "0.29451, 0.32612, 0.35242, 0.3942, 0.44219, 0.51569, 0.63562, 0.83429, 1.1649", \
+            "0.30858, 0.33822, 0.36227, 0.40404, 0.45204, 0.52554, 0.64547, 0.84417, 1.1748", \
+            "0.32257, 0.35276, 0.37336, 0.41354, 0.46153, 0.53502, 0.65496, 0.85364, 1.1842", \
+            "0.41367, 0.44409, 0.46464, 0.5008, 0.54558, 0.61736, 0.73667, 0.93512, 1.2655", \
+            "0.53975, 0.56968, 0.5912, 0.62739, 0.67218, 0.74395, 0.86326, 1.0616, 1.3921", \
+            "0.70647, 0.73839, 0.75893, 0.79521, 0.84, 0.91176, 1.0311, 1.2295, 1.5599" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0239, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
+          index_1 ("0.0186, 0.0966, 0.174, 0.2517, 0.29055, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.01245, 0.0239, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.035917, 0.085421, 0.12704, 0.18351, 0.28112, 0.44881, 0.73681, 1.2151", \
-            "0.035887, 0.085472, 0.12707, 0.1835, 0.28114, 0.44877, 0.73681, 1.2151", \
-            "0.03573, 0.085397, 0.12732, 0.18413, 0.281, 0.44949, 0.73591, 1.2144", \
-            "0.035972, 0.085463, 0.12718, 0.18395, 0.2808, 0.44945, 0.7364, 1.2149", \
-            "0.036007, 0.085513, 0.12695, 0.18376, 0.28105, 0.44942, 0.7345, 1.2139", \
-            "0.036968, 0.085743, 0.12715, 0.1837, 0.28081, 0.4482, 0.73605, 1.2148", \
-            "0.037817, 0.086194, 0.12744, 0.18377, 0.28045, 0.44863, 0.73595, 1.2137" \
+            "0.036278, 0.064205, 0.086325, 0.12707, 0.18294, 0.27944, 0.44808, 0.73429, 1.2136", \
+            "0.036464, 0.064024, 0.086185, 0.12709, 0.18296, 0.27942, 0.44811, 0.73433, 1.2134", \
+            "0.036378, 0.064242, 0.086314, 0.12706, 0.18292, 0.27949, 0.44803, 0.73428, 1.2136", \
+            "0.036245, 0.064058, 0.086327, 0.12707, 0.18293, 0.2795, 0.44802, 0.73426, 1.2136", \
+            "0.036818, 0.064186, 0.086255, 0.12708, 0.18287, 0.27945, 0.44804, 0.73423, 1.2136", \
+            "0.036103, 0.064154, 0.086346, 0.12706, 0.18292, 0.27947, 0.44806, 0.73425, 1.2137", \
+            "0.036572, 0.064529, 0.086375, 0.12709, 0.18294, 0.27942, 0.44804, 0.73428, 1.2136", \
+            "0.036972, 0.064655, 0.086566, 0.12728, 0.18303, 0.2795, 0.44785, 0.73413, 1.2136", \
+            "0.037785, 0.064973, 0.087022, 0.12752, 0.18317, 0.27957, 0.44798, 0.73416, 1.2133" \
           );
         }
       }

@@ -10,6 +10,7 @@ from soleak.steps import BUILD, SIZE_LIMIT, lib_path, omitted_path, read_json, r
 SIGNOFF_ACCURACY = {"arcs", "reference"}
 OWN_ACCURACY = {"sample", "solver", "capacitance", "leakage", "paths", "median"}
 CATEGORIES = {"anchor": "anchor", "scale": "scaled", "devices": "checks", "capacitance": "checks"}
+MEASURES = ("transients", "instance_us")
 
 
 class GateError(SoleakError):
@@ -60,25 +61,31 @@ def category(step, corner):
 
 
 def budget(path="budget.toml", counts=BUILD / "counts"):
-    """Transients by category against the budget; a missing or garbled file fails."""
+    """Transients and instance-microseconds by category against the budget, as
+    {(measure, category): (used, limit)}; a missing or garbled file fails."""
     path = Path(path)
     if not path.is_file():
         raise GateError(f"no budget file {path}")
     try:
-        limits = tomllib.loads(path.read_text())["transients"]
-    except (tomllib.TOMLDecodeError, KeyError) as error:
+        limits = tomllib.loads(path.read_text())
+        limits = {(measure, name): float(limits[measure][name])
+                  for measure in MEASURES for name in limits[measure]}
+    except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
         raise GateError(f"{path}: {error}") from error
-    used = {name: 0 for name in limits}
+    used = {key: 0.0 for key in limits}
     files = sorted(Path(counts).glob("*.json"))
     if not files:
         raise GateError(f"no transient counts in {counts}")
     for file in files:
         data = read_json(file)
         name = category(data["step"], data["corner"])
-        if name not in used:
-            raise GateError(f"{path}: no budget for {name}")
-        used[name] += int(data["transients"])
-    return {name: (used[name], limits[name]) for name in limits}
+        for measure in MEASURES:
+            if (measure, name) not in used:
+                raise GateError(f"{path}: no {measure} budget for {name}")
+            if measure not in data:
+                raise GateError(f"{file}: no {measure}")
+            used[(measure, name)] += float(data[measure])
+    return {key: (used[key], limits[key]) for key in limits}
 
 
 def check(corners, cells, pending):
@@ -97,16 +104,18 @@ def check(corners, cells, pending):
         corner = load_corner(corner_name)
         for cell in cells:
             sample = read_json(BUILD / "samples" / corner.name / f"{cell}.json")
-            misses = list(sample["misses"])
-            for arc, points in refinement_misses(cell).items():
-                misses += [{"table": entry["table"], "arc": arc, "point": point} for point, entry in points.items()]
+            misses = [row["error_pct"] for row in sample["misses"]]
+            for points in refinement_misses(cell).values():
+                misses += [100 * (p["interpolated"] - p["simulated"]) / p["simulated"] for p in points.values()]
             if not sample["capacitance"]["pass"]:
-                misses.append({"table": "capacitance", "error_pct": sample["capacitance"]["error_pct"]})
+                misses.append(sample["capacitance"]["error_pct"])
             key = f"{config_name(corner)}:liberty:{cell}/{corner.name}/present"
             worst = sample["worst"]
             summary = f"{cell} at {corner.name}: worst sample error {worst['error_pct']:+.2f}% ({worst['table']}, {worst['point']})"
             if misses:
-                verdict(key in rows, f"{summary}, {len(misses)} misses, left out and listed as {key}")
+                measured = f"{max(misses, key=abs):+.1f}%"
+                verdict(key in rows and measured in rows[key],
+                        f"{summary}, {len(misses)} misses, left out and listed as {key} with its error {measured}")
                 verdict(omitted_path(corner, cell).is_file() and not lib_path(corner, cell).is_file(),
                         f"{cell} at {corner.name} is left out of the written library")
             else:
@@ -123,8 +132,8 @@ def check(corners, cells, pending):
                 verdict(figures["pass"] and abs(error) <= figures["bound"],
                         f"solver {cell} {name} at {corner.name}: {error * 1e12:+.2f} ps against ngspice "
                         f"(bound {figures['bound'] * 1e12:.2f} ps)")
-    for name, (used, limit) in budget().items():
-        verdict(used <= limit, f"budget {name}: {used} transients of {limit}")
+    for (measure, name), (used, limit) in budget().items():
+        verdict(used <= limit, f"budget {name}: {used:.6g} {measure.replace('_', '-')} of {limit:g}")
     return lines, failures
 
 

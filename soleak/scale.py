@@ -49,3 +49,25 @@ def solver_ratio(t50_target, t50_anchor):
     if not (t50_target > 0 and t50_anchor > 0):
         raise ScaleError(f"t50 values {t50_target}, {t50_anchor} must be positive")
     return t50_target / t50_anchor
+
+
+def table_ratio(kind, target, anchor, load, header):
+    """The ratio of table KIND from the I-V tables of its output device at TARGET and ANCHOR
+    at LOAD (F): t50 for delay tables, and the time between the slew thresholds for
+    transition tables, whose output device scales differently (design review H7). Returns the
+    ratio and the solver's figures."""
+    from soleak.devices import solver
+
+    rise = RATIO_EDGE[kind] == "rise"
+    threshold = header.output_threshold(rise)
+    lower, upper = header.slew_thresholds(rise)
+    figures = {"device": target.device, "load": load}
+    for name, iv in (("anchor", anchor), ("target", target)):
+        figures[f"t50_{name}"] = solver.t50(iv, load, threshold)
+        figures[f"transition_{name}"] = solver.transition(iv, load, lower, upper)
+        figures[f"rc_ln2_{name}"] = solver.rc_ln2(iv, load)
+    if kind.startswith("cell_"):
+        ratio = solver_ratio(figures["t50_target"], figures["t50_anchor"])
+    else:
+        ratio = solver_ratio(figures["transition_target"], figures["transition_anchor"])
+    return ratio, figures

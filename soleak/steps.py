@@ -18,7 +18,7 @@ from soleak.liberty.header import Header
 from soleak.liberty.operations import subset
 from soleak.liberty.parse import parse_file
 from soleak.liberty.write import write_library
-from soleak.scale import LIGHT_COLUMNS, RATIO_EDGE, middle_load, single_ratio, solver_ratio, two_part
+from soleak.scale import LIGHT_COLUMNS, RATIO_EDGE, middle_load, single_ratio, table_ratio, two_part
 from soleak.spice import netlist
 from soleak.spice.runner import Runner
 
@@ -62,7 +62,7 @@ def record(step, corner, cell, used):
     write_json(
         BUILD / "counts" / f"{step}.{corner.name}.{cell}.json",
         {"step": step, "corner": corner.name, "cell": cell, "transients": used.transients,
-         "simulated": used.simulated},
+         "simulated": used.simulated, "instance_us": used.work * 1e6},
     )
 
 
@@ -243,19 +243,8 @@ def make_scale(corner_name, cell, jobs=None):
         for kind, table in data["tables"].items():
             edge = RATIO_EDGE[kind]
             target_iv, anchor_iv = target_devices[(arc.pin, edge)], anchor_devices[(arc.pin, edge)]
-            threshold = header.output_threshold(edge == "rise")
-            t50_target = solver.t50(target_iv, load, threshold)
-            t50_anchor = solver.t50(anchor_iv, load, threshold)
-            ratio = solver_ratio(t50_target, t50_anchor)
+            ratio, devices[kind] = table_ratio(kind, target_iv, anchor_iv, load, header)
             ratios[kind] = ratio
-            devices[kind] = {
-                "device": target_iv.device,
-                "load": load,
-                "t50_anchor": t50_anchor,
-                "t50_target": t50_target,
-                "rc_ln2_anchor": solver.rc_ln2(anchor_iv, load),
-                "rc_ln2_target": solver.rc_ln2(target_iv, load),
-            }
             tables[kind] = two_part(table, light[kind], ratio).tolist()
             singles[kind] = single_ratio(table, ratio).tolist()
         results.append(
@@ -302,10 +291,9 @@ def make_sample(corner_name, cell, jobs=None):
 
 LIBRARY_NAME = "soleak_sg13g2_stdcell_{corner}"
 SIZE_LIMIT = 50 * 1024
-REMOVED_ATTRIBUTES = (
-    "cell_leakage_power", "rise_capacitance", "fall_capacitance",
-    "rise_capacitance_range", "fall_capacitance_range",
-)
+REMOVED_ATTRIBUTES = ("cell_leakage_power",)
+CAPACITANCES = ("capacitance", "rise_capacitance", "fall_capacitance")
+CAPACITANCE_RANGES = ("rise_capacitance_range", "fall_capacitance_range")
 
 
 def lib_path(corner, cell):
@@ -360,13 +348,15 @@ def liberty_edits(corner, cell, data):
             )
             edits += more
     cell_path = library.path(library.cell(cell))
+    reason = f"charge over swing at {corner.name}"
     for pin, figures in data["capacitance"].items():
-        pin_group = library.cell(cell).pin(pin)
-        library, more = ops.set_attribute(
-            library, f"{cell_path}/{library.cell(cell).path(pin_group)}", "capacitance", figures["capacitance"],
-            f"charge over swing at {corner.name}",
-        )
-        edits += more
+        pin_path = f"{cell_path}/{library.cell(cell).path(library.cell(cell).pin(pin))}"
+        for name in CAPACITANCES:
+            library, more = ops.set_attribute(library, pin_path, name, figures[name], reason)
+            edits += more
+        for name in CAPACITANCE_RANGES:
+            library, more = ops.set_complex(library, pin_path, name, figures[name], reason)
+            edits += more
     supplies = netlist.read(netlist_path(cell)).supplies
     library, more = ops.add_power_pins(library, cell, supplies, corner.vdd)
     edits += more

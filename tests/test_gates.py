@@ -7,7 +7,7 @@ from soleak import SoleakError
 from soleak.gates import GateError, accuracy_rows, budget, read_pending
 
 REPO = Path(__file__).parents[1]
-LIMITS = "[transients]\nanchor = 420\nscaled = 170\nchecks = 150\n"
+LIMITS = "[transients]\nanchor = 420\nscaled = 170\nchecks = 150\n[instance_us]\nanchor = 42\nscaled = 17\nchecks = 15\n"
 
 
 @pytest.fixture
@@ -26,7 +26,8 @@ def counts(tmp_path, *rows):
     folder = tmp_path / "counts"
     folder.mkdir()
     for number, (step, corner, transients) in enumerate(rows):
-        data = {"step": step, "corner": corner, "cell": "sg13g2_dfrbp_2", "transients": transients, "simulated": 0}
+        data = {"step": step, "corner": corner, "cell": "sg13g2_dfrbp_2", "transients": transients,
+                "simulated": 0, "instance_us": transients / 10}
         (folder / f"{number}.json").write_text(json.dumps(data))
     return folder
 
@@ -97,14 +98,18 @@ def test_every_accuracy_check_is_picked(key):
 def test_budget_at_its_limit(tmp_path, in_repo):
     folder = counts(tmp_path, ("anchor", "typ_1p20V_25C", 400), ("anchor", "typ_1p20V_25C", 20),
                     ("sample", "typ_1p20V_25C", 150), ("scale", "sensor_standby", 170))
-    assert budget(limits(tmp_path), folder) == {"anchor": (420, 420), "scaled": (170, 170), "checks": (150, 150)}
+    used = budget(limits(tmp_path), folder)
+    assert {name: used[("transients", name)] for name in ("anchor", "scaled", "checks")} == \
+        {"anchor": (420, 420), "scaled": (170, 170), "checks": (150, 150)}
+    assert used[("instance_us", "anchor")] == (pytest.approx(42), 42)
 
 
 def test_budget_just_past_its_limit(tmp_path, in_repo):
     folder = counts(tmp_path, ("anchor", "typ_1p20V_25C", 421), ("sample", "sensor_standby", 171),
                     ("devices", "sensor_standby", 100), ("capacitance", "typ_1p20V_25C", 51))
     used = budget(limits(tmp_path), folder)
-    assert used == {"anchor": (421, 420), "scaled": (171, 170), "checks": (151, 150)}
+    assert {name: used[("transients", name)] for name in ("anchor", "scaled", "checks")} == \
+        {"anchor": (421, 420), "scaled": (171, 170), "checks": (151, 150)}
     assert all(count > limit for count, limit in used.values())
 
 
@@ -123,8 +128,8 @@ def test_garbled_budget_file_fails(tmp_path, in_repo, text):
 
 def test_count_without_a_budget_fails(tmp_path, in_repo):
     folder = counts(tmp_path, ("scale", "sensor_standby", 1))
-    with pytest.raises(GateError, match="no budget for scaled"):
-        budget(limits(tmp_path, "[transients]\nanchor = 420\n"), folder)
+    with pytest.raises(GateError, match="no transients budget for scaled"):
+        budget(limits(tmp_path, "[transients]\nanchor = 420\n[instance_us]\nanchor = 42\n"), folder)
 
 
 def test_unknown_step_fails(tmp_path, in_repo):

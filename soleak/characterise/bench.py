@@ -157,7 +157,8 @@ class Bench:
             measures="\n".join(measures),
         )
         files = {} if netlist_name else {self.netlist.name: self.netlist}
-        return Deck(name, text, names, files), (probes, plans, timeline)
+        deck = Deck(name, text, names, files, work=len(probes) * timeline.stop)
+        return deck, (probes, plans, timeline)
 
     @staticmethod
     def _move(wave, level, target, time, ramp, vdd):

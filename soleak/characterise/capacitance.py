@@ -49,8 +49,9 @@ def probes_for(sequential, pin, slew):
 
 
 def measure(bench, runner, pins, slew, prefix, netlist_name=None):
-    """Capacitance of each pin in library units: the larger of the rising and falling charge
-    over the swing, the largest over the held states; with the range seen."""
+    """Capacitance of each pin in library units from the charge over the swing in every held
+    state: rise_capacitance and fall_capacitance are the largest over the states, their ranges
+    run from the least to the largest, and capacitance is the larger of the two."""
     vdd = bench.corner.vdd
     unit = bench.header.capacitance_unit
     decks, contexts, groups = [], [], []
@@ -64,15 +65,24 @@ def measure(bench, runner, pins, slew, prefix, netlist_name=None):
     found = {}
     for (pin, probes), result, context in zip(groups, results, contexts):
         values = bench.read(result, context)
-        seen = []
+        rising, falling = [], []
         for probe in probes:
-            rising = -values[(probe.label, 0)] / vdd
-            falling = values[(probe.label, 1)] / vdd
-            if rising <= 0 or falling <= 0:
+            up = -values[(probe.label, 0)] / vdd
+            down = values[(probe.label, 1)] / vdd
+            if up <= 0 or down <= 0:
                 raise CapacitanceError(
                     f"{result.folder}: {probe.label} draws a charge of the wrong sign "
-                    f"({rising:.4g} F rising, {falling:.4g} F falling)"
+                    f"({up:.4g} F rising, {down:.4g} F falling)"
                 )
-            seen += [rising / unit, falling / unit]
-        found[pin] = {"capacitance": max(seen), "least": min(seen), "states": len(probes)}
+            rising.append(up / unit)
+            falling.append(down / unit)
+        found[pin] = {
+            "capacitance": max(rising + falling),
+            "rise_capacitance": max(rising),
+            "fall_capacitance": max(falling),
+            "rise_capacitance_range": [min(rising), max(rising)],
+            "fall_capacitance_range": [min(falling), max(falling)],
+            "states": len(probes),
+            "slew": slew,
+        }
     return found

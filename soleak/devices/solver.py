@@ -86,6 +86,11 @@ def t50(iv, cload, threshold=0.5):
     return float(np.sum(segment_integrals(vds, ids, cload + cdrain)))
 
 
+def transition(iv, cload, lower, upper):
+    """Seconds between the output crossing LOWER and UPPER times vdd, in either direction."""
+    return abs(t50(iv, cload, upper) - t50(iv, cload, lower))
+
+
 def mean_drain_capacitance(iv):
     """Voltage-weighted mean of the drain capacitance over the R_switch range."""
     low, high = switching_range(iv, SWITCHING_THRESHOLD)

@@ -301,3 +301,24 @@ def set_table(library, cell, pin, timing, kind, index_1, index_2, values, reason
     path = join(join(join(prefix, _child_path("", target, owner)), _child_path("", owner, group)),
                 _child_path("", group, new))
     return result, [Edit("set", path, reason)]
+
+
+def set_complex(library, group_path, name, numbers, reason):
+    """Set the complex attribute NAME of the group at GROUP_PATH to NUMBERS, rounded to five
+    significant digits, in place or after the group's last attribute."""
+    _library(library)
+    result = library.clone()
+    group = result.find(group_path)
+    if not isinstance(group, Group):
+        raise LibertyError(f"{group_path} is not a group")
+    rounded = [round5(x) for x in numbers]
+    attribute = ComplexAttribute(name, [number_text(x) for x in rounded], rounded)
+    found = group.attributes(name)
+    if len(found) > 1:
+        raise LibertyError(f"{group.label()}: attribute {name} appears {len(found)} times")
+    if found:
+        group.statements[group.statements.index(found[0])] = attribute
+    else:
+        group.add(attribute)
+    prefix = "" if group_path in ("", ROOT) else group_path
+    return result, [Edit("set", _child_path(prefix, group, attribute), reason)]

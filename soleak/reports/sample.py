@@ -119,18 +119,33 @@ def check(data, arcs, bench, runner, header, kit_netlist):
                     row |= {"single": single, "single_error_pct": other["error_pct"], "single_share": other["share"]}
                 rows.append(row)
     misses = [row for row in rows if row["share"] > 1]
-    pin = bench.sequential.inputs[0]
-    slew = entry["index_1"][len(entry["index_1"]) // 2]
-    second = capacitance.measure(bench, runner, [pin], slew, "capacitance", netlist_name=kit_netlist)[pin]
-    written = data["capacitance"][pin]["capacitance"]
-    difference = 100 * (written - second["capacitance"]) / second["capacitance"]
-    result = {
-        "rows": rows,
-        "misses": misses,
-        "worst": worst(rows),
-        "capacitance": {"pin": pin, "written": written, "direct": second["capacitance"],
-                        "error_pct": difference, "pass": abs(difference) <= CAPACITANCE_PCT},
-    }
+    result = {"rows": rows, "misses": misses, "worst": worst(rows), "capacitance": second_capacitance(
+        data["capacitance"], bench, runner, kit_netlist)}
     if any("single" in row for row in rows):
         result["worst_single"] = worst(rows, "single_share")
     return result
+
+
+def second_capacitance(written, bench, runner, kit_netlist):
+    """Every pin's written capacitances against a second simulation of the kit's SPICE file at
+    the same slew; the worst difference and whether it lies within the bound."""
+    slews = {figures["slew"] for figures in written.values()}
+    if len(slews) != 1:
+        raise SampleError(f"pins were measured at different slews {sorted(slews)}")
+    second = capacitance.measure(bench, runner, sorted(written), slews.pop(), "capacitance", netlist_name=kit_netlist)
+    rows = []
+    for pin, figures in sorted(written.items()):
+        for name in ("capacitance", "rise_capacitance", "fall_capacitance"):
+            rows.append((pin, name, figures[name], second[pin][name]))
+        for name in ("rise_capacitance_range", "fall_capacitance_range"):
+            for end, label in enumerate(("least", "largest")):
+                rows.append((pin, f"{name} {label}", figures[name][end], second[pin][name][end]))
+    compared = [
+        {"pin": pin, "figure": name, "written": value, "direct": direct,
+         "error_pct": 100 * (value - direct) / direct, "share": abs(value - direct) / direct * 100 / CAPACITANCE_PCT}
+        for pin, name, value, direct in rows
+    ]
+    largest = worst(compared)
+    return {"compared": compared, "worst": largest, "error_pct": largest["error_pct"],
+            "pin": largest["pin"], "written": largest["written"], "direct": largest["direct"],
+            "pass": largest["share"] <= 1}

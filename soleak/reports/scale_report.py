@@ -35,6 +35,8 @@ def table_rows(scaled, sample):
                 "t50_target_ps": device["t50_target"] * 1e12,
                 "rc_ln2_anchor_ps": device["rc_ln2_anchor"] * 1e12,
                 "rc_ln2_target_ps": device["rc_ln2_target"] * 1e12,
+                "transition_anchor_ps": device["transition_anchor"] * 1e12,
+                "transition_target_ps": device["transition_target"] * 1e12,
                 "written_pct": written["error_pct"],
                 "written_point": written["point"],
                 "written_pass": all(p["share"] <= 1 for p in points),
@@ -72,26 +74,32 @@ def make(corner_name, cells):
         }
         lines.append(f"{cell}: {'written' if not sample['misses'] else 'left out, the sample misses'}")
         lines.append(
-            f"{'arc':34} {'table':16} {'device':6} {'ratio':>7} {'t50 a':>8} {'RCln2 a':>8} "
-            f"{'t50 t':>8} {'RCln2 t':>8} {'written':>8} {'single':>8}"
+            f"{'arc':34} {'table':16} {'device':6} {'ratio':>7} {'t50 a':>8} {'RCln2 a':>8} {'tr a':>8} "
+            f"{'t50 t':>8} {'RCln2 t':>8} {'tr t':>8} {'written':>8} {'single':>8}"
         )
         for row in rows:
             lines.append(
                 f"{row['arc']:34} {row['table']:16} {row['device']:6} {row['ratio']:7.4f} "
-                f"{row['t50_anchor_ps']:8.2f} {row['rc_ln2_anchor_ps']:8.2f} {row['t50_target_ps']:8.2f} "
-                f"{row['rc_ln2_target_ps']:8.2f} {row['written_pct']:+7.2f}% {row['single_pct']:+7.2f}%"
+                f"{row['t50_anchor_ps']:8.2f} {row['rc_ln2_anchor_ps']:8.2f} {row['transition_anchor_ps']:8.2f} "
+                f"{row['t50_target_ps']:8.2f} {row['rc_ln2_target_ps']:8.2f} {row['transition_target_ps']:8.2f} "
+                f"{row['written_pct']:+7.2f}% {row['single_pct']:+7.2f}%"
             )
         lines.append(
             f"worst written {best['error_pct']:+.2f}% ({summary['cells'][cell]['worst_written']}); "
             f"worst single-ratio {single['single_error_pct']:+.2f}% ({summary['cells'][cell]['worst_single']})"
         )
         cap = sample["capacitance"]
+        worst_cap = cap["worst"]
         lines.append(
-            f"capacitance of {cap['pin']}: written {cap['written']:.5g}, second simulation of the kit's SPICE file "
-            f"{cap['direct']:.5g} ({cap['error_pct']:+.2f}%)"
+            f"capacitance, worst of every pin: {worst_cap['pin']} {worst_cap['figure']} written {worst_cap['written']:.5g}, "
+            f"second simulation of the kit's SPICE file {worst_cap['direct']:.5g} ({worst_cap['error_pct']:+.2f}%)"
         )
         lines.append("")
-    lines.append("t50 and RCln2 in ps at the table's middle load, a = anchor, t = target; errors are the worst by share of the bound.")
+    lines.append(
+        "t50, R_switch C ln 2 (RCln2) and the solver's transition between the slew thresholds (tr) in ps at the "
+        "table's middle load, a = anchor, t = target. Delay tables take the t50 ratio, transition tables the tr "
+        "ratio. Errors are the worst of each table by share of the bound."
+    )
     folder = BUILD / "reports"
     folder.mkdir(parents=True, exist_ok=True)
     text = "\n".join(lines) + "\n"

@@ -1,5 +1,6 @@
 """ngspice runs, one folder and one thread each, started by a process pool."""
 
+import functools
 import hashlib
 import json
 import math
@@ -52,6 +53,7 @@ class Deck:
     measures: list = field(default_factory=list)
     files: dict = field(default_factory=dict)
     outputs: list = field(default_factory=list)
+    work: float = 0.0
 
     @property
     def transient(self):
@@ -97,6 +99,26 @@ def parse_log(text, measures, folder):
     return values
 
 
+@functools.lru_cache(maxsize=None)
+def environment_digest():
+    """A digest of what every run reads besides its deck: the kit's SPICE file, model and
+    OSDI files, .spiceinit, and the ngspice version, so that a changed kit reruns every deck."""
+    digest = hashlib.sha256()
+    root = kit.kit_root()
+    files = [kit.stdcell_spice(), kit.spiceinit()]
+    for folder in (kit.models_dir(), root / "libs.tech/ngspice/osdi"):
+        files += sorted(path for path in folder.iterdir() if path.is_file())
+    for path in files:
+        digest.update(str(path.name).encode())
+        digest.update(path.read_bytes())
+    try:
+        version = subprocess.run(["ngspice", "-v"], capture_output=True, text=True).stdout
+    except FileNotFoundError as error:
+        raise RunError("ngspice is not on PATH") from error
+    digest.update(version.encode())
+    return digest.hexdigest()
+
+
 class Runner:
     """Runs decks under ROOT/NAME, reusing a folder whose deck and files are unchanged."""
 
@@ -107,6 +129,7 @@ class Runner:
         self.step = step
         self.transients = 0
         self.simulated = 0
+        self.work = 0.0
 
     def run(self, decks):
         names = [deck.name for deck in decks]
@@ -118,6 +141,7 @@ class Runner:
                 f"{self.step}: {self.transients + count} transients exceed the budget of {self.limit}"
             )
         self.transients += count
+        self.work += sum(deck.work for deck in decks)
         if self.jobs == 1 or len(decks) == 1:
             return [self._run_one(deck) for deck in decks]
         with ThreadPoolExecutor(max_workers=self.jobs) as pool:
@@ -125,7 +149,7 @@ class Runner:
 
     def _run_one(self, deck):
         folder = self.root / deck.name
-        key = deck.key()
+        key = hashlib.sha256((deck.key() + environment_digest()).encode()).hexdigest()
         stamp = folder / "result.json"
         measures = [name.lower() for name in deck.measures]
         if stamp.is_file():

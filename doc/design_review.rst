@@ -1,0 +1,144 @@
+Design review
+=============
+
+This is the project's table of failing cases found in the plan, with the fix each got and the test or run that covers it. R1 to R9 come from the first review of the architecture. R10 to R13 were found while the first slice was built. P1 to P4 are the cases of a second review of the plan, each shown by the shortest simulation named in its row. H1 to H9 come from a review of the plan as built, by a reviewer who had only the requirements and the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - One solver ratio a table misses the bounds: sg13g2_dfrbp_2 CLK to Q at sensor_standby was 12% fast at the slowest slew and lightest load, and its transitions at the lightest load 24 to 35% high.
+     - high
+     - Two-part scaling: the two lightest-load columns are measured at the target, heavier loads take the anchor's increment times the solver ratio. The single-ratio tables are reported beside.
+     - The fixed sample at sensor_standby (``soleak check``); the scale report; sign-off scaled, check arcs.
+   * - R2
+     - typ_1p20V_25C to slow_1p08V_125C hides the supply-dependent spread that a supply-only step shows.
+     - high
+     - typ_1p50V_25C as a supply-only validation corner.
+     - not built yet (``unbuilt:corner:typ_1p50V_25C``)
+   * - R3
+     - Every side state over the full grid costs about four hours of transients for the CI set.
+     - high
+     - One screening transient a stimulus, full grids for the slowest states only, counted transients against ``budget.toml``.
+     - ``soleak check``, budget lines; the CI wall time.
+   * - R4
+     - The hv flavours cannot be swept from cornerMOSlv.lib, and their minimum lengths are 0.45 and 0.40 um.
+     - high
+     - hv flavours load cornerMOShv.lib; minimum lengths from the model files.
+     - The sweep deck of all four flavours in tests/test_devices_ngspice.py. Minimum lengths from the model files: not built yet (``unbuilt:review:R4``).
+   * - R5
+     - A scaled corner that loses sg13g2_lgcp_1 cannot map the timed design.
+     - high
+     - The path check runs where the design's cells are present and lists the others.
+     - not built yet (``unbuilt:review:R5``)
+   * - R6
+     - The leakage convention rule stops every build on the eight cells without states and on printed rounding.
+     - medium
+     - Only cells with two or more states take part, at 1e-5 relative.
+     - not built yet (``unbuilt:review:R6``)
+   * - R7
+     - Pending rows under sign-off's keys for removed constraint and internal_power groups have no failing item.
+     - medium
+     - Unbuilt parts stand under the project's own ``unbuilt:`` keys.
+     - ``signoff run`` on both configurations with ``signoff/pending``.
+   * - R8
+     - The rising R_switch range read as the pull-up's \|Vds\| from 0 to Vdd/2 gives about half the resistance.
+     - medium
+     - The range is stated on the output voltage; a mirrored curve gives equal rising and falling R_switch.
+     - tests/test_rswitch.py; the rising R_switch C ln 2 against the ngspice t50 in tests/test_devices_ngspice.py.
+   * - R9
+     - The doubled pull-down on sg13g2_dfrbp_2 could pass every own check that simulates the project's netlist copy.
+     - medium
+     - The own checks include the kit's SPICE file directly.
+     - The ``[[fault]]`` entry pull_down_doubled of signoff/anchor.toml.
+   * - R10
+     - The slowest side state of a clear arc changes across the grid. At typ_1p20V_25C the clear of Q is slowest with CLK low at the fastest slew and with CLK high at the slowest slew, 10.6% and 18.5% apart, so a table of one state misses sign-off's slowest-state check at one end.
+     - high
+     - Every state that is slowest at one or more screening corners is characterised over the grid, and each point takes the slowest. The fixed sample runs every side state.
+     - The anchor's fixed sample; sign-off anchor, check arcs.
+   * - R11
+     - The load on Q_N moves the delay of Q. Sign-off's benches load both outputs alike: a table measured with Q_N open gave 283.9 ps for Q falling at 18.6 ps and 78 fF, where sign-off's ngspice gave 272.5 ps, 4.2% apart (``signoff run signoff/anchor.toml`` on the build of commit 00c7914).
+     - high
+     - Every output carries the table's load. One stimulus serves every timing group of a related pin, which also halves the anchor's transients. A design that leaves Q_N open sees Q up to 6% slower than the table (H1).
+     - Sign-off anchor and scaled, check arcs; the weakness stands as ``weakness:other_output_load``.
+   * - R12
+     - The solver starts with the gate fully on and leaves out the charge that the gate step couples through the gate-drain capacitance. At 1 fF it is 44 to 47% (2 to 5 ps) short of the ngspice transient at both corners.
+     - medium
+     - The ratio is taken at the table's middle load, where the solver is within 1.6%, and the two lightest columns are measured directly.
+     - The solver check at the middle load (``soleak check``); the smallest and largest loads: not built yet (``unbuilt:solver:loads``).
+   * - R13
+     - Refinement checks the midpoints of the kit's intervals only. After 0.0239 pF is added, the midpoint 0.01245 pF of the new first interval was 4.3% off at the anchor and 4.7% at sensor_standby, unchecked.
+     - medium
+     - When a point is added, the midpoints of the two intervals it makes are simulated too. Points beyond the kit grid's midpoints are held to the accuracy bound, 5% or 2 ps.
+     - The anchor step's misses, which leave the cell out; the fixed sample.
+   * - P1
+     - Leakage read before internal nodes settle. On sg13g2_dfrbp_2 at typ_1p20V_25C, !CLK&!D&RESET_B with IQ low drew 805 pW averaged from 25 to 36 ns and 563 pW from 15 to 20 us; a direct run with a longer window shares the error.
+     - high
+     - Session and direct runs take the reached node voltages as nodesets for a DC operating point, confirm the state held, and compare leakage at that point.
+     - not built yet (``unbuilt:leakage:settling``)
+   * - P2
+     - ``[models] wider`` would double the scaled clock-to-output limit whenever the model misses 5%.
+     - high
+     - No ``wider``. Every class at every corner is held to 5% or 2 ps, in the fixed sample and in sign-off; a cell that misses is left out and listed with its error.
+     - ``soleak check``; signoff/scaled.toml has no ``[models]`` section.
+   * - P3
+     - A CI fallback to three cells would drop the other cells from every gate without listing them.
+     - high
+     - No fallback. A cell that CI cannot build and sign off within 60 minutes is left out and listed by name.
+     - The manual, section Checks and gates; signoff/pending.
+   * - P4
+     - Scaled libraries carried pin capacitance measured at the anchor supply. On sg13g2_dfrbp_2 CLK takes 3.753 fF at typ_1p20V_25C and 3.610 fF at sensor_standby.
+     - medium
+     - Capacitance is measured at every corner and written to that corner's library; one pin a corner is compared with a second simulation of the kit's SPICE file.
+     - The fixed sample's capacitance line (``soleak check``); sign-off, check arcs.
+   * - H1
+     - Q is measured with Q_N carrying the same load (R11). A design that leaves Q_N open sees Q slower than the table: at 18.6 ps and 46.8 fF Q rises after 274.4 ps with Q_N at 46.8 fF and after 291.9 ps with Q_N at 1 fF, 6.4% apart (tests/test_loading.py), and the reviewer's run found 2.0% at 0.6 pF. The fixed sample shares the convention and cannot see it.
+     - high
+     - Not fixed. A table of one output's load cannot hold the other's, and sign-off's benches load both alike, so measuring with Q_N light would miss sign-off by up to 6%. The spread is stated here and stands on the list.
+     - tests/test_loading.py; ``weakness:other_output_load`` on ``signoff/pending``.
+   * - H2
+     - The kit's rise_capacitance, fall_capacitance and their ranges would have stood beside the measured capacitance, with the kit's 1.2 V figures at sensor_standby, and one largest value hides the state spread (D: 0.92 to 1.72 fF).
+     - high
+     - rise_capacitance and fall_capacitance are the largest over the held states and their ranges run from least to largest, all measured at each corner. Every pin and every figure is compared with a second simulation of the kit's SPICE file.
+     - The fixed sample's capacitance lines (``soleak check``); sign-off, check arcs.
+   * - H3
+     - A settle time counted from the start of a slow input ramp would end before Q at 0.6 pF reaches its rail, and the rail check would fail the run.
+     - medium
+     - Already handled: every step's settle time runs from the end of its input ramp, and the rail check stays.
+     - Every anchor and target run's rail check.
+   * - H4
+     - P1's rule moved only the direct run to a DC operating point; a session averaging a transient window would still read 43% high.
+     - medium
+     - The session too reads leakage at a DC operating point from the reached node voltages.
+     - not built yet (``unbuilt:leakage:settling``)
+   * - H5
+     - Transient counts cannot see how long each transient is: steps of 5 ns at typ_1p20V_25C and 9.4 ns at sensor_standby make a counted transient several times the architecture's 16 ns.
+     - medium
+     - The steps also count instance-microseconds, instances times simulated time, against ``budget.toml``.
+     - ``soleak check``, budget lines.
+   * - H6
+     - A cell left out by a miss leaves nothing for a gate to fail unless the omission is compared with the list.
+     - medium
+     - Already handled in part: ``soleak check`` fails a miss that is not listed and a listed row that no longer misses. Now the row must also give the measured error.
+     - ``soleak check``; tests/test_gates.py.
+   * - H7
+     - Transition tables scaled by the t50 ratio: XP16's 20 to 80% time scales by 1.820 from typ_1p20V_25C to sensor_standby and its t50 by 1.880, so the written Q rise_transition at 0.6 pF came out 3.0% high.
+     - low
+     - Transition tables take the ratio of the solver's times between the slew thresholds.
+     - The fixed sample at sensor_standby; the scale report prints both ratios' figures.
+   * - H8
+     - The pull-down fault characterises the anchor again in sign-off's copy, which no count sees.
+     - low
+     - The fault's cost is stated in the manual and is part of CI's measured wall time; the copy's own ``soleak check`` judges its counts.
+     - The CI wall time in the closing note of each issue.
+   * - H9
+     - Reused run folders keyed on deck text alone would survive a kit update.
+     - low
+     - The folder key includes the kit's SPICE, model, OSDI and ``.spiceinit`` files and the ngspice version.
+     - soleak/spice/runner.py, environment_digest.
