@@ -1,5 +1,5 @@
 library (soleak_sg13g2_stdcell_sensor_standby) {
-  comment : "soleak: corner sensor_standby: process tt, 0.9 V, 25 C. Structure and header from the kit's sg13g2_stdcell typ_1p20V_25C Liberty; tables and capacitance from soleak's ngspice runs.";
+  comment : "Written by soleak: corner sensor_standby: process tt, 0.9 V, 25 C. Structure and header from the kit's sg13g2_stdcell typ_1p20V_25C Liberty; tables and capacitance from soleak's ngspice runs.";
   date : "$Date: Tue Nov  4 21:19:14 2025 $";
   revision : "$Revision: 0.1.4 $";
   delay_model : table_lookup;
@@ -232,13 +232,13 @@ library (soleak_sg13g2_stdcell_sensor_standby) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0239, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.038443, 0.11068, 0.19241, 0.30781, 0.50128, 0.82569, 1.3666, 2.269", \
-            "0.038717, 0.11069, 0.19236, 0.30778, 0.50125, 0.82566, 1.3666, 2.269", \
-            "0.038494, 0.11122, 0.19284, 0.30827, 0.50174, 0.82615, 1.367, 2.2695", \
-            "0.038548, 0.11124, 0.19286, 0.30883, 0.50181, 0.82636, 1.3676, 2.2696", \
-            "0.038668, 0.11111, 0.19264, 0.30842, 0.50168, 0.82585, 1.3672, 2.2689", \
-            "0.03891, 0.11109, 0.19264, 0.308, 0.50149, 0.82594, 1.3668, 2.2694", \
-            "0.038971, 0.11101, 0.1922, 0.30763, 0.50089, 0.82513, 1.3662, 2.2682" \
+            "0.038443, 0.11068, 0.18972, 0.30134, 0.48845, 0.80221, 1.3253, 2.1981", \
+            "0.038717, 0.11069, 0.18967, 0.30131, 0.48842, 0.80218, 1.3253, 2.1981", \
+            "0.038494, 0.11122, 0.19016, 0.3018, 0.48891, 0.80267, 1.3258, 2.1986", \
+            "0.038548, 0.11124, 0.19018, 0.30234, 0.48898, 0.80287, 1.3264, 2.1987", \
+            "0.038668, 0.11111, 0.18996, 0.30194, 0.48885, 0.80237, 1.3259, 2.198", \
+            "0.03891, 0.11109, 0.18996, 0.30153, 0.48867, 0.80246, 1.3256, 2.1985", \
+            "0.038971, 0.11101, 0.18954, 0.30117, 0.48808, 0.80168, 1.325, 2.1973" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
@@ -258,13 +258,13 @@ library (soleak_sg13g2_stdcell_sensor_standby) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0239, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.034465, 0.096932, 0.16129, 0.25227, 0.40542, 0.66311, 1.0933, 1.8108", \
-            "0.03374, 0.097019, 0.16138, 0.25256, 0.40568, 0.66342, 1.0936, 1.8109", \
-            "0.034247, 0.096785, 0.16103, 0.25206, 0.40509, 0.66286, 1.0931, 1.8105", \
-            "0.034338, 0.097005, 0.16125, 0.25236, 0.4054, 0.6632, 1.0935, 1.8106", \
-            "0.0345, 0.096895, 0.16125, 0.25226, 0.40547, 0.66326, 1.0935, 1.8106", \
-            "0.03431, 0.096987, 0.16119, 0.25229, 0.40531, 0.66314, 1.0935, 1.8105", \
-            "0.034559, 0.096935, 0.16137, 0.25242, 0.40556, 0.66322, 1.0934, 1.8109" \
+            "0.034465, 0.096932, 0.16111, 0.25183, 0.40456, 0.66152, 1.0905, 1.806", \
+            "0.03374, 0.097019, 0.1612, 0.25212, 0.40481, 0.66183, 1.0908, 1.8061", \
+            "0.034247, 0.096785, 0.16085, 0.25162, 0.40423, 0.66127, 1.0904, 1.8057", \
+            "0.034338, 0.097005, 0.16107, 0.25193, 0.40453, 0.66161, 1.0907, 1.8058", \
+            "0.0345, 0.096895, 0.16107, 0.25182, 0.40461, 0.66167, 1.0907, 1.8058", \
+            "0.03431, 0.096987, 0.16101, 0.25186, 0.40444, 0.66155, 1.0907, 1.8057", \
+            "0.034559, 0.096935, 0.16119, 0.25199, 0.40469, 0.66163, 1.0906, 1.8061" \
           );
         }
       }
@@ -290,13 +290,13 @@ library (soleak_sg13g2_stdcell_sensor_standby) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.040321, 0.16395, 0.25433, 0.40682, 0.66426, 1.0944, 1.8115", \
-            "0.040575, 0.16405, 0.2544, 0.40689, 0.66435, 1.0944, 1.8116", \
-            "0.040427, 0.16416, 0.25436, 0.40683, 0.6643, 1.0944, 1.8116", \
-            "0.039872, 0.16427, 0.25462, 0.40709, 0.66455, 1.0946, 1.8118", \
-            "0.039947, 0.16413, 0.25454, 0.40705, 0.66448, 1.0945, 1.8117", \
-            "0.040002, 0.1641, 0.25417, 0.40672, 0.66404, 1.0943, 1.8115", \
-            "0.039933, 0.16418, 0.25429, 0.40675, 0.66419, 1.0943, 1.8115" \
+            "0.040321, 0.16395, 0.25407, 0.40614, 0.66286, 1.0917, 1.8069", \
+            "0.040575, 0.16405, 0.25414, 0.40621, 0.66295, 1.0918, 1.807", \
+            "0.040427, 0.16416, 0.25411, 0.40615, 0.66289, 1.0918, 1.807", \
+            "0.039872, 0.16427, 0.25436, 0.40641, 0.66315, 1.092, 1.8072", \
+            "0.039947, 0.16413, 0.25429, 0.40637, 0.66307, 1.0919, 1.807", \
+            "0.040002, 0.1641, 0.25391, 0.40604, 0.66264, 1.0916, 1.8068", \
+            "0.039933, 0.16418, 0.25404, 0.40607, 0.66279, 1.0917, 1.8069" \
           );
         }
       }
@@ -330,13 +330,13 @@ library (soleak_sg13g2_stdcell_sensor_standby) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.01245, 0.0239, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.047392, 0.095334, 0.13736, 0.21667, 0.32645, 0.51384, 0.83558, 1.3764, 2.2783", \
-            "0.047013, 0.095142, 0.13712, 0.21653, 0.32608, 0.51357, 0.83552, 1.3762, 2.2783", \
-            "0.047058, 0.095199, 0.13718, 0.21633, 0.32614, 0.51352, 0.83518, 1.376, 2.2778", \
-            "0.046884, 0.095349, 0.13723, 0.21651, 0.32628, 0.51366, 0.83532, 1.3761, 2.278", \
-            "0.048134, 0.095174, 0.1372, 0.21649, 0.32626, 0.5134, 0.83544, 1.3759, 2.2782", \
-            "0.047954, 0.09572, 0.13779, 0.2169, 0.32671, 0.51402, 0.83557, 1.3764, 2.2784", \
-            "0.048014, 0.095698, 0.13756, 0.21706, 0.32696, 0.51438, 0.83606, 1.3769, 2.2788" \
+            "0.047392, 0.095334, 0.13597, 0.21267, 0.31882, 0.50004, 0.81116, 1.3341, 2.2063", \
+            "0.047013, 0.095142, 0.13573, 0.21253, 0.31846, 0.49977, 0.81109, 1.3339, 2.2063", \
+            "0.047058, 0.095199, 0.1358, 0.21234, 0.31852, 0.49972, 0.81077, 1.3338, 2.2058", \
+            "0.046884, 0.095349, 0.13585, 0.21251, 0.31866, 0.49986, 0.81091, 1.3339, 2.206", \
+            "0.048134, 0.095174, 0.13581, 0.21249, 0.31864, 0.4996, 0.81102, 1.3337, 2.2062", \
+            "0.047954, 0.09572, 0.1364, 0.21291, 0.31909, 0.50022, 0.81116, 1.3341, 2.2064", \
+            "0.048014, 0.095698, 0.13618, 0.21306, 0.31933, 0.50057, 0.81164, 1.3346, 2.2068" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
@@ -356,13 +356,13 @@ library (soleak_sg13g2_stdcell_sensor_standby) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.01245, 0.0239, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.061636, 0.1125, 0.15169, 0.21545, 0.29615, 0.43437, 0.68042, 1.1041, 1.8187", \
-            "0.061846, 0.11256, 0.1515, 0.21524, 0.29592, 0.4341, 0.68015, 1.1039, 1.8184", \
-            "0.061555, 0.11246, 0.15173, 0.21554, 0.29617, 0.43431, 0.68039, 1.1041, 1.8187", \
-            "0.061598, 0.11277, 0.15184, 0.21536, 0.29619, 0.43435, 0.68012, 1.1036, 1.8189", \
-            "0.062361, 0.11307, 0.15178, 0.2153, 0.29601, 0.43407, 0.67998, 1.1035, 1.8186", \
-            "0.062631, 0.11306, 0.15171, 0.21466, 0.29495, 0.43261, 0.67852, 1.1021, 1.8167", \
-            "0.065876, 0.11458, 0.15164, 0.21241, 0.29113, 0.42792, 0.67313, 1.0963, 1.8109" \
+            "0.061636, 0.1125, 0.15157, 0.21516, 0.29562, 0.43344, 0.67879, 1.1013, 1.8138", \
+            "0.061846, 0.11256, 0.15139, 0.21495, 0.29539, 0.43317, 0.67852, 1.101, 1.8135", \
+            "0.061555, 0.11246, 0.15162, 0.21524, 0.29564, 0.43338, 0.67875, 1.1012, 1.8137", \
+            "0.061598, 0.11277, 0.15173, 0.21506, 0.29566, 0.43342, 0.67849, 1.1008, 1.814", \
+            "0.062361, 0.11307, 0.15167, 0.215, 0.29548, 0.43314, 0.67835, 1.1006, 1.8136", \
+            "0.062631, 0.11306, 0.1516, 0.21437, 0.29443, 0.43169, 0.67689, 1.0993, 1.8118", \
+            "0.065876, 0.11458, 0.15153, 0.21213, 0.29062, 0.42702, 0.67152, 1.0935, 1.806" \
           );
         }
       }
@@ -390,15 +390,15 @@ library (soleak_sg13g2_stdcell_sensor_standby) {
           index_1 ("0.0186, 0.0966, 0.174, 0.2517, 0.29055, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.01245, 0.0239, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.075703, 0.12837, 0.16998, 0.24662, 0.3517, 0.53322, 0.85042, 1.3888, 2.2903", \
-            "0.075854, 0.1282, 0.16988, 0.24682, 0.35191, 0.53335, 0.85065, 1.389, 2.2901", \
-            "0.07555, 0.12832, 0.16984, 0.24648, 0.35155, 0.53319, 0.85021, 1.3886, 2.2902", \
-            "0.075409, 0.12823, 0.17012, 0.24675, 0.35182, 0.53347, 0.85044, 1.3888, 2.2905", \
-            "0.075645, 0.12834, 0.16985, 0.24664, 0.35158, 0.53324, 0.85035, 1.3887, 2.2903", \
-            "0.075388, 0.12833, 0.17007, 0.24665, 0.35172, 0.53333, 0.85044, 1.3887, 2.2906", \
-            "0.076857, 0.1293, 0.17039, 0.24697, 0.35202, 0.5335, 0.85066, 1.3891, 2.2906", \
-            "0.077723, 0.12926, 0.17047, 0.24705, 0.35192, 0.53337, 0.85003, 1.3885, 2.2904", \
-            "0.077888, 0.12972, 0.17119, 0.24737, 0.35204, 0.53337, 0.85014, 1.3884, 2.2897" \
+            "0.075703, 0.12837, 0.1686, 0.24272, 0.34434, 0.51986, 0.8266, 1.3472, 2.219", \
+            "0.075854, 0.1282, 0.16851, 0.24291, 0.34453, 0.51998, 0.82681, 1.3474, 2.2188", \
+            "0.07555, 0.12832, 0.16847, 0.24258, 0.34418, 0.51983, 0.82639, 1.3471, 2.2189", \
+            "0.075409, 0.12823, 0.16874, 0.24284, 0.34445, 0.5201, 0.82662, 1.3473, 2.2191", \
+            "0.075645, 0.12834, 0.16848, 0.24274, 0.34421, 0.51988, 0.82653, 1.3471, 2.219", \
+            "0.075388, 0.12833, 0.1687, 0.24275, 0.34435, 0.51997, 0.82662, 1.3472, 2.2192", \
+            "0.076857, 0.1293, 0.16904, 0.24309, 0.34468, 0.52017, 0.82687, 1.3475, 2.2193", \
+            "0.077723, 0.12926, 0.16911, 0.24317, 0.34457, 0.52004, 0.82625, 1.347, 2.2191", \
+            "0.077888, 0.12972, 0.16982, 0.24349, 0.34471, 0.52005, 0.82637, 1.3469, 2.2184" \
           );
         }
       }
@@ -408,6 +408,10 @@ library (soleak_sg13g2_stdcell_sensor_standby) {
       direction : "input";
       max_transition : 2.5074;
       capacitance : 0.0036099;
+      rise_capacitance : 0.0036026;
+      rise_capacitance_range (0.0035904, 0.0036026);
+      fall_capacitance : 0.0036099;
+      fall_capacitance_range (0.0036098, 0.0036099);
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
@@ -416,6 +420,10 @@ library (soleak_sg13g2_stdcell_sensor_standby) {
       nextstate_type : "data";
       max_transition : 2.5074;
       capacitance : 0.0016527;
+      rise_capacitance : 0.0016527;
+      rise_capacitance_range (0.00093975, 0.0016527);
+      fall_capacitance : 0.0016468;
+      fall_capacitance_range (0.0010064, 0.0016468);
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
@@ -423,6 +431,10 @@ library (soleak_sg13g2_stdcell_sensor_standby) {
       direction : "input";
       max_transition : 2.5074;
       capacitance : 0.0042146;
+      rise_capacitance : 0.0042146;
+      rise_capacitance_range (0.0036538, 0.0042146);
+      fall_capacitance : 0.0040972;
+      fall_capacitance_range (0.0035602, 0.0040972);
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }

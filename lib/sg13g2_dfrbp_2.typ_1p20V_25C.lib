@@ -1,5 +1,5 @@
 library (soleak_sg13g2_stdcell_typ_1p20V_25C) {
-  comment : "soleak: corner typ_1p20V_25C: process tt, 1.2 V, 25 C. Structure and header from the kit's sg13g2_stdcell typ_1p20V_25C Liberty; tables and capacitance from soleak's ngspice runs.";
+  comment : "Written by soleak: corner typ_1p20V_25C: process tt, 1.2 V, 25 C. Structure and header from the kit's sg13g2_stdcell typ_1p20V_25C Liberty; tables and capacitance from soleak's ngspice runs.";
   date : "$Date: Tue Nov  4 21:19:14 2025 $";
   revision : "$Revision: 0.1.4 $";
   delay_model : table_lookup;
@@ -408,6 +408,10 @@ library (soleak_sg13g2_stdcell_typ_1p20V_25C) {
       direction : "input";
       max_transition : 2.5074;
       capacitance : 0.0037531;
+      rise_capacitance : 0.0037531;
+      rise_capacitance_range (0.0037515, 0.0037531);
+      fall_capacitance : 0.0037396;
+      fall_capacitance_range (0.0037395, 0.0037396);
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
@@ -416,6 +420,10 @@ library (soleak_sg13g2_stdcell_typ_1p20V_25C) {
       nextstate_type : "data";
       max_transition : 2.5074;
       capacitance : 0.0017158;
+      rise_capacitance : 0.0016916;
+      rise_capacitance_range (0.00092076, 0.0016916);
+      fall_capacitance : 0.0017158;
+      fall_capacitance_range (0.0010318, 0.0017158);
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
@@ -423,6 +431,10 @@ library (soleak_sg13g2_stdcell_typ_1p20V_25C) {
       direction : "input";
       max_transition : 2.5074;
       capacitance : 0.0044802;
+      rise_capacitance : 0.0044802;
+      rise_capacitance_range (0.0039278, 0.0044802);
+      fall_capacitance : 0.0042663;
+      fall_capacitance_range (0.0037274, 0.0042663);
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }

@@ -307,7 +307,7 @@ def omitted_path(corner, cell):
 def library_comment(corner):
     anchor = anchor_corner()
     return (
-        f'"soleak: {corner.note()}. Structure and header from the kit\'s sg13g2_stdcell '
+        f'"Written by soleak: {corner.note()}. Structure and header from the kit\'s sg13g2_stdcell '
         f'{anchor.name} Liberty; tables and capacitance from soleak\'s ngspice runs."'
     )
 
