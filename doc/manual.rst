@@ -99,7 +99,7 @@ Loads and stimuli
   Every output of an instance carries the table's load. The timing groups that share a related pin and a grid are measured together: each instance visits every slowest state of every such group in turn, and at each edge the delay and transition of every output that the edge moves are measured. On sg13g2_dfrbp_2 one stimulus serves the rising_edge groups of Q and Q_N, and another the clear group of Q and the preset group of Q_N (design review R11).
 
 Grid and refinement
-  The grid starts from the kit's index_1 and index_2 for the group. One deck a slew holds one instance a load and gives a whole row. The rows cover the grid and the midpoint of every interval in both axes, which gives every midpoint and every centre. Where bilinear interpolation of the grid misses a simulated midpoint by more than 2.5% or 1 ps, that midpoint is added to its axis, up to two added points an axis. A line is chosen first by its misses on the other axis's grid lines, which only it can mend. When a point is added, the midpoints of the two intervals it makes are simulated too, at every simulated point of the other axis, so that every interval of the written grid has its midpoint checked (design review R13). A table is left out with its cell where a midpoint of the kit's grid still misses the refinement limit, or where any other simulated point misses the accuracy bound of 5% or 2 ps.
+  The grid starts from the kit's index_1 and index_2 for the group. One deck a slew holds one instance a load and gives a whole row. The rows cover the grid and the midpoint of every interval in both axes, which gives every midpoint and every centre. Where bilinear interpolation of the grid misses a simulated midpoint by more than 2.5% or 1 ps, that midpoint is added to its axis, up to two added points an axis. A line is chosen first by its misses on the other axis's grid lines, which only it can mend, and a line whose only misses are centres is not added. When a point is added, the midpoints of the two intervals it makes are simulated too, at every simulated point of the other axis, so that every interval of the written grid has its midpoint checked (design review R13). A table is left out with its cell where a midpoint of the kit's grid still misses the refinement limit, or where any other simulated point misses the accuracy bound of 5% or 2 ps.
 
 Pin capacitance
   The capacitance of an input pin is the charge drawn from its source over the swing, for a rising and a falling ramp at the middle slew of the kit's grid. The held states are those in which the pin's rise and fall change no stored value and no output. rise_capacitance and fall_capacitance are the largest over the held states, rise_capacitance_range and fall_capacitance_range run from the least to the largest, and capacitance is the larger of the two edges. They replace the kit's figures as declared edits. Capacitance is measured at every corner and written to that corner's library.
@@ -107,7 +107,7 @@ Pin capacitance
 Switching resistance and the solver
 -----------------------------------
 
-For each output pin and edge the output device is the transistor between the pin and the rail: the pull-down for falling tables, the pull-up for rising tables. ngspice sweeps its instance line at each corner, Ids over Vds from 0 to Vdd in 5 mV steps at Vgs = Vdd, and tabulates its drain capacitance with the gate on from equal-rate ramps up and down. R_switch is the voltage-weighted mean of |Vds|/|Ids| over the output's switching range, Vdd to Vdd/2 falling and 0 to Vdd/2 rising. The solver integrates C(V) dV/dt = -I(V) from the starting rail to the output threshold, with C the load plus the drain capacitance, and reports t50 with R_switch C ln 2 beside it. At each corner the solver is compared with an ngspice transient of the same instance line and load with the gate stepped on, at the middle load of the pin's tables. The bound is 5% or 2 ps, whichever is larger.
+For each output pin and edge the output device is the transistor between the pin and the rail: the pull-down for falling tables, the pull-up for rising tables. ngspice sweeps its instance line at each corner, Ids over Vds from 0 to Vdd in 5 mV steps at Vgs = Vdd, and tabulates its drain capacitance with the gate on from equal-rate ramps up and down. R_switch is the voltage-weighted mean of |Vds|/|Ids| over the output's switching range, Vdd to Vdd/2 falling and 0 to Vdd/2 rising. The solver integrates C(V) dV/dt = -I(V) from the starting rail to the output threshold, with C the load plus the drain capacitance, and reports t50 with R_switch C ln 2 beside it. At each corner the solver is compared with an ngspice transient of the same instance line, taken from the kit's SPICE file, and load, with the gate stepped on, at the middle load of the pin's tables: t50, and the time between the slew thresholds. The bound is 5% or 2 ps, whichever is larger.
 
 Scaling to a target corner
 --------------------------
@@ -132,7 +132,7 @@ The own checks simulate the kit's SPICE file directly, never the project's copie
    * - every written delay and transition table at the fixed sample, against direct runs of every side state (slowest taken), at every corner
      - 5% or 2 ps, whichever is larger
      - ``soleak check`` (the scale report at targets)
-   * - the solver against an ngspice transient at each table's middle load
+   * - the solver's t50 and transition against an ngspice transient of the kit's instance line at each table's middle load
      - 5% or 2 ps
      - ``soleak check``
    * - every pin's capacitance, rise and fall capacitance and their ranges at every corner, against a second simulation of the kit's SPICE file

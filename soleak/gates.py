@@ -127,11 +127,13 @@ def check(corners, cells, pending):
             devices = read_json(BUILD / "devices" / corner.name / f"{cell}.json")
             if not devices["checks"]:
                 verdict(False, f"{cell} at {corner.name}: no solver check ran")
-            for name, figures in sorted(devices["checks"].items()):
-                error = figures["error"]
-                verdict(figures["pass"] and abs(error) <= figures["bound"],
-                        f"solver {cell} {name} at {corner.name}: {error * 1e12:+.2f} ps against ngspice "
-                        f"(bound {figures['bound'] * 1e12:.2f} ps)")
+            for name, device in sorted(devices["checks"].items()):
+                for figure in ("t50", "transition"):
+                    check = device["checks"][figure]
+                    error = check["error"]
+                    verdict(check["pass"] and abs(error) <= check["bound"],
+                            f"solver {figure} {cell} {name} at {corner.name}: {error * 1e12:+.2f} ps against ngspice "
+                            f"(bound {check['bound'] * 1e12:.2f} ps)")
     for (measure, name), (used, limit) in budget().items():
         verdict(used <= limit, f"budget {name}: {used:.6g} {measure.replace('_', '-')} of {limit:g}")
     return lines, failures

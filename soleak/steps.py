@@ -132,20 +132,22 @@ def make_devices(corner_name, cell, jobs=None):
         middle = middle_load(loads[0]) * header.capacitance_unit
         for edge in ("rise", "fall"):
             iv = sweep(cell, pin, edge, corner, used, netlist_path(cell), BUILD / "devices")
-            t50_solver, t50_ngspice = solver.check(
-                cell, pin, edge, corner, middle, used, netlist_path(cell), threshold[edge], BUILD / "devices"
+            slew = header.slew_thresholds(edge == "rise")
+            figures = solver.check_figures(
+                cell, pin, edge, corner, middle, used, netlist_path(cell), threshold[edge], slew, BUILD / "devices"
             )
-            error = t50_solver - t50_ngspice
+            checks = {}
+            for name in ("t50", "transition"):
+                reference = figures[f"{name}_ngspice"]
+                error = figures[f"{name}_solver"] - reference
+                checks[name] = {"solver": figures[f"{name}_solver"], "ngspice": reference, "error": error,
+                                "bound": solver.bound(reference), "pass": abs(error) <= solver.bound(reference)}
             found[f"{pin}/{edge}"] = {
                 "device": iv.device,
                 "load": middle,
-                "t50_solver": t50_solver,
-                "t50_ngspice": t50_ngspice,
                 "rc_ln2": solver.rc_ln2(iv, middle),
                 "rswitch": solver.rswitch(iv),
-                "error": error,
-                "bound": solver.bound(t50_ngspice),
-                "pass": abs(error) <= solver.bound(t50_ngspice),
+                "checks": checks,
             }
     record("devices", corner, cell, used)
     return write_json(BUILD / "devices" / corner.name / f"{cell}.json", {"cell": cell, "corner": corner.name, "checks": found})

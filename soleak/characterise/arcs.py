@@ -266,7 +266,7 @@ def midpoint_errors(slews, loads, tables, rows, columns, picosecond):
 def choose(slews, loads, tables, rows, columns, added, picosecond):
     """The next line to add to the grid as (axis, dense position), or None, and the errors.
     A line is ranked first by its misses on the other axis's grid lines, which only it can
-    mend, then by all its misses; a centre miss alone does not pick the axis."""
+    mend, then by all its misses; a line with centre misses alone is not added."""
     errors = midpoint_errors(slews, loads, tables, rows, columns, picosecond)
     lines = {}
     for (r, c), (ratio, *_rest) in errors.items():
@@ -278,6 +278,8 @@ def choose(slews, loads, tables, rows, columns, added, picosecond):
         if c not in columns and len(added["index_2"]) < ADDED_LIMIT:
             own, every = lines.get(("index_2", c), (0.0, 0.0))
             lines[("index_2", c)] = (max(own, ratio if r in rows else 0.0), max(every, ratio))
+    # a line that mends no miss on the other axis's grid lines cannot help
+    lines = {key: value for key, value in lines.items() if value[0] > 0}
     if not lines:
         return None, errors
     (own, every), (axis, point) = max(

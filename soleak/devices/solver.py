@@ -32,6 +32,7 @@ from soleak.devices.rswitch import (
     switching_range,
     trapezoid,
 )
+from soleak.spice import netlist
 from soleak.spice.runner import Deck, render
 
 GATE_RAMP = 1e-12
@@ -120,8 +121,9 @@ def bound(reference):
     return max(BOUND_RELATIVE * abs(reference), BOUND_ABSOLUTE)
 
 
-def check_deck(iv, device, corner, cload, threshold, estimate):
-    """A transient of the device's instance line driving CLOAD, gate stepped on at t = 0."""
+def check_deck(iv, device, corner, cload, threshold, estimate, slew=None):
+    """A transient of the device's instance line driving CLOAD, gate stepped on at t = 0; with
+    SLEW, the (lower, upper) thresholds, it also measures the output's transition between them."""
     vdd = corner.vdd
     if device.polarity == "n":
         rail, gate_off, gate_on, gate_edge = 0.0, 0.0, vdd, "rise"
@@ -131,6 +133,13 @@ def check_deck(iv, device, corner, cload, threshold, estimate):
         start, output_edge = 0.0, "rise"
     step = estimate / STEPS
     stop = GATE_RAMP + WINDOW * estimate + MARGIN
+    transition, measures = "", ["t50"]
+    if slew is not None:
+        lower, upper = (x * vdd for x in slew)
+        first, second = (lower, upper) if output_edge == "rise" else (upper, lower)
+        transition = (f"meas tran transition trig v(out) val={first:.6g} {output_edge}=1 "
+                      f"targ v(out) val={second:.6g} {output_edge}=1")
+        measures.append("transition")
     text = render(
         "solver_check",
         device=device.name,
@@ -152,25 +161,41 @@ def check_deck(iv, device, corner, cload, threshold, estimate):
         gate_edge=gate_edge,
         target=f"{threshold * vdd:.6g}",
         output_edge=output_edge,
+        transition=transition,
     )
     name = f"check.{corner.name}.{iv.cell}.{iv.pin}.{iv.edge}.{cload * 1e15:g}fF.{threshold * 100:g}pct"
-    return Deck(name, text, measures=["t50"])
+    if slew is not None:
+        name += f".{slew[0] * 100:g}to{slew[1] * 100:g}"
+    return Deck(name, text, measures=measures)
 
 
 def check(cell, pin, edge, corner, cload, runner, netlist_path, threshold=0.5, folder=DEVICE_DIR):
     """(t50 of the solver, t50 of ngspice) in s for one output device, load and corner.
 
-    The device is swept first, and the same instance line then drives CLOAD
-    in an ngspice transient. The output starts at its rail (.ic), the gate
-    ramps fully on from t = 0 to 1 ps, and t50 runs from the gate's midpoint
-    to the output crossing THRESHOLD times vdd. The comparison bound is bound().
+    The device is swept from the project's copy NETLIST_PATH first. The
+    reference transient takes the same instance line from the kit's SPICE file,
+    so that a fault in the netlist step shows as a miss (design review R9). The
+    output starts at its rail (.ic), the gate ramps fully on from t = 0 to 1 ps,
+    and t50 runs from the gate's midpoint to the output crossing THRESHOLD
+    times vdd. The comparison bound is bound().
     """
+    figures = check_figures(cell, pin, edge, corner, cload, runner, netlist_path, threshold, None, folder)
+    return figures["t50_solver"], figures["t50_ngspice"]
+
+
+def check_figures(cell, pin, edge, corner, cload, runner, netlist_path, threshold=0.5, slew=None, folder=DEVICE_DIR):
+    """t50 and, with SLEW (lower, upper), the transition between the slew thresholds, of the
+    solver and of an ngspice transient of the kit's instance line, as a dict in s."""
     threshold = check_threshold(threshold)
     cload = check_load(cload)
     corner = as_corner(corner)
     iv = sweep(cell, pin, edge, corner, runner, netlist_path, folder)
-    device = output_device(cell, pin, edge, netlist_path)
+    device = netlist.cut(cell).output_device(pin, edge)
     solver_t50 = t50(iv, cload, threshold)
-    deck = check_deck(iv, device, corner, cload, threshold, solver_t50)
+    deck = check_deck(iv, device, corner, cload, threshold, solver_t50, slew)
     (result,) = runner.run([deck])
-    return solver_t50, result.values["t50"]
+    figures = {"t50_solver": solver_t50, "t50_ngspice": result.values["t50"]}
+    if slew is not None:
+        figures["transition_solver"] = transition(iv, cload, *slew)
+        figures["transition_ngspice"] = result.values["transition"]
+    return figures

@@ -11,5 +11,6 @@ Cload out 0 ${cload}
 set num_threads=1
 tran ${step} ${stop} 0 ${step}
 meas tran t50 trig v(gate) val=${gate_middle} ${gate_edge}=1 targ v(out) val=${target} ${output_edge}=1
+${transition}
 .endc
 .end
