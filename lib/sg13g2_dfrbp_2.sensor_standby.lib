@@ -372,33 +372,29 @@ library (soleak_sg13g2_stdcell_sensor_standby) {
         timing_sense : negative_unate;
         timing_type : preset;
         cell_rise (TIMING_DELAY_7x7ds1) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.2517, 0.29055, 0.3294, 0.6408, 1.263, 2.5074");
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.01245, 0.0239, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.43671, 0.51792, 0.56714, 0.64575, 0.73603, 0.87425, 1.0998, 1.4735, 2.0954", \
-            "0.47538, 0.5566, 0.60652, 0.68511, 0.77539, 0.91362, 1.1392, 1.5129, 2.1348", \
-            "0.51523, 0.59646, 0.6441, 0.72269, 0.81298, 0.95121, 1.1768, 1.5505, 2.1722", \
-            "0.55432, 0.63555, 0.68502, 0.7636, 0.85387, 0.99212, 1.2177, 1.5914, 2.2133", \
-            "0.57328, 0.65451, 0.69975, 0.77831, 0.8686, 1.0068, 1.2324, 1.6062, 2.2281", \
-            "0.59146, 0.6727, 0.71145, 0.78702, 0.87729, 1.0155, 1.2411, 1.6148, 2.2366", \
-            "0.71855, 0.79768, 0.83633, 0.90435, 0.98858, 1.1236, 1.348, 1.7213, 2.3427", \
-            "0.97861, 1.0365, 1.077, 1.145, 1.2293, 1.3643, 1.5887, 1.9618, 2.5834", \
-            "1.3617, 1.4204, 1.459, 1.5273, 1.6115, 1.7465, 1.971, 2.3442, 2.9656" \
+            "0.43679, 0.51798, 0.5672, 0.64581, 0.73609, 0.87431, 1.0999, 1.4736, 2.0954", \
+            "0.47548, 0.5566, 0.60652, 0.68511, 0.77539, 0.91362, 1.1392, 1.5129, 2.1348", \
+            "0.51524, 0.59644, 0.64408, 0.72267, 0.81296, 0.95119, 1.1768, 1.5505, 2.1722", \
+            "0.59139, 0.67264, 0.71139, 0.78696, 0.87723, 1.0155, 1.2411, 1.6148, 2.2365", \
+            "0.71853, 0.79774, 0.83639, 0.90441, 0.98864, 1.1237, 1.3481, 1.7213, 2.3428", \
+            "0.97863, 1.0363, 1.0768, 1.1448, 1.2291, 1.3641, 1.5885, 1.9616, 2.5832", \
+            "1.3658, 1.4242, 1.4628, 1.5311, 1.6153, 1.7503, 1.9748, 2.348, 2.9694" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.2517, 0.29055, 0.3294, 0.6408, 1.263, 2.5074");
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.01245, 0.0239, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.075703, 0.12837, 0.1686, 0.24272, 0.34434, 0.51986, 0.8266, 1.3472, 2.219", \
-            "0.075854, 0.1282, 0.16851, 0.24291, 0.34453, 0.51998, 0.82681, 1.3474, 2.2188", \
-            "0.07555, 0.12832, 0.16847, 0.24258, 0.34418, 0.51983, 0.82639, 1.3471, 2.2189", \
-            "0.075409, 0.12823, 0.16874, 0.24284, 0.34445, 0.5201, 0.82662, 1.3473, 2.2191", \
-            "0.075645, 0.12834, 0.16848, 0.24274, 0.34421, 0.51988, 0.82653, 1.3471, 2.219", \
-            "0.075388, 0.12833, 0.1687, 0.24275, 0.34435, 0.51997, 0.82662, 1.3472, 2.2192", \
-            "0.076857, 0.1293, 0.16904, 0.24309, 0.34468, 0.52017, 0.82687, 1.3475, 2.2193", \
-            "0.077723, 0.12926, 0.16911, 0.24317, 0.34457, 0.52004, 0.82625, 1.347, 2.2191", \
-            "0.077888, 0.12972, 0.16982, 0.24349, 0.34471, 0.52005, 0.82637, 1.3469, 2.2184" \
+            "0.076343, 0.12873, 0.16896, 0.24308, 0.3447, 0.52022, 0.82696, 1.3475, 2.2194", \
+            "0.075584, 0.12847, 0.16878, 0.24318, 0.3448, 0.52025, 0.82708, 1.3477, 2.2191", \
+            "0.075701, 0.12837, 0.16852, 0.24263, 0.34423, 0.51988, 0.82644, 1.3471, 2.2189", \
+            "0.075405, 0.12835, 0.16872, 0.24277, 0.34437, 0.51999, 0.82664, 1.3472, 2.2193", \
+            "0.077317, 0.12913, 0.16887, 0.24292, 0.34451, 0.52, 0.8267, 1.3473, 2.2192", \
+            "0.077767, 0.12914, 0.16899, 0.24305, 0.34445, 0.51992, 0.82613, 1.3468, 2.219", \
+            "0.078862, 0.13024, 0.17034, 0.24401, 0.34523, 0.52057, 0.82689, 1.3474, 2.2189" \
           );
         }
       }

@@ -372,14 +372,12 @@ library (soleak_sg13g2_stdcell_typ_1p20V_25C) {
         timing_sense : negative_unate;
         timing_type : preset;
         cell_rise (TIMING_DELAY_7x7ds1) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.2517, 0.29055, 0.3294, 0.6408, 1.263, 2.5074");
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.01245, 0.0239, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
             "0.20208, 0.24136, 0.26753, 0.30932, 0.35732, 0.4308, 0.55074, 0.74941, 1.08", \
             "0.23534, 0.27416, 0.3007, 0.34248, 0.39048, 0.46397, 0.58391, 0.78259, 1.1132", \
             "0.26303, 0.30315, 0.32848, 0.37026, 0.41826, 0.49175, 0.61168, 0.81035, 1.1409", \
-            "0.29451, 0.32612, 0.35242, 0.3942, 0.44219, 0.51569, 0.63562, 0.83429, 1.1649", \
-            "0.30858, 0.33822, 0.36227, 0.40404, 0.45204, 0.52554, 0.64547, 0.84417, 1.1748", \
             "0.32257, 0.35276, 0.37336, 0.41354, 0.46153, 0.53502, 0.65496, 0.85364, 1.1842", \
             "0.41367, 0.44409, 0.46464, 0.5008, 0.54558, 0.61736, 0.73667, 0.93512, 1.2655", \
             "0.53975, 0.56968, 0.5912, 0.62739, 0.67218, 0.74395, 0.86326, 1.0616, 1.3921", \
@@ -387,14 +385,12 @@ library (soleak_sg13g2_stdcell_typ_1p20V_25C) {
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.2517, 0.29055, 0.3294, 0.6408, 1.263, 2.5074");
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.01245, 0.0239, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
             "0.036278, 0.064205, 0.086325, 0.12707, 0.18294, 0.27944, 0.44808, 0.73429, 1.2136", \
             "0.036464, 0.064024, 0.086185, 0.12709, 0.18296, 0.27942, 0.44811, 0.73433, 1.2134", \
             "0.036378, 0.064242, 0.086314, 0.12706, 0.18292, 0.27949, 0.44803, 0.73428, 1.2136", \
-            "0.036245, 0.064058, 0.086327, 0.12707, 0.18293, 0.2795, 0.44802, 0.73426, 1.2136", \
-            "0.036818, 0.064186, 0.086255, 0.12708, 0.18287, 0.27945, 0.44804, 0.73423, 1.2136", \
             "0.036103, 0.064154, 0.086346, 0.12706, 0.18292, 0.27947, 0.44806, 0.73425, 1.2137", \
             "0.036572, 0.064529, 0.086375, 0.12709, 0.18294, 0.27942, 0.44804, 0.73428, 1.2136", \
             "0.036972, 0.064655, 0.086566, 0.12728, 0.18303, 0.2795, 0.44785, 0.73413, 1.2136", \
