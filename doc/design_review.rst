@@ -58,7 +58,7 @@ This is the project's table of failing cases found in the plan, with the fix eac
      - The own checks include the kit's SPICE file directly.
      - The ``[[fault]]`` entry pull_down_doubled of signoff/anchor.toml.
    * - R10
-     - The slowest side state of a clear arc changes across the grid. At typ_1p20V_25C the clear of Q is slowest with CLK low at the fastest slew and with CLK high at the slowest slew, 10.6% and 18.5% apart, so a table of one state misses sign-off's slowest-state check at one end.
+     - The slowest side state of a clear arc changes across the grid. At typ_1p20V_25C the clear of Q at the lightest load takes 283.9 ps with CLK low and 257.2 ps with CLK high at the fastest slew, but 650.8 ps and 772.1 ps at the slowest slew (the screening of ``soleak anchor sg13g2_dfrbp_2`` on commit 34557dd), so a table of one state misses sign-off's slowest-state check by 10% at one end.
      - high
      - Every state that is slowest at one or more screening corners is characterised over the grid, and each point takes the slowest. The fixed sample runs every side state.
      - The anchor's fixed sample; sign-off anchor, check arcs.
@@ -68,17 +68,17 @@ This is the project's table of failing cases found in the plan, with the fix eac
      - Every output carries the table's load. One stimulus serves every timing group of a related pin, which also halves the anchor's transients. A design that leaves Q_N open sees Q up to 6% slower than the table (H1).
      - Sign-off anchor and scaled, check arcs; the weakness stands as ``weakness:other_output_load``.
    * - R12
-     - The solver starts with the gate fully on and leaves out the charge that the gate step couples through the gate-drain capacitance. At 1 fF it is 44 to 47% (2 to 5 ps) short of the ngspice transient at both corners.
+     - The solver starts with the gate fully on and leaves out the charge that the gate step couples through the gate-drain capacitance. At 1 fF and typ_1p20V_25C it gives 2.37 ps where ngspice gives 4.49 ps for XN16, and 3.32 ps against 6.17 ps for XP16 (tests/test_devices_ngspice.py, test_solver_check_smallest_load).
      - medium
      - The ratio is taken at the table's middle load, where the solver is within 1.6%, and the two lightest columns are measured directly.
-     - The solver check at the middle load (``soleak check``); the smallest and largest loads: not built yet (``unbuilt:solver:loads``).
+     - The solver check at the middle load (``soleak check``). The smallest load stands as a listed miss, an expected failure in tests/test_devices_ngspice.py, and the full check is not built yet (``unbuilt:solver:loads``).
    * - R13
-     - Refinement checks the midpoints of the kit's intervals only. After 0.0239 pF is added, the midpoint 0.01245 pF of the new first interval was 4.3% off at the anchor and 4.7% at sensor_standby, unchecked.
+     - Refinement checks the midpoints of the kit's intervals only. After 0.0239 pF is added, the midpoint 0.01245 pF of the new first interval was 4.3% off at the anchor and 4.7% at sensor_standby, unchecked (the fixed sample of the build of commit 00c7914).
      - medium
      - When a point is added, the midpoints of the two intervals it makes are simulated too. Points beyond the kit grid's midpoints are held to the accuracy bound, 5% or 2 ps.
      - The anchor step's misses, which leave the cell out; the fixed sample.
    * - P1
-     - Leakage read before internal nodes settle. On sg13g2_dfrbp_2 at typ_1p20V_25C, !CLK&!D&RESET_B with IQ low drew 805 pW averaged from 25 to 36 ns and 563 pW from 15 to 20 us; a direct run with a longer window shares the error.
+     - Leakage read before internal nodes settle. On sg13g2_dfrbp_2 at typ_1p20V_25C, !CLK&!D&RESET_B with IQ low drew 805 pW averaged from 25 to 36 ns and 563 pW from 15 to 20 us (tests/cases/probes/leakage_settling.sp); a direct run with a longer window shares the error.
      - high
      - Session and direct runs take the reached node voltages as nodesets for a DC operating point, confirm the state held, and compare leakage at that point.
      - not built yet (``unbuilt:leakage:settling``)
@@ -93,7 +93,7 @@ This is the project's table of failing cases found in the plan, with the fix eac
      - No fallback. A cell that CI cannot build and sign off within 60 minutes is left out and listed by name.
      - The manual, section Checks and gates; signoff/pending.
    * - P4
-     - Scaled libraries carried pin capacitance measured at the anchor supply. On sg13g2_dfrbp_2 CLK takes 3.753 fF at typ_1p20V_25C and 3.610 fF at sensor_standby.
+     - Scaled libraries carried pin capacitance measured at the anchor supply. On sg13g2_dfrbp_2 CLK takes 3.753 fF at typ_1p20V_25C and 3.610 fF at sensor_standby, RESET_B 4.480 fF and 4.215 fF (the build of commit 34557dd).
      - medium
      - Capacitance is measured at every corner and written to that corner's library; one pin a corner is compared with a second simulation of the kit's SPICE file.
      - The fixed sample's capacitance line (``soleak check``); sign-off, check arcs.
@@ -103,7 +103,7 @@ This is the project's table of failing cases found in the plan, with the fix eac
      - Not fixed. A table of one output's load cannot hold the other's, and sign-off's benches load both alike, so measuring with Q_N light would miss sign-off by up to 6%. The spread is stated here and stands on the list.
      - tests/test_loading.py; ``weakness:other_output_load`` on ``signoff/pending``.
    * - H2
-     - The kit's rise_capacitance, fall_capacitance and their ranges would have stood beside the measured capacitance, with the kit's 1.2 V figures at sensor_standby, and one largest value hides the state spread (D: 0.92 to 1.72 fF).
+     - The kit's rise_capacitance, fall_capacitance and their ranges would have stood beside the measured capacitance, with the kit's 1.2 V figures at sensor_standby, and one largest value hides the state spread (D: 0.92 to 1.72 fF at typ_1p20V_25C, the build of commit 34557dd).
      - high
      - rise_capacitance and fall_capacitance are the largest over the held states and their ranges run from least to largest, all measured at each corner. Every pin and every figure is compared with a second simulation of the kit's SPICE file.
      - The fixed sample's capacitance lines (``soleak check``); sign-off, check arcs.
@@ -118,7 +118,7 @@ This is the project's table of failing cases found in the plan, with the fix eac
      - The session too reads leakage at a DC operating point from the reached node voltages.
      - not built yet (``unbuilt:leakage:settling``)
    * - H5
-     - Transient counts cannot see how long each transient is: steps of 5 ns at typ_1p20V_25C and 9.4 ns at sensor_standby make a counted transient several times the architecture's 16 ns.
+     - Transient counts cannot see how long each transient is: steps of 5 ns at typ_1p20V_25C and 9.5 ns at sensor_standby make a counted transient several times the architecture's 16 ns.
      - medium
      - The steps also count instance-microseconds, instances times simulated time, against ``budget.toml``.
      - ``soleak check``, budget lines.
@@ -128,7 +128,7 @@ This is the project's table of failing cases found in the plan, with the fix eac
      - Already handled in part: ``soleak check`` fails a miss that is not listed and a listed row that no longer misses. Now the row must also give the measured error.
      - ``soleak check``; tests/test_gates.py.
    * - H7
-     - Transition tables scaled by the t50 ratio: XP16's 20 to 80% time scales by 1.820 from typ_1p20V_25C to sensor_standby and its t50 by 1.880, so the written Q rise_transition at 0.6 pF came out 3.0% high.
+     - Transition tables scaled by the t50 ratio: XP16's 20 to 80% time scales by 1.819 from typ_1p20V_25C to sensor_standby and its t50 by 1.881 (the scale report), so the written Q rise_transition came out 3.2% high at the fixed sample (scale report of the build of commit b83885b); with the transition ratio it is 1.5% (commit 34557dd).
      - low
      - Transition tables take the ratio of the solver's times between the slew thresholds.
      - The fixed sample at sensor_standby; the scale report prints both ratios' figures.

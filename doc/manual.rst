@@ -180,4 +180,4 @@ Not built yet
 
 These parts of the design stand on ``signoff/pending`` under the project's own ``unbuilt:`` keys: the other five cells of the CI set, the validation corners typ_1p50V_25C and slow_1p08V_125C, leakage, constraints, internal power, the timed path and its formats, the device report of every flavour, the solver check at the smallest and largest loads, and the three leakage faults.
 
-Leakage, when built, follows one more rule (design review P1 and H4). In the session and in each direct run the node voltages reached by the sequence are taken as nodesets for a DC operating point, the run confirms that the state held, and leakage is read at that operating point. The transient only reaches and confirms the state. A transient window of tens of nanoseconds is not a settled state: on sg13g2_dfrbp_2 at typ_1p20V_25C the state !CLK&!D&RESET_B with IQ low drew 805 pW averaged from 25 to 36 ns and 563 pW from 15 to 20 us.
+Leakage, when built, follows one more rule (design review P1 and H4). In the session and in each direct run the node voltages reached by the sequence are taken as nodesets for a DC operating point, the run confirms that the state held, and leakage is read at that operating point. The transient only reaches and confirms the state. A transient window of tens of nanoseconds is not a settled state: on sg13g2_dfrbp_2 at typ_1p20V_25C the state !CLK&!D&RESET_B with IQ low drew 805 pW averaged from 25 to 36 ns and 563 pW from 15 to 20 us (tests/cases/probes/leakage_settling.sp).

@@ -155,3 +155,16 @@ def test_sweep_grid(vdd):
 def test_sweep_grid_off_step_fails(vdd):
     with pytest.raises(sweep.DeviceError):
         sweep.sweep_grid(vdd)
+
+
+# a listed miss (design review R12, unbuilt:solver:loads): the solver leaves out the charge that
+# the gate step couples into the output, which governs the lightest load
+@pytest.mark.ngspice
+@pytest.mark.xfail(strict=True, reason="at 1 fF the solver is about 45% short of ngspice: gate-step charge")
+@pytest.mark.parametrize("pin, edge", [("Q", "fall"), ("Q", "rise")])
+def test_solver_check_smallest_load(workspace, pin, edge):
+    path, runner, folder = workspace
+    corner = load_corner("typ_1p20V_25C", CORNER_DIR)
+    solver_t50, ngspice_t50 = solver.check(CELL, pin, edge, corner, 1e-15, runner, path, folder=folder)
+    print(f"{pin} {edge} at 1 fF: solver {solver_t50 * 1e12:.2f} ps, ngspice {ngspice_t50 * 1e12:.2f} ps")
+    assert abs(solver_t50 - ngspice_t50) <= solver.bound(ngspice_t50)
