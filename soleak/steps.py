@@ -334,6 +334,8 @@ def liberty_edits(corner, cell, data):
     for step in steps:
         library, more = step(library)
         edits += more
+    origin = (f"scaled from {data['anchor']} with light columns measured at {corner.name}"
+              if "anchor" in data else f"measured at {corner.name}")
     for entry in data["arcs"]:
         def matches(group, entry=entry):
             return (
@@ -344,9 +346,7 @@ def liberty_edits(corner, cell, data):
 
         for kind, values in entry["tables"].items():
             library, more = ops.set_table(
-                library, cell, entry["pin"], matches, kind, entry["index_1"], entry["index_2"], values,
-                f"measured at {corner.name}" if corner.name == data.get("anchor", corner.name) or "anchor" not in data
-                else f"scaled from {data['anchor']} with light columns measured at {corner.name}",
+                library, cell, entry["pin"], matches, kind, entry["index_1"], entry["index_2"], values, origin
             )
             edits += more
     cell_path = library.path(library.cell(cell))
