@@ -134,7 +134,7 @@ def make_devices(corner_name, cell, jobs=None):
             iv = sweep(cell, pin, edge, corner, used, netlist_path(cell), BUILD / "devices")
             slew = header.slew_thresholds(edge == "rise")
             figures = solver.check_figures(
-                cell, pin, edge, corner, middle, used, netlist_path(cell), threshold[edge], slew, BUILD / "devices"
+                cell, pin, edge, corner, middle, used, netlist_path(cell), threshold[edge], slew, iv=iv
             )
             checks = {}
             for name in ("t50", "transition"):
@@ -211,24 +211,17 @@ def make_scale(corner_name, cell, jobs=None):
     if corner.name == anchor.name:
         raise StepError(f"{corner.name} is the anchor corner; it is characterised, not scaled")
     source = read_json(BUILD / "anchor" / f"{cell}.json")
-    bench, arcs, cell_group, header = bench_for(corner, cell)
-    picosecond = 1e-12 / header.time_unit
+    bench, arcs, _, header = bench_for(corner, cell)
     target_devices = device_tables(corner, cell)
     anchor_devices = device_tables(anchor, cell)
     used = runner("scale", corner, cell, jobs)
     entries = [(arc_of(arcs, data), data) for data in source["arcs"]]
+    scaled = [arc for arc, _ in entries]
     grids = [(data["index_1"], data["index_2"][:LIGHT_COLUMNS]) for _, data in entries]
-    groups = arcsmod.groups_of([arc for arc, _ in entries], grids)
-    names = [f"{entries[g[0]][0].related}.{n}" for n, g in enumerate(groups)]
-    screenings = [
-        arcsmod.Screening([entries[i][0] for i in group], bench, f"{name}.screen",
-                          entries[group[0]][1]["index_1"], entries[group[0]][1]["index_2"])
-        for group, name in zip(groups, names)
-    ]
-    winners, screened = {}, {}
-    for found, report in arcsmod.run_all(used, screenings):
-        winners |= found
-        screened |= report
+    groups = arcsmod.groups_of(scaled, grids)
+    names, winners, screened = arcsmod.screen_groups(
+        scaled, groups, [(data["index_1"], data["index_2"]) for _, data in entries], bench, used
+    )
     columns = [
         arcsmod.Rows([entries[i][0] for i in group], winners, *grids[group[0]], bench, f"{name}.light", rows_in_one=True)
         for group, name in zip(groups, names)
@@ -250,10 +243,10 @@ def make_scale(corner_name, cell, jobs=None):
             tables[kind] = two_part(table, light[kind], ratio).tolist()
             singles[kind] = single_ratio(table, ratio).tolist()
         results.append(
-            {key: data[key] for key in ("pin", "related_pin", "timing_type", "when", "template", "index_1", "index_2")}
+            arcsmod.summary(arc, winners, screened)
             | {
-                "states": {edge: [s.label() for s in winners[(arc.key, edge)]] for edge in arc.edges},
-                "screening": {k: v for k, v in screened.items() if k.startswith(arc.key + " ")},
+                "index_1": data["index_1"],
+                "index_2": data["index_2"],
                 "light": {kind: light[kind].tolist() for kind in light},
                 "ratio": ratios,
                 "devices": devices,

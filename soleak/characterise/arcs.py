@@ -425,11 +425,10 @@ class _Job:
         self.refiner.absorb(self.rows.read(results)[self.refiner.arc.key])
 
 
-def characterise(arcs, bench, runner, prefixes, picosecond):
-    """Screening, rows over the dense grid and refinement of every arc; a dict each for JSON."""
-    grids = [(arc.index_1, arc.index_2) for arc in arcs]
-    groups = groups_of(arcs, grids)
-    names = [f"{arcs[g[0]].related}.{n}" for n, g in enumerate(groups)]
+def screen_groups(arcs, groups, grids, bench, runner):
+    """Screen each group of ARCS (positions) at the four corners of its first arc's grid in GRIDS;
+    the groups' names, the slowest states by (arc key, edge) and the screened delays."""
+    names = [f"{arcs[group[0]].related}.{number}" for number, group in enumerate(groups)]
     screenings = [
         Screening([arcs[i] for i in group], bench, f"{name}.screen", *grids[group[0]])
         for group, name in zip(groups, names)
@@ -438,6 +437,27 @@ def characterise(arcs, bench, runner, prefixes, picosecond):
     for found, report in run_all(runner, screenings):
         winners |= found
         screened |= report
+    return names, winners, screened
+
+
+def summary(arc, winners, screened):
+    """The arc's identity, its slowest states and its screening, for JSON."""
+    return {
+        "pin": arc.pin,
+        "related_pin": arc.related,
+        "timing_type": arc.timing_type,
+        "when": arc.when,
+        "template": arc.template,
+        "states": {edge: [state.label() for state in winners[(arc.key, edge)]] for edge in arc.edges},
+        "screening": {key: value for key, value in screened.items() if key.startswith(arc.key + " ")},
+    }
+
+
+def characterise(arcs, bench, runner, prefixes, picosecond):
+    """Screening, rows over the dense grid and refinement of every arc; a dict each for JSON."""
+    grids = [(arc.index_1, arc.index_2) for arc in arcs]
+    groups = groups_of(arcs, grids)
+    names, winners, screened = screen_groups(arcs, groups, grids, bench, runner)
     rows = [
         Rows([arcs[i] for i in group], winners, dense(grids[group[0]][0]), dense(grids[group[0]][1]), bench, name)
         for group, name in zip(groups, names)
@@ -454,15 +474,4 @@ def characterise(arcs, bench, runner, prefixes, picosecond):
         if not jobs:
             break
         run_all(runner, jobs)
-    return [
-        {
-            "pin": arc.pin,
-            "related_pin": arc.related,
-            "timing_type": arc.timing_type,
-            "when": arc.when,
-            "template": arc.template,
-            "states": {edge: [state.label() for state in winners[(arc.key, edge)]] for edge in arc.edges},
-            "screening": {k: v for k, v in screened.items() if k.startswith(arc.key + " ")},
-        } | refiner.result()
-        for arc, refiner in zip(arcs, refiners)
-    ]
+    return [summary(arc, winners, screened) | refiner.result() for arc, refiner in zip(arcs, refiners)]

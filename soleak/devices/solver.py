@@ -183,13 +183,18 @@ def check(cell, pin, edge, corner, cload, runner, netlist_path, threshold=0.5, f
     return figures["t50_solver"], figures["t50_ngspice"]
 
 
-def check_figures(cell, pin, edge, corner, cload, runner, netlist_path, threshold=0.5, slew=None, folder=DEVICE_DIR):
+def check_figures(cell, pin, edge, corner, cload, runner, netlist_path, threshold=0.5, slew=None,
+                  folder=DEVICE_DIR, iv=None):
     """t50 and, with SLEW (lower, upper), the transition between the slew thresholds, of the
-    solver and of an ngspice transient of the kit's instance line, as a dict in s."""
+    solver and of an ngspice transient of the kit's instance line, as a dict in s. IV is the
+    device's table where it is already swept."""
     threshold = check_threshold(threshold)
     cload = check_load(cload)
     corner = as_corner(corner)
-    iv = sweep(cell, pin, edge, corner, runner, netlist_path, folder)
+    if iv is None:
+        iv = sweep(cell, pin, edge, corner, runner, netlist_path, folder)
+    elif (iv.cell, iv.pin, iv.edge, iv.corner) != (cell, pin, edge, corner.name):
+        raise SolverError(f"the table of {iv.cell} {iv.pin} {iv.edge} at {iv.corner} is not the one checked")
     device = netlist.cut(cell).output_device(pin, edge)
     solver_t50 = t50(iv, cload, threshold)
     deck = check_deck(iv, device, corner, cload, threshold, solver_t50, slew)
