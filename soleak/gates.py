@@ -1,16 +1,30 @@
 """The own gates over a build: fixed samples, solver checks, sizes, the budget and the pending list."""
 
+import fnmatch
+import re
 import tomllib
 from pathlib import Path
 
-from soleak import SoleakError
-from soleak.corners import anchor_corner, load_corner
-from soleak.steps import BUILD, SIZE_LIMIT, lib_path, omitted_path, read_json, refinement_misses
+from soleak import SoleakError, kit
+from soleak.corners import CORNER_DIR, anchor_corner, load_corner
+from soleak.liberty.model import LibertyError
+from soleak.liberty.parse import parse_file
+from soleak.liberty.tables import DELAY_KINDS
+from soleak.steps import (
+    BUILD, SIZE_LIMIT, lib_path, omitted_path, ratio_loads, read_json, refinement_misses, tables_path,
+)
 
-SIGNOFF_ACCURACY = {"arcs", "reference"}
-OWN_ACCURACY = {"sample", "solver", "capacitance", "leakage", "paths", "median"}
-CATEGORIES = {"anchor": "anchor", "scale": "scaled", "devices": "checks", "capacitance": "checks"}
+CONFIGURATIONS = ("anchor", "scaled")
+# sign-off's accuracy checks, which kind models can never hold pending
+SIGNOFF_ACCURACY = ("arcs", "reference")
+# the own accuracy gates, as a row's key names them
+OWN_ACCURACY = ("sample", "unseen", "arcs", "reference", "median", "solver", "capacitance", "leakage", "paths")
+TIMING = ("sample", "unseen", "arcs", "reference", "median")
+LOAD_ENDS = ("smallest_load", "largest_load")
+CAPACITANCES = ("capacitance", "rise_capacitance", "fall_capacitance")
+CATEGORIES = {"anchor": "anchor", "scale": "scaled", "solver": "checks", "devices": "checks", "capacitance": "checks"}
 MEASURES = ("transients", "instance_us")
+KIT_CELL = re.compile(r"^\s*cell\s*\(\s*\"?([\w]+)\"?\s*\)", re.M)
 
 
 class GateError(SoleakError):
@@ -35,15 +49,115 @@ def read_pending(path):
     return rows
 
 
-def accuracy_rows(rows):
-    """Keys that name an accuracy check, which may never stand on the list."""
+class Written:
+    """What the written libraries carry: by (corner, cell), the cell group of each written
+    cell library, and the ratio loads of its scaled tables as (pin, edge, load position)."""
+
+    def __init__(self, cells, ratios=None, designs=False, kit_cells=(), corners=()):
+        self.cells = dict(cells)
+        self.ratios = dict(ratios or {})
+        self.designs = designs
+        self.kit_cells = set(kit_cells) | {cell for _, cell in self.cells}
+        self.corners = set(corners) | {corner for corner, _ in self.cells}
+
+    @classmethod
+    def read(cls, build=BUILD, designs=Path("designs"), corner_dir=CORNER_DIR):
+        """The cell libraries under BUILD/lib/CORNER/, the ratios of their scaled tables, whether
+        the project has a design to time, and the kit's cell names. No library at all fails."""
+        build = Path(build)
+        files = sorted((build / "lib").glob("*/*.lib"))
+        if not files:
+            raise GateError(f"no written cell library under {build / 'lib'}; the build has not written one")
+        anchor = anchor_corner(corner_dir).name
+        cells, ratios = {}, {}
+        for path in files:
+            corner, cell = path.parent.name, path.stem
+            try:
+                cells[(corner, cell)] = parse_file(path).cell(cell)
+            except LibertyError as error:
+                raise GateError(f"{path}: {error}") from error
+            if corner == anchor:
+                continue
+            data = read_json(build / "scaled" / corner / f"{cell}.json")
+            found = set()
+            for arc in data["arcs"]:
+                last = len(arc["index_2"]) - 1
+                for kind, figures in arc["devices"].items():
+                    position = figures["position"]
+                    end = "smallest_load" if position == 0 else "largest_load" if position == last else "inner"
+                    found.add((arc["pin"], kind, end))
+            ratios[(corner, cell)] = found
+        text = kit.stdcell_liberty(anchor).read_text(errors="replace")
+        corners = [path.stem for path in Path(corner_dir).glob("*.toml")]
+        present = Path(designs).is_dir() and any(Path(designs).glob("*.v"))
+        return cls(cells, ratios, present, KIT_CELL.findall(text), corners)
+
+    def _chosen(self, tokens):
+        cells = {t for t in tokens if t in self.kit_cells}
+        corners = {t for t in tokens if t in self.corners}
+        return [(corner, cell) for corner, cell in sorted(self.cells)
+                if (not cells or cell in cells) and (not corners or corner in corners)]
+
+    def carries(self, gate, tokens):
+        """Whether a written library carries what the own accuracy gate GATE judges, for the
+        cells and corners that TOKENS name (all of them where none is named)."""
+        chosen = self._chosen(tokens)
+        if gate in TIMING:
+            return any(_tables(self.cells[key]) for key in chosen)
+        if gate == "capacitance":
+            return any(_capacitance(self.cells[key]) for key in chosen)
+        if gate == "leakage":
+            return any(_leakage(self.cells[key]) for key in chosen)
+        if gate == "solver":
+            ends = [t for t in tokens if t in LOAD_ENDS]
+            ratios = [r for key in chosen for r in self.ratios.get(key, ())]
+            if ends:
+                return any(position in ends for _, _, position in ratios)
+            return bool(ratios)
+        if gate == "paths":
+            return self.designs
+        raise GateError(f"no rule for the accuracy gate {gate}")
+
+
+def _tables(cell):
+    return any(group.type in DELAY_KINDS for pin in cell.pins() for timing in pin.timings()
+               for group in timing.groups())
+
+
+def _capacitance(cell):
+    return any(pin.get(name) is not None for pin in cell.pins() for name in CAPACITANCES)
+
+
+def _leakage(cell):
+    return bool(cell.groups("leakage_power")) or cell.get("cell_leakage_power") is not None
+
+
+def signoff_name(field):
+    """Whether FIELD, as a row key's NAME, names a sign-off configuration or its variant."""
+    for name in CONFIGURATIONS:
+        if fnmatch.fnmatchcase(name, field) or fnmatch.fnmatchcase(f"{name}-variant", field):
+            return True
+        if "*" not in field and field.startswith(f"{name}-"):
+            return True
+    return False
+
+
+def accuracy_rows(rows, written):
+    """Keys of rows that stand for an accuracy gate of what a written library carries, which
+    may never stand on the list. A sign-off row under arcs or reference always does; an own
+    row naming an accuracy gate does where WRITTEN carries what that gate judges."""
     found = []
     for key in rows:
-        parts = key.split(":")
-        if len(parts) >= 2 and (
-            (parts[0] in ("anchor", "scaled") and parts[1] in SIGNOFF_ACCURACY)
-            or (parts[0] == "soleak" and parts[1] in OWN_ACCURACY)
-        ):
+        fields = key.split(":")
+        if len(fields) < 2:
+            raise GateError(f"pending row {key}: a key is NAME:CHECK or NAME:CHECK:ITEM")
+        if signoff_name(fields[0]):
+            if any(fnmatch.fnmatchcase(check, fields[1]) for check in SIGNOFF_ACCURACY):
+                found.append(key)
+            continue
+        gates = [field for field in fields[1:] if field in OWN_ACCURACY]
+        tokens = [token for field in fields[1:] for token in field.split("/")]
+        if any(written.carries(gate, tokens) for gate in gates):
             found.append(key)
     return found
 
@@ -88,9 +202,34 @@ def budget(path="budget.toml", counts=BUILD / "counts"):
     return {key: (used[key], limits[key]) for key in limits}
 
 
-def check(corners, cells, pending):
+def solver_lines(corner, cell):
+    """Each solver check of the ratios of CELL's tables at a target CORNER as (pass, text), and
+    the misses among them in percent. Every ratio needs a check at the anchor and the target."""
+    data = read_json(tables_path(corner, cell))
+    anchor = data["anchor"]
+    checks = {(c["pin"], c["edge"], c["load"], c["corner"]): c for c in data["solver"]}
+    lines, misses = [], []
+    for pin, edge, load in ratio_loads(data["arcs"]):
+        for name in (anchor, corner.name):
+            check = checks.get((pin, edge, load, name))
+            if check is None:
+                lines.append((False, f"solver {cell} {pin}/{edge} at {name}: no check at the ratio's load {load:g} F"))
+                continue
+            for figure in ("t50", "transition"):
+                result = check[figure]
+                ok = result["pass"] and abs(result["error"]) <= result["bound"]
+                if not ok:
+                    misses.append(result["error_pct"])
+                lines.append((ok, f"solver {figure} {cell} {check['device']} {pin}/{edge} at {name}, {load * 1e15:.4g} fF: "
+                                  f"{result['error'] * 1e12:+.2f} ps ({result['error_pct']:+.2f}%) against ngspice "
+                                  f"(bound {result['bound'] * 1e12:.2f} ps)"))
+    return lines, misses
+
+
+def check(corners, cells, pending, written=None):
     """Lines of the report and the failures among them."""
     rows = read_pending(pending)
+    written = written or Written.read()
     lines, failures = [], []
 
     def verdict(ok, text):
@@ -98,8 +237,8 @@ def check(corners, cells, pending):
         if not ok:
             failures.append(text)
 
-    for key in accuracy_rows(rows):
-        verdict(False, f"pending row {key} names an accuracy check")
+    for key in accuracy_rows(rows, written):
+        verdict(False, f"pending row {key} stands for an accuracy gate of what a written library carries")
     for corner_name in corners:
         corner = load_corner(corner_name)
         for cell in cells:
@@ -109,31 +248,30 @@ def check(corners, cells, pending):
                 misses += [100 * (p["interpolated"] - p["simulated"]) / p["simulated"] for p in points.values()]
             if not sample["capacitance"]["pass"]:
                 misses.append(sample["capacitance"]["error_pct"])
+            solver = []
+            if config_name(corner) == "scaled":
+                solver, missed = solver_lines(corner, cell)
+                if not solver:
+                    solver = [(False, f"solver {cell} at {corner.name}: no check ran")]
+                misses += missed
             key = f"{config_name(corner)}:liberty:{cell}/{corner.name}/present"
             worst = sample["worst"]
             summary = f"{cell} at {corner.name}: worst sample error {worst['error_pct']:+.2f}% ({worst['table']}, {worst['point']})"
+            left_out = omitted_path(corner, cell).is_file() and not lib_path(corner, cell).is_file()
             if misses:
                 measured = f"{max(misses, key=abs):+.1f}%"
                 verdict(key in rows and measured in rows[key],
                         f"{summary}, {len(misses)} misses, left out and listed as {key} with its error {measured}")
-                verdict(omitted_path(corner, cell).is_file() and not lib_path(corner, cell).is_file(),
-                        f"{cell} at {corner.name} is left out of the written library")
+                verdict(left_out, f"{cell} at {corner.name} is left out of the written library")
             else:
                 verdict(key not in rows, f"{summary}" + (f"; stale row {key}" if key in rows else ""))
                 path = lib_path(corner, cell)
                 size = path.stat().st_size if path.is_file() else None
                 verdict(size is not None and size < SIZE_LIMIT,
                         f"{path} is {size} bytes (under {SIZE_LIMIT})" if size is not None else f"{path} is missing")
-            devices = read_json(BUILD / "devices" / corner.name / f"{cell}.json")
-            if not devices["checks"]:
-                verdict(False, f"{cell} at {corner.name}: no solver check ran")
-            for name, device in sorted(devices["checks"].items()):
-                for figure in ("t50", "transition"):
-                    check = device["checks"][figure]
-                    error = check["error"]
-                    verdict(check["pass"] and abs(error) <= check["bound"],
-                            f"solver {figure} {cell} {name} at {corner.name}: {error * 1e12:+.2f} ps against ngspice "
-                            f"(bound {check['bound'] * 1e12:.2f} ps)")
+            for ok, text in solver:
+                # a miss leaves the cell out, which the lines above judge
+                verdict(ok or (left_out and bool(misses)), text)
     for (measure, name), (used, limit) in budget().items():
         verdict(used <= limit, f"budget {name}: {used:.6g} {measure.replace('_', '-')} of {limit:g}")
     return lines, failures

@@ -13,9 +13,13 @@ class ScaleError(SoleakError):
     pass
 
 
+def middle_position(index_2):
+    """The position of the table's middle load, where the solver ratio is taken."""
+    return len(index_2) // 2
+
+
 def middle_load(index_2):
-    """The table's middle load, where the solver ratio is taken."""
-    return index_2[len(index_2) // 2]
+    return index_2[middle_position(index_2)]
 
 
 def two_part(anchor, light, ratio):

@@ -18,7 +18,7 @@ from soleak.liberty.header import Header
 from soleak.liberty.operations import subset
 from soleak.liberty.parse import parse_file
 from soleak.liberty.write import write_library
-from soleak.scale import LIGHT_COLUMNS, RATIO_EDGE, middle_load, single_ratio, table_ratio, two_part
+from soleak.scale import LIGHT_COLUMNS, RATIO_EDGE, middle_load, middle_position, single_ratio, table_ratio, two_part
 from soleak.spice import netlist
 from soleak.spice.runner import Runner
 
@@ -119,38 +119,18 @@ def device_tables(corner, cell):
 
 
 def make_devices(corner_name, cell, jobs=None):
-    """Sweeps of every output device and the solver against ngspice at each table's middle load."""
+    """I-V sweeps and drain capacitance of every output device at CORNER. The solver is
+    checked against ngspice in the scale step, at the load of each ratio it gives."""
     corner = load_corner(corner_name)
-    _, cell_group, header = load_skeleton(cell)
+    _, cell_group, _ = load_skeleton(cell)
     used = runner("devices", corner, cell, jobs)
-    threshold = {edge: header.output_threshold(edge == "rise") for edge in ("rise", "fall")}
     found = {}
     for pin in output_pins(cell_group):
-        loads = [arc.index_2 for arc in arcsmod.arcs_of(cell_group) if arc.pin == pin]
-        if not loads:
-            continue
-        middle = middle_load(loads[0]) * header.capacitance_unit
         for edge in ("rise", "fall"):
             iv = sweep(cell, pin, edge, corner, used, netlist_path(cell), BUILD / "devices")
-            slew = header.slew_thresholds(edge == "rise")
-            figures = solver.check_figures(
-                cell, pin, edge, corner, middle, used, netlist_path(cell), threshold[edge], slew, iv=iv
-            )
-            checks = {}
-            for name in ("t50", "transition"):
-                reference = figures[f"{name}_ngspice"]
-                error = figures[f"{name}_solver"] - reference
-                checks[name] = {"solver": figures[f"{name}_solver"], "ngspice": reference, "error": error,
-                                "bound": solver.bound(reference), "pass": abs(error) <= solver.bound(reference)}
-            found[f"{pin}/{edge}"] = {
-                "device": iv.device,
-                "load": middle,
-                "rc_ln2": solver.rc_ln2(iv, middle),
-                "rswitch": solver.rswitch(iv),
-                "checks": checks,
-            }
+            found[f"{pin}/{edge}"] = {"device": iv.device, "rswitch": solver.rswitch(iv)}
     record("devices", corner, cell, used)
-    return write_json(BUILD / "devices" / corner.name / f"{cell}.json", {"cell": cell, "corner": corner.name, "checks": found})
+    return write_json(BUILD / "devices" / corner.name / f"{cell}.json", {"cell": cell, "corner": corner.name, "devices": found})
 
 
 def settle_time(corner, cell, cell_group, header):
@@ -239,6 +219,7 @@ def make_scale(corner_name, cell, jobs=None):
             edge = RATIO_EDGE[kind]
             target_iv, anchor_iv = target_devices[(arc.pin, edge)], anchor_devices[(arc.pin, edge)]
             ratio, devices[kind] = table_ratio(kind, target_iv, anchor_iv, load, header)
+            devices[kind]["position"] = middle_position(index_2)
             ratios[kind] = ratio
             tables[kind] = two_part(table, light[kind], ratio).tolist()
             singles[kind] = single_ratio(table, ratio).tolist()
@@ -255,14 +236,55 @@ def make_scale(corner_name, cell, jobs=None):
             }
         )
     record("scale", corner, cell, used)
+    checked = runner("solver", corner, cell, jobs)
+    checks = solver_checks(results, {anchor.name: anchor_devices, corner.name: target_devices}, header, checked)
+    record("solver", corner, cell, checked)
     measured = runner("capacitance", corner, cell, jobs)
     pins = capacitance.measure(bench, measured, bench.sequential.inputs, middle_slew(arcs), "capacitance")
     record("capacitance", corner, cell, measured)
     return write_json(
         BUILD / "scaled" / corner.name / f"{cell}.json",
         {"cell": cell, "corner": corner.name, "anchor": anchor.name, "settle": bench.settle,
-         "arcs": results, "capacitance": pins},
+         "arcs": results, "solver": checks, "capacitance": pins},
     )
+
+
+def ratio_loads(arcs):
+    """Every (pin, edge, load in F) at which a ratio of ARCS (scale step entries) is taken."""
+    return sorted({(arc["pin"], RATIO_EDGE[kind], figures["load"])
+                   for arc in arcs for kind, figures in arc["devices"].items()})
+
+
+def solver_checks(arcs, tables, header, used):
+    """The solver against ngspice at exactly the device, load and corner of every ratio of ARCS,
+    at the anchor and at the target. TABLES holds the I-V tables by corner name and (pin, edge)."""
+    cases, keys = [], []
+    for pin, edge, load in ratio_loads(arcs):
+        for corner_name, devices in sorted(tables.items()):
+            iv = devices[(pin, edge)]
+            rise = edge == "rise"
+            cases.append((iv, load_corner(corner_name), load, header.output_threshold(rise), header.slew_thresholds(rise)))
+            keys.append({"pin": pin, "edge": edge, "device": iv.device, "load": load, "corner": corner_name})
+    found = []
+    for key, figures in zip(keys, solver.check_tables(cases, used)):
+        for name in ("t50", "transition"):
+            reference = figures[f"{name}_ngspice"]
+            error = figures[f"{name}_solver"] - reference
+            key[name] = {"solver": figures[f"{name}_solver"], "ngspice": reference, "error": error,
+                         "error_pct": 100 * error / reference, "bound": solver.bound(reference),
+                         "pass": abs(error) <= solver.bound(reference)}
+        found.append(key)
+    return found
+
+
+def solver_misses(corner, cell):
+    """Solver checks of the ratios of CELL's tables at CORNER that miss their bound, as
+    percentages; the anchor's tables take no ratio."""
+    if corner.name == anchor_corner().name:
+        return []
+    data = read_json(tables_path(corner, cell))
+    return [check[name]["error_pct"] for check in data["solver"] for name in ("t50", "transition")
+            if not check[name]["pass"]]
 
 
 def tables_path(corner, cell):
@@ -378,9 +400,10 @@ def make_write(corner_name, cell):
     for stale in (path, omitted):
         stale.unlink(missing_ok=True)
     refinement = refinement_misses(cell)
-    if sample["misses"] or refinement or not sample["capacitance"]["pass"]:
+    solver_missed = solver_misses(corner, cell)
+    if sample["misses"] or refinement or solver_missed or not sample["capacitance"]["pass"]:
         write_json(omitted, {"cell": cell, "corner": corner.name, "misses": sample["misses"],
-                             "refinement": refinement, "capacitance": sample["capacitance"]})
+                             "refinement": refinement, "solver": solver_missed, "capacitance": sample["capacitance"]})
         return omitted
     skeleton, library, edits = liberty_edits(corner, cell, data)
     write_library(library, path, source=skeleton, edits=edits)

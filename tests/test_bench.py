@@ -125,6 +125,30 @@ def test_ramps_span_the_slew_between_thresholds(tmp_path, header, derate):
     assert crossing(found[(1, "reset_b")][0], VDD - 1e-9, start) == pytest.approx(timeline.edges[0], abs=1e-14)
 
 
+def changes(found):
+    """Every input change of every probe as (start, end) of its ramp, in time order."""
+    spans = []
+    for (number, pin), waves in found.items():
+        points = waves[0]
+        pairs = list(zip(points[0::2], points[1::2]))
+        spans += [(t0, t1) for (t0, v0), (t1, v1) in zip(pairs, pairs[1:]) if v0 != v1]
+    return sorted(set(spans))
+
+
+def test_each_settle_time_runs_from_the_end_of_its_ramp(tmp_path):
+    settle = 2e-9
+    bench = make_bench(tmp_path, settle=settle)
+    # the slow clear's sequence has several planned steps before its edge
+    clear = arc_state(bench, "Q/RESET_B/clear", "fall")
+    probes = [Probe("clear", [Segment(clear, Edge("RESET_B", False, 2.5, (("Q", False),)))], {"Q": 0.01})]
+    deck, (_, plans, timeline) = bench.deck("settle", probes)
+    spans = changes(sources(deck.text))
+    assert len(spans) >= 3
+    for (_, end), (start, _) in zip(spans, spans[1:]):
+        assert start - end >= settle * (1 - 1e-9)
+    assert timeline.stop - spans[-1][1] >= settle
+
+
 @pytest.mark.parametrize("header", [kit_header, skewed_header])
 def test_measures_at_the_library_thresholds(tmp_path, header):
     bench = make_bench(tmp_path, header())

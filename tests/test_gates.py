@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from soleak import SoleakError
-from soleak.gates import GateError, accuracy_rows, budget, read_pending
+from soleak.gates import GateError, budget, read_pending
 
 REPO = Path(__file__).parents[1]
 LIMITS = "[transients]\nanchor = 420\nscaled = 170\nchecks = 150\n[instance_us]\nanchor = 42\nscaled = 17\nchecks = 15\n"
@@ -68,29 +68,6 @@ def test_repeated_pending_key_fails(tmp_path):
 def test_missing_pending_list_fails(tmp_path):
     with pytest.raises(GateError, match="no pending list"):
         read_pending(tmp_path / "pending")
-
-
-def test_accuracy_rows():
-    rows = {
-        "anchor:arcs:sg13g2_dfrbp_2": "",
-        "scaled:reference:sensor_standby": "",
-        "soleak:sample:sg13g2_dfrbp_2/sensor_standby": "",
-        "unbuilt:constraints:sg13g2_dfrbp_2": "",
-        "unbuilt:internal_power:sg13g2_dfrbp_2": "",
-        "anchor:liberty:sg13g2_dfrbp_2/typ_1p20V_25C/present": "",
-        "scaled:liberty:sg13g2_dfrbp_2/sensor_standby/present": "",
-    }
-    assert accuracy_rows(rows) == [
-        "anchor:arcs:sg13g2_dfrbp_2",
-        "scaled:reference:sensor_standby",
-        "soleak:sample:sg13g2_dfrbp_2/sensor_standby",
-    ]
-
-
-@pytest.mark.parametrize("key", ["soleak:solver:x", "soleak:capacitance:x", "soleak:leakage:x",
-                                 "soleak:paths:x", "soleak:median:x", "anchor:reference:x", "scaled:arcs:x"])
-def test_every_accuracy_check_is_picked(key):
-    assert accuracy_rows({key: "reason"}) == [key]
 
 
 # budget

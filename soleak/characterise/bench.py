@@ -127,7 +127,7 @@ class Bench:
                     offset = depth - len(steps)
                     if step >= offset:
                         self._move(waves[number], levels[number], steps[step - offset], time, fast, vdd)
-                time += self.settle
+                time += fast + self.settle
             edges.append(time)
             longest = 0.0
             for number, (probe, plan) in enumerate(zip(probes, plans)):

@@ -188,19 +188,35 @@ def check_figures(cell, pin, edge, corner, cload, runner, netlist_path, threshol
     """t50 and, with SLEW (lower, upper), the transition between the slew thresholds, of the
     solver and of an ngspice transient of the kit's instance line, as a dict in s. IV is the
     device's table where it is already swept."""
-    threshold = check_threshold(threshold)
-    cload = check_load(cload)
     corner = as_corner(corner)
     if iv is None:
         iv = sweep(cell, pin, edge, corner, runner, netlist_path, folder)
     elif (iv.cell, iv.pin, iv.edge, iv.corner) != (cell, pin, edge, corner.name):
         raise SolverError(f"the table of {iv.cell} {iv.pin} {iv.edge} at {iv.corner} is not the one checked")
-    device = netlist.cut(cell).output_device(pin, edge)
-    solver_t50 = t50(iv, cload, threshold)
-    deck = check_deck(iv, device, corner, cload, threshold, solver_t50, slew)
-    (result,) = runner.run([deck])
-    figures = {"t50_solver": solver_t50, "t50_ngspice": result.values["t50"]}
-    if slew is not None:
-        figures["transition_solver"] = transition(iv, cload, *slew)
-        figures["transition_ngspice"] = result.values["transition"]
+    (figures,) = check_tables([(iv, corner, cload, threshold, slew)], runner)
     return figures
+
+
+def check_tables(cases, runner):
+    """The solver against ngspice transients of the kit's instance lines, one run a case, all in
+    one batch. A case is (iv, corner, load in F, threshold, slew thresholds or None); each
+    gives a dict of figures in s as check_figures does."""
+    decks, prepared = [], []
+    for iv, corner, cload, threshold, slew in cases:
+        threshold = check_threshold(threshold)
+        cload = check_load(cload)
+        corner = as_corner(corner)
+        if iv.corner != corner.name:
+            raise SolverError(f"the table of {iv.cell} {iv.pin} {iv.edge} is from {iv.corner}, not {corner.name}")
+        device = netlist.cut(iv.cell).output_device(iv.pin, iv.edge)
+        solver_t50 = t50(iv, cload, threshold)
+        decks.append(check_deck(iv, device, corner, cload, threshold, solver_t50, slew))
+        prepared.append((iv, cload, slew, solver_t50))
+    found = []
+    for (iv, cload, slew, solver_t50), result in zip(prepared, runner.run(decks) if decks else []):
+        figures = {"t50_solver": solver_t50, "t50_ngspice": result.values["t50"]}
+        if slew is not None:
+            figures["transition_solver"] = transition(iv, cload, *slew)
+            figures["transition_ngspice"] = result.values["transition"]
+        found.append(figures)
+    return found

@@ -1,0 +1,140 @@
+import pytest
+
+from soleak.gates import GateError, Written, accuracy_rows
+from soleak.liberty.parse import parse_text
+
+CELL = "sg13g2_dfrbp_2"
+OTHER = "sg13g2_sdfbbp_1"
+ANCHOR, TARGET = "typ_1p20V_25C", "sensor_standby"
+
+BARE = """library (written) {
+  cell (sg13g2_dfrbp_2) {
+    pin (D) { direction : input; }
+    pin (Q) { direction : output; function : "IQ"; }
+  }
+}
+"""
+TIMED = """library (written) {
+  cell (sg13g2_dfrbp_2) {
+    pin (D) { direction : input; }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      timing () {
+        related_pin : "CLK";
+        timing_type : rising_edge;
+        cell_rise (scalar) { values ("0.1"); }
+      }
+    }
+  }
+}
+"""
+CAPACITANCE = BARE.replace("direction : input;", "direction : input; capacitance : 0.0017;")
+LEAKAGE = BARE.replace("cell (sg13g2_dfrbp_2) {", "cell (sg13g2_dfrbp_2) {\n    cell_leakage_power : 600;")
+LEAKAGE_GROUP = BARE.replace(
+    "cell (sg13g2_dfrbp_2) {", 'cell (sg13g2_dfrbp_2) {\n    leakage_power () { value : 600; when : "D"; }')
+
+
+def written(text=BARE, corner=ANCHOR, ratios=None, designs=False):
+    cell = parse_text(text).cell(CELL)
+    return Written({(corner, CELL): cell}, ratios, designs, kit_cells=[CELL, OTHER], corners=[ANCHOR, TARGET])
+
+
+# sign-off's arcs and reference can never be pending in kind models
+
+@pytest.mark.parametrize("key", [
+    "*:arcs:sg13g2_dfrbp_2/typ_1p20V_25C", "scaled-base:arcs", "anchor*:reference", "anchor:arcs:x",
+    "scaled:reference:sensor_standby", "scaled:*:x", "an*:ar*",
+])
+def test_signoff_accuracy_rows_fail(key):
+    assert accuracy_rows({key: "reason"}, written()) == [key]
+
+
+@pytest.mark.parametrize("key", [
+    "anchor:liberty:sg13g2_dfrbp_2/typ_1p20V_25C/present", "scaled-base:liberty:sensor_standby/present",
+    "*:logic", "scaled:lock",
+])
+def test_other_signoff_rows_stand(key):
+    assert accuracy_rows({key: "reason"}, written(TIMED)) == []
+
+
+# own rows stand only for what no written library carries
+
+def test_leakage_row_stands_while_no_leakage_is_written():
+    assert accuracy_rows({f"unbuilt:leakage:{CELL}": "not built"}, written(TIMED)) == []
+
+
+@pytest.mark.parametrize("text", [LEAKAGE, LEAKAGE_GROUP])
+def test_leakage_row_fails_while_leakage_is_written(text):
+    assert accuracy_rows({f"unbuilt:leakage:{CELL}": "not built"}, written(text)) == [f"unbuilt:leakage:{CELL}"]
+
+
+def test_leakage_row_of_an_unwritten_cell_stands():
+    assert accuracy_rows({f"unbuilt:leakage:{OTHER}": "not built"}, written(LEAKAGE)) == []
+
+
+def test_leakage_row_without_a_cell_fails_while_any_leakage_is_written():
+    rows = {"unbuilt:leakage:settling": "not built"}
+    assert accuracy_rows(rows, written(BARE)) == []
+    assert accuracy_rows(rows, written(LEAKAGE)) == ["unbuilt:leakage:settling"]
+
+
+@pytest.mark.parametrize("key", [f"soleak:capacitance:{CELL}/{ANCHOR}", f"unbuilt:capacitance:{CELL}", "x:capacitance"])
+def test_capacitance_row_fails_while_capacitance_is_written(key):
+    assert accuracy_rows({key: "reason"}, written(CAPACITANCE)) == [key]
+    assert accuracy_rows({key: "reason"}, written(BARE)) == []
+
+
+def test_row_of_another_corner_stands():
+    key = f"unbuilt:capacitance:{CELL}/{TARGET}"
+    assert accuracy_rows({key: "reason"}, written(CAPACITANCE, corner=ANCHOR)) == []
+    assert accuracy_rows({key: "reason"}, written(CAPACITANCE, corner=TARGET)) == [key]
+
+
+@pytest.mark.parametrize("gate", ["sample", "unseen", "median", "reference", "arcs"])
+def test_timing_rows_fail_while_tables_are_written(gate):
+    key = f"weakness:{gate}:{CELL}"
+    assert accuracy_rows({key: "reason"}, written(TIMED)) == [key]
+    assert accuracy_rows({key: "reason"}, written(BARE)) == []
+
+
+def test_solver_load_rows_stand_while_no_ratio_is_taken_there():
+    inner = {(TARGET, CELL): {("Q", "cell_rise", "inner")}}
+    smallest = {(TARGET, CELL): {("Q", "cell_rise", "inner"), ("Q", "fall_transition", "smallest_load")}}
+    rows = {"unbuilt:solver:smallest_load": "not built", "unbuilt:solver:largest_load": "not built"}
+    assert accuracy_rows(rows, written(TIMED, TARGET, inner)) == []
+    assert accuracy_rows(rows, written(TIMED, TARGET, smallest)) == ["unbuilt:solver:smallest_load"]
+
+
+def test_solver_row_of_a_cell_with_ratios_fails():
+    ratios = {(TARGET, CELL): {("Q", "cell_rise", "inner")}}
+    key = f"unbuilt:solver:{CELL}"
+    assert accuracy_rows({key: "reason"}, written(TIMED, TARGET, ratios)) == [key]
+    assert accuracy_rows({key: "reason"}, written(TIMED, ANCHOR, {})) == []
+
+
+def test_paths_row_fails_once_a_design_is_timed():
+    assert accuracy_rows({"unbuilt:paths": "not built"}, written(TIMED)) == []
+    assert accuracy_rows({"unbuilt:paths": "not built"}, written(TIMED, designs=True)) == ["unbuilt:paths"]
+
+
+@pytest.mark.parametrize("key", ["unbuilt:cell:sg13g2_sdfbbp_1", "unbuilt:corner:typ_1p50V_25C", "unbuilt:fault:leakage_unit",
+                                 "unbuilt:constraints:sg13g2_dfrbp_2", "weakness:other_output_load"])
+def test_rows_of_no_accuracy_gate_stand(key):
+    assert accuracy_rows({key: "reason"}, written(TIMED)) == []
+
+
+def test_rows_in_both_orders():
+    rows = [("unbuilt:leakage:x", "a"), ("anchor:arcs:y", "b"), ("unbuilt:cell:z", "c")]
+    assert accuracy_rows(dict(rows), written(LEAKAGE)) == ["unbuilt:leakage:x", "anchor:arcs:y"]
+    assert accuracy_rows(dict(rows[::-1]), written(LEAKAGE)) == ["anchor:arcs:y", "unbuilt:leakage:x"]
+
+
+def test_key_without_a_check_fails():
+    with pytest.raises(GateError, match="NAME:CHECK"):
+        accuracy_rows({"nothing": "reason"}, written())
+
+
+def test_no_written_library_fails(tmp_path):
+    with pytest.raises(GateError, match="no written cell library"):
+        Written.read(tmp_path / "build")

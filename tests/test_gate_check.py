@@ -1,0 +1,200 @@
+import json
+import shutil
+from pathlib import Path
+
+import pytest
+
+from soleak import SoleakError
+from soleak.gates import Written, check
+from soleak.liberty.parse import parse_text
+
+REPO = Path(__file__).parents[1]
+CELL = "sg13g2_dfrbp_2"
+ANCHOR, TARGET = "typ_1p20V_25C", "sensor_standby"
+LOAD = 0.0648e-12
+BOUND = 2e-12
+LIBRARY = f"library (written) {{\n  cell ({CELL}) {{\n    pin (D) {{ direction : input; }}\n  }}\n}}\n"
+
+
+def write(path, data):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(data) if not isinstance(data, str) else data)
+
+
+def solver_check(corner, error):
+    figure = {"solver": 40e-12 + error, "ngspice": 40e-12, "error": error, "error_pct": 100 * error / 40e-12,
+              "bound": BOUND, "pass": abs(error) <= BOUND}
+    return {"pin": "Q", "edge": "rise", "device": "XP16", "load": LOAD, "corner": corner,
+            "t50": figure, "transition": dict(figure)}
+
+
+class Build:
+    """A made-up build of one cell at the anchor and one target, in a scratch folder."""
+
+    def __init__(self, root):
+        self.root = root
+        shutil.copytree(REPO / "corners", root / "corners")
+        (root / "budget.toml").write_text("[transients]\nanchor = 9\nscaled = 9\nchecks = 9\n"
+                                          "[instance_us]\nanchor = 9\nscaled = 9\nchecks = 9\n")
+        write(root / "build/counts/anchor.json", {"step": "anchor", "corner": ANCHOR, "cell": CELL,
+                                                  "transients": 1, "instance_us": 1})
+        write(root / "build/anchor" / f"{CELL}.json", {"arcs": [{"pin": "Q", "related_pin": "CLK",
+                                                                 "timing_type": "rising_edge", "misses": {}}]})
+        for corner in (ANCHOR, TARGET):
+            self.sample(corner, [])
+            self.written(corner)
+        self.solver([solver_check(ANCHOR, 0.0), solver_check(TARGET, 0.0)])
+        (root / "pending").write_text("unbuilt:cell:x not built\n")
+
+    def sample(self, corner, misses):
+        worst = {"error_pct": max(misses, key=abs) if misses else 1.0, "table": "cell_rise", "point": "centre"}
+        write(self.root / "build/samples" / corner / f"{CELL}.json",
+              {"misses": [{"error_pct": m} for m in misses], "worst": worst,
+               "capacitance": {"pass": True, "error_pct": 0.5}})
+
+    def written(self, corner):
+        write(self.root / "build/lib" / corner / f"{CELL}.lib", LIBRARY)
+        (self.root / "build/lib" / corner / f"{CELL}.omitted").unlink(missing_ok=True)
+
+    def omitted(self, corner):
+        (self.root / "build/lib" / corner / f"{CELL}.lib").unlink(missing_ok=True)
+        write(self.root / "build/lib" / corner / f"{CELL}.omitted", "{}")
+
+    def solver(self, checks):
+        arc = {"pin": "Q", "index_2": [0.001, 0.0648, 0.3],
+               "devices": {"cell_rise": {"load": LOAD, "position": 1}}}
+        write(self.root / "build/scaled" / TARGET / f"{CELL}.json", {"anchor": ANCHOR, "arcs": [arc], "solver": checks})
+
+    def pending(self, text):
+        (self.root / "pending").write_text(text)
+
+    def check(self, corners=(ANCHOR, TARGET)):
+        written = Written({(c, CELL): parse_text(LIBRARY).cell(CELL) for c in corners}, {}, False, [CELL], corners)
+        return check(list(corners), [CELL], self.root / "pending", written)
+
+
+@pytest.fixture
+def build(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    return Build(tmp_path)
+
+
+def failed(result, text):
+    return [line for line in result[1] if text in line]
+
+
+def test_clean_build_passes(build):
+    lines, failures = build.check()
+    assert failures == []
+    assert sum("solver" in line for line in lines) == 4
+
+
+# a cell that misses must be left out and listed with its error
+
+def test_miss_without_a_row_fails(build):
+    build.sample(TARGET, [5.2])
+    build.omitted(TARGET)
+    assert failed(build.check(), f"listed as scaled:liberty:{CELL}/{TARGET}/present with its error +5.2%")
+
+
+def test_miss_listed_with_its_error_passes(build):
+    build.sample(TARGET, [5.2, -3.0])
+    build.omitted(TARGET)
+    build.pending(f"scaled:liberty:{CELL}/{TARGET}/present  misses, worst +5.2% at the centre\n")
+    assert build.check()[1] == []
+
+
+@pytest.mark.parametrize("reason", ["misses at the centre", "misses, worst +5.1%", "misses, worst +5.3%"])
+def test_row_that_does_not_give_the_measured_error_fails(build, reason):
+    build.sample(TARGET, [5.2])
+    build.omitted(TARGET)
+    build.pending(f"scaled:liberty:{CELL}/{TARGET}/present  {reason}\n")
+    assert failed(build.check(), "with its error +5.2%")
+
+
+def test_miss_written_anyway_fails(build):
+    build.sample(ANCHOR, [-6.0])
+    build.pending(f"anchor:liberty:{CELL}/{ANCHOR}/present  misses by -6.0%\n")
+    assert failed(build.check(), "is left out of the written library")
+
+
+def test_stale_row_fails(build):
+    build.pending(f"anchor:liberty:{CELL}/{ANCHOR}/present  misses by -6.0%\n")
+    assert failed(build.check(), f"stale row anchor:liberty:{CELL}/{ANCHOR}/present")
+
+
+def test_refinement_miss_counts(build):
+    point = {"ratio": 1.5, "table": "cell_rise", "interpolated": 1.06, "simulated": 1.0}
+    write(build.root / "build/anchor" / f"{CELL}.json",
+          {"arcs": [{"pin": "Q", "related_pin": "CLK", "timing_type": "rising_edge", "misses": {"0.1,0.2": point}}]})
+    build.omitted(ANCHOR)
+    build.omitted(TARGET)
+    build.pending(f"anchor:liberty:{CELL}/{ANCHOR}/present  +6.0%\nscaled:liberty:{CELL}/{TARGET}/present  +6.0%\n")
+    assert build.check()[1] == []
+
+
+# the solver at the load of each ratio
+
+@pytest.mark.parametrize("corner", [ANCHOR, TARGET])
+def test_solver_just_past_its_bound_leaves_the_cell_out(build, corner):
+    error = BOUND * (1 + 1e-6)
+    build.solver([solver_check(c, error if c == corner else 0.0) for c in (ANCHOR, TARGET)])
+    result = build.check()
+    assert failed(result, "solver t50")
+    assert failed(result, f"listed as scaled:liberty:{CELL}/{TARGET}/present with its error +5.0%")
+    build.omitted(TARGET)
+    build.pending(f"scaled:liberty:{CELL}/{TARGET}/present  the solver misses by +5.0%\n")
+    assert build.check()[1] == []
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_solver_just_inside_its_bound_passes(build, sign):
+    build.solver([solver_check(c, sign * BOUND * (1 - 1e-6)) for c in (ANCHOR, TARGET)])
+    assert build.check()[1] == []
+
+
+def test_solver_pass_flag_is_not_trusted(build):
+    checks = [solver_check(ANCHOR, 0.0), solver_check(TARGET, 3 * BOUND)]
+    checks[1]["t50"]["pass"] = True
+    build.solver(checks)
+    assert failed(build.check(), "solver t50")
+
+
+def test_ratio_without_a_check_at_the_anchor_fails(build):
+    build.solver([solver_check(TARGET, 0.0)])
+    assert failed(build.check(), f"at {ANCHOR}: no check at the ratio's load")
+
+
+def test_check_at_another_load_fails(build):
+    moved = [dict(solver_check(c, 0.0), load=0.108e-12) for c in (ANCHOR, TARGET)]
+    build.solver(moved)
+    assert failed(build.check(), "no check at the ratio's load")
+
+
+def test_no_solver_check_fails(build):
+    write(build.root / "build/scaled" / TARGET / f"{CELL}.json", {"anchor": ANCHOR, "arcs": [], "solver": []})
+    assert failed(build.check(), "no check ran")
+
+
+def test_anchor_alone_needs_no_solver(build):
+    (build.root / "build/scaled" / TARGET / f"{CELL}.json").unlink()
+    assert build.check((ANCHOR,))[1] == []
+
+
+# inputs that cannot be read fail
+
+def test_missing_sample_fails(build):
+    (build.root / "build/samples" / TARGET / f"{CELL}.json").unlink()
+    with pytest.raises(SoleakError, match="no file"):
+        build.check()
+
+
+def test_garbled_scaled_tables_fail(build):
+    (build.root / "build/scaled" / TARGET / f"{CELL}.json").write_text('{"anchor": ')
+    with pytest.raises(SoleakError, match=f"{CELL}.json"):
+        build.check()
+
+
+def test_accuracy_row_fails(build):
+    build.pending("anchor:arcs:x  misses\n")
+    assert failed(build.check(), "pending row anchor:arcs:x")
