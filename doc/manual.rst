@@ -35,8 +35,8 @@ The build runs these steps for each cell. Each reads and writes files under ``bu
      - ``build/anchor/CELL.json``
    * - scale
      - ``soleak scale CORNER CELL``
-     - anchor tables, devices at both corners
-     - ``build/scaled/CORNER/CELL.json``
+     - anchor tables, devices at both corners, the kit's SPICE file
+     - ``build/scaled/CORNER/CELL.json`` with the solver checks
    * - sample
      - ``soleak sample CORNER CELL``
      - tables, the kit's SPICE file
@@ -107,7 +107,7 @@ Pin capacitance
 Switching resistance and the solver
 -----------------------------------
 
-For each output pin and edge the output device is the transistor between the pin and the rail: the pull-down for falling tables, the pull-up for rising tables. ngspice sweeps its instance line at each corner, Ids over Vds from 0 to Vdd in 5 mV steps at Vgs = Vdd, and tabulates its drain capacitance with the gate on from equal-rate ramps up and down. R_switch is the voltage-weighted mean of |Vds|/|Ids| over the output's switching range, Vdd to Vdd/2 falling and 0 to Vdd/2 rising. The solver integrates C(V) dV/dt = -I(V) from the starting rail to the output threshold, with C the load plus the drain capacitance, and reports t50 with R_switch C ln 2 beside it. At each corner the solver is compared with an ngspice transient of the same instance line, taken from the kit's SPICE file, and load, with the gate stepped on, at the middle load of the pin's tables: t50, and the time between the slew thresholds. The bound is 5% or 2 ps, whichever is larger.
+For each output pin and edge the output device is the transistor between the pin and the rail: the pull-down for falling tables, the pull-up for rising tables. ngspice sweeps its instance line at each corner, Ids over Vds from 0 to Vdd in 5 mV steps at Vgs = Vdd, and tabulates its drain capacitance with the gate on from equal-rate ramps up and down. R_switch is the voltage-weighted mean of |Vds|/|Ids| over the output's switching range, Vdd to Vdd/2 falling and 0 to Vdd/2 rising. The solver integrates C(V) dV/dt = -I(V) from the starting rail to the output threshold, with C the load plus the drain capacitance, and reports t50 with R_switch C ln 2 beside it. The scale step compares the solver with an ngspice transient of the same instance line, taken from the kit's SPICE file, with the gate stepped on, at exactly the device, load and corner of every ratio that it writes: the table's middle load, at the anchor and at the target. Both t50 and the time between the slew thresholds are compared. The bound is 5% or 2 ps, whichever is larger. A check that misses leaves the cell out at that target, as a miss of the fixed sample does. The devices step only sweeps.
 
 Scaling to a target corner
 --------------------------
@@ -132,9 +132,9 @@ The own checks simulate the kit's SPICE file directly, never the project's copie
    * - every written delay and transition table at the fixed sample, against direct runs of every side state (slowest taken), at every corner
      - 5% or 2 ps, whichever is larger
      - ``soleak check`` (the scale report at targets)
-   * - the solver's t50 and transition against an ngspice transient of the kit's instance line at each table's middle load
+   * - the solver's t50 and transition against an ngspice transient of the kit's instance line at the device, load and corner of every written ratio, anchor and target
      - 5% or 2 ps
-     - ``soleak check``
+     - ``soleak scale``, ``soleak check``
    * - every pin's capacitance, rise and fall capacitance and their ranges at every corner, against a second simulation of the kit's SPICE file
      - 5%
      - ``soleak check``
@@ -154,6 +154,8 @@ The own checks simulate the kit's SPICE file directly, never the project's copie
 The fixed sample of a table is its four grid corners, its centre and the two slowest-slew midpoints (the middle of the first and of the last load interval at the slowest slew). Every class of timing group is held to 5% or 2 ps at every corner, the scaled ones included; no bound is widened where a model misses.
 
 A cell that is left out stands on ``signoff/pending`` under sign-off's key ``NAME:liberty:CELL/CORNER/present``, and its row must give the measured error that ``soleak check`` finds. A row for a cell that no longer misses fails the check.
+
+``soleak check`` and ``.ci/run`` fail on any row of ``signoff/pending`` that stands for an accuracy gate of what a written library carries. Every sign-off row under arcs or reference is such a row, whatever its name, wildcard or variant (``*:arcs``, ``scaled-base:arcs``, ``anchor*:reference``). An own row is such a row when a field of its key names an own accuracy gate (sample, unseen, arcs, reference, median, solver, capacitance, leakage or paths) and the written cell libraries under ``build/lib/`` carry what that gate judges, for the cells and corners that the key names, or for all where it names none. Timing gates judge the delay and transition tables, capacitance the pins' capacitance attributes, and leakage the leakage_power groups and cell_leakage_power. A solver row judges the written ratios, and a row that names ``smallest_load`` or ``largest_load`` only the ratios taken at that end of a table. A paths row judges any design under ``designs/``. A row for a part that no written library carries, such as leakage while it is removed as a declared edit, may stand, and the check confirms by reading the libraries that none carries it.
 
 The build counts its transients and instance-microseconds, reused folders included, and ``soleak check`` compares the sums with ``budget.toml``. A transient's cost follows its instance-microseconds: on this machine a cell deck took 30 to 50 s of one core for each. Sign-off's fault entry pull_down_doubled characterises the anchor once more in its copy of the project, which CI's wall time includes. There is no reduced CI set: a cell that CI cannot build and sign off within 60 minutes is left out of the release and stands on ``signoff/pending`` by name.
 
