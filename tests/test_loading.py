@@ -30,13 +30,19 @@ def test_q_n_load_moves_q(tmp_path):
     state = arc.states(sequential, "rise")[0]
     edge = edge_from(sequential, state, "CLK", 0.0186)
     probes = [
-        Probe("alike", [Segment(state, edge)], {"Q": 0.0468, "Q_N": 0.0468}),
-        Probe("light", [Segment(state, edge)], {"Q": 0.0468, "Q_N": 0.001}),
+        Probe(f"{name}{load}", [Segment(state, edge)], {"Q": load, "Q_N": other or load})
+        for load in (0.0468, 0.6) for name, other in (("alike", None), ("light", 0.001))
     ]
     deck, context = bench.deck("loading", probes)
     values = bench.read(Runner(tmp_path / "runs", jobs=1).run([deck])[0], context)
-    alike = values[("alike", 0, "Q")][0]
-    light = values[("light", 0, "Q")][0]
-    # measured 274 ps and 292 ps; the table holds the first, as sign-off's benches load both
-    print(f"Q rises after {alike * 1e3:.1f} ps with Q_N alike and {light * 1e3:.1f} ps with Q_N at 1 fF")
-    assert light / alike - 1 == pytest.approx(0.06, abs=0.02)
+    spread = {}
+    for load in (0.0468, 0.6):
+        alike = values[(f"alike{load}", 0, "Q")][0]
+        light = values[(f"light{load}", 0, "Q")][0]
+        spread[load] = light / alike - 1
+        print(f"Q at {load * 1e3:g} fF rises after {alike * 1e3:.1f} ps with Q_N alike and "
+              f"{light * 1e3:.1f} ps with Q_N at 1 fF, {100 * spread[load]:+.1f}%")
+    # the table holds the first, as sign-off's benches load both outputs alike
+    assert spread[0.0468] == pytest.approx(0.06, abs=0.02)
+    # at the heaviest load Q's own load governs and the spread shrinks
+    assert 0 < spread[0.6] < spread[0.0468] / 2
