@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from soleak import SoleakError, kit
+from soleak import SoleakError, __date__, __version__, kit
 from soleak.characterise import arcs as arcsmod
 from soleak.characterise import capacitance
 from soleak.characterise.bench import Bench
@@ -285,6 +285,7 @@ def make_sample(corner_name, cell, jobs=None):
 
 
 LIBRARY_NAME = "soleak_sg13g2_stdcell_{corner}"
+KIT_LIBRARY = "sg13g2_stdcell"
 SIZE_LIMIT = 50 * 1024
 REMOVED_ATTRIBUTES = ("cell_leakage_power",)
 CAPACITANCES = ("capacitance", "rise_capacitance", "fall_capacitance")
@@ -299,12 +300,26 @@ def omitted_path(corner, cell):
     return BUILD / "lib" / corner.name / f"{cell}.omitted"
 
 
-def library_comment(corner):
+def library_comment(corner, kit_date, kit_revision):
     anchor = anchor_corner()
     return (
-        f'"Written by soleak: {corner.note()}. Structure and header from the kit\'s sg13g2_stdcell '
-        f'{anchor.name} Liberty; tables and capacitance from soleak\'s ngspice runs."'
+        f'"Written by soleak {__version__}: {corner.note()}. Structure and header from the kit\'s '
+        f'{KIT_LIBRARY} {anchor.name} Liberty, revision {kit_revision} of {kit_date}; tables and capacitance '
+        f'from soleak\'s ngspice runs."'
     )
+
+
+def written_header(skeleton, corner):
+    """The skeleton renamed for CORNER, with soleak's comment, revision and date, and the edits."""
+    from soleak.liberty import operations as ops
+
+    kit_date, kit_revision = ops.read_revision(skeleton)
+    library, edits = ops.rename_corner(skeleton, corner, LIBRARY_NAME.format(corner=corner.name))
+    library, more = ops.set_attribute(library, "", "comment", library_comment(corner, kit_date, kit_revision),
+                                      "the corner and the origin of its figures")
+    edits += more
+    library, more = ops.set_revision(library, f"soleak {__version__}", KIT_LIBRARY, __date__)
+    return library, edits + more
 
 
 def liberty_edits(corner, cell, data):
@@ -313,9 +328,8 @@ def liberty_edits(corner, cell, data):
 
     skeleton, cell_group, _ = load_skeleton(cell)
     measured = set(arcsmod.MEASURED_TYPES)
-    library, edits = ops.rename_corner(skeleton, corner, LIBRARY_NAME.format(corner=corner.name))
+    library, edits = written_header(skeleton, corner)
     steps = [
-        lambda lib: ops.set_attribute(lib, "", "comment", library_comment(corner), "the corner and the origin of its figures"),
         lambda lib: ops.remove_groups(
             lib, cell, lambda g: g.type == "timing" and (g.get("timing_type") or "combinational") not in measured,
             "constraints are not measured in this release",
@@ -342,6 +356,8 @@ def liberty_edits(corner, cell, data):
                 library, cell, entry["pin"], matches, kind, entry["index_1"], entry["index_2"], values, origin
             )
             edits += more
+    library, more = ops.size_templates(library)
+    edits += more
     cell_path = library.path(library.cell(cell))
     reason = f"charge over swing at {corner.name}"
     for pin, figures in data["capacitance"].items():
@@ -408,9 +424,7 @@ def make_merge(corner_name, output=None):
     if not skeletons:
         raise StepError(f"{folder}: no cell library and no skeleton to take a header from")
     skeleton = parse_file(skeletons[0])
-    library, edits = ops.rename_corner(skeleton, corner, LIBRARY_NAME.format(corner=corner.name))
-    library, more = ops.set_attribute(library, "", "comment", library_comment(corner), "the corner and the origin of its figures")
-    edits += more
+    library, edits = written_header(skeleton, corner)
     for cell in library.cells():
         library, more = ops.subset(library, [])
         edits += more

@@ -7,7 +7,8 @@ from soleak.liberty.model import (
     number_text, round5,
 )
 from soleak.liberty.operations import (
-    add_power_pins, merge, remove_attributes, remove_groups, rename_corner, set_attribute, subset,
+    add_power_pins, merge, read_revision, remove_attributes, remove_groups, rename_corner, set_attribute,
+    set_revision, size_templates, sized_name, subset,
 )
 from soleak.liberty.parse import parse_file, parse_text
 from soleak.liberty.tables import Table, read_table, table_group

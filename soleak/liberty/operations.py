@@ -1,7 +1,9 @@
 """Operations on a library. Each works on a copy and returns it with the edits it declares."""
 
+import datetime
 import re
 
+from soleak.liberty.header import TEMPLATE_TYPES
 from soleak.liberty.model import (
     Attribute, ComplexAttribute, Edit, Group, LibertyError, ROOT, differences, join, number_text,
     parse_number, round5, segments,
@@ -9,6 +11,11 @@ from soleak.liberty.model import (
 
 TOKEN = re.compile(r"[A-Za-z0-9_.+\-]+")
 PG_TYPES = {"VDD": "primary_power", "VSS": "primary_ground"}
+DATE = re.compile(r"\d{4}-\d{2}-\d{2}")
+# the size part of a template name, as 7x7 in TIMING_DELAY_7x7ds1
+SIZE = re.compile(r"\d+(?:x\d+)+")
+INDICES = ("index_1", "index_2", "index_3")
+VARIABLE = re.compile(r"variable_\d+")
 
 
 def _library(library):
@@ -80,7 +87,9 @@ def subset(library, cells):
 
 
 def _header(library):
-    statements = [s for s in library.statements if not (isinstance(s, Group) and s.type == "cell")]
+    """The header of LIBRARY without its cells and its table templates."""
+    statements = [s for s in library.statements
+                  if not (isinstance(s, Group) and (s.type == "cell" or s.type in TEMPLATE_TYPES))]
     return Group(library.type, library.names, statements)
 
 
@@ -89,8 +98,76 @@ def _input(libraries, position):
     return f"input {position + 1}" + (f" ({source})" if source else "")
 
 
+def _templates(library):
+    """The table templates of LIBRARY's header by name, in document order."""
+    found = {}
+    for group in library.groups():
+        if group.type not in TEMPLATE_TYPES:
+            continue
+        if group.name in found:
+            raise LibertyError(f"{_where(library)}: two templates called {group.name}")
+        found[group.name] = group
+    return found
+
+
+def _where(library):
+    return f"library {library.name}" + (f" ({library.source})" if library.source else "")
+
+
+def _index(group, name):
+    index = group.attribute(name)
+    if index is not None and not isinstance(index, ComplexAttribute):
+        raise LibertyError(f"{group.label()}: {name} is not a complex attribute")
+    return index
+
+
+def _sizes(group):
+    """The number of points of each index of GROUP, None for an index it does not hold."""
+    return [None if index is None else len(index.numbers) for index in (_index(group, name) for name in INDICES)]
+
+
+def _tables(library):
+    """(path, table) for every table of LIBRARY's cells that names a template."""
+    for cell in library.cells():
+        for _, statement, path in _descendants(cell, _child_path("", library, cell)):
+            if (isinstance(statement, Group) and statement.names and statement.name != "scalar"
+                    and any(isinstance(s, ComplexAttribute) and s.name == "values" for s in statement.statements)):
+                yield path, statement
+
+
+def _leans(table, template):
+    """The indices that TABLE takes from TEMPLATE because it does not carry its own."""
+    return [name for name in INDICES if _index(template, name) is not None and _index(table, name) is None]
+
+
+def _kind(template):
+    """TEMPLATE without its indices: its type, name and variables."""
+    return Group(template.type, template.names,
+                 [s for s in template.statements if getattr(s, "name", None) not in INDICES])
+
+
+def _insert_after(library, statement, previous):
+    """Insert STATEMENT after PREVIOUS, or after the last template, or before the first cell."""
+    if previous is not None:
+        index = next(i for i, s in enumerate(library.statements) if s is previous) + 1
+    else:
+        groups = [(i, s.type) for i, s in enumerate(library.statements) if isinstance(s, Group)]
+        templates = [i for i, type in groups if type in TEMPLATE_TYPES]
+        cells = [i for i, type in groups if type == "cell"]
+        index = templates[-1] + 1 if templates else (cells[0] if cells else len(library.statements))
+    library.statements.insert(index, statement)
+    return statement
+
+
 def merge(libraries):
-    """One library holding the cells of all LIBRARIES, whose headers must be equal."""
+    """One library holding the cells of all LIBRARIES, whose headers must be equal but for templates.
+
+    A table template that the first input lacks is added beside the template
+    before it in the input that holds it. Templates of one name must have the
+    same type and variables. Where their index values differ, the first
+    input's are kept, and only when every table of the inputs that uses the
+    template carries its own indices.
+    """
     libraries = [_library(library) for library in libraries]
     if not libraries:
         raise LibertyError("merge needs at least one library")
@@ -114,7 +191,49 @@ def merge(libraries):
             copy = cell.clone()
             result.statements.insert(last, copy)
             added.append((copy, _input(libraries, position)))
-    return result, [Edit("add", _child_path("", result, copy), f"cell merged from {name}") for copy, name in added]
+    edits = [Edit("add", _child_path("", result, copy), f"cell merged from {name}") for copy, name in added]
+    return result, edits + _merge_templates(libraries, result)
+
+
+def _merge_templates(libraries, result):
+    """Add to RESULT the templates that only later inputs hold, and check those of one name."""
+    templates = _templates(result)
+    owner = {name: 0 for name in templates}
+    added = []
+    kept = []
+    for position, library in enumerate(libraries[1:], start=1):
+        previous = None
+        for name, template in _templates(library).items():
+            present = templates.get(name)
+            if present is None:
+                copy = _insert_after(result, template.clone(), previous)
+                templates[name] = copy
+                owner[name] = position
+                added.append((copy, f"template of {_input(libraries, position)}, not in the inputs before it"))
+            else:
+                first = _input(libraries, owner[name])
+                if differences(_kind(present), _kind(template)):
+                    raise LibertyError(f"merge: template {name} of {_input(libraries, position)} differs from "
+                                       f"that of {first} in its type or variables")
+                if differences(present, template):
+                    _refuse_leaning(libraries, name, present, first, _input(libraries, position))
+                    kept.append((present, f"index values of {first} kept, {_input(libraries, position)} has "
+                                          f"others and every table using {name} carries its own"))
+            previous = templates[name]
+    return [Edit(action, _child_path("", result, group), reason)
+            for action, found in (("add", added), ("set", kept)) for group, reason in found]
+
+
+def _refuse_leaning(libraries, name, template, first, other):
+    for position, library in enumerate(libraries):
+        for path, table in _tables(library):
+            if table.name != name:
+                continue
+            leaning = _leans(table, template)
+            if leaning:
+                raise LibertyError(f"merge: template {name} has other index values in {other} than in {first}, "
+                                   f"and {path} of {_input(libraries, position)} takes its "
+                                   f"{' and '.join(leaning)} from the template")
 
 
 def rename_corner(library, corner, name):
@@ -322,3 +441,131 @@ def set_complex(library, group_path, name, numbers, reason):
         group.add(attribute)
     prefix = "" if group_path in ("", ROOT) else group_path
     return result, [Edit("set", _child_path(prefix, group, attribute), reason)]
+
+
+def _quoted(text, where):
+    text = str(text)
+    if not text or any(c in text for c in '"\\\n'):
+        raise LibertyError(f"{where}: {text!r} cannot be written as a quoted Liberty value")
+    return f'"{text}"'
+
+
+def read_revision(library):
+    """The date and revision of LIBRARY without their $Date: and $Revision: wrappers."""
+    _library(library)
+    found = []
+    for name, keyword in (("date", "Date"), ("revision", "Revision")):
+        value = library.get(name)
+        if value is None:
+            raise LibertyError(f"{_where(library)}: no {name}, so the {name} of the library read cannot be named")
+        text = value.strip()
+        if "$" in text:
+            match = re.fullmatch(rf"\${keyword}:(.*)\$", text, re.DOTALL)
+            if match is None:
+                raise LibertyError(f"{_where(library)}: {name} {value!r} is not of the form ${keyword}: ... $")
+            text = match.group(1).strip()
+        if not text:
+            raise LibertyError(f"{_where(library)}: {name} {value!r} is empty")
+        found.append(text)
+    return tuple(found)
+
+
+def set_revision(library, writer, source, date):
+    """The library dated DATE, its revision naming WRITER and the revision of SOURCE that it read.
+
+    WRITER is the writing program with its version and SOURCE the name of the
+    library read. The date and revision read are LIBRARY's own, so LIBRARY is
+    that library or a cut of it, as read_revision gives them.
+    """
+    read_date, read = read_revision(library)
+    where = _where(library)
+    if not isinstance(date, str) or not DATE.fullmatch(date):
+        raise LibertyError(f"{where}: date {date!r} is not of the form YYYY-MM-DD")
+    try:
+        datetime.date.fromisoformat(date)
+    except ValueError as error:
+        raise LibertyError(f"{where}: date {date}: {error}") from None
+    result = library.clone()
+    reason = f"written by {writer} from {source} revision {read} of {read_date}"
+    edits = []
+    for name, text in (("revision", f"{writer} from {source} {read}"), ("date", date)):
+        attribute = result.set(name, _quoted(text, where))
+        edits.append(Edit("set", _child_path("", result, attribute), reason))
+    return result, edits
+
+
+def _variables(template):
+    return [(s.name, s.value) for s in template.statements
+            if isinstance(s, Attribute) and VARIABLE.fullmatch(s.name)]
+
+
+def _points(sizes):
+    return " by ".join(str(size) for size in sizes if size is not None)
+
+
+def sized_name(name, sizes):
+    """The name of a template of SIZES points, from the name of the template NAME.
+
+    The size part of NAME is replaced, and what follows it dropped, so that
+    TIMING_DELAY_7x7ds1 gives TIMING_DELAY_7x9 for 7 by 9 points. A name
+    without a size takes the size after an underscore. A table of one index
+    is R by 1, as the kit names passive_POWER_7x1ds1.
+    """
+    counts = [size for size in sizes if size is not None]
+    if len(counts) == 1:
+        counts.append(1)
+    size = "x".join(str(count) for count in counts)
+    match = SIZE.search(name)
+    return (name[:match.start()] if match else f"{name}_") + size
+
+
+def size_templates(library):
+    """The library with a template for each table size that is not its template's.
+
+    A table whose index sizes differ from those of its template takes the
+    template sized_name gives, with the old template's type and variables and,
+    as its index values, those of the first table of that size in document
+    order. The new templates follow the old one, smallest first. A table of its
+    template's size keeps it, and every table keeps its own indices.
+    """
+    _library(library)
+    result = library.clone()
+    templates = _templates(result)
+    made = {}
+    edits = []
+    for path, table in _tables(result):
+        template = templates.get(table.name)
+        if template is None:
+            raise LibertyError(f"{_where(library)}: {path} names template {table.name}, which the header lacks")
+        expected = _sizes(template)
+        own = _sizes(table)
+        sizes = [e if o is None else o for o, e in zip(own, expected)]
+        if sizes == expected:
+            continue
+        if [s is None for s in sizes] != [e is None for e in expected]:
+            raise LibertyError(f"{_where(library)}: {path} has {sum(s is not None for s in sizes)} indices, "
+                               f"template {table.name} {sum(e is not None for e in expected)}")
+        name = sized_name(template.name, sizes)
+        found = templates.get(name)
+        if found is None:
+            variables = [s.clone() for s in template.statements
+                         if isinstance(s, Attribute) and VARIABLE.fullmatch(s.name)]
+            indices = [_index(table, index).clone() for index in INDICES if _index(table, index) is not None]
+            found = Group(template.type, [_token(name)], variables + indices)
+            templates[name] = found
+            made.setdefault(id(template), (template, []))[1].append((sizes, found))
+        elif (found.type, _variables(found)) != (template.type, _variables(template)):
+            raise LibertyError(f"{_where(library)}: template {name} differs from {template.name} in its type "
+                               f"or variables")
+        elif _sizes(found) != sizes:
+            raise LibertyError(f"{_where(library)}: template {name} is not of {_points(sizes)} points")
+        table.names = [_token(name)] + table.names[1:]
+        edits.append(Edit("set", path, f"a table of {_points(sizes)} points takes template {name}"))
+    added = []
+    for template, groups in made.values():
+        previous = template
+        for _, group in sorted(groups, key=lambda entry: [size or 0 for size in entry[0]]):
+            previous = _insert_after(result, group, previous)
+            added.append(group)
+    reason = "a template of each table size that the header lacks"
+    return result, [Edit("add", _child_path("", result, group), reason) for group in added] + edits

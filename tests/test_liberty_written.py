@@ -1,0 +1,140 @@
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import soleak
+from soleak.characterise import arcs as arcsmod
+from soleak.liberty import Header, LibertyError, parse_file, read_revision, read_table
+from soleak.liberty.tables import DELAY_KINDS
+
+REPO = Path(__file__).parents[1]
+CELL = "sg13g2_dfrbp_2"
+ANCHOR = "typ_1p20V_25C"
+
+
+def _made_up_tables(cell_group):
+    """Anchor results of made-up numbers: the first arc on 9 loads, the second on 8, the rest on the kit's 7."""
+    arcs = []
+    for number, arc in enumerate(arcsmod.arcs_of(cell_group)):
+        loads = list(arc.index_2)
+        added = {0: [0.012, 0.24], 1: [0.012]}.get(number, [])
+        loads = sorted(loads + added)
+        values = 0.02 + np.add.outer(0.3 * np.array(arc.index_1), 5.0 * np.array(loads))
+        arcs.append({
+            "pin": arc.pin, "related_pin": arc.related, "timing_type": arc.timing_type, "when": arc.when,
+            "index_1": list(arc.index_1), "index_2": loads, "misses": [],
+            "tables": {kind: values.tolist() for kind in arc.kinds},
+        })
+    return arcs
+
+
+def _prepare(steps, build):
+    """Netlist, skeleton, made-up anchor tables and a passing sample of the cell under BUILD."""
+    steps.make_netlist(CELL)
+    steps.make_skeleton(CELL)
+    _, cell_group, _ = steps.load_skeleton(CELL)
+    inputs = [p.name for p in cell_group.pins() if p.get("direction") == "input"]
+    figures = {"capacitance": 0.002, "rise_capacitance": 0.002, "fall_capacitance": 0.0019,
+               "rise_capacitance_range": [0.0018, 0.002], "fall_capacitance_range": [0.0017, 0.0019]}
+    steps.write_json(build / "anchor" / f"{CELL}.json",
+                     {"cell": CELL, "corner": ANCHOR, "arcs": _made_up_tables(cell_group),
+                      "capacitance": {pin: figures for pin in inputs}})
+    steps.write_json(build / "samples" / ANCHOR / f"{CELL}.json", {"misses": [], "capacitance": {"pass": True}})
+
+
+@pytest.fixture(scope="module")
+def written(tmp_path_factory):
+    """A cell library written by the write step at the anchor from made-up tables, and its merge."""
+    from soleak import steps
+
+    build = tmp_path_factory.mktemp("written") / "build"
+    patch = pytest.MonkeyPatch()
+    patch.chdir(REPO)
+    patch.setattr(steps, "BUILD", build)
+    try:
+        _prepare(steps, build)
+        yield steps.make_write(ANCHOR, CELL), steps.make_merge(ANCHOR)
+    finally:
+        patch.undo()
+
+
+def test_the_write_step_refuses_a_skeleton_without_a_date(monkeypatch, tmp_path):
+    from soleak import steps
+
+    build = tmp_path / "build"
+    monkeypatch.chdir(REPO)
+    monkeypatch.setattr(steps, "BUILD", build)
+    _prepare(steps, build)
+    skeleton = steps.skeleton_path(CELL)
+    skeleton.write_text(re.sub(r"\n  date : [^\n]*", "", skeleton.read_text()))
+    with pytest.raises(LibertyError, match="no date, so the date of the library read cannot be named"):
+        steps.make_write(ANCHOR, CELL)
+    assert not steps.lib_path(steps.load_corner(ANCHOR), CELL).exists()
+
+
+def _tables(library):
+    return [(path, group) for path, group in library.walk()
+            if getattr(group, "type", None) in DELAY_KINDS]
+
+
+def test_the_written_header_has_soleak_date_and_revision(written):
+    path, _ = written
+    library = parse_file(path)
+    assert read_revision(library) == (soleak.__date__, f"soleak {soleak.__version__} from sg13g2_stdcell 0.1.4")
+    comment = library.get("comment")
+    assert "sg13g2_stdcell typ_1p20V_25C Liberty, revision 0.1.4 of Tue Nov  4 21:19:14 2025;" in comment
+
+
+def test_each_written_table_names_a_template_of_its_size(written):
+    path, _ = written
+    library = parse_file(path)
+    header = Header.read(library)
+    sizes = set()
+    for where, group in _tables(library):
+        table = read_table(group)
+        template = header.template(table.template)
+        assert (len(template.index_1), len(template.index_2)) == (len(table.index_1), len(table.index_2)), where
+        assert template.variables == header.template("TIMING_DELAY_7x7ds1").variables
+        sizes.add((table.template, len(table.index_2)))
+    assert sizes == {("TIMING_DELAY_7x9", 9), ("TIMING_DELAY_7x8", 8), ("TIMING_DELAY_7x7ds1", 7)}
+
+
+def test_the_merged_library_keeps_the_written_header(written):
+    path, merged = written
+    cell_library = parse_file(path)
+    library = parse_file(merged)
+    assert [c.name for c in library.cells()] == [CELL]
+    assert read_revision(library) == read_revision(cell_library)
+    assert set(Header.read(library).templates) == set(Header.read(cell_library).templates)
+
+
+def _sta(tmp_path, library):
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {library}\n")
+    sta = shutil.which("sta")
+    assert sta, "OpenSTA (sta) is not on PATH"
+    done = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(script)],
+                          capture_output=True, text=True, timeout=60)
+    return done.returncode, done.stdout + done.stderr
+
+
+@pytest.mark.sta
+def test_opensta_reads_the_written_library_without_a_warning(written, tmp_path):
+    path, _ = written
+    assert "TIMING_DELAY_7x9" in path.read_text()
+    status, output = _sta(tmp_path, path)
+    assert status == 0 and "Warning" not in output and "Error" not in output, output
+
+
+@pytest.mark.sta
+def test_opensta_warns_of_a_table_whose_template_is_missing(written, tmp_path):
+    path, _ = written
+    text = path.read_text().replace("lu_table_template (TIMING_DELAY_7x9)", "lu_table_template (TIMING_DELAY_7x9x)")
+    broken = tmp_path / "broken.lib"
+    broken.write_text(text)
+    status, output = _sta(tmp_path, broken)
+    assert "table template TIMING_DELAY_7x9 not found" in output
