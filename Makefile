@@ -1,8 +1,13 @@
 PYTHON ?= python3
 VENV := .venv
 SOLEAK := $(VENV)/bin/soleak
-JOBS ?= $(shell nproc)
+SHELL := bash
+# without JOBS soleak counts the cores that its CPU affinity allows. nproc would give 1 under
+# sign-off, which sets OMP_NUM_THREADS=1.
+JOBS ?=
+JOBS_FLAG = $(if $(JOBS),-j $(JOBS))
 
+# a fault entry builds only the cells its patch touches, as in make check-anchor CELLS=CELL
 CELLS := sg13g2_dfrbp_2
 ANCHOR := typ_1p20V_25C
 TARGETS := sensor_standby
@@ -12,7 +17,7 @@ SOURCES := $(shell find soleak -name '*.py' -o -name '*.sp' -o -name '*.lark') p
 CORNER_FILES := $(CORNERS:%=corners/%.toml)
 PY_STAMP := $(VENV)/installed
 
-.PHONY: all libraries reports check test signoff samples tools clean
+.PHONY: all libraries reports check test signoff signoff-run samples tools clean
 .DELETE_ON_ERROR:
 
 all: libraries reports
@@ -31,23 +36,23 @@ build/skeleton/%.lib: $(PY_STAMP) $(SOURCES) corners/$(ANCHOR).toml
 # rules a corner and cell
 define DEVICES
 build/devices/$(1)/$(2).json: build/netlists/$(2).sp build/skeleton/$(2).lib corners/$(1).toml
-	$(SOLEAK) devices $(1) $(2) -j $(JOBS)
+	$(SOLEAK) devices $(1) $(2) $(JOBS_FLAG)
 endef
 $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(eval $(call DEVICES,$(corner),$(cell)))))
 
 build/anchor/%.json: build/devices/$(ANCHOR)/%.json
-	$(SOLEAK) anchor $* -j $(JOBS)
+	$(SOLEAK) anchor $* $(JOBS_FLAG)
 
 define TARGET
 build/scaled/$(1)/$(2).json: build/anchor/$(2).json build/devices/$(1)/$(2).json
-	$(SOLEAK) scale $(1) $(2) -j $(JOBS)
+	$(SOLEAK) scale $(1) $(2) $(JOBS_FLAG)
 build/samples/$(1)/$(2).json: build/scaled/$(1)/$(2).json
-	$(SOLEAK) sample $(1) $(2) -j $(JOBS)
+	$(SOLEAK) sample $(1) $(2) $(JOBS_FLAG)
 endef
 $(foreach corner,$(TARGETS),$(foreach cell,$(CELLS),$(eval $(call TARGET,$(corner),$(cell)))))
 
 build/samples/$(ANCHOR)/%.json: build/anchor/%.json
-	$(SOLEAK) sample $(ANCHOR) $* -j $(JOBS)
+	$(SOLEAK) sample $(ANCHOR) $* $(JOBS_FLAG)
 
 # a cell whose fixed sample misses is left out: CELL.omitted stands in for CELL.lib
 define WRITE
@@ -89,10 +94,16 @@ tools:
 	done
 
 signoff: libraries
-	for name in anchor scaled; do \
-	  signoff run signoff/$$name.toml > build/signoff.$$name.out 2>&1; status=$$?; \
-	  cat build/signoff.$$name.out; \
+	$(MAKE) signoff-run
+
+# each run streams to the terminal and into build/signoff.NAME.out. It fails on a non-zero
+# status of signoff and on a last line other than SIGNOFF PASS or SIGNOFF OPEN.
+signoff-run:
+	mkdir -p build
+	set -o pipefail; for name in anchor scaled; do \
+	  signoff run signoff/$$name.toml 2>&1 | tee build/signoff.$$name.out; status=$$?; \
 	  last=$$(tail -n 1 build/signoff.$$name.out); \
+	  if [ $$status -ne 0 ]; then echo "make: signoff $$name exited with status $$status: $$last"; exit 1; fi; \
 	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "make: signoff $$name ended: $$last"; exit 1;; esac; \
 	done
 

@@ -54,7 +54,8 @@ def write_json(path, data):
 
 
 def runner(step, corner, cell, jobs):
-    return Runner(BUILD / "runs" / corner.name / cell / step, jobs=jobs, step=step)
+    return Runner(BUILD / "runs" / corner.name / cell / step, jobs=jobs, step=step,
+                  label=f"{step} {cell} {corner.name}")
 
 
 def record(step, corner, cell, used):

@@ -1,6 +1,14 @@
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
 import pytest
 
-from soleak.spice.runner import BudgetError, Deck, RunError, Runner, parse_log
+from soleak import steps
+from soleak.corners import load_corner
+from soleak.spice.runner import BudgetError, Deck, RunError, Runner, default_jobs, parse_log
 
 DIVIDER = """* resistor divider
 .include values.inc
@@ -186,3 +194,79 @@ def test_changed_measures_run_again(tmp_path, inputs):
     extra = ".meas tran full find v(in) at=1.5n"
     runner.run([divider("measures", inputs, extra)])
     assert rerun(runner, divider("measures", inputs, extra, measures=("half", "full"))) == 1
+
+
+def test_copied_build_folder_is_reused(tmp_path):
+    """Sign-off copies the project with build/ to another path and fresh file times."""
+    project = tmp_path / "project"
+    (project / "inputs").mkdir(parents=True)
+    runner = Runner(project / "build" / "runs", jobs=1)
+    assert rerun(runner, divider("copied", project / "inputs")) == 1
+    copy = tmp_path / "copy"
+    shutil.copytree(project, copy, copy_function=shutil.copy)
+    marker = copy / "build" / "runs" / "copied" / "marker"
+    marker.write_text("")
+    again = Runner(copy / "build" / "runs", jobs=1)
+    assert rerun(again, divider("copied", copy / "inputs")) == 0
+    assert marker.exists()
+    (copy / "inputs" / "copied.inc").write_text(".param rtop=3k\n")
+    assert rerun(again, divider("copied", copy / "inputs")) == 1
+
+
+# job count
+
+def jobs_in(command=(), **environment):
+    script = "from soleak.spice.runner import Runner; print(Runner('runs').jobs)"
+    done = subprocess.run([*command, sys.executable, "-c", script], env=os.environ | environment,
+                          capture_output=True, text=True, check=True)
+    return int(done.stdout)
+
+
+def test_default_jobs_are_the_affinity():
+    assert default_jobs() == len(os.sched_getaffinity(0))
+    assert Runner("runs").jobs == default_jobs()
+    assert Runner("runs", jobs=3).jobs == 3
+
+
+def test_default_jobs_ignore_omp_num_threads():
+    assert jobs_in(OMP_NUM_THREADS="1") == len(os.sched_getaffinity(0))
+
+
+def test_default_jobs_follow_taskset():
+    core = min(os.sched_getaffinity(0))
+    assert jobs_in(("taskset", "-c", str(core)), OMP_NUM_THREADS="4") == 1
+
+
+# progress
+
+def test_progress_line_a_deck(tmp_path, inputs, capsys):
+    runner = Runner(tmp_path / "runs", jobs=2, step="anchor", label="anchor sg13g2_dfrbp_2 typ_1p20V_25C")
+    runner.run([divider(f"p{n}", inputs) for n in range(3)])
+    assert capsys.readouterr().err.splitlines() == [
+        f"anchor sg13g2_dfrbp_2 typ_1p20V_25C: {n} of 3 decks done, ran" for n in (1, 2, 3)
+    ]
+    again = Runner(tmp_path / "runs", jobs=1, step="anchor", label="anchor sg13g2_dfrbp_2 typ_1p20V_25C")
+    again.run([divider("p1", inputs), divider("p3", inputs)])
+    assert capsys.readouterr().err.splitlines() == [
+        "anchor sg13g2_dfrbp_2 typ_1p20V_25C: 1 of 2 decks done, reused",
+        "anchor sg13g2_dfrbp_2 typ_1p20V_25C: 2 of 2 decks done, ran",
+    ]
+
+
+def test_step_runner_labels_step_cell_and_corner():
+    corner = load_corner("sensor_standby", Path(__file__).parents[1] / "corners")
+    used = steps.runner("scale", corner, "sg13g2_dfrbp_2", 2)
+    assert used.label == "scale sg13g2_dfrbp_2 sensor_standby"
+    assert used.root == Path("build/runs/sensor_standby/sg13g2_dfrbp_2/scale") and used.jobs == 2
+
+
+def test_progress_label_defaults_to_the_step(tmp_path, inputs, capsys):
+    Runner(tmp_path / "runs", jobs=1, step="devices").run([divider("alone", inputs)])
+    assert capsys.readouterr().err == "devices: 1 of 1 decks done, ran\n"
+
+
+def test_failed_deck_prints_no_progress(tmp_path, inputs, capsys):
+    runner = Runner(tmp_path / "runs", jobs=1, step="devices")
+    with pytest.raises(RunError):
+        runner.run([divider("absent", inputs, outputs=("absent.txt",))])
+    assert capsys.readouterr().err == ""

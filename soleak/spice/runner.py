@@ -1,4 +1,4 @@
-"""ngspice runs, one folder and one thread each, started by a process pool."""
+"""ngspice runs, one folder and one thread each, started by a thread pool."""
 
 import functools
 import hashlib
@@ -9,6 +9,8 @@ import re
 import shlex
 import shutil
 import subprocess
+import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -119,14 +121,25 @@ def environment_digest():
     return digest.hexdigest()
 
 
-class Runner:
-    """Runs decks under ROOT/NAME, reusing a folder whose deck and files are unchanged."""
+def default_jobs():
+    """The cores this process may run on, by its CPU affinity. OMP_NUM_THREADS, which
+    sign-off sets to 1 and GNU nproc honours, does not count."""
+    try:
+        return len(os.sched_getaffinity(0))
+    except AttributeError:
+        return os.cpu_count() or 1
 
-    def __init__(self, root, jobs=None, limit=None, step="run"):
+
+class Runner:
+    """Runs decks under ROOT/NAME, reusing a folder whose deck and files are unchanged.
+    Each finished deck prints a line to stderr that starts with LABEL."""
+
+    def __init__(self, root, jobs=None, limit=None, step="run", label=None):
         self.root = Path(root)
-        self.jobs = jobs or os.cpu_count() or 1
+        self.jobs = jobs or default_jobs()
         self.limit = limit
         self.step = step
+        self.label = label or step
         self.transients = 0
         self.simulated = 0
         self.work = 0.0
@@ -142,12 +155,25 @@ class Runner:
             )
         self.transients += count
         self.work += sum(deck.work for deck in decks)
+        done = 0
+        lock = threading.Lock()
+
+        def one(deck):
+            nonlocal done
+            result, reused = self._run_one(deck)
+            with lock:
+                done += 1
+                print(f"{self.label}: {done} of {len(decks)} decks done, {'reused' if reused else 'ran'}",
+                      file=sys.stderr, flush=True)
+            return result
+
         if self.jobs == 1 or len(decks) == 1:
-            return [self._run_one(deck) for deck in decks]
+            return [one(deck) for deck in decks]
         with ThreadPoolExecutor(max_workers=self.jobs) as pool:
-            return list(pool.map(self._run_one, decks))
+            return list(pool.map(one, decks))
 
     def _run_one(self, deck):
+        """The deck's result and whether its folder was reused."""
         folder = self.root / deck.name
         key = hashlib.sha256((deck.key() + environment_digest()).encode()).hexdigest()
         stamp = folder / "result.json"
@@ -156,7 +182,7 @@ class Runner:
             saved = json.loads(stamp.read_text())
             present = all((folder / name).is_file() for name in deck.outputs)
             if saved.get("key") == key and sorted(saved["values"]) == sorted(measures) and present:
-                return Result(folder, saved["values"])
+                return Result(folder, saved["values"]), True
         if folder.exists():
             shutil.rmtree(folder)
         folder.mkdir(parents=True)
@@ -183,4 +209,4 @@ class Runner:
                 raise RunError(f"{folder}: ngspice wrote no {name}")
         self.simulated += deck.transient
         stamp.write_text(json.dumps({"key": key, "values": values}, indent=1))
-        return Result(folder, values)
+        return Result(folder, values), False

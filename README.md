@@ -13,7 +13,7 @@ On a fresh machine with the tools below, two commands run the whole job:
 | `make` | sets up `.venv` and builds the libraries of the CI set at its corners, `build/lib/CORNER.lib` |
 | `make test` | the whole check that CI runs: unit tests, the build, the own gates and `signoff run` on both configurations |
 
-`make -j1 JOBS=N` sets the number of parallel ngspice runs (default: the number of cores).
+`make -j1 JOBS=N` sets the number of parallel ngspice runs, by default the number of cores that the process's CPU affinity allows, whatever `OMP_NUM_THREADS` says.
 
 ## Tools the project needs
 
