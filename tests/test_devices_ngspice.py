@@ -160,7 +160,8 @@ def test_sweep_grid_off_step_fails(vdd):
 # a listed miss (design review R12, unbuilt:solver:loads): the solver leaves out the charge that
 # the gate step couples into the output, which governs the lightest load
 @pytest.mark.ngspice
-@pytest.mark.xfail(strict=True, reason="at 1 fF the solver is about 45% short of ngspice: gate-step charge")
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="at 1 fF the solver is about 45% short of ngspice: gate-step charge")
 @pytest.mark.parametrize("pin, edge", [("Q", "fall"), ("Q", "rise")])
 def test_solver_check_smallest_load(workspace, pin, edge):
     path, runner, folder = workspace
