@@ -163,6 +163,8 @@ class Runner:
             result, reused = self._run_one(deck)
             with lock:
                 done += 1
+                if not reused:
+                    self.simulated += deck.transient
                 print(f"{self.label}: {done} of {len(decks)} decks done, {'reused' if reused else 'ran'}",
                       file=sys.stderr, flush=True)
             return result
@@ -207,6 +209,5 @@ class Runner:
         for name in deck.outputs:
             if not (folder / name).is_file():
                 raise RunError(f"{folder}: ngspice wrote no {name}")
-        self.simulated += deck.transient
         stamp.write_text(json.dumps({"key": key, "values": values}, indent=1))
         return Result(folder, values), False
