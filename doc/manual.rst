@@ -58,7 +58,7 @@ The build runs these steps for each cell. Each reads and writes files under ``bu
      - all of the above, ``signoff/pending``, ``budget.toml``
      - the own gates' verdicts
 
-Each ngspice run has its own folder under ``build/runs/CORNER/CELL/STEP/``, with the deck, a copy of the kit's ``.spiceinit``, the cell's netlist where the deck reads it, and the log. A folder is reused when its deck, its files, the kit's SPICE, model, OSDI and ``.spiceinit`` files and the ngspice version are all unchanged. Runs are single-threaded and are started by a pool of ``-j`` workers. A non-zero exit, an ngspice error line, a failed, missing or non-finite measure, or an output off its expected rail raises an error that names the folder. The runner prefix ``SOLEAK_RUNNER`` sends each run through a site's batch system.
+Each ngspice run has its own folder under ``build/runs/CORNER/CELL/STEP/``, with the deck, a copy of the kit's ``.spiceinit``, the cell's netlist where the deck reads it, and the log. A folder is reused when its deck, its files, the kit's SPICE, model, OSDI and ``.spiceinit`` files and the ngspice version are all unchanged. Runs are single-threaded and are started by a pool of ``-j`` workers, by default as many as the cores that the process's CPU affinity allows (sign-off sets OMP_NUM_THREADS=1, which must not reduce them). Each finished run prints one line with its step, cell and corner and how many of its batch are done. A non-zero exit, an ngspice error line, a failed, missing or non-finite measure, or an output off its expected rail raises an error that names the folder. The runner prefix ``SOLEAK_RUNNER`` sends each run through a site's batch system.
 
 Corners
 -------
@@ -164,7 +164,7 @@ The build counts its transients and instance-microseconds, reused folders includ
 Faults
 ------
 
-Each fault is a patch under ``tests/faults/`` whose first lines say that it is a deliberate test bug. It is listed as a ``[[fault]]`` in the sign-off configuration whose own check catches it.
+Each fault is a patch under ``tests/faults/`` whose first lines say that it is a deliberate test bug. It is listed as a ``[[fault]]`` in the sign-off configuration whose own check catches it. A fault's command builds and checks only the cells that its patch touches, and reuses the run folders that sign-off copies with ``build/`` wherever a deck and its files are unchanged.
 
 .. list-table::
    :header-rows: 1
@@ -177,7 +177,7 @@ Each fault is a patch under ``tests/faults/`` whose first lines say that it is a
      - ``make check-scale``, the fixed sample at sensor_standby
    * - pull-down length doubled in the output stage of sg13g2_dfrbp_2
      - ``pull_down_doubled.patch``: the netlist step doubles l of XN16 in the project's copy
-     - ``make check-anchor``, the anchor's fixed sample, whose decks include the kit's SPICE file
+     - ``make check-anchor CELLS=sg13g2_dfrbp_2``, the anchor's fixed sample, whose decks include the kit's SPICE file
 
 Not built yet
 -------------

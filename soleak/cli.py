@@ -7,7 +7,7 @@ from soleak import SoleakError
 
 
 def _jobs(parser):
-    parser.add_argument("-j", "--jobs", type=int, default=None, help="parallel ngspice runs (default: cores)")
+    parser.add_argument("-j", "--jobs", type=int, default=None, help="parallel ngspice runs (default: the cores of the CPU affinity)")
 
 
 def build_parser():

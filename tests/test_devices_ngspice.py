@@ -157,11 +157,11 @@ def test_sweep_grid_off_step_fails(vdd):
         sweep.sweep_grid(vdd)
 
 
-# a listed miss (design review R12, unbuilt:solver:loads): the solver leaves out the charge that
+# a listed miss (design review R12, unbuilt:solver:smallest_load): the solver leaves out the charge that
 # the gate step couples into the output, which governs the lightest load
 @pytest.mark.ngspice
 @pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="at 1 fF the solver is about 45% short of ngspice: gate-step charge")
+                   reason="gate-step charge: at 1 fF the solver gave 2.37 ps and ngspice 4.49 ps for XN16 (design review R12)")
 @pytest.mark.parametrize("pin, edge", [("Q", "fall"), ("Q", "rise")])
 def test_solver_check_smallest_load(workspace, pin, edge):
     path, runner, folder = workspace
