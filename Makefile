@@ -84,9 +84,7 @@ check-scale: $(foreach corner,$(TARGETS),$(foreach cell,$(CELLS),build/lib/$(cor
 
 # committed samples of the written libraries, compared with each build by sign-off
 samples: libraries
-	for corner in $(CORNERS); do for cell in $(CELLS); do \
-	  if [ -f build/lib/$$corner/$$cell.lib ]; then cp build/lib/$$corner/$$cell.lib lib/$$cell.$$corner.lib; fi; \
-	done; done
+	$(SOLEAK) samples --corners $(CORNERS) --cells $(CELLS)
 
 tools:
 	@for tool in ngspice sta yosys signoff; do \

@@ -89,6 +89,8 @@ Characterisation at the anchor
 
 Every timing group of the cell whose timing_type is combinational (or absent), rising_edge, falling_edge, clear or preset gets own tables for each of cell_rise, cell_fall, rise_transition and fall_transition that the kit's group holds. Delay runs from the input crossing input_threshold_pct to the output crossing output_threshold_pct. Transition runs between slew_lower_threshold_pct and slew_upper_threshold_pct and is divided by slew_derate_from_library. The input is a straight ramp whose threshold-to-threshold time is the index value times slew_derate_from_library. All thresholds and units are read from the kit's header.
 
+Every cell deck runs with trtol=0.1 and a time step of at most 100 ps. Run again with a 5 ps step, two anchor decks of sg13g2_dfrbp_2 at typ_1p20V_25C (the rows CLK.0.row0 and RESET_B.1.row6 of ``soleak anchor sg13g2_dfrbp_2`` on commit ea0c327, 104 measures each) moved no measure by more than 1.19 ps, the delay of Q_N from RESET_B at 0.3294 ns and 1 fF. The largest transition change was 1.12 ps, the fall of Q_N from CLK at 0.0186 ns and 1 fF. Both lie under the 2 ps floor of the accuracy bound and just over the 1 ps floor of the refinement limit.
+
 States and sequences
   A state is an assignment of the input pins and the stored variables of the cell's ff or latch group. The planner reads the group (clocked_on, next_state, enable, data_in, clear, preset, clear_preset_var) and searches, one input change a step, for the shortest sequence that reaches the wanted state from whatever stored value power-up leaves. Each step lasts a settle time of six solver t50 of the slowest output device at its largest load, counted from the end of its input ramp. Before and after each measured edge every output must lie within 2% of the rail that the function gives, or the run fails. No state is set by ``.ic``.
 

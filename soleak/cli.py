@@ -42,6 +42,9 @@ def build_parser():
     command = commands.add_parser("report", help="the scale report of a target CORNER")
     command.add_argument("corner")
     command.add_argument("cells", nargs="+")
+    command = commands.add_parser("samples", help="copy the written libraries to lib/ and list them in lib/README.md")
+    command.add_argument("--corners", nargs="+", required=True)
+    command.add_argument("--cells", nargs="+", required=True)
     command = commands.add_parser("check", help="the own gates over what the build made")
     command.add_argument("--corners", nargs="+", required=True)
     command.add_argument("--cells", nargs="+", required=True)
@@ -73,6 +76,8 @@ def run(arguments):
         from soleak.reports import scale_report
 
         return scale_report.make(arguments.corner, arguments.cells)
+    if name == "samples":
+        return steps.make_samples(arguments.corners, arguments.cells)
     if name == "check":
         from soleak import gates
 

@@ -1,19 +1,8 @@
 """The scale report of a target corner: ratios, t50 beside R_switch C ln 2, and sample errors."""
 
-import subprocess
-
 from soleak.corners import anchor_corner, load_corner
 from soleak.reports.sample import worst
-from soleak.steps import BUILD, read_json, write_json
-
-
-def commit():
-    try:
-        done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True)
-    except (OSError, subprocess.CalledProcessError):
-        return "no git commit"
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True)
-    return done.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
+from soleak.steps import BUILD, commit, read_json, write_json
 
 
 def table_rows(scaled, sample):

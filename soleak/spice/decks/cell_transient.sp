@@ -2,7 +2,7 @@
 .lib cornerMOSlv.lib mos_${process}
 .include ${netlist}
 .temp ${temp}
-* trtol=0.1 and a 100 ps step limit stay within 1 ps of a 5 ps step run on sg13g2_dfrbp_2
+* trtol=0.1 and a 100 ps step limit; the manual gives their difference from a 5 ps step
 .options trtol=0.1
 vdd vdd 0 ${vdd}
 vss vss 0 0
