@@ -1,7 +1,7 @@
 Design review
 =============
 
-This is the project's table of failing cases found in the plan, with the fix each got and the test or run that covers it. R1 to R9 come from the first review of the architecture. R10 to R13 were found while the first slice was built. P1 to P4 are the cases of a second review of the plan, each shown by the shortest simulation named in its row. H1 to H9 come from a review of the plan as built, by a reviewer who had only the requirements and the plan.
+This is the project's table of failing cases found in the plan, with the fix each got and the test or run that covers it. R1 to R9 come from the first review of the architecture. R10 to R13 were found while the first slice was built. P1 to P4 are the cases of a second review of the plan, each shown by the shortest simulation named in its row. H1 to H9 come from a review of the plan as built, by a reviewer who had only the requirements and the plan. F1 to F13 come from the review of the first slice, rebuilt on a clean clone with an empty HOME and read as a new user would.
 
 .. list-table::
    :header-rows: 1
@@ -13,7 +13,7 @@ This is the project's table of failing cases found in the plan, with the fix eac
      - fix
      - covered by
    * - R1
-     - One solver ratio a table misses the bounds: sg13g2_dfrbp_2 CLK to Q at sensor_standby was 12% fast at the slowest slew and lightest load, and its transitions at the lightest load 24 to 35% high.
+     - One solver ratio a table misses the bounds. At sensor_standby the single-ratio tables of sg13g2_dfrbp_2 put Q rising from CLK 11.98% fast at the slowest slew and lightest load, and its transitions at the lightest load from 12.83% low to 23.78% high (the fixed sample of ``make`` on commit 86c4e69, in the scale report).
      - high
      - Two-part scaling: the two lightest-load columns are measured at the target, heavier loads take the anchor's increment times the solver ratio. The single-ratio tables are reported beside.
      - The fixed sample at sensor_standby (``soleak check``); the scale report; sign-off scaled, check arcs.
@@ -70,8 +70,8 @@ This is the project's table of failing cases found in the plan, with the fix eac
    * - R12
      - The solver starts with the gate fully on and leaves out the charge that the gate step couples through the gate-drain capacitance. At 1 fF and typ_1p20V_25C it gives 2.37 ps where ngspice gives 4.49 ps for XN16, and 3.32 ps against 6.17 ps for XP16 (tests/test_devices_ngspice.py, test_solver_check_smallest_load).
      - medium
-     - The ratio is taken at the table's middle load, where the solver is within 1.6%, and the two lightest columns are measured directly.
-     - The solver check at the middle load (``soleak check``). The smallest load stands as a listed miss, an expected failure in tests/test_devices_ngspice.py, and the full check is not built yet (``unbuilt:solver:loads``).
+     - The ratio is taken at the table's middle load, and the two lightest columns are measured directly. The solver is checked at exactly the device, load and corner of every written ratio (F2). There its t50 was 1.50% to 2.64% short, a constant offset of the gate step whatever the load: 2.18 ps for the pull-downs and 2.97 ps for the pull-ups at typ_1p20V_25C, 3.80 ps and 5.30 ps at sensor_standby (the solver checks of ``make`` on commit 86c4e69).
+     - The solver checks of the scale step (``soleak check``). The smallest load stands as a listed miss, an expected failure in tests/test_devices_ngspice.py, and the checks at the smallest and largest loads, where no ratio is taken, are not built yet (``unbuilt:solver:smallest_load``, ``unbuilt:solver:largest_load``).
    * - R13
      - Refinement checks the midpoints of the kit's intervals only. After 0.0239 pF is added, the midpoint 0.01245 pF of the new first interval was 4.3% off at the anchor and 4.7% at sensor_standby, unchecked (the fixed sample of the build of commit 00c7914).
      - medium
@@ -98,7 +98,7 @@ This is the project's table of failing cases found in the plan, with the fix eac
      - Capacitance is measured at every corner and written to that corner's library; one pin a corner is compared with a second simulation of the kit's SPICE file.
      - The fixed sample's capacitance line (``soleak check``); sign-off, check arcs.
    * - H1
-     - Q is measured with Q_N carrying the same load (R11). A design that leaves Q_N open sees Q slower than the table: at 18.6 ps and 46.8 fF Q rises after 274.4 ps with Q_N at 46.8 fF and after 291.9 ps with Q_N at 1 fF, 6.4% apart (tests/test_loading.py), and the reviewer's run found 2.0% at 0.6 pF. The fixed sample shares the convention and cannot see it.
+     - Q is measured with Q_N carrying the same load (R11). A design that leaves Q_N open sees Q slower than the table: at 18.6 ps and 46.8 fF Q rises after 274.3 ps with Q_N at 46.8 fF and after 291.8 ps with Q_N at 1 fF, 6.4% apart, and at 0.6 pF after 1033.5 ps and 1053.9 ps, 2.0% apart (tests/test_loading.py, run on commit 7590d0b). The fixed sample shares the convention and cannot see it.
      - high
      - Not fixed. A table of one output's load cannot hold the other's, and sign-off's benches load both alike, so measuring with Q_N light would miss sign-off by up to 6%. The spread is stated here and stands on the list.
      - tests/test_loading.py; ``weakness:other_output_load`` on ``signoff/pending``.
@@ -110,15 +110,15 @@ This is the project's table of failing cases found in the plan, with the fix eac
    * - H3
      - A settle time counted from the start of a slow input ramp would end before Q at 0.6 pF reaches its rail, and the rail check would fail the run.
      - medium
-     - Already handled: every step's settle time runs from the end of its input ramp, and the rail check stays.
-     - Every anchor and target run's rail check.
+     - Not handled for planned steps until F10: they counted their settle time from the start of their ramp. Now every step's settle time runs from the end of its input ramp, and the rail check stays.
+     - Every anchor and target run's rail check; tests/test_bench.py, test_each_settle_time_runs_from_the_end_of_its_ramp.
    * - H4
      - P1's rule moved only the direct run to a DC operating point; a session averaging a transient window would still read 43% high.
      - medium
      - The session too reads leakage at a DC operating point from the reached node voltages.
      - not built yet (``unbuilt:leakage:settling``)
    * - H5
-     - Transient counts cannot see how long each transient is: steps of 5 ns at typ_1p20V_25C and 9.5 ns at sensor_standby make a counted transient several times the architecture's 16 ns.
+     - Transient counts cannot see how long each transient is: settle times of 5 ns at typ_1p20V_25C and 9.5 ns at sensor_standby (the settle of build/anchor/sg13g2_dfrbp_2.json and build/scaled/sensor_standby/sg13g2_dfrbp_2.json from ``make`` on commit 86c4e69) make a counted transient several times the architecture's 16 ns.
      - medium
      - The steps also count instance-microseconds, instances times simulated time, against ``budget.toml``.
      - ``soleak check``, budget lines.
@@ -142,3 +142,63 @@ This is the project's table of failing cases found in the plan, with the fix eac
      - low
      - The folder key includes the kit's SPICE, model, OSDI and ``.spiceinit`` files and the ngspice version.
      - soleak/spice/runner.py, environment_digest.
+   * - F2
+     - The solver check ran at another load than the ratio. The devices step checked t50 at the middle of the kit grid of the pin's first arc (0.1296 pF), while each table's ratio is taken at the middle of its refined grid (0.078 pF for Q_N). There the solver's t50 is 2.46% and 2.64% short at typ_1p20V_25C and 2.13% and 2.51% at sensor_standby, against 1.50% and 1.62% at 0.1296 pF (the solver checks of ``make`` on commit 86c4e69).
+     - medium
+     - The scale step checks the solver at exactly the device, load and corner of every ratio it writes, at the anchor and at the target, and a check that misses leaves the cell out at that target. The devices step only sweeps. R12 gives the measured errors.
+     - tests/test_gate_check.py; the solver lines of ``soleak check``.
+   * - F3
+     - ``gates.check()`` had no unit test: replacing the pending-row verdicts or the solver verdict with ``True`` left every unit test green.
+     - high
+     - Tests on a made-up build: a miss without its row, a row without the measured error or with another one, a stale row, a miss still written, and the solver just past and just inside its bound, at either corner, with a check missing or at another load.
+     - tests/test_gate_check.py.
+   * - F4
+     - The strict expected failure of the solver at 1 fF had no ``raises=AssertionError``, so a crash counted as the listed miss: with every ngspice run failing (SOLEAK_RUNNER=false) it still reported two expected failures.
+     - medium
+     - Every expected failure names AssertionError, so a run that cannot happen fails.
+     - tests/test_listed_misses.py, which runs the listed miss with SOLEAK_RUNNER=false and requires two failures.
+   * - F5
+     - The picks of the slowest state in ``Rows.read`` and of the reference in ``DirectRuns.read`` had no test with unequal values in both orders; turning either ``max`` into ``min`` left every unit test green.
+     - medium
+     - Tests with a stand-in bench whose two states differ at every point, in both orders, for delay and transition.
+     - tests/test_slowest_state.py.
+   * - F6
+     - The check of the pending list flagged own rows only under the prefix ``soleak:``, which nothing used, and missed sign-off's wildcard and variant forms (``*:arcs:...``, ``scaled-base:arcs``, ``anchor*:reference``).
+     - high
+     - Every sign-off row under arcs or reference fails, whatever its name. An own row fails where a field of its key names an accuracy gate and a written library carries what that gate judges for the cells and corners it names, which the check reads from the written libraries. The solver row of the unbuilt loads became one row a load end.
+     - tests/test_accuracy_rows.py; ``.ci/run`` and ``soleak check``.
+   * - F7
+     - Under ``signoff run`` the Makefile's ``JOBS ?= $(shell nproc)`` became 1, because sign-off sets OMP_NUM_THREADS=1 and GNU nproc honours it, so the fault copy characterised the anchor one run at a time.
+     - high
+     - The Makefile passes no ``-j`` unless JOBS is set, and soleak counts the cores of the process's CPU affinity.
+     - tests/test_runner.py, tests/test_make.py.
+   * - F8
+     - A fault's command rebuilt every cell of its configuration in its copy: with six cells, ``make check-anchor`` for pull_down_doubled would characterise all six.
+     - medium
+     - A fault's command builds and checks only the cells its patch names (``make check-anchor CELLS=sg13g2_dfrbp_2``); a patch that names none builds the configuration's cells. Run folders copied with ``build/`` are reused where deck and files are unchanged.
+     - tests/test_faults.py, tests/test_runner.py; the fault copy's wall time in the closing note of the repair issue.
+   * - F9
+     - Long steps printed nothing for minutes, and make held each sign-off run's output in a file until it ended.
+     - low
+     - The runner prints a line as each deck of a batch finishes, with its step, cell and corner. ``make signoff-run`` streams each sign-off run and still judges its status and last line.
+     - tests/test_runner.py, tests/test_make.py with a stand-in signoff.
+   * - F10
+     - The pending rows misstated the probe's window (30 ns where it averages 25 to 36 ns) and the documents' figures (not built, where some are tested), and planned steps counted their settle time from the start of the ramp, where the manual says its end.
+     - low
+     - The rows give the probe's window and name the figures still missing. Planned steps wait a settle time after the end of their ramp.
+     - tests/test_bench.py, test_each_settle_time_runs_from_the_end_of_its_ramp; signoff/pending.
+   * - F11
+     - Figures without the run that made them: R1's 12% and 24 to 35%, R12's 1.6%, H1's 2.0% at 0.6 pF, H5's 5 ns and 9.5 ns, the manual's 30 to 50 s of one core an instance-microsecond, the deck template's "within 1 ps of a 5 ps step run".
+     - low
+     - Each was run again on this project and is given with its command and commit. Three of them changed: R1's transitions at the lightest load were 12.83% low to 23.78% high, an instance-microsecond took 57 to 66 s of one core, and a 5 ps step moved measures by up to 1.19 ps. ``make samples`` writes lib/README.md, which lists each committed library with its command and commit.
+     - The rows above, the manual, lib/README.md; tests/test_samples.py.
+   * - F12
+     - The written header kept the kit's ``date`` and ``revision``, so a library written by soleak claimed the kit's date (4 November 2025) and revision 0.1.4.
+     - medium
+     - The revision names soleak's version and the kit revision it read, the date is that of soleak's version, and the comment names the kit's date and revision. A kit library without them stops the write.
+     - tests/test_liberty_revision.py, tests/test_liberty_written.py.
+   * - F13
+     - Refined tables with up to 9 points overrode the indices of the kit's template TIMING_DELAY_7x7ds1.
+     - low
+     - A table whose size differs from its template's takes a template named for its size, such as TIMING_DELAY_7x9. ``soleak merge`` joins libraries whose templates differ, keeping the first input's indices only where every table carries its own.
+     - tests/test_liberty_templates.py, tests/test_liberty_written.py (OpenSTA reads a written 7x9 table with no warning).
