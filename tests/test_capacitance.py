@@ -1,6 +1,12 @@
+import math
+from pathlib import Path
+from types import SimpleNamespace
+
 import pytest
 
-from soleak.characterise.capacitance import CapacitanceError, held_states, probes_for
+from soleak.characterise import capacitance
+from soleak.characterise.capacitance import CapacitanceError, compared_pin, held_states, measure, probes_for
+from soleak.spice.runner import Deck, Result
 
 from test_states import dfrbp, every_state, labels, made
 
@@ -64,3 +70,113 @@ def test_probes_rise_then_fall():
         assert dict(rise.target.inputs)["CLK"] is False and dict(fall.target.inputs)["CLK"] is True
         assert rise.target.stored == fall.target.stored
         assert probe.loads == {}
+
+
+def test_compared_pin_of_dfrbp_is_d():
+    assert compared_pin(dfrbp()) == "D"
+
+
+def test_compared_pin_tie_goes_to_the_first_in_liberty_order():
+    latch = made("made_latch")
+    assert latch.inputs == ["D", "G"]
+    assert len(held_states(latch, "D")) == len(held_states(latch, "G"))
+    assert compared_pin(latch) == "D"
+
+
+@pytest.mark.parametrize("counts, expected", [((2, 5, 3), "B"), ((5, 2, 3), "A"), ((3, 2, 5), "C"), ((4, 4, 1), "A")])
+def test_compared_pin_takes_the_most_held_states(monkeypatch, counts, expected):
+    stand_in = SimpleNamespace(name="stand_in", inputs=["A", "B", "C"])
+    monkeypatch.setattr(capacitance, "held_states", lambda sequential, pin: [None] * dict(zip("ABC", counts))[pin])
+    assert compared_pin(stand_in) == expected
+
+
+# measure() on a stand-in bench
+
+VDD = 1.2
+UNIT = 1e-12
+# capacitances in library units by held state of D; the largest fall is above the largest rise
+RISING = [1.3e-3, 0.7e-3, 1.9e-3, 1.1e-3, 0.9e-3, 1.5e-3]
+FALLING = [1.2e-3, 2.1e-3, 0.8e-3, 1.0e-3, 1.7e-3, 0.6e-3]
+
+
+class StandInBench:
+    """Gives each held state's charges from made-up capacitances: a rise draws a negative charge
+    from the source, a fall returns a positive one."""
+
+    def __init__(self, rising, falling, changes=None):
+        self.sequential = dfrbp()
+        self.corner = SimpleNamespace(vdd=VDD)
+        self.header = SimpleNamespace(capacitance_unit=UNIT)
+        self.rising, self.falling = rising, falling
+        self.changes = changes or {}
+
+    def deck(self, name, probes, netlist_name=None):
+        return Deck(name, ""), probes
+
+    def read(self, result, probes):
+        values = {}
+        for number, probe in enumerate(probes):
+            values[(probe.label, 0)] = -self.rising[number] * UNIT * VDD
+            values[(probe.label, 1)] = self.falling[number] * UNIT * VDD
+        for key, value in self.changes.items():
+            if value is None:
+                del values[key]
+            else:
+                values[key] = value
+        return values
+
+
+class StandInRunner:
+    def run(self, decks):
+        return [Result(Path(deck.name), {}) for deck in decks]
+
+
+def expected(rising, falling):
+    return {
+        "capacitance": max(rising + falling),
+        "rise_capacitance": max(rising),
+        "fall_capacitance": max(falling),
+        "rise_capacitance_range": [min(rising), max(rising)],
+        "fall_capacitance_range": [min(falling), max(falling)],
+    }
+
+
+ORDERS = {
+    "fall largest": (RISING, FALLING),
+    "rise largest": (FALLING, RISING),
+    "fall largest, states reversed": (RISING[::-1], FALLING[::-1]),
+    "rise largest, states reversed": (FALLING[::-1], RISING[::-1]),
+}
+
+
+@pytest.mark.parametrize("order", ORDERS)
+def test_measure_picks_least_and_largest_of_each_edge(order):
+    rising, falling = ORDERS[order]
+    found = measure(StandInBench(rising, falling), StandInRunner(), ["D"], 0.3294, "stand_in")["D"]
+    assert len(held_states(dfrbp(), "D")) == len(rising)
+    for name, value in expected(rising, falling).items():
+        assert found[name] == pytest.approx(value, rel=1e-12), name
+    assert (found["states"], found["slew"]) == (6, 0.3294)
+
+
+def test_measure_of_the_stand_in_figures():
+    found = measure(StandInBench(RISING, FALLING), StandInRunner(), ["D"], 0.3294, "stand_in")["D"]
+    assert found["capacitance"] == pytest.approx(2.1e-3)
+    assert found["rise_capacitance"] == pytest.approx(1.9e-3)
+    assert found["fall_capacitance"] == pytest.approx(2.1e-3)
+    assert found["rise_capacitance_range"] == pytest.approx([0.7e-3, 1.9e-3])
+    assert found["fall_capacitance_range"] == pytest.approx([0.6e-3, 2.1e-3])
+
+
+@pytest.mark.parametrize("change, message", [
+    ({("D/2", 1): None}, "no charge of D/2, segment 2"),
+    ({("D/0", 0): None}, "no charge of D/0, segment 1"),
+    ({("D/3", 0): math.nan}, "wrong sign or none"),
+    ({("D/3", 1): math.inf}, "wrong sign or none"),
+    ({("D/4", 0): 1e-15}, "wrong sign or none"),
+    ({("D/4", 1): -1e-15}, "wrong sign or none"),
+    ({("D/5", 1): 0.0}, "wrong sign or none"),
+])
+def test_measure_of_a_missing_non_finite_or_wrong_charge_fails(change, message):
+    with pytest.raises(CapacitanceError, match=message):
+        measure(StandInBench(RISING, FALLING, change), StandInRunner(), ["D"], 0.3294, "stand_in")

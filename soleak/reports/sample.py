@@ -1,8 +1,10 @@
 """The fixed sample: written tables against direct runs that include the kit's SPICE file."""
 
+import math
+
 import numpy as np
 
-from soleak import SoleakError
+from soleak import SoleakError, kit
 from soleak.characterise import capacitance
 from soleak.characterise.arcs import KINDS, edge_from, run_all
 from soleak.characterise.bench import Probe, Segment
@@ -12,6 +14,8 @@ from soleak.liberty.model import round5
 BOUND_PCT = 5.0
 BOUND_PS = 2.0
 CAPACITANCE_PCT = 5.0
+CAPACITANCES = ("capacitance", "rise_capacitance", "fall_capacitance")
+CAPACITANCE_RANGES = ("rise_capacitance_range", "fall_capacitance_range")
 
 
 class SampleError(SoleakError):
@@ -127,25 +131,43 @@ def check(data, arcs, bench, runner, header, kit_netlist):
 
 
 def second_capacitance(written, bench, runner, kit_netlist):
-    """Every pin's written capacitances against a second simulation of the kit's SPICE file at
-    the same slew; the worst difference and whether it lies within the bound."""
-    slews = {figures["slew"] for figures in written.values()}
-    if len(slews) != 1:
-        raise SampleError(f"pins were measured at different slews {sorted(slews)}")
-    second = capacitance.measure(bench, runner, sorted(written), slews.pop(), "capacitance", netlist_name=kit_netlist)
+    """The written capacitances of one pin against the second method, a slow ramp in each held
+    state with the kit's SPICE file included; every figure and whether each lies within the bound."""
+    pin = capacitance.compared_pin(bench.sequential)
+    spice = kit.stdcell_spice().with_name(kit_netlist)
+    direct = capacitance.slow_ramp(
+        bench.sequential, bench.corner, bench.header.capacitance_unit, spice, runner, pin, f"capacitance.second.{pin}"
+    )
+    return compare_capacitance(written, pin, direct)
+
+
+def compare_capacitance(written, pin, direct):
+    """Each written figure of PIN against the second method's, at CAPACITANCE_PCT each; a missing
+    or garbled written figure fails."""
+    figures = written.get(pin)
+    if not isinstance(figures, dict):
+        raise SampleError(f"no written capacitance of {pin}")
     rows = []
-    for pin, figures in sorted(written.items()):
-        for name in ("capacitance", "rise_capacitance", "fall_capacitance"):
-            rows.append((pin, name, figures[name], second[pin][name]))
-        for name in ("rise_capacitance_range", "fall_capacitance_range"):
-            for end, label in enumerate(("least", "largest")):
-                rows.append((pin, f"{name} {label}", figures[name][end], second[pin][name][end]))
-    compared = [
-        {"pin": pin, "figure": name, "written": value, "direct": direct,
-         "error_pct": 100 * (value - direct) / direct, "share": abs(value - direct) / direct * 100 / CAPACITANCE_PCT}
-        for pin, name, value, direct in rows
-    ]
+    for name in CAPACITANCES:
+        rows.append((name, figures.get(name), direct[name]))
+    for name in CAPACITANCE_RANGES:
+        values = figures.get(name)
+        if not isinstance(values, (list, tuple)) or len(values) != 2:
+            raise SampleError(f"written {pin} {name} is {values!r}, not a least and a largest value")
+        for end, label in enumerate(("least", "largest")):
+            rows.append((f"{name} {label}", values[end], direct[name][end]))
+    compared = []
+    for name, value, reference in rows:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise SampleError(f"written {pin} {name} is {value!r}")
+        if not (math.isfinite(reference) and reference > 0):
+            raise SampleError(f"the second method gives {pin} {name} as {reference!r}")
+        error_pct = 100 * (value - reference) / reference
+        compared.append({"pin": pin, "figure": name, "written": value, "direct": reference,
+                         "error_pct": error_pct, "share": abs(error_pct) / CAPACITANCE_PCT})
     largest = worst(compared)
     return {"compared": compared, "worst": largest, "error_pct": largest["error_pct"],
-            "pin": largest["pin"], "written": largest["written"], "direct": largest["direct"],
-            "pass": largest["share"] <= 1}
+            "pin": pin, "written": largest["written"], "direct": largest["direct"],
+            "pass": all(row["share"] <= 1 for row in compared),
+            "method": "slow ramp", "slew": figures.get("slew"), "ramp": direct["ramp"],
+            "window": direct["window"], "states": direct["states"]}
