@@ -104,6 +104,8 @@ Grid and refinement
 Pin capacitance
   The capacitance of an input pin is the charge drawn from its source over the swing, for a rising and a falling ramp at the middle slew of the kit's grid. The held states are those in which the pin's rise and fall change no stored value and no output. rise_capacitance and fall_capacitance are the largest over the held states, rise_capacitance_range and fall_capacitance_range run from the least to the largest, and capacitance is the larger of the two edges. They replace the kit's figures as declared edits. Capacitance is measured at every corner and written to that corner's library.
 
+  The own check measures one input a cell again by a second method of its own, the input with the most held states and the first in Liberty order on a tie, which is D on sg13g2_dfrbp_2. Its deck, ``pin_charge.sp``, includes the kit's SPICE file and holds one instance a held state, reached by the planner's sequence. The pin rises and falls over 4 ns, and ngspice writes the pin, its source current and the outputs to a file. The current is integrated over a window from 1 ns before each ramp to 4 ns after it and divided by the pin's swing across the window. Every output must lie within 2% of its rail at both ends of each window, or the check fails. The deck sets chgtol to 1e-18 C, since ngspice's default of 1e-14 C exceeds a pin's whole charge and leaves it out of the step control. At D of sg13g2_dfrbp_2 the second method's figures change by less than 0.05% over ramps of the grid's slews from 0.3294 to 2.5074 ns at both corners, and the first method at the middle slew lies up to 3.2% below them, on rise_capacitance_range's least value at typ_1p20V_25C, 0.921 against 0.951 fF (``tests/cases/probes/capacitance_ramps.py`` at commit c5453f2).
+
 Switching resistance and the solver
 -----------------------------------
 
@@ -135,8 +137,8 @@ The own checks simulate the kit's SPICE file directly, never the project's copie
    * - the solver's t50 and transition against an ngspice transient of the kit's instance line at each table's middle load
      - 5% or 2 ps
      - ``soleak check``
-   * - every pin's capacitance, rise and fall capacitance and their ranges at every corner, against a second simulation of the kit's SPICE file
-     - 5%
+   * - capacitance, rise and fall capacitance and both ends of both ranges of one input a cell at every corner, against the second method on the kit's SPICE file
+     - 5% each
      - ``soleak check``
    * - each written cell library
      - under 50 KB

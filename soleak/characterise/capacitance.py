@@ -13,7 +13,9 @@ from soleak.characterise.bench import Edge, Probe, Segment
 from soleak.spice.runner import Deck, render
 
 # second method: a full-swing ramp, the time a planner step is given and its edge, the
-# window's start before the ramp and its end after it, and ngspice's largest time step
+# window's start before the ramp and its end after it, and ngspice's largest time step.
+# the ramp may differ from the first method's, since a held pin's charge over swing barely
+# depends on it (tests/cases/probes/capacitance_ramps.py)
 SLOW_RAMP = 4e-9
 STEP_TIME = 2e-9
 STEP_RAMP = 50e-12
