@@ -320,3 +320,12 @@ def test_clock_to_q_against_a_deck_written_by_hand(tmp_path):
     delay, transition = bench.read(measured, context)[("clock", 0, "Q")]
     assert delay == pytest.approx(direct["delay"] / 1e-9, rel=0.05)
     assert transition == pytest.approx(direct["transition"] / 1e-9, rel=0.05)
+
+
+def test_more_options_join_the_options_line(tmp_path):
+    bench = make_bench(tmp_path)
+    plain, _ = bench.deck("plain", two_probes(bench))
+    more, _ = bench.deck("more", two_probes(bench), options=("chgtol=1e-18",))
+    assert ".options trtol=0.1" in plain.text.splitlines()
+    assert ".options trtol=0.1 chgtol=1e-18" in more.text.splitlines()
+    assert plain.text.replace("plain", "more") == more.text.replace(" chgtol=1e-18", "")

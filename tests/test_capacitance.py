@@ -110,7 +110,8 @@ class StandInBench:
         self.rising, self.falling = rising, falling
         self.changes = changes or {}
 
-    def deck(self, name, probes, netlist_name=None):
+    def deck(self, name, probes, netlist_name=None, options=()):
+        self.options = options
         return Deck(name, ""), probes
 
     def read(self, result, probes):
@@ -157,6 +158,12 @@ def test_measure_picks_least_and_largest_of_each_edge(order):
     for name, value in expected(rising, falling).items():
         assert found[name] == pytest.approx(value, rel=1e-12), name
     assert (found["states"], found["slew"]) == (6, 0.3294)
+
+
+def test_measure_holds_the_step_control_to_a_pins_charge():
+    bench = StandInBench(RISING, FALLING)
+    measure(bench, StandInRunner(), ["D"], 0.3294, "stand_in")
+    assert bench.options == ("chgtol=1e-18",)
 
 
 def test_measure_of_the_stand_in_figures():

@@ -75,7 +75,8 @@ def test_deck_holds_one_instance_a_held_state_and_the_kits_spice_file():
     states = held_states(dfrbp(), "D")
     assert plan.states == states and len(states) == 6
     assert [line.split()[0] for line in lines if line.startswith("xcell")] == [f"xcell{n}" for n in range(6)]
-    assert f".include {kit.stdcell_spice().resolve()}" in lines
+    # by name, as the other decks: the kit's .spiceinit puts its SPICE folder on the source path
+    assert f".include {kit.stdcell_spice().name}" in lines
     assert not any(line.startswith(".include") and CELL + ".sp" in line for line in lines)
     assert deck.files == {} and deck.outputs == [WAVES] and deck.transient
     assert ".options chgtol=1e-18" in lines

@@ -105,8 +105,9 @@ class Bench:
             beliefs = [new_stored]
         return power_up, plans
 
-    def deck(self, name, probes, netlist_name=None):
-        """A Deck for PROBES, each with the same number of segments, and its timeline."""
+    def deck(self, name, probes, netlist_name=None, options=()):
+        """A Deck for PROBES, each with the same number of segments, and its timeline. OPTIONS
+        are more ngspice options, such as chgtol=1e-18."""
         if not probes:
             raise BenchError(f"{name}: no probes")
         count = {len(p.segments) for p in probes}
@@ -149,6 +150,7 @@ class Bench:
             title=f"{self.subcircuit.name} {name}",
             process=self.corner.process,
             netlist=netlist_name or self.netlist.name,
+            options="".join(f" {option}" for option in options),
             temp=f"{self.corner.temp:g}",
             vdd=f"{vdd:g}",
             body="\n".join(body),

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from soleak import SoleakError
+from soleak import SoleakError, kit
 from soleak.characterise.bench import Edge, Probe, Segment
 from soleak.spice.runner import Deck, render
 
@@ -24,6 +24,8 @@ TAIL = 4e-9
 MAX_STEP = 10e-12
 RAIL = 0.02
 WAVES = "charge.txt"
+# both methods: ngspice's default chgtol of 1e-14 C exceeds a pin's whole charge
+CHARGE_OPTIONS = ("chgtol=1e-18",)
 SUPPLIES = {"VDD": "vdd", "VSS": "vss"}
 
 
@@ -86,7 +88,7 @@ def measure(bench, runner, pins, slew, prefix, netlist_name=None):
     decks, contexts, groups = [], [], []
     for pin in pins:
         probes = probes_for(bench.sequential, pin, slew)
-        deck, context = bench.deck(f"{prefix}.{pin}", probes, netlist_name=netlist_name)
+        deck, context = bench.deck(f"{prefix}.{pin}", probes, netlist_name=netlist_name, options=CHARGE_OPTIONS)
         decks.append(deck)
         contexts.append(context)
         groups.append((pin, probes))
@@ -208,7 +210,7 @@ def slow_ramp_deck(sequential, corner, unit, spice, pin, name, ramp=SLOW_RAMP):
         "pin_charge",
         title=f"{sequential.name} {name}, second method",
         process=corner.process,
-        spice=str(Path(spice).resolve()),
+        spice=Path(spice).name,
         temp=f"{corner.temp:g}",
         vdd=f"{vdd:g}",
         body="\n".join(body),
@@ -218,7 +220,9 @@ def slow_ramp_deck(sequential, corner, unit, spice, pin, name, ramp=SLOW_RAMP):
         waves=WAVES,
         names=" ".join(names),
     )
-    deck = Deck(name, text, outputs=[WAVES], work=len(states) * stop)
+    # the kit's own file is found on the source path of its .spiceinit; any other is copied beside the deck
+    files = {} if Path(spice).resolve() == kit.stdcell_spice().resolve() else {Path(spice).name: Path(spice)}
+    deck = Deck(name, text, files=files, outputs=[WAVES], work=len(states) * stop)
     return deck, SlowRampPlan(pin, states, expected, windows, vdd, unit)
 
 

@@ -3,7 +3,7 @@
 .include ${netlist}
 .temp ${temp}
 * trtol=0.1 and a 100 ps step limit; the manual gives their difference from a 5 ps step
-.options trtol=0.1
+.options trtol=0.1${options}
 vdd vdd 0 ${vdd}
 vss vss 0 0
 ${body}
