@@ -95,7 +95,7 @@ This is the project's table of failing cases found in the plan, with the fix eac
    * - P4
      - Scaled libraries carried pin capacitance measured at the anchor supply. On sg13g2_dfrbp_2 CLK takes 3.753 fF at typ_1p20V_25C and 3.610 fF at sensor_standby, RESET_B 4.480 fF and 4.215 fF (the build of commit 34557dd).
      - medium
-     - Capacitance is measured at every corner and written to that corner's library; one pin a corner is compared with a second simulation of the kit's SPICE file.
+     - Capacitance is measured at every corner and written to that corner's library; one pin a cell and corner is compared with the second method of F1.
      - The fixed sample's capacitance line (``soleak check``); sign-off, check arcs.
    * - H1
      - Q is measured with Q_N carrying the same load (R11). A design that leaves Q_N open sees Q slower than the table: at 18.6 ps and 46.8 fF Q rises after 274.3 ps with Q_N at 46.8 fF and after 291.8 ps with Q_N at 1 fF, 6.4% apart, and at 0.6 pF after 1033.5 ps and 1053.9 ps, 2.0% apart (tests/test_loading.py, run on commit 7590d0b). The fixed sample shares the convention and cannot see it.
@@ -105,7 +105,7 @@ This is the project's table of failing cases found in the plan, with the fix eac
    * - H2
      - The kit's rise_capacitance, fall_capacitance and their ranges would have stood beside the measured capacitance, with the kit's 1.2 V figures at sensor_standby, and one largest value hides the state spread (D: 0.92 to 1.72 fF at typ_1p20V_25C, the build of commit 34557dd).
      - high
-     - rise_capacitance and fall_capacitance are the largest over the held states and their ranges run from least to largest, all measured at each corner. Every pin and every figure is compared with a second simulation of the kit's SPICE file.
+     - rise_capacitance and fall_capacitance are the largest over the held states and their ranges run from least to largest, all measured at each corner. Every figure of one pin a cell and corner is compared with the second method of F1.
      - The fixed sample's capacitance lines (``soleak check``); sign-off, check arcs.
    * - H3
      - A settle time counted from the start of a slow input ramp would end before Q at 0.6 pF reaches its rail, and the rail check would fail the run.

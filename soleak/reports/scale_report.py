@@ -80,8 +80,8 @@ def make(corner_name, cells):
         cap = sample["capacitance"]
         worst_cap = cap["worst"]
         lines.append(
-            f"capacitance, worst of every pin: {worst_cap['pin']} {worst_cap['figure']} written {worst_cap['written']:.5g}, "
-            f"second simulation of the kit's SPICE file {worst_cap['direct']:.5g} ({worst_cap['error_pct']:+.2f}%)"
+            f"capacitance of {worst_cap['pin']} against the second method, worst figure {worst_cap['figure']}: "
+            f"written {worst_cap['written']:.5g}, second method {worst_cap['direct']:.5g} ({worst_cap['error_pct']:+.2f}%)"
         )
         lines.append("")
     lines.append(
