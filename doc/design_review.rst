@@ -142,6 +142,11 @@ This is the project's table of failing cases found in the plan, with the fix eac
      - low
      - The folder key includes the kit's SPICE, model, OSDI and ``.spiceinit`` files and the ngspice version.
      - soleak/spice/runner.py, environment_digest.
+   * - F1
+     - The capacitance gate compared a value with itself. Its second simulation called the same ``capacitance.measure()`` with the same bench, states, slew and choice of least and largest, so only the netlist include differed, and changing ``max`` to ``min`` for capacitance and rise_capacitance left every unit test green and the gate passing. Small-signal AC capacitance is not charge over swing and cannot stand in (design review N4 of the plan).
+     - high
+     - A second method of its own measures one input a cell and corner, the one with the most held states: its own deck with the kit's SPICE file, a 4 ns ramp in each held state, its own window, reading of the charge and choice of least and largest, compared at 5% a figure. It showed the first method's step control too loose for a pin's charge (the manual, Pin capacitance), and both methods now set chgtol to 1e-18 C.
+     - tests/test_capacitance.py and tests/test_capacitance_second.py (stand-in benches whose edges and states differ, in every order; least and largest swapped and a factor of 2 fail); tests/test_capacitance_ngspice.py (a 2 fF linear capacitor raises every figure of each method by 2 fF within 1%); the capacitance lines of ``soleak check``.
    * - F2
      - The solver check ran at another load than the ratio. The devices step checked t50 at the middle of the kit grid of the pin's first arc (0.1296 pF), while each table's ratio is taken at the middle of its refined grid (0.078 pF for Q_N). There the solver's t50 is 2.46% and 2.64% short at typ_1p20V_25C and 2.13% and 2.51% at sensor_standby, against 1.50% and 1.62% at 0.1296 pF (the solver checks of ``make`` on commit 86c4e69).
      - medium

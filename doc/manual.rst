@@ -106,7 +106,7 @@ Grid and refinement
 Pin capacitance
   The capacitance of an input pin is the charge drawn from its source over the swing, for a rising and a falling ramp at the middle slew of the kit's grid. The held states are those in which the pin's rise and fall change no stored value and no output. rise_capacitance and fall_capacitance are the largest over the held states, rise_capacitance_range and fall_capacitance_range run from the least to the largest, and capacitance is the larger of the two edges. They replace the kit's figures as declared edits. Capacitance is measured at every corner and written to that corner's library.
 
-  The own check measures one input a cell again by a second method of its own, the input with the most held states and the first in Liberty order on a tie, which is D on sg13g2_dfrbp_2. Its deck, ``pin_charge.sp``, includes the kit's SPICE file and holds one instance a held state, reached by the planner's sequence. The pin rises and falls over 4 ns, and ngspice writes the pin, its source current and the outputs to a file. The current is integrated over a window from 1 ns before each ramp to 4 ns after it and divided by the pin's swing across the window. Every output must lie within 2% of its rail at both ends of each window, or the check fails. The deck sets chgtol to 1e-18 C, since ngspice's default of 1e-14 C exceeds a pin's whole charge and leaves it out of the step control. At D of sg13g2_dfrbp_2 the second method's figures change by less than 0.05% over ramps of the grid's slews from 0.3294 to 2.5074 ns at both corners, and the first method at the middle slew lies up to 3.2% below them, on rise_capacitance_range's least value at typ_1p20V_25C, 0.921 against 0.951 fF (``tests/cases/probes/capacitance_ramps.py`` at commit c5453f2).
+  The own check measures one input a cell again by a second method of its own, the input with the most held states and the first in Liberty order on a tie, which is D on sg13g2_dfrbp_2. Its deck, ``pin_charge.sp``, includes the kit's SPICE file and holds one instance a held state, reached by the planner's sequence. The pin rises and falls over 4 ns, and ngspice writes the pin, its source current and the outputs to a file. The current is integrated over a window from 1 ns before each ramp to 4 ns after it and divided by the pin's swing across the window. Every output must lie within 2% of its rail at both ends of each window, or the check fails. Both methods set chgtol to 1e-18 C, since ngspice's default of 1e-14 C exceeds a pin's whole charge and leaves it out of the step control. At D of sg13g2_dfrbp_2 the second method's figures change by less than 0.05% over ramps of the grid's slews from 0.3294 to 2.5074 ns at both corners, and the first method with the default chgtol lay up to 3.2% below them, on rise_capacitance_range's least value at typ_1p20V_25C, 0.921 against 0.951 fF (``tests/cases/probes/capacitance_ramps.py`` at commit c5453f2). With chgtol set in both, the written figures at D lie within 0.15% of the second method at typ_1p20V_25C and 0.75% at sensor_standby, both on least values of the ranges (the fixed samples of ``make`` on commit 3bf455b). The least values come from held states with RESET_B low, in which a node of D's input stage floats and its charge still moves after the ramp, so they depend on the window more than the other figures do.
 
 Switching resistance and the solver
 -----------------------------------
