@@ -57,6 +57,10 @@ The build runs these steps for each cell. Each reads and writes files under ``bu
      - ``soleak check``
      - all of the above, ``signoff/pending``, ``budget.toml``
      - the own gates' verdicts
+   * - samples
+     - ``soleak samples``
+     - the cell libraries
+     - ``lib/CELL.CORNER.lib`` and ``lib/README.md``, committed
 
 Each ngspice run has its own folder under ``build/runs/CORNER/CELL/STEP/``, with the deck, a copy of the kit's ``.spiceinit``, the cell's netlist where the deck reads it, and the log. A folder is reused when its deck, its files, the kit's SPICE, model, OSDI and ``.spiceinit`` files and the ngspice version are all unchanged. Runs are single-threaded and are started by a pool of ``-j`` workers, by default as many as the cores that the process's CPU affinity allows (sign-off sets OMP_NUM_THREADS=1, which must not reduce them). Each finished run prints one line with its step, cell and corner and how many of its batch are done. A non-zero exit, an ngspice error line, a failed, missing or non-finite measure, or an output off its expected rail raises an error that names the folder. The runner prefix ``SOLEAK_RUNNER`` sends each run through a site's batch system.
 

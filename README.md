@@ -41,6 +41,7 @@ On a fresh machine with the tools below, two commands run the whole job:
 | `soleak merge CORNER` | `build/lib/CORNER.lib` from the cell files |
 | `soleak report CORNER CELL...` | the scale report, `build/reports/scale.CORNER.txt` |
 | `soleak check --corners ... --cells ...` | the own gates over the build |
+| `soleak samples --corners ... --cells ...` | copies the written cell libraries to `lib/CELL.CORNER.lib` and lists them with their commit in `lib/README.md` (`make samples`) |
 
 For example, `soleak scale sensor_standby sg13g2_dfrbp_2 -j 2` scales the anchor tables of sg13g2_dfrbp_2 to sensor_standby with two parallel ngspice runs.
 
@@ -56,6 +57,6 @@ For example, `soleak scale sensor_standby sg13g2_dfrbp_2 -j 2` scales the anchor
 | soleak/reports/ | fixed sample and scale report |
 | corners/ | one TOML file a corner |
 | signoff/ | sign-off configurations, locked limits, the pending list |
-| lib/ | committed samples of the written libraries, made by `make samples` |
+| lib/ | committed samples of the written libraries and their list, made by `make samples` |
 | tests/ | unit tests; tests/cases own inputs, tests/faults deliberate test bugs |
 | doc/ | reference manual, design review, short reports |
