@@ -1,7 +1,7 @@
 library (soleak_sg13g2_stdcell_sensor_standby) {
-  comment : "Written by soleak: corner sensor_standby: process tt, 0.9 V, 25 C. Structure and header from the kit's sg13g2_stdcell typ_1p20V_25C Liberty; tables and capacitance from soleak's ngspice runs.";
-  date : "$Date: Tue Nov  4 21:19:14 2025 $";
-  revision : "$Revision: 0.1.4 $";
+  comment : "Written by soleak 0.1.0: corner sensor_standby: process tt, 0.9 V, 25 C. Structure and header from the kit's sg13g2_stdcell typ_1p20V_25C Liberty, revision 0.1.4 of Tue Nov  4 21:19:14 2025; tables and capacitance from soleak's ngspice runs.";
+  date : "2026-12-20";
+  revision : "soleak 0.1.0 from sg13g2_stdcell 0.1.4";
   delay_model : table_lookup;
   capacitive_load_unit (1, pf);
   current_unit : "1uA";
@@ -184,6 +184,18 @@ library (soleak_sg13g2_stdcell_sensor_standby) {
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
     index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
   }
+  lu_table_template (TIMING_DELAY_7x8) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+    index_2 ("0.001, 0.0239, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
+  }
+  lu_table_template (TIMING_DELAY_7x9) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+    index_2 ("0.001, 0.01245, 0.0239, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
+  }
   lu_table_template (mpw_CONSTRAINT_4x4) {
     variable_1 : constrained_pin_transition;
     index_1 ("0.0186, 0.51636, 1.263, 2.5074");
@@ -215,56 +227,56 @@ library (soleak_sg13g2_stdcell_sensor_standby) {
         sdf_edges : start_edge;
         timing_sense : non_unate;
         timing_type : rising_edge;
-        cell_rise (TIMING_DELAY_7x7ds1) {
+        cell_rise (TIMING_DELAY_7x8) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0239, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.45579, 0.5003, 0.55517, 0.63399, 0.7664, 0.98931, 1.3616, 1.9825", \
-            "0.49686, 0.54135, 0.59618, 0.675, 0.80741, 1.0303, 1.4026, 2.0236", \
-            "0.5382, 0.58263, 0.63756, 0.71632, 0.84871, 1.0716, 1.4439, 2.0649", \
-            "0.61477, 0.65924, 0.71417, 0.79295, 0.92532, 1.1482, 1.5205, 2.1415", \
-            "0.7394, 0.78401, 0.83888, 0.91764, 1.05, 1.2728, 1.6452, 2.2661", \
-            "0.93116, 0.97579, 1.0306, 1.1092, 1.2415, 1.4644, 1.8367, 2.4577", \
-            "1.2169, 1.2616, 1.3158, 1.3942, 1.5263, 1.749, 2.1213, 2.7422" \
+            "0.45573, 0.50023, 0.5551, 0.63394, 0.76631, 0.98924, 1.3615, 1.9825", \
+            "0.49686, 0.54134, 0.59625, 0.67507, 0.80744, 1.0304, 1.4026, 2.0236", \
+            "0.5382, 0.58263, 0.63752, 0.71632, 0.84869, 1.0716, 1.4438, 2.065", \
+            "0.61476, 0.65923, 0.71416, 0.79294, 0.92533, 1.1482, 1.5205, 2.1414", \
+            "0.73939, 0.78401, 0.83886, 0.91762, 1.05, 1.2729, 1.6452, 2.2661", \
+            "0.93113, 0.97583, 1.0305, 1.1092, 1.2416, 1.4644, 1.8367, 2.4576", \
+            "1.2169, 1.2616, 1.3159, 1.3943, 1.5264, 1.7491, 2.1214, 2.7423" \
           );
         }
-        rise_transition (TIMING_DELAY_7x7ds1) {
+        rise_transition (TIMING_DELAY_7x8) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0239, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.038443, 0.11068, 0.18972, 0.30134, 0.48845, 0.80221, 1.3253, 2.1981", \
-            "0.038717, 0.11069, 0.18967, 0.30131, 0.48842, 0.80218, 1.3253, 2.1981", \
-            "0.038494, 0.11122, 0.19016, 0.3018, 0.48891, 0.80267, 1.3258, 2.1986", \
-            "0.038548, 0.11124, 0.19018, 0.30234, 0.48898, 0.80287, 1.3264, 2.1987", \
-            "0.038668, 0.11111, 0.18996, 0.30194, 0.48885, 0.80237, 1.3259, 2.198", \
-            "0.03891, 0.11109, 0.18996, 0.30153, 0.48867, 0.80246, 1.3256, 2.1985", \
-            "0.038971, 0.11101, 0.18954, 0.30117, 0.48808, 0.80168, 1.325, 2.1973" \
+            "0.038517, 0.11068, 0.18965, 0.30138, 0.48842, 0.80223, 1.3255, 2.1983", \
+            "0.038722, 0.11071, 0.18957, 0.30157, 0.48838, 0.80224, 1.3256, 2.1982", \
+            "0.038465, 0.11122, 0.19013, 0.30195, 0.48892, 0.80275, 1.3259, 2.1988", \
+            "0.038447, 0.11124, 0.19028, 0.30236, 0.48913, 0.80283, 1.3264, 2.1989", \
+            "0.038647, 0.1112, 0.19022, 0.302, 0.48887, 0.80241, 1.326, 2.1982", \
+            "0.038825, 0.11077, 0.18968, 0.30139, 0.48836, 0.80197, 1.3253, 2.1978", \
+            "0.038729, 0.11109, 0.18979, 0.30164, 0.48835, 0.80218, 1.3256, 2.1979" \
           );
         }
-        cell_fall (TIMING_DELAY_7x7ds1) {
+        cell_fall (TIMING_DELAY_7x8) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0239, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.39641, 0.44374, 0.4941, 0.56266, 0.67621, 0.8666, 1.1841, 1.7134", \
-            "0.437, 0.48441, 0.53479, 0.60336, 0.7169, 0.90729, 1.2248, 1.754", \
-            "0.47803, 0.5255, 0.57586, 0.64442, 0.75799, 0.94836, 1.2659, 1.7951", \
-            "0.55496, 0.60232, 0.6527, 0.72129, 0.83485, 1.0252, 1.3427, 1.872", \
-            "0.67795, 0.7253, 0.77566, 0.84425, 0.95781, 1.1482, 1.4657, 1.9949", \
-            "0.86278, 0.91022, 0.9606, 1.0292, 1.1427, 1.3331, 1.6506, 2.1798", \
-            "1.1224, 1.1698, 1.2202, 1.2887, 1.4023, 1.5927, 1.9102, 2.4395" \
+            "0.3963, 0.44362, 0.494, 0.56254, 0.67609, 0.86648, 1.184, 1.7133", \
+            "0.43702, 0.48441, 0.53477, 0.60331, 0.71688, 0.90725, 1.2247, 1.754", \
+            "0.47797, 0.52544, 0.5758, 0.64439, 0.75793, 0.94832, 1.2658, 1.7951", \
+            "0.55493, 0.60232, 0.65268, 0.72127, 0.83483, 1.0252, 1.3427, 1.872", \
+            "0.67798, 0.72533, 0.77571, 0.84428, 0.95782, 1.1482, 1.4657, 1.995", \
+            "0.86278, 0.91022, 0.9606, 1.0292, 1.1428, 1.3331, 1.6506, 2.1799", \
+            "1.1224, 1.1698, 1.2202, 1.2888, 1.4023, 1.5927, 1.9102, 2.4395" \
           );
         }
-        fall_transition (TIMING_DELAY_7x7ds1) {
+        fall_transition (TIMING_DELAY_7x8) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0239, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.034465, 0.096932, 0.16111, 0.25183, 0.40456, 0.66152, 1.0905, 1.806", \
-            "0.03374, 0.097019, 0.1612, 0.25212, 0.40481, 0.66183, 1.0908, 1.8061", \
-            "0.034247, 0.096785, 0.16085, 0.25162, 0.40423, 0.66127, 1.0904, 1.8057", \
-            "0.034338, 0.097005, 0.16107, 0.25193, 0.40453, 0.66161, 1.0907, 1.8058", \
-            "0.0345, 0.096895, 0.16107, 0.25182, 0.40461, 0.66167, 1.0907, 1.8058", \
-            "0.03431, 0.096987, 0.16101, 0.25186, 0.40444, 0.66155, 1.0907, 1.8057", \
-            "0.034559, 0.096935, 0.16119, 0.25199, 0.40469, 0.66163, 1.0906, 1.8061" \
+            "0.034468, 0.096958, 0.16107, 0.25182, 0.40457, 0.66153, 1.0905, 1.8059", \
+            "0.033863, 0.096967, 0.16118, 0.25206, 0.40472, 0.66172, 1.0907, 1.8061", \
+            "0.033828, 0.096794, 0.16094, 0.25186, 0.40455, 0.66157, 1.0905, 1.8058", \
+            "0.034437, 0.096869, 0.16097, 0.25198, 0.40461, 0.66169, 1.0908, 1.8057", \
+            "0.034469, 0.096891, 0.16104, 0.2519, 0.40455, 0.66161, 1.0907, 1.8057", \
+            "0.034315, 0.096986, 0.16103, 0.25197, 0.40459, 0.66167, 1.0907, 1.8058", \
+            "0.034559, 0.096936, 0.16106, 0.252, 0.40462, 0.6617, 1.0908, 1.806" \
           );
         }
       }
@@ -277,26 +289,26 @@ library (soleak_sg13g2_stdcell_sensor_standby) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.61721, 0.69472, 0.76234, 0.87528, 1.0653, 1.3825, 1.9116", \
-            "0.65574, 0.73328, 0.8009, 0.91384, 1.1038, 1.4211, 1.9501", \
-            "0.6956, 0.77317, 0.84077, 0.95373, 1.1437, 1.4609, 1.99", \
-            "0.77194, 0.84962, 0.9182, 1.0318, 1.2222, 1.5397, 2.069", \
-            "0.89718, 0.97463, 1.0432, 1.1568, 1.3472, 1.6647, 2.194", \
-            "1.1088, 1.2047, 1.2732, 1.3868, 1.5772, 1.8947, 2.424", \
-            "1.4952, 1.5908, 1.6593, 1.7728, 1.9632, 2.2807, 2.8099" \
+            "0.61727, 0.69477, 0.76239, 0.87535, 1.0653, 1.3825, 1.9117", \
+            "0.65582, 0.73337, 0.80099, 0.91395, 1.1039, 1.4212, 1.9503", \
+            "0.69558, 0.77314, 0.84074, 0.9537, 1.1437, 1.4609, 1.99", \
+            "0.77199, 0.84967, 0.91825, 1.0318, 1.2223, 1.5398, 2.0691", \
+            "0.89719, 0.97464, 1.0432, 1.1568, 1.3472, 1.6647, 2.194", \
+            "1.1088, 1.2047, 1.2733, 1.3868, 1.5772, 1.8947, 2.424", \
+            "1.495, 1.5907, 1.6592, 1.7727, 1.9631, 2.2806, 2.8098" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.040321, 0.16395, 0.25407, 0.40614, 0.66286, 1.0917, 1.8069", \
-            "0.040575, 0.16405, 0.25414, 0.40621, 0.66295, 1.0918, 1.807", \
-            "0.040427, 0.16416, 0.25411, 0.40615, 0.66289, 1.0918, 1.807", \
-            "0.039872, 0.16427, 0.25436, 0.40641, 0.66315, 1.092, 1.8072", \
-            "0.039947, 0.16413, 0.25429, 0.40637, 0.66307, 1.0919, 1.807", \
-            "0.040002, 0.1641, 0.25391, 0.40604, 0.66264, 1.0916, 1.8068", \
-            "0.039933, 0.16418, 0.25404, 0.40607, 0.66279, 1.0917, 1.8069" \
+            "0.040315, 0.16395, 0.25395, 0.40599, 0.66273, 1.0916, 1.8069", \
+            "0.040581, 0.16405, 0.25388, 0.40601, 0.66263, 1.0915, 1.8069", \
+            "0.040414, 0.16416, 0.2543, 0.40637, 0.66309, 1.092, 1.8071", \
+            "0.039865, 0.16427, 0.25436, 0.40641, 0.66315, 1.092, 1.8072", \
+            "0.039934, 0.16413, 0.25427, 0.40638, 0.66306, 1.0918, 1.807", \
+            "0.040024, 0.1641, 0.25391, 0.40604, 0.66264, 1.0916, 1.8068", \
+            "0.03995, 0.16418, 0.25404, 0.40607, 0.66279, 1.0917, 1.8069" \
           );
         }
       }
@@ -313,56 +325,56 @@ library (soleak_sg13g2_stdcell_sensor_standby) {
         sdf_edges : start_edge;
         timing_sense : non_unate;
         timing_type : rising_edge;
-        cell_rise (TIMING_DELAY_7x7ds1) {
+        cell_rise (TIMING_DELAY_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.01245, 0.0239, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.26226, 0.32212, 0.36311, 0.43283, 0.51764, 0.65275, 0.87709, 1.2503, 1.8718", \
-            "0.30295, 0.36284, 0.40416, 0.47387, 0.55868, 0.69379, 0.91815, 1.2913, 1.9128", \
-            "0.34386, 0.40374, 0.44486, 0.51455, 0.59938, 0.73445, 0.95879, 1.332, 1.9535", \
-            "0.42074, 0.48064, 0.52168, 0.59135, 0.67615, 0.81125, 1.0356, 1.4088, 2.0303", \
-            "0.54372, 0.60359, 0.64482, 0.71453, 0.79932, 0.93441, 1.1588, 1.532, 2.1535", \
-            "0.72778, 0.78787, 0.82897, 0.89868, 0.98351, 1.1186, 1.343, 1.7162, 2.3377", \
-            "0.98813, 1.048, 1.0889, 1.1584, 1.2432, 1.3783, 1.6026, 1.9759, 2.5974" \
+            "0.26232, 0.32215, 0.36325, 0.43298, 0.51781, 0.6529, 0.87724, 1.2504, 1.8719", \
+            "0.30293, 0.36282, 0.40352, 0.47323, 0.55804, 0.69315, 0.91751, 1.2907, 1.9122", \
+            "0.34389, 0.40374, 0.44448, 0.51417, 0.59898, 0.73409, 0.95845, 1.3316, 1.9532", \
+            "0.42073, 0.48063, 0.52179, 0.59147, 0.67627, 0.81138, 1.0358, 1.4089, 2.0303", \
+            "0.54372, 0.6036, 0.64462, 0.71433, 0.79912, 0.93421, 1.1586, 1.5317, 2.1534", \
+            "0.72778, 0.78787, 0.82887, 0.89858, 0.98339, 1.1185, 1.3429, 1.7161, 2.3375", \
+            "0.98813, 1.048, 1.0889, 1.1584, 1.2432, 1.3783, 1.6027, 1.9759, 2.5974" \
           );
         }
-        rise_transition (TIMING_DELAY_7x7ds1) {
+        rise_transition (TIMING_DELAY_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.01245, 0.0239, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.047392, 0.095334, 0.13597, 0.21267, 0.31882, 0.50004, 0.81116, 1.3341, 2.2063", \
-            "0.047013, 0.095142, 0.13573, 0.21253, 0.31846, 0.49977, 0.81109, 1.3339, 2.2063", \
-            "0.047058, 0.095199, 0.1358, 0.21234, 0.31852, 0.49972, 0.81077, 1.3338, 2.2058", \
-            "0.046884, 0.095349, 0.13585, 0.21251, 0.31866, 0.49986, 0.81091, 1.3339, 2.206", \
-            "0.048134, 0.095174, 0.13581, 0.21249, 0.31864, 0.4996, 0.81102, 1.3337, 2.2062", \
-            "0.047954, 0.09572, 0.1364, 0.21291, 0.31909, 0.50022, 0.81116, 1.3341, 2.2064", \
-            "0.048014, 0.095698, 0.13618, 0.21306, 0.31933, 0.50057, 0.81164, 1.3346, 2.2068" \
+            "0.047323, 0.095324, 0.13602, 0.21261, 0.31871, 0.49994, 0.8111, 1.3341, 2.2064", \
+            "0.047059, 0.095102, 0.13576, 0.21246, 0.31852, 0.49979, 0.81101, 1.3339, 2.2062", \
+            "0.047072, 0.095166, 0.13574, 0.21249, 0.31845, 0.49972, 0.81104, 1.3338, 2.2062", \
+            "0.046885, 0.09535, 0.13582, 0.2125, 0.31851, 0.49965, 0.81108, 1.3337, 2.2063", \
+            "0.048135, 0.095176, 0.13588, 0.21254, 0.31852, 0.49958, 0.81097, 1.3337, 2.2062", \
+            "0.047954, 0.095721, 0.13624, 0.21296, 0.31906, 0.50015, 0.81131, 1.3341, 2.2063", \
+            "0.048012, 0.095698, 0.13616, 0.21304, 0.3193, 0.50046, 0.81158, 1.3346, 2.2064" \
           );
         }
-        cell_fall (TIMING_DELAY_7x7ds1) {
+        cell_fall (TIMING_DELAY_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.01245, 0.0239, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.29706, 0.36889, 0.41844, 0.49561, 0.57899, 0.70124, 0.89551, 1.2144, 1.7443", \
-            "0.33805, 0.40986, 0.45889, 0.53608, 0.61945, 0.74171, 0.936, 1.2549, 1.7848", \
-            "0.37934, 0.45112, 0.50025, 0.57746, 0.66087, 0.78315, 0.97744, 1.2964, 1.8262", \
-            "0.45588, 0.52771, 0.57706, 0.65433, 0.73777, 0.86008, 1.0544, 1.3733, 1.9033", \
-            "0.58059, 0.65245, 0.70162, 0.77891, 0.86241, 0.98478, 1.1792, 1.4981, 2.0281", \
-            "0.77234, 0.8441, 0.89325, 0.97064, 1.0542, 1.1767, 1.3711, 1.6901, 2.2201", \
-            "1.0576, 1.1295, 1.18, 1.2583, 1.3422, 1.4649, 1.6595, 1.9785, 2.5084" \
+            "0.29702, 0.36885, 0.41824, 0.49541, 0.57877, 0.701, 0.89529, 1.2142, 1.7441", \
+            "0.33809, 0.4099, 0.45969, 0.5369, 0.62028, 0.74253, 0.9368, 1.2557, 1.7856", \
+            "0.37934, 0.45112, 0.50041, 0.57762, 0.66104, 0.78329, 0.9776, 1.2965, 1.8264", \
+            "0.45588, 0.52769, 0.57712, 0.65437, 0.73783, 0.86012, 1.0544, 1.3734, 1.9033", \
+            "0.58054, 0.65244, 0.70185, 0.77914, 0.86266, 0.98503, 1.1794, 1.4984, 2.0283", \
+            "0.77251, 0.84401, 0.89348, 0.97089, 1.0545, 1.1769, 1.3714, 1.6903, 2.2204", \
+            "1.0575, 1.1294, 1.18, 1.2583, 1.3423, 1.465, 1.6595, 1.9786, 2.5085" \
           );
         }
-        fall_transition (TIMING_DELAY_7x7ds1) {
+        fall_transition (TIMING_DELAY_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.01245, 0.0239, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.061636, 0.1125, 0.15157, 0.21516, 0.29562, 0.43344, 0.67879, 1.1013, 1.8138", \
-            "0.061846, 0.11256, 0.15139, 0.21495, 0.29539, 0.43317, 0.67852, 1.101, 1.8135", \
-            "0.061555, 0.11246, 0.15162, 0.21524, 0.29564, 0.43338, 0.67875, 1.1012, 1.8137", \
-            "0.061598, 0.11277, 0.15173, 0.21506, 0.29566, 0.43342, 0.67849, 1.1008, 1.814", \
-            "0.062361, 0.11307, 0.15167, 0.215, 0.29548, 0.43314, 0.67835, 1.1006, 1.8136", \
-            "0.062631, 0.11306, 0.1516, 0.21437, 0.29443, 0.43169, 0.67689, 1.0993, 1.8118", \
-            "0.065876, 0.11458, 0.15153, 0.21213, 0.29062, 0.42702, 0.67152, 1.0935, 1.806" \
+            "0.061669, 0.1125, 0.15167, 0.21521, 0.29581, 0.43347, 0.67881, 1.1013, 1.8141", \
+            "0.061844, 0.11256, 0.15152, 0.21506, 0.29566, 0.43342, 0.67844, 1.1011, 1.8139", \
+            "0.061546, 0.11234, 0.15153, 0.21509, 0.29561, 0.43329, 0.67853, 1.1011, 1.8137", \
+            "0.061878, 0.11253, 0.15158, 0.21493, 0.29542, 0.43326, 0.67836, 1.1006, 1.8138", \
+            "0.062065, 0.11286, 0.15161, 0.21505, 0.29525, 0.43311, 0.67825, 1.1006, 1.8136", \
+            "0.063281, 0.11323, 0.15169, 0.21462, 0.29446, 0.43206, 0.67712, 1.0995, 1.8123", \
+            "0.065204, 0.11442, 0.15145, 0.21197, 0.29056, 0.42698, 0.67118, 1.093, 1.806" \
           );
         }
       }
@@ -371,30 +383,30 @@ library (soleak_sg13g2_stdcell_sensor_standby) {
         sdf_edges : start_edge;
         timing_sense : negative_unate;
         timing_type : preset;
-        cell_rise (TIMING_DELAY_7x7ds1) {
+        cell_rise (TIMING_DELAY_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.01245, 0.0239, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.43679, 0.51798, 0.5672, 0.64581, 0.73609, 0.87431, 1.0999, 1.4736, 2.0954", \
-            "0.47548, 0.5566, 0.60652, 0.68511, 0.77539, 0.91362, 1.1392, 1.5129, 2.1348", \
-            "0.51524, 0.59644, 0.64408, 0.72267, 0.81296, 0.95119, 1.1768, 1.5505, 2.1722", \
-            "0.59139, 0.67264, 0.71139, 0.78696, 0.87723, 1.0155, 1.2411, 1.6148, 2.2365", \
-            "0.71853, 0.79774, 0.83639, 0.90441, 0.98864, 1.1237, 1.3481, 1.7213, 2.3428", \
-            "0.97863, 1.0363, 1.0768, 1.1448, 1.2291, 1.3641, 1.5885, 1.9616, 2.5832", \
-            "1.3658, 1.4242, 1.4628, 1.5311, 1.6153, 1.7503, 1.9748, 2.348, 2.9694" \
+            "0.43681, 0.51806, 0.5673, 0.64591, 0.73619, 0.87441, 1.1, 1.4737, 2.0956", \
+            "0.47548, 0.55663, 0.60572, 0.68433, 0.77461, 0.91284, 1.1384, 1.5121, 2.1339", \
+            "0.51522, 0.59641, 0.6458, 0.72439, 0.81468, 0.95291, 1.1785, 1.5522, 2.174", \
+            "0.59141, 0.67264, 0.71223, 0.78702, 0.87731, 1.0155, 1.2411, 1.6148, 2.2366", \
+            "0.71853, 0.79771, 0.83695, 0.90494, 0.98917, 1.1242, 1.3486, 1.7219, 2.3435", \
+            "0.97862, 1.0365, 1.077, 1.145, 1.2293, 1.3643, 1.5887, 1.9618, 2.5834", \
+            "1.3617, 1.4205, 1.4591, 1.5274, 1.6116, 1.7466, 1.9711, 2.3442, 2.9657" \
           );
         }
-        rise_transition (TIMING_DELAY_7x7ds1) {
+        rise_transition (TIMING_DELAY_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.01245, 0.0239, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.076343, 0.12873, 0.16896, 0.24308, 0.3447, 0.52022, 0.82696, 1.3475, 2.2194", \
-            "0.075584, 0.12847, 0.16878, 0.24318, 0.3448, 0.52025, 0.82708, 1.3477, 2.2191", \
-            "0.075701, 0.12837, 0.16852, 0.24263, 0.34423, 0.51988, 0.82644, 1.3471, 2.2189", \
-            "0.075405, 0.12835, 0.16872, 0.24277, 0.34437, 0.51999, 0.82664, 1.3472, 2.2193", \
-            "0.077317, 0.12913, 0.16887, 0.24292, 0.34451, 0.52, 0.8267, 1.3473, 2.2192", \
-            "0.077767, 0.12914, 0.16899, 0.24305, 0.34445, 0.51992, 0.82613, 1.3468, 2.219", \
-            "0.078862, 0.13024, 0.17034, 0.24401, 0.34523, 0.52057, 0.82689, 1.3474, 2.2189" \
+            "0.076863, 0.12877, 0.16902, 0.24306, 0.34467, 0.52032, 0.82691, 1.3476, 2.2194", \
+            "0.076216, 0.1284, 0.16856, 0.2428, 0.34438, 0.52009, 0.82654, 1.3472, 2.2193", \
+            "0.075612, 0.12834, 0.16824, 0.24236, 0.34398, 0.51947, 0.82628, 1.3469, 2.2183", \
+            "0.075381, 0.12859, 0.16879, 0.24284, 0.34444, 0.52008, 0.82671, 1.3473, 2.2193", \
+            "0.077379, 0.12913, 0.16893, 0.24295, 0.34453, 0.52004, 0.82671, 1.3473, 2.2192", \
+            "0.077568, 0.12879, 0.16864, 0.2427, 0.3441, 0.51957, 0.82578, 1.3465, 2.2186", \
+            "0.078398, 0.12996, 0.17006, 0.24372, 0.34495, 0.52029, 0.82661, 1.3471, 2.2187" \
           );
         }
       }
@@ -403,11 +415,11 @@ library (soleak_sg13g2_stdcell_sensor_standby) {
       clock : true;
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.0036099;
-      rise_capacitance : 0.0036026;
-      rise_capacitance_range (0.0035904, 0.0036026);
-      fall_capacitance : 0.0036099;
-      fall_capacitance_range (0.0036098, 0.0036099);
+      capacitance : 0.0036178;
+      rise_capacitance : 0.0036178;
+      rise_capacitance_range (0.0036178, 0.0036178);
+      fall_capacitance : 0.0036178;
+      fall_capacitance_range (0.0036178, 0.0036178);
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
@@ -415,22 +427,22 @@ library (soleak_sg13g2_stdcell_sensor_standby) {
       direction : "input";
       nextstate_type : "data";
       max_transition : 2.5074;
-      capacitance : 0.0016527;
-      rise_capacitance : 0.0016527;
-      rise_capacitance_range (0.00093975, 0.0016527);
-      fall_capacitance : 0.0016468;
-      fall_capacitance_range (0.0010064, 0.0016468);
+      capacitance : 0.0016582;
+      rise_capacitance : 0.0016582;
+      rise_capacitance_range (0.00094168, 0.0016582);
+      fall_capacitance : 0.0016582;
+      fall_capacitance_range (0.001014, 0.0016582);
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
     pin (RESET_B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.0042146;
-      rise_capacitance : 0.0042146;
-      rise_capacitance_range (0.0036538, 0.0042146);
-      fall_capacitance : 0.0040972;
-      fall_capacitance_range (0.0035602, 0.0040972);
+      capacitance : 0.0042866;
+      rise_capacitance : 0.0042866;
+      rise_capacitance_range (0.0037257, 0.0042866);
+      fall_capacitance : 0.0041225;
+      fall_capacitance_range (0.0035801, 0.0041225);
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }

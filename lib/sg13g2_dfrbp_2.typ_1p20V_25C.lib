@@ -1,7 +1,7 @@
 library (soleak_sg13g2_stdcell_typ_1p20V_25C) {
-  comment : "Written by soleak: corner typ_1p20V_25C: process tt, 1.2 V, 25 C. Structure and header from the kit's sg13g2_stdcell typ_1p20V_25C Liberty; tables and capacitance from soleak's ngspice runs.";
-  date : "$Date: Tue Nov  4 21:19:14 2025 $";
-  revision : "$Revision: 0.1.4 $";
+  comment : "Written by soleak 0.1.0: corner typ_1p20V_25C: process tt, 1.2 V, 25 C. Structure and header from the kit's sg13g2_stdcell typ_1p20V_25C Liberty, revision 0.1.4 of Tue Nov  4 21:19:14 2025; tables and capacitance from soleak's ngspice runs.";
+  date : "2026-12-20";
+  revision : "soleak 0.1.0 from sg13g2_stdcell 0.1.4";
   delay_model : table_lookup;
   capacitive_load_unit (1, pf);
   current_unit : "1uA";
@@ -184,6 +184,18 @@ library (soleak_sg13g2_stdcell_typ_1p20V_25C) {
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
     index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
   }
+  lu_table_template (TIMING_DELAY_7x8) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+    index_2 ("0.001, 0.0239, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
+  }
+  lu_table_template (TIMING_DELAY_7x9) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+    index_2 ("0.001, 0.01245, 0.0239, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
+  }
   lu_table_template (mpw_CONSTRAINT_4x4) {
     variable_1 : constrained_pin_transition;
     index_1 ("0.0186, 0.51636, 1.263, 2.5074");
@@ -215,56 +227,56 @@ library (soleak_sg13g2_stdcell_typ_1p20V_25C) {
         sdf_edges : start_edge;
         timing_sense : non_unate;
         timing_type : rising_edge;
-        cell_rise (TIMING_DELAY_7x7ds1) {
+        cell_rise (TIMING_DELAY_7x8) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0239, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.22013, 0.24516, 0.27433, 0.31623, 0.38662, 0.50512, 0.70303, 1.0331", \
-            "0.25317, 0.2782, 0.30735, 0.34925, 0.41964, 0.53814, 0.73605, 1.0662", \
-            "0.28005, 0.30509, 0.33429, 0.37616, 0.44654, 0.56504, 0.76295, 1.0931", \
-            "0.31988, 0.34492, 0.37412, 0.416, 0.48637, 0.60486, 0.80276, 1.1329", \
-            "0.37639, 0.40149, 0.43066, 0.47253, 0.54288, 0.66136, 0.85929, 1.1894", \
-            "0.45622, 0.48123, 0.51035, 0.55216, 0.62249, 0.74098, 0.93887, 1.269", \
-            "0.56913, 0.59319, 0.62199, 0.66367, 0.73393, 0.85232, 1.0502, 1.3803" \
+            "0.22007, 0.24509, 0.27426, 0.31617, 0.38654, 0.50505, 0.70294, 1.0331", \
+            "0.25321, 0.27824, 0.30743, 0.34933, 0.4197, 0.53821, 0.73609, 1.0662", \
+            "0.28014, 0.30518, 0.33436, 0.37625, 0.44662, 0.56513, 0.76301, 1.0932", \
+            "0.31995, 0.34498, 0.37418, 0.41606, 0.48644, 0.60491, 0.80282, 1.1329", \
+            "0.37655, 0.4016, 0.43076, 0.47263, 0.543, 0.66149, 0.85942, 1.1895", \
+            "0.45642, 0.48139, 0.51047, 0.55231, 0.62266, 0.74112, 0.93904, 1.2691", \
+            "0.56922, 0.59325, 0.6221, 0.66377, 0.73401, 0.85243, 1.0503, 1.3804" \
           );
         }
-        rise_transition (TIMING_DELAY_7x7ds1) {
+        rise_transition (TIMING_DELAY_7x8) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0239, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.021123, 0.059824, 0.10327, 0.16462, 0.26747, 0.43993, 0.72746, 1.2072", \
-            "0.020894, 0.059846, 0.10326, 0.16462, 0.26747, 0.43993, 0.72747, 1.2072", \
-            "0.02098, 0.059868, 0.10326, 0.16462, 0.26747, 0.43993, 0.72747, 1.2072", \
-            "0.021149, 0.059689, 0.10308, 0.16473, 0.26732, 0.43985, 0.72759, 1.2071", \
-            "0.02123, 0.05982, 0.10316, 0.16471, 0.26745, 0.43978, 0.72756, 1.2069", \
-            "0.021355, 0.05993, 0.10328, 0.16461, 0.26747, 0.43995, 0.72748, 1.2073", \
-            "0.021816, 0.060217, 0.10338, 0.16474, 0.26748, 0.43985, 0.72749, 1.207" \
+            "0.020995, 0.059822, 0.10323, 0.16464, 0.26745, 0.43994, 0.72755, 1.2073", \
+            "0.021168, 0.059801, 0.10315, 0.16471, 0.26739, 0.43991, 0.72757, 1.2072", \
+            "0.020893, 0.059834, 0.10321, 0.16467, 0.26744, 0.43994, 0.72751, 1.2073", \
+            "0.021195, 0.059677, 0.10312, 0.16473, 0.26739, 0.43982, 0.7276, 1.2072", \
+            "0.021208, 0.059847, 0.10328, 0.16472, 0.26744, 0.43978, 0.72756, 1.207", \
+            "0.021028, 0.059914, 0.10329, 0.16469, 0.26746, 0.43984, 0.7275, 1.2071", \
+            "0.021778, 0.060034, 0.10329, 0.16477, 0.2674, 0.4399, 0.72759, 1.2071" \
           );
         }
-        cell_fall (TIMING_DELAY_7x7ds1) {
+        cell_fall (TIMING_DELAY_7x8) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0239, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.18718, 0.21332, 0.23833, 0.27238, 0.32877, 0.42332, 0.58099, 0.84384", \
-            "0.22057, 0.24675, 0.27177, 0.30582, 0.36221, 0.45676, 0.61442, 0.87727", \
-            "0.2471, 0.27327, 0.29828, 0.33233, 0.38873, 0.48327, 0.64095, 0.90379", \
-            "0.2855, 0.31167, 0.33669, 0.37075, 0.42715, 0.5217, 0.67937, 0.94222", \
-            "0.33838, 0.36454, 0.38955, 0.42361, 0.48001, 0.57456, 0.73223, 0.99506", \
-            "0.40807, 0.43422, 0.45924, 0.49329, 0.54969, 0.64424, 0.80192, 1.0647", \
-            "0.49808, 0.52424, 0.54926, 0.58331, 0.63972, 0.73427, 0.89194, 1.1548" \
+            "0.18724, 0.21338, 0.2384, 0.27244, 0.32883, 0.42338, 0.58105, 0.84391", \
+            "0.22034, 0.24654, 0.27155, 0.30559, 0.36199, 0.45653, 0.6142, 0.87706", \
+            "0.24712, 0.27324, 0.29825, 0.33231, 0.3887, 0.48325, 0.64092, 0.90377", \
+            "0.28564, 0.31179, 0.3368, 0.37086, 0.42726, 0.52181, 0.67948, 0.94231", \
+            "0.33841, 0.36452, 0.38954, 0.42359, 0.47998, 0.57454, 0.73221, 0.99504", \
+            "0.40801, 0.43416, 0.45918, 0.49324, 0.54964, 0.64419, 0.80186, 1.0647", \
+            "0.49811, 0.52426, 0.54927, 0.58334, 0.63974, 0.73429, 0.89197, 1.1548" \
           );
         }
-        fall_transition (TIMING_DELAY_7x7ds1) {
+        fall_transition (TIMING_DELAY_7x8) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0239, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.017591, 0.048418, 0.080379, 0.12556, 0.20162, 0.32959, 0.54321, 0.89956", \
-            "0.017652, 0.048406, 0.080369, 0.12565, 0.20169, 0.32969, 0.5433, 0.89955", \
-            "0.017748, 0.04846, 0.080364, 0.12557, 0.20157, 0.32958, 0.54327, 0.89953", \
-            "0.017506, 0.048447, 0.080351, 0.1256, 0.2016, 0.32963, 0.54331, 0.89946", \
-            "0.017607, 0.048425, 0.080385, 0.12558, 0.20167, 0.32969, 0.54336, 0.89946", \
-            "0.017745, 0.048462, 0.080348, 0.12559, 0.20158, 0.32962, 0.54333, 0.89944", \
-            "0.017686, 0.048362, 0.08036, 0.12558, 0.20163, 0.32959, 0.54321, 0.89956" \
+            "0.017793, 0.048457, 0.080385, 0.12558, 0.20165, 0.32962, 0.54327, 0.89953", \
+            "0.017569, 0.048404, 0.080381, 0.12564, 0.20167, 0.32966, 0.54331, 0.89955", \
+            "0.017753, 0.048425, 0.080373, 0.12565, 0.20169, 0.32969, 0.5433, 0.89954", \
+            "0.017472, 0.048402, 0.080327, 0.12565, 0.20166, 0.32969, 0.54337, 0.8994", \
+            "0.017788, 0.048452, 0.080399, 0.12565, 0.20167, 0.32969, 0.54336, 0.89947", \
+            "0.017641, 0.048438, 0.080331, 0.12562, 0.20163, 0.32966, 0.54333, 0.89945", \
+            "0.017604, 0.048388, 0.080324, 0.12561, 0.20162, 0.32965, 0.54333, 0.89951" \
           );
         }
       }
@@ -277,26 +289,26 @@ library (soleak_sg13g2_stdcell_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.28377, 0.32761, 0.36119, 0.41728, 0.51163, 0.66917, 0.93193", \
-            "0.31696, 0.36078, 0.39436, 0.45045, 0.5448, 0.70234, 0.96509", \
-            "0.34478, 0.38856, 0.42213, 0.47823, 0.57258, 0.73012, 0.99288", \
-            "0.38804, 0.43542, 0.46948, 0.52589, 0.62046, 0.77814, 1.041", \
-            "0.47577, 0.52674, 0.56078, 0.61719, 0.71174, 0.86943, 1.1323", \
-            "0.6025, 0.65327, 0.68731, 0.74371, 0.83826, 0.99594, 1.2588", \
-            "0.7706, 0.82097, 0.85499, 0.91137, 1.0059, 1.1636, 1.4264" \
+            "0.2838, 0.32759, 0.36117, 0.41727, 0.51161, 0.66915, 0.93192", \
+            "0.31693, 0.36071, 0.39429, 0.45039, 0.54473, 0.70228, 0.96504", \
+            "0.34569, 0.38953, 0.4231, 0.4792, 0.57355, 0.73109, 0.99384", \
+            "0.38811, 0.43591, 0.46997, 0.52638, 0.62095, 0.77862, 1.0415", \
+            "0.47609, 0.52705, 0.56109, 0.6175, 0.71206, 0.86974, 1.1326", \
+            "0.6025, 0.65327, 0.68732, 0.74371, 0.83827, 0.99594, 1.2588", \
+            "0.77061, 0.82097, 0.85499, 0.91137, 1.0059, 1.1636, 1.4264" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.020961, 0.081347, 0.12623, 0.20196, 0.32981, 0.5434, 0.89956", \
-            "0.021232, 0.081372, 0.12624, 0.20197, 0.32983, 0.54342, 0.89956", \
-            "0.021089, 0.081384, 0.12618, 0.2019, 0.32976, 0.54334, 0.89953", \
-            "0.020802, 0.081343, 0.12621, 0.20193, 0.32979, 0.54337, 0.89954", \
-            "0.021187, 0.08137, 0.12627, 0.20201, 0.32985, 0.5434, 0.89956", \
+            "0.020989, 0.081371, 0.12619, 0.20191, 0.32977, 0.54335, 0.89956", \
+            "0.021292, 0.081423, 0.12616, 0.20192, 0.32972, 0.5433, 0.89956", \
+            "0.020958, 0.081347, 0.12624, 0.20197, 0.32982, 0.54341, 0.89956", \
+            "0.0208, 0.081342, 0.12621, 0.20193, 0.32979, 0.54337, 0.89955", \
+            "0.021311, 0.081367, 0.12626, 0.20201, 0.32984, 0.54335, 0.89956", \
             "0.021343, 0.081441, 0.12617, 0.20193, 0.32972, 0.54337, 0.89955", \
-            "0.021299, 0.081438, 0.12619, 0.2019, 0.32975, 0.54337, 0.89952" \
+            "0.021298, 0.081438, 0.12619, 0.2019, 0.32975, 0.54337, 0.89952" \
           );
         }
       }
@@ -313,56 +325,56 @@ library (soleak_sg13g2_stdcell_typ_1p20V_25C) {
         sdf_edges : start_edge;
         timing_sense : non_unate;
         timing_type : rising_edge;
-        cell_rise (TIMING_DELAY_7x7ds1) {
+        cell_rise (TIMING_DELAY_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.01245, 0.0239, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.12413, 0.15461, 0.1764, 0.21347, 0.25856, 0.33039, 0.44966, 0.64808, 0.97849", \
-            "0.15757, 0.18787, 0.20984, 0.2469, 0.29199, 0.36382, 0.4831, 0.68149, 1.0119", \
-            "0.1841, 0.21448, 0.23634, 0.27339, 0.31849, 0.3903, 0.50957, 0.70799, 1.0384", \
-            "0.22255, 0.25295, 0.27477, 0.31181, 0.35689, 0.42872, 0.548, 0.74641, 1.0768", \
-            "0.27532, 0.30569, 0.32761, 0.36467, 0.40975, 0.48157, 0.60087, 0.79925, 1.1297", \
-            "0.34513, 0.37542, 0.39727, 0.43433, 0.47943, 0.55124, 0.67053, 0.86895, 1.1994", \
-            "0.43539, 0.46554, 0.48728, 0.52424, 0.56931, 0.64113, 0.7604, 0.95884, 1.2893" \
+            "0.12423, 0.15461, 0.17646, 0.21353, 0.25863, 0.33045, 0.44972, 0.64813, 0.97853", \
+            "0.15735, 0.18798, 0.20962, 0.24668, 0.29177, 0.3636, 0.48288, 0.68128, 1.0117", \
+            "0.18405, 0.21466, 0.23632, 0.27337, 0.31846, 0.39029, 0.50957, 0.70796, 1.0384", \
+            "0.22262, 0.253, 0.27488, 0.31193, 0.35701, 0.42884, 0.54813, 0.7465, 1.0769", \
+            "0.27536, 0.30578, 0.32759, 0.36465, 0.40973, 0.48155, 0.60084, 0.79922, 1.1297", \
+            "0.34504, 0.37542, 0.39722, 0.43428, 0.47937, 0.55121, 0.67049, 0.8689, 1.1993", \
+            "0.43541, 0.46554, 0.48728, 0.52426, 0.56933, 0.64116, 0.76044, 0.95885, 1.2893" \
           );
         }
-        rise_transition (TIMING_DELAY_7x7ds1) {
+        rise_transition (TIMING_DELAY_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.01245, 0.0239, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.02367, 0.04864, 0.070983, 0.11315, 0.17151, 0.27114, 0.44219, 0.72971, 1.2092", \
-            "0.023685, 0.048643, 0.070959, 0.11318, 0.17142, 0.2711, 0.44226, 0.7297, 1.2093", \
-            "0.023977, 0.04873, 0.07105, 0.11313, 0.17151, 0.27113, 0.44214, 0.72968, 1.2091", \
-            "0.024166, 0.048716, 0.070981, 0.11313, 0.17149, 0.27111, 0.44212, 0.72963, 1.2091", \
-            "0.023608, 0.048692, 0.071033, 0.11319, 0.17155, 0.27104, 0.44225, 0.72961, 1.2093", \
-            "0.023975, 0.048763, 0.071128, 0.11319, 0.17157, 0.27115, 0.4421, 0.72961, 1.2092", \
-            "0.023766, 0.048559, 0.070814, 0.11308, 0.17151, 0.27115, 0.44217, 0.72969, 1.2092" \
+            "0.024222, 0.048687, 0.071059, 0.11317, 0.1715, 0.27114, 0.44221, 0.72972, 1.2093", \
+            "0.023645, 0.048639, 0.070993, 0.11316, 0.17147, 0.27113, 0.44223, 0.7297, 1.2093", \
+            "0.0237, 0.048685, 0.07099, 0.11319, 0.17144, 0.2711, 0.44226, 0.72969, 1.2093", \
+            "0.023599, 0.048743, 0.07099, 0.11315, 0.17143, 0.27102, 0.44224, 0.72957, 1.2093", \
+            "0.024064, 0.048717, 0.071096, 0.11324, 0.17151, 0.27105, 0.44225, 0.72962, 1.2093", \
+            "0.023501, 0.048763, 0.071041, 0.11322, 0.17155, 0.27111, 0.44218, 0.72962, 1.2091", \
+            "0.023517, 0.048559, 0.070806, 0.11307, 0.17149, 0.27109, 0.44214, 0.72966, 1.209" \
           );
         }
-        cell_fall (TIMING_DELAY_7x7ds1) {
+        cell_fall (TIMING_DELAY_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.01245, 0.0239, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.14322, 0.17955, 0.20416, 0.24249, 0.2839, 0.34462, 0.44111, 0.59949, 0.86268", \
-            "0.17631, 0.21284, 0.23719, 0.27553, 0.31694, 0.37766, 0.47416, 0.63255, 0.89573", \
-            "0.20334, 0.23965, 0.26405, 0.3024, 0.34383, 0.40456, 0.50106, 0.65946, 0.92264", \
-            "0.24304, 0.27933, 0.30384, 0.34222, 0.38366, 0.44441, 0.54091, 0.69932, 0.96253", \
-            "0.29971, 0.33593, 0.36035, 0.39874, 0.44021, 0.50099, 0.59754, 0.75595, 1.0192", \
-            "0.37917, 0.41559, 0.44, 0.47844, 0.51996, 0.58078, 0.67735, 0.83579, 1.099", \
-            "0.48814, 0.52682, 0.55188, 0.59079, 0.63248, 0.69342, 0.79005, 0.94851, 1.2117" \
+            "0.14314, 0.17957, 0.2041, 0.24243, 0.28383, 0.34454, 0.44104, 0.59943, 0.86261", \
+            "0.17625, 0.21249, 0.23722, 0.27557, 0.31698, 0.3777, 0.47419, 0.63259, 0.89579", \
+            "0.20343, 0.23965, 0.26413, 0.30248, 0.34391, 0.40463, 0.50114, 0.65954, 0.92273", \
+            "0.24306, 0.27936, 0.30391, 0.34228, 0.38373, 0.44447, 0.54098, 0.69938, 0.9626", \
+            "0.29971, 0.33593, 0.36047, 0.39886, 0.44034, 0.50112, 0.59767, 0.75608, 1.0193", \
+            "0.37908, 0.41559, 0.44016, 0.47861, 0.52012, 0.58094, 0.67751, 0.83594, 1.0992", \
+            "0.4883, 0.52682, 0.55195, 0.59086, 0.63256, 0.6935, 0.79012, 0.94859, 1.2118" \
           );
         }
-        fall_transition (TIMING_DELAY_7x7ds1) {
+        fall_transition (TIMING_DELAY_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.01245, 0.0239, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.032677, 0.057405, 0.076868, 0.10854, 0.14862, 0.21727, 0.33948, 0.54992, 0.90486", \
-            "0.032376, 0.057569, 0.076911, 0.10857, 0.14864, 0.21727, 0.33948, 0.54992, 0.90484", \
-            "0.03219, 0.057403, 0.076909, 0.1086, 0.14865, 0.21726, 0.33948, 0.54992, 0.90484", \
-            "0.032704, 0.057638, 0.077044, 0.10859, 0.14874, 0.21736, 0.33943, 0.54977, 0.90504", \
-            "0.032707, 0.057977, 0.077203, 0.10875, 0.14884, 0.21741, 0.33955, 0.5499, 0.90506", \
-            "0.034185, 0.058717, 0.077914, 0.10918, 0.14906, 0.21743, 0.33957, 0.54997, 0.90487", \
-            "0.039616, 0.062511, 0.080918, 0.1111, 0.1502, 0.21814, 0.33993, 0.55012, 0.90505" \
+            "0.032689, 0.057361, 0.076871, 0.10852, 0.14867, 0.21724, 0.33945, 0.54992, 0.90494", \
+            "0.032654, 0.057485, 0.076891, 0.10854, 0.14869, 0.21731, 0.33936, 0.54987, 0.90497", \
+            "0.032219, 0.057401, 0.076922, 0.10858, 0.14869, 0.21727, 0.33943, 0.54991, 0.90487", \
+            "0.032799, 0.057612, 0.077064, 0.10862, 0.14871, 0.21737, 0.33946, 0.54978, 0.90504", \
+            "0.03305, 0.05791, 0.077214, 0.10881, 0.14876, 0.21743, 0.33954, 0.5499, 0.90506", \
+            "0.034154, 0.058717, 0.077874, 0.10922, 0.14899, 0.21753, 0.3396, 0.54997, 0.90503", \
+            "0.039686, 0.06251, 0.080955, 0.1111, 0.15025, 0.2182, 0.33984, 0.54995, 0.90511" \
           );
         }
       }
@@ -371,30 +383,30 @@ library (soleak_sg13g2_stdcell_typ_1p20V_25C) {
         sdf_edges : start_edge;
         timing_sense : negative_unate;
         timing_type : preset;
-        cell_rise (TIMING_DELAY_7x7ds1) {
+        cell_rise (TIMING_DELAY_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.01245, 0.0239, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.20208, 0.24136, 0.26753, 0.30932, 0.35732, 0.4308, 0.55074, 0.74941, 1.08", \
-            "0.23534, 0.27416, 0.3007, 0.34248, 0.39048, 0.46397, 0.58391, 0.78259, 1.1132", \
-            "0.26303, 0.30315, 0.32848, 0.37026, 0.41826, 0.49175, 0.61168, 0.81035, 1.1409", \
-            "0.32257, 0.35276, 0.37336, 0.41354, 0.46153, 0.53502, 0.65496, 0.85364, 1.1842", \
-            "0.41367, 0.44409, 0.46464, 0.5008, 0.54558, 0.61736, 0.73667, 0.93512, 1.2655", \
-            "0.53975, 0.56968, 0.5912, 0.62739, 0.67218, 0.74395, 0.86326, 1.0616, 1.3921", \
-            "0.70647, 0.73839, 0.75893, 0.79521, 0.84, 0.91176, 1.0311, 1.2295, 1.5599" \
+            "0.20203, 0.24133, 0.26751, 0.3093, 0.3573, 0.43078, 0.55071, 0.74938, 1.08", \
+            "0.23526, 0.27454, 0.30064, 0.34243, 0.39043, 0.46392, 0.58384, 0.7825, 1.1131", \
+            "0.26401, 0.30318, 0.32944, 0.37122, 0.41922, 0.49271, 0.61265, 0.81133, 1.1419", \
+            "0.32307, 0.3528, 0.37385, 0.41361, 0.46161, 0.53509, 0.65504, 0.85371, 1.1843", \
+            "0.41397, 0.4441, 0.46496, 0.50111, 0.54589, 0.61768, 0.73699, 0.93545, 1.2659", \
+            "0.53975, 0.56969, 0.5912, 0.62739, 0.67218, 0.74396, 0.86326, 1.0616, 1.3921", \
+            "0.70647, 0.7384, 0.75894, 0.79522, 0.84, 0.91177, 1.0311, 1.2295, 1.5599" \
           );
         }
-        rise_transition (TIMING_DELAY_7x7ds1) {
+        rise_transition (TIMING_DELAY_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.01245, 0.0239, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.036278, 0.064205, 0.086325, 0.12707, 0.18294, 0.27944, 0.44808, 0.73429, 1.2136", \
-            "0.036464, 0.064024, 0.086185, 0.12709, 0.18296, 0.27942, 0.44811, 0.73433, 1.2134", \
-            "0.036378, 0.064242, 0.086314, 0.12706, 0.18292, 0.27949, 0.44803, 0.73428, 1.2136", \
-            "0.036103, 0.064154, 0.086346, 0.12706, 0.18292, 0.27947, 0.44806, 0.73425, 1.2137", \
-            "0.036572, 0.064529, 0.086375, 0.12709, 0.18294, 0.27942, 0.44804, 0.73428, 1.2136", \
+            "0.035989, 0.064213, 0.08634, 0.12705, 0.18291, 0.27948, 0.44804, 0.73428, 1.2136", \
+            "0.036469, 0.064166, 0.086246, 0.12706, 0.18291, 0.27951, 0.44799, 0.73422, 1.2137", \
+            "0.036268, 0.064394, 0.086333, 0.12708, 0.18295, 0.27943, 0.44811, 0.73433, 1.2134", \
+            "0.036099, 0.064247, 0.086348, 0.12706, 0.18292, 0.27948, 0.44806, 0.73425, 1.2137", \
+            "0.036612, 0.064515, 0.086396, 0.12709, 0.18294, 0.27943, 0.44803, 0.73424, 1.2136", \
             "0.036972, 0.064655, 0.086566, 0.12728, 0.18303, 0.2795, 0.44785, 0.73413, 1.2136", \
-            "0.037785, 0.064973, 0.087022, 0.12752, 0.18317, 0.27957, 0.44798, 0.73416, 1.2133" \
+            "0.037783, 0.064975, 0.087023, 0.12752, 0.18317, 0.27957, 0.44798, 0.73416, 1.2133" \
           );
         }
       }
@@ -403,11 +415,11 @@ library (soleak_sg13g2_stdcell_typ_1p20V_25C) {
       clock : true;
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.0037531;
-      rise_capacitance : 0.0037531;
-      rise_capacitance_range (0.0037515, 0.0037531);
-      fall_capacitance : 0.0037396;
-      fall_capacitance_range (0.0037395, 0.0037396);
+      capacitance : 0.0037491;
+      rise_capacitance : 0.003749;
+      rise_capacitance_range (0.003749, 0.003749);
+      fall_capacitance : 0.0037491;
+      fall_capacitance_range (0.0037491, 0.0037491);
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
@@ -415,22 +427,22 @@ library (soleak_sg13g2_stdcell_typ_1p20V_25C) {
       direction : "input";
       nextstate_type : "data";
       max_transition : 2.5074;
-      capacitance : 0.0017158;
-      rise_capacitance : 0.0016916;
-      rise_capacitance_range (0.00092076, 0.0016916);
-      fall_capacitance : 0.0017158;
-      fall_capacitance_range (0.0010318, 0.0017158);
+      capacitance : 0.0017205;
+      rise_capacitance : 0.0017205;
+      rise_capacitance_range (0.00095029, 0.0017205);
+      fall_capacitance : 0.0017205;
+      fall_capacitance_range (0.0010349, 0.0017205);
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
     pin (RESET_B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.0044802;
-      rise_capacitance : 0.0044802;
-      rise_capacitance_range (0.0039278, 0.0044802);
-      fall_capacitance : 0.0042663;
-      fall_capacitance_range (0.0037274, 0.0042663);
+      capacitance : 0.004488;
+      rise_capacitance : 0.004488;
+      rise_capacitance_range (0.0039357, 0.004488);
+      fall_capacitance : 0.004357;
+      fall_capacitance_range (0.0038195, 0.004357);
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
