@@ -16,6 +16,7 @@ from soleak.reports import sample
 from soleak.reports.sample import CAPACITANCE_PCT, SampleError, compare_capacitance, second_capacitance
 from soleak.spice.runner import Result
 
+from test_capacitance import expected
 from test_states import CELL, dfrbp
 
 CORNER_DIR = Path(__file__).parents[1] / "corners"
@@ -38,16 +39,6 @@ def corner():
 
 def kit_deck(pin="D", ramp=SLOW_RAMP):
     return slow_ramp_deck(dfrbp(), corner(), UNIT, kit.stdcell_spice(), pin, "second", ramp)
-
-
-def expected(rising, falling):
-    return {
-        "capacitance": max(rising + falling),
-        "rise_capacitance": max(rising),
-        "fall_capacitance": max(falling),
-        "rise_capacitance_range": [min(rising), max(rising)],
-        "fall_capacitance_range": [min(falling), max(falling)],
-    }
 
 
 def sources(text):
