@@ -78,7 +78,7 @@ This is the project's table of failing cases found in the plan, with the fix eac
      - When a point is added, the midpoints of the two intervals it makes are simulated too. Points beyond the kit grid's midpoints are held to the accuracy bound, 5% or 2 ps.
      - The anchor step's misses, which leave the cell out; the fixed sample.
    * - P1
-     - Leakage read before internal nodes settle. On sg13g2_dfrbp_2 at typ_1p20V_25C, !CLK&!D&RESET_B with IQ low drew 805 pW averaged from 25 to 36 ns and 563 pW from 15 to 20 us (tests/cases/probes/leakage_settling.sp); a direct run with a longer window shares the error.
+     - Leakage read before internal nodes settle. On sg13g2_dfrbp_2 at typ_1p20V_25C, !CLK&!D&RESET_B with IQ low drew 805 pW averaged from 25 to 36 ns and 563 pW from 15 to 20 us (``ngspice -b tests/cases/probes/leakage_settling.sp`` on commit 84d7d8e); a direct run with a longer window shares the error.
      - high
      - Session and direct runs take the reached node voltages as nodesets for a DC operating point, confirm the state held, and compare leakage at that point.
      - not built yet (``unbuilt:leakage:settling``)
@@ -126,7 +126,7 @@ This is the project's table of failing cases found in the plan, with the fix eac
      - A cell left out by a miss leaves nothing for a gate to fail unless the omission is compared with the list.
      - medium
      - Already handled in part: ``soleak check`` fails a miss that is not listed and a listed row that no longer misses. Now the row must also give the measured error.
-     - ``soleak check``; tests/test_gates.py.
+     - ``soleak check``; tests/test_gate_check.py.
    * - H7
      - Transition tables scaled by the t50 ratio: XP16's 20 to 80% time scales by 1.819 from typ_1p20V_25C to sensor_standby and its t50 by 1.881 (the scale report), so the written Q rise_transition came out 3.2% high at the fixed sample (scale report of the build of commit b83885b); with the transition ratio it is 1.5% (commit 34557dd).
      - low

@@ -159,13 +159,15 @@ The own checks simulate the kit's SPICE file directly, never the project's copie
      - no error or warning
      - ``signoff run``, check liberty
 
+``make signoff`` runs ``signoff run`` on both configurations. Each run prints as it goes and is kept in ``build/signoff.NAME.out``, and make fails unless sign-off exits with status 0 and its last line is SIGNOFF PASS or SIGNOFF OPEN.
+
 The fixed sample of a table is its four grid corners, its centre and the two slowest-slew midpoints (the middle of the first and of the last load interval at the slowest slew). Every class of timing group is held to 5% or 2 ps at every corner, the scaled ones included; no bound is widened where a model misses.
 
 A cell that is left out stands on ``signoff/pending`` under sign-off's key ``NAME:liberty:CELL/CORNER/present``, and its row must give the measured error that ``soleak check`` finds. A row for a cell that no longer misses fails the check.
 
 ``soleak check`` and ``.ci/run`` fail on any row of ``signoff/pending`` that stands for an accuracy gate of what a written library carries. Every sign-off row under arcs or reference is such a row, whatever its name, wildcard or variant (``*:arcs``, ``scaled-base:arcs``, ``anchor*:reference``). An own row is such a row when a field of its key names an own accuracy gate (sample, unseen, arcs, reference, median, solver, capacitance, leakage or paths) and the written cell libraries under ``build/lib/`` carry what that gate judges, for the cells and corners that the key names, or for all where it names none. Timing gates judge the delay and transition tables, capacitance the pins' capacitance attributes, and leakage the leakage_power groups and cell_leakage_power. A solver row judges the written ratios, and a row that names ``smallest_load`` or ``largest_load`` only the ratios taken at that end of a table. A paths row judges any design under ``designs/``. A row for a part that no written library carries, such as leakage while it is removed as a declared edit, may stand, and the check confirms by reading the libraries that none carries it.
 
-The write step starts from the skeleton and refuses any difference from it that no edit declares. The written revision names soleak's version and the kit revision read from the skeleton, as in ``soleak 0.1.0 from sg13g2_stdcell 0.1.4``. The written date is the date of soleak's version, ``__date__`` beside ``__version__`` in ``soleak/__init__.py``, so that a rebuild of the same source writes the same header. The comment names the kit's date and revision, and a kit library without them stops the write. A table whose grid differs in size from its template's takes a template named for its size, such as ``TIMING_DELAY_7x9`` for 7 slews by 9 loads, with the kit template's variables and the grid of the first such table as its indices. Every table carries its own indices. ``soleak merge`` adds a template that only some cell libraries hold, and where the inputs give one template different indices it keeps the first input's only if every table that uses it carries its own.
+The write step starts from the skeleton and refuses any difference from it that no edit declares. The library is named soleak_sg13g2_stdcell_CORNER, and its default operating conditions, nom_voltage and nom_temperature take the corner's name, supply and temperature. The kit's default_cell_leakage_power and default_leakage_power_density are removed, so that no cell carries a leakage figure while leakage is not written, and the comment says that no constraint, internal power or leakage is written, so that STA checks no setup or hold on these cells. The written revision names soleak's version and the kit revision read from the skeleton, as in ``soleak 0.1.0 from sg13g2_stdcell 0.1.4``. The written date is the date of soleak's version, ``__date__`` beside ``__version__`` in ``soleak/__init__.py``, so that a rebuild of the same source writes the same header. The comment names the kit's date and revision, and a kit library without them stops the write. A table whose grid differs in size from its template's takes a template named for its size, such as ``TIMING_DELAY_7x9`` for 7 slews by 9 loads, with the kit template's variables and the grid of the first such table as its indices. Every table carries its own indices. ``soleak merge`` adds a template that only some cell libraries hold, and where the inputs give one template different indices it keeps the first input's only if every table that uses it carries its own.
 
 The build counts its transients and instance-microseconds, reused folders included, and ``soleak check`` compares the sums with ``budget.toml``. A transient's cost follows its instance-microseconds. Three anchor row decks of sg13g2_dfrbp_2 (CLK.0.row0, CLK.0.row12 and RESET_B.1.row6 of ``soleak anchor sg13g2_dfrbp_2`` on commit 86c4e69), each run alone with ``ngspice -b deck.sp``, took 57 to 66 s of one core an instance-microsecond. Sign-off's fault entry pull_down_doubled characterises the anchor of sg13g2_dfrbp_2 once more in its copy of the project, which CI's wall time includes. There is no reduced CI set: a cell that CI cannot build and sign off within 60 minutes is left out of the release and stands on ``signoff/pending`` by name.
 
@@ -192,4 +194,4 @@ Not built yet
 
 These parts of the design stand on ``signoff/pending`` under the project's own ``unbuilt:`` keys: the other five cells of the CI set, the validation corners typ_1p50V_25C and slow_1p08V_125C, leakage, constraints, internal power, the timed path and its formats, the device report of every flavour, the solver check at the smallest and largest loads, and the three leakage faults.
 
-Leakage, when built, follows one more rule (design review P1 and H4). In the session and in each direct run the node voltages reached by the sequence are taken as nodesets for a DC operating point, the run confirms that the state held, and leakage is read at that operating point. The transient only reaches and confirms the state. A transient window of tens of nanoseconds is not a settled state: on sg13g2_dfrbp_2 at typ_1p20V_25C the state !CLK&!D&RESET_B with IQ low drew 805 pW averaged from 25 to 36 ns and 563 pW from 15 to 20 us (tests/cases/probes/leakage_settling.sp).
+Leakage, when built, follows one more rule (design review P1 and H4). In the session and in each direct run the node voltages reached by the sequence are taken as nodesets for a DC operating point, the run confirms that the state held, and leakage is read at that operating point. The transient only reaches and confirms the state. A transient window of tens of nanoseconds is not a settled state: on sg13g2_dfrbp_2 at typ_1p20V_25C the state !CLK&!D&RESET_B with IQ low drew 805 pW averaged from 25 to 36 ns and 563 pW from 15 to 20 us (``ngspice -b tests/cases/probes/leakage_settling.sp`` on commit 84d7d8e). The deck asks for 25 to 35 ns, and ngspice ends that average at 35.86 ns, its first time point past 35 ns.

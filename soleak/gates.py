@@ -20,7 +20,11 @@ SIGNOFF_ACCURACY = ("arcs", "reference")
 # the own accuracy gates, as a row's key names them
 OWN_ACCURACY = ("sample", "unseen", "arcs", "reference", "median", "solver", "capacitance", "leakage", "paths")
 TIMING = ("sample", "unseen", "arcs", "reference", "median")
+# own rows: a part not built yet, or a weakness measured within its bounds
+OWN_PREFIXES = ("unbuilt", "weakness")
+UNBUILT_PARTS = ("cell", "corner", "constraints", "internal_power", "formats", "rswitch", "fault", "review") + OWN_ACCURACY
 LOAD_ENDS = ("smallest_load", "largest_load")
+LEAKAGE_DEFAULTS = ("default_cell_leakage_power", "default_leakage_power_density")
 CAPACITANCES = ("capacitance", "rise_capacitance", "fall_capacitance")
 CATEGORIES = {"anchor": "anchor", "scale": "scaled", "solver": "checks", "devices": "checks", "capacitance": "checks"}
 MEASURES = ("transients", "instance_us")
@@ -50,15 +54,15 @@ def read_pending(path):
 
 
 class Written:
-    """What the written libraries carry: by (corner, cell), the cell group of each written
-    cell library, and the ratio loads of its scaled tables as (pin, edge, load position)."""
+    """What the written libraries carry: by (corner, cell), each written cell library, and the
+    ratio loads of its scaled tables as (pin, table, load position)."""
 
-    def __init__(self, cells, ratios=None, designs=False, kit_cells=(), corners=()):
-        self.cells = dict(cells)
+    def __init__(self, libraries, ratios=None, designs=False, kit_cells=(), corners=()):
+        self.libraries = dict(libraries)
         self.ratios = dict(ratios or {})
         self.designs = designs
-        self.kit_cells = set(kit_cells) | {cell for _, cell in self.cells}
-        self.corners = set(corners) | {corner for corner, _ in self.cells}
+        self.kit_cells = set(kit_cells) | {cell for _, cell in self.libraries}
+        self.corners = set(corners) | {corner for corner, _ in self.libraries}
 
     @classmethod
     def read(cls, build=BUILD, designs=Path("designs"), corner_dir=CORNER_DIR):
@@ -69,11 +73,12 @@ class Written:
         if not files:
             raise GateError(f"no written cell library under {build / 'lib'}; the build has not written one")
         anchor = anchor_corner(corner_dir).name
-        cells, ratios = {}, {}
+        libraries, ratios = {}, {}
         for path in files:
             corner, cell = path.parent.name, path.stem
             try:
-                cells[(corner, cell)] = parse_file(path).cell(cell)
+                libraries[(corner, cell)] = parse_file(path)
+                libraries[(corner, cell)].cell(cell)
             except LibertyError as error:
                 raise GateError(f"{path}: {error}") from error
             if corner == anchor:
@@ -90,12 +95,12 @@ class Written:
         text = kit.stdcell_liberty(anchor).read_text(errors="replace")
         corners = [path.stem for path in Path(corner_dir).glob("*.toml")]
         present = Path(designs).is_dir() and any(Path(designs).glob("*.v"))
-        return cls(cells, ratios, present, KIT_CELL.findall(text), corners)
+        return cls(libraries, ratios, present, KIT_CELL.findall(text), corners)
 
     def _chosen(self, tokens):
         cells = {t for t in tokens if t in self.kit_cells}
         corners = {t for t in tokens if t in self.corners}
-        return [(corner, cell) for corner, cell in sorted(self.cells)
+        return [(corner, cell) for corner, cell in sorted(self.libraries)
                 if (not cells or cell in cells) and (not corners or corner in corners)]
 
     def carries(self, gate, tokens):
@@ -103,11 +108,11 @@ class Written:
         cells and corners that TOKENS name (all of them where none is named)."""
         chosen = self._chosen(tokens)
         if gate in TIMING:
-            return any(_tables(self.cells[key]) for key in chosen)
+            return any(_tables(self.libraries[key].cell(key[1])) for key in chosen)
         if gate == "capacitance":
-            return any(_capacitance(self.cells[key]) for key in chosen)
+            return any(_capacitance(self.libraries[key].cell(key[1])) for key in chosen)
         if gate == "leakage":
-            return any(_leakage(self.cells[key]) for key in chosen)
+            return any(_leakage(self.libraries[key], key[1]) for key in chosen)
         if gate == "solver":
             ends = [t for t in tokens if t in LOAD_ENDS]
             ratios = [r for key in chosen for r in self.ratios.get(key, ())]
@@ -128,8 +133,12 @@ def _capacitance(cell):
     return any(pin.get(name) is not None for pin in cell.pins() for name in CAPACITANCES)
 
 
-def _leakage(cell):
-    return bool(cell.groups("leakage_power")) or cell.get("cell_leakage_power") is not None
+def _leakage(library, name):
+    """Leakage of the cell, or a header default that gives every cell a leakage figure."""
+    cell = library.cell(name)
+    if cell.groups("leakage_power") or cell.get("cell_leakage_power") is not None:
+        return True
+    return any(library.get(default) is not None for default in LEAKAGE_DEFAULTS)
 
 
 def signoff_name(field):
@@ -155,6 +164,12 @@ def accuracy_rows(rows, written):
             if any(fnmatch.fnmatchcase(check, fields[1]) for check in SIGNOFF_ACCURACY):
                 found.append(key)
             continue
+        if fields[0] not in OWN_PREFIXES:
+            raise GateError(f"pending row {key}: {fields[0]} is neither a sign-off configuration nor one of "
+                            f"{', '.join(OWN_PREFIXES)}")
+        if fields[0] == "unbuilt" and fields[1] not in UNBUILT_PARTS:
+            raise GateError(f"pending row {key}: {fields[1]} is not a part that can stand unbuilt "
+                            f"({', '.join(UNBUILT_PARTS)})")
         gates = [field for field in fields[1:] if field in OWN_ACCURACY]
         tokens = [token for field in fields[1:] for token in field.split("/")]
         if any(written.carries(gate, tokens) for gate in gates):

@@ -313,6 +313,7 @@ LIBRARY_NAME = "soleak_sg13g2_stdcell_{corner}"
 KIT_LIBRARY = "sg13g2_stdcell"
 SIZE_LIMIT = 50 * 1024
 REMOVED_ATTRIBUTES = ("cell_leakage_power",)
+HEADER_LEAKAGE = ("default_cell_leakage_power", "default_leakage_power_density")
 CAPACITANCES = ("capacitance", "rise_capacitance", "fall_capacitance")
 CAPACITANCE_RANGES = ("rise_capacitance_range", "fall_capacitance_range")
 
@@ -330,7 +331,8 @@ def library_comment(corner, kit_date, kit_revision):
     return (
         f'"Written by soleak {__version__}: {corner.note()}. Structure and header from the kit\'s '
         f'{KIT_LIBRARY} {anchor.name} Liberty, revision {kit_revision} of {kit_date}; tables and capacitance '
-        f'from soleak\'s ngspice runs."'
+        f'from soleak\'s ngspice runs. No constraint, internal power or leakage is written yet, so STA checks '
+        f'no setup or hold on these cells."'
     )
 
 
@@ -344,6 +346,9 @@ def written_header(skeleton, corner):
                                       "the corner and the origin of its figures")
     edits += more
     library, more = ops.set_revision(library, f"soleak {__version__}", KIT_LIBRARY, __date__)
+    edits += more
+    # the kit's defaults would give every cell a leakage of 0
+    library, more = ops.remove_attributes(library, None, HEADER_LEAKAGE, "leakage is not measured in this release")
     return library, edits + more
 
 

@@ -31,13 +31,14 @@ TIMED = """library (written) {
 """
 CAPACITANCE = BARE.replace("direction : input;", "direction : input; capacitance : 0.0017;")
 LEAKAGE = BARE.replace("cell (sg13g2_dfrbp_2) {", "cell (sg13g2_dfrbp_2) {\n    cell_leakage_power : 600;")
+LEAKAGE_DEFAULT = BARE.replace("library (written) {", "library (written) {\n  default_cell_leakage_power : 0;")
+LEAKAGE_DENSITY = BARE.replace("library (written) {", "library (written) {\n  default_leakage_power_density : 0;")
 LEAKAGE_GROUP = BARE.replace(
     "cell (sg13g2_dfrbp_2) {", 'cell (sg13g2_dfrbp_2) {\n    leakage_power () { value : 600; when : "D"; }')
 
 
 def written(text=BARE, corner=ANCHOR, ratios=None, designs=False):
-    cell = parse_text(text).cell(CELL)
-    return Written({(corner, CELL): cell}, ratios, designs, kit_cells=[CELL, OTHER], corners=[ANCHOR, TARGET])
+    return Written({(corner, CELL): parse_text(text)}, ratios, designs, kit_cells=[CELL, OTHER], corners=[ANCHOR, TARGET])
 
 
 # sign-off's arcs and reference can never be pending in kind models
@@ -64,7 +65,8 @@ def test_leakage_row_stands_while_no_leakage_is_written():
     assert accuracy_rows({f"unbuilt:leakage:{CELL}": "not built"}, written(TIMED)) == []
 
 
-@pytest.mark.parametrize("text", [LEAKAGE, LEAKAGE_GROUP])
+# a header default gives every cell a leakage figure, 0 pW in the kit's header
+@pytest.mark.parametrize("text", [LEAKAGE, LEAKAGE_GROUP, LEAKAGE_DEFAULT, LEAKAGE_DENSITY])
 def test_leakage_row_fails_while_leakage_is_written(text):
     assert accuracy_rows({f"unbuilt:leakage:{CELL}": "not built"}, written(text)) == [f"unbuilt:leakage:{CELL}"]
 
@@ -79,7 +81,8 @@ def test_leakage_row_without_a_cell_fails_while_any_leakage_is_written():
     assert accuracy_rows(rows, written(LEAKAGE)) == ["unbuilt:leakage:settling"]
 
 
-@pytest.mark.parametrize("key", [f"soleak:capacitance:{CELL}/{ANCHOR}", f"unbuilt:capacitance:{CELL}", "x:capacitance"])
+@pytest.mark.parametrize("key", [f"unbuilt:capacitance:{CELL}/{ANCHOR}", f"unbuilt:capacitance:{CELL}",
+                                 "weakness:capacitance", "unbuilt:capacitance:sg13g2_dfrbp2"])
 def test_capacitance_row_fails_while_capacitance_is_written(key):
     assert accuracy_rows({key: "reason"}, written(CAPACITANCE)) == [key]
     assert accuracy_rows({key: "reason"}, written(BARE)) == []
@@ -138,3 +141,14 @@ def test_key_without_a_check_fails():
 def test_no_written_library_fails(tmp_path):
     with pytest.raises(GateError, match="no written cell library"):
         Written.read(tmp_path / "build")
+
+
+@pytest.mark.parametrize("key, message", [
+    ("soleak:sample:x", "neither a sign-off configuration"),
+    ("uart:arcs", "neither a sign-off configuration"),
+    ("unbuilt:pin_charge:D", "pin_charge is not a part"),
+    ("unbuilt:t50:Q", "t50 is not a part"),
+])
+def test_row_of_unknown_words_fails(key, message):
+    with pytest.raises(GateError, match=message):
+        accuracy_rows({key: "reason"}, written(TIMED))

@@ -59,12 +59,14 @@ def test_pin_that_always_changes_the_state_fails():
         held_states(made("made_toggle"), "CK")
 
 
-def test_probes_rise_then_fall():
+def test_probes_cycle_once_then_rise_and_fall():
     sequential = dfrbp()
     probes = probes_for(sequential, "CLK", 0.1)
     assert len(probes) == 4
     for probe in probes:
-        rise, fall = probe.segments
+        assert [segment.measure for segment in probe.segments] == [False, False, True, True]
+        assert [(s.target, s.edge) for s in probe.segments[:2]] == [(s.target, s.edge) for s in probe.segments[2:]]
+        rise, fall = probe.segments[2:]
         assert (rise.edge.pin, rise.edge.rise, rise.edge.outputs) == ("CLK", True, ())
         assert (fall.edge.pin, fall.edge.rise, fall.edge.outputs) == ("CLK", False, ())
         assert dict(rise.target.inputs)["CLK"] is False and dict(fall.target.inputs)["CLK"] is True
@@ -117,8 +119,11 @@ class StandInBench:
     def read(self, result, probes):
         values = {}
         for number, probe in enumerate(probes):
-            values[(probe.label, 0)] = -self.rising[number] * UNIT * VDD
-            values[(probe.label, 1)] = self.falling[number] * UNIT * VDD
+            # the first cycle gives other charges, as a floating node's first rise would
+            values[(probe.label, 0)] = -0.5 * self.rising[number] * UNIT * VDD
+            values[(probe.label, 1)] = 0.5 * self.falling[number] * UNIT * VDD
+            values[(probe.label, 2)] = -self.rising[number] * UNIT * VDD
+            values[(probe.label, 3)] = self.falling[number] * UNIT * VDD
         for key, value in self.changes.items():
             if value is None:
                 del values[key]
@@ -176,13 +181,13 @@ def test_measure_of_the_stand_in_figures():
 
 
 @pytest.mark.parametrize("change, message", [
-    ({("D/2", 1): None}, "no charge of D/2, segment 2"),
-    ({("D/0", 0): None}, "no charge of D/0, segment 1"),
-    ({("D/3", 0): math.nan}, "wrong sign or none"),
-    ({("D/3", 1): math.inf}, "wrong sign or none"),
-    ({("D/4", 0): 1e-15}, "wrong sign or none"),
-    ({("D/4", 1): -1e-15}, "wrong sign or none"),
-    ({("D/5", 1): 0.0}, "wrong sign or none"),
+    ({("D/2", 3): None}, "no charge of D/2, segment 4"),
+    ({("D/0", 2): None}, "no charge of D/0, segment 3"),
+    ({("D/3", 2): math.nan}, "wrong sign or none"),
+    ({("D/3", 3): math.inf}, "wrong sign or none"),
+    ({("D/4", 2): 1e-15}, "wrong sign or none"),
+    ({("D/4", 3): -1e-15}, "wrong sign or none"),
+    ({("D/5", 3): 0.0}, "wrong sign or none"),
 ])
 def test_measure_of_a_missing_non_finite_or_wrong_charge_fails(change, message):
     with pytest.raises(CapacitanceError, match=message):

@@ -107,6 +107,12 @@ def test_sources_reach_each_held_state_before_the_window():
         assert level_at(d, fall.ramp_from) == 1.2 and level_at(d, fall.ramp_to) == 0.0
         late = [time for time, _ in d if time > rise.start]
         assert late == pytest.approx([rise.ramp_from, rise.ramp_to, fall.ramp_from, fall.ramp_to], rel=1e-8)
+        # one unmeasured cycle of the same ramp before the windows
+        early = [(time, value) for time, value in d if time <= rise.start]
+        changes = [(a, b) for a, b in zip(early, early[1:]) if a[1] != b[1]]
+        assert [(a[1], b[1]) for a, b in changes][-2:] == [(0.0, 1.2), (1.2, 0.0)]
+        assert [b[0] - a[0] for a, b in changes][-2:] == pytest.approx([SLOW_RAMP, SLOW_RAMP], rel=1e-8)
+        assert changes[-1][1][0] <= rise.start - TAIL
 
 
 def test_deck_of_another_pin_uses_its_own_held_states():

@@ -69,7 +69,7 @@ class Build:
         (self.root / "pending").write_text(text)
 
     def check(self, corners=(ANCHOR, TARGET)):
-        written = Written({(c, CELL): parse_text(LIBRARY).cell(CELL) for c in corners}, {}, False, [CELL], corners)
+        written = Written({(c, CELL): parse_text(LIBRARY) for c in corners}, {}, False, [CELL], corners)
         return check(list(corners), [CELL], self.root / "pending", written)
 
 

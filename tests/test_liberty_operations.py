@@ -177,6 +177,17 @@ def test_remove_attributes_at_any_depth(single):
     _declared(library, result, edits)
 
 
+
+def test_remove_header_attributes_leaves_the_cells(single):
+    library, _ = single
+    assert library.get("default_cell_leakage_power") is not None
+    result, edits = remove_attributes(library, None, ["default_cell_leakage_power", "area"], "not written")
+    assert result.get("default_cell_leakage_power") is None
+    assert result.cell(CELL).get("area") == library.cell(CELL).get("area")
+    assert [str(edit) for edit in edits] == ["remove default_cell_leakage_power: not written"]
+    _declared(library, result, edits)
+
+
 # set_attribute
 
 def test_set_attribute_rounds_numbers(single):

@@ -87,6 +87,9 @@ def test_the_written_header_has_soleak_date_and_revision(written):
     assert read_revision(library) == (soleak.__date__, f"soleak {soleak.__version__} from sg13g2_stdcell 0.1.4")
     comment = library.get("comment")
     assert "sg13g2_stdcell typ_1p20V_25C Liberty, revision 0.1.4 of Tue Nov  4 21:19:14 2025;" in comment
+    assert "No constraint, internal power or leakage is written yet" in comment
+    # no header default gives the cells a leakage figure
+    assert library.get("default_cell_leakage_power") is None and library.get("default_leakage_power_density") is None
 
 
 def test_each_written_table_names_a_template_of_its_size(written):

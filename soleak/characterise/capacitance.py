@@ -2,7 +2,7 @@
 characterisation bench (measure) and by a second method of its own (slow_ramp)."""
 
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from itertools import product
 from pathlib import Path
 
@@ -26,6 +26,8 @@ RAIL = 0.02
 WAVES = "charge.txt"
 # both methods: ngspice's default chgtol of 1e-14 C exceeds a pin's whole charge
 CHARGE_OPTIONS = ("chgtol=1e-18",)
+# first method: the segments whose charge is read, after one unmeasured cycle
+MEASURED = (2, 3)
 SUPPLIES = {"VDD": "vdd", "VSS": "vss"}
 
 
@@ -64,18 +66,14 @@ def compared_pin(sequential):
 
 
 def probes_for(sequential, pin, slew):
+    """A probe a held state of PIN: one unmeasured rise and fall, then the measured pair. The
+    first cycle moves a floating node that the pin couples to away from its power-up level,
+    which would otherwise lower the first rise's charge."""
     probes = []
     for number, state in enumerate(held_states(sequential, pin)):
         raised = sequential.state(dict(state.inputs) | {pin: True}, [v for _, v in state.stored])
-        probes.append(
-            Probe(
-                f"{pin}/{number}",
-                [
-                    Segment(state, Edge(pin, True, slew)),
-                    Segment(raised, Edge(pin, False, slew)),
-                ],
-            )
-        )
+        cycle = [Segment(state, Edge(pin, True, slew)), Segment(raised, Edge(pin, False, slew))]
+        probes.append(Probe(f"{pin}/{number}", [replace(s, measure=False) for s in cycle] + cycle))
     return probes
 
 
@@ -98,11 +96,11 @@ def measure(bench, runner, pins, slew, prefix, netlist_name=None):
         values = bench.read(result, context)
         rising, falling = [], []
         for probe in probes:
-            missing = [segment for segment in (0, 1) if (probe.label, segment) not in values]
+            missing = [segment for segment in MEASURED if (probe.label, segment) not in values]
             if missing:
                 raise CapacitanceError(f"{result.folder}: no charge of {probe.label}, segment {missing[0] + 1}")
-            up = -values[(probe.label, 0)] / vdd
-            down = values[(probe.label, 1)] / vdd
+            up = -values[(probe.label, MEASURED[0])] / vdd
+            down = values[(probe.label, MEASURED[1])] / vdd
             if not all(np.isfinite(x) and x > 0 for x in (up, down)):
                 raise CapacitanceError(
                     f"{result.folder}: {probe.label} draws a charge of the wrong sign or none "
@@ -168,12 +166,13 @@ def slow_ramp_deck(sequential, corner, unit, spice, pin, name, ramp=SLOW_RAMP):
         raise CapacitanceError(f"{sequential.name}: Liberty pins {sorted(pins)} differ from the ports {ports} of {spice}")
     vdd = corner.vdd
     plans = [sequential.plan(state) for state in states]
-    rise_at = STEP_TIME * (1 + max(len(steps) for _, steps in plans))
-    fall_at = rise_at + ramp + TAIL + LEAD
-    windows = [
-        Window(True, rise_at - LEAD, rise_at, rise_at + ramp, rise_at + ramp + TAIL),
-        Window(False, fall_at - LEAD, fall_at, fall_at + ramp, fall_at + ramp + TAIL),
-    ]
+    first = STEP_TIME * (1 + max(len(steps) for _, steps in plans))
+    cycle = ramp + TAIL + LEAD
+    # one unmeasured cycle of the pin first, as in the first method
+    start = first + 2 * cycle - LEAD
+    rise = Window(True, start, start + LEAD, start + LEAD + ramp, start + cycle)
+    fall = Window(False, rise.end, rise.end + LEAD, rise.end + LEAD + ramp, rise.end + cycle)
+    windows = [rise, fall]
     stop = windows[-1].end
     outputs = list(sequential.functions)
     expected = [sequential.outputs(dict(state.inputs), [v for _, v in state.stored]) for state in states]
@@ -192,7 +191,8 @@ def slow_ramp_deck(sequential, corner, unit, spice, pin, name, ramp=SLOW_RAMP):
                     levels[input_pin] = level
         if levels != dict(state.inputs):
             raise CapacitanceError(f"{state.label()}: the planner's sequence ends at {levels}")
-        # slow rise and fall
+        # slow rise and fall, unmeasured and then measured
+        waves[pin] += [(first, False), (first + ramp, True), (first + cycle, True), (first + cycle + ramp, False)]
         for window in windows:
             waves[pin] += [(window.ramp_from, not window.rise), (window.ramp_to, window.rise)]
         for input_pin in sequential.inputs:

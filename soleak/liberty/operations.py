@@ -310,13 +310,18 @@ def remove_groups(library, cell, predicate, reason):
 
 
 def remove_attributes(library, cell, names, reason):
-    """Remove the attributes called NAMES at any depth below CELL."""
+    """Remove the attributes called NAMES at any depth below CELL; with CELL None, those of the
+    library's header only."""
     _library(library)
     names = {names} if isinstance(names, str) else set(names)
     result = library.clone()
-    target, prefix = _cell(result, cell)
-    found = [(parent, statement, path) for parent, statement, path in _descendants(target, prefix)
-             if isinstance(statement, (Attribute, ComplexAttribute)) and statement.name in names]
+    if cell is None:
+        found = [(result, statement, _child_path("", result, statement)) for statement in result.statements
+                 if isinstance(statement, (Attribute, ComplexAttribute)) and statement.name in names]
+    else:
+        target, prefix = _cell(result, cell)
+        found = [(parent, statement, path) for parent, statement, path in _descendants(target, prefix)
+                 if isinstance(statement, (Attribute, ComplexAttribute)) and statement.name in names]
     for parent, statement, _ in found:
         parent.remove(statement)
     return result, [Edit("remove", path, reason) for _, _, path in found]
