@@ -1,7 +1,7 @@
 Design review
 =============
 
-This is the project's table of failing cases found in the plan, with the fix each got and the test or run that covers it. R1 to R9 come from the first review of the architecture. R10 to R13 were found while the first slice was built. P1 to P4 are the cases of a second review of the plan, each shown by the shortest simulation named in its row. H1 to H9 come from a review of the plan as built, by a reviewer who had only the requirements and the plan. F1 to F13 come from the review of the first slice, rebuilt on a clean clone with an empty HOME and read as a new user would.
+This is the project's table of failing cases found in the plan, with the fix each got and the test or run that covers it. R1 to R9 come from the first review of the architecture. R10 to R13 were found while the first slice was built. P1 to P4 are the cases of a second review of the plan, each shown by the shortest simulation named in its row. H1 to H9 come from a review of the plan as built, by a reviewer who had only the requirements and the plan. F1 to F13 come from the review of the first slice, rebuilt on a clean clone with an empty HOME and read as a new user would. G1 to G17 come from a review of the plan after those repairs, by a reviewer who had only the requirements and the plan; it worked G1, G2, G3 and G11 in simulation or OpenSTA and the rest by reasoning.
 
 .. list-table::
    :header-rows: 1
@@ -207,3 +207,88 @@ This is the project's table of failing cases found in the plan, with the fix eac
      - low
      - A table whose size differs from its template's takes a template named for its size, such as TIMING_DELAY_7x9. ``soleak merge`` joins libraries whose templates differ, keeping the first input's indices only where every table carries its own.
      - tests/test_liberty_templates.py, tests/test_liberty_written.py (OpenSTA reads a written 7x9 table with no warning).
+   * - G1
+     - The plan named no edit of the library's name, operating conditions, nom_voltage or nom_temperature, so a target library would keep the anchor's 1.2 V and OpenSTA's power would scale by (1.2/0.9)². The kit's default_cell_leakage_power of 0 stayed in the header and gave every cell a leakage figure, which the pending-row rule did not read.
+     - high
+     - The renaming was built (``rename_corner``) and is now in the manual. The write step removes default_cell_leakage_power and default_leakage_power_density, and the pending-row rule counts them as leakage.
+     - tests/test_liberty_written.py, tests/test_liberty_operations.py, tests/test_accuracy_rows.py.
+   * - G2
+     - No setup, hold, recovery, removal or min_pulse_width group is written, so OpenSTA checks nothing at a flip-flop's D: a register-to-register path that misses by 0.05 ns with the kit's library reports no path.
+     - high
+     - Not fixed: constraints are not built and stand on the list. The library's comment says that STA checks no setup or hold on these cells, and nothing is released while the list holds a row.
+     - ``unbuilt:constraints:sg13g2_dfrbp_2``; sign-off's liberty check notes the missing setup and hold.
+   * - G3
+     - In D's held states with RESET_B low a node of the input stage floats, and the first rise after power-up draws less charge than later ones (0.951 against 1.033 fF at typ_1p20V_25C in the reviewer's run). Both methods reached the state by the same sequence and agreed by sharing that history, and the written least value of rise_capacitance_range was that first rise.
+     - medium
+     - Both methods cycle the pin once, unmeasured, before the measured rise and fall.
+     - tests/test_capacitance.py, test_probes_cycle_once_then_rise_and_fall; tests/test_capacitance_second.py, test_sources_reach_each_held_state_before_the_window; the capacitance lines of ``soleak check``.
+   * - G4
+     - The two capacitance methods share the held states, so a state that the enumeration misses escapes both.
+     - medium
+     - Not fixed: the second method has its own selection, and the held states of both come from the cell's description, which the rail checks confirm in simulation for every state used. A missing state stands as a weakness.
+     - ``weakness:capacitance_held_states``; tests/test_capacitance.py, test_held_states_of_dfrbp.
+   * - G5
+     - A pending row in other words than the gates' (``unbuilt:pin_charge:D``, ``unbuilt:t50:Q``) would stand whatever the libraries carry.
+     - medium
+     - Own rows take the prefix unbuilt or weakness, and an unbuilt row names a part from a closed list; any other row fails. A row whose cell is misspelt names no cell and is judged for every cell, so it fails too.
+     - tests/test_accuracy_rows.py.
+   * - G6
+     - ``smallest_load`` or ``largest_load`` on a row could exempt any gate.
+     - low
+     - Already handled: the load ends act only on solver rows.
+     - tests/test_accuracy_rows.py, test_load_end_on_a_row_of_another_gate_does_not_exempt_it.
+   * - G7
+     - ngspice sets two threads unless num_threads is set, and the kit's .spiceinit does not set it.
+     - medium
+     - Already handled: every deck template sets num_threads=1 before its analysis, and a running cell deck showed one thread in /proc.
+     - The deck templates under soleak/spice/decks/.
+   * - G8
+     - A pool a process under ``make -j``, or a CPU quota that the affinity does not show, would put more ngspice runs than cores.
+     - medium
+     - Partly handled: the Makefile passes no job count unless JOBS is set, and the README runs make with -j1. A CPU quota is not read.
+     - tests/test_make.py, tests/test_runner.py.
+   * - G9
+     - The fault copy's cost is counted by no budget of the main build: pull_down_doubled characterises the anchor of sg13g2_dfrbp_2 again.
+     - medium
+     - Not changed: the copy's own ``soleak check`` judges its counts against ``budget.toml``, and its wall time is measured on two cores in the closing note of each issue (H8).
+     - The CI wall time.
+   * - G10
+     - A committed library in lib/ could outlive its cell being left out.
+     - medium
+     - Already handled: ``soleak samples`` removes the sample of a cell that is left out and lists it so, and sign-off's rebuilt check compares every committed library with the build.
+     - tests/test_samples.py; sign-off, check rebuilt.
+   * - G11
+     - The cell decks keep ngspice's default chgtol of 1e-14 C, above the charge of a light-load output, and the fixed sample's direct runs share the options, so a bias of the light-load transitions cannot show there.
+     - low
+     - Not fixed: a tighter chgtol doubles the cost of every cell deck. The bias is measured by a probe and stands as a weakness within the 2 ps floor.
+     - ``weakness:light_load_numerics``; tests/cases/probes/timing_numerics.sh.
+   * - G12
+     - Merge keeps the first input's template indices, so the input order could change the file.
+     - low
+     - Already handled: ``soleak merge`` sorts its inputs by file name.
+     - soleak/steps.py, make_merge.
+   * - G13
+     - A sign-off liberty row other than a cell's presence could stand for an OpenSTA or Yosys warning.
+     - low
+     - Not changed: sign-off requires a failing item under such a row, and nothing is released while the list holds one.
+     - Sign-off's pending rules.
+   * - G14
+     - A changed model file reached through an include, or a folder of a killed run, could be reused.
+     - low
+     - Already handled: the key digests every file of the kit's model and OSDI folders, and a folder is reused only with its result stamp, written after the run succeeded.
+     - soleak/spice/runner.py, environment_digest and the result stamp; tests/test_runner.py for a changed deck, file or output.
+   * - G15
+     - A corner whose cells are all left out could write a library with no cells.
+     - low
+     - Already handled: sign-off's liberty check fails each absent cell unless it stands on the list with its measured error.
+     - Sign-off, check liberty.
+   * - G16
+     - The leakage probe's 805 and 563 pW named no commit.
+     - low
+     - The probe was run again and its command and commit are given.
+     - P1; signoff/pending.
+   * - G17
+     - The plan did not say that sign-off prints as it goes.
+     - low
+     - Built in F9 and now in the manual.
+     - tests/test_make.py.

@@ -152,3 +152,8 @@ def test_no_written_library_fails(tmp_path):
 def test_row_of_unknown_words_fails(key, message):
     with pytest.raises(GateError, match=message):
         accuracy_rows({key: "reason"}, written(TIMED))
+
+
+def test_load_end_on_a_row_of_another_gate_does_not_exempt_it():
+    key = f"unbuilt:sample:{CELL}:largest_load"
+    assert accuracy_rows({key: "reason"}, written(TIMED)) == [key]
