@@ -93,7 +93,7 @@ Characterisation at the anchor
 
 Every timing group of the cell whose timing_type is combinational (or absent), rising_edge, falling_edge, clear or preset gets own tables for each of cell_rise, cell_fall, rise_transition and fall_transition that the kit's group holds. Delay runs from the input crossing input_threshold_pct to the output crossing output_threshold_pct. Transition runs between slew_lower_threshold_pct and slew_upper_threshold_pct and is divided by slew_derate_from_library. The input is a straight ramp whose threshold-to-threshold time is the index value times slew_derate_from_library. All thresholds and units are read from the kit's header.
 
-Every cell deck runs with trtol=0.1 and a time step of at most 100 ps. Run again with a 5 ps step, two anchor decks of sg13g2_dfrbp_2 at typ_1p20V_25C (the rows CLK.0.row0 and RESET_B.1.row6 of ``soleak anchor sg13g2_dfrbp_2`` on commit ea0c327, 104 measures each) moved no measure by more than 1.19 ps, the delay of Q_N from RESET_B at 0.3294 ns and 1 fF. The largest transition change was 1.12 ps, the fall of Q_N from CLK at 0.0186 ns and 1 fF. Both lie under the 2 ps floor of the accuracy bound and just over the 1 ps floor of the refinement limit.
+Every cell deck runs with trtol=0.1 and a time step of at most 100 ps. Run again with a 5 ps step, two anchor decks of sg13g2_dfrbp_2 at typ_1p20V_25C (the rows CLK.0.row0 and RESET_B.1.row6 of ``soleak anchor sg13g2_dfrbp_2`` on commit ea0c327, 104 measures each) moved no measure by more than 1.19 ps, the delay of Q_N from RESET_B at 0.3294 ns and 1 fF. The largest transition change was 1.12 ps, the fall of Q_N from CLK at 0.0186 ns and 1 fF. Both lie under the 2 ps floor of the accuracy bound and just over the 1 ps floor of the refinement limit. The decks keep ngspice's default chgtol of 1e-14 C, which is more than the charge of an output at 1 fF. Run again with chgtol 1e-18 C and a 1 ps step, the fastest CLK row of sg13g2_dfrbp_2 at typ_1p20V_25C moved the fall transition of Q_N at 1 fF from 31.34 to 32.69 ps, 1.35 ps or 4.3%, and Q's at 1 fF by 0.44 ps, while no delay moved by more than 0.19 ps (``tests/cases/probes/timing_numerics.sh`` on commit ce96933). The fixed sample's direct runs share these options, so this bias does not show there. It stands on ``signoff/pending`` as a weakness, since the tighter options take about twice as long.
 
 States and sequences
   A state is an assignment of the input pins and the stored variables of the cell's ff or latch group. The planner reads the group (clocked_on, next_state, enable, data_in, clear, preset, clear_preset_var) and searches, one input change a step, for the shortest sequence that reaches the wanted state from whatever stored value power-up leaves. Each step lasts a settle time of six solver t50 of the slowest output device at its largest load, counted from the end of its input ramp. Before and after each measured edge every output must lie within 2% of the rail that the function gives, or the run fails. No state is set by ``.ic``.
@@ -110,7 +110,7 @@ Grid and refinement
 Pin capacitance
   The capacitance of an input pin is the charge drawn from its source over the swing, for a rising and a falling ramp at the middle slew of the kit's grid. The held states are those in which the pin's rise and fall change no stored value and no output. rise_capacitance and fall_capacitance are the largest over the held states, rise_capacitance_range and fall_capacitance_range run from the least to the largest, and capacitance is the larger of the two edges. They replace the kit's figures as declared edits. Capacitance is measured at every corner and written to that corner's library.
 
-  The own check measures one input a cell again by a second method of its own, the input with the most held states and the first in Liberty order on a tie, which is D on sg13g2_dfrbp_2. Its deck, ``pin_charge.sp``, includes the kit's SPICE file and holds one instance a held state, reached by the planner's sequence. The pin rises and falls over 4 ns, and ngspice writes the pin, its source current and the outputs to a file. The current is integrated over a window from 1 ns before each ramp to 4 ns after it and divided by the pin's swing across the window. Every output must lie within 2% of its rail at both ends of each window, or the check fails. Both methods set chgtol to 1e-18 C, since ngspice's default of 1e-14 C exceeds a pin's whole charge and leaves it out of the step control. At D of sg13g2_dfrbp_2 the second method's figures change by less than 0.05% over ramps of the grid's slews from 0.3294 to 2.5074 ns at both corners, and the first method with the default chgtol lay up to 3.2% below them, on rise_capacitance_range's least value at typ_1p20V_25C, 0.921 against 0.951 fF (``tests/cases/probes/capacitance_ramps.py`` at commit c5453f2). With chgtol set in both, the written figures at D lie within 0.15% of the second method at typ_1p20V_25C and 0.75% at sensor_standby, both on least values of the ranges (the fixed samples of ``make`` on commit 3bf455b). The least values come from held states with RESET_B low, in which a node of D's input stage floats and its charge still moves after the ramp, so they depend on the window more than the other figures do.
+  The own check measures one input a cell again by a second method of its own, the input with the most held states and the first in Liberty order on a tie, which is D on sg13g2_dfrbp_2. Its deck, ``pin_charge.sp``, includes the kit's SPICE file and holds one instance a held state, reached by the planner's sequence. The pin rises and falls over 4 ns, and ngspice writes the pin, its source current and the outputs to a file. The current is integrated over a window from 1 ns before each ramp to 4 ns after it and divided by the pin's swing across the window. Every output must lie within 2% of its rail at both ends of each window, or the check fails. Both methods set chgtol to 1e-18 C, since ngspice's default of 1e-14 C exceeds a pin's whole charge and leaves it out of the step control. Both also cycle the pin once, unmeasured, before the measured rise and fall: in D's held states with RESET_B low a node of the input stage floats, and the first rise after power-up draws less charge than later ones (design review G3). At D of sg13g2_dfrbp_2 the second method's figures change by less than 0.05% over ramps of the grid's slews from 0.3294 to 2.5074 ns at both corners (``tests/cases/probes/capacitance_ramps.py`` at commit c5453f2). The written figures at D lie within 0.07% of the second method at typ_1p20V_25C and 0.14% at sensor_standby, both on the least values of the ranges (the fixed samples of ``make`` on commit ce96933).
 
 Switching resistance and the solver
 -----------------------------------

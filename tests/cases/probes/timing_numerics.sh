@@ -13,7 +13,8 @@ grep -q "chgtol=1e-18" "$work/tight/deck.sp" && grep -q "^\.tran 1e-12 " "$work/
 for run in built tight; do
   (cd "$work/$run" && PDK=ihp-sg13g2 ngspice -b deck.sp -o run.log >/dev/null)
 done
-join <(grep -E '^p[0-9]+s0[dt][0-9] ' "$work/built/run.log" | awk '{print $1, $3}' | sort) \
-     <(grep -E '^p[0-9]+s0[dt][0-9] ' "$work/tight/run.log" | awk '{print $1, $3}' | sort) |
+# ngspice prints each measure twice in its log
+join <(grep -E '^p[0-9]+s0[dt][0-9] ' "$work/built/run.log" | awk '{print $1, $3}' | sort -u) \
+     <(grep -E '^p[0-9]+s0[dt][0-9] ' "$work/tight/run.log" | awk '{print $1, $3}' | sort -u) |
   awk '{printf "%s %.4g %.4g %+.3f ps\n", $1, $2 * 1e12, $3 * 1e12, ($2 - $3) * 1e12}'
 rm -rf "$work"
