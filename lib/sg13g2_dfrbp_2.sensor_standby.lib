@@ -1,5 +1,5 @@
 library (soleak_sg13g2_stdcell_sensor_standby) {
-  comment : "Written by soleak 0.1.0: corner sensor_standby: process tt, 0.9 V, 25 C. Structure and header from the kit's sg13g2_stdcell typ_1p20V_25C Liberty, revision 0.1.4 of Tue Nov  4 21:19:14 2025; tables and capacitance from soleak's ngspice runs.";
+  comment : "Written by soleak 0.1.0: corner sensor_standby: process tt, 0.9 V, 25 C. Structure and header from the kit's sg13g2_stdcell typ_1p20V_25C Liberty, revision 0.1.4 of Tue Nov  4 21:19:14 2025; tables and capacitance from soleak's ngspice runs. No constraint, internal power or leakage is written yet, so STA checks no setup or hold on these cells.";
   date : "2026-12-20";
   revision : "soleak 0.1.0 from sg13g2_stdcell 0.1.4";
   delay_model : table_lookup;
@@ -9,11 +9,9 @@ library (soleak_sg13g2_stdcell_sensor_standby) {
   pulling_resistance_unit : "1kohm";
   time_unit : "1ns";
   voltage_unit : "1V";
-  default_cell_leakage_power : 0;
   default_fanout_load : 1;
   default_inout_pin_cap : 0.006;
   default_input_pin_cap : 0.006;
-  default_leakage_power_density : 0;
   default_max_capacitance : 0.3;
   default_max_fanout : 8;
   default_max_transition : 2.5074;
@@ -429,20 +427,20 @@ library (soleak_sg13g2_stdcell_sensor_standby) {
       max_transition : 2.5074;
       capacitance : 0.0016582;
       rise_capacitance : 0.0016582;
-      rise_capacitance_range (0.00094168, 0.0016582);
+      rise_capacitance_range (0.0010078, 0.0016582);
       fall_capacitance : 0.0016582;
-      fall_capacitance_range (0.001014, 0.0016582);
+      fall_capacitance_range (0.0010134, 0.0016582);
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
     pin (RESET_B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.0042866;
-      rise_capacitance : 0.0042866;
-      rise_capacitance_range (0.0037257, 0.0042866);
-      fall_capacitance : 0.0041225;
-      fall_capacitance_range (0.0035801, 0.0041225);
+      capacitance : 0.0041224;
+      rise_capacitance : 0.0041223;
+      rise_capacitance_range (0.0035799, 0.0041223);
+      fall_capacitance : 0.0041224;
+      fall_capacitance_range (0.00358, 0.0041224);
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }

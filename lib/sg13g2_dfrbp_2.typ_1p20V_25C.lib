@@ -1,5 +1,5 @@
 library (soleak_sg13g2_stdcell_typ_1p20V_25C) {
-  comment : "Written by soleak 0.1.0: corner typ_1p20V_25C: process tt, 1.2 V, 25 C. Structure and header from the kit's sg13g2_stdcell typ_1p20V_25C Liberty, revision 0.1.4 of Tue Nov  4 21:19:14 2025; tables and capacitance from soleak's ngspice runs.";
+  comment : "Written by soleak 0.1.0: corner typ_1p20V_25C: process tt, 1.2 V, 25 C. Structure and header from the kit's sg13g2_stdcell typ_1p20V_25C Liberty, revision 0.1.4 of Tue Nov  4 21:19:14 2025; tables and capacitance from soleak's ngspice runs. No constraint, internal power or leakage is written yet, so STA checks no setup or hold on these cells.";
   date : "2026-12-20";
   revision : "soleak 0.1.0 from sg13g2_stdcell 0.1.4";
   delay_model : table_lookup;
@@ -9,11 +9,9 @@ library (soleak_sg13g2_stdcell_typ_1p20V_25C) {
   pulling_resistance_unit : "1kohm";
   time_unit : "1ns";
   voltage_unit : "1V";
-  default_cell_leakage_power : 0;
   default_fanout_load : 1;
   default_inout_pin_cap : 0.006;
   default_input_pin_cap : 0.006;
-  default_leakage_power_density : 0;
   default_max_capacitance : 0.3;
   default_max_fanout : 8;
   default_max_transition : 2.5074;
@@ -416,8 +414,8 @@ library (soleak_sg13g2_stdcell_typ_1p20V_25C) {
       direction : "input";
       max_transition : 2.5074;
       capacitance : 0.0037491;
-      rise_capacitance : 0.003749;
-      rise_capacitance_range (0.003749, 0.003749);
+      rise_capacitance : 0.0037491;
+      rise_capacitance_range (0.0037491, 0.0037491);
       fall_capacitance : 0.0037491;
       fall_capacitance_range (0.0037491, 0.0037491);
       related_power_pin : VDD;
@@ -429,18 +427,18 @@ library (soleak_sg13g2_stdcell_typ_1p20V_25C) {
       max_transition : 2.5074;
       capacitance : 0.0017205;
       rise_capacitance : 0.0017205;
-      rise_capacitance_range (0.00095029, 0.0017205);
+      rise_capacitance_range (0.0010303, 0.0017205);
       fall_capacitance : 0.0017205;
-      fall_capacitance_range (0.0010349, 0.0017205);
+      fall_capacitance_range (0.0010344, 0.0017205);
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
     pin (RESET_B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.004488;
-      rise_capacitance : 0.004488;
-      rise_capacitance_range (0.0039357, 0.004488);
+      capacitance : 0.0043571;
+      rise_capacitance : 0.0043571;
+      rise_capacitance_range (0.0038196, 0.0043571);
       fall_capacitance : 0.004357;
       fall_capacitance_range (0.0038195, 0.004357);
       related_power_pin : VDD;
