@@ -6,6 +6,7 @@ import tomllib
 from pathlib import Path
 
 from soleak import SoleakError, kit
+from soleak.characterise.capacitance import CAPACITANCES
 from soleak.corners import CORNER_DIR, anchor_corner, load_corner
 from soleak.liberty.model import LibertyError
 from soleak.liberty.parse import parse_file
@@ -25,7 +26,6 @@ OWN_PREFIXES = ("unbuilt", "weakness")
 UNBUILT_PARTS = ("cell", "corner", "constraints", "internal_power", "formats", "rswitch", "fault", "review") + OWN_ACCURACY
 LOAD_ENDS = ("smallest_load", "largest_load")
 LEAKAGE_DEFAULTS = ("default_cell_leakage_power", "default_leakage_power_density")
-CAPACITANCES = ("capacitance", "rise_capacitance", "fall_capacitance")
 CATEGORIES = {"anchor": "anchor", "scale": "scaled", "solver": "checks", "devices": "checks", "capacitance": "checks"}
 MEASURES = ("transients", "instance_us")
 KIT_CELL = re.compile(r"^\s*cell\s*\(\s*\"?([\w]+)\"?\s*\)", re.M)
@@ -77,10 +77,12 @@ class Written:
         for path in files:
             corner, cell = path.parent.name, path.stem
             try:
-                libraries[(corner, cell)] = parse_file(path)
-                libraries[(corner, cell)].cell(cell)
+                library = parse_file(path)
+                # a cell library must hold the cell it is named for
+                library.cell(cell)
             except LibertyError as error:
                 raise GateError(f"{path}: {error}") from error
+            libraries[(corner, cell)] = library
             if corner == anchor:
                 continue
             data = read_json(build / "scaled" / corner / f"{cell}.json")

@@ -314,8 +314,6 @@ KIT_LIBRARY = "sg13g2_stdcell"
 SIZE_LIMIT = 50 * 1024
 REMOVED_ATTRIBUTES = ("cell_leakage_power",)
 HEADER_LEAKAGE = ("default_cell_leakage_power", "default_leakage_power_density")
-CAPACITANCES = ("capacitance", "rise_capacitance", "fall_capacitance")
-CAPACITANCE_RANGES = ("rise_capacitance_range", "fall_capacitance_range")
 
 
 def lib_path(corner, cell):
@@ -392,10 +390,10 @@ def liberty_edits(corner, cell, data):
     reason = f"charge over swing at {corner.name}"
     for pin, figures in data["capacitance"].items():
         pin_path = f"{cell_path}/{library.cell(cell).path(library.cell(cell).pin(pin))}"
-        for name in CAPACITANCES:
+        for name in capacitance.CAPACITANCES:
             library, more = ops.set_attribute(library, pin_path, name, figures[name], reason)
             edits += more
-        for name in CAPACITANCE_RANGES:
+        for name in capacitance.CAPACITANCE_RANGES:
             library, more = ops.set_complex(library, pin_path, name, figures[name], reason)
             edits += more
     supplies = netlist.read(netlist_path(cell)).supplies

@@ -24,6 +24,9 @@ TAIL = 4e-9
 MAX_STEP = 10e-12
 RAIL = 0.02
 WAVES = "charge.txt"
+# the figures that both methods give and the write step sets on each input pin
+CAPACITANCES = ("capacitance", "rise_capacitance", "fall_capacitance")
+CAPACITANCE_RANGES = ("rise_capacitance_range", "fall_capacitance_range")
 # both methods: ngspice's default chgtol of 1e-14 C exceeds a pin's whole charge
 CHARGE_OPTIONS = ("chgtol=1e-18",)
 # first method: the segments whose charge is read, after one unmeasured cycle

@@ -14,8 +14,6 @@ from soleak.liberty.model import round5
 BOUND_PCT = 5.0
 BOUND_PS = 2.0
 CAPACITANCE_PCT = 5.0
-CAPACITANCES = ("capacitance", "rise_capacitance", "fall_capacitance")
-CAPACITANCE_RANGES = ("rise_capacitance_range", "fall_capacitance_range")
 
 
 class SampleError(SoleakError):
@@ -148,9 +146,9 @@ def compare_capacitance(written, pin, direct):
     if not isinstance(figures, dict):
         raise SampleError(f"no written capacitance of {pin}")
     rows = []
-    for name in CAPACITANCES:
+    for name in capacitance.CAPACITANCES:
         rows.append((name, figures.get(name), direct[name]))
-    for name in CAPACITANCE_RANGES:
+    for name in capacitance.CAPACITANCE_RANGES:
         values = figures.get(name)
         if not isinstance(values, (list, tuple)) or len(values) != 2:
             raise SampleError(f"written {pin} {name} is {values!r}, not a least and a largest value")
