@@ -17,7 +17,7 @@ SOURCES := $(shell find soleak -name '*.py' -o -name '*.sp' -o -name '*.lark') p
 CORNER_FILES := $(CORNERS:%=corners/%.toml)
 PY_STAMP := $(VENV)/installed
 
-.PHONY: all libraries reports check test signoff signoff-run samples tools clean
+.PHONY: all libraries reports check test signoff signoff-run samples tools benchmark clean
 .DELETE_ON_ERROR:
 
 all: libraries reports
@@ -109,6 +109,10 @@ test: tools $(PY_STAMP)
 	$(VENV)/bin/pytest -q
 	$(MAKE) check
 	$(MAKE) signoff
+
+# parse time of soleak against liberty-parser, a figure and no gate
+benchmark: $(PY_STAMP)
+	$(VENV)/bin/python benchmarks/parse_speed.py
 
 clean:
 	rm -rf build

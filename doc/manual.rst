@@ -171,6 +171,27 @@ The write step starts from the skeleton and refuses any difference from it that 
 
 The build counts its transients and instance-microseconds, reused folders included, and ``soleak check`` compares the sums with ``budget.toml``. A transient's cost follows its instance-microseconds. Three anchor row decks of sg13g2_dfrbp_2 (CLK.0.row0, CLK.0.row12 and RESET_B.1.row6 of ``soleak anchor sg13g2_dfrbp_2`` on commit 86c4e69), each run alone with ``ngspice -b deck.sp``, took 57 to 66 s of one core an instance-microsecond. Sign-off's fault entry pull_down_doubled characterises the anchor of sg13g2_dfrbp_2 once more in its copy of the project, which CI's wall time includes. There is no reduced CI set: a cell that CI cannot build and sign off within 60 minutes is left out of the release and stands on ``signoff/pending`` by name.
 
+Liberty parser peer
+-------------------
+
+soleak reads Liberty with its own parser, ``soleak/liberty/parse.py`` on the grammar ``liberty.lark``. The PyPI package liberty-parser, version 0.0.29 in the test extra of ``pyproject.toml``, serves as a peer in the tests and the benchmark only. soleak itself never imports it.
+
+``tests/test_peer.py`` has both parsers read every Liberty file that soleak writes. These are the committed samples in ``lib/``, the writer's cut of each of the six cells of the CI set from the kit's typ_1p20V_25C library, and the libraries under ``build/lib/`` where a build has left them. In each file both must find the same cells in the same order, and in each cell the same numbers of pin, bus, bundle, pg_pin and timing groups at any depth. A sample that ``lib/README.md`` lists and that is missing fails, as does a file that either parser cannot read. A missing ``build/`` folder leaves only its files unchecked. A separate test compares the same counts on each of the kit's six shipped sg13g2_stdcell corners. A written file that liberty-parser cannot read while OpenSTA's ``read_liberty`` reads it would stand as a listed miss with its reason. None of the committed samples and cuts needs one.
+
+``benchmarks/parse_speed.py`` times the two parsers on the same text in one process. It reads the file once, then parses the text with soleak's ``parse_text`` and liberty-parser's ``parse_liberty`` in turn, each parse after a garbage collection. It prints every time, the median of each parser, and the ratio of soleak's median to liberty-parser's beside the goal of at most 0.5, with the commit and both versions. The ratio is a figure, not a gate. The exit status is 0 whatever the ratio, and 1 when the file cannot be read or either parser fails on it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - argument
+     - default
+   * - ``FILE``
+     - the kit's ``sg13g2_stdcell_typ_1p20V_25C.lib``
+   * - ``--repeat N``, the parses of each parser
+     - 5
+
+``make benchmark`` runs it with the defaults, and ``.venv/bin/python benchmarks/parse_speed.py --repeat N FILE`` on another file. This manual gives no figure of it yet.
+
 Faults
 ------
 
