@@ -52,6 +52,15 @@ def stdcell_liberty(corner, name=KIT):
     return _existing(kit_root(name) / f"libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{corner}.lib")
 
 
+def liberty_files(library, name=KIT):
+    """Every Liberty file of one of the kit's libraries, such as sg13g2_io, sorted by name."""
+    folder = kit_root(name) / "libs.ref" / library / "lib"
+    files = sorted(folder.glob("*.lib"))
+    if not files:
+        raise KitError(f"no Liberty file in {folder}")
+    return files
+
+
 def models_dir(name=KIT):
     path = kit_root(name) / "libs.tech/ngspice/models"
     if not path.is_dir():

@@ -152,11 +152,25 @@ def test_repeated_siblings_take_positions(small):
     ("unterminated_string.lib", 4, 22, "unterminated string"),
     ("empty.lib", 1, 1, "empty input"),
     ("garbled_attribute.lib", 4, 10, "unexpected '1.5', expected '\\(' or ':'"),
+    ("bad_number.lib", 6, 7, "capacitance : 0.0O2 is not a number"),
+    ("top_level_cell.lib", 1, 1, "the input must hold one library group, found cell first"),
 ])
 def test_garbled_files_fail_with_place(name, line, column, reason):
     path = CASES / name
     with pytest.raises(LibertyError, match=f"^{re.escape(str(path))}:{line}:{column}: {reason}"):
         parse_file(path)
+
+
+def test_missing_semicolon_is_read():
+    # OpenSTA reads a simple attribute without its semicolon, and so does the kit's sg13g2_io_dummy
+    library = parse_text("library (a) {\n  area : 1\n  x : 2;\n}\n", "case")
+    assert [(s.name, s.text) for s in library.statements] == [("area", "1"), ("x", "2")]
+    assert format_library(library) == "library (a) {\n  area : 1;\n  x : 2;\n}\n"
+
+
+def test_bus_range_names_a_group():
+    library = parse_text("library (a) {\n  pin (A_ADDR[7:0]) {\n    direction : input;\n  }\n}\n", "case")
+    assert library.statements[0].names == ["A_ADDR[7:0]"]
 
 
 def test_missing_file_fails():
@@ -169,7 +183,13 @@ def test_liberty_error_is_a_soleak_error():
 
 
 @pytest.mark.parametrize("text, line, column, reason", [
-    ("library (a) {\n  area : 1\n  x : 2;\n}\n", 3, 3, "unexpected 'x', expected ';'"),
+    ("library (a) {\n  area : 1 2;\n}\n", 2, 12, "unexpected '2'"),
+    ("library (a) {\n  cell (x) {\n    area : 1.2.3;\n  }\n}\n", 3, 5, "area : 1.2.3 is not a number"),
+    ("library (a) {\n  t (x) {\n    values (\"1, 2\", \\\n      \"3, 4y\");\n  }\n}\n", 3, 5,
+     "values: '4y' is not a number"),
+    ("library (a) {\n  t (x) {\n    index_1 (\"1, , 2\");\n  }\n}\n", 3, 5, "index_1: 'an empty item' is not a number"),
+    ("library (a) {\n}\n}\n", 3, 1, "unexpected '}'"),
+    ("library (a) {\n  pin (A[7:0]) {\n    x : \"1\";\n  }\n  pin (B[7:]) {\n  }\n}\n", 5, 11, "unexpected ':'"),
     ("library (a) {\n  /* open\n}\n", 2, 3, "unterminated comment"),
     ("library (a) {\n}\nlibrary (b) {\n}\n", 3, 1, "a statement follows the library group"),
     ("cell (a) {\n}\n", 1, 1, "the input must hold one library group"),

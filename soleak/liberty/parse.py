@@ -1,12 +1,20 @@
-"""Reading Liberty text into the model."""
+"""Reading Liberty text into the model.
+
+The reader takes one statement a regular-expression match, with patterns built from the
+grammar's terminals, and keeps the open groups on a stack. The grammar's LALR parser runs
+only where the reader stops, to place the error; reference() runs it on a whole text.
+"""
 
 import functools
+import re
 from pathlib import Path
 
 from lark import Lark, Transformer
 from lark.exceptions import UnexpectedCharacters, UnexpectedEOF, UnexpectedInput, UnexpectedToken
 
-from soleak.liberty.model import Attribute, ComplexAttribute, Define, Group, LibertyError, ROOT
+from soleak.liberty.model import (
+    NUMBER, Attribute, ComplexAttribute, Define, Group, LibertyError, ROOT, unquote,
+)
 
 GRAMMAR = Path(__file__).with_name("liberty.lark")
 SYMBOLS = {
@@ -19,9 +27,26 @@ SYMBOLS = {
     "COMMA": "','",
     "NAME": "a name",
     "STRING": "a quoted string",
+    "BUS": "a bus range",
     "WORD": "a value",
     "$END": "the end of the input",
 }
+# simple attributes whose Liberty type is a number
+NUMERIC = frozenset((
+    "area", "capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance", "min_capacitance",
+    "max_transition", "min_transition", "max_fanout", "fanout_load", "cell_leakage_power", "value",
+    "nom_process", "nom_temperature", "nom_voltage", "process", "temperature", "voltage",
+    "slew_derate_from_library", "input_threshold_pct_rise", "input_threshold_pct_fall",
+    "output_threshold_pct_rise", "output_threshold_pct_fall", "slew_lower_threshold_pct_rise",
+    "slew_lower_threshold_pct_fall", "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
+    "default_cell_leakage_power", "default_leakage_power_density", "default_fanout_load",
+    "default_max_transition", "default_max_fanout", "default_input_pin_cap", "default_output_pin_cap",
+    "default_inout_pin_cap", "default_wire_load_area", "default_wire_load_capacitance",
+    "default_wire_load_resistance", "resistance", "slope", "drive_strength",
+))
+# complex attributes whose every item is a number
+NUMBER_LISTS = frozenset(("index_1", "index_2", "index_3", "values"))
+NUMBER_LIST = re.compile(rf"\s*{NUMBER.pattern}(?:\s*,\s*{NUMBER.pattern})*\s*")
 
 
 class _Builder(Transformer):
@@ -29,6 +54,8 @@ class _Builder(Transformer):
 
     def start(self, children):
         return children
+
+    body = start
 
     def values(self, children):
         return children
@@ -38,15 +65,43 @@ class _Builder(Transformer):
         return Group(str(name), [str(v) for v in values or ()], statements, name.line, name.column)
 
     def simple(self, children):
-        name, value = children
-        return Attribute(str(name), str(value), None, name.line, name.column)
+        name, value = children[:2]
+        return _simple(str(name), str(value), name.line, name.column)
 
     def complex(self, children):
         name, values = children
-        texts = [str(v) for v in values or ()]
-        if name == "define":
-            return Define(texts, name.line, name.column)
-        return ComplexAttribute(str(name), texts, None, name.line, name.column)
+        return _complex(str(name), [str(v) for v in values or ()], name.line, name.column)
+
+
+def _simple(name, text, line, column):
+    if name in NUMERIC and not NUMBER.fullmatch(unquote(text)):
+        raise _Misread(line, column, f"{name} : {text} is not a number")
+    return Attribute(name, text, None, line, column)
+
+
+def _complex(name, texts, line, column):
+    if name == "define":
+        return Define(texts, line, column)
+    if name in NUMBER_LISTS:
+        for text in texts:
+            items = unquote(text)
+            if NUMBER_LIST.fullmatch(items):
+                continue
+            for item in items.split(","):
+                if not NUMBER.fullmatch(item.strip()):
+                    shown = item.strip() or "an empty item"
+                    raise _Misread(line, column, f"{name}: {shown!r} is not a number")
+    return ComplexAttribute(name, texts, None, line, column)
+
+
+class _Misread(Exception):
+    """A value that the grammar reads and the model refuses, at its place."""
+
+    def __init__(self, line, column, message):
+        super().__init__(message)
+        self.line = line
+        self.column = column
+        self.message = message
 
 
 @functools.cache
@@ -54,7 +109,26 @@ def _parser():
     if not GRAMMAR.is_file():
         raise LibertyError(f"Liberty grammar missing: {GRAMMAR}")
     return Lark(GRAMMAR.read_text(), parser="lalr", lexer="contextual", transformer=_Builder(),
-                maybe_placeholders=True)
+                maybe_placeholders=True, start=["start", "body"])
+
+
+@functools.cache
+def _patterns():
+    """The statement pattern and the value pattern, from the grammar's terminals."""
+    parser = _parser()
+
+    def terminal(name):
+        return parser.get_terminal(name).pattern.to_regexp()
+
+    gap = f"(?:{terminal('SPACE')}|{terminal('CONTINUATION')}|{terminal('COMMENT')})*+"
+    value = f"(?>{terminal('STRING')}|{terminal('BUS')}|{terminal('WORD')})"
+    simple_value = f"(?>{terminal('STRING')}|{terminal('WORD')})"
+    values = f"{value}(?:{gap},{gap}{value})*+"
+    # groups: 1 name, 2 values, 3 '{' or ';', 4 simple value, 5 '}', 6 the end
+    statement = (f"{gap}(?:({terminal('NAME')}){gap}"
+                 f"(?:\\({gap}({values})?{gap}\\){gap}([{{;])|:{gap}({simple_value})(?:{gap};)?)"
+                 f"|(\\}})|(\\Z))")
+    return re.compile(statement), re.compile(f"{gap}({value}){gap}(?:,|\\Z)"), re.compile(gap)
 
 
 def parse_file(path):
@@ -71,10 +145,21 @@ def parse_file(path):
 
 def parse_text(text, source="<text>"):
     """The library group of Liberty TEXT; SOURCE names it in error messages."""
+    return _library(_read(text, source), text, source)
+
+
+def reference(text, source="<text>"):
+    """The library group of TEXT read by the grammar's LALR parser alone; slow, for tests."""
     try:
-        statements = _parser().parse(text)
+        statements = _parser().parse(text, start="start")
     except UnexpectedInput as error:
         raise LibertyError(_message(error, text, source)) from None
+    except _Misread as error:
+        raise LibertyError(f"{source}:{error.line}:{error.column}: {error.message}") from None
+    return _library(statements, text, source)
+
+
+def _library(statements, text, source):
     if not statements:
         line, column = _end(text)
         raise LibertyError(f"{source}:{line}:{column}: empty input, no library group")
@@ -89,6 +174,98 @@ def parse_text(text, source="<text>"):
     return first
 
 
+def _read(text, source):
+    """The top-level statements of TEXT."""
+    statement, value, gap = _patterns()
+    match = statement.match
+    split = value.findall
+    top = []
+    current = top
+    open_groups = []
+    position = 0
+    line = 1
+    counted = 0
+    try:
+        while True:
+            found = match(text, position)
+            if found is None:
+                start = gap.match(text, position).end()
+                raise LibertyError(_diagnose(text, source, start, bool(open_groups)))
+            name, values, end, simple, close, finished = found.groups()
+            if finished is not None:
+                break
+            start = found.start(1 if name is not None else 5)
+            line += text.count("\n", counted, start)
+            counted = start
+            column = start - text.rfind("\n", 0, start)
+            if name is None:
+                if not open_groups:
+                    raise LibertyError(_diagnose(text, source, start, False))
+                current = open_groups.pop()
+            elif simple is not None:
+                current.append(_simple(name, simple, line, column))
+            else:
+                texts = split(values) if values is not None else []
+                if end == "{":
+                    group = Group(name, texts, (), line, column)
+                    current.append(group)
+                    open_groups.append(current)
+                    current = group.statements
+                else:
+                    current.append(_complex(name, texts, line, column))
+            position = found.end()
+    except _Misread as error:
+        raise LibertyError(f"{source}:{error.line}:{error.column}: {error.message}") from None
+    if open_groups:
+        line, column = _end(text)
+        message = f"{source}:{line}:{column}: unexpected end of input, expected {_expected(['RBRACE', 'NAME'])}"
+        hint = _unclosed(text)
+        raise LibertyError(f"{message}; {hint}" if hint else message)
+    return top
+
+
+def _diagnose(text, source, start, inside):
+    """The grammar parser's message for the statement at START, where the reader stopped.
+
+    INSIDE says whether the statement lies in a group. The parser then reads a group body,
+    which ends at the brace that closes the group.
+    """
+    base_line = text.count("\n", 0, start) + 1
+    base_column = start - text.rfind("\n", 0, start)
+    fragment = text[start:]
+    try:
+        _parser().parse(fragment, start="body" if inside else "start")
+    except UnexpectedInput as error:
+        if _at_end(error):
+            return _message(error, text, source)
+        if not _closes_body(error):
+            if inside and isinstance(error, UnexpectedToken) and "NAME" in error.expected:
+                # where a statement may start, the enclosing group may close
+                error.expected = (set(error.expected) - {"$END"}) | {"RBRACE"}
+            line, column, reason = _reason(error, fragment)
+            line, column = _shift(line, column, base_line, base_column)
+            return f"{source}:{line}:{column}: {reason}"
+    except _Misread as error:
+        line, column = _shift(error.line, error.column, base_line, base_column)
+        return f"{source}:{line}:{column}: {error.message}"
+    # the grammar reads what the reader refused
+    return f"{source}:{base_line}:{base_column}: cannot read the statement here"
+
+
+def _at_end(error):
+    return isinstance(error, UnexpectedEOF) or (isinstance(error, UnexpectedToken) and error.token.type == "$END")
+
+
+def _closes_body(error):
+    return isinstance(error, UnexpectedToken) and error.token.type == "RBRACE" and "$END" in error.expected
+
+
+def _shift(line, column, base_line, base_column):
+    if line == 1:
+        return base_line, base_column + column - 1
+    return base_line + line - 1, column
+
+
 def _end(text):
     lines = text.split("\n")
     return len(lines), len(lines[-1]) + 1
@@ -100,23 +277,26 @@ def _expected(names):
 
 
 def _message(error, text, source):
+    line, column, reason = _reason(error, text)
+    return f"{source}:{line}:{column}: {reason}"
+
+
+def _reason(error, text):
+    """Line, column and reason of a parse ERROR in TEXT."""
     if isinstance(error, UnexpectedCharacters):
-        where = f"{source}:{error.line}:{error.column}"
         char = text[error.pos_in_stream] if error.pos_in_stream < len(text) else ""
         if char == '"':
-            return f"{where}: unterminated string"
+            return error.line, error.column, "unterminated string"
         if text.startswith("/*", error.pos_in_stream):
-            return f"{where}: unterminated comment"
-        return f"{where}: unexpected character {char!r}"
+            return error.line, error.column, "unterminated comment"
+        return error.line, error.column, f"unexpected character {char!r}"
     if isinstance(error, UnexpectedToken) and error.token.type != "$END":
         token = error.token
-        return f"{source}:{token.line}:{token.column}: unexpected {str(token)!r}, expected {_expected(error.expected)}"
-    if isinstance(error, (UnexpectedToken, UnexpectedEOF)):
-        line, column = _end(text)
-        message = f"{source}:{line}:{column}: unexpected end of input, expected {_expected(error.expected)}"
-        hint = _unclosed(text)
-        return f"{message}; {hint}" if hint else message
-    return f"{source}: {error}"
+        return token.line, token.column, f"unexpected {str(token)!r}, expected {_expected(error.expected)}"
+    line, column = _end(text)
+    reason = f"unexpected end of input, expected {_expected(getattr(error, 'expected', ()))}"
+    hint = _unclosed(text)
+    return line, column, f"{reason}; {hint}" if hint else reason
 
 
 def _unclosed(text):

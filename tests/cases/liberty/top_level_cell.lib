@@ -1,0 +1,3 @@
+cell (one) {
+  area : 1.5;
+}

@@ -1,0 +1,95 @@
+import random
+import re
+
+import pytest
+
+from soleak import kit
+from soleak.liberty import LibertyError, differences, format_library, parse_text
+from soleak.liberty.parse import reference
+from test_liberty_kit import CASES, bare
+
+CORNERS = sorted(kit.SHIPPED_CORNERS)
+MUTANTS_A_CORNER = 40
+SMALL_MUTANTS = 150
+SEED = 20261220
+SYNTAX = '{}();:,"\\/*'
+ALPHABET = SYNTAX + "\n x1.-"
+PLACE = re.compile(r"^mutant:(\d+):(\d+): \S")
+
+
+def mutate(text, draw):
+    """TEXT with one random change; half of the changes fall on a syntax character."""
+    position = draw.randrange(len(text))
+    if draw.random() < 0.5:
+        found = [text.find(char, position) for char in SYNTAX]
+        found = [p for p in found if p >= 0]
+        if found:
+            position = min(found)
+    kind = draw.choice(("delete", "insert", "replace", "swap", "delete line", "repeat line", "truncate"))
+    start = text.rfind("\n", 0, position) + 1
+    end = text.find("\n", position)
+    end = len(text) if end < 0 else end + 1
+    if kind == "delete":
+        return text[:position] + text[position + 1:]
+    if kind == "insert":
+        return text[:position] + draw.choice(ALPHABET) + text[position:]
+    if kind == "replace":
+        return text[:position] + draw.choice(ALPHABET) + text[position + 1:]
+    if kind == "swap":
+        return text[:position] + text[position + 1:position + 2] + text[position] + text[position + 2:]
+    if kind == "delete line":
+        return text[:start] + text[end:]
+    if kind == "repeat line":
+        return text[:end] + text[start:end] + text[end:]
+    return text[:position]
+
+
+def outcome(mutant):
+    """'read' or 'refused'; anything else raised fails the test."""
+    try:
+        library = parse_text(mutant, "mutant")
+    except LibertyError as error:
+        place = PLACE.match(str(error))
+        assert place, str(error)
+        line, column = int(place[1]), int(place[2])
+        assert 1 <= line <= mutant.count("\n") + 1 and column >= 1, str(error)
+        return "refused"
+    # nothing dropped: the printed library holds every statement of the mutant
+    assert bare(format_library(library)).replace(";", "") == bare(mutant).replace(";", "")
+    return "read"
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_mutants_of_a_shipped_corner_read_or_refuse_cleanly(corner):
+    text = kit.stdcell_liberty(corner).read_text()
+    draw = random.Random(f"{SEED}:{corner}")
+    results = [outcome(mutate(text, draw)) for _ in range(MUTANTS_A_CORNER)]
+    # a draw that changes nothing would not test the reader
+    assert results.count("refused") >= MUTANTS_A_CORNER // 4
+
+
+@pytest.mark.parametrize("name", ["small.lib", "sg13g2_io_dummy.lib"])
+def test_reader_and_grammar_agree_on_mutants(name):
+    # the lists of what was expected may differ, since the grammar's parser reads on from
+    # where the reader stopped and not from the start of the text
+    path = CASES / name if name == "small.lib" else kit.liberty_files("sg13g2_io")[0]
+    assert path.name == name
+    text = path.read_text()
+    draw = random.Random(f"{SEED}:{name}")
+    disagreements = []
+    for _ in range(SMALL_MUTANTS):
+        mutant = mutate(text, draw)
+        try:
+            fast = parse_text(mutant, "mutant")
+        except LibertyError as error:
+            fast = str(error).split(", expected")[0]
+        try:
+            slow = reference(mutant, "mutant")
+        except LibertyError as error:
+            slow = str(error).split(", expected")[0]
+        if isinstance(fast, str) or isinstance(slow, str):
+            if fast != slow:
+                disagreements.append((mutant, fast, slow))
+        elif differences(fast, slow):
+            disagreements.append((mutant, "tree", differences(fast, slow)[0]))
+    assert disagreements == []
