@@ -20,6 +20,7 @@ from soleak.liberty.header import Header
 from soleak.liberty.operations import subset
 from soleak.liberty.parse import parse_file
 from soleak.liberty.write import write_library
+from soleak.reports import kit_findings
 from soleak.scale import LIGHT_COLUMNS, RATIO_EDGE, middle_load, middle_position, single_ratio, table_ratio, two_part
 from soleak.spice import netlist
 from soleak.spice.runner import Runner
@@ -81,10 +82,17 @@ def make_netlist(cell):
     return netlist.write(cell, BUILD / "netlists")
 
 
+def kit_findings_path():
+    return BUILD / "reports" / "kit_findings.txt"
+
+
 def make_skeleton(cell):
-    """The kit's anchor-corner library cut down to CELL: the structure every step reads."""
+    """The kit's anchor-corner library cut down to CELL: the structure every step reads.
+    The kit findings are written first, and an anchor library that follows no leakage
+    convention stops the build."""
     anchor = anchor_corner()
     library = parse_file(kit.stdcell_liberty(anchor.name))
+    kit_findings.write(kit_findings_path(), anchor.name, library)
     result, edits = subset(library, [cell])
     path = skeleton_path(cell)
     path.parent.mkdir(parents=True, exist_ok=True)

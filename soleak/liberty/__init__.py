@@ -1,7 +1,8 @@
-"""Liberty: parse, model, write, expressions, header facts, tables and operations."""
+"""Liberty: parse, model, write, expressions, header facts, the leakage convention, tables and operations."""
 
 from soleak.liberty.expressions import ExpressionError, clear_preset_value, parse_expression
 from soleak.liberty.header import Header, OperatingConditions, Template
+from soleak.liberty.leakage import LeakageConvention, NoConvention, leakage_convention
 from soleak.liberty.model import (
     Attribute, ComplexAttribute, Define, Difference, Edit, Group, LibertyError, differences,
     number_text, round5,
