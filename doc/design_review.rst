@@ -40,8 +40,8 @@ This is the project's table of failing cases found in the plan, with the fix eac
    * - R6
      - The leakage convention rule stops every build on the eight cells without states and on printed rounding.
      - medium
-     - Only cells with two or more states take part, at 1e-5 relative.
-     - not built yet (``unbuilt:review:R6``)
+     - Only cells with two or more states take part, at 1e-5 relative. The cells without states, and those with states and no cell_leakage_power, are kit findings. The skeleton step stops only when no convention fits every compared cell of the anchor.
+     - tests/test_leakage_convention.py covers a mean, a max and an equal-state library, cells just inside and just past 1e-5 above and below, states in both orders, a cell that fits neither, cells of both conventions, the findings, garbled and missing values with their place, the skeleton step's report and stop, and all six shipped corners (the mean, 76 cells compared, 8 findings each). ``soleak skeleton`` writes ``build/reports/kit_findings.txt``.
    * - R7
      - Pending rows under sign-off's keys for removed constraint and internal_power groups have no failing item.
      - medium

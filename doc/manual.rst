@@ -23,8 +23,8 @@ The build runs these steps for each cell. Each reads and writes files under ``bu
      - ``build/netlists/CELL.sp``
    * - skeleton
      - ``soleak skeleton CELL``
-     - the kit's anchor Liberty
-     - ``build/skeleton/CELL.lib``
+     - the kit's Liberty of the six shipped corners
+     - ``build/skeleton/CELL.lib``, ``build/reports/kit_findings.txt``
    * - devices
      - ``soleak devices CORNER CELL``
      - netlist, skeleton
@@ -87,6 +87,54 @@ A corner is a TOML file in ``corners/`` with ``name``, ``role`` (anchor, validat
      - tt
      - 0.90
      - 25
+
+Kit findings
+------------
+
+The skeleton step reads the kit's Liberty of the six shipped corners and writes what it finds to ``build/reports/kit_findings.txt``. Its one finding so far is the leakage convention, the rule by which the kit's cell_leakage_power follows from the cell's leakage_power values. For every cell with two or more leakage_power groups, cell_leakage_power is compared with the mean and with the maximum of the values, within 1e-5 relative. The kit prints six significant digits, so a printed mean may differ from the printed cell_leakage_power by up to 5e-6 relative. A corner's convention is the one that every compared cell follows, and where both fit every cell the report says so. A cell with cell_leakage_power and fewer than two leakage_power groups takes no part and is listed as a finding, as is a cell with leakage_power groups and no cell_leakage_power.
+
+The build follows the convention of the anchor corner. Where none fits every compared cell of the anchor, or no cell can be compared, the skeleton step stops and names the first cell that fits neither, with its cell_leakage_power, mean and maximum and the tolerance. A shipped corner other than the anchor that follows no convention stands in the report with the same message. A kit library that cannot be read, or a leakage value that is not a number, stops the step with its file, line and column, and no report is left.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - convention
+     - cells compared
+     - farthest from the mean
+     - findings
+   * - typ_1p20V_25C
+     - mean
+     - 76
+     - sg13g2_buf_1, -4.53e-6 (110.317 against 110.3175)
+     - 8
+   * - typ_1p50V_25C
+     - mean
+     - 76
+     - sg13g2_slgcp_1, +4.17e-6
+     - 8
+   * - fast_1p32V_m40C
+     - mean
+     - 76
+     - sg13g2_dlhr_1, +4.36e-6
+     - 8
+   * - fast_1p65V_m40C
+     - mean
+     - 76
+     - sg13g2_nor2b_1, +4.05e-6
+     - 8
+   * - slow_1p08V_125C
+     - mean
+     - 76
+     - sg13g2_and4_2, -3.55e-6
+     - 8
+   * - slow_1p35V_125C
+     - mean
+     - 76
+     - sg13g2_einvn_2, -4.35e-6
+     - 8
+
+The eight findings are the same cells at every corner, sg13g2_decap_4, sg13g2_decap_8, sg13g2_fill_1, sg13g2_fill_2, sg13g2_fill_4, sg13g2_fill_8, sg13g2_tiehi and sg13g2_tielo, each with a cell_leakage_power and no leakage_power group. No cell has leakage_power groups without a cell_leakage_power. These figures come from ``soleak skeleton sg13g2_dfrbp_2`` on commit of this change, and tests/test_leakage_convention.py holds them for every corner. The step took 10.8 s there, about 9 s of it reading the five other corners. No leakage is written yet, so nothing else reads the convention.
 
 Characterisation at the anchor
 ------------------------------
@@ -194,4 +242,4 @@ Not built yet
 
 These parts of the design stand on ``signoff/pending`` under the project's own ``unbuilt:`` keys: the other five cells of the CI set, the validation corners typ_1p50V_25C and slow_1p08V_125C, leakage, constraints, internal power, the timed path and its formats, the device report of every flavour, the solver check at the smallest and largest loads, and the three leakage faults.
 
-Leakage, when built, follows one more rule (design review P1 and H4). In the session and in each direct run the node voltages reached by the sequence are taken as nodesets for a DC operating point, the run confirms that the state held, and leakage is read at that operating point. The transient only reaches and confirms the state. A transient window of tens of nanoseconds is not a settled state: on sg13g2_dfrbp_2 at typ_1p20V_25C the state !CLK&!D&RESET_B with IQ low drew 805 pW averaged from 25 to 36 ns and 563 pW from 15 to 20 us (``ngspice -b tests/cases/probes/leakage_settling.sp`` on commit 84d7d8e). The deck asks for 25 to 35 ns, and ngspice ends that average at 35.86 ns, its first time point past 35 ns.
+Leakage, when built, writes cell_leakage_power by the anchor's convention that the skeleton step reads, and follows one more rule (design review P1 and H4). In the session and in each direct run the node voltages reached by the sequence are taken as nodesets for a DC operating point, the run confirms that the state held, and leakage is read at that operating point. The transient only reaches and confirms the state. A transient window of tens of nanoseconds is not a settled state: on sg13g2_dfrbp_2 at typ_1p20V_25C the state !CLK&!D&RESET_B with IQ low drew 805 pW averaged from 25 to 36 ns and 563 pW from 15 to 20 us (``ngspice -b tests/cases/probes/leakage_settling.sp`` on commit 84d7d8e). The deck asks for 25 to 35 ns, and ngspice ends that average at 35.86 ns, its first time point past 35 ns.
