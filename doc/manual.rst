@@ -88,6 +88,64 @@ A corner is a TOML file in ``corners/`` with ``name``, ``role`` (anchor, validat
      - 0.90
      - 25
 
+Liberty
+-------
+
+The Liberty package, ``soleak/liberty/``, reads, edits and writes any sg13g2 Liberty file of the kit: the six sg13g2_stdcell corners, sg13g2_io and sg13g2_sram. A library is a tree of groups (type, names and ordered statements), simple attributes, complex attributes and define statements. Each value keeps its source text, and a number is read from the text where it is used. A number that soleak computes is rounded to five significant digits as it enters the model, so the model holds exactly what is printed.
+
+The grammar, ``soleak/liberty/liberty.lark``, is lark's LALR form of Liberty: groups, simple and complex attributes, define statements, comments, quoted strings with line continuations, and bus ranges such as ``A_ADDR[7:0]`` as group names. statetable tables and test_cell groups need no rule of their own. The semicolon that ends a simple attribute may be left out, as OpenSTA allows. The kit's sg13g2_io_dummy and every sg13g2_sram file leave some out, and the writer puts them back.
+
+The reader does not run the LALR parser over a whole file. It takes one statement a regular-expression match, with patterns composed from the grammar's terminals, and keeps the open groups on a stack. Where no statement matches, the grammar's parser reads on from that statement to place the error, so a refusal carries the grammar's own message. ``soleak.liberty.parse.reference`` reads a text with the LALR parser alone, and the tests compare the two. Where Liberty wants a number, the reader requires one: in the simple attributes of Liberty's float type that the kit uses (``NUMERIC`` in ``parse.py``, among them area, capacitance, the thresholds and nom_voltage) and in every item of index_1, index_2, index_3 and values. Elsewhere a value such as ``revision : 1.0.0`` or the wire load name ``0_1k`` stays text.
+
+A refusal names the file, line and column.
+
+.. list-table::
+   :header-rows: 1
+
+   * - input
+     - place
+     - message
+   * - a group that is not closed
+     - the end of the input
+     - ``unexpected end of input``, with the group that is not closed or that is closed at another indentation
+   * - an unterminated string
+     - the opening quote
+     - ``unterminated string``
+   * - a number that is not one
+     - the attribute
+     - ``capacitance : 0.0O2 is not a number``
+   * - a top-level group other than library
+     - the group
+     - ``the input must hold one library group, found cell first``
+   * - an empty file, or comments only
+     - the end of the input
+     - ``empty input, no library group``
+   * - any other statement the grammar refuses
+     - the token
+     - ``unexpected 'TOKEN', expected ...``
+
+Boolean expressions of function, when, next_state, clear, preset, enable, data_in, state_function, clocked_on and three_state parse into a small tree that can be evaluated on an assignment and printed. ! and the postfix ' are not, ^ is xor, & and * are and, | and + are or, in that order of binding. The kit's mixed forms, such as ``!CLK&!D&RESET_B&!Q*Q_N``, read as written. Two operands side by side, Liberty's space for and, are refused, since no expression of the kit uses it. The kit's sdf_cond strings are SDF's syntax and stay text.
+
+The writer prints two spaces an indent level and one table row a line. It writes to a temporary file, reads that file again and compares it with the model. Given the source the model was made from, it also requires every difference between the two to lie under the path of an edit that the operation declared. On any other difference nothing is written, an existing file is left as it was, and the message names the first difference by cell, group path and attribute.
+
+.. list-table::
+   :header-rows: 1
+
+   * - test
+     - what it shows
+   * - ``tests/test_liberty_kit.py``
+     - Every Liberty file of the kit (6 sg13g2_stdcell, 7 sg13g2_io and 84 sg13g2_sram) reads, and written and read again gives the same tree. The written text equals the input apart from whitespace and comments, and for sg13g2_io and sg13g2_sram apart from the semicolons put back. The reader and the LALR parser give the same tree for the six corners, the seven sg13g2_io files and three sg13g2_sram files. Every distinct expression of those attributes in the sg13g2_stdcell, sg13g2_io and typical sg13g2_sram files prints and reads back to the same tree and evaluates the same on every assignment.
+   * - ``tests/test_liberty_mutants.py``
+     - 240 mutants of the shipped corners, 40 a corner from a fixed seed, each with one change (a character deleted, inserted, replaced or swapped, a line deleted or repeated, or the text cut), half of them on a syntax character. Each is read whole or refused with a place inside the text; one that reads prints back to the mutant apart from layout and semicolons. 150 mutants each of ``tests/cases/liberty/small.lib`` and the kit's sg13g2_io_dummy are read to the same tree by both readers, or refused by both at the same place with the same reason. The lists of expected tokens may differ, since the grammar's parser starts where the reader stopped.
+   * - ``tests/test_liberty_parse.py``
+     - The refusals of the table above, on files in ``tests/cases/liberty/`` and on short texts.
+   * - ``tests/test_peer.py``
+     - liberty-parser reads every file soleak writes and agrees on the counts, described below.
+
+liberty-parser, version 0.0.29 in the test extra of ``pyproject.toml``, serves as a peer in the tests and the benchmark only. soleak itself never imports it. ``tests/test_peer.py`` has both parsers read every Liberty file that soleak writes. These are the committed samples in ``lib/``, the writer's cut of each of the six cells of the CI set from the kit's typ_1p20V_25C library, and the libraries under ``build/lib/`` where a build has left them. In each file both must find the same cells in the same order, and in each cell the same numbers of pin, bus, bundle, pg_pin and timing groups at any depth. A sample that ``lib/README.md`` lists and that is missing fails, as does a file that either parser cannot read. A missing ``build/`` folder leaves only its files unchecked. A separate test compares the same counts on each of the kit's six shipped sg13g2_stdcell corners. A written file that liberty-parser cannot read while OpenSTA's ``read_liberty`` reads it would stand as a listed miss with its reason. None of the committed samples and cuts needs one.
+
+``benchmarks/parse_speed.py`` times the two parsers on the same text in one process. It reads the file once, then parses the text with soleak's ``parse_text`` and liberty-parser's ``parse_liberty`` in turn, each parse after a garbage collection. It prints every time, the median of each parser, and the ratio of soleak's median to liberty-parser's beside the goal of at most 0.5, with the commit and both versions. The ratio is a figure, not a gate. The exit status is 0 whatever the ratio, and 1 when the file cannot be read or either parser fails on it. ``make benchmark`` runs it on the kit's typical corner with 5 parses of each, and ``.venv/bin/python benchmarks/parse_speed.py --repeat N FILE`` on another file. BENCHMARK_FIGURE
+
 Kit findings
 ------------
 
@@ -218,27 +276,6 @@ A cell that is left out stands on ``signoff/pending`` under sign-off's key ``NAM
 The write step starts from the skeleton and refuses any difference from it that no edit declares. The library is named soleak_sg13g2_stdcell_CORNER, and its default operating conditions, nom_voltage and nom_temperature take the corner's name, supply and temperature. The kit's default_cell_leakage_power and default_leakage_power_density are removed, so that no cell carries a leakage figure while leakage is not written, and the comment says that no constraint, internal power or leakage is written, so that STA checks no setup or hold on these cells. The written revision names soleak's version and the kit revision read from the skeleton, as in ``soleak 0.1.0 from sg13g2_stdcell 0.1.4``. The written date is the date of soleak's version, ``__date__`` beside ``__version__`` in ``soleak/__init__.py``, so that a rebuild of the same source writes the same header. The comment names the kit's date and revision, and a kit library without them stops the write. A table whose grid differs in size from its template's takes a template named for its size, such as ``TIMING_DELAY_7x9`` for 7 slews by 9 loads, with the kit template's variables and the grid of the first such table as its indices. Every table carries its own indices. ``soleak merge`` adds a template that only some cell libraries hold, and where the inputs give one template different indices it keeps the first input's only if every table that uses it carries its own.
 
 The build counts its transients and instance-microseconds, reused folders included, and ``soleak check`` compares the sums with ``budget.toml``. A transient's cost follows its instance-microseconds. Three anchor row decks of sg13g2_dfrbp_2 (CLK.0.row0, CLK.0.row12 and RESET_B.1.row6 of ``soleak anchor sg13g2_dfrbp_2`` on commit 86c4e69), each run alone with ``ngspice -b deck.sp``, took 57 to 66 s of one core an instance-microsecond. Sign-off's fault entry pull_down_doubled characterises the anchor of sg13g2_dfrbp_2 once more in its copy of the project, which CI's wall time includes. There is no reduced CI set: a cell that CI cannot build and sign off within 60 minutes is left out of the release and stands on ``signoff/pending`` by name.
-
-Liberty parser peer
--------------------
-
-soleak reads Liberty with its own parser, ``soleak/liberty/parse.py`` on the grammar ``liberty.lark``. The PyPI package liberty-parser, version 0.0.29 in the test extra of ``pyproject.toml``, serves as a peer in the tests and the benchmark only. soleak itself never imports it.
-
-``tests/test_peer.py`` has both parsers read every Liberty file that soleak writes. These are the committed samples in ``lib/``, the writer's cut of each of the six cells of the CI set from the kit's typ_1p20V_25C library, and the libraries under ``build/lib/`` where a build has left them. In each file both must find the same cells in the same order, and in each cell the same numbers of pin, bus, bundle, pg_pin and timing groups at any depth. A sample that ``lib/README.md`` lists and that is missing fails, as does a file that either parser cannot read. A missing ``build/`` folder leaves only its files unchecked. A separate test compares the same counts on each of the kit's six shipped sg13g2_stdcell corners. A written file that liberty-parser cannot read while OpenSTA's ``read_liberty`` reads it would stand as a listed miss with its reason. None of the committed samples and cuts needs one.
-
-``benchmarks/parse_speed.py`` times the two parsers on the same text in one process. It reads the file once, then parses the text with soleak's ``parse_text`` and liberty-parser's ``parse_liberty`` in turn, each parse after a garbage collection. It prints every time, the median of each parser, and the ratio of soleak's median to liberty-parser's beside the goal of at most 0.5, with the commit and both versions. The ratio is a figure, not a gate. The exit status is 0 whatever the ratio, and 1 when the file cannot be read or either parser fails on it.
-
-.. list-table::
-   :header-rows: 1
-
-   * - argument
-     - default
-   * - ``FILE``
-     - the kit's ``sg13g2_stdcell_typ_1p20V_25C.lib``
-   * - ``--repeat N``, the parses of each parser
-     - 5
-
-``make benchmark`` runs it with the defaults, and ``.venv/bin/python benchmarks/parse_speed.py --repeat N FILE`` on another file. This manual gives no figure of it yet.
 
 Faults
 ------

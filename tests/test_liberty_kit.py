@@ -32,6 +32,7 @@ FILES = kit_files()
 
 def test_every_kit_library_is_found():
     assert len(FILES) == 6 + 7 + 84
+    assert ["sg13g2_io" in path.name for path in FILES[:14]] == [False] * 6 + [True] * 7 + [False]
     assert len({path.name for path in FILES}) == len(FILES)
 
 
@@ -58,7 +59,7 @@ def test_io_and_sram_round_trip(path):
     assert library.cells()
 
 
-@pytest.mark.parametrize("path", FILES[:7] + [p for p in FILES if "typ_1p20V" in p.name and "RM_" in p.name][:3],
+@pytest.mark.parametrize("path", FILES[:13] + [p for p in FILES if "typ_1p20V" in p.name and "RM_" in p.name][:3],
                          ids=lambda p: p.name)
 def test_reader_agrees_with_the_grammar(path):
     text = path.read_text()
