@@ -45,7 +45,7 @@ build/anchor/%.json: build/devices/$(ANCHOR)/%.json
 
 define TARGET
 build/scaled/$(1)/$(2).json: build/anchor/$(2).json build/devices/$(1)/$(2).json
-	$(SOLEAK) scale $(1) $(2) $(JOBS_FLAG)
+	$(SOLEAK) rescale $(1) $(2) $(JOBS_FLAG)
 build/samples/$(1)/$(2).json: build/scaled/$(1)/$(2).json
 	$(SOLEAK) sample $(1) $(2) $(JOBS_FLAG)
 endef
@@ -62,8 +62,12 @@ build/lib/$(1)/$(2).done: build/samples/$(1)/$(2).json
 endef
 $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(eval $(call WRITE,$(corner),$(cell)))))
 
+# the cell libraries in byte order of their names, or the corner's header alone when every
+# cell is left out
 build/lib/%.lib: $(foreach cell,$(CELLS),build/lib/%/$(cell).done)
-	$(SOLEAK) merge $*
+	shopt -s nullglob; export LC_ALL=C; inputs=(build/lib/$*/*.lib); \
+	if [ $${#inputs[@]} -gt 0 ]; then $(SOLEAK) merge -o $@ "$${inputs[@]}"; \
+	else $(SOLEAK) merge -o $@ --header $*; fi
 
 build/reports/scale.%.txt: $(foreach cell,$(CELLS),build/samples/%/$(cell).json)
 	$(SOLEAK) report $* $(CELLS)

@@ -25,7 +25,7 @@ def build_parser():
     command = commands.add_parser("anchor", help="characterise CELL at the anchor corner")
     command.add_argument("cell")
     _jobs(command)
-    command = commands.add_parser("scale", help="scale CELL's anchor tables to CORNER")
+    command = commands.add_parser("rescale", help="rescale CELL's anchor tables to CORNER")
     command.add_argument("corner")
     command.add_argument("cell")
     _jobs(command)
@@ -36,9 +36,6 @@ def build_parser():
     command = commands.add_parser("write", help="write build/lib/CORNER/CELL.lib, or leave the cell out")
     command.add_argument("corner")
     command.add_argument("cell")
-    command = commands.add_parser("merge", help="join build/lib/CORNER/*.lib into one library")
-    command.add_argument("corner")
-    command.add_argument("-o", "--output", default=None)
     command = commands.add_parser("report", help="the scale report of a target CORNER")
     command.add_argument("corner")
     command.add_argument("cells", nargs="+")
@@ -49,13 +46,59 @@ def build_parser():
     command.add_argument("--corners", nargs="+", required=True)
     command.add_argument("--cells", nargs="+", required=True)
     command.add_argument("--pending", default="signoff/pending")
+    _edits(commands)
     return parser
 
 
+def _output(command):
+    command.add_argument("-o", "--output", required=True, help="the Liberty file to write")
+
+
+def _edits(commands):
+    """The Liberty edit commands."""
+    command = commands.add_parser("subset", help="keep the named cells of a library")
+    command.add_argument("input")
+    _output(command)
+    command.add_argument("--cells", nargs="+", required=True)
+    command = commands.add_parser("merge", help="join libraries of equal headers, in the order given")
+    _output(command)
+    command.add_argument("inputs", nargs="*", metavar="INPUT")
+    command.add_argument("--header", metavar="CORNER", default=None,
+                         help="without inputs: the written header of CORNER alone, from the first skeleton")
+    command = commands.add_parser("rename-corner", help="give a library the name and conditions of a corner")
+    command.add_argument("input")
+    _output(command)
+    command.add_argument("--corner", required=True, help="a corner of corners/CORNER.toml")
+    command.add_argument("--library", default=None,
+                         help="the library name (default: the input's name with its corner replaced)")
+    command = commands.add_parser("scale", help="multiply the values of chosen tables by a factor")
+    command.add_argument("input")
+    _output(command)
+    for choice in ("cell", "pin", "related-pin", "timing-type", "table"):
+        command.add_argument(f"--{choice}", nargs="+", default=None, metavar=choice.upper().replace("-", "_"))
+    factor = command.add_mutually_exclusive_group(required=True)
+    factor.add_argument("--factor", type=float, default=None)
+    factor.add_argument("--factors", metavar="FILE", default=None, help="a factor table, TOML")
+
+
 def run(arguments):
-    from soleak import steps
+    from soleak import edit, steps
 
     name = arguments.command
+    if name == "subset":
+        return edit.subset(arguments.input, arguments.output, arguments.cells)
+    if name == "merge":
+        if bool(arguments.inputs) == (arguments.header is not None):
+            raise SoleakError("give input libraries or --header CORNER, one of the two")
+        if arguments.header is not None:
+            return edit.header(arguments.header, arguments.output)
+        return edit.merge(arguments.inputs, arguments.output)
+    if name == "rename-corner":
+        return edit.rename_corner(arguments.input, arguments.output, arguments.corner, arguments.library)
+    if name == "scale":
+        return edit.scale(arguments.input, arguments.output, arguments.factor, arguments.factors,
+                          cell=arguments.cell, pin=arguments.pin, related_pin=arguments.related_pin,
+                          timing_type=arguments.timing_type, table=arguments.table)
     if name == "netlist":
         return steps.make_netlist(arguments.cell)
     if name == "skeleton":
@@ -64,14 +107,12 @@ def run(arguments):
         return steps.make_devices(arguments.corner, arguments.cell, arguments.jobs)
     if name == "anchor":
         return steps.make_anchor(arguments.cell, arguments.jobs)
-    if name == "scale":
-        return steps.make_scale(arguments.corner, arguments.cell, arguments.jobs)
+    if name == "rescale":
+        return steps.make_rescale(arguments.corner, arguments.cell, arguments.jobs)
     if name == "sample":
         return steps.make_sample(arguments.corner, arguments.cell, arguments.jobs)
     if name == "write":
         return steps.make_write(arguments.corner, arguments.cell)
-    if name == "merge":
-        return steps.make_merge(arguments.corner, arguments.output)
     if name == "report":
         from soleak.reports import scale_report
 
@@ -90,7 +131,9 @@ def main(argv=None):
     try:
         result = run(arguments)
     except SoleakError as error:
-        print(f"soleak {arguments.command}: {error}", file=sys.stderr)
+        # an operation's message may already name the command
+        message = str(error).removeprefix(f"{arguments.command}: ")
+        print(f"soleak {arguments.command}: {message}", file=sys.stderr)
         return 1
     if result is not None:
         print(result)

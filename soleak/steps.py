@@ -187,7 +187,7 @@ def arc_of(arcs, data):
     raise StepError(f"no timing group {data['pin']} {data['related_pin']} {data['timing_type']} in the skeleton")
 
 
-def make_scale(corner_name, cell, jobs=None):
+def make_rescale(corner_name, cell, jobs=None):
     """Light columns measured at the target, heavier loads from the anchor increment times the ratio."""
     corner = load_corner(corner_name)
     anchor = anchor_corner()
@@ -436,29 +436,19 @@ def make_write(corner_name, cell):
     return path
 
 
-def make_merge(corner_name, output=None):
-    """Join the corner's cell libraries; with none, the corner's header alone."""
+def header_only(corner_name):
+    """The corner's written header without a cell, from the first skeleton, as (skeleton, library,
+    edits): the library of a corner whose every cell is left out."""
     from soleak.liberty import operations as ops
 
     corner = load_corner(corner_name)
-    folder = BUILD / "lib" / corner.name
-    inputs = sorted(folder.glob("*.lib"))
-    output = Path(output) if output else BUILD / "lib" / f"{corner.name}.lib"
-    output.parent.mkdir(parents=True, exist_ok=True)
-    if inputs:
-        libraries = [parse_file(path) for path in inputs]
-        merged, edits = ops.merge(libraries)
-        return write_library(merged, output, source=libraries[0], edits=edits)
     skeletons = sorted((BUILD / "skeleton").glob("*.lib"))
     if not skeletons:
-        raise StepError(f"{folder}: no cell library and no skeleton to take a header from")
+        raise StepError(f"{BUILD / 'skeleton'}: no skeleton to take a header from")
     skeleton = parse_file(skeletons[0])
     library, edits = written_header(skeleton, corner)
-    for cell in library.cells():
-        library, more = ops.subset(library, [])
-        edits += more
-        break
-    return write_library(library, output, source=skeleton, edits=edits)
+    library, more = ops.subset(library, [])
+    return skeleton, library, edits + more
 
 
 def commit():

@@ -1,12 +1,15 @@
+import sys
 from pathlib import Path
 from types import SimpleNamespace
 
+import numpy as np
 import pytest
 
 from soleak import kit
 from soleak.liberty import (
-    Edit, Group, Header, LibertyError, WriteError, add_power_pins, differences, merge, parse_file,
-    remove_attributes, remove_groups, rename_corner, set_attribute, subset, undeclared, write_library,
+    Edit, Group, Header, LibertyError, WriteError, add_power_pins, differences, merge, parse_file, read_factors,
+    read_table, remove_attributes, remove_groups, rename_corner, round5, scale, set_attribute, subset, undeclared,
+    write_library,
 )
 
 CASES = Path(__file__).parent / "cases" / "liberty"
@@ -257,6 +260,209 @@ def test_add_power_pins_refuses_a_second_pass(single):
     first, _ = add_power_pins(single[0], CELL, ("VDD", "VSS"), 0.9)
     with pytest.raises(LibertyError, match="already has pg_pin"):
         add_power_pins(first, CELL, ("VDD", "VSS"), 0.9)
+
+
+# scale
+
+FACTORS = CASES / "factors_2x3.toml"
+Q_TIMING = "cell(dff_cell)/pin(Q)/timing(CK,rising_edge)"
+
+
+def _values(library, path):
+    return read_table(library.find(path)).values
+
+
+def test_scale_by_a_factor(small):
+    result, edits = scale(small, 1.1, cell="dff_cell", table="cell_rise")
+    assert [str(e) for e in edits] == [f"set {Q_TIMING}/cell_rise/values: values scaled by 1.1"]
+    old, new = _values(small, f"{Q_TIMING}/cell_rise"), _values(result, f"{Q_TIMING}/cell_rise")
+    assert new.tolist() == [[round5(x * 1.1) for x in row] for row in old]
+    assert new[0, 1] == 45.375 and new[1, 1] == 69.438
+    assert np.array_equal(_values(result, f"{Q_TIMING}/cell_fall"), _values(small, f"{Q_TIMING}/cell_fall"))
+    _declared(small, result, edits)
+
+
+def test_scale_keeps_the_rows(small):
+    result, _ = scale(small, 2, table="cell_fall")
+    assert result.find(f"{Q_TIMING}/cell_fall/values").texts == ['"56, 75, 140.5"', '"99.5, 116, 184"']
+
+
+@pytest.mark.parametrize("factor", [0, 0.0, -0.0, -1e-300, -1.5, float("inf"), -float("inf"), float("nan")])
+def test_scale_refuses_a_factor_that_is_not_finite_and_positive(small, factor):
+    with pytest.raises(LibertyError, match="is not finite and positive"):
+        scale(small, factor)
+
+
+@pytest.mark.parametrize("factor", [True, "2", None])
+def test_scale_refuses_a_factor_that_is_not_a_number(small, factor):
+    with pytest.raises(LibertyError, match="is not a number"):
+        scale(small, factor)
+
+
+def test_scale_takes_the_smallest_and_largest_factors_that_fit(small, tmp_path):
+    tiny, edits = scale(small, 1e-300)
+    assert _values(tiny, f"{Q_TIMING}/cell_rise")[0, 0] == 3.05e-299
+    write_library(tiny, tmp_path / "tiny.lib", source=small, edits=edits)
+    huge, _ = scale(small, 1e300)
+    assert _values(huge, f"{Q_TIMING}/cell_rise")[1, 2] == 1.015e302
+    # the product of the largest float overflows, and the table is named
+    with pytest.raises(LibertyError, match=f"{Q_TIMING.replace('(', '.').replace(')', '.')}/cell_rise: "
+                                           "non-finite number inf"):
+        scale(small, sys.float_info.max)
+
+
+def test_scale_by_a_factor_table(small, tmp_path):
+    factors = read_factors(FACTORS)
+    result, edits = scale(small, factors, pin="Q")
+    assert [e.path for e in edits] == [f"{Q_TIMING}/cell_rise/values", f"{Q_TIMING}/cell_fall/values"]
+    assert edits[0].reason == f"values scaled by the factor table {FACTORS}"
+    # every corner of the factor table differs
+    corners = [factors.values[i, j] for i in (0, -1) for j in (0, -1)]
+    assert len(set(corners)) == 4
+    for kind in ("cell_rise", "cell_fall"):
+        old, new = _values(small, f"{Q_TIMING}/{kind}"), _values(result, f"{Q_TIMING}/{kind}")
+        for i in range(2):
+            for j in range(3):
+                assert new[i, j] == round5(old[i, j] * factors.values[i, j]), (kind, i, j)
+    assert _values(result, f"{Q_TIMING}/cell_rise").tolist() == [[15.25, 41.25, 160], [156, 78.906, 406]]
+    written = parse_file(write_library(result, tmp_path / "small.lib", source=small, edits=edits))
+    assert written == result
+
+
+def test_scale_by_a_factor_table_on_the_template_indices(small):
+    table = small.find(f"{Q_TIMING}/cell_rise")
+    for name in ("index_1", "index_2"):
+        table.remove(table.attribute(name))
+    result, _ = scale(small, read_factors(FACTORS), table="cell_rise")
+    assert result.find(f"{Q_TIMING}/cell_rise/values").texts == ['"15.25, 41.25, 160"', '"156, 78.906, 406"']
+
+
+@pytest.mark.parametrize("index_1, index_2", [
+    ([10, 100], [1, 5, 25]),
+    ([10, 200], [1, 5, 20]),
+    ([10, 100], [1, 5]),
+    ([10, 50, 100], [1, 5, 20]),
+])
+def test_scale_refuses_a_factor_table_of_other_indices(small, tmp_path, index_1, index_2):
+    values = [[1.0] * len(index_2) for _ in index_1]
+    path = tmp_path / "factors.toml"
+    path.write_text(f"index_1 = {index_1}\nindex_2 = {index_2}\nvalues = {values}\n")
+    with pytest.raises(LibertyError, match=f"2 chosen tables have other indices than the factor table {path}, "
+                                           f"the first {Q_TIMING.replace('(', '.').replace(')', '.')}/cell_rise; "
+                                           "tables are not interpolated"):
+        scale(small, read_factors(path))
+
+
+def test_scale_refuses_a_factor_table_on_one_table_of_other_indices(small):
+    table = small.find(f"{Q_TIMING}/cell_fall")
+    table.find("index_1").texts = ['"10, 101"']
+    with pytest.raises(LibertyError, match=r"1 chosen tables .* the first .*/cell_fall;"):
+        scale(small, read_factors(FACTORS))
+
+
+@pytest.mark.parametrize("choices, named", [
+    ({"cell": "nocell"}, "cell nocell chooses no table"),
+    ({"cell": "gate_cell"}, "cell gate_cell chooses no table"),
+    ({"cell": "dff_cell", "pin": "D"}, "cell dff_cell, pin D chooses no table"),
+    ({"timing_type": "combinational"}, "timing_type combinational chooses no table"),
+    ({"related_pin": "RN", "table": "cell_rise"}, "related_pin RN, table cell_rise chooses no table"),
+    ({"table": "rise_transition"}, "table rise_transition chooses no table"),
+])
+def test_scale_refuses_a_selection_of_no_table(small, choices, named):
+    with pytest.raises(LibertyError, match=f"scale: {named} of library small"):
+        scale(small, 2, **choices)
+
+
+def test_scale_refuses_a_name_that_chooses_nothing_with_the_rest(small):
+    with pytest.raises(LibertyError, match=r"scale: pin QN, table cell_rise_x chooses no table with the rest "
+                                           r"of the selection \(pin Q QN, table cell_rise cell_rise_x\)"):
+        scale(small, 2, pin=["Q", "QN"], table=["cell_rise", "cell_rise_x"])
+
+
+def test_scale_refuses_an_unknown_choice(small):
+    with pytest.raises(LibertyError, match="no choice when"):
+        scale(small, 2, when="RN")
+
+
+def test_scale_reads_an_absent_timing_type_as_combinational(small):
+    timing = small.find(Q_TIMING)
+    timing.remove(timing.attribute("timing_type"))
+    result, edits = scale(small, 2, timing_type="combinational")
+    assert [e.path for e in edits] == ["cell(dff_cell)/pin(Q)/timing(CK)/cell_rise/values",
+                                       "cell(dff_cell)/pin(Q)/timing(CK)/cell_fall/values"]
+    with pytest.raises(LibertyError, match="timing_type rising_edge chooses no table"):
+        scale(small, 2, timing_type="rising_edge")
+
+
+def test_scale_of_the_kit_chooses_by_every_choice(single):
+    library, _ = single
+    result, edits = scale(library, 0.5, cell=CELL, pin=["Q", "Q_N"], related_pin="CLK",
+                          timing_type="rising_edge", table=["cell_rise", "rise_transition"])
+    assert sorted(e.path for e in edits) == sorted(
+        f"cell({CELL})/pin({pin})/timing(CLK,rising_edge)/{kind}/values"
+        for pin in ("Q", "Q_N") for kind in ("cell_rise", "rise_transition"))
+    _declared(library, result, edits)
+
+
+def test_a_changed_index_after_scale_is_refused(single, tmp_path):
+    library, _ = single
+    result, edits = scale(library, 1.2, cell=CELL, table=["cell_rise", "cell_fall"])
+    # a lossy edit would move an index with the values
+    index = result.find(f"cell({CELL})/pin(Q)/timing(CLK,rising_edge)/cell_rise/index_1")
+    index.texts = ['"' + ", ".join(str(round5(x * 1.2)) for x in index.numbers) + '"']
+    with pytest.raises(WriteError, match=rf"1 undeclared differences from the source, the first at cell\({CELL}\)/"
+                                         rf"pin\(Q\)/timing\(CLK,rising_edge\)/cell_rise/index_1: index_1"):
+        write_library(result, tmp_path / "scaled.lib", source=library, edits=edits)
+    assert list(tmp_path.iterdir()) == []
+
+
+# factor tables
+
+def _factor_file(tmp_path, text):
+    path = tmp_path / "factors.toml"
+    path.write_text(text)
+    return path
+
+
+def test_read_factors(tmp_path):
+    factors = read_factors(FACTORS)
+    assert factors.index_1 == (10.0, 100.0) and factors.index_2 == (1.0, 5.0, 20.0)
+    assert factors.values.tolist() == [[0.5, 1.0, 2.0], [3.0, 1.25, 4.0]]
+    assert factors.source == str(FACTORS)
+
+
+@pytest.mark.parametrize("text, reason", [
+    ("index_1 = [1, 2]\nindex_2 [1]\n", r"factors.toml: .*\(at line 2, column 9\)"),
+    ("index_1 = [1, 2]\nindex_2 = [1]\nvalues = [[1], [1]\n", r"factors.toml: Unclosed array"),
+    ("index_1 = [1, 2]\nindex_2 = [1]\n", "factors.toml: no values"),
+    ("index_1 = [1, 2]\nindex_2 = [1]\nvalues = [[1], [1]]\nindex_3 = [1]\n", "unknown keys index_3"),
+    ("index_1 = [1, 2]\nindex_2 = [1]\nvalues = [[1]]\n", "values holds 1 rows for 2 index_1 entries"),
+    ("index_1 = [1, 2]\nindex_2 = [1]\nvalues = [[1], [1, 2]]\n", "values row 2 holds 2 numbers for 1 index_2"),
+    ("index_1 = [1, 2]\nindex_2 = [1]\nvalues = [[1], 1]\n", "values row 2 holds no list of numbers"),
+    ("index_1 = [1, 2]\nindex_2 = [1]\nvalues = [[1], [0]]\n", "values row 2, column 1: factor 0 is not finite"),
+    ("index_1 = [1, 2]\nindex_2 = [1]\nvalues = [[1], [-2.5]]\n", "factor -2.5 is not finite and positive"),
+    ("index_1 = [1, 2]\nindex_2 = [1]\nvalues = [[inf], [1]]\n", "row 1, column 1: factor inf is not finite"),
+    ("index_1 = [1, 2]\nindex_2 = [1]\nvalues = [[nan], [1]]\n", "row 1, column 1: factor nan is not finite"),
+    ("index_1 = [1, 2]\nindex_2 = [1]\nvalues = [[1], ['x']]\n", "values row 2, column 1: 'x' is not a number"),
+    ("index_1 = [1, 2]\nindex_2 = [1]\nvalues = [[1], [true]]\n", "values row 2, column 1: True is not a number"),
+    ("index_1 = [2, 1]\nindex_2 = [1]\nvalues = [[1], [1]]\n", "index_1 must rise strictly"),
+    ("index_1 = [1, 1]\nindex_2 = [1]\nvalues = [[1], [1]]\n", "index_1 must rise strictly"),
+    ("index_1 = []\nindex_2 = [1]\nvalues = []\n", "index_1 must be a non-empty list"),
+    ("index_1 = [1, inf]\nindex_2 = [1]\nvalues = [[1], [1]]\n", "index_1 holds a non-finite number"),
+])
+def test_read_factors_refuses_a_garbled_table(tmp_path, text, reason):
+    with pytest.raises(LibertyError, match=reason):
+        read_factors(_factor_file(tmp_path, text))
+
+
+def test_read_factors_of_a_missing_file(tmp_path):
+    with pytest.raises(LibertyError, match="nofactors.toml: no such factor table"):
+        read_factors(tmp_path / "nofactors.toml")
+
+
+def test_read_factors_takes_a_factor_just_above_zero(tmp_path):
+    factors = read_factors(_factor_file(tmp_path, "index_1 = [1]\nindex_2 = [1]\nvalues = [[5e-324]]\n"))
+    assert factors.values[0, 0] == 5e-324
 
 
 # the whole chain, written

@@ -7,6 +7,7 @@ import pytest
 
 import soleak
 from soleak import kit
+from soleak.cli import main
 from soleak.corners import load_corner
 from soleak.liberty import (
     ComplexAttribute, LibertyError, parse_file, read_revision, set_revision, subset, undeclared, write_library,
@@ -168,21 +169,32 @@ def test_written_header_refuses_a_skeleton_without_a_date(in_repository, typ):
         steps.written_header(skeleton, load_corner("sensor_standby"))
 
 
-def test_merge_without_cell_libraries_writes_the_same_header(in_repository):
+def test_the_header_alone_is_the_written_header(in_repository):
     steps = in_repository
     steps.make_skeleton("sg13g2_dfrbp_2")
-    path = steps.make_merge("sensor_standby")
+    path = steps.BUILD / "sensor_standby.lib"
+    assert main(["merge", "-o", str(path), "--header", "sensor_standby"]) == 0
     library = parse_file(path)
     assert library.cells() == []
     assert read_revision(library) == (soleak.__date__, f"soleak {soleak.__version__} from sg13g2_stdcell 0.1.4")
     assert "revision 0.1.4 of Tue Nov  4 21:19:14 2025" in library.get("comment")
 
 
-def test_merge_without_cell_libraries_refuses_a_skeleton_without_a_revision(in_repository):
+def test_the_header_alone_refuses_a_skeleton_without_a_revision(in_repository, capsys):
     steps = in_repository
     steps.make_skeleton("sg13g2_dfrbp_2")
     path = steps.skeleton_path("sg13g2_dfrbp_2")
     path.write_text(re.sub(r"\n  revision : [^\n]*", "", path.read_text()))
-    with pytest.raises(LibertyError, match="no revision"):
-        steps.make_merge("sensor_standby")
-    assert not (steps.BUILD / "lib" / "sensor_standby.lib").exists()
+    output = steps.BUILD / "sensor_standby.lib"
+    assert main(["merge", "-o", str(output), "--header", "sensor_standby"]) == 1
+    assert "no revision" in capsys.readouterr().err
+    assert not output.exists()
+
+
+def test_the_header_alone_needs_a_skeleton(in_repository, capsys):
+    steps = in_repository
+    steps.BUILD.mkdir()
+    output = steps.BUILD / "sensor_standby.lib"
+    assert main(["merge", "-o", str(output), "--header", "sensor_standby"]) == 1
+    assert "skeleton: no skeleton to take a header from" in capsys.readouterr().err
+    assert not output.exists()

@@ -50,6 +50,7 @@ def _prepare(steps, build):
 def written(tmp_path_factory):
     """A cell library written by the write step at the anchor from made-up tables, and its merge."""
     from soleak import steps
+    from soleak.cli import main
 
     build = tmp_path_factory.mktemp("written") / "build"
     patch = pytest.MonkeyPatch()
@@ -57,7 +58,10 @@ def written(tmp_path_factory):
     patch.setattr(steps, "BUILD", build)
     try:
         _prepare(steps, build)
-        yield steps.make_write(ANCHOR, CELL), steps.make_merge(ANCHOR)
+        path = steps.make_write(ANCHOR, CELL)
+        merged = build / "lib" / f"{ANCHOR}.lib"
+        assert main(["merge", "-o", str(merged), str(path)]) == 0
+        yield path, merged
     finally:
         patch.undo()
 
@@ -74,6 +78,23 @@ def test_the_write_step_refuses_a_skeleton_without_a_date(monkeypatch, tmp_path)
     with pytest.raises(LibertyError, match="no date, so the date of the library read cannot be named"):
         steps.make_write(ANCHOR, CELL)
     assert not steps.lib_path(steps.load_corner(ANCHOR), CELL).exists()
+
+
+def test_the_write_step_refuses_a_library_of_the_size_limit(written, monkeypatch, tmp_path):
+    from soleak import steps
+
+    size = written[0].stat().st_size
+    build = tmp_path / "build"
+    monkeypatch.chdir(REPO)
+    monkeypatch.setattr(steps, "BUILD", build)
+    _prepare(steps, build)
+    path = steps.lib_path(steps.load_corner(ANCHOR), CELL)
+    monkeypatch.setattr(steps, "SIZE_LIMIT", size)
+    with pytest.raises(steps.StepError, match=f"{size} bytes, the limit is under {size}"):
+        steps.make_write(ANCHOR, CELL)
+    assert sorted(p.name for p in path.parent.iterdir()) == []
+    monkeypatch.setattr(steps, "SIZE_LIMIT", size + 1)
+    assert steps.make_write(ANCHOR, CELL) == path and path.stat().st_size == size
 
 
 def _tables(library):

@@ -4,14 +4,17 @@ import os
 import queue
 import re
 import subprocess
+import sys
 import threading
 from pathlib import Path
 
 import pytest
 
+from soleak.liberty import parse_file
+
 REPO = Path(__file__).resolve().parents[1]
 FAKE_SIGNOFF = REPO / "tests/cases/signoff"
-RUN_STEPS = re.compile(r"^\S*soleak (devices|anchor|scale|sample) .*$", re.M)
+RUN_STEPS = re.compile(r"^\S*soleak (devices|anchor|rescale|sample) .*$", re.M)
 
 
 def environment(**values):
@@ -33,7 +36,7 @@ def planned(*arguments, **values):
 
 def test_no_job_count_under_one_omp_thread():
     found = list(RUN_STEPS.finditer(planned("libraries", OMP_NUM_THREADS="1")))
-    assert sorted({match.group(1) for match in found}) == ["anchor", "devices", "sample", "scale"]
+    assert sorted({match.group(1) for match in found}) == ["anchor", "devices", "rescale", "sample"]
     assert not [match.group(0) for match in found if "-j" in match.group(0).split()]
 
 
@@ -100,3 +103,51 @@ def test_failure_fails(tmp_path, configuration, last, status):
     assert process.returncode != 0, output
     assert f"make: signoff {configuration} " in output
     assert (tmp_path / f"build/signoff.{configuration}.out").read_text().splitlines()[-1] == last
+
+
+# the merge of a corner's cell libraries
+
+SMALL = REPO / "tests/cases/liberty/small.lib"
+SOLEAK = Path(sys.executable).parent / "soleak"
+
+
+def make_library(folder, corner, cells):
+    """make build/lib/CORNER.lib in FOLDER with the write step of CELLS taken as done."""
+    done = [f"build/lib/{corner}/{cell}.done" for cell in cells]
+    for path in done:
+        (folder / path).parent.mkdir(parents=True, exist_ok=True)
+        (folder / path).touch()
+    (folder / "corners").symlink_to(REPO / "corners")
+    return subprocess.run(
+        ["make", "--no-print-directory", "-C", str(folder), "-f", str(REPO / "Makefile"), f"SOLEAK={SOLEAK}",
+         f"CELLS={' '.join(cells)}", *[f"--assume-old={path}" for path in done], f"build/lib/{corner}.lib"],
+        env=environment(), capture_output=True, text=True,
+    )
+
+
+def test_the_cell_libraries_are_merged_in_byte_order_of_their_names(tmp_path):
+    folder = tmp_path / "build/lib/sensor_standby"
+    folder.mkdir(parents=True)
+    # Z sorts before d in byte order and after it in most locales
+    for cell, name in (("dff_cell", "dff_cell"), ("gate_cell", "Zgate")):
+        done = subprocess.run([SOLEAK, "subset", SMALL, "-o", folder / f"{name}.lib", "--cells", cell])
+        assert done.returncode == 0
+    made = make_library(tmp_path, "sensor_standby", ["dff_cell", "gate_cell"])
+    assert made.returncode == 0, made.stdout + made.stderr
+    merged = tmp_path / "build/lib/sensor_standby.lib"
+    assert made.stdout.splitlines()[-1] == (
+        "wrote build/lib/sensor_standby.lib: 2 cells (gate_cell, dff_cell), 0 tables changed")
+    assert [cell.name for cell in parse_file(merged).cells()] == ["gate_cell", "dff_cell"]
+
+
+def test_a_corner_without_a_cell_library_gets_the_header_alone(tmp_path):
+    skeleton = tmp_path / "build/skeleton/dff_cell.lib"
+    skeleton.parent.mkdir(parents=True)
+    text = SMALL.read_text().replace("  delay_model", '  date : "$Date: 2025-11-04 $";\n'
+                                                    '  revision : "$Revision: 0.1.4 $";\n  delay_model', 1)
+    skeleton.write_text(text)
+    made = make_library(tmp_path, "sensor_standby", ["dff_cell"])
+    assert made.returncode == 0, made.stdout + made.stderr
+    assert "soleak merge -o build/lib/sensor_standby.lib --header sensor_standby" in made.stdout
+    library = parse_file(tmp_path / "build/lib/sensor_standby.lib")
+    assert library.cells() == [] and library.name == "soleak_sg13g2_stdcell_sensor_standby"

@@ -7,9 +7,9 @@ from soleak.liberty.model import (
     number_text, round5,
 )
 from soleak.liberty.operations import (
-    add_power_pins, merge, read_revision, remove_attributes, remove_groups, rename_corner, set_attribute,
+    add_power_pins, merge, read_revision, remove_attributes, remove_groups, rename_corner, scale, set_attribute,
     set_revision, size_templates, sized_name, subset,
 )
 from soleak.liberty.parse import parse_file, parse_text
-from soleak.liberty.tables import Table, read_table, table_group
+from soleak.liberty.tables import Factors, Table, factors_of, read_factors, read_table, table_group
 from soleak.liberty.write import WriteError, format_library, undeclared, write_library

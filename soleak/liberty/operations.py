@@ -1,13 +1,15 @@
 """Operations on a library. Each works on a copy and returns it with the edits it declares."""
 
 import datetime
+import math
 import re
 
 from soleak.liberty.header import TEMPLATE_TYPES
 from soleak.liberty.model import (
     Attribute, ComplexAttribute, Edit, Group, LibertyError, ROOT, differences, join, number_text,
-    parse_number, round5, segments,
+    parse_number, round5, segments, unquote,
 )
+from soleak.liberty.tables import Factors
 
 TOKEN = re.compile(r"[A-Za-z0-9_.+\-]+")
 PG_TYPES = {"VDD": "primary_power", "VSS": "primary_ground"}
@@ -574,3 +576,136 @@ def size_templates(library):
             added.append(group)
     reason = "a template of each table size that the header lacks"
     return result, [Edit("add", _child_path("", result, group), reason) for group in added] + edits
+
+
+# the choices of scale, in the order a selection is named
+CHOICES = ("cell", "pin", "related_pin", "timing_type", "table")
+
+
+def _choices(choices):
+    chosen = {}
+    for name, values in choices.items():
+        if name not in CHOICES:
+            raise LibertyError(f"scale: no choice {name}; tables are chosen by {', '.join(CHOICES)}")
+        if values is None:
+            continue
+        values = [values] if isinstance(values, str) else list(values)
+        if values:
+            chosen[name] = values
+    return chosen
+
+
+def _selection(chosen):
+    if not chosen:
+        return "every table"
+    return ", ".join(f"{name} {' '.join(chosen[name])}" for name in CHOICES if name in chosen)
+
+
+def _candidates(library):
+    """(names by choice, table, path) for every table of a timing group of a pin of a cell."""
+    for cell_segment, cell in zip(segments(library.statements), library.statements):
+        if not (isinstance(cell, Group) and cell.type == "cell"):
+            continue
+        for pin_segment, pin in zip(segments(cell.statements), cell.statements):
+            if not (isinstance(pin, Group) and pin.type == "pin"):
+                continue
+            pin_path = join(cell_segment, pin_segment)
+            for timing_segment, timing in zip(segments(pin.statements), pin.statements):
+                if not (isinstance(timing, Group) and timing.type == "timing"):
+                    continue
+                related = (timing.get("related_pin") or "").split()
+                timing_type = timing.get("timing_type") or "combinational"
+                for table_segment, table in zip(segments(timing.statements), timing.statements):
+                    if isinstance(table, Group) and table.attributes("values"):
+                        names = {"cell": [cell.name], "pin": [unquote(n) for n in pin.names],
+                                 "related_pin": related, "timing_type": [timing_type], "table": [table.type]}
+                        yield names, table, join(join(pin_path, timing_segment), table_segment)
+
+
+def _table_index(table, name, templates):
+    """The numbers of the table's own index NAME, or its template's, or None."""
+    index = _index(table, name)
+    if index is None and table.name in templates:
+        index = _index(templates[table.name], name)
+    return None if index is None else index.numbers
+
+
+def _scaled(values, factors, where):
+    """The values attribute VALUES times FACTORS (rows of numbers), rounded, in the same rows."""
+    texts, numbers = [], []
+    flat = values.numbers
+    start = 0
+    for row, value in enumerate(values.values):
+        count = len(value.split(","))
+        try:
+            products = [round5(x * f) for x, f in zip(flat[start:start + count], factors[row])]
+        except LibertyError as error:
+            raise LibertyError(f"scale: {where}: {error}") from None
+        start += count
+        texts.append('"' + ", ".join(number_text(x) for x in products) + '"')
+        numbers.extend(products)
+    return ComplexAttribute(values.name, texts, numbers)
+
+
+def scale(library, factor, **choices):
+    """The library with the values of the chosen tables multiplied by FACTOR.
+
+    FACTOR is a number, or a Factors table that applies element by element to
+    each chosen table whose index_1 and index_2 equal its own; a chosen table
+    of other indices is refused, since nothing is interpolated. The choices
+    are cell, pin, related_pin, timing_type and table (cell_rise and the
+    like), each a name or a list of names; a timing group without timing_type
+    is combinational. A table is chosen when it matches every choice given,
+    and every name given must choose a table. Products are rounded to five
+    significant digits. Only the values attribute of each table is declared.
+    """
+    _library(library)
+    chosen = _choices(choices)
+    if isinstance(factor, Factors):
+        reason = f"values scaled by the factor table {factor.source}"
+    else:
+        if isinstance(factor, bool) or not isinstance(factor, (int, float)):
+            raise LibertyError(f"scale: factor {factor!r} is not a number")
+        if not (math.isfinite(factor) and factor > 0):
+            raise LibertyError(f"scale: factor {factor!r} is not finite and positive")
+        reason = f"values scaled by {float(factor)!r}"
+    result = library.clone()
+    found = []
+    used = set()
+    for names, table, path in _candidates(result):
+        hits = {name: set(values) & set(names[name]) for name, values in chosen.items()}
+        if all(hits.values()):
+            found.append((table, path))
+            used |= {(name, value) for name, values in hits.items() for value in values}
+    if not found:
+        raise LibertyError(f"scale: {_selection(chosen)} chooses no table of {_where(library)}")
+    idle = [f"{name} {value}" for name, values in chosen.items() for value in values if (name, value) not in used]
+    if idle:
+        raise LibertyError(f"scale: {', '.join(idle)} chooses no table with the rest of the selection "
+                           f"({_selection(chosen)}) in {_where(library)}")
+    templates = _templates(result)
+    edits = []
+    refused = []
+    for table, path in found:
+        values = table.attributes("values")
+        if len(values) != 1 or not isinstance(values[0], ComplexAttribute):
+            raise LibertyError(f"scale: {path} has {len(values)} values attributes, expected one")
+        rows = [len(value.split(",")) for value in values[0].values]
+        if isinstance(factor, Factors):
+            index_1 = _table_index(table, "index_1", templates)
+            index_2 = _table_index(table, "index_2", templates)
+            if (index_1 != list(factor.index_1) or index_2 != list(factor.index_2)
+                    or rows != [len(factor.index_2)] * len(factor.index_1)):
+                refused.append(path)
+                continue
+            factors = factor.values.tolist()
+        else:
+            factors = [[factor] * count for count in rows]
+        scaled = _scaled(values[0], factors, path)
+        position = next(i for i, s in enumerate(table.statements) if s is values[0])
+        table.statements[position] = scaled
+        edits.append(Edit("set", _child_path(path, table, scaled), reason))
+    if refused:
+        raise LibertyError(f"scale: {len(refused)} chosen tables have other indices than the factor table "
+                           f"{factor.source}, the first {refused[0]}; tables are not interpolated")
+    return result, edits

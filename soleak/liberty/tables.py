@@ -1,6 +1,9 @@
-"""Lookup tables: reading index_1, index_2 and values, and building table groups."""
+"""Lookup tables: reading index_1, index_2 and values, building table groups, and factor tables."""
 
+import math
+import tomllib
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
@@ -117,3 +120,78 @@ def table_group(kind, template, index_1, index_2, values):
         numbers.extend(rounded)
     statements.append(ComplexAttribute("values", texts, numbers))
     return Group(kind, [template], statements)
+
+
+@dataclass(frozen=True)
+class Factors:
+    """A factor table: one factor a point of index_1 (rows) by index_2 (columns), each finite and positive."""
+
+    source: str
+    index_1: tuple
+    index_2: tuple
+    values: np.ndarray
+
+
+FACTOR_KEYS = ("index_1", "index_2", "values")
+
+
+def _factor_number(x, where):
+    if isinstance(x, bool) or not isinstance(x, (int, float)):
+        raise LibertyError(f"{where}: {x!r} is not a number")
+    return float(x)
+
+
+def _factor_index(data, name, where):
+    found = data[name]
+    if not isinstance(found, list) or not found:
+        raise LibertyError(f"{where}: {name} must be a non-empty list of numbers")
+    numbers = [_factor_number(x, f"{where}: {name} entry {i + 1}") for i, x in enumerate(found)]
+    if not all(math.isfinite(x) for x in numbers):
+        raise LibertyError(f"{where}: {name} holds a non-finite number")
+    if any(b <= a for a, b in zip(numbers, numbers[1:])):
+        raise LibertyError(f"{where}: {name} must rise strictly")
+    return tuple(numbers)
+
+
+def factors_of(data, source):
+    """The Factors of DATA, a table read from SOURCE with index_1, index_2 and values."""
+    if not isinstance(data, dict):
+        raise LibertyError(f"{source}: a factor table is a table of index_1, index_2 and values")
+    unknown = sorted(set(data) - set(FACTOR_KEYS))
+    if unknown:
+        raise LibertyError(f"{source}: unknown keys {', '.join(unknown)}; a factor table holds "
+                           f"{', '.join(FACTOR_KEYS)}")
+    missing = [key for key in FACTOR_KEYS if key not in data]
+    if missing:
+        raise LibertyError(f"{source}: no {', '.join(missing)}")
+    index_1 = _factor_index(data, "index_1", source)
+    index_2 = _factor_index(data, "index_2", source)
+    rows = data["values"]
+    if not isinstance(rows, list) or len(rows) != len(index_1):
+        count = len(rows) if isinstance(rows, list) else "no"
+        raise LibertyError(f"{source}: values holds {count} rows for {len(index_1)} index_1 entries")
+    values = []
+    for i, row in enumerate(rows, start=1):
+        if not isinstance(row, list) or len(row) != len(index_2):
+            count = len(row) if isinstance(row, list) else "no list of"
+            raise LibertyError(f"{source}: values row {i} holds {count} numbers for {len(index_2)} index_2 entries")
+        for j, x in enumerate(row, start=1):
+            number = _factor_number(x, f"{source}: values row {i}, column {j}")
+            if not (math.isfinite(number) and number > 0):
+                raise LibertyError(f"{source}: values row {i}, column {j}: factor {x!r} is not finite and positive")
+            values.append(number)
+    return Factors(str(source), index_1, index_2, np.array(values).reshape(len(index_1), len(index_2)))
+
+
+def read_factors(path):
+    """The factor table of the TOML file at PATH."""
+    path = Path(path)
+    if not path.is_file():
+        raise LibertyError(f"{path}: no such factor table")
+    try:
+        data = tomllib.loads(path.read_text(encoding="utf-8"))
+    except (OSError, UnicodeDecodeError) as error:
+        raise LibertyError(f"{path}: cannot read: {error}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise LibertyError(f"{path}: {error}") from None
+    return factors_of(data, path)
