@@ -265,8 +265,8 @@ This is the project's table of failing cases found in the plan, with the fix eac
    * - G12
      - Merge keeps the first input's template indices, so the input order could change the file.
      - low
-     - Already handled: ``soleak merge`` sorts its inputs by file name.
-     - soleak/steps.py, make_merge.
+     - Already handled: ``soleak merge`` takes its inputs in the order given, and the build's rule gives the cell libraries in byte order of their names.
+     - The Makefile's rule for ``build/lib/CORNER.lib``; tests/test_make.py.
    * - G13
      - A sign-off liberty row other than a cell's presence could stand for an OpenSTA or Yosys warning.
      - low

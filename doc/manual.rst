@@ -34,7 +34,7 @@ The build runs these steps for each cell. Each reads and writes files under ``bu
      - netlist, skeleton, devices
      - ``build/anchor/CELL.json``
    * - scale
-     - ``soleak scale CORNER CELL``
+     - ``soleak rescale CORNER CELL``
      - anchor tables, devices at both corners, the kit's SPICE file
      - ``build/scaled/CORNER/CELL.json`` with the solver checks
    * - sample
@@ -46,8 +46,8 @@ The build runs these steps for each cell. Each reads and writes files under ``bu
      - skeleton, tables, sample
      - ``build/lib/CORNER/CELL.lib`` or ``CELL.omitted``
    * - merge
-     - ``soleak merge CORNER``
-     - the cell libraries
+     - ``soleak merge -o build/lib/CORNER.lib build/lib/CORNER/*.lib``, or ``--header CORNER`` in place of the inputs when every cell is left out
+     - the cell libraries in byte order of their names, or the first skeleton
      - ``build/lib/CORNER.lib``
    * - report
      - ``soleak report CORNER CELL...``
@@ -142,7 +142,7 @@ The own checks simulate the kit's SPICE file directly, never the project's copie
      - ``soleak check`` (the scale report at targets)
    * - the solver's t50 and transition against an ngspice transient of the kit's instance line at the device, load and corner of every written ratio, anchor and target
      - 5% or 2 ps
-     - ``soleak scale``, ``soleak check``
+     - ``soleak rescale``, ``soleak check``
    * - capacitance, rise and fall capacitance and both ends of both ranges of one input a cell at every corner, against the second method on the kit's SPICE file
      - 5% each
      - ``soleak check``
@@ -170,6 +170,37 @@ A cell that is left out stands on ``signoff/pending`` under sign-off's key ``NAM
 The write step starts from the skeleton and refuses any difference from it that no edit declares. The library is named soleak_sg13g2_stdcell_CORNER, and its default operating conditions, nom_voltage and nom_temperature take the corner's name, supply and temperature. The kit's default_cell_leakage_power and default_leakage_power_density are removed, so that no cell carries a leakage figure while leakage is not written, and the comment says that no constraint, internal power or leakage is written, so that STA checks no setup or hold on these cells. The written revision names soleak's version and the kit revision read from the skeleton, as in ``soleak 0.1.0 from sg13g2_stdcell 0.1.4``. The written date is the date of soleak's version, ``__date__`` beside ``__version__`` in ``soleak/__init__.py``, so that a rebuild of the same source writes the same header. The comment names the kit's date and revision, and a kit library without them stops the write. A table whose grid differs in size from its template's takes a template named for its size, such as ``TIMING_DELAY_7x9`` for 7 slews by 9 loads, with the kit template's variables and the grid of the first such table as its indices. Every table carries its own indices. ``soleak merge`` adds a template that only some cell libraries hold, and where the inputs give one template different indices it keeps the first input's only if every table that uses it carries its own.
 
 The build counts its transients and instance-microseconds, reused folders included, and ``soleak check`` compares the sums with ``budget.toml``. A transient's cost follows its instance-microseconds. Three anchor row decks of sg13g2_dfrbp_2 (CLK.0.row0, CLK.0.row12 and RESET_B.1.row6 of ``soleak anchor sg13g2_dfrbp_2`` on commit 86c4e69), each run alone with ``ngspice -b deck.sp``, took 57 to 66 s of one core an instance-microsecond. Sign-off's fault entry pull_down_doubled characterises the anchor of sg13g2_dfrbp_2 once more in its copy of the project, which CI's wall time includes. There is no reduced CI set: a cell that CI cannot build and sign off within 60 minutes is left out of the release and stands on ``signoff/pending`` by name.
+
+Editing Liberty
+---------------
+
+The edit commands work on any Liberty file that soleak parses, the kit's included, and the build's merge is one of them. Each reads its inputs, makes its edit on a copy with the operation of the same name in ``soleak/liberty/operations.py``, and writes the copy through the writer. The writer compares the copy with the first input and refuses any difference that the edit does not declare, then prints the copy, parses the text and refuses any difference from the copy. On a refusal nothing is written, an existing output is left as it was, and the message names the first difference by its cell, group path and attribute, as in ``cell(sg13g2_dfrbp_2)/pin(Q)/timing(CLK,rising_edge)/cell_rise/index_1``. A missing or garbled input fails with the file's name and line. Each command prints the file it wrote, its cells and the number of tables whose values or indices differ from the first input.
+
+.. list-table::
+   :header-rows: 1
+
+   * - command
+     - writes
+     - refuses
+   * - ``soleak subset INPUT -o OUTPUT --cells CELL...``
+     - the named cells in the input's order, with the whole header
+     - a cell that the input lacks
+   * - ``soleak merge -o OUTPUT INPUT...``
+     - the cells of all inputs in the order given, under the first input's header, with the table templates that only later inputs hold
+     - a cell in two inputs, headers that differ apart from their templates, a template of one name with another type or variables
+   * - ``soleak merge -o OUTPUT --header CORNER``
+     - the written header of CORNER from the first skeleton under ``build/skeleton/``, with no cell
+     - no skeleton, a skeleton without date or revision
+   * - ``soleak rename-corner INPUT -o OUTPUT --corner NAME [--library LIBRARY]``
+     - the input at the name, supply and temperature of ``corners/NAME.toml``, in its default operating conditions, nom_voltage, nom_temperature and voltage_map, called LIBRARY
+     - an unknown corner, a library without default operating conditions
+   * - ``soleak scale INPUT -o OUTPUT [CHOICES] (--factor X | --factors FILE)``
+     - the values of the chosen tables times the factor or the factor table
+     - a choice of no table, a factor that is not finite and positive, a chosen table of other indices than the factor table
+
+The library name that rename-corner writes is by default the input's name with the corner at its end, a kit corner or the input's default operating conditions, replaced by NAME, so that sg13g2_stdcell_typ_1p20V_25C becomes sg13g2_stdcell_sensor_standby. A name that ends in no corner takes NAME after an underscore.
+
+The choices of ``soleak scale`` are ``--cell``, ``--pin``, ``--related-pin``, ``--timing-type`` and ``--table`` (cell_rise, rise_transition and the like). Each takes one or more names and may be left out. The tables are those of the timing groups of the cells' pins. A table is chosen when it matches every choice given, and a timing group without timing_type is combinational, as Liberty reads it. Every name given must choose a table with the rest of the selection, or the command refuses and names the selection. A factor table is a TOML file with ``index_1``, ``index_2`` and ``values``, one row a slew as in Liberty, whose factors are finite and positive; ``tests/cases/liberty/factors_2x3.toml`` is one. It applies point by point to each chosen table whose index_1 and index_2, its own or its template's, equal the file's, and a chosen table of other indices refuses the command by its path, since nothing is interpolated. Each product is rounded to five significant digits as it enters the library, so that the library holds exactly what is printed. The edit declares only the values attribute of each chosen table, so that a change of any index is an undeclared difference and the write refuses.
 
 Faults
 ------

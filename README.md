@@ -35,21 +35,49 @@ On a fresh machine with the tools below, two commands run the whole job:
 | `soleak skeleton CELL` | `build/skeleton/CELL.lib`, the kit's anchor Liberty cut down to the cell |
 | `soleak devices CORNER CELL` | I-V tables of the output devices and the solver check, `build/devices/CORNER/` |
 | `soleak anchor CELL` | delay and transition tables and pin capacitance at the anchor, `build/anchor/CELL.json` |
-| `soleak scale CORNER CELL` | scaled tables at a target corner, `build/scaled/CORNER/CELL.json` |
+| `soleak rescale CORNER CELL` | the anchor tables rescaled to a target corner, `build/scaled/CORNER/CELL.json` |
 | `soleak sample CORNER CELL` | the fixed sample against direct runs of the kit's SPICE file, `build/samples/CORNER/CELL.json` |
 | `soleak write CORNER CELL` | `build/lib/CORNER/CELL.lib`, or `CELL.omitted` when the sample misses |
-| `soleak merge CORNER` | `build/lib/CORNER.lib` from the cell files |
+| `soleak merge -o build/lib/CORNER.lib build/lib/CORNER/*.lib` | `build/lib/CORNER.lib` from the cell files, which make gives in byte order of their names |
+| `soleak merge -o build/lib/CORNER.lib --header CORNER` | `build/lib/CORNER.lib` with the written header alone, from the first skeleton, when every cell of the corner is left out |
 | `soleak report CORNER CELL...` | the scale report, `build/reports/scale.CORNER.txt` |
 | `soleak check --corners ... --cells ...` | the own gates over the build |
 | `soleak samples --corners ... --cells ...` | copies the written cell libraries to `lib/CELL.CORNER.lib` and lists them with their commit in `lib/README.md` (`make samples`) |
 
-For example, `soleak scale sensor_standby sg13g2_dfrbp_2 -j 2` scales the anchor tables of sg13g2_dfrbp_2 to sensor_standby with two parallel ngspice runs.
+For example, `soleak rescale sensor_standby sg13g2_dfrbp_2 -j 2` rescales the anchor tables of sg13g2_dfrbp_2 to sensor_standby with two parallel ngspice runs.
+
+## Editing Liberty
+
+The edit commands work on any Liberty file that soleak parses, the kit's included. Each reads its inputs, edits a copy and writes it only when every difference from the first input is one that the edit declares and the printed text reads back to the same library. On a refusal nothing is written, an existing output is left as it was, and the message names the first difference by its cell, group path and attribute. A missing or garbled input fails with the file's name and line. Each command prints the file it wrote, its cells and the number of tables whose values or indices changed.
+
+| command | result |
+|---|---|
+| `soleak subset INPUT -o OUTPUT --cells CELL...` | the named cells in the input's order, with the whole header |
+| `soleak merge -o OUTPUT INPUT...` | the cells of all inputs in the order given, under the first input's header; a cell in two inputs or headers that differ (table templates apart) refuse |
+| `soleak rename-corner INPUT -o OUTPUT --corner NAME [--library LIBRARY]` | the library at the name, supply and temperature of `corners/NAME.toml`, called LIBRARY, by default the input's name with the corner at its end (a kit corner or the default operating conditions) replaced by NAME, or NAME added |
+| `soleak scale INPUT -o OUTPUT [CHOICES] --factor X` | the values of the chosen tables times X |
+| `soleak scale INPUT -o OUTPUT [CHOICES] --factors FILE` | the values of the chosen tables times the factor table FILE, point by point |
+
+The choices of `soleak scale` are `--cell`, `--pin`, `--related-pin`, `--timing-type` and `--table` (cell_rise, rise_transition and the like), each taking one or more names. A table is chosen when it matches every choice given, and a timing group without timing_type is combinational. Every name given must choose a table, or the command refuses and names the selection. A factor must be finite and positive. A factor table is a TOML file with `index_1`, `index_2` and `values`, one row a slew as in Liberty, such as `tests/cases/liberty/factors_2x3.toml`. It applies only to tables whose index_1 and index_2 equal its own, and a chosen table of other indices refuses the command, since nothing is interpolated. Products are rounded to five significant digits, the precision that soleak writes. Only the values of each chosen table are declared, so an edit that moved an index would be refused.
+
+For example, with `KIT=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib`:
+
+```
+soleak subset $KIT/sg13g2_stdcell_typ_1p20V_25C.lib -o typ.lib --cells sg13g2_dfrbp_2 sg13g2_dlhq_1
+soleak subset $KIT/sg13g2_stdcell_typ_1p20V_25C.lib -o lgcp.lib --cells sg13g2_lgcp_1
+soleak merge -o three.lib typ.lib lgcp.lib
+soleak rename-corner typ.lib -o standby.lib --corner sensor_standby
+soleak scale typ.lib -o slower.lib --cell sg13g2_dfrbp_2 --table cell_rise cell_fall --factor 1.1
+```
+
+The first two write cells of the kit's typical corner, and the merge joins them. The rename names its library sg13g2_stdcell_sensor_standby. The last prints `wrote slower.lib: 2 cells (sg13g2_dfrbp_2, sg13g2_dlhq_1), 6 tables changed`, the delay tables of Q and Q_N from CLK, RESET_B's clear of Q and its preset of Q_N (run on commit c9a0a9d). A merge of typ.lib with a cell of the fast corner refuses at `library`, where the two headers first differ.
 
 ## Layout
 
 | path | contents |
 |---|---|
 | soleak/liberty/ | Liberty grammar, parser, writer, expressions and edits |
+| soleak/edit.py | the Liberty edit commands |
 | soleak/spice/ | netlist cutting, deck templates, the ngspice runner |
 | soleak/devices/ | I-V sweeps, R_switch, the solver |
 | soleak/characterise/ | state planner, transient benches, arcs, capacitance |
