@@ -140,10 +140,18 @@ def test_a_cell_with_one_state_and_no_total_is_a_finding():
 
 # garbled input
 
-def test_a_garbled_leakage_value_fails_with_its_place():
+def test_a_garbled_leakage_value_is_refused_by_the_reader():
     path = CASES / "leakage_garbled.lib"
-    with pytest.raises(LibertyError, match=f"^{re.escape(str(path))}:21:7: cell bad: value : 3O.5 is not a number$"):
-        leakage_convention(parse_file(path))
+    with pytest.raises(LibertyError, match=f"^{re.escape(str(path))}:21:7: value : 3O.5 is not a number$"):
+        parse_file(path)
+
+
+def test_a_garbled_leakage_value_fails_with_its_place():
+    path = CASES / "leakage_mean.lib"
+    library = parse_file(path)
+    library.cell("falling").groups("leakage_power")[0].attribute("value").text = "3O.5"
+    with pytest.raises(LibertyError, match=f"^{re.escape(str(path))}:18:7: cell falling: value : 3O.5 is not a number$"):
+        leakage_convention(library)
 
 
 def test_a_garbled_cell_leakage_power_fails_with_its_place():
@@ -275,7 +283,7 @@ def test_skeleton_step_stops_on_a_garbled_kit_corner(made_up_kit):
     steps.kit_findings_path().parent.mkdir(parents=True)
     steps.kit_findings_path().write_text("an earlier report\n")
     path = folder / "sg13g2_stdcell_fast_1p32V_m40C.lib"
-    with pytest.raises(LibertyError, match=f"^{re.escape(str(path))}:21:7: cell bad: value : 3O.5 is not a number$"):
+    with pytest.raises(LibertyError, match=f"^{re.escape(str(path))}:21:7: value : 3O.5 is not a number$"):
         steps.make_skeleton("rising")
     assert not steps.kit_findings_path().exists()
     assert not steps.skeleton_path("rising").exists()
