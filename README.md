@@ -24,6 +24,7 @@ On a fresh machine with the tools below, two commands run the whole job:
 | OpenSTA (`sta`) and Yosys | read the written libraries |
 | `signoff` | the project's sign-off; only a last line of `SIGNOFF PASS` is signed off |
 | Python 3.11 with lark, numpy, scipy, matplotlib and pytest | installed into `.venv` by `make` |
+| liberty-parser 0.0.29 | a second Liberty reader for the tests and the parse benchmark only, installed into `.venv` by `make` |
 
 `signoff run signoff/anchor.toml` signs off the anchor corner and `signoff run signoff/scaled.toml` the scaled corners. A run that ends in `SIGNOFF OPEN` has every open item on `signoff/pending`, and is not signed off. Nothing may be released while `signoff/pending` holds a row.
 
@@ -87,4 +88,5 @@ The first two write cells of the kit's typical corner, and the merge joins them.
 | signoff/ | sign-off configurations, locked limits, the pending list |
 | lib/ | committed samples of the written libraries and their list, made by `make samples` |
 | tests/ | unit tests; tests/cases own inputs, tests/faults deliberate test bugs |
+| benchmarks/ | the parse benchmark against liberty-parser, `make benchmark` |
 | doc/ | reference manual, design review, short reports |
