@@ -124,7 +124,7 @@ A refusal names the file, line and column.
      - the token
      - ``unexpected 'TOKEN', expected ...``
 
-Boolean expressions of function, when, next_state, clear, preset, enable, data_in, state_function, clocked_on and three_state parse into a small tree that can be evaluated on an assignment and printed. ! and the postfix ' are not, ^ is xor, & and * are and, | and + are or, in that order of binding. The kit's mixed forms, such as ``!CLK&!D&RESET_B&!Q*Q_N``, read as written. Two operands side by side, Liberty's space for and, are refused, since no expression of the kit uses it. The kit's sdf_cond strings are SDF's syntax and stay text.
+Boolean expressions of function, when, next_state, clear, preset, enable, data_in, state_function, clocked_on and three_state parse into a small tree that can be evaluated on an assignment and printed. ! and the postfix ' are not, ^ is xor, & and * are and, | and + are or, in that order of binding. The kit's mixed forms, such as ``!CLK&!D&RESET_B&!Q*Q_N``, read as written. Two operands side by side are Liberty's space for and, as OpenSTA reads them, so that ``!(A B)`` is !(A&B). This and binds as & does and prints as &. The kit's sdf_cond strings are SDF's syntax and stay text.
 
 The writer prints two spaces an indent level and one table row a line. It writes to a temporary file, reads that file again and compares it with the model. Given the source the model was made from, it also requires every difference between the two to lie under the path of an edit that the operation declared. On any other difference nothing is written, an existing file is left as it was, and the message names the first difference by cell, group path and attribute.
 

@@ -29,6 +29,11 @@ def _all(names):
     ("A&B^C", lambda v: v["A"] and (v["B"] != v["C"])),
     ("A^B|C", lambda v: (v["A"] != v["B"]) or v["C"]),
     ('"A+B"', lambda v: v["A"] or v["B"]),
+    ("!(A B)", lambda v: not (v["A"] and v["B"])),
+    ("A B|C", lambda v: (v["A"] and v["B"]) or v["C"]),
+    ("A|B C", lambda v: v["A"] or (v["B"] and v["C"])),
+    ("A B^C", lambda v: v["A"] and (v["B"] != v["C"])),
+    ("A' !B (C+D)", lambda v: not v["A"] and not v["B"] and (v["C"] or v["D"])),
 ])
 def test_evaluation_on_every_assignment(text, reference):
     expr = parse_expression(text)
@@ -44,6 +49,16 @@ def test_tree_of_a_mixed_form():
     assert parse_expression("A | B") == parse_expression("A+B")
 
 
+def test_operands_side_by_side_read_as_and():
+    assert parse_expression("A B") == parse_expression("A&B")
+    assert parse_expression("A B C") == Binary("and", Binary("and", Name("A"), Name("B")), Name("C"))
+    assert parse_expression("A 1") == Binary("and", Name("A"), Const(True))
+    expr = parse_expression("!(A B)")
+    assert expr == Not(Binary("and", Name("A"), Name("B")))
+    assert str(expr) == "!(A&B)"
+    assert str(parse_expression("(A+B) C")) == "(A|B)&C"
+
+
 def test_constants():
     assert parse_expression("0") == Const(False)
     assert parse_expression("1").evaluate({}) is True
@@ -56,7 +71,7 @@ def test_names():
 
 @pytest.mark.parametrize("text", [
     "A&(B&C)", "A|(B|C)", "(A|B)&C", "!(A&B)", "!!A", "A^(B^C)", "(A^B)^C", "!(A)", "A''", "(A&B)'",
-    "(A0*(!S0*!S1))+(A1*(S0*!S1))+(A2*(!S0*S1))+(A3*(S0*S1))", "1|0&A",
+    "(A0*(!S0*!S1))+(A1*(S0*!S1))+(A2*(!S0*S1))+(A3*(S0*S1))", "1|0&A", "!(A B)", "A B+C D",
 ])
 def test_printing_parses_back(text):
     expr = parse_expression(text)
@@ -84,7 +99,9 @@ def test_missing_name_is_an_error():
     ("A&", "expression ends where an operand is expected"),
     ("(A&B", "missing '\\)'"),
     ("A&B)", "unexpected '\\)'"),
-    ("A B", "operand 'B' follows an operand without an operator"),
+    ("A B &", "expression ends where an operand is expected"),
+    ("(A B", "missing '\\)'"),
+    ("A B)", "unexpected '\\)'"),
     ("A&&B", "unexpected '&' where an operand is expected"),
     ("A#B", "unexpected character '#'"),
     ("A == 1'b0", "unexpected character '='"),

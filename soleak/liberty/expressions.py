@@ -2,8 +2,8 @@
 
 Operators from tightest to loosest: postfix ' and prefix ! (not), ^ (xor),
 & and * (and), | and + (or). Binary operators group from the left. Two
-operands side by side without an operator (Liberty's space for and) are
-refused, since none of the kit's expressions use it.
+operands side by side without an operator are Liberty's space for and, which
+binds as & does and prints as &.
 """
 
 import re
@@ -144,8 +144,6 @@ class _Parser:
         expr = self.binary(1)
         kind, text, position = self.peek()
         if kind is not None:
-            if kind in ("name", "const") or text in ("!", "("):
-                self.fail(position, f"operand {text!r} follows an operand without an operator")
             self.fail(position, f"unexpected {text!r}")
         return expr
 
@@ -155,10 +153,15 @@ class _Parser:
         left = self.binary(rank + 1)
         while True:
             kind, text, position = self.peek()
-            if kind != "op" or text not in BINARY or PRECEDENCE[BINARY[text]] != rank:
+            if kind == "op" and text in BINARY and PRECEDENCE[BINARY[text]] == rank:
+                self.take()
+                operator = BINARY[text]
+            elif rank == PRECEDENCE["and"] and (kind in ("name", "const") or text in ("!", "(")):
+                # an operand right after an operand is and
+                operator = "and"
+            else:
                 return left
-            self.take()
-            left = Binary(BINARY[text], left, self.binary(rank + 1))
+            left = Binary(operator, left, self.binary(rank + 1))
 
     def unary(self):
         kind, text, position = self.take()
