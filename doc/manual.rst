@@ -299,12 +299,14 @@ The edit commands work on any Liberty file that soleak parses, the kit's include
      - no skeleton, a skeleton without date or revision
    * - ``soleak rename-corner INPUT -o OUTPUT --corner NAME [--library LIBRARY]``
      - the input at the name, supply and temperature of ``corners/NAME.toml``, in its default operating conditions, nom_voltage, nom_temperature and voltage_map, called LIBRARY
-     - an unknown corner, a library without default operating conditions
+     - an unknown corner, a library without default operating conditions, a library with input_voltage or output_voltage groups
    * - ``soleak scale INPUT -o OUTPUT [CHOICES] (--factor X | --factors FILE)``
      - the values of the chosen tables times the factor or the factor table
      - a choice of no table, a factor that is not finite and positive, a chosen table of other indices than the factor table
 
 The library name that rename-corner writes is by default the input's name with the corner at its end, a kit corner or the input's default operating conditions, replaced by NAME, so that sg13g2_stdcell_typ_1p20V_25C becomes sg13g2_stdcell_sensor_standby. A name that ends in no corner takes NAME after an underscore. nom_process and the process of the operating conditions are kept. The kit writes 1 in both at every corner, and a corner's process names a section of the kit's model library, not a Liberty number.
+
+rename-corner is for core cell libraries of one supply. A library that holds input_voltage or output_voltage groups, as each of the kit's sg13g2_io files does, has supply levels that follow one of several supplies, and a corner of one supply cannot tell which. The command refuses it and names the first such group.
 
 The choices of ``soleak scale`` are ``--cell``, ``--pin``, ``--related-pin``, ``--timing-type`` and ``--table`` (cell_rise, rise_transition and the like). Each takes one or more names and may be left out. The tables are those of the timing groups of the cells' pins. A table is chosen when it matches every choice given, and a timing group without timing_type is combinational, as Liberty reads it. Every name given must choose a table with the rest of the selection, or the command refuses and names the selection. A factor table is a TOML file with ``index_1``, ``index_2`` and ``values``, one row a slew as in Liberty, whose factors are finite and positive; ``tests/cases/liberty/factors_2x3.toml`` is one. It applies point by point to each chosen table whose index_1 and index_2, its own or its template's, equal the file's, and a chosen table of other indices refuses the command by its path, since nothing is interpolated. Each product is rounded to five significant digits as it enters the library, so that the library holds exactly what is printed. The edit declares only the values attribute of each chosen table, so that a change of any index is an undeclared difference and the write refuses.
 

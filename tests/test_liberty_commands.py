@@ -184,6 +184,15 @@ def two_corners(tmp_path_factory):
     return folder / "typ_1p20V_25C.lib", folder / "fast_1p32V_m40C.lib"
 
 
+def test_rename_corner_refuses_a_kit_io_library(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(REPO)
+    path = next(p for p in kit.liberty_files("sg13g2_io") if p.name == "sg13g2_io_typ_1p2V_3p3V_25C.lib")
+    message = _refused(capsys, tmp_path, "rename-corner", path, "-o", tmp_path / "out.lib",
+                       "--corner", "sensor_standby")
+    assert message.startswith(f"soleak rename-corner: library sg13g2_io_typ_1p2V_3p3V_25C ({path}): "
+                              f"input_voltage (pad) follows one of the library's supplies")
+
+
 def test_merge_refuses_two_corners(two_corners, tmp_path, capsys):
     typ, fast = two_corners
     message = _refused(capsys, tmp_path, "merge", "-o", tmp_path / "out.lib", typ, fast)

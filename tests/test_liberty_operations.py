@@ -7,9 +7,9 @@ import pytest
 
 from soleak import kit
 from soleak.liberty import (
-    Edit, Group, Header, LibertyError, WriteError, add_power_pins, differences, merge, parse_file, read_factors,
-    read_table, remove_attributes, remove_groups, rename_corner, round5, scale, set_attribute, subset, undeclared,
-    write_library,
+    Attribute, Edit, Group, Header, LibertyError, WriteError, add_power_pins, differences, merge, parse_file,
+    read_factors, read_table, remove_attributes, remove_groups, rename_corner, round5, scale, set_attribute, subset,
+    undeclared, write_library,
 )
 
 CASES = Path(__file__).parent / "cases" / "liberty"
@@ -134,6 +134,28 @@ def test_rename_corner_moves_the_supply_of_voltage_map(single):
     renamed, edits = rename_corner(powered, STANDBY, "sg13g2_stdcell_sensor_standby")
     assert Header.read(renamed).voltage_map == {"VDD": 0.9, "VSS": 0.0}
     _declared(powered, renamed, edits)
+
+
+@pytest.fixture
+def pad():
+    return parse_file(CASES / "pad.lib")
+
+
+def test_rename_corner_refuses_a_library_of_several_supplies(pad):
+    with pytest.raises(LibertyError, match=r"library pad \(.*pad.lib\): output_voltage \(core\) follows one of "
+                                           r"the library's supplies"):
+        rename_corner(pad, STANDBY, "pad_standby")
+    pad.remove(pad.group("output_voltage", "core"))
+    pad.statements.insert(1, Group("input_voltage", ["pad"], [Attribute("vih", "3"), Attribute("vil", "0")]))
+    with pytest.raises(LibertyError, match=r"library pad .*: input_voltage \(pad\) follows one"):
+        rename_corner(pad, STANDBY, "pad_standby")
+
+
+def test_rename_corner_of_a_library_without_supply_groups(pad):
+    pad.remove(pad.group("output_voltage", "core"))
+    renamed, edits = rename_corner(pad, STANDBY, "pad_standby")
+    assert Header.read(renamed).voltage_map == {"vdd": 0.9, "iovdd": 3.0, "vss": 0.0}
+    _declared(pad, renamed, edits)
 
 
 def test_rename_corner_without_default_conditions_fails(small):

@@ -18,6 +18,8 @@ DATE = re.compile(r"\d{4}-\d{2}-\d{2}")
 SIZE = re.compile(r"\d+(?:x\d+)+")
 INDICES = ("index_1", "index_2", "index_3")
 VARIABLE = re.compile(r"variable_\d+")
+# header groups of supply levels, which only a library of several supplies holds
+SUPPLY_LEVELS = ("input_voltage", "output_voltage")
 
 
 def _library(library):
@@ -244,8 +246,16 @@ def rename_corner(library, corner, name):
     The default operating_conditions group takes the corner's name, voltage and
     temperature; default_operating_conditions, nom_voltage and nom_temperature
     follow. A voltage_map entry at the old supply moves to the new one.
+
+    The operation is for core cell libraries of one supply. A library with
+    input_voltage or output_voltage groups, as the kit's sg13g2_io, is refused,
+    since the corner cannot tell which of its supplies each group follows.
     """
     _library(library)
+    levels = [group for group in library.groups() if group.type in SUPPLY_LEVELS]
+    if levels:
+        raise LibertyError(f"{_where(library)}: {levels[0].label()} follows one of the library's supplies, and a "
+                           f"corner of one supply cannot tell which; rename-corner is for core cell libraries")
     result = library.clone()
     edits = [Edit("set", ROOT, f"library named {name}")]
     result.names = [_token(name)]
