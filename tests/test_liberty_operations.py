@@ -359,6 +359,28 @@ def test_scale_by_a_factor_table_on_the_template_indices(small):
     assert result.find(f"{Q_TIMING}/cell_rise/values").texts == ['"15.25, 41.25, 160"', '"156, 78.906, 406"']
 
 
+def test_scale_by_a_factor_table_refuses_values_that_do_not_fit_the_template(small):
+    table = small.find(f"{Q_TIMING}/cell_rise")
+    for name in ("index_1", "index_2"):
+        table.remove(table.attribute(name))
+    table.attribute("values").texts = ['"30.5, 41.25"', '"52, 63.125"']
+    with pytest.raises(LibertyError, match=rf"scale: {Q_TIMING.replace('(', '.').replace(')', '.')}/cell_rise: "
+                                           r"cell_rise \(delay_2x3\): row 1 holds 2 values for 3 index_2 entries "
+                                           r"\(index_2 of template delay_2x3\)"):
+        scale(small, read_factors(FACTORS), table="cell_rise")
+
+
+def test_scale_by_a_factor_table_on_a_kit_table_of_template_indices(tmp_path):
+    library = parse_file(next(p for p in kit.liberty_files("sg13g2_io") if p.name == "sg13g2_io_dummy.lib"))
+    analog, _ = subset(library, ["sg13g2_IOPadAnalog"])
+    path = tmp_path / "factors.toml"
+    path.write_text("index_1 = [10, 200]\nindex_2 = [500, 30000]\nvalues = [[0.5, 1.0], [2.0, 4.0]]\n")
+    result, edits = scale(analog, read_factors(path), table="cell_rise")
+    assert [e.path for e in edits] == ["cell(sg13g2_IOPadAnalog)/pin(pad)/timing(pad,combinational)/cell_rise/values"]
+    assert result.find(edits[0].path).texts == ['"500, 1000"', '"2000, 4000"']
+    _declared(analog, result, edits)
+
+
 @pytest.mark.parametrize("index_1, index_2", [
     ([10, 100], [1, 5, 25]),
     ([10, 200], [1, 5, 20]),

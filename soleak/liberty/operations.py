@@ -9,7 +9,7 @@ from soleak.liberty.model import (
     Attribute, ComplexAttribute, Edit, Group, LibertyError, ROOT, differences, join, number_text,
     parse_number, round5, segments, unquote,
 )
-from soleak.liberty.tables import Factors
+from soleak.liberty.tables import Factors, read_table, table_templates
 
 TOKEN = re.compile(r"[A-Za-z0-9_.+\-]+")
 PG_TYPES = {"VDD": "primary_power", "VSS": "primary_ground"}
@@ -102,18 +102,6 @@ def _input(libraries, position):
     return f"input {position + 1}" + (f" ({source})" if source else "")
 
 
-def _templates(library):
-    """The table templates of LIBRARY's header by name, in document order."""
-    found = {}
-    for group in library.groups():
-        if group.type not in TEMPLATE_TYPES:
-            continue
-        if group.name in found:
-            raise LibertyError(f"{_where(library)}: two templates called {group.name}")
-        found[group.name] = group
-    return found
-
-
 def _where(library):
     return f"library {library.name}" + (f" ({library.source})" if library.source else "")
 
@@ -201,13 +189,13 @@ def merge(libraries):
 
 def _merge_templates(libraries, result):
     """Add to RESULT the templates that only later inputs hold, and check those of one name."""
-    templates = _templates(result)
+    templates = table_templates(result)
     owner = {name: 0 for name in templates}
     added = []
     kept = []
     for position, library in enumerate(libraries[1:], start=1):
         previous = None
-        for name, template in _templates(library).items():
+        for name, template in table_templates(library).items():
             present = templates.get(name)
             if present is None:
                 copy = _insert_after(result, template.clone(), previous)
@@ -547,7 +535,7 @@ def size_templates(library):
     """
     _library(library)
     result = library.clone()
-    templates = _templates(result)
+    templates = table_templates(result)
     made = {}
     edits = []
     for path, table in _tables(result):
@@ -632,14 +620,6 @@ def _candidates(library):
                         yield names, table, join(join(pin_path, timing_segment), table_segment)
 
 
-def _table_index(table, name, templates):
-    """The numbers of the table's own index NAME, or its template's, or None."""
-    index = _index(table, name)
-    if index is None and table.name in templates:
-        index = _index(templates[table.name], name)
-    return None if index is None else index.numbers
-
-
 def _scaled(values, factors, where):
     """The values attribute VALUES times FACTORS (rows of numbers), rounded, in the same rows."""
     texts, numbers = [], []
@@ -693,7 +673,7 @@ def scale(library, factor, **choices):
     if idle:
         raise LibertyError(f"scale: {', '.join(idle)} chooses no table with the rest of the selection "
                            f"({_selection(chosen)}) in {_where(library)}")
-    templates = _templates(result)
+    templates = table_templates(result)
     edits = []
     refused = []
     for table, path in found:
@@ -702,10 +682,12 @@ def scale(library, factor, **choices):
             raise LibertyError(f"scale: {path} has {len(values)} values attributes, expected one")
         rows = [len(value.split(",")) for value in values[0].values]
         if isinstance(factor, Factors):
-            index_1 = _table_index(table, "index_1", templates)
-            index_2 = _table_index(table, "index_2", templates)
-            if (index_1 != list(factor.index_1) or index_2 != list(factor.index_2)
-                    or rows != [len(factor.index_2)] * len(factor.index_1)):
+            try:
+                read = read_table(table, templates)
+            except LibertyError as error:
+                raise LibertyError(f"scale: {path}: {error}") from None
+            if (read.index_1 is None or read.index_2 is None or read.index_1.tolist() != list(factor.index_1)
+                    or read.index_2.tolist() != list(factor.index_2)):
                 refused.append(path)
                 continue
             factors = factor.values.tolist()

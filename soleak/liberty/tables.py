@@ -2,14 +2,17 @@
 
 import math
 import tomllib
+from collections.abc import Mapping
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from soleak.liberty.model import ComplexAttribute, Group, LibertyError, number_text, round5
+from soleak.liberty.header import TEMPLATE_TYPES
+from soleak.liberty.model import ComplexAttribute, Group, LibertyError, ROOT, number_text, round5
 
 DELAY_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+INDICES = ("index_1", "index_2", "index_3")
 
 
 @dataclass
@@ -31,37 +34,84 @@ def _numbers(group, name):
     return attribute
 
 
-def read_table(group):
-    """The Table of a table group such as cell_rise; a scalar table has no indices."""
+def table_templates(library):
+    """The table templates of LIBRARY's header by name, in document order."""
+    if not isinstance(library, Group) or library.type != ROOT:
+        raise LibertyError(f"{library!r} is not a library group")
+    found = {}
+    for group in library.groups():
+        if group.type not in TEMPLATE_TYPES:
+            continue
+        if group.name in found:
+            where = f"library {library.name}" + (f" ({library.source})" if library.source else "")
+            raise LibertyError(f"{where}: two templates called {group.name}")
+        found[group.name] = group
+    return found
+
+
+def _indices(group, library):
+    """The indices of GROUP, each its own or its template's, and the names of those from the template."""
+    own = {name: _numbers(group, name) for name in INDICES}
+    if library is None:
+        return own, [], None
+    templates = library if isinstance(library, Mapping) else table_templates(library)
+    template = templates.get(group.name)
+    if template is None:
+        return own, [], f"the library has no template {group.name}"
+    indices = {}
+    taken = []
+    for name in INDICES:
+        indices[name] = own[name]
+        if own[name] is None and _numbers(template, name) is not None:
+            indices[name] = _numbers(template, name)
+            taken.append(name)
+    return indices, taken, f"template {group.name} has none either"
+
+
+def read_table(group, library=None):
+    """The Table of a table group such as cell_rise; a scalar table has no indices.
+
+    Given LIBRARY, the library that holds the group or its templates by name as
+    table_templates gives them, an index that the group lacks is taken from
+    its template, the lu_table_template or power_lut_template of the group's
+    name, as Liberty reads it.
+    """
     if not isinstance(group, Group):
         raise LibertyError(f"{group!r} is not a table group")
     where = group.label()
-    if _numbers(group, "index_3") is not None:
+    indices, taken, missing = _indices(group, library)
+    if indices["index_3"] is not None:
         raise LibertyError(f"{where}: three-dimensional tables are not read")
-    index_1 = _numbers(group, "index_1")
-    index_2 = _numbers(group, "index_2")
+    index_1, index_2 = indices["index_1"], indices["index_2"]
     values = _numbers(group, "values")
     if values is None:
         raise LibertyError(f"{where}: no values")
     if index_2 is not None and index_1 is None:
         raise LibertyError(f"{where}: index_2 without index_1")
+
+    def of_template(*names):
+        names = [name for name in names if name in taken]
+        return "".join(f" ({name} of template {group.name})" for name in names)
+
     first = None if index_1 is None else np.array(index_1.numbers)
     second = None if index_2 is None else np.array(index_2.numbers)
     rows = _rows(values)
     if first is None:
         if len(rows) != 1 or len(rows[0]) != 1:
-            raise LibertyError(f"{where}: a table without indices must hold one value")
+            reason = f", and {missing}" if missing else ""
+            raise LibertyError(f"{where}: a table without indices must hold one value{reason}")
         return Table(group.name, None, None, np.array(rows[0][0]))
     if second is None:
         if len(rows) != 1 or len(rows[0]) != len(first):
-            raise LibertyError(f"{where}: values must be one row of {len(first)} numbers")
+            raise LibertyError(f"{where}: values must be one row of {len(first)} numbers{of_template('index_1')}")
         return Table(group.name, first, None, np.array(rows[0]))
     if len(rows) != len(first):
-        raise LibertyError(f"{where}: {len(rows)} rows of values for {len(first)} index_1 entries")
+        raise LibertyError(f"{where}: {len(rows)} rows of values for {len(first)} index_1 entries"
+                           f"{of_template('index_1')}")
     for position, row in enumerate(rows):
         if len(row) != len(second):
             raise LibertyError(f"{where}: row {position + 1} holds {len(row)} values for "
-                               f"{len(second)} index_2 entries")
+                               f"{len(second)} index_2 entries{of_template('index_2')}")
     return Table(group.name, first, second, np.array(rows))
 
 
