@@ -308,7 +308,7 @@ The library name that rename-corner writes is by default the input's name with t
 
 rename-corner is for core cell libraries of one supply. A library that holds input_voltage or output_voltage groups, as each of the kit's sg13g2_io files does, has supply levels that follow one of several supplies, and a corner of one supply cannot tell which. The command refuses it and names the first such group.
 
-The choices of ``soleak scale`` are ``--cell``, ``--pin``, ``--related-pin``, ``--timing-type`` and ``--table`` (cell_rise, rise_transition and the like). Each takes one or more names and may be left out. The tables are those of the timing groups of the cells' pins. A table is chosen when it matches every choice given, and a timing group without timing_type is combinational, as Liberty reads it. Every name given must choose a table with the rest of the selection, or the command refuses and names the selection. A factor table is a TOML file with ``index_1``, ``index_2`` and ``values``, one row a slew as in Liberty, whose factors are finite and positive; ``tests/cases/liberty/factors_2x3.toml`` is one. It applies point by point to each chosen table whose index_1 and index_2, its own or its template's, equal the file's, and a chosen table of other indices refuses the command by its path, since nothing is interpolated. A table takes each index it lacks from the lu_table_template or power_lut_template of its template's name, as the four tables of pin pad of the kit's sg13g2_IOPadAnalog do, and a table whose values do not fit its indices refuses the command by its path. Each product is rounded to five significant digits as it enters the library, so that the library holds exactly what is printed. The edit declares only the values attribute of each chosen table, so that a change of any index is an undeclared difference and the write refuses.
+The choices of ``soleak scale`` are ``--cell``, ``--pin``, ``--related-pin``, ``--timing-type`` and ``--table`` (cell_rise, rise_transition and the like). Each takes one or more names and may be left out. The tables are those of the timing groups of the cells' pins. A table is chosen when it matches every choice given, and a timing group without timing_type is combinational, as Liberty reads it. Every name given must choose a table with the rest of the selection, or the command refuses and names the selection. A factor table is a TOML file with ``index_1``, ``index_2`` and ``values``, one row a slew as in Liberty, whose factors are finite and positive; ``tests/cases/liberty/factors_2x3.toml`` is one. It applies point by point to each chosen table whose index_1 and index_2, its own or its template's, equal the file's, and a chosen table of other indices refuses the command by its path, since nothing is interpolated. A table takes each index it lacks from the lu_table_template or power_lut_template of its template's name, as the four tables of pin pad of the kit's sg13g2_IOPadAnalog do, and a table whose values do not fit its indices refuses the command by its path. Each product keeps as many significant digits as the value it multiplies has in the input, trailing zeros included, and never fewer than five or more than the seventeen that spell any float. It enters the library as the number that its printed text reads back to, so that the library holds exactly what is printed. A table whose products all equal its values keeps its text, so that a scale by 1 changes no table. The edit declares only the values attribute of each chosen table, so that a change of any index is an undeclared difference and the write refuses.
 
 Faults
 ------

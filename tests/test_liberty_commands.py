@@ -111,6 +111,13 @@ def test_rename_corner_keeps_the_cells(corner, made):
         assert differences(source.cell(cell), library.cell(cell)) == []
 
 
+def _product(x, factor):
+    """X times FACTOR with the significant digits of X's shortest text, and at least five; the kit prints
+    its values without trailing zeros, so the shortest text has the digits of the kit's."""
+    digits = len(repr(float(x)).split("e")[0].replace("-", "").replace(".", "").strip("0"))
+    return float(f"{x * factor:.{max(5, digits)}g}")
+
+
 def test_scale_changes_only_the_chosen_values(corner, made):
     _, _, source = corner
     library = made["scaled"]
@@ -125,7 +132,7 @@ def test_scale_changes_only_the_chosen_values(corner, made):
     assert len(changed) == len(tables)
     for path, group in tables:
         old, new = read_table(group), read_table(library.cell(SCALED).find(path))
-        assert new.values.tolist() == [[round5(x * FACTOR) for x in row] for row in old.values], path
+        assert new.values.tolist() == [[_product(x, FACTOR) for x in row] for row in old.values], path
         assert new.index_1.tolist() == old.index_1.tolist() and new.index_2.tolist() == old.index_2.tolist()
 
 
@@ -147,6 +154,16 @@ def test_each_command_prints_what_it_wrote(tmp_path, monkeypatch, capsys):
     assert soleak("rename-corner", small, "-o", tmp_path / "renamed.lib", "--corner", "sensor_standby",
                   "--library", "small_standby") == 0
     assert parse_file(tmp_path / "renamed.lib").name == "small_standby"
+
+
+def test_scale_by_one_writes_the_tables_unchanged(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(REPO)
+    path = kit.stdcell_liberty("typ_1p20V_25C")
+    assert soleak("subset", path, "-o", tmp_path / "nand.lib", "--cells", "sg13g2_nand2_1") == 0
+    assert soleak("scale", tmp_path / "nand.lib", "-o", tmp_path / "scaled.lib", "--factor", 1) == 0
+    assert capsys.readouterr().out.endswith(
+        f"wrote {tmp_path / 'scaled.lib'}: 1 cell (sg13g2_nand2_1), 0 tables changed\n")
+    assert differences(parse_file(tmp_path / "nand.lib"), parse_file(tmp_path / "scaled.lib")) == []
 
 
 def test_rename_corner_names_the_library_after_the_corner(tmp_path, monkeypatch):
@@ -239,7 +256,7 @@ def test_scale_refuses_a_changed_index(two_corners, tmp_path, monkeypatch, capsy
 def test_scale_refuses_a_number_that_would_not_survive_printing(two_corners, tmp_path, monkeypatch, capsys):
     typ, _ = two_corners
     # a printer of three digits loses what the model holds
-    monkeypatch.setattr(operations, "number_text", lambda x: f"{round5(x):.3g}")
+    monkeypatch.setattr(operations, "digits_text", lambda x, digits: f"{x:.3g}")
     message = _refused(capsys, tmp_path, "scale", typ, "-o", tmp_path / "out.lib", "--pin", "Q",
                        "--table", "cell_rise", "--factor", 1.1)
     assert message.startswith(f"soleak scale: {tmp_path / 'out.lib'}: not written, printing changes")

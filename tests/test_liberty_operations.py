@@ -304,6 +304,63 @@ def test_scale_by_a_factor(small):
     _declared(small, result, edits)
 
 
+def test_scale_keeps_the_digits_of_each_value(small, tmp_path):
+    table = small.find(f"{Q_TIMING}/cell_rise")
+    table.attribute("values").texts = ['"2.3456, 2.34561, 1.234567"', '"30.5, 0.530652, 12345.6"']
+    result, edits = scale(small, 1.1, table="cell_rise")
+    # five digits at least, six and seven where the value has them
+    assert result.find(f"{Q_TIMING}/cell_rise/values").texts == [
+        '"2.5802, 2.58017, 1.358024"', '"33.55, 0.583717, 13580.2"']
+    assert _values(result, f"{Q_TIMING}/cell_rise").tolist() == [
+        [2.5802, 2.58017, 1.358024], [33.55, 0.583717, 13580.2]]
+    written = parse_file(write_library(result, tmp_path / "small.lib", source=small, edits=edits))
+    assert written == result
+
+
+def test_scale_spells_a_long_value_in_seventeen_digits(small, tmp_path):
+    table = small.find(f"{Q_TIMING}/cell_rise")
+    table.attribute("values").texts = ['"0.12345678901234567890, 1, 2"', '"3, 4, 5"']
+    result, edits = scale(small, 3, table="cell_rise")
+    first = result.find(f"{Q_TIMING}/cell_rise/values").values[0].split(",")[0]
+    assert first == f"{0.12345678901234567890 * 3:.17g}" and len(first) == 19
+    written = parse_file(write_library(result, tmp_path / "small.lib", source=small, edits=edits))
+    assert written == result
+
+
+def test_scale_by_one_keeps_texts_of_other_spellings(small):
+    table = small.find(f"{Q_TIMING}/cell_rise")
+    texts = ['"1.00000,2.50, .5"', '"3e1, +4, 5.0E-1"']
+    table.attribute("values").texts = texts
+    result, _ = scale(small, 1, table="cell_rise")
+    assert result.find(f"{Q_TIMING}/cell_rise/values").texts == texts
+    # a product that differs prints every value
+    result, _ = scale(small, 2, table="cell_rise")
+    assert result.find(f"{Q_TIMING}/cell_rise/values").texts == ['"2, 5, 1"', '"60, 8, 1"']
+
+
+def test_scale_of_a_kit_value_keeps_its_six_digits(typ):
+    path = "cell(sg13g2_nand2_1)/pin(Y)/timing(B,combinational)/cell_rise"
+    nand, _ = subset(typ, ["sg13g2_nand2_1"])
+    assert _values(nand, path)[6, 1] == 0.530652
+    result, _ = scale(nand, 1.1, table="cell_rise", related_pin="B")
+    assert _values(result, path)[6, 1] == 0.583717
+    same, _ = scale(nand, 1, table="cell_rise", related_pin="B")
+    assert _values(same, path)[6, 1] == 0.530652
+
+
+def test_scale_by_one_leaves_every_table(typ):
+    result, edits = scale(typ, 1)
+    assert len(edits) > 1000
+    assert differences(typ, result) == []
+
+
+def test_scale_by_a_factor_table_of_ones_leaves_the_tables(small, tmp_path):
+    path = tmp_path / "ones.toml"
+    path.write_text("index_1 = [10, 100]\nindex_2 = [1, 5, 20]\nvalues = [[1, 1, 1], [1, 1, 1]]\n")
+    result, _ = scale(small, read_factors(path))
+    assert differences(small, result) == []
+
+
 def test_scale_keeps_the_rows(small):
     result, _ = scale(small, 2, table="cell_fall")
     assert result.find(f"{Q_TIMING}/cell_fall/values").texts == ['"56, 75, 140.5"', '"99.5, 116, 184"']

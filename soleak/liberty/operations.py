@@ -620,20 +620,51 @@ def _candidates(library):
                         yield names, table, join(join(pin_path, timing_segment), table_segment)
 
 
+def _digits(text):
+    """The significant digits of the number TEXT spells, trailing zeros included."""
+    mantissa = re.split("[eE]", text.strip().lstrip("+-"))[0]
+    return len(mantissa.replace(".", "").lstrip("0"))
+
+
+def rounded(x, digits):
+    """X rounded to DIGITS significant digits."""
+    x = float(f"{x:.{digits}g}")
+    return 0.0 if x == 0 else x
+
+
+def digits_text(x, digits):
+    """The text of X, a number of at most DIGITS significant digits; it reads back to X exactly."""
+    return f"{x:.{digits}g}"
+
+
+def _product(x, factor, text, where):
+    """X times FACTOR and its text, with the significant digits of TEXT, the value's own, and at least five."""
+    product = x * factor
+    if not math.isfinite(product):
+        raise LibertyError(f"scale: {where}: non-finite number {product} cannot enter a library")
+    # seventeen digits spell any float exactly
+    digits = min(17, max(5, _digits(text)))
+    number = rounded(product, digits)
+    return digits_text(number, digits), number
+
+
 def _scaled(values, factors, where):
-    """The values attribute VALUES times FACTORS (rows of numbers), rounded, in the same rows."""
+    """The values attribute VALUES times FACTORS (rows of numbers), in the same rows.
+
+    Where every product equals its value, the attribute keeps its text.
+    """
     texts, numbers = [], []
     flat = values.numbers
     start = 0
     for row, value in enumerate(values.values):
-        count = len(value.split(","))
-        try:
-            products = [round5(x * f) for x, f in zip(flat[start:start + count], factors[row])]
-        except LibertyError as error:
-            raise LibertyError(f"scale: {where}: {error}") from None
-        start += count
-        texts.append('"' + ", ".join(number_text(x) for x in products) + '"')
-        numbers.extend(products)
+        items = value.split(",")
+        products = [_product(x, f, item, where)
+                    for x, f, item in zip(flat[start:start + len(items)], factors[row], items)]
+        start += len(items)
+        texts.append('"' + ", ".join(text for text, _ in products) + '"')
+        numbers.extend(number for _, number in products)
+    if numbers == flat:
+        return values.clone()
     return ComplexAttribute(values.name, texts, numbers)
 
 
@@ -646,8 +677,9 @@ def scale(library, factor, **choices):
     are cell, pin, related_pin, timing_type and table (cell_rise and the
     like), each a name or a list of names; a timing group without timing_type
     is combinational. A table is chosen when it matches every choice given,
-    and every name given must choose a table. Products are rounded to five
-    significant digits. Only the values attribute of each table is declared.
+    and every name given must choose a table. Each product keeps as many
+    significant digits as the value it multiplies, and at least five. Only the
+    values attribute of each table is declared.
     """
     _library(library)
     chosen = _choices(choices)
