@@ -50,7 +50,8 @@ def table_templates(library):
 
 
 def _indices(group, library):
-    """The indices of GROUP, each its own or its template's, and the names of those from the template."""
+    """The indices of GROUP by name, each its own or its template's, the names of those taken from the
+    template, and where the indices it lacks could not be found."""
     own = {name: _numbers(group, name) for name in INDICES}
     if library is None:
         return own, [], None
