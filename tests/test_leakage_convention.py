@@ -150,7 +150,7 @@ def test_a_garbled_leakage_value_fails_with_its_place():
     path = CASES / "leakage_mean.lib"
     library = parse_file(path)
     library.cell("falling").groups("leakage_power")[0].attribute("value").text = "3O.5"
-    with pytest.raises(LibertyError, match=f"^{re.escape(str(path))}:18:7: cell falling: value : 3O.5 is not a number$"):
+    with pytest.raises(LibertyError, match=f"^{re.escape(str(path))}:19:7: cell falling: value : 3O.5 is not a number$"):
         leakage_convention(library)
 
 
@@ -167,7 +167,7 @@ def test_a_leakage_group_without_a_value_fails_with_its_place():
     library = parse_file(path)
     group = library.cell("falling").groups("leakage_power")[0]
     group.remove(group.attribute("value"))
-    with pytest.raises(LibertyError, match=f"^{re.escape(str(path))}:17:5: cell falling: leakage_power group without a value"):
+    with pytest.raises(LibertyError, match=f"^{re.escape(str(path))}:18:5: cell falling: leakage_power group without a value"):
         leakage_convention(library)
 
 

@@ -93,3 +93,30 @@ def test_reader_and_grammar_agree_on_mutants(name):
         elif differences(fast, slow):
             disagreements.append((mutant, "tree", differences(fast, slow)[0]))
     assert disagreements == []
+
+
+@pytest.mark.parametrize("path", [kit.stdcell_liberty("typ_1p20V_25C"), kit.liberty_files("sg13g2_io")[0],
+                                  kit.liberty_files("sg13g2_sram")[0]], ids=lambda p: p.name)
+def test_a_missing_brace_is_placed_truly(path):
+    text = path.read_text()
+    opened = []
+    closes = {}
+    for found in re.finditer(r'"(?:[^"\\]|\\.)*"|/\*.*?\*/|[{}]', text, re.S):
+        if found.group() == "{":
+            opened.append(found.start())
+        elif found.group() == "}":
+            closes[found.start()] = opened.pop()
+    draw = random.Random(f"{SEED}:{path.name}")
+    for close in draw.sample(sorted(closes), 20):
+        line = text.count("\n", 0, close) + 1
+        with pytest.raises(LibertyError) as refused:
+            parse_text(text[:close] + text[close + 1:], "mutant")
+        message = str(refused.value)
+        between = re.search(r"opens at line (\d+) inside the \w+ group opened at line (\d+)", message)
+        open_group = re.search(r"the \w+ group opened at line (\d+) is not closed", message)
+        if between:
+            assert int(between.group(2)) <= line <= int(between.group(1)), message
+        else:
+            # the named group holds the brace that went missing
+            start = int(open_group.group(1))
+            assert start <= text.count("\n", 0, closes[close]) + 1, message

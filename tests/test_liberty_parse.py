@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from soleak import SoleakError, kit
+from soleak.liberty.parse import reference
 from soleak.liberty import (
     Attribute, ComplexAttribute, Define, Group, Header, LibertyError, differences, format_library,
     parse_file, parse_text, read_table,
@@ -148,7 +149,8 @@ def test_repeated_siblings_take_positions(small):
 # garbled input
 
 @pytest.mark.parametrize("name, line, column, reason", [
-    ("missing_brace.lib", 9, 1, "unexpected end of input.*opened at line 5"),
+    ("missing_brace.lib", 9, 1, "unexpected end of input.*library group opened at line 1 is not closed; the first "
+     "group closed at another indentation is the pin group opened at line 5"),
     ("unterminated_string.lib", 4, 22, "unterminated string"),
     ("empty.lib", 1, 1, "empty input"),
     ("garbled_attribute.lib", 4, 10, "unexpected '1.5', expected '\\(' or ':'"),
@@ -168,6 +170,14 @@ def test_missing_semicolon_is_read():
     assert format_library(library) == "library (a) {\n  area : 1;\n  x : 2;\n}\n"
 
 
+def test_statements_without_semicolons_are_read():
+    text = "library (a) {\n  capacitive_load_unit (1, ff)\n  cell (x) {\n    area : 2\n  };\n}\n"
+    library = parse_text(text, "case")
+    assert format_library(library) == ("library (a) {\n  capacitive_load_unit (1, ff);\n  cell (x) {\n"
+                                       "    area : 2;\n  }\n}\n")
+    assert differences(reference(text, "case"), library) == []
+
+
 def test_bus_range_names_a_group():
     library = parse_text("library (a) {\n  pin (A_ADDR[7:0]) {\n    direction : input;\n  }\n}\n", "case")
     assert library.statements[0].names == ["A_ADDR[7:0]"]
@@ -185,7 +195,7 @@ def test_liberty_error_is_a_soleak_error():
 @pytest.mark.parametrize("text, line, column, reason", [
     ("library (a) {\n  area : 1 2;\n}\n", 2, 12, "unexpected '2'"),
     ("library (a) {\n  cell (x) {\n    area : 1.2.3;\n  }\n}\n", 3, 5, "area : 1.2.3 is not a number"),
-    ("library (a) {\n  t (x) {\n    values (\"1, 2\", \\\n      \"3, 4y\");\n  }\n}\n", 3, 5,
+    ("library (a) {\n  t (x) {\n    values (\"1, 2\", \\\n      \"3, 4y\");\n  }\n}\n", 4, 11,
      "values: '4y' is not a number"),
     ("library (a) {\n  t (x) {\n    index_1 (\"1, , 2\");\n  }\n}\n", 3, 5, "index_1: 'an empty item' is not a number"),
     ("library (a) {\n}\n}\n", 3, 1, "unexpected '}'"),
@@ -194,7 +204,10 @@ def test_liberty_error_is_a_soleak_error():
     ("library (a) {\n}\nlibrary (b) {\n}\n", 3, 1, "a statement follows the library group"),
     ("cell (a) {\n}\n", 1, 1, "the input must hold one library group"),
     ("/* only a comment */\n", 2, 1, "empty input"),
-    ("library (a) {\n  pin (A)\n    direction : input;\n  }\n}\n", 3, 5, "unexpected 'direction'"),
+    ("library (a) {\n  pin (A) (B) {\n  }\n}\n", 2, 11, "unexpected '\\('"),
+    ("library (a) {\n  cell (inv#1) {\n  }\n}\n", 2, 12, "unexpected character '#'"),
+    ("library (a) {\n  cell (a) {\n    pin (A) {\n  }\n  cell (b) {\n  }\n}\n", 8, 1,
+     "unexpected end of input.*a cell group opens at line 5 inside the cell group opened at line 2"),
 ])
 def test_garbled_text_fails_with_place(text, line, column, reason):
     with pytest.raises(LibertyError, match=f"^case:{line}:{column}: {reason}"):

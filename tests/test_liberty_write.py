@@ -79,9 +79,15 @@ def test_refuses_table_numbers_whose_text_is_not_what_they_mean(small, tmp_path)
 
 def test_refuses_text_that_does_not_parse(small, tmp_path):
     small.cell("dff_cell").set("drive_class", '"weak" strong')
-    with pytest.raises(WriteError, match="the printed text does not parse"):
-        write_library(small, tmp_path / "small.lib")
+    target = tmp_path / "small.lib"
+    with pytest.raises(WriteError) as refused:
+        write_library(small, target)
     assert list(tmp_path.iterdir()) == []
+    line = format_library(small).splitlines().index('    drive_class : "weak" strong;') + 1
+    assert str(refused.value).startswith(
+        f"{target}: not written, the printed text does not parse at line {line}, printed from "
+        f"cell(dff_cell)/drive_class: unexpected ';'")
+    assert ".tmp" not in str(refused.value)
 
 
 def test_refuses_text_that_changes_on_reading(small, tmp_path):

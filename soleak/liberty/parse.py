@@ -42,9 +42,14 @@ NUMERIC = frozenset((
     "default_cell_leakage_power", "default_leakage_power_density", "default_fanout_load",
     "default_max_transition", "default_max_fanout", "default_input_pin_cap", "default_output_pin_cap",
     "default_inout_pin_cap", "default_wire_load_area", "default_wire_load_capacitance",
-    "default_wire_load_resistance", "resistance", "slope", "drive_strength",
+    "default_wire_load_resistance", "default_max_capacitance", "resistance", "slope", "drive_strength",
+    "vih", "vil", "voh", "vol", "vimax", "vimin", "vomax", "vomin", "drive_current",
 ))
+# and the scaling factors, such as k_volt_cell_rise
+NUMERIC_PREFIX = re.compile(r"k_(?:process|temp|volt)_\w+")
 # complex attributes whose every item is a number
+# braces outside strings and comments; an unterminated string or comment runs to the end
+BRACES = re.compile(r'"(?:[^"\\]|\\.)*(?:"|\Z)|/\*(?s:.*?)(?:\*/|\Z)|[{}]', re.S)
 NUMBER_LISTS = frozenset(("index_1", "index_2", "index_3", "values"))
 NUMBER_LIST = re.compile(rf"\s*{NUMBER.pattern}(?:\s*,\s*{NUMBER.pattern})*\s*")
 
@@ -74,7 +79,7 @@ class _Builder(Transformer):
 
 
 def _simple(name, text, line, column):
-    if name in NUMERIC and not NUMBER.fullmatch(unquote(text)):
+    if (name in NUMERIC or NUMERIC_PREFIX.fullmatch(name)) and not NUMBER.fullmatch(unquote(text)):
         raise _Misread(line, column, f"{name} : {text} is not a number")
     return Attribute(name, text, None, line, column)
 
@@ -90,18 +95,32 @@ def _complex(name, texts, line, column):
             for item in items.split(","):
                 if not NUMBER.fullmatch(item.strip()):
                     shown = item.strip() or "an empty item"
-                    raise _Misread(line, column, f"{name}: {shown!r} is not a number")
+                    raise _Misread(line, column, f"{name}: {shown!r} is not a number", item.strip())
     return ComplexAttribute(name, texts, None, line, column)
 
 
 class _Misread(Exception):
     """A value that the grammar reads and the model refuses, at its place."""
 
-    def __init__(self, line, column, message):
+    def __init__(self, line, column, message, item=""):
         super().__init__(message)
         self.line = line
         self.column = column
         self.message = message
+        self.item = item
+
+    def place(self, text):
+        """Line and column of the item in TEXT where it is found in its statement, else of the statement."""
+        if not self.item:
+            return self.line, self.column
+        lines = text.split("\n", self.line)
+        start = sum(len(line) + 1 for line in lines[:self.line - 1]) + self.column - 1
+        found = _patterns()[0].match(text, start)
+        end = found.end() if found else len(text)
+        position = text.find(self.item, start, end)
+        if position < 0:
+            return self.line, self.column
+        return text.count("\n", 0, position) + 1, position - text.rfind("\n", 0, position)
 
 
 @functools.cache
@@ -124,11 +143,13 @@ def _patterns():
     value = f"(?>{terminal('STRING')}|{terminal('BUS')}|{terminal('WORD')})"
     simple_value = f"(?>{terminal('STRING')}|{terminal('WORD')})"
     values = f"{value}(?:{gap},{gap}{value})*+"
-    # groups: 1 name, 2 values, 3 '{' or ';', 4 simple value, 5 '}', 6 the end
+    # groups: 1 name, 2 values, 3 '{', ';' or none, 4 simple value, 5 '}', 6 the end
     statement = (f"{gap}(?:({terminal('NAME')}){gap}"
-                 f"(?:\\({gap}({values})?{gap}\\){gap}([{{;])|:{gap}({simple_value})(?:{gap};)?)"
-                 f"|(\\}})|(\\Z))")
-    return re.compile(statement), re.compile(f"{gap}({value}){gap}(?:,|\\Z)"), re.compile(gap)
+                 f"(?:\\({gap}({values})?{gap}\\)(?:{gap}([{{;]))?|:{gap}({simple_value})(?:{gap};)?)"
+                 f"|(\\}})(?:{gap};)?|(\\Z))")
+    # the type of the group whose brace ends the search
+    opening = re.compile(f"({terminal('NAME')}){gap}\\([^{{]*\\{{$")
+    return re.compile(statement), re.compile(f"{gap}({value}){gap}(?:,|\\Z)"), re.compile(gap), opening
 
 
 def parse_file(path):
@@ -155,7 +176,8 @@ def reference(text, source="<text>"):
     except UnexpectedInput as error:
         raise LibertyError(_message(error, text, source)) from None
     except _Misread as error:
-        raise LibertyError(f"{source}:{error.line}:{error.column}: {error.message}") from None
+        line, column = error.place(text)
+        raise LibertyError(f"{source}:{line}:{column}: {error.message}") from None
     return _library(statements, text, source)
 
 
@@ -176,7 +198,7 @@ def _library(statements, text, source):
 
 def _read(text, source):
     """The top-level statements of TEXT."""
-    statement, value, gap = _patterns()
+    statement, value, gap, _ = _patterns()
     match = statement.match
     split = value.findall
     top = []
@@ -215,7 +237,8 @@ def _read(text, source):
                     current.append(_complex(name, texts, line, column))
             position = found.end()
     except _Misread as error:
-        raise LibertyError(f"{source}:{error.line}:{error.column}: {error.message}") from None
+        line, column = error.place(text)
+        raise LibertyError(f"{source}:{line}:{column}: {error.message}") from None
     if open_groups:
         line, column = _end(text)
         message = f"{source}:{line}:{column}: unexpected end of input, expected {_expected(['RBRACE', 'NAME'])}"
@@ -246,7 +269,7 @@ def _diagnose(text, source, start, inside):
             line, column = _shift(line, column, base_line, base_column)
             return f"{source}:{line}:{column}: {reason}"
     except _Misread as error:
-        line, column = _shift(error.line, error.column, base_line, base_column)
+        line, column = _shift(*error.place(fragment), base_line, base_column)
         return f"{source}:{line}:{column}: {error.message}"
     # the grammar reads what the reader refused
     return f"{source}:{base_line}:{base_column}: cannot read the statement here"
@@ -300,35 +323,38 @@ def _reason(error, text):
 
 
 def _unclosed(text):
-    """Where a closing brace is likely missing: the first group closed at another indentation."""
+    """Where a closing brace is missing: the first group that opens inside an open group of
+    its own type, where the brace is missing between the two, else the innermost open group
+    and the first group closed at another indentation, tabs counted as eight columns."""
     stack = []
-    position = 0
-    length = len(text)
-    while position < length:
-        char = text[position]
-        if char == '"':
-            end = text.find('"', position + 1)
-            while end > 0 and text[end - 1] == "\\":
-                end = text.find('"', end + 1)
-            position = length if end < 0 else end + 1
-            continue
-        if text.startswith("/*", position):
-            end = text.find("*/", position + 2)
-            position = length if end < 0 else end + 2
-            continue
+    misplaced = None
+    opening = _patterns()[3]
+    counted = 0
+    line = 1
+    for found in BRACES.finditer(text):
+        char = found.group()
+        position = found.start()
         if char == "{":
-            stack.append(position)
+            line += text.count("\n", counted, position)
+            counted = position
+            header = opening.search(text, text.rfind("\n", 0, position) + 1, position + 1)
+            kind = header.group(1) if header else "?"
+            same = [entry for entry in stack if entry[0] == kind]
+            if same:
+                return (f"a {kind} group opens at line {line} inside the {kind} group opened at line "
+                        f"{same[-1][1]}, so a closing brace is missing between the two lines")
+            stack.append((kind, line, _indent(text, position)))
         elif char == "}" and stack:
-            opened = stack.pop()
-            if _indent(text, opened) != _indent(text, position):
-                return f"the group opened at line {text.count(chr(10), 0, opened) + 1} is closed at another indentation"
-        position += 1
+            kind, opened, indent = stack.pop()
+            if misplaced is None and indent != _indent(text, position):
+                misplaced = f"; the first group closed at another indentation is the {kind} group opened at line {opened}"
     if stack:
-        return f"the group opened at line {text.count(chr(10), 0, stack[-1]) + 1} is not closed"
+        kind, opened, _ = stack[-1]
+        return f"the {kind} group opened at line {opened} is not closed{misplaced or ''}"
     return ""
 
 
 def _indent(text, position):
     start = text.rfind("\n", 0, position) + 1
-    line = text[start:position]
-    return len(line) - len(line.lstrip(" \t"))
+    line = text[start:position].expandtabs(8)
+    return len(line) - len(line.lstrip(" "))

@@ -1,13 +1,18 @@
 """Printing the model as Liberty text, and writing it only when it reads back unchanged."""
 
 import os
+import re
 import tempfile
 from pathlib import Path
 
-from soleak.liberty.model import Attribute, ComplexAttribute, Group, LibertyError, differences
+from soleak.liberty.model import (
+    ROOT, Attribute, ComplexAttribute, Group, LibertyError, differences, join, segments,
+)
 from soleak.liberty.parse import parse_file
+from soleak.liberty.references import unknown_references
 
 INDENT = "  "
+PLACE = re.compile(r":(\d+):(\d+): ")
 
 
 class WriteError(LibertyError):
@@ -16,27 +21,39 @@ class WriteError(LibertyError):
 
 def format_library(group):
     """Liberty text of GROUP in the kit's layout: two-space indent, one table row a line."""
+    return _format(group)[0]
+
+
+def _format(group):
+    """The text of GROUP and the path of the statement printed on each of its lines."""
     if not isinstance(group, Group):
         raise WriteError(f"cannot format {group!r}: a library is a group")
     lines = []
-    _group(group, 0, lines)
+    paths = []
+    _group(group, 0, lines, paths, ROOT)
     lines.append("")
-    return "\n".join(lines)
+    return "\n".join(lines), paths
 
 
-def _group(group, depth, lines):
+def _group(group, depth, lines, paths, path):
     pad = INDENT * depth
     lines.append(f"{pad}{group.type} ({', '.join(group.names)}) {{")
-    for statement in group.statements:
+    paths.append(path)
+    for segment, statement in zip(segments(group.statements), group.statements):
+        inner = segment if path == ROOT else join(path, segment)
         if isinstance(statement, Group):
-            _group(statement, depth + 1, lines)
-        elif isinstance(statement, Attribute):
+            _group(statement, depth + 1, lines, paths, inner)
+            continue
+        start = len(lines)
+        if isinstance(statement, Attribute):
             lines.append(f"{pad}{INDENT}{statement.name} : {statement.text};")
         elif isinstance(statement, ComplexAttribute):
             _complex(statement, depth + 1, lines)
         else:
             raise WriteError(f"{group.label()}: cannot format {statement!r}")
+        paths.extend([inner] * (len(lines) - start))
     lines.append(f"{pad}}}")
+    paths.append(path)
 
 
 def _complex(attribute, depth, lines):
@@ -71,7 +88,12 @@ def write_library(group, path, source=None, edits=()):
         if extra:
             raise WriteError(f"{path}: not written, {len(extra)} undeclared differences from the source, "
                              f"the first at {extra[0]}")
-    text = format_library(group)
+    unknown = unknown_references(group)
+    if unknown:
+        where, attribute, name = unknown[0]
+        raise WriteError(f"{path}: not written, {where}: {attribute} names {name}, which is no pin, bus or "
+                         f"state variable of its cell")
+    text, lines = _format(group)
     folder = path.parent
     if not folder.is_dir():
         raise WriteError(f"{path}: not written, no folder {folder}")
@@ -84,7 +106,8 @@ def write_library(group, path, source=None, edits=()):
         try:
             printed = parse_file(temporary)
         except LibertyError as error:
-            raise WriteError(f"{path}: not written, the printed text does not parse: {error}") from None
+            raise WriteError(f"{path}: not written, the printed text does not parse{_statement(error, lines)}: "
+                             f"{str(error).split(': ', 1)[-1]}") from None
         changed = differences(group, printed)
         if changed:
             raise WriteError(f"{path}: not written, printing changes {len(changed)} statements, "
@@ -95,3 +118,14 @@ def write_library(group, path, source=None, edits=()):
             os.unlink(temporary)
         raise
     return path
+
+
+def _statement(error, lines):
+    """Where the printed line of a parse ERROR comes from in the model."""
+    place = PLACE.search(str(error))
+    if not place:
+        return ""
+    line = int(place.group(1))
+    if 1 <= line <= len(lines):
+        return f" at line {line}, printed from {lines[line - 1]}"
+    return f" at line {line}"

@@ -10,6 +10,7 @@ library (leakage_equal) {
       value : 50;
       when : "A";
     }
+    pin (A) { direction : input; }
   }
   cell (nearly_even) {
     cell_leakage_power : 80;
@@ -21,5 +22,6 @@ library (leakage_equal) {
       value : 79.9995;
       when : "A";
     }
+    pin (A) { direction : input; }
   }
 }

@@ -11,6 +11,7 @@ library (leakage_max) {
       value : 100;
       when : "A";
     }
+    pin (A) { direction : input; }
   }
   cell (falling) {
     cell_leakage_power : 100;
@@ -22,6 +23,7 @@ library (leakage_max) {
       value : 60;
       when : "A";
     }
+    pin (A) { direction : input; }
   }
   cell (printed_high) {
     cell_leakage_power : 100.0009;
@@ -33,6 +35,7 @@ library (leakage_max) {
       value : 100;
       when : "A";
     }
+    pin (A) { direction : input; }
   }
   cell (printed_low) {
     cell_leakage_power : 99.9991;
@@ -44,6 +47,7 @@ library (leakage_max) {
       value : 40;
       when : "A";
     }
+    pin (A) { direction : input; }
   }
   cell (tie) {
     cell_leakage_power : 5;

@@ -11,6 +11,7 @@ library (leakage_mean) {
       value : 30;
       when : "A";
     }
+    pin (A) { direction : input; }
   }
   cell (falling) {
     cell_leakage_power : 20;
@@ -22,6 +23,7 @@ library (leakage_mean) {
       value : 10;
       when : "A";
     }
+    pin (A) { direction : input; }
   }
   cell (printed_high) {
     cell_leakage_power : 100.0009;
@@ -33,6 +35,7 @@ library (leakage_mean) {
       value : 110;
       when : "A";
     }
+    pin (A) { direction : input; }
   }
   cell (printed_low) {
     cell_leakage_power : 99.9991;
@@ -44,6 +47,7 @@ library (leakage_mean) {
       value : 90;
       when : "A";
     }
+    pin (A) { direction : input; }
   }
   cell (four_states) {
     cell_leakage_power : 115;
@@ -63,6 +67,8 @@ library (leakage_mean) {
       value : 130;
       when : "A&B";
     }
+    pin (A) { direction : input; }
+    pin (B) { direction : input; }
   }
   cell (tie) {
     cell_leakage_power : 5;
@@ -86,6 +92,7 @@ library (leakage_mean) {
       value : 14;
       when : "A";
     }
+    pin (A) { direction : input; }
   }
   cell (no_leakage) {
     area : 1;

@@ -10,6 +10,7 @@ library (leakage_mixed) {
       value : 30;
       when : "A";
     }
+    pin (A) { direction : input; }
   }
   cell (max_cell) {
     cell_leakage_power : 30;
@@ -21,5 +22,6 @@ library (leakage_mixed) {
       value : 10;
       when : "A";
     }
+    pin (A) { direction : input; }
   }
 }

@@ -10,6 +10,7 @@ library (leakage_neither) {
       value : 30;
       when : "A";
     }
+    pin (A) { direction : input; }
   }
   cell (between) {
     cell_leakage_power : 25;
@@ -21,6 +22,7 @@ library (leakage_neither) {
       value : 30;
       when : "A";
     }
+    pin (A) { direction : input; }
   }
   cell (also_between) {
     cell_leakage_power : 26;
@@ -32,5 +34,6 @@ library (leakage_neither) {
       value : 30;
       when : "A";
     }
+    pin (A) { direction : input; }
   }
 }

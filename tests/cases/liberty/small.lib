@@ -96,6 +96,12 @@ library (small) {
                L H : - : H ,\
                H - : - : N ";
     }
+    pin (CK) {
+      direction : input;
+    }
+    pin (EN) {
+      direction : input;
+    }
     pin (GQ) {
       direction : output;
       state_function : "CK * int_EN";
