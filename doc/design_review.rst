@@ -1,7 +1,7 @@
 Design review
 =============
 
-This is the project's table of failing cases found in the plan, with the fix each got and the test or run that covers it. R1 to R9 come from the first review of the architecture. R10 to R13 were found while the first slice was built. P1 to P4 are the cases of a second review of the plan, each shown by the shortest simulation named in its row. H1 to H9 come from a review of the plan as built, by a reviewer who had only the requirements and the plan. F1 to F13 come from the review of the first slice, rebuilt on a clean clone with an empty HOME and read as a new user would. G1 to G17 come from a review of the plan after those repairs, by a reviewer who had only the requirements and the plan; it worked G1, G2, G3 and G11 in simulation or OpenSTA and the rest by reasoning.
+This is the project's table of failing cases found in the plan, with the fix each got and the test or run that covers it. R1 to R9 come from the first review of the architecture. R10 to R13 were found while the first slice was built. P1 to P4 are the cases of a second review of the plan, each shown by the shortest simulation named in its row. H1 to H9 come from a review of the plan as built, by a reviewer who had only the requirements and the plan. F1 to F13 come from the review of the first slice, rebuilt on a clean clone with an empty HOME and read as a new user would. G1 to G17 come from a review of the plan after those repairs, by a reviewer who had only the requirements and the plan; it worked G1, G2, G3 and G11 in simulation or OpenSTA and the rest by reasoning. B1 to B4 were found while the Liberty package was completed. L1 to L15 come from a review of the Liberty package, by a reviewer who had only the requirements of that part and the manual's sections on it. It ran each case but L9 in part, where the kit's cell sizes were reasoned from cuts.
 
 .. list-table::
    :header-rows: 1
@@ -292,3 +292,98 @@ This is the project's table of failing cases found in the plan, with the fix eac
      - low
      - Built in F9 and now in the manual.
      - tests/test_make.py.
+   * - B1
+     - The grammar refused the kit's sg13g2_sram Liberty, whose bus pins are named with a range such as ``A_ADDR[7:0]``, and the sg13g2_io_dummy and sg13g2_sram files, which leave out semicolons.
+     - high
+     - A bus range terminal, and the semicolon of a statement may be left out, as OpenSTA reads it.
+     - tests/test_liberty_kit.py reads all 97 Liberty files of the kit.
+   * - B2
+     - The LALR parser over the whole text of the typical corner took 0.66 of liberty-parser's time, against a goal of at most 0.5 (``benchmarks/parse_speed.py`` with soleak of commit 18bdca9).
+     - medium
+     - The reader takes a statement a match with patterns from the grammar's terminals and runs the LALR parser only to place an error. 0.14 of liberty-parser's time on commit cf1fc97.
+     - The benchmark; the two readers compared in tests/test_liberty_kit.py and tests/test_liberty_mutants.py.
+   * - B3
+     - A number that is not one, such as ``capacitance : 0.0O2``, was read as text and failed only where a step used it, without a place.
+     - medium
+     - The reader requires a number in Liberty's float attributes and in table lists, and names the item's place.
+     - tests/test_liberty_parse.py.
+   * - B4
+     - ``soleak scale`` named the build step that rescales a cell to a target corner, so no command could scale chosen tables of a Liberty file.
+     - medium
+     - The build step is ``soleak rescale``; ``soleak scale`` edits tables chosen by cell, pin, related_pin, timing_type and table name.
+     - tests/test_liberty_commands.py, tests/test_make.py.
+   * - L1
+     - subset, rename-corner and a selector scale were missing as commands, and no test ran each operation on the six CI cells of every corner.
+     - high
+     - Built in another branch while the review ran: the commands and the preservation test over the six shipped corners.
+     - tests/test_liberty_commands.py.
+   * - L2
+     - Merge compares the header's date, so libraries written on different days would refuse to merge.
+     - high
+     - No change. The written date is the date of soleak's version, not of the write, so one build writes one date. Libraries of two soleak versions are refused on purpose.
+     - tests/test_liberty_revision.py.
+   * - L3
+     - ``set_table`` declares a whole table, so a changed index passes as declared.
+     - high
+     - No change to set_table, which writes a measured table with its own indices on purpose. The scale operation declares only values, so an index it changed is refused.
+     - tests/test_liberty_commands.py and tests/test_liberty_operations.py, the index changed after a scale.
+   * - L4
+     - Five significant digits lost a digit of the kit's six: a scale by 1 changed 0.530652 to 0.53065.
+     - medium
+     - A scaled value keeps the significant digits of the value it multiplies, at least five. The precision of written leakage against the convention's 1e-5 is decided with leakage (``unbuilt:leakage:sg13g2_dfrbp_2``).
+     - tests/test_liberty_operations.py, tests/test_liberty_commands.py.
+   * - L5
+     - An edit that removes a pin still named by a function or related_pin wrote a library on which OpenSTA 3.1.0 stopped with a segmentation fault.
+     - high
+     - The writer refuses a name that is no pin, bus, bundle or state variable of its cell.
+     - tests/test_liberty_references.py.
+   * - L6
+     - A table that takes its indices from its template, as the four tables of pin pad of sg13g2_IOPadAnalog do, could not be read.
+     - medium
+     - read_table takes the missing indices from the template and checks the shape.
+     - tests/test_liberty_tables.py.
+   * - L7
+     - The place of a missing brace came from indentation, which the kit's sg13g2_sram files do not keep, so it named the wrong group.
+     - medium
+     - A group that opens inside an open group of its own type gives the two lines between which the brace is missing. The indentation remains as a named clue.
+     - tests/test_liberty_mutants.py, 60 deleted braces.
+   * - L8
+     - A bad number inside a table of several lines was placed at ``values (``.
+     - low
+     - The item's own line and column.
+     - tests/test_liberty_parse.py.
+   * - L9
+     - ``soleak merge`` merges a file of 50 KB or more, and 7 of the kit's cells cut alone exceed 50 KB.
+     - medium
+     - No change. The limit is the build's, on each cell library that the write step makes. The one cell written so far, sg13g2_dfrbp_2, takes about 19 KB (the samples in ``lib/``). Merge is a general command without a limit.
+     - tests/test_liberty_written.py.
+   * - L10
+     - Header.read refuses a library without thresholds or slew_derate_from_library, which Liberty defaults.
+     - low
+     - No change. The characteriser takes its thresholds from the kit's header and types none in, so a library without them is refused by name.
+     - tests/test_liberty_header.py.
+   * - L11
+     - rename-corner left the input_voltage and output_voltage groups of an sg13g2_io library at the old supply.
+     - low
+     - rename-corner refuses a library with such groups. nom_process stays, since the kit writes 1 at every corner.
+     - tests/test_liberty_operations.py, tests/test_liberty_commands.py.
+   * - L12
+     - default_max_capacitance, the k factors of sg13g2_sram and the pad levels of sg13g2_io were not checked as numbers.
+     - low
+     - Added to the float attributes.
+     - tests/test_liberty_kit.py reads every kit file with them.
+   * - L13
+     - OpenSTA reads a complex attribute without its semicolon, ``};`` and ``!(A B)``, which soleak refused. It also reads a trailing comma in a table row.
+     - low
+     - The first three are read. A trailing comma is still refused as an empty item.
+     - tests/test_liberty_parse.py, tests/test_expressions.py. The trailing comma stands on ``signoff/pending`` (``weakness:trailing_comma``).
+   * - L14
+     - ``cell (inv#1)`` was read and written bare, and OpenSTA stops with a syntax error on the written file.
+     - medium
+     - A bare value holds only the characters that OpenSTA reads, so the reader refuses it with its place.
+     - tests/test_liberty_parse.py.
+   * - L15
+     - Where the printed text did not parse, the message named a deleted temporary file.
+     - low
+     - The message names the line and the statement it was printed from.
+     - tests/test_liberty_write.py.

@@ -91,11 +91,11 @@ A corner is a TOML file in ``corners/`` with ``name``, ``role`` (anchor, validat
 Liberty
 -------
 
-The Liberty package, ``soleak/liberty/``, reads, edits and writes any sg13g2 Liberty file of the kit: the six sg13g2_stdcell corners, sg13g2_io and sg13g2_sram. A library is a tree of groups (type, names and ordered statements), simple attributes, complex attributes and define statements. Each value keeps its source text, and a number is read from the text where it is used. A number that soleak computes is rounded to five significant digits as it enters the model, so the model holds exactly what is printed.
+The Liberty package, ``soleak/liberty/``, reads, edits and writes any sg13g2 Liberty file of the kit: the six sg13g2_stdcell corners, sg13g2_io and sg13g2_sram. A library is a tree of groups (type, names and ordered statements), simple attributes, complex attributes and define statements. Each value keeps its source text, and a number is read from the text where it is used. A number that soleak measures is rounded to five significant digits as it enters the model, and a scaled value keeps the significant digits of the value it multiplies, at least five. Either way the model holds exactly what is printed.
 
-The grammar, ``soleak/liberty/liberty.lark``, is lark's LALR form of Liberty: groups, simple and complex attributes, define statements, comments, quoted strings with line continuations, and bus ranges such as ``A_ADDR[7:0]`` as group names. statetable tables and test_cell groups need no rule of their own. The semicolon that ends a simple attribute may be left out, as OpenSTA allows. The kit's sg13g2_io_dummy and every sg13g2_sram file leave some out, and the writer puts them back.
+The grammar, ``soleak/liberty/liberty.lark``, is lark's LALR form of Liberty: groups, simple and complex attributes, define statements, comments, quoted strings with line continuations, and bus ranges such as ``A_ADDR[7:0]`` as group names. statetable tables and test_cell groups need no rule of their own. The semicolon that ends a simple or complex attribute may be left out, and one may follow the closing brace of a group, as OpenSTA 3.1.0 reads them. The kit's sg13g2_io_dummy and every sg13g2_sram file leave some semicolons out, and the writer puts them back. A bare value holds letters, digits and ``_ . + - [ ]``, the characters that the kit uses and that OpenSTA reads. Another character, as in ``cell (inv#1)``, must stand in quotes, and OpenSTA stops with a syntax error on it.
 
-The reader does not run the LALR parser over a whole file. It takes one statement a regular-expression match, with patterns composed from the grammar's terminals, and keeps the open groups on a stack. Where no statement matches, the grammar's parser reads on from that statement to place the error, so a refusal carries the grammar's own message. ``soleak.liberty.parse.reference`` reads a text with the LALR parser alone, and the tests compare the two. Where Liberty wants a number, the reader requires one: in the simple attributes of Liberty's float type that the kit uses (``NUMERIC`` in ``parse.py``, among them area, capacitance, the thresholds and nom_voltage) and in every item of index_1, index_2, index_3 and values. Elsewhere a value such as ``revision : 1.0.0`` or the wire load name ``0_1k`` stays text.
+The reader does not run the LALR parser over a whole file. It takes one statement a regular-expression match, with patterns composed from the grammar's terminals, and keeps the open groups on a stack. Where no statement matches, the grammar's parser reads on from that statement to place the error, so a refusal carries the grammar's own message. ``soleak.liberty.parse.reference`` reads a text with the LALR parser alone, and the tests compare the two. Where Liberty wants a number, the reader requires one: in the simple attributes of Liberty's float type that the kit uses (``NUMERIC`` in ``parse.py``, among them area, capacitance, the thresholds and nom_voltage) and in every item of index_1, index_2, index_3 and values. The simple attributes are those named in ``NUMERIC`` of ``parse.py`` and the scaling factors ``k_process_*``, ``k_temp_*`` and ``k_volt_*``. Elsewhere a value such as ``revision : 1.0.0`` or the wire load name ``0_1k`` stays text.
 
 A refusal names the file, line and column.
 
@@ -107,13 +107,13 @@ A refusal names the file, line and column.
      - message
    * - a group that is not closed
      - the end of the input
-     - ``unexpected end of input``, with the group that is not closed or that is closed at another indentation
+     - ``unexpected end of input``, then where the brace is missing. Where a group opens inside an open group of its own type, as a cell inside a cell, the brace is missing between the two lines. Otherwise the message names the innermost open group and the first group closed at another indentation, which is only a clue, since the kit's sg13g2_sram files are not indented consistently.
    * - an unterminated string
      - the opening quote
      - ``unterminated string``
    * - a number that is not one
-     - the attribute
-     - ``capacitance : 0.0O2 is not a number``
+     - the attribute, or the item of a table
+     - ``capacitance : 0.0O2 is not a number``, ``values: '4y' is not a number``
    * - a top-level group other than library
      - the group
      - ``the input must hold one library group, found cell first``
@@ -126,7 +126,7 @@ A refusal names the file, line and column.
 
 Boolean expressions of function, when, next_state, clear, preset, enable, data_in, state_function, clocked_on and three_state parse into a small tree that can be evaluated on an assignment and printed. ! and the postfix ' are not, ^ is xor, & and * are and, | and + are or, in that order of binding. The kit's mixed forms, such as ``!CLK&!D&RESET_B&!Q*Q_N``, read as written. Two operands side by side are Liberty's space for and, as OpenSTA reads them, so that ``!(A B)`` is !(A&B). This and binds as & does and prints as &. The kit's sdf_cond strings are SDF's syntax and stay text.
 
-The writer prints two spaces an indent level and one table row a line. It writes to a temporary file, reads that file again and compares it with the model. Given the source the model was made from, it also requires every difference between the two to lie under the path of an edit that the operation declared. On any other difference nothing is written, an existing file is left as it was, and the message names the first difference by cell, group path and attribute.
+The writer prints two spaces an indent level and one table row a line. It writes to a temporary file, reads that file again and compares it with the model. Given the source the model was made from, it also requires every difference between the two to lie under the path of an edit that the operation declared. On any other difference nothing is written, an existing file is left as it was, and the message names the first difference by cell, group path and attribute. Where the printed text does not read back, the message names the line and the statement it was printed from. Before printing, the writer checks that every name in a cell's expressions and in related_pin and related_bus_pins is a pin, bus, bundle or state variable of the cell (ff, latch and statetable names, and a bit such as ``D[3]`` of a bus), and that related_power_pin and related_ground_pin name a pg_pin. A test_cell group names its own pins. An edit that removes a pin still named elsewhere is refused. On such a made-up library OpenSTA 3.1.0 warned and then stopped with a segmentation fault when it was run here, while liberty-parser read it. Every Liberty file of the kit passes the check.
 
 .. list-table::
    :header-rows: 1
@@ -138,7 +138,9 @@ The writer prints two spaces an indent level and one table row a line. It writes
    * - ``tests/test_liberty_mutants.py``
      - 240 mutants of the shipped corners, 40 a corner from a fixed seed, each with one change (a character deleted, inserted, replaced or swapped, a line deleted or repeated, or the text cut), half of them on a syntax character. Each is read whole or refused with a place inside the text; one that reads prints back to the mutant apart from layout and semicolons. 150 mutants each of ``tests/cases/liberty/small.lib`` and the kit's sg13g2_io_dummy are read to the same tree by both readers, or refused by both at the same place with the same reason. The lists of expected tokens may differ, since the grammar's parser starts where the reader stopped.
    * - ``tests/test_liberty_parse.py``
-     - The refusals of the table above, on files in ``tests/cases/liberty/`` and on short texts.
+     - The refusals of the table above, on files in ``tests/cases/liberty/`` and on short texts. In 20 braces deleted at random from each of the typical corner, sg13g2_io_dummy and the first sg13g2_sram file, the brace lies between the two lines that the message names, or inside the group that it names (``tests/test_liberty_mutants.py``).
+   * - ``tests/test_liberty_references.py``
+     - Each kind of reference to a name the cell lacks is found, state variables, bus bits, power pins and test_cell pins are known, a write that removed a named pin is refused, and all six corners, one sg13g2_io and one sg13g2_sram file pass.
    * - ``tests/test_peer.py``
      - liberty-parser reads every file soleak writes and agrees on the counts, described below.
 

@@ -59,7 +59,7 @@ The edit commands work on any Liberty file that soleak parses, the kit's include
 | `soleak scale INPUT -o OUTPUT [CHOICES] --factor X` | the values of the chosen tables times X |
 | `soleak scale INPUT -o OUTPUT [CHOICES] --factors FILE` | the values of the chosen tables times the factor table FILE, point by point |
 
-The choices of `soleak scale` are `--cell`, `--pin`, `--related-pin`, `--timing-type` and `--table` (cell_rise, rise_transition and the like), each taking one or more names. A table is chosen when it matches every choice given, and a timing group without timing_type is combinational. Every name given must choose a table, or the command refuses and names the selection. A factor must be finite and positive. A factor table is a TOML file with `index_1`, `index_2` and `values`, one row a slew as in Liberty, such as `tests/cases/liberty/factors_2x3.toml`. It applies only to tables whose index_1 and index_2 equal its own, and a chosen table of other indices refuses the command, since nothing is interpolated. Products are rounded to five significant digits, the precision that soleak writes. Only the values of each chosen table are declared, so an edit that moved an index would be refused.
+The choices of `soleak scale` are `--cell`, `--pin`, `--related-pin`, `--timing-type` and `--table` (cell_rise, rise_transition and the like), each taking one or more names. A table is chosen when it matches every choice given, and a timing group without timing_type is combinational. Every name given must choose a table, or the command refuses and names the selection. A factor must be finite and positive. A factor table is a TOML file with `index_1`, `index_2` and `values`, one row a slew as in Liberty, such as `tests/cases/liberty/factors_2x3.toml`. It applies only to tables whose index_1 and index_2 equal its own, and a chosen table of other indices refuses the command, since nothing is interpolated. Each product keeps the significant digits of the value it multiplies, and at least five, so a factor of 1 changes nothing. Only the values of each chosen table are declared, so an edit that moved an index would be refused.
 
 For example, with `KIT=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib`:
 
