@@ -84,6 +84,10 @@ def test_subset_keeps_the_cells(corner, made):
     _, _, source = corner
     library = made["subset"]
     assert sorted(cell.name for cell in library.cells()) == sorted(CELLS)
+    _unchanged(source, library)
+
+
+def _unchanged(source, library):
     _same_structure(source, library)
     for name in CELLS:
         assert differences(source.cell(name), library.cell(name)) == []
@@ -94,9 +98,7 @@ def test_merge_of_the_split_subset_keeps_the_cells(corner, made):
     library = made["merged"]
     assert [cell.name for cell in library.cells()] == [
         cell.name for half in (CELLS[3:], CELLS[:3]) for cell in source.cells() if cell.name in half]
-    _same_structure(source, library)
-    for name in CELLS:
-        assert differences(source.cell(name), library.cell(name)) == []
+    _unchanged(source, library)
 
 
 def test_rename_corner_keeps_the_cells(corner, made):

@@ -84,8 +84,9 @@ def test_garbled_units_fail(small, name, text):
         Header.read(small)
 
 
-@pytest.mark.parametrize("name", ["voltage_unit", "current_unit", "leakage_power_unit"])
-def test_a_missing_unit_fails(small, name):
+@pytest.mark.parametrize("name", ["voltage_unit", "current_unit", "leakage_power_unit", "nom_voltage",
+                                  "nom_temperature", "nom_process"])
+def test_a_missing_unit_or_nominal_fails(small, name):
     small.remove(small.attribute(name))
     with pytest.raises(LibertyError, match=f": no {name}$"):
         Header.read(small)
@@ -221,13 +222,6 @@ def test_a_missing_condition_fails(small):
     group = small.group("operating_conditions", "small_nominal")
     group.remove(group.attribute("voltage"))
     with pytest.raises(LibertyError, match="operating_conditions \\(small_nominal\\): no voltage"):
-        Header.read(small)
-
-
-@pytest.mark.parametrize("name", ["nom_voltage", "nom_temperature", "nom_process"])
-def test_a_missing_nominal_fails(small, name):
-    small.remove(small.attribute(name))
-    with pytest.raises(LibertyError, match=f": no {name}$"):
         Header.read(small)
 
 
