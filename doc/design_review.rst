@@ -300,7 +300,7 @@ This is the project's table of failing cases found in the plan, with the fix eac
    * - B2
      - The LALR parser over the whole text of the typical corner took 0.66 of liberty-parser's time, against a goal of at most 0.5 (``benchmarks/parse_speed.py`` with soleak of commit 18bdca9).
      - medium
-     - The reader takes a statement a match with patterns from the grammar's terminals and runs the LALR parser only to place an error. 0.14 of liberty-parser's time on commit cf1fc97.
+     - The reader takes a statement a match with patterns from the grammar's terminals and runs the LALR parser only to place an error. 0.15 of liberty-parser's time on commit 1c2cae1.
      - The benchmark; the two readers compared in tests/test_liberty_kit.py and tests/test_liberty_mutants.py.
    * - B3
      - A number that is not one, such as ``capacitance : 0.0O2``, was read as text and failed only where a step used it, without a place.
