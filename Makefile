@@ -17,7 +17,7 @@ SOURCES := $(shell find soleak -name '*.py' -o -name '*.sp' -o -name '*.lark') p
 CORNER_FILES := $(CORNERS:%=corners/%.toml)
 PY_STAMP := $(VENV)/installed
 
-.PHONY: all libraries reports check test signoff signoff-run samples tools benchmark clean
+.PHONY: all libraries reports check test signoff signoff-run samples tools benchmark peer clean
 .DELETE_ON_ERROR:
 
 all: libraries reports
@@ -112,7 +112,12 @@ signoff-run:
 test: tools $(PY_STAMP)
 	$(VENV)/bin/pytest -q
 	$(MAKE) check
+	$(MAKE) peer
 	$(MAKE) signoff
+
+# liberty-parser reads the built libraries too
+peer: libraries
+	SOLEAK_PEER_BUILD=1 $(VENV)/bin/pytest -q -p no:cacheprovider tests/test_peer.py -k "written_library or built_libraries"
 
 # parse time of soleak against liberty-parser, a figure and no gate
 benchmark: $(PY_STAMP)

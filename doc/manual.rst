@@ -144,7 +144,7 @@ The writer prints two spaces an indent level and one table row a line. It writes
    * - ``tests/test_peer.py``
      - liberty-parser reads every file soleak writes and agrees on the counts, described below.
 
-liberty-parser, version 0.0.29 in the test extra of ``pyproject.toml``, serves as a peer in the tests and the benchmark only. soleak itself never imports it. ``tests/test_peer.py`` has both parsers read every Liberty file that soleak writes. These are the committed samples in ``lib/``, the writer's cut of each of the six cells of the CI set from the kit's typ_1p20V_25C library, and the libraries under ``build/lib/`` where a build has left them. In each file both must find the same cells in the same order, and in each cell the same numbers of pin, bus, bundle, pg_pin and timing groups at any depth. A sample that ``lib/README.md`` lists and that is missing fails, as does a file that either parser cannot read. A missing ``build/`` folder leaves only its files unchecked. A separate test compares the same counts on each of the kit's six shipped sg13g2_stdcell corners. A written file that liberty-parser cannot read while OpenSTA's ``read_liberty`` reads it would stand as a listed miss with its reason. None of the committed samples and cuts needs one.
+liberty-parser, version 0.0.29 in the test extra of ``pyproject.toml``, serves as a peer in the tests and the benchmark only. soleak itself never imports it. ``tests/test_peer.py`` has both parsers read every Liberty file that soleak writes. These are the committed samples in ``lib/``, the writer's cut of each of the six cells of the CI set from the kit's typ_1p20V_25C library, and the libraries under ``build/lib/`` where a build has left them. In each file both must find the same cells in the same order, and in each cell the same numbers of pin, bus, bundle, pg_pin and timing groups at any depth. A sample that ``lib/README.md`` lists and that is missing fails, as does a file that either parser cannot read. A missing ``build/`` folder leaves only its files unchecked in the unit tests. ``make test`` reads them after the build with ``make peer``, which sets ``SOLEAK_PEER_BUILD`` so that a build without libraries fails. A separate test compares the same counts on each of the kit's six shipped sg13g2_stdcell corners. A written file that liberty-parser cannot read while OpenSTA's ``read_liberty`` reads it would stand as a listed miss with its reason. None of the committed samples and cuts needs one.
 
 ``benchmarks/parse_speed.py`` times the two parsers on the same text in one process. It reads the file once, then parses the text with soleak's ``parse_text`` and liberty-parser's ``parse_liberty`` in turn, each parse after a garbage collection. It prints every time, the median of each parser, and the ratio of soleak's median to liberty-parser's beside the goal of at most 0.5, with the commit and both versions. The ratio is a figure, not a gate. The exit status is 0 whatever the ratio, and 1 when the file cannot be read or either parser fails on it. ``make benchmark`` runs it on the kit's typical corner with 5 parses of each, and ``.venv/bin/python benchmarks/parse_speed.py --repeat N FILE`` on another file. On commit 1c2cae1, ``taskset -c 5 .venv/bin/python benchmarks/parse_speed.py --repeat 7`` gave medians of 0.197 s for soleak and 1.281 s for liberty-parser, a ratio of 0.15. On commit cf1fc97, before the reader took statements without semicolons, the same command gave 0.221 s against 1.565 s, 0.14. The same command with soleak of commit 18bdca9 on the Python path, whose reader ran the LALR parser over the whole text, gave 1.639 s against 2.480 s, a ratio of 0.66. During the runs on commit cf1fc97 other cores of the machine ran a CI build, and the times of one parser varied by up to a factor of 1.6 within a run. The ratio compares the two parsers within the same run.
 

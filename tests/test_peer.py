@@ -1,5 +1,6 @@
 """liberty-parser as a peer: it reads every Liberty file soleak writes and finds the same cells, pins and arcs."""
 
+import os
 import re
 import sys
 from pathlib import Path
@@ -160,6 +161,13 @@ def test_committed_samples_are_listed_and_present():
 @pytest.mark.parametrize("path", written_files(), ids=lambda path: str(path.relative_to(REPO)))
 def test_peer_reads_written_library(path):
     assert_agree(path)
+
+
+def test_built_libraries_are_there_when_required():
+    # make peer sets SOLEAK_PEER_BUILD after the build, so that its libraries cannot go unread
+    if os.environ.get("SOLEAK_PEER_BUILD"):
+        built = [path for path in written_files() if BUILD in path.parents]
+        assert built, f"{BUILD}: no library to read after the build"
 
 
 @pytest.fixture(scope="module")

@@ -11,7 +11,7 @@ On a fresh machine with the tools below, two commands run the whole job:
 | command | what it does |
 |---|---|
 | `make` | sets up `.venv` and builds the libraries of the CI set at its corners, `build/lib/CORNER.lib` |
-| `make test` | the whole check that CI runs: unit tests, the build, the own gates and `signoff run` on both configurations |
+| `make test` | the whole check that CI runs: unit tests, the build, the own gates, liberty-parser on the built libraries and `signoff run` on both configurations |
 
 `make -j1 JOBS=N` sets the number of parallel ngspice runs, by default the number of cores that the process's CPU affinity allows, whatever `OMP_NUM_THREADS` says.
 
