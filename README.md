@@ -45,7 +45,27 @@ On a fresh machine with the tools below, two commands run the whole job:
 | `soleak check --corners ... --cells ...` | the own gates over the build |
 | `soleak samples --corners ... --cells ...` | copies the written cell libraries to `lib/CELL.CORNER.lib` and lists them with their commit in `lib/README.md` (`make samples`) |
 
-For example, `soleak rescale sensor_standby sg13g2_dfrbp_2 -j 2` rescales the anchor tables of sg13g2_dfrbp_2 to sensor_standby with two parallel ngspice runs.
+`make` runs these steps in order for each cell and corner. For example, the steps of sg13g2_dfrbp_2 at the anchor and at sensor_standby, with two parallel ngspice runs in each step that simulates, are:
+
+```
+soleak netlist sg13g2_dfrbp_2
+soleak skeleton sg13g2_dfrbp_2
+soleak devices typ_1p20V_25C sg13g2_dfrbp_2 -j 2
+soleak devices sensor_standby sg13g2_dfrbp_2 -j 2
+soleak anchor sg13g2_dfrbp_2 -j 2
+soleak rescale sensor_standby sg13g2_dfrbp_2 -j 2
+soleak sample typ_1p20V_25C sg13g2_dfrbp_2 -j 2
+soleak sample sensor_standby sg13g2_dfrbp_2 -j 2
+soleak write typ_1p20V_25C sg13g2_dfrbp_2
+soleak write sensor_standby sg13g2_dfrbp_2
+soleak merge -o build/lib/typ_1p20V_25C.lib build/lib/typ_1p20V_25C/sg13g2_dfrbp_2.lib
+soleak merge -o build/lib/sensor_standby.lib build/lib/sensor_standby/sg13g2_dfrbp_2.lib
+soleak report sensor_standby sg13g2_dfrbp_2
+soleak check --corners typ_1p20V_25C sensor_standby --cells sg13g2_dfrbp_2
+soleak samples --corners typ_1p20V_25C sensor_standby --cells sg13g2_dfrbp_2
+```
+
+The rescale step, for instance, rescales the anchor tables of sg13g2_dfrbp_2 to sensor_standby. The skeleton step also writes `build/reports/kit_findings.txt`, the kit's leakage convention at each shipped corner and the cells that take no part in it.
 
 ## Editing Liberty
 
