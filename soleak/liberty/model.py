@@ -39,18 +39,28 @@ def parse_number(text):
     return None
 
 
-def round5(x):
-    """X rounded to five significant digits, the precision the project writes."""
+def rounded(x, digits):
+    """X rounded to DIGITS significant digits."""
     x = float(x)
     if not math.isfinite(x):
         raise LibertyError(f"non-finite number {x} cannot enter a library")
-    x = float(f"{x:.5g}")
+    x = float(f"{x:.{digits}g}")
     return 0.0 if x == 0 else x
+
+
+def digits_text(x, digits):
+    """The text of X, a number of at most DIGITS significant digits; it reads back to X exactly."""
+    return f"{x:.{digits}g}"
+
+
+def round5(x):
+    """X rounded to five significant digits, the precision the project writes."""
+    return rounded(x, 5)
 
 
 def number_text(x):
     """The text of round5(X); reading the text back gives round5(X) exactly."""
-    return f"{round5(x):.5g}"
+    return digits_text(round5(x), 5)
 
 
 class Attribute:

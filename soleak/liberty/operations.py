@@ -6,17 +6,16 @@ import re
 
 from soleak.liberty.header import TEMPLATE_TYPES
 from soleak.liberty.model import (
-    Attribute, ComplexAttribute, Edit, Group, LibertyError, ROOT, differences, join, number_text,
-    parse_number, round5, segments, unquote,
+    Attribute, ComplexAttribute, Edit, Group, LibertyError, ROOT, differences, digits_text, join, number_text,
+    parse_number, round5, rounded, segments, unquote,
 )
-from soleak.liberty.tables import Factors, read_table, table_templates
+from soleak.liberty.tables import INDICES, Factors, read_table, table_templates
 
 TOKEN = re.compile(r"[A-Za-z0-9_.+\-]+")
 PG_TYPES = {"VDD": "primary_power", "VSS": "primary_ground"}
 DATE = re.compile(r"\d{4}-\d{2}-\d{2}")
 # the size part of a template name, as 7x7 in TIMING_DELAY_7x7ds1
 SIZE = re.compile(r"\d+(?:x\d+)+")
-INDICES = ("index_1", "index_2", "index_3")
 VARIABLE = re.compile(r"variable_\d+")
 # header groups of supply levels, which only a library of several supplies holds
 SUPPLY_LEVELS = ("input_voltage", "output_voltage")
@@ -624,17 +623,6 @@ def _digits(text):
     """The significant digits of the number TEXT spells, trailing zeros included."""
     mantissa = re.split("[eE]", text.strip().lstrip("+-"))[0]
     return len(mantissa.replace(".", "").lstrip("0"))
-
-
-def rounded(x, digits):
-    """X rounded to DIGITS significant digits."""
-    x = float(f"{x:.{digits}g}")
-    return 0.0 if x == 0 else x
-
-
-def digits_text(x, digits):
-    """The text of X, a number of at most DIGITS significant digits; it reads back to X exactly."""
-    return f"{x:.{digits}g}"
 
 
 def _product(x, factor, text, where):

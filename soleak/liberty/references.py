@@ -7,7 +7,7 @@ whose edit removed a pin that other statements still name is refused before it i
 import re
 
 from soleak.liberty.expressions import ExpressionError, parse_expression
-from soleak.liberty.model import Attribute, Group, LibertyError, join, segments
+from soleak.liberty.model import Attribute, Group, LibertyError, join, segments, unquote
 
 EXPRESSIONS = (
     "function", "three_state", "x_function", "state_function", "when", "next_state", "clocked_on",
@@ -49,10 +49,7 @@ class Scope:
 
 
 def _plain(text):
-    text = text.strip()
-    if len(text) >= 2 and text[0] == '"' and text[-1] == '"':
-        text = text[1:-1]
-    return text.strip()
+    return unquote(text.strip()).strip()
 
 
 def unknown_references(library):
