@@ -24,7 +24,6 @@ TIMING = ("sample", "unseen", "arcs", "reference", "median")
 # own rows: a part not built yet, or a weakness measured within its bounds
 OWN_PREFIXES = ("unbuilt", "weakness")
 UNBUILT_PARTS = ("cell", "corner", "constraints", "internal_power", "formats", "rswitch", "fault", "review") + OWN_ACCURACY
-LOAD_ENDS = ("smallest_load", "largest_load")
 LEAKAGE_DEFAULTS = ("default_cell_leakage_power", "default_leakage_power_density")
 CATEGORIES = {"anchor": "anchor", "scale": "scaled", "solver": "checks", "devices": "checks", "capacitance": "checks"}
 MEASURES = ("transients", "instance_us")
@@ -54,26 +53,24 @@ def read_pending(path):
 
 
 class Written:
-    """What the written libraries carry: by (corner, cell), each written cell library, and the
-    ratio loads of its scaled tables as (pin, table, load position)."""
+    """What the written libraries carry: by (corner, cell), each written cell library."""
 
-    def __init__(self, libraries, ratios=None, designs=False, kit_cells=(), corners=()):
+    def __init__(self, libraries, designs=False, kit_cells=(), corners=()):
         self.libraries = dict(libraries)
-        self.ratios = dict(ratios or {})
         self.designs = designs
         self.kit_cells = set(kit_cells) | {cell for _, cell in self.libraries}
         self.corners = set(corners) | {corner for corner, _ in self.libraries}
 
     @classmethod
     def read(cls, build=BUILD, designs=Path("designs"), corner_dir=CORNER_DIR):
-        """The cell libraries under BUILD/lib/CORNER/, the ratios of their scaled tables, whether
-        the project has a design to time, and the kit's cell names. No library at all fails."""
+        """The cell libraries under BUILD/lib/CORNER/, whether the project has a design to time,
+        and the kit's cell names. No library at all fails."""
         build = Path(build)
         files = sorted((build / "lib").glob("*/*.lib"))
         if not files:
             raise GateError(f"no written cell library under {build / 'lib'}; the build has not written one")
         anchor = anchor_corner(corner_dir).name
-        libraries, ratios = {}, {}
+        libraries = {}
         for path in files:
             corner, cell = path.parent.name, path.stem
             try:
@@ -83,21 +80,10 @@ class Written:
             except LibertyError as error:
                 raise GateError(f"{path}: {error}") from error
             libraries[(corner, cell)] = library
-            if corner == anchor:
-                continue
-            data = read_json(build / "scaled" / corner / f"{cell}.json")
-            found = set()
-            for arc in data["arcs"]:
-                last = len(arc["index_2"]) - 1
-                for kind, figures in arc["devices"].items():
-                    position = figures["position"]
-                    end = "smallest_load" if position == 0 else "largest_load" if position == last else "inner"
-                    found.add((arc["pin"], kind, end))
-            ratios[(corner, cell)] = found
         text = kit.stdcell_liberty(anchor).read_text(errors="replace")
         corners = [path.stem for path in Path(corner_dir).glob("*.toml")]
         present = Path(designs).is_dir() and any(Path(designs).glob("*.v"))
-        return cls(libraries, ratios, present, KIT_CELL.findall(text), corners)
+        return cls(libraries, present, KIT_CELL.findall(text), corners)
 
     def _chosen(self, tokens):
         cells = {t for t in tokens if t in self.kit_cells}
@@ -109,18 +95,13 @@ class Written:
         """Whether a written library carries what the own accuracy gate GATE judges, for the
         cells and corners that TOKENS name (all of them where none is named)."""
         chosen = self._chosen(tokens)
-        if gate in TIMING:
+        # the solver is checked at every load of every table, at every corner
+        if gate in TIMING or gate == "solver":
             return any(_tables(self.libraries[key].cell(key[1])) for key in chosen)
         if gate == "capacitance":
             return any(_capacitance(self.libraries[key].cell(key[1])) for key in chosen)
         if gate == "leakage":
             return any(_leakage(self.libraries[key], key[1]) for key in chosen)
-        if gate == "solver":
-            ends = [t for t in tokens if t in LOAD_ENDS]
-            ratios = [r for key in chosen for r in self.ratios.get(key, ())]
-            if ends:
-                return any(position in ends for _, _, position in ratios)
-            return bool(ratios)
         if gate == "paths":
             return self.designs
         raise GateError(f"no rule for the accuracy gate {gate}")
@@ -243,6 +224,31 @@ def solver_lines(corner, cell):
     return lines, misses
 
 
+def device_lines(corner, cell):
+    """Each solver check of the devices step, at the smallest, middle and largest load of every
+    table of CELL at CORNER and both edges, as (pass, text). A file without checks fails."""
+    path = BUILD / "devices" / corner.name / f"{cell}.json"
+    data = read_json(path)
+    checks = data.get("checks")
+    if not checks:
+        return [(False, f"solver {cell} at {corner.name}: {path} holds no check")]
+    lines = []
+    edges = {(check["pin"], check["edge"]) for check in checks}
+    for key in data["devices"]:
+        pin, edge = key.split("/")
+        if (pin, edge) not in edges:
+            lines.append((False, f"solver {cell} {pin}/{edge} at {corner.name}: no check at the tables' loads"))
+    for check in checks:
+        for figure in ("t50", "transition"):
+            result = check[figure]
+            ok = result["pass"] and abs(result["error"]) <= result["bound"]
+            lines.append((ok, f"solver {figure} {cell} {check['device']} {check['pin']}/{check['edge']} at {corner.name}, "
+                              f"{check['load'] * 1e15:.4g} fF ({', '.join(check['positions'])}): "
+                              f"{result['error'] * 1e12:+.2f} ps ({result['error_pct']:+.2f}%) against ngspice "
+                              f"(bound {result['bound'] * 1e12:.2f} ps)"))
+    return lines
+
+
 def check(corners, cells, pending, written=None):
     """Lines of the report and the failures among them."""
     rows = read_pending(pending)
@@ -289,6 +295,9 @@ def check(corners, cells, pending, written=None):
             for ok, text in solver:
                 # a miss leaves the cell out, which the lines above judge
                 verdict(ok or (left_out and bool(misses)), text)
+            # the solver at the tables' loads is an accuracy gate of its own
+            for ok, text in device_lines(corner, cell):
+                verdict(ok, text)
     for (measure, name), (used, limit) in budget().items():
         verdict(used <= limit, f"budget {name}: {used:.6g} {measure.replace('_', '-')} of {limit:g}")
     return lines, failures

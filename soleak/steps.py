@@ -129,19 +129,57 @@ def device_tables(corner, cell):
     }
 
 
-def make_devices(corner_name, cell, jobs=None):
-    """I-V sweeps and drain capacitance of every output device at CORNER. The solver is
-    checked against ngspice in the scale step, at the load of each ratio it gives."""
-    corner = load_corner(corner_name)
-    _, cell_group, _ = load_skeleton(cell)
-    used = runner("devices", corner, cell, jobs)
+def table_loads(cell_group, pin):
+    """The loads in the capacitance unit at which a pin's tables are checked, each table's
+    smallest, middle and largest, as (load, positions) in rising order of load."""
     found = {}
+    for arc in arcsmod.arcs_of(cell_group):
+        if arc.pin == pin:
+            index_2 = list(arc.index_2)
+            for position, load in (("smallest", min(index_2)), ("middle", middle_load(index_2)),
+                                   ("largest", max(index_2))):
+                found.setdefault(load, set()).add(position)
+    if not found:
+        raise StepError(f"{cell_group.name}: output {pin} has no table")
+    return [(load, sorted(found[load])) for load in sorted(found)]
+
+
+def check_record(key, figures):
+    """KEY with the solver's and ngspice's t50 and transition, their error and its bound."""
+    for name in ("t50", "transition"):
+        reference = figures[f"{name}_ngspice"]
+        error = figures[f"{name}_solver"] - reference
+        key[name] = {"solver": figures[f"{name}_solver"], "ngspice": reference, "error": error,
+                     "error_pct": 100 * error / reference, "bound": solver.bound(reference),
+                     "pass": abs(error) <= solver.bound(reference)}
+    return key
+
+
+def make_devices(corner_name, cell, jobs=None):
+    """I-V sweeps, drain capacitance and gate-step charge of every output device at CORNER,
+    and the solver against ngspice at the smallest, middle and largest load of every table
+    of the pin, for both edges. The scale step checks the solver again at the load of each
+    ratio it writes."""
+    corner = load_corner(corner_name)
+    _, cell_group, header = load_skeleton(cell)
+    used = runner("devices", corner, cell, jobs)
+    found, cases, keys = {}, [], []
     for pin in output_pins(cell_group):
+        loads = table_loads(cell_group, pin)
         for edge in ("rise", "fall"):
             iv = sweep(cell, pin, edge, corner, used, netlist_path(cell), BUILD / "devices")
-            found[f"{pin}/{edge}"] = {"device": iv.device, "rswitch": solver.rswitch(iv)}
+            found[f"{pin}/{edge}"] = {"device": iv.device, "rswitch": solver.rswitch(iv),
+                                      "gate_charge": iv.gate_charge}
+            rise = edge == "rise"
+            for load, positions in loads:
+                farads = load * header.capacitance_unit
+                cases.append((iv, corner, farads, header.output_threshold(rise), header.slew_thresholds(rise)))
+                keys.append({"pin": pin, "edge": edge, "device": iv.device, "load": farads,
+                             "positions": positions, "corner": corner.name})
+    checks = [check_record(key, figures) for key, figures in zip(keys, solver.check_tables(cases, used))]
     record("devices", corner, cell, used)
-    return write_json(BUILD / "devices" / corner.name / f"{cell}.json", {"cell": cell, "corner": corner.name, "devices": found})
+    return write_json(BUILD / "devices" / corner.name / f"{cell}.json",
+                      {"cell": cell, "corner": corner.name, "devices": found, "checks": checks})
 
 
 def settle_time(corner, cell, cell_group, header):
@@ -276,16 +314,7 @@ def solver_checks(arcs, tables, header, used):
             rise = edge == "rise"
             cases.append((iv, load_corner(corner_name), load, header.output_threshold(rise), header.slew_thresholds(rise)))
             keys.append({"pin": pin, "edge": edge, "device": iv.device, "load": load, "corner": corner_name})
-    found = []
-    for key, figures in zip(keys, solver.check_tables(cases, used)):
-        for name in ("t50", "transition"):
-            reference = figures[f"{name}_ngspice"]
-            error = figures[f"{name}_solver"] - reference
-            key[name] = {"solver": figures[f"{name}_solver"], "ngspice": reference, "error": error,
-                         "error_pct": 100 * error / reference, "bound": solver.bound(reference),
-                         "pass": abs(error) <= solver.bound(reference)}
-        found.append(key)
-    return found
+    return [check_record(key, figures) for key, figures in zip(keys, solver.check_tables(cases, used))]
 
 
 def solver_misses(corner, cell):

@@ -37,8 +37,8 @@ LEAKAGE_GROUP = BARE.replace(
     "cell (sg13g2_dfrbp_2) {", 'cell (sg13g2_dfrbp_2) {\n    leakage_power () { value : 600; when : "D"; }')
 
 
-def written(text=BARE, corner=ANCHOR, ratios=None, designs=False):
-    return Written({(corner, CELL): parse_text(text)}, ratios, designs, kit_cells=[CELL, OTHER], corners=[ANCHOR, TARGET])
+def written(text=BARE, corner=ANCHOR, designs=False):
+    return Written({(corner, CELL): parse_text(text)}, designs, kit_cells=[CELL, OTHER], corners=[ANCHOR, TARGET])
 
 
 # sign-off's arcs and reference can never be pending in kind models
@@ -101,19 +101,17 @@ def test_timing_rows_fail_while_tables_are_written(gate):
     assert accuracy_rows({key: "reason"}, written(BARE)) == []
 
 
-def test_solver_load_rows_stand_while_no_ratio_is_taken_there():
-    inner = {(TARGET, CELL): {("Q", "cell_rise", "inner")}}
-    smallest = {(TARGET, CELL): {("Q", "cell_rise", "inner"), ("Q", "fall_transition", "smallest_load")}}
-    rows = {"unbuilt:solver:smallest_load": "not built", "unbuilt:solver:largest_load": "not built"}
-    assert accuracy_rows(rows, written(TIMED, TARGET, inner)) == []
-    assert accuracy_rows(rows, written(TIMED, TARGET, smallest)) == ["unbuilt:solver:smallest_load"]
+# the solver is checked at every load of every table, at every corner
+@pytest.mark.parametrize("key", ["unbuilt:solver:smallest_load", "unbuilt:solver:largest_load",
+                                 f"unbuilt:solver:{CELL}", "weakness:solver"])
+@pytest.mark.parametrize("corner", [ANCHOR, TARGET])
+def test_solver_row_fails_while_tables_are_written(key, corner):
+    assert accuracy_rows({key: "reason"}, written(TIMED, corner)) == [key]
+    assert accuracy_rows({key: "reason"}, written(BARE, corner)) == []
 
 
-def test_solver_row_of_a_cell_with_ratios_fails():
-    ratios = {(TARGET, CELL): {("Q", "cell_rise", "inner")}}
-    key = f"unbuilt:solver:{CELL}"
-    assert accuracy_rows({key: "reason"}, written(TIMED, TARGET, ratios)) == [key]
-    assert accuracy_rows({key: "reason"}, written(TIMED, ANCHOR, {})) == []
+def test_solver_row_of_an_unwritten_cell_stands():
+    assert accuracy_rows({f"unbuilt:solver:{OTHER}": "reason"}, written(TIMED)) == []
 
 
 def test_paths_row_fails_once_a_design_is_timed():

@@ -124,7 +124,7 @@ def test_every_flavour_sweeps(workspace, model, length):
     corner = load_corner("typ_1p20V_25C", CORNER_DIR)
     device = parse_device(f"X1 Z A VSS VSS {model} w=1u l={length} ng=1 m=1")
     edge = "fall" if device.polarity == "n" else "rise"
-    iv_deck, _ = sweep.decks("flavour", model, edge, device, corner)
+    iv_deck = sweep.decks("flavour", model, edge, device, corner)[0]
     (result,) = runner.run([iv_deck])
     ids = sweep.sweep_currents(result.file("iv.txt"), sweep.sweep_grid(corner.vdd))
     assert np.all(ids[1:] > 0)
@@ -157,15 +157,55 @@ def test_sweep_grid_off_step_fails(vdd):
         sweep.sweep_grid(vdd)
 
 
-# a listed miss (design review R12, unbuilt:solver:smallest_load): the solver leaves out the charge that
-# the gate step couples into the output, which governs the lightest load
+# the gate step's charge at the lightest and the heaviest load (design review R12)
 @pytest.mark.ngspice
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="gate-step charge: at 1 fF the solver gave 2.37 ps and ngspice 4.49 ps for XN16 (design review R12)")
+@pytest.mark.parametrize("corner_name", CORNERS)
+@pytest.mark.parametrize("cload", [1e-15, 0.6e-12])
 @pytest.mark.parametrize("pin, edge", [("Q", "fall"), ("Q", "rise")])
-def test_solver_check_smallest_load(workspace, pin, edge):
+def test_solver_check_load_ends(workspace, corner_name, cload, pin, edge):
+    path, runner, folder = workspace
+    corner = load_corner(corner_name, CORNER_DIR)
+    solver_t50, ngspice_t50 = solver.check(CELL, pin, edge, corner, cload, runner, path, folder=folder)
+    print(f"{pin} {edge} at {cload * 1e15:g} fF: solver {solver_t50 * 1e12:.2f} ps, ngspice {ngspice_t50 * 1e12:.2f} ps")
+    assert abs(solver_t50 - ngspice_t50) <= solver.bound(ngspice_t50)
+
+
+def small_signal_gate_charge(runner, device, corner, points=25):
+    """The gate-step charge as the small-signal gate-drain capacitance integrated over the
+    drive from 0 to vdd, with |Vds| held at vdd: a second method beside the ramps."""
+    values = sweep.bias(device, corner.vdd)
+    drives = np.linspace(0, corner.vdd, points)
+    gates = drives if device.polarity == "n" else corner.vdd - drives
+    steps = "\n".join(
+        f"alter Vgate dc = {gate:.6g}\nac lin 1 1e6 1e6\nlet c{k} = imag(i(Vsweep)) / (2 * pi * 1e6)\nprint c{k}"
+        for k, gate in enumerate(gates))
+    text = f"""* small-signal gate-drain coupling
+.lib {sweep.model_library(device.model)} mos_{corner.process}
+.temp {corner.temp:g}
+Vrail rail 0 dc {values['rail']}
+Vgate gate 0 dc {values['gate']} ac 1
+Vsweep {values['positive']} {values['negative']} dc {corner.vdd:.6g}
+{values['instance']}
+.control
+set num_threads=1
+{steps}
+.endc
+.end
+"""
+    name = f"acgate.{corner.name}.{device.name}"
+    (result,) = runner.run([Deck(name, text, measures=[f"c{k}" for k in range(points)])])
+    # a gate rising by dv drives the drain terminal's current against Vsweep's sense for an nmos
+    coupling = np.array([abs(result[f"c{k}"]) for k in range(points)])
+    return float(np.sum((coupling[1:] + coupling[:-1]) * np.diff(drives)) / 2)
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("pin, edge", [("Q", "fall"), ("Q", "rise")])
+def test_gate_charge_against_small_signal(workspace, pin, edge):
     path, runner, folder = workspace
     corner = load_corner("typ_1p20V_25C", CORNER_DIR)
-    solver_t50, ngspice_t50 = solver.check(CELL, pin, edge, corner, 1e-15, runner, path, folder=folder)
-    print(f"{pin} {edge} at 1 fF: solver {solver_t50 * 1e12:.2f} ps, ngspice {ngspice_t50 * 1e12:.2f} ps")
-    assert abs(solver_t50 - ngspice_t50) <= solver.bound(ngspice_t50)
+    iv = sweep.sweep(CELL, pin, edge, corner, runner, path, folder)
+    device = netlist.read(path).device(iv.device)
+    expected = small_signal_gate_charge(runner, device, corner)
+    print(f"{iv.device}: ramps {iv.gate_charge * 1e15:.4f} fC, small signal {expected * 1e15:.4f} fC")
+    assert iv.gate_charge == pytest.approx(expected, rel=0.02, abs=0)

@@ -28,6 +28,12 @@ def solver_check(corner, error):
             "t50": figure, "transition": dict(figure)}
 
 
+def device_check(corner, edge, error, load=1e-15):
+    check = solver_check(corner, error)
+    return check | {"edge": edge, "device": "XP16" if edge == "rise" else "XN16", "load": load,
+                    "positions": ["smallest"]}
+
+
 class Build:
     """A made-up build of one cell at the anchor and one target, in a scratch folder."""
 
@@ -44,7 +50,14 @@ class Build:
             self.sample(corner, [])
             self.written(corner)
         self.solver([solver_check(ANCHOR, 0.0), solver_check(TARGET, 0.0)])
+        for corner in (ANCHOR, TARGET):
+            self.devices(corner, [device_check(corner, "rise", 0.0), device_check(corner, "fall", 0.0)])
         (root / "pending").write_text("unbuilt:cell:x not built\n")
+
+    def devices(self, corner, checks, edges=("rise", "fall")):
+        devices = {f"Q/{edge}": {"device": "XP16" if edge == "rise" else "XN16"} for edge in edges}
+        write(self.root / "build/devices" / corner / f"{CELL}.json",
+              {"cell": CELL, "corner": corner, "devices": devices, "checks": checks})
 
     def sample(self, corner, misses):
         worst = {"error_pct": max(misses, key=abs) if misses else 1.0, "table": "cell_rise", "point": "centre"}
@@ -69,7 +82,7 @@ class Build:
         (self.root / "pending").write_text(text)
 
     def check(self, corners=(ANCHOR, TARGET)):
-        written = Written({(c, CELL): parse_text(LIBRARY) for c in corners}, {}, False, [CELL], corners)
+        written = Written({(c, CELL): parse_text(LIBRARY) for c in corners}, False, [CELL], corners)
         return check(list(corners), [CELL], self.root / "pending", written)
 
 
@@ -86,7 +99,7 @@ def failed(result, text):
 def test_clean_build_passes(build):
     lines, failures = build.check()
     assert failures == []
-    assert sum("solver" in line for line in lines) == 4
+    assert sum("solver" in line for line in lines) == 4 + 2 * 2 * 2
 
 
 # a cell that misses must be left out and listed with its error
@@ -179,6 +192,51 @@ def test_no_solver_check_fails(build):
 def test_anchor_alone_needs_no_solver(build):
     (build.root / "build/scaled" / TARGET / f"{CELL}.json").unlink()
     assert build.check((ANCHOR,))[1] == []
+
+
+# the solver at the smallest, middle and largest load of every table, an accuracy gate
+
+@pytest.mark.parametrize("corner", [ANCHOR, TARGET])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_device_check_just_past_its_bound_fails(build, corner, sign):
+    error = sign * BOUND * (1 + 1e-6)
+    build.devices(corner, [device_check(corner, "rise", 0.0), device_check(corner, "fall", error)])
+    assert failed(build.check(), f"solver t50 {CELL} XN16 Q/fall at {corner}, 1 fF (smallest)")
+    # leaving the cell out does not excuse it
+    build.omitted(corner)
+    config = "anchor" if corner == ANCHOR else "scaled"
+    build.pending(f"{config}:liberty:{CELL}/{corner}/present  misses\n")
+    assert failed(build.check(), f"solver t50 {CELL} XN16 Q/fall at {corner}")
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_device_check_just_inside_its_bound_passes(build, sign):
+    error = sign * BOUND * (1 - 1e-6)
+    build.devices(TARGET, [device_check(TARGET, "rise", error), device_check(TARGET, "fall", error)])
+    assert build.check()[1] == []
+
+
+def test_device_check_pass_flag_is_not_trusted(build):
+    checks = [device_check(ANCHOR, "rise", 0.0), device_check(ANCHOR, "fall", 3 * BOUND)]
+    checks[1]["transition"]["pass"] = True
+    build.devices(ANCHOR, checks)
+    assert failed(build.check(), "solver transition")
+
+
+def test_edge_without_a_device_check_fails(build):
+    build.devices(ANCHOR, [device_check(ANCHOR, "rise", 0.0)])
+    assert failed(build.check(), f"solver {CELL} Q/fall at {ANCHOR}: no check at the tables' loads")
+
+
+def test_devices_without_checks_fail(build):
+    build.devices(TARGET, [])
+    assert failed(build.check(), "holds no check")
+
+
+def test_missing_devices_file_fails(build):
+    (build.root / "build/devices" / ANCHOR / f"{CELL}.json").unlink()
+    with pytest.raises(SoleakError, match="no file"):
+        build.check()
 
 
 # inputs that cannot be read fail

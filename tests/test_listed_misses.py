@@ -8,7 +8,7 @@ import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
 REPO = Path(__file__).resolve().parents[1]
-SOLVER_MISS = "tests/test_devices_ngspice.py::test_solver_check_smallest_load"
+PLANTED = "tests/cases/listed/listed_miss.py"
 
 
 def xfail_marks(tree):
@@ -53,21 +53,29 @@ def test_xfail_marks_are_read():
                                  (9, False, True)]
 
 
-def test_solver_miss_fails_when_ngspice_cannot_run(tmp_path):
+def test_planted_miss_passes_when_ngspice_runs(tmp_path):
+    done = subprocess.run(
+        [sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", "--basetemp", str(tmp_path / "base"), PLANTED],
+        cwd=REPO, capture_output=True, text=True,
+    )
+    assert done.returncode == 0 and "1 xfailed" in done.stdout, done.stdout + done.stderr
+
+
+def test_listed_miss_fails_when_ngspice_cannot_run(tmp_path):
     environment = {key: value for key, value in os.environ.items() if key != "PYTEST_ADDOPTS"}
     report = tmp_path / "report.xml"
     done = subprocess.run(
         [sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", "--basetemp", str(tmp_path / "base"),
-         "--junitxml", str(report), SOLVER_MISS],
+         "--junitxml", str(report), PLANTED],
         cwd=REPO, env=environment | {"SOLEAK_RUNNER": "false"}, capture_output=True, text=True,
     )
     output = done.stdout + done.stderr
     assert done.returncode == 1, output
     cases = {case.get("name"): [(child.tag, child.get("message", "")) for child in case]
              for case in ElementTree.parse(report).iter("testcase")}
-    assert sorted(cases) == ["test_solver_check_smallest_load[Q-fall]", "test_solver_check_smallest_load[Q-rise]"]
+    assert sorted(cases) == ["test_planted_miss"]
     for name, found in cases.items():
         verdicts = [(tag, message) for tag, message in found if tag in ("failure", "error", "skipped")]
         assert len(verdicts) == 1 and verdicts[0][0] == "failure", (name, found)
         assert verdicts[0][1].startswith("soleak.spice.runner.RunError:"), (name, found)
-    assert "xfailed" not in output and "2 failed" in output, output
+    assert "xfailed" not in output and "1 failed" in output, output

@@ -8,7 +8,7 @@ from soleak.corners import Corner
 from soleak.devices import solver
 from soleak.devices.rswitch import RangeError, rswitch
 from soleak.devices.solver import SolverError, bound, rc_ln2, ratio, t50
-from soleak.devices.sweep import IV
+from soleak.devices.sweep import IV, DeviceError
 from soleak.spice.netlist import parse_device
 
 from test_rswitch import STEP, grid, long_channel, table
@@ -208,3 +208,56 @@ def test_check_deck(line, edge, gate, start, target):
     assert "trig v(gate) val=0.45 " + target in deck.text
     assert f"{device.name} out gate rail rail {device.model} w=" in deck.text
     assert deck.measures == ["t50"]
+
+
+# gate-step charge (design review R12)
+
+def charged(iv, charge):
+    return IV(iv.device, iv.model, iv.cell, iv.pin, iv.edge, iv.polarity, iv.corner, iv.vdd,
+              iv.vds, iv.ids, iv.cdrain, charge)
+
+
+@pytest.mark.parametrize("edge", ["fall", "rise"])
+def test_gate_charge_removed_at_the_rail_current(edge):
+    # a linear device draws vdd / R at |Vds| = vdd, so 1 fC takes R / vdd fC/A
+    resistance, cload, cdrain, vdd, charge = 1500.0, 20e-15, 2e-15, 1.2, 1e-15
+    iv = charged(linear(resistance, vdd, edge, cdrain), charge)
+    expected = charge * resistance / vdd + resistance * (cload + cdrain) * math.log(2)
+    assert t50(iv, cload) == pytest.approx(expected, rel=1e-4, abs=0)
+    assert solver.gate_step_time(iv) == pytest.approx(1.25e-12, rel=1e-12, abs=0)
+
+
+def test_gate_charge_does_not_change_transition_or_rc():
+    iv = linear(1000.0, 1.2, "rise", 1e-15)
+    stepped = charged(iv, 3e-15)
+    assert solver.transition(stepped, 1e-14, 0.2, 0.8) == pytest.approx(
+        solver.transition(iv, 1e-14, 0.2, 0.8), rel=1e-12, abs=0)
+    assert rc_ln2(stepped, 1e-14) == rc_ln2(iv, 1e-14)
+    assert t50(stepped, 1e-14) > t50(iv, 1e-14)
+
+
+def test_gate_charge_time_follows_the_rail_current_not_the_range():
+    # a current that is larger only at |Vds| = vdd shortens the gate-step time alone
+    vdd = 1.2
+    base = table(lambda v: v / 1000, vdd, "fall")
+    ids = base.ids.copy()
+    ids[-1] *= 2
+    stronger = IV(base.device, base.model, base.cell, base.pin, base.edge, base.polarity, base.corner,
+                  vdd, base.vds, ids, base.cdrain, 1e-15)
+    assert solver.gate_step_time(stronger) == pytest.approx(1e-15 / (2 * vdd / 1000), rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("charge", [-1e-18, math.nan, math.inf])
+def test_bad_gate_charge_fails(charge):
+    with pytest.raises(DeviceError, match="gate-step charge"):
+        charged(linear(1000.0), charge)
+
+
+def test_check_of_another_device_fails():
+    corner = Corner("sample_corner", "tt", 1.2, 25.0)
+    iv = linear(1000.0, 1.2, "fall")
+    other = parse_device(PULL_DOWN.replace("XN1", "XN2"))
+    with pytest.raises(SolverError, match="not XN2"):
+        solver.check_tables([(iv, corner, 1e-14, 0.5, None)], runner=None, devices=[other])
+    with pytest.raises(SolverError, match="1 cases and 2 devices"):
+        solver.check_tables([(iv, corner, 1e-14, 0.5, None)], runner=None, devices=[other, other])

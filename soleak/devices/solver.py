@@ -12,10 +12,13 @@ integrates C/I on each interval in closed form. This is the exact solution
 for the interpolated curves, so a current that is linear in |Vds| with a
 constant C gives R C ln(Vdd/V) with no discretisation error.
 
-The model starts with the gate already on. The charge that a real gate step
-couples into the output through the gate-drain capacitance is left out, and
-at the lightest loads an ngspice transient with a gate step runs a few
-picoseconds longer than t50.
+The gate step couples a charge into the output through the gate-drain
+capacitance, which pushes the output past its starting rail before the device
+has drawn it back. The device must remove this charge too. The table holds it
+as gate_charge, and the solver removes it at the current of |Vds| = Vdd, since
+the output then lies at or beyond the starting rail where the device is in
+saturation. The time this takes does not depend on the load, so it matters at
+the lightest loads and cancels from a transition time (design review R12).
 """
 
 import math
@@ -84,7 +87,12 @@ def t50(iv, cload, threshold=0.5):
         raise SolverError(
             f"{iv.device}: |Ids| is {ids[k]:g} A at |Vds| = {vds[k]:g} V, the output would not move"
         )
-    return float(np.sum(segment_integrals(vds, ids, cload + cdrain)))
+    return gate_step_time(iv) + float(np.sum(segment_integrals(vds, ids, cload + cdrain)))
+
+
+def gate_step_time(iv):
+    """Seconds the device takes to remove the charge that the gate step couples into the output."""
+    return iv.gate_charge / iv.ids[-1]
 
 
 def transition(iv, cload, lower, upper):
@@ -163,7 +171,7 @@ def check_deck(iv, device, corner, cload, threshold, estimate, slew=None):
         output_edge=output_edge,
         transition=transition,
     )
-    name = f"check.{corner.name}.{iv.cell}.{iv.pin}.{iv.edge}.{cload * 1e15:g}fF.{threshold * 100:g}pct"
+    name = f"check.{corner.name}.{iv.cell}.{iv.pin}.{iv.edge}.{cload * 1e15:.6g}fF.{threshold * 100:g}pct"
     if slew is not None:
         name += f".{slew[0] * 100:g}to{slew[1] * 100:g}"
     return Deck(name, text, measures=measures)
@@ -197,18 +205,30 @@ def check_figures(cell, pin, edge, corner, cload, runner, netlist_path, threshol
     return figures
 
 
-def check_tables(cases, runner):
-    """The solver against ngspice transients of the kit's instance lines, one run a case, all in
-    one batch. A case is (iv, corner, load in F, threshold, slew thresholds or None); each
-    gives a dict of figures in s as check_figures does."""
+def kit_device(iv):
+    """The instance line of IV's device in the kit's SPICE file."""
+    return netlist.cut(iv.cell).output_device(iv.pin, iv.edge)
+
+
+def check_tables(cases, runner, devices=None):
+    """The solver against ngspice transients of the devices' instance lines, one run a case, all
+    in one batch. A case is (iv, corner, load in F, threshold, slew thresholds or None); each
+    gives a dict of figures in s as check_figures does. DEVICES gives each case's instance
+    line; by default it is the kit's, from its SPICE file."""
+    if devices is None:
+        devices = [kit_device(case[0]) for case in cases]
+    if len(devices) != len(cases):
+        raise SolverError(f"{len(cases)} cases and {len(devices)} devices")
     decks, prepared = [], []
-    for iv, corner, cload, threshold, slew in cases:
+    for (iv, corner, cload, threshold, slew), device in zip(cases, devices):
         threshold = check_threshold(threshold)
         cload = check_load(cload)
         corner = as_corner(corner)
         if iv.corner != corner.name:
             raise SolverError(f"the table of {iv.cell} {iv.pin} {iv.edge} is from {iv.corner}, not {corner.name}")
-        device = netlist.cut(iv.cell).output_device(iv.pin, iv.edge)
+        if (device.name, device.model) != (iv.device, iv.model):
+            raise SolverError(f"the table of {iv.cell} {iv.pin} {iv.edge} is of {iv.device} ({iv.model}),"
+                              f" not {device.name} ({device.model})")
         solver_t50 = t50(iv, cload, threshold)
         decks.append(check_deck(iv, device, corner, cload, threshold, solver_t50, slew))
         prepared.append((iv, cload, slew, solver_t50))

@@ -1,10 +1,12 @@
-"""I-V sweeps and drain capacitance of a cell's output devices.
+"""I-V sweeps, drain capacitance and gate-step charge of output devices.
 
 For an output device and a corner, ngspice sweeps Ids over Vds from 0 to Vdd
 in 5 mV steps with the gate fully on, on the device's own instance line. A
 pmos is swept with its source and bulk at VDD and its gate at 0, and its table
 holds magnitudes. Both polarities thus share one form, with |Vds| in V, |Ids|
-in A and the drain capacitance in F on the same |Vds| grid.
+in A and the drain capacitance in F on the same |Vds| grid. Beside the table
+stands the charge that the gate, stepped from off to on, couples into the
+drain while the drain is held at |Vds| = Vdd.
 
 The table is written to build/devices/CORNER/CELL.PIN.EDGE.iv, a text file of
 '#' header lines (one key and value a line) and three columns.
@@ -35,7 +37,7 @@ RAMP_RATE = 1e10
 RAMP_OVERRUN = 0.1
 RAMP_RESOLUTION = 1e-3
 
-HEADER_KEYS = ("device", "model", "cell", "pin", "edge", "polarity", "corner", "vdd", "points")
+HEADER_KEYS = ("device", "model", "cell", "pin", "edge", "polarity", "corner", "vdd", "gate_charge", "points")
 COLUMNS = "abs_vds_V abs_ids_A cdrain_F"
 GRID_TOLERANCE = 1e-9
 
@@ -52,6 +54,8 @@ class IV:
     pull-down (polarity n) and a rising edge to the pull-up (polarity p). Ids is
     the current in the conducting direction. It must be positive wherever
     |Vds| > 0. At |Vds| = 0 it is a leakage-level value of either sign.
+    gate_charge is the charge in C that the gate, stepped on, couples into the
+    drain held at |Vds| = vdd, counted against the conducting current.
     """
 
     device: str
@@ -65,6 +69,7 @@ class IV:
     vds: np.ndarray
     ids: np.ndarray
     cdrain: np.ndarray
+    gate_charge: float = 0.0
 
     def __post_init__(self):
         if self.edge not in EDGE_POLARITY:
@@ -105,6 +110,9 @@ class IV:
             raise DeviceError(
                 f"{self.device}: |Ids| is {self.ids[k]:g} A at |Vds| = {self.vds[k]:g} V, not positive"
             )
+        self.gate_charge = float(self.gate_charge)
+        if not math.isfinite(self.gate_charge) or self.gate_charge < 0:
+            raise DeviceError(f"{self.device}: gate-step charge {self.gate_charge:g} C is not a charge of the turn-on")
         if np.any(self.cdrain <= 0):
             k = int(np.flatnonzero(self.cdrain <= 0)[0])
             raise DeviceError(
@@ -159,26 +167,40 @@ def deck_values(device, corner):
     }
 
 
+def ramp_values(vdd):
+    """Template values of a ramp from RAMP_OVERRUN below 0 to as far above vdd and back."""
+    low, high = -RAMP_OVERRUN, vdd + RAMP_OVERRUN
+    turn = (high - low) / RAMP_RATE
+    return {
+        "rate": f"{RAMP_RATE:g}",
+        "low": f"{low:.6g}",
+        "high": f"{high:.6g}",
+        "turn": f"{turn:.9g}",
+        "stop": f"{2 * turn:.9g}",
+        "step": f"{RAMP_RESOLUTION / RAMP_RATE:.6g}",
+    }
+
+
+def gate_ramp(device, vdd):
+    """The gate's end voltages of a ramp of the drive from off to on, and the sense that turns
+    the gate voltage into the drive: for a pmos the gate falls from vdd while the drive rises."""
+    values = ramp_values(vdd)
+    if device.polarity == "n":
+        return values | {"sense": "1"}
+    return values | {"low": f"{vdd + RAMP_OVERRUN:.6g}", "high": f"{-RAMP_OVERRUN:.6g}", "sense": "-1"}
+
+
 def decks(cell, pin, edge, device, corner):
-    """The sweep deck and the drain capacitance deck of one output device."""
+    """The sweep deck, the drain capacitance deck and the gate-step charge deck of one device."""
     stem = f"{corner.name}.{cell}.{pin}.{edge}"
     values = deck_values(device, corner) | bias(device, corner.vdd)
     iv_text = render("iv_sweep", **values, step=f"{STEP:g}")
-    low, high = -RAMP_OVERRUN, corner.vdd + RAMP_OVERRUN
-    turn = (high - low) / RAMP_RATE
-    cap_text = render(
-        "drain_cap",
-        **values,
-        rate=f"{RAMP_RATE:g}",
-        low=f"{low:.6g}",
-        high=f"{high:.6g}",
-        turn=f"{turn:.9g}",
-        stop=f"{2 * turn:.9g}",
-        step=f"{RAMP_RESOLUTION / RAMP_RATE:.6g}",
-    )
+    cap_text = render("drain_cap", **values, **ramp_values(corner.vdd))
+    charge_text = render("gate_charge", **(values | gate_ramp(device, corner.vdd)))
     return (
         Deck(f"iv.{stem}", iv_text, outputs=["iv.txt"]),
         Deck(f"cap.{stem}", cap_text, outputs=["ramp.txt"]),
+        Deck(f"charge.{stem}", charge_text, outputs=["gate.txt"]),
     )
 
 
@@ -254,6 +276,23 @@ def ramp_drain_capacitance(path, grid):
         raise DeviceError(f"{path}: {error}") from error
 
 
+def ramp_gate_charge(path, vdd):
+    """The charge that the gate's turn-on couples into the drain, from one ramp of the drive
+    |Vgs| up and one down at RAMP_RATE with |Vds| held at vdd.
+
+    The measured current is |Ids| minus the coupled current on the way up and plus it
+    on the way down, so ramp_capacitance gives minus dQ/d|Vgs|, and its integral over
+    the drive from 0 to vdd is minus the charge.
+    """
+    _, drive, ids = read_columns(path, ("time", "drive", "ids"))
+    grid = sweep_grid(vdd)
+    try:
+        coupling = ramp_capacitance(drive, ids, grid, RAMP_RATE)
+    except DeviceError as error:
+        raise DeviceError(f"{path}: {error}") from error
+    return -float(np.sum((coupling[1:] + coupling[:-1]) * np.diff(grid)) / 2)
+
+
 def as_corner(corner):
     return corner if isinstance(corner, Corner) else load_corner(corner)
 
@@ -272,22 +311,34 @@ def iv_path(cell, pin, edge, corner, folder=DEVICE_DIR):
 def sweep(cell, pin, edge, corner, runner, netlist_path, folder=DEVICE_DIR):
     """Sweep the output device of CELL's PIN for EDGE at CORNER, then write and return its table.
 
-    The netlist is the project's copy of the cell (build/netlists/CELL.sp). The
-    I-V sweep and the drain capacitance ramp are two ngspice runs. The table is
-    written to FOLDER/CORNER/CELL.PIN.EDGE.iv and read back, so the returned IV
-    holds exactly what the file holds.
+    The netlist is the project's copy of the cell (build/netlists/CELL.sp).
+    """
+    device = output_device(cell, pin, edge, netlist_path)
+    return sweep_device(device, cell, pin, edge, corner, runner, folder)
+
+
+def sweep_device(device, cell, pin, edge, corner, runner, folder=DEVICE_DIR):
+    """Sweep DEVICE at CORNER for EDGE and write its table under the names CELL and PIN.
+
+    The I-V sweep, the drain capacitance ramp and the gate ramp are three ngspice
+    runs. The table is written to FOLDER/CORNER/CELL.PIN.EDGE.iv and read back, so
+    the returned IV holds exactly what the file holds.
     """
     corner = as_corner(corner)
-    device = output_device(cell, pin, edge, netlist_path)
+    if device.polarity != EDGE_POLARITY.get(edge):
+        raise DeviceError(f"{device.name} ({device.model}) does not drive a {edge} edge")
     grid = sweep_grid(corner.vdd)
-    iv_result, cap_result = runner.run(list(decks(cell, pin, edge, device, corner)))
+    results = runner.run(list(decks(cell, pin, edge, device, corner)))
+    iv_result, cap_result, charge_result = results
+    folders = ", ".join(str(result.folder) for result in results)
     ids = sweep_currents(iv_result.file("iv.txt"), grid)
     cdrain = ramp_drain_capacitance(cap_result.file("ramp.txt"), grid)
+    charge = ramp_gate_charge(charge_result.file("gate.txt"), corner.vdd)
     try:
         iv = IV(device.name, device.model, cell, pin, edge, device.polarity, corner.name,
-                corner.vdd, grid, ids, cdrain)
+                corner.vdd, grid, ids, cdrain, charge)
     except DeviceError as error:
-        raise DeviceError(f"{iv_result.folder}, {cap_result.folder}: {error}") from error
+        raise DeviceError(f"{folders}: {error}") from error
     path = iv_path(cell, pin, edge, corner, folder)
     write_iv(iv, path)
     return load_iv(path)
@@ -306,6 +357,7 @@ def write_iv(iv, path):
         "polarity": iv.polarity,
         "corner": iv.corner,
         "vdd": f"{iv.vdd:.9g}",
+        "gate_charge": f"{iv.gate_charge:.9e}",
         "points": str(len(iv.vds)),
     }
     lines = [f"# {key} {value}" for key, value in header.items()]
@@ -360,6 +412,7 @@ def load_iv(path):
         raise DeviceError(f"{path}: columns {columns!r}, expected {COLUMNS!r}")
     try:
         vdd = float(header["vdd"])
+        charge = float(header["gate_charge"])
         points = int(header["points"])
     except ValueError as error:
         raise DeviceError(f"{path}: {error}") from error
@@ -370,6 +423,6 @@ def load_iv(path):
     table = np.array(rows).T
     try:
         return IV(header["device"], header["model"], header["cell"], header["pin"], header["edge"],
-                  header["polarity"], header["corner"], vdd, table[0], table[1], table[2])
+                  header["polarity"], header["corner"], vdd, table[0], table[1], table[2], charge)
     except DeviceError as error:
         raise DeviceError(f"{path}: {error}") from error
