@@ -4,11 +4,23 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from soleak.devices.rswitch import RangeError, mean_resistance, rswitch, switching_range
+from soleak.devices.rswitch import (
+    RangeError,
+    long_channel_rswitch,
+    mean_resistance,
+    rswitch,
+    short_channel_rswitch,
+    step_delay,
+    switching_range,
+    velocity_saturation_voltage,
+    width_scaled_resistance,
+)
 from soleak.devices.sweep import IV, DeviceError, load_iv, write_iv
 
 CASES = Path(__file__).parent / "cases" / "devices"
 STEP = 0.005
+# oxide capacitance in F/cm2 of the short-channel figure
+COX = 3.9 * 8.854e-14 / 1.05e-7
 
 
 def grid(vdd):
@@ -62,6 +74,149 @@ def test_short_channel_figure(vdsat, resistance):
     saturation = 1e-4 * cox * 1e7 * (0.7 - vdsat)
     iv = table(short_channel(saturation, vdsat), vdd=1.0)
     assert rswitch(iv) == pytest.approx(resistance, abs=0.05)
+
+
+# closed forms (Switching Resistance lecture, slide times 07:56, 10:44, 12:08, 13:01 and 15:06)
+
+def printed(value, digits):
+    """VALUE cut, not rounded, to DIGITS decimals, as the lecture prints its long-channel figures."""
+    return math.floor(value * 10**digits) / 10**digits
+
+
+def test_long_channel_closed_form_figure():
+    assert printed(long_channel_rswitch(1.0, 0.3, 1.0), 4) == 3.0868
+    assert long_channel_rswitch(1.0, 0.3, 1.0) == pytest.approx(3.08689, abs=5e-6)
+    resistance = long_channel_rswitch(5.26e-3, 0.3, 1.0)
+    # printed as 0.586 kOhm, though 586.86 rounds to 587
+    assert printed(resistance, 0) == 586
+    assert resistance == pytest.approx(586.86, abs=0.005)
+
+
+def test_long_channel_step_delay_figure():
+    # the lecture's product 0.586 kOhm x 20 fF x 0.693
+    assert round(586 * 20e-15 * 0.693 * 1e12, 2) == 8.12
+    assert round(step_delay(586, 20e-15) * 1e12, 2) == 8.12
+    # the unrounded resistance with ln 2
+    unrounded = step_delay(long_channel_rswitch(5.26e-3, 0.3, 1.0), 20e-15)
+    assert unrounded == pytest.approx(8.1356e-12, rel=1e-5)
+
+
+def test_short_channel_closed_form_figure():
+    # the lecture rounds Vdsat to 0.41 V
+    resistance = short_channel_rswitch(1.0, 0.3, 0.41, 1e-4, COX, 1e7)
+    assert round(resistance, 1) == 786.4
+    # the lecture's product 0.786 kOhm x 20 fF x 0.693, whose transcript reads the handwritten factor as 0.613
+    assert round(786 * 20e-15 * 0.693 * 1e12, 2) == 10.89
+    assert step_delay(resistance, 20e-15) == pytest.approx(10.902e-12, rel=1e-4)
+
+
+def test_short_channel_exact_saturation_voltage():
+    vdsat = velocity_saturation_voltage(0.7, 1.04)
+    assert vdsat == pytest.approx(1.04 * 0.7 / 1.74, rel=1e-12)
+    assert round(vdsat, 3) == 0.418
+    resistance = short_channel_rswitch(1.0, 0.3, vdsat, 1e-4, COX, 1e7)
+    assert round(resistance, 1) == 809.8
+    assert step_delay(resistance, 20e-15) == pytest.approx(11.227e-12, rel=1e-4)
+
+
+def test_width_scaling_figures():
+    assert width_scaled_resistance(786.4, 1e-6, 100e-9) == pytest.approx(7864, rel=1e-12)
+    # the lecture's 5.86 kOhm is its printed 0.586 kOhm times ten
+    assert width_scaled_resistance(586, 1e-6, 100e-9) == pytest.approx(5860, rel=1e-12)
+    unrounded = width_scaled_resistance(long_channel_rswitch(5.26e-3, 0.3, 1.0), 1e-6, 100e-9)
+    assert unrounded == pytest.approx(5868.6, abs=0.05)
+
+
+def test_width_scaling_matches_closed_forms():
+    wide = short_channel_rswitch(1.0, 0.3, 0.41, 1e-4, COX, 1e7)
+    narrow = short_channel_rswitch(1.0, 0.3, 0.41, 1e-5, COX, 1e7)
+    assert width_scaled_resistance(wide, 1e-4, 1e-5) == pytest.approx(narrow, rel=1e-12)
+    # beta is proportional to width
+    wide = long_channel_rswitch(5.26e-3, 0.3, 1.0)
+    narrow = long_channel_rswitch(5.26e-4, 0.3, 1.0)
+    assert width_scaled_resistance(wide, 1.0, 0.1) == pytest.approx(narrow, rel=1e-12)
+
+
+@pytest.mark.parametrize(
+    "vt, vdd",
+    [(0.3, 1.0), (0.4037, 1.2), (0.7, 1.2), (0.5, 1.0)],
+    ids=["half vdd in linear region", "overdrive between grid points", "half vdd in saturation", "at the boundary"],
+)
+def test_long_channel_closed_form_matches_table(vt, vdd):
+    beta = 5.26e-3
+    iv = table(long_channel(beta, vt, vdd), vdd=vdd)
+    assert long_channel_rswitch(beta, vt, vdd) == pytest.approx(rswitch(iv), rel=1e-4)
+
+
+@pytest.mark.parametrize("vdsat", [0.41, 1.04 * 0.7 / 1.74])
+def test_short_channel_closed_form_matches_table(vdsat):
+    saturation = 1e-4 * COX * 1e7 * (0.7 - vdsat)
+    iv = table(short_channel(saturation, vdsat), vdd=1.0)
+    assert short_channel_rswitch(1.0, 0.3, vdsat, 1e-4, COX, 1e7) == pytest.approx(rswitch(iv), rel=1e-4)
+
+
+@pytest.mark.parametrize(
+    "beta, vt, vdd, message",
+    [
+        (1e-3, 1.0 + 1e-9, 1.0, "threshold voltage"),
+        (1e-3, 1.0, 1.0, "threshold voltage"),
+        (1e-3, -1e-9, 1.0, "threshold voltage"),
+        (0.0, 0.3, 1.0, r"beta 0 A/V\^2 is not positive"),
+        (-1e-3, 0.3, 1.0, "beta"),
+        (1e-3, 0.0, 0.0, "vdd 0 V is not positive"),
+        (math.nan, 0.3, 1.0, r"beta nan A/V\^2 is not a finite number"),
+        (1e-3, math.nan, 1.0, "threshold voltage nan V"),
+        (1e-3, 0.3, math.inf, "vdd inf V"),
+        (1e-3, "0.3 V", 1.0, "threshold voltage '0.3 V' is not a number"),
+    ],
+)
+def test_long_channel_bad_input_fails(beta, vt, vdd, message):
+    with pytest.raises(RangeError, match=message):
+        long_channel_rswitch(beta, vt, vdd)
+
+
+@pytest.mark.parametrize("vt", [0.0, 1.0 - 1e-9])
+def test_long_channel_threshold_just_inside(vt):
+    assert 0 < long_channel_rswitch(1e-3, vt, 1.0) < math.inf
+
+
+@pytest.mark.parametrize(
+    "vt, vdsat, width, cox, velocity, message",
+    [
+        (0.3, 0.5 + 1e-9, 1e-4, COX, 1e7, "no current below it"),
+        (0.6, 0.4, 1e-4, COX, 1e7, "not below the overdrive"),
+        (0.3, 0.0, 1e-4, COX, 1e7, "saturation voltage 0 V"),
+        (0.3, 0.41, 0.0, COX, 1e7, "width 0 is not positive"),
+        (0.3, 0.41, 1e-4, math.nan, 1e7, "cox nan"),
+        (0.3, 0.41, 1e-4, COX, -1e7, "saturation velocity"),
+        (1.0 + 1e-9, 0.41, 1e-4, COX, 1e7, "threshold voltage"),
+    ],
+)
+def test_short_channel_bad_input_fails(vt, vdsat, width, cox, velocity, message):
+    with pytest.raises(RangeError, match=message):
+        short_channel_rswitch(1.0, vt, vdsat, width, cox, velocity)
+
+
+def test_short_channel_saturation_at_half_vdd_is_allowed():
+    assert short_channel_rswitch(1.0, 0.3, 0.5, 1e-4, COX, 1e7) > 0
+
+
+@pytest.mark.parametrize("overdrive, critical", [(0.0, 1.04), (0.7, 0.0), (0.7, math.nan), (-0.7, 1.04)])
+def test_saturation_voltage_bad_input_fails(overdrive, critical):
+    with pytest.raises(RangeError):
+        velocity_saturation_voltage(overdrive, critical)
+
+
+@pytest.mark.parametrize("resistance, capacitance", [(0.0, 20e-15), (586, 0.0), (math.nan, 20e-15), (586, math.inf)])
+def test_step_delay_bad_input_fails(resistance, capacitance):
+    with pytest.raises(RangeError):
+        step_delay(resistance, capacitance)
+
+
+@pytest.mark.parametrize("resistance, reference, width", [(0.0, 1, 0.1), (586, 0.0, 0.1), (586, 1, -0.1), (586, 1, math.nan)])
+def test_width_scaling_bad_input_fails(resistance, reference, width):
+    with pytest.raises(RangeError):
+        width_scaled_resistance(resistance, reference, width)
 
 
 # rising and falling ranges (design review R8)
