@@ -225,6 +225,8 @@ Switching resistance and the solver
 
 For each output pin and edge the output device is the transistor between the pin and the rail: the pull-down for falling tables, the pull-up for rising tables. ngspice sweeps its instance line at each corner, Ids over Vds from 0 to Vdd in 5 mV steps at Vgs = Vdd, and tabulates its drain capacitance with the gate on from equal-rate ramps up and down. R_switch is the voltage-weighted mean of |Vds|/|Ids| over the output's switching range, Vdd to Vdd/2 falling and 0 to Vdd/2 rising. The solver integrates C(V) dV/dt = -I(V) from the starting rail to the output threshold, with C the load plus the drain capacitance, and reports t50 with R_switch C ln 2 beside it. The scale step compares the solver with an ngspice transient of the same instance line, taken from the kit's SPICE file, with the gate stepped on, at exactly the device, load and corner of every ratio that it writes: the table's middle load, at the anchor and at the target. Both t50 and the time between the slew thresholds are compared. The bound is 5% or 2 ps, whichever is larger. A check that misses leaves the cell out at that target, as a miss of the fixed sample does. The devices step only sweeps.
 
+``soleak/devices/rswitch.py`` also holds the closed forms of Design and Analysis of VLSI Subsystems, Lecture 23: Switching Resistance (IIIT Bangalore), slide times 05:41 to 15:06, as long_channel_rswitch and short_channel_rswitch at Vgs = Vdd, velocity_saturation_voltage, step_delay (R C ln 2) and width_scaled_resistance, and short_channel_rswitch refuses a Vdsat above Vdd/2, below which the lecture gives no current. ``tests/test_rswitch.py`` recomputes the lecture's 3.0868/beta, 0.586 kohm at beta 5.26e-3 A/V^2 and 8.12 ps at 20 fF (slide time 07:56), 786.4 ohm with Vdsat rounded to 0.41 V and 10.89 ps (slide times 10:44 to 13:01), and 7.864 kohm and 5.86 kohm at 100 nm width (slide time 15:06), and holds each closed form to the tabulated path within 1e-4 relative. The lecture cuts its long-channel figures to the printed digits and multiplies rounded resistances by 0.693, so the unrounded 586.86 ohm and 786.41 ohm with ln 2 give 8.136 ps and 10.90 ps, and the exact Vdsat of 0.418 V gives 809.8 ohm and 11.23 ps (``.venv/bin/pytest -q tests/test_rswitch.py`` on commit d7deaa9).
+
 Scaling to a target corner
 --------------------------
 
