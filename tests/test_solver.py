@@ -261,3 +261,9 @@ def test_check_of_another_device_fails():
         solver.check_tables([(iv, corner, 1e-14, 0.5, None)], runner=None, devices=[other])
     with pytest.raises(SolverError, match="1 cases and 2 devices"):
         solver.check_tables([(iv, corner, 1e-14, 0.5, None)], runner=None, devices=[other, other])
+
+
+def test_figures_are_plain_numbers():
+    # the build writes them to JSON
+    iv = charged(linear(1000.0), 1e-15)
+    assert type(t50(iv, 1e-14)) is float and type(solver.gate_step_time(iv)) is float

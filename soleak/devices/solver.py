@@ -92,7 +92,7 @@ def t50(iv, cload, threshold=0.5):
 
 def gate_step_time(iv):
     """Seconds the device takes to remove the charge that the gate step couples into the output."""
-    return iv.gate_charge / iv.ids[-1]
+    return float(iv.gate_charge / iv.ids[-1])
 
 
 def transition(iv, cload, lower, upper):
