@@ -8,6 +8,7 @@ from pathlib import Path
 from soleak import SoleakError, kit
 from soleak.characterise.capacitance import CAPACITANCES
 from soleak.corners import CORNER_DIR, anchor_corner, load_corner
+from soleak.devices.solver import RC_LN2_SPREAD, rc_ln2_verdict
 from soleak.liberty.model import LibertyError
 from soleak.liberty.parse import parse_file
 from soleak.liberty.tables import DELAY_KINDS
@@ -239,13 +240,19 @@ def device_lines(corner, cell):
         if (pin, edge) not in edges:
             lines.append((False, f"solver {cell} {pin}/{edge} at {corner.name}: no check at the tables' loads"))
     for check in checks:
+        where = (f"{cell} {check['device']} {check['pin']}/{check['edge']} at {corner.name}, "
+                 f"{check['load'] * 1e15:.4g} fF ({', '.join(check['positions'])})")
         for figure in ("t50", "transition"):
             result = check[figure]
             ok = result["pass"] and abs(result["error"]) <= result["bound"]
-            lines.append((ok, f"solver {figure} {cell} {check['device']} {check['pin']}/{check['edge']} at {corner.name}, "
-                              f"{check['load'] * 1e15:.4g} fF ({', '.join(check['positions'])}): "
-                              f"{result['error'] * 1e12:+.2f} ps ({result['error_pct']:+.2f}%) against ngspice "
-                              f"(bound {result['bound'] * 1e12:.2f} ps)"))
+            lines.append((ok, f"solver {figure} {where}: {result['error'] * 1e12:+.2f} ps ({result['error_pct']:+.2f}%) "
+                              f"against ngspice (bound {result['bound'] * 1e12:.2f} ps)"))
+        if "middle" in check["positions"]:
+            reference = check["t50"]["ngspice"]
+            ok = rc_ln2_verdict(check["rc_ln2"], reference)
+            lines.append((ok, f"R_switch C ln 2 {where}: {check['rc_ln2'] * 1e12:.2f} ps against the ngspice t50 "
+                              f"{reference * 1e12:.2f} ps ({100 * (check['rc_ln2'] / reference - 1):+.2f}%, "
+                              f"spread {100 * RC_LN2_SPREAD:g}%)"))
     return lines
 
 

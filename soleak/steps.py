@@ -175,7 +175,7 @@ def make_devices(corner_name, cell, jobs=None):
                 farads = load * header.capacitance_unit
                 cases.append((iv, corner, farads, header.output_threshold(rise), header.slew_thresholds(rise)))
                 keys.append({"pin": pin, "edge": edge, "device": iv.device, "load": farads,
-                             "positions": positions, "corner": corner.name})
+                             "positions": positions, "corner": corner.name, "rc_ln2": solver.rc_ln2(iv, farads)})
     checks = [check_record(key, figures) for key, figures in zip(keys, solver.check_tables(cases, used))]
     record("devices", corner, cell, used)
     return write_json(BUILD / "devices" / corner.name / f"{cell}.json",

@@ -16,9 +16,6 @@ CORNERS = ("typ_1p20V_25C", "sensor_standby")
 DEVICES = [("Q", "fall", "XN16"), ("Q", "rise", "XP16"), ("Q_N", "fall", "XN14"), ("Q_N", "rise", "XP14")]
 # middle of the kit's load index for Q and Q_N of sg13g2_dfrbp_2
 MIDDLE_LOAD = 0.1296e-12
-# spread allowed between R_switch C ln 2 and the ngspice t50, where a rising
-# range read as |Vds| from 0 to vdd/2 (design review R8) gives about 0.55 times
-RC_LN2_SPREAD = 0.10
 
 
 @pytest.fixture(scope="module")
@@ -85,7 +82,7 @@ def test_solver_check_middle_load(workspace, corner_name, pin, edge, name):
     iv = sweep.load_iv(sweep.iv_path(CELL, pin, edge, corner, folder))
     assert iv.device == name
     assert rswitch(iv) > 0
-    assert solver.rc_ln2(iv, MIDDLE_LOAD) == pytest.approx(ngspice_t50, rel=RC_LN2_SPREAD, abs=0)
+    assert solver.rc_ln2_verdict(solver.rc_ln2(iv, MIDDLE_LOAD), ngspice_t50)
 
 
 @pytest.mark.ngspice

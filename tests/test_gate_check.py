@@ -28,10 +28,10 @@ def solver_check(corner, error):
             "t50": figure, "transition": dict(figure)}
 
 
-def device_check(corner, edge, error, load=1e-15):
+def device_check(corner, edge, error, load=1e-15, positions=("smallest",), rc_ln2=41e-12):
     check = solver_check(corner, error)
     return check | {"edge": edge, "device": "XP16" if edge == "rise" else "XN16", "load": load,
-                    "positions": ["smallest"]}
+                    "positions": list(positions), "rc_ln2": rc_ln2}
 
 
 class Build:
@@ -221,6 +221,22 @@ def test_device_check_pass_flag_is_not_trusted(build):
     checks[1]["transition"]["pass"] = True
     build.devices(ANCHOR, checks)
     assert failed(build.check(), "solver transition")
+
+
+# R_switch C ln 2 against the ngspice t50 of 40 ps at the middle load, spread 10%
+@pytest.mark.parametrize("rc_ln2, passes", [(44e-12 * (1 - 1e-6), True), (44e-12 * (1 + 1e-6), False),
+                                            (36e-12 * (1 + 1e-6), True), (36e-12 * (1 - 1e-6), False),
+                                            (22e-12, False)])
+def test_rc_ln2_at_the_middle_load(build, rc_ln2, passes):
+    checks = [device_check(ANCHOR, "rise", 0.0, positions=("middle",), rc_ln2=rc_ln2),
+              device_check(ANCHOR, "fall", 0.0)]
+    build.devices(ANCHOR, checks)
+    assert bool(failed(build.check(), "R_switch C ln 2")) is not passes
+
+
+def test_rc_ln2_away_from_the_middle_load_is_not_judged(build):
+    build.devices(ANCHOR, [device_check(ANCHOR, "rise", 0.0, rc_ln2=20e-12), device_check(ANCHOR, "fall", 0.0)])
+    assert build.check()[1] == []
 
 
 def test_edge_without_a_device_check_fails(build):

@@ -267,3 +267,18 @@ def test_figures_are_plain_numbers():
     # the build writes them to JSON
     iv = charged(linear(1000.0), 1e-15)
     assert type(t50(iv, 1e-14)) is float and type(solver.gate_step_time(iv)) is float
+
+
+@pytest.mark.parametrize("estimate, reference, passes", [
+    (110e-12 * (1 - 1e-6), 100e-12, True), (110e-12 * (1 + 1e-6), 100e-12, False),
+    (90e-12 * (1 + 1e-6), 100e-12, True), (90e-12 * (1 - 1e-6), 100e-12, False),
+    (55e-12, 100e-12, False), (200e-12, 100e-12, False),
+])
+def test_rc_ln2_verdict(estimate, reference, passes):
+    assert solver.rc_ln2_verdict(estimate, reference) is passes
+
+
+@pytest.mark.parametrize("estimate, reference", [(math.nan, 1e-12), (1e-12, 0.0), (1e-12, math.inf)])
+def test_rc_ln2_verdict_without_figures_fails(estimate, reference):
+    with pytest.raises(SolverError):
+        solver.rc_ln2_verdict(estimate, reference)

@@ -46,6 +46,9 @@ STEPS = 1000
 MARGIN = 10e-12
 BOUND_RELATIVE = 0.05
 BOUND_ABSOLUTE = 2e-12
+# R_switch C ln 2 against the ngspice t50 at a table's middle load: a rising range read as
+# |Vds| from 0 to vdd/2 gives about 0.55 times the resistance (design review R8)
+RC_LN2_SPREAD = 0.10
 
 
 class SolverError(SoleakError):
@@ -111,6 +114,14 @@ def rc_ln2(iv, cload):
     """R_switch times (CLOAD plus the mean drain capacitance over the range) times ln 2, in s."""
     cload = check_load(cload)
     return rswitch(iv) * (cload + mean_drain_capacitance(iv)) * math.log(2)
+
+
+def rc_ln2_verdict(estimate, reference, spread=RC_LN2_SPREAD):
+    """Whether R_switch C ln 2 lies within SPREAD of the ngspice t50, relatively, either way."""
+    estimate, reference = float(estimate), float(reference)
+    if not (math.isfinite(estimate) and math.isfinite(reference) and reference > 0):
+        raise SolverError(f"R_switch C ln 2 of {estimate:g} s against a t50 of {reference:g} s has no verdict")
+    return abs(estimate / reference - 1) <= spread
 
 
 def ratio(iv_target, iv_anchor, cload, threshold=0.5):
