@@ -72,18 +72,23 @@ build/lib/%.lib: $(foreach cell,$(CELLS),build/lib/%/$(cell).done)
 build/reports/scale.%.txt: $(foreach cell,$(CELLS),build/samples/%/$(cell).json)
 	$(SOLEAK) report $* $(CELLS)
 
+# the four device flavours, with the solver checks of the cells' output devices
+build/reports/devices.%.txt: $(foreach cell,$(CELLS),build/devices/%/$(cell).json)
+	$(SOLEAK) devices $* $(JOBS_FLAG)
+
 libraries: $(CORNERS:%=build/lib/%.lib)
 
-reports: $(TARGETS:%=build/reports/scale.%.txt)
+reports: $(TARGETS:%=build/reports/scale.%.txt) $(CORNERS:%=build/reports/devices.%.txt)
 
 # the own gates; check-anchor and check-scale serve the fault entries
 check: libraries reports
 	$(SOLEAK) check --corners $(CORNERS) --cells $(CELLS)
 
-check-anchor: $(foreach cell,$(CELLS),build/lib/$(ANCHOR)/$(cell).done)
+check-anchor: $(foreach cell,$(CELLS),build/lib/$(ANCHOR)/$(cell).done) build/reports/devices.$(ANCHOR).txt
 	$(SOLEAK) check --corners $(ANCHOR) --cells $(CELLS)
 
-check-scale: $(foreach corner,$(TARGETS),$(foreach cell,$(CELLS),build/lib/$(corner)/$(cell).done))
+check-scale: $(foreach corner,$(TARGETS),$(foreach cell,$(CELLS),build/lib/$(corner)/$(cell).done)) \
+  $(TARGETS:%=build/reports/devices.%.txt)
 	$(SOLEAK) check --corners $(TARGETS) --cells $(CELLS)
 
 # committed samples of the written libraries, compared with each build by sign-off

@@ -223,9 +223,91 @@ Pin capacitance
 Switching resistance and the solver
 -----------------------------------
 
-For each output pin and edge the output device is the transistor between the pin and the rail: the pull-down for falling tables, the pull-up for rising tables. ngspice sweeps its instance line at each corner, Ids over Vds from 0 to Vdd in 5 mV steps at Vgs = Vdd, and tabulates its drain capacitance with the gate on from equal-rate ramps up and down. R_switch is the voltage-weighted mean of |Vds|/|Ids| over the output's switching range, Vdd to Vdd/2 falling and 0 to Vdd/2 rising. The solver integrates C(V) dV/dt = -I(V) from the starting rail to the output threshold, with C the load plus the drain capacitance, and reports t50 with R_switch C ln 2 beside it. The scale step compares the solver with an ngspice transient of the same instance line, taken from the kit's SPICE file, with the gate stepped on, at exactly the device, load and corner of every ratio that it writes: the table's middle load, at the anchor and at the target. Both t50 and the time between the slew thresholds are compared. The bound is 5% or 2 ps, whichever is larger. A check that misses leaves the cell out at that target, as a miss of the fixed sample does. The devices step only sweeps.
+For each output pin and edge the output device is the transistor between the pin and the rail: the pull-down for falling tables, the pull-up for rising tables. ``soleak devices CORNER CELL`` sweeps its instance line from the project's copy of the cell in three ngspice runs at the corner. The first sweeps Ids over Vds from 0 to Vdd in 5 mV steps at Vgs = Vdd. The second ramps Vds up and down at 10 V/ns with the gate on, and the difference of the two currents gives the drain capacitance. The third holds |Vds| at Vdd and ramps the gate drive from off to on and back at the same rate, and the difference gives the charge that the gate's turn-on couples into the drain through the gate-drain capacitance. A pmos is swept with its source and bulk at VDD and its table holds magnitudes, so both polarities share one form. The table is written to ``build/devices/CORNER/CELL.PIN.EDGE.iv``.
 
-``soleak/devices/rswitch.py`` also holds the closed forms of Design and Analysis of VLSI Subsystems, Lecture 23: Switching Resistance (IIIT Bangalore), slide times 05:41 to 15:06, as long_channel_rswitch and short_channel_rswitch at Vgs = Vdd, velocity_saturation_voltage, step_delay (R C ln 2) and width_scaled_resistance, and short_channel_rswitch refuses a Vdsat above Vdd/2, below which the lecture gives no current. ``tests/test_rswitch.py`` recomputes the lecture's 3.0868/beta, 0.586 kohm at beta 5.26e-3 A/V^2 and 8.12 ps at 20 fF (slide time 07:56), 786.4 ohm with Vdsat rounded to 0.41 V and 10.89 ps (slide times 10:44 to 13:01), and 7.864 kohm and 5.86 kohm at 100 nm width (slide time 15:06), and holds each closed form to the tabulated path within 1e-4 relative. The lecture cuts its long-channel figures to the printed digits and multiplies rounded resistances by 0.693, so the unrounded 586.86 ohm and 786.41 ohm with ln 2 give 8.136 ps and 10.90 ps, and the exact Vdsat of 0.418 V gives 809.8 ohm and 11.23 ps (``.venv/bin/pytest -q tests/test_rswitch.py`` on commit d7deaa9).
+R_switch is the voltage-weighted mean of |Vds|/|Ids| over the output's switching range, Vdd to Vdd/2 falling and 0 to Vdd/2 rising, by the trapezoidal rule on the sweep. For a rising output the pull-up's |Vds| is Vdd minus the output, so both ranges cover |Vds| from Vdd/2 to Vdd (design review R8).
+
+The solver integrates C(V) dV/dt = -I(V) from the starting rail to the output threshold, with C the load plus the drain capacitance, in closed form on each interval of the table. Before that it removes the gate step's charge at the current of |Vds| = Vdd, where the output lies at or beyond its starting rail. This time does not depend on the load and cancels from a transition. Without it the solver fell 2.1 ps short at 1 fF on sg13g2_dfrbp_2 at typ_1p20V_25C (design review R12). The solver reports t50 and, beside it, R_switch C ln 2 with C the load plus the mean drain capacitance over the range.
+
+The solver is checked against an ngspice transient of the same instance line, taken from the kit's SPICE file, driving the same load, with the gate stepped on in 1 ps. t50 runs from the gate's midpoint to the output threshold. The bound is 5% or 2 ps, whichever is larger, for t50 and for the time between the slew thresholds. The checks run at these points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - loads
+     - corners and devices
+     - run by
+   * - the smallest, middle and largest load of every table of the pin
+     - every corner of the build, every output device and both edges
+     - ``soleak devices CORNER CELL``
+   * - exactly the load of every ratio written
+     - the anchor and the target, the ratio's device
+     - ``soleak rescale CORNER CELL``
+   * - 1, 10 and 100 fF (t50 only)
+     - every corner, the four flavours at 1 um
+     - ``soleak devices CORNER``
+
+``soleak check`` fails on any miss. A miss at a ratio's load also leaves the cell out at that target, as a miss of the fixed sample does. At each table's middle load R_switch C ln 2 must lie within 10% of the ngspice t50. A rising range read on the wrong side of Vdd/2 would give about 0.55 times the resistance, and that would fail this check.
+
+Device flavours and the device report
+  ``soleak devices CORNER`` measures the four flavours sg13_lv_nmos, sg13_lv_pmos, sg13_hv_nmos and sg13_hv_pmos at W = 1 um and the flavour's minimum length. The lv flavours come from cornerMOSlv.lib and the hv flavours from cornerMOShv.lib, at mos_PROCESS of the corner (design review R4). The minimum length is read from the comment "Valid range for model" of that library, which gives 0.13 um for lv, 0.45 um for hv nmos and 0.40 um for hv pmos. It prints a line as it starts each flavour and writes ``build/reports/devices.CORNER.txt`` and ``build/devices/CORNER/flavours.json``. The report gives the figures in the following table, then the solver checks of the flavours and of every cell whose devices step has run at the corner. ``doc/reports/`` holds copies for typ_1p20V_25C and sensor_standby.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - figure
+       - unit
+       - definition
+     * - R_switch
+       - ohm
+       - at 1 um, of the edge that the flavour drives (falling for nmos, rising for pmos)
+     * - R
+       - kohm um
+       - R_switch times the width, the unit resistance of the MOS Transistor Theory slides (RC Values)
+     * - Cg
+       - fF/um
+       - the gate charge from |Vgs| = 0 to Vdd over Vdd, with drain, source and bulk at the rail, from gate ramps up and down
+     * - Cd
+       - fF/um
+       - the mean drain capacitance over the switching range
+     * - Qg
+       - fC/um
+       - the charge that the gate step couples into the drain
+
+  The R and C model is what neither OpenSTA nor Yosys reads, so ngspice plays it back against the transistor. A driver of the flavour at 2 um, its gate stepped on in 1 ps, drives 16 gates of its own flavour at 2 um, and its t50 is compared with (R / W) (16 Cg W + Cd W) ln 2. The bound is 25%. It catches a factor of 2 in R or C, or the resistance of the other polarity, and it is no accuracy gate of a written library.
+
+``soleak/devices/rswitch.py`` also holds the closed forms of Design and Analysis of VLSI Subsystems, Lecture 23: Switching Resistance (IIIT Bangalore), slide times 05:41 to 15:06, as long_channel_rswitch and short_channel_rswitch at Vgs = Vdd, velocity_saturation_voltage, step_delay (R C ln 2) and width_scaled_resistance. short_channel_rswitch refuses a Vdsat above Vdd/2, below which the lecture gives no current. ``tests/test_rswitch.py`` recomputes the lecture's figures in the table below and holds each closed form to the tabulated path within 1e-4 relative. The lecture cuts its long-channel figures to the printed digits and multiplies rounded resistances by 0.693, so the tests give the unrounded figures beside the printed ones (``.venv/bin/pytest -q tests/test_rswitch.py`` on commit d7deaa9).
+
+.. list-table::
+   :header-rows: 1
+
+   * - case (slide time)
+     - printed
+     - unrounded
+   * - long channel, Vdd 1 V, Vt 0.3 V (07:56)
+     - 3.0868/beta
+     - 3.08689/beta
+   * - long channel at beta 5.26e-3 A/V^2 (07:56)
+     - 0.586 kohm
+     - 586.86 ohm
+   * - its R C ln 2 at 20 fF (07:56)
+     - 8.12 ps
+     - 8.136 ps
+   * - short channel, Vdsat rounded to 0.41 V (10:44 to 13:01)
+     - 786.4 ohm
+     - 786.41 ohm
+   * - its R C ln 2 at 20 fF (13:01)
+     - 10.89 ps
+     - 10.90 ps
+   * - short channel, exact Vdsat 0.418 V
+     - not printed
+     - 809.8 ohm and 11.23 ps
+   * - short channel at 100 nm width (15:06)
+     - 7.864 kohm
+     - 7.864 kohm
+   * - long channel at 100 nm width (15:06)
+     - 5.86 kohm
+     - 5868.6 ohm
 
 Scaling to a target corner
 --------------------------
@@ -253,6 +335,15 @@ The own checks simulate the kit's SPICE file directly, never the project's copie
    * - the solver's t50 and transition against an ngspice transient of the kit's instance line at the device, load and corner of every written ratio, anchor and target
      - 5% or 2 ps
      - ``soleak rescale``, ``soleak check``
+   * - the same at the smallest, middle and largest load of every table, every output device and edge, every corner
+     - 5% or 2 ps
+     - ``soleak devices CORNER CELL``, ``soleak check``
+   * - R_switch C ln 2 against the ngspice t50 at each table's middle load
+     - 10%
+     - ``soleak devices CORNER CELL``, ``soleak check``
+   * - the flavours' solver t50 at 1, 10 and 100 fF, and the playback of their R and C model, at every corner
+     - 5% or 2 ps, and 25%
+     - ``soleak devices CORNER``, ``soleak check``
    * - capacitance, rise and fall capacitance and both ends of both ranges of one input a cell at every corner, against the second method on the kit's SPICE file
      - 5% each
      - ``soleak check``
@@ -275,7 +366,7 @@ The fixed sample of a table is its four grid corners, its centre and the two slo
 
 A cell that is left out stands on ``signoff/pending`` under sign-off's key ``NAME:liberty:CELL/CORNER/present``, and its row must give the measured error that ``soleak check`` finds. A row for a cell that no longer misses fails the check.
 
-``soleak check`` and ``.ci/run`` fail on any row of ``signoff/pending`` that stands for an accuracy gate of what a written library carries. Every sign-off row under arcs or reference is such a row, whatever its name, wildcard or variant (``*:arcs``, ``scaled-base:arcs``, ``anchor*:reference``). An own row is such a row when a field of its key names an own accuracy gate (sample, unseen, arcs, reference, median, solver, capacitance, leakage or paths) and the written cell libraries under ``build/lib/`` carry what that gate judges, for the cells and corners that the key names, or for all where it names none. Timing gates judge the delay and transition tables, capacitance the pins' capacitance attributes, and leakage the leakage_power groups and cell_leakage_power. A solver row judges the written ratios, and a row that names ``smallest_load`` or ``largest_load`` only the ratios taken at that end of a table. A paths row judges any design under ``designs/``. A row for a part that no written library carries, such as leakage while it is removed as a declared edit, may stand, and the check confirms by reading the libraries that none carries it.
+``soleak check`` and ``.ci/run`` fail on any row of ``signoff/pending`` that stands for an accuracy gate of what a written library carries. Every sign-off row under arcs or reference is such a row, whatever its name, wildcard or variant (``*:arcs``, ``scaled-base:arcs``, ``anchor*:reference``). An own row is such a row when a field of its key names an own accuracy gate (sample, unseen, arcs, reference, median, solver, capacitance, leakage or paths) and the written cell libraries under ``build/lib/`` carry what that gate judges, for the cells and corners that the key names, or for all where it names none. Timing gates judge the delay and transition tables, capacitance the pins' capacitance attributes, and leakage the leakage_power groups and cell_leakage_power. A solver row judges the timing tables, since the solver is checked at every load of every table and at every corner. A paths row judges any design under ``designs/``. A row for a part that no written library carries, such as leakage while it is removed as a declared edit, may stand, and the check confirms by reading the libraries that none carries it.
 
 The write step starts from the skeleton and refuses any difference from it that no edit declares. The library is named soleak_sg13g2_stdcell_CORNER, and its default operating conditions, nom_voltage and nom_temperature take the corner's name, supply and temperature. The kit's default_cell_leakage_power and default_leakage_power_density are removed, so that no cell carries a leakage figure while leakage is not written, and the comment says that no constraint, internal power or leakage is written, so that STA checks no setup or hold on these cells. The written revision names soleak's version and the kit revision read from the skeleton, as in ``soleak 0.1.0 from sg13g2_stdcell 0.1.4``. The written date is the date of soleak's version, ``__date__`` beside ``__version__`` in ``soleak/__init__.py``, so that a rebuild of the same source writes the same header. The comment names the kit's date and revision, and a kit library without them stops the write. A table whose grid differs in size from its template's takes a template named for its size, such as ``TIMING_DELAY_7x9`` for 7 slews by 9 loads, with the kit template's variables and the grid of the first such table as its indices. Every table carries its own indices. ``soleak merge`` adds a template that only some cell libraries hold, and where the inputs give one template different indices it keeps the first input's only if every table that uses it carries its own.
 
@@ -335,6 +426,6 @@ Each fault is a patch under ``tests/faults/`` whose first lines say that it is a
 Not built yet
 -------------
 
-These parts of the design stand on ``signoff/pending`` under the project's own ``unbuilt:`` keys: the other five cells of the CI set, the validation corners typ_1p50V_25C and slow_1p08V_125C, leakage, constraints, internal power, the timed path and its formats, the device report of every flavour, the solver check at the smallest and largest loads, and the three leakage faults.
+These parts of the design stand on ``signoff/pending`` under the project's own ``unbuilt:`` keys: the other five cells of the CI set, the validation corners typ_1p50V_25C and slow_1p08V_125C, leakage, constraints, internal power, the timed path and its formats, and the three leakage faults.
 
 Leakage, when built, writes cell_leakage_power by the anchor's convention that the skeleton step reads, and follows one more rule (design review P1 and H4). In the session and in each direct run the node voltages reached by the sequence are taken as nodesets for a DC operating point, the run confirms that the state held, and leakage is read at that operating point. The transient only reaches and confirms the state. A transient window of tens of nanoseconds is not a settled state: on sg13g2_dfrbp_2 at typ_1p20V_25C the state !CLK&!D&RESET_B with IQ low drew 805 pW averaged from 25 to 36 ns and 563 pW from 15 to 20 us (``ngspice -b tests/cases/probes/leakage_settling.sp`` on commit 84d7d8e). The deck asks for 25 to 35 ns, and ngspice ends that average at 35.86 ns, its first time point past 35 ns.

@@ -18,9 +18,10 @@ def build_parser():
     command.add_argument("cell")
     command = commands.add_parser("skeleton", help="the kit's anchor Liberty cut down to CELL")
     command.add_argument("cell")
-    command = commands.add_parser("devices", help="output-device sweeps and the solver check at CORNER")
+    command = commands.add_parser(
+        "devices", help="with CELL, its output devices and their solver checks at CORNER; without, the device report")
     command.add_argument("corner")
-    command.add_argument("cell")
+    command.add_argument("cell", nargs="?", default=None)
     _jobs(command)
     command = commands.add_parser("anchor", help="characterise CELL at the anchor corner")
     command.add_argument("cell")
@@ -104,6 +105,10 @@ def run(arguments):
     if name == "skeleton":
         return steps.make_skeleton(arguments.cell)
     if name == "devices":
+        if arguments.cell is None:
+            from soleak.reports import devices_report
+
+            return devices_report.make(arguments.corner, arguments.jobs)
         return steps.make_devices(arguments.corner, arguments.cell, arguments.jobs)
     if name == "anchor":
         return steps.make_anchor(arguments.cell, arguments.jobs)

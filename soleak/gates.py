@@ -9,6 +9,7 @@ from soleak import SoleakError, kit
 from soleak.characterise.capacitance import CAPACITANCES
 from soleak.corners import CORNER_DIR, anchor_corner, load_corner
 from soleak.devices.solver import RC_LN2_SPREAD, rc_ln2_verdict
+from soleak.reports.devices_report import flavour_lines
 from soleak.liberty.model import LibertyError
 from soleak.liberty.parse import parse_file
 from soleak.liberty.tables import DELAY_KINDS
@@ -26,7 +27,8 @@ TIMING = ("sample", "unseen", "arcs", "reference", "median")
 OWN_PREFIXES = ("unbuilt", "weakness")
 UNBUILT_PARTS = ("cell", "corner", "constraints", "internal_power", "formats", "rswitch", "fault", "review") + OWN_ACCURACY
 LEAKAGE_DEFAULTS = ("default_cell_leakage_power", "default_leakage_power_density")
-CATEGORIES = {"anchor": "anchor", "scale": "scaled", "solver": "checks", "devices": "checks", "capacitance": "checks"}
+CATEGORIES = {"anchor": "anchor", "scale": "scaled", "solver": "checks", "devices": "checks", "flavours": "checks",
+              "capacitance": "checks"}
 MEASURES = ("transients", "instance_us")
 KIT_CELL = re.compile(r"^\s*cell\s*\(\s*\"?([\w]+)\"?\s*\)", re.M)
 
@@ -305,6 +307,8 @@ def check(corners, cells, pending, written=None):
             # the solver at the tables' loads is an accuracy gate of its own
             for ok, text in device_lines(corner, cell):
                 verdict(ok, text)
+        for ok, text in flavour_lines(corner):
+            verdict(ok, text)
     for (measure, name), (used, limit) in budget().items():
         verdict(used <= limit, f"budget {name}: {used:.6g} {measure.replace('_', '-')} of {limit:g}")
     return lines, failures

@@ -144,9 +144,9 @@ def table_loads(cell_group, pin):
     return [(load, sorted(found[load])) for load in sorted(found)]
 
 
-def check_record(key, figures):
-    """KEY with the solver's and ngspice's t50 and transition, their error and its bound."""
-    for name in ("t50", "transition"):
+def check_record(key, figures, names=("t50", "transition")):
+    """KEY with the solver's and ngspice's figures of NAMES, their error and its bound."""
+    for name in names:
         reference = figures[f"{name}_ngspice"]
         error = figures[f"{name}_solver"] - reference
         key[name] = {"solver": figures[f"{name}_solver"], "ngspice": reference, "error": error,

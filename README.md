@@ -34,7 +34,8 @@ On a fresh machine with the tools below, two commands run the whole job:
 |---|---|
 | `soleak netlist CELL` | `build/netlists/CELL.sp`, the cell cut from the kit's SPICE file |
 | `soleak skeleton CELL` | `build/skeleton/CELL.lib`, the kit's anchor Liberty cut down to the cell |
-| `soleak devices CORNER CELL` | I-V tables of the output devices and the solver check, `build/devices/CORNER/` |
+| `soleak devices CORNER CELL` | I-V tables, drain capacitance and gate-step charge of the output devices, and the solver against ngspice at the smallest, middle and largest load of every table, `build/devices/CORNER/` |
+| `soleak devices CORNER` | the device report of the four flavours at 1 um and the solver checks of every cell swept at the corner, `build/reports/devices.CORNER.txt` |
 | `soleak anchor CELL` | delay and transition tables and pin capacitance at the anchor, `build/anchor/CELL.json` |
 | `soleak rescale CORNER CELL` | the anchor tables rescaled to a target corner, `build/scaled/CORNER/CELL.json` |
 | `soleak sample CORNER CELL` | the fixed sample against direct runs of the kit's SPICE file, `build/samples/CORNER/CELL.json` |
@@ -61,11 +62,13 @@ soleak write sensor_standby sg13g2_dfrbp_2
 soleak merge -o build/lib/typ_1p20V_25C.lib build/lib/typ_1p20V_25C/sg13g2_dfrbp_2.lib
 soleak merge -o build/lib/sensor_standby.lib build/lib/sensor_standby/sg13g2_dfrbp_2.lib
 soleak report sensor_standby sg13g2_dfrbp_2
+soleak devices typ_1p20V_25C -j 2
+soleak devices sensor_standby -j 2
 soleak check --corners typ_1p20V_25C sensor_standby --cells sg13g2_dfrbp_2
 soleak samples --corners typ_1p20V_25C sensor_standby --cells sg13g2_dfrbp_2
 ```
 
-The rescale step, for instance, rescales the anchor tables of sg13g2_dfrbp_2 to sensor_standby. The skeleton step also writes `build/reports/kit_findings.txt`, the kit's leakage convention at each shipped corner and the cells that take no part in it.
+The rescale step, for instance, rescales the anchor tables of sg13g2_dfrbp_2 to sensor_standby. `soleak devices CORNER` prints a line as it starts each of the four flavours, then the report. The skeleton step also writes `build/reports/kit_findings.txt`, the kit's leakage convention at each shipped corner and the cells that take no part in it.
 
 ## Editing Liberty
 
