@@ -1,0 +1,4 @@
+* corner library without a valid range block
+*
+.LIB mos_tt
+.ENDL mos_tt

@@ -100,7 +100,7 @@ The first two write cells of the kit's typical corner, and the merge joins them.
 | soleak/liberty/ | Liberty grammar, parser, writer, expressions and edits |
 | soleak/edit.py | the Liberty edit commands |
 | soleak/spice/ | netlist cutting, deck templates, the ngspice runner |
-| soleak/devices/ | I-V sweeps, R_switch, the solver |
+| soleak/devices/ | I-V sweeps, R_switch, the solver, device flavours and their RC playback |
 | soleak/characterise/ | state planner, transient benches, arcs, capacitance |
 | soleak/scale.py | ratios and scaled tables |
 | soleak/reports/ | fixed sample and scale report |
