@@ -225,6 +225,122 @@ Switching resistance and the solver
 
 For each output pin and edge the output device is the transistor between the pin and the rail: the pull-down for falling tables, the pull-up for rising tables. ngspice sweeps its instance line at each corner, Ids over Vds from 0 to Vdd in 5 mV steps at Vgs = Vdd, and tabulates its drain capacitance with the gate on from equal-rate ramps up and down. R_switch is the voltage-weighted mean of |Vds|/|Ids| over the output's switching range, Vdd to Vdd/2 falling and 0 to Vdd/2 rising. The solver integrates C(V) dV/dt = -I(V) from the starting rail to the output threshold, with C the load plus the drain capacitance, and reports t50 with R_switch C ln 2 beside it. The scale step compares the solver with an ngspice transient of the same instance line, taken from the kit's SPICE file, with the gate stepped on, at exactly the device, load and corner of every ratio that it writes: the table's middle load, at the anchor and at the target. Both t50 and the time between the slew thresholds are compared. The bound is 5% or 2 ps, whichever is larger. A check that misses leaves the cell out at that target, as a miss of the fixed sample does. The devices step only sweeps.
 
+Device flavours
+---------------
+
+``soleak/devices/flavours.py`` gives the four device flavours sg13_lv_nmos, sg13_lv_pmos, sg13_hv_nmos and sg13_hv_pmos at a width of 1 um and their minimum length, for the per-flavour table of the device report. The lv flavours load cornerMOSlv.lib and the hv flavours cornerMOShv.lib, both at mos_PROCESS (design review R4). A flavour device is one instance line with w, l, ng=1 and m=1 and without as, ad, ps and pd, so that the model computes them. It connects drain, gate, source and bulk as a cell's instance line does.
+
+Minimum lengths
+  The minimum length and the width range come from the comment block "Valid range for model:" of the flavour's corner library in the kit's model folder, and from nowhere else. Each entry reads ``L = (a - b)um`` or ``W = (a - b)um``, followed by nmos or pmos where it holds for one polarity only. The reader refuses a library without the block, a second block, an entry of another form, a range whose first size is not the smaller, two entries of one size for the same polarity, and a flavour whose polarity the block gives no entry for. Each message names the file and line. A width outside the range refuses the device.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - flavour
+       - corner library
+       - minimum length
+       - width range
+     * - sg13_lv_nmos, sg13_lv_pmos
+       - cornerMOSlv.lib
+       - 0.13 um
+       - 0.15 to 10 um
+     * - sg13_hv_nmos
+       - cornerMOShv.lib
+       - 0.45 um
+       - 0.30 to 10 um
+     * - sg13_hv_pmos
+       - cornerMOShv.lib
+       - 0.40 um
+       - 0.30 to 10 um
+
+Gate capacitance
+  The deck ``gate_cap.sp`` holds the flavour device with drain, source and bulk at its rail, 0 V for nmos and vdd for pmos. A source sets |Vgs| and ramps it at 1e10 V/s from 0.1 V below 0 to 0.1 V above vdd and back, with the options of the drain capacitance ramps. The difference of the gate currents up and down over twice the rate gives C(|Vgs|) on the sweep grid, and the DC gate current cancels. The effective gate capacitance is the charge over the swing from 0 to vdd divided by vdd, and the figure a um is that over the width in um. A ramp file that is missing, garbled or cut short, or a capacitance that is not positive at a point of the grid, stops the measurement.
+
+  A second method, in ``tests/test_flavours_ngspice.py`` only, takes the small-signal gate capacitance of an AC analysis at 1 MHz at 25 values of |Vgs| from 0 to vdd and integrates it by the trapezoidal rule. At typ_1p20V_25C the two effective values of each flavour agree within 0.01%, against the test's limit of 2%.
+
+Playback of the R and C model
+  The playback compares the RC model of the MOS Transistor Theory slides with a transient. Its inputs are the unit resistance R in ohm um and the gate and drain capacitance Cg and Cd in F/um. In the deck ``playback.sp`` a driver of the flavour at W = 2 um and its minimum length, with its gate stepped on in 1 ps, drives 16 gates of its own flavour at 2 um, one instance with m=16 whose drain, source and bulk lie at the flavour's rail. The output starts at the far rail by ``.ic``, vdd for nmos and 0 for pmos. The model's t50 is (R / W) (16 Cg W + Cd W) ln 2, and ngspice's t50 runs from the gate's midpoint to the output crossing vdd/2. The relative error is (model - ngspice) / ngspice. The bound is 25% either way, which a factor of 2 in R or in C misses, as does the other polarity's R on the lv flavours at typ_1p20V_25C. An error that is not a number gives no verdict and stops the check.
+
+The figures below come from ``.venv/bin/python tests/cases/probes/flavour_playback.py`` on commit f07bede. R is R_switch of the flavour at 1 um from the sweep's I-V deck and Cd the mean drain capacitance over the same range from the sweep's ramp deck. Cg is the effective gate capacitance. ``.venv/bin/pytest -s -m ngspice tests/test_flavours_ngspice.py`` on the same commit printed the same gate capacitance and the same lv nmos playback.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - flavour
+     - R (kohm um)
+     - Cg (fF/um)
+     - Cd (fF/um)
+     - model t50 (ps)
+     - ngspice t50 (ps)
+     - error
+   * - typ_1p20V_25C
+     - sg13_lv_nmos
+     - 2.352
+     - 1.686
+     - 1.025
+     - 45.66
+     - 49.69
+     - -8.1%
+   * - typ_1p20V_25C
+     - sg13_lv_pmos
+     - 4.565
+     - 1.427
+     - 0.816
+     - 74.81
+     - 87.27
+     - -14.3%
+   * - typ_1p20V_25C
+     - sg13_hv_nmos
+     - 17.555
+     - 1.814
+     - 0.719
+     - 361.94
+     - 428.81
+     - -15.6%
+   * - typ_1p20V_25C
+     - sg13_hv_pmos
+     - 54.754
+     - 1.412
+     - 0.505
+     - 876.87
+     - 1133.41
+     - -22.6%
+   * - sensor_standby
+     - sg13_lv_nmos
+     - 4.684
+     - 1.588
+     - 1.014
+     - 85.78
+     - 91.03
+     - -5.8%
+   * - sensor_standby
+     - sg13_lv_pmos
+     - 8.622
+     - 1.356
+     - 0.816
+     - 134.53
+     - 156.98
+     - -14.3%
+   * - sensor_standby
+     - sg13_hv_nmos
+     - 49.486
+     - 1.596
+     - 0.707
+     - 900.13
+     - 970.81
+     - -7.3%
+   * - sensor_standby
+     - sg13_hv_pmos
+     - 155.430
+     - 1.235
+     - 0.498
+     - 2183.05
+     - 2701.13
+     - -19.2%
+
+Every playback passes, and the model is faster than ngspice in every case. The hv pmos at typ_1p20V_25C comes closest to the bound. The test suite plays back sg13_lv_nmos at typ_1p20V_25C only. The device report that will carry these figures is not built yet.
+
 Scaling to a target corner
 --------------------------
 
