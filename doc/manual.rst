@@ -250,7 +250,29 @@ The solver is checked against an ngspice transient of the same instance line, ta
 ``soleak check`` fails on any miss. A miss at a ratio's load also leaves the cell out at that target, as a miss of the fixed sample does. At each table's middle load R_switch C ln 2 must lie within 10% of the ngspice t50. A rising range read on the wrong side of Vdd/2 would give about 0.55 times the resistance, and that would fail this check.
 
 Device flavours and the device report
-  ``soleak devices CORNER`` measures the four flavours sg13_lv_nmos, sg13_lv_pmos, sg13_hv_nmos and sg13_hv_pmos at W = 1 um and the flavour's minimum length. The lv flavours come from cornerMOSlv.lib and the hv flavours from cornerMOShv.lib, at mos_PROCESS of the corner (design review R4). The minimum length is read from the comment "Valid range for model" of that library, which gives 0.13 um for lv, 0.45 um for hv nmos and 0.40 um for hv pmos. It prints a line as it starts each flavour and writes ``build/reports/devices.CORNER.txt`` and ``build/devices/CORNER/flavours.json``. The report gives the figures in the following table, then the solver checks of the flavours and of every cell whose devices step has run at the corner. ``doc/reports/`` holds copies for typ_1p20V_25C and sensor_standby.
+  ``soleak devices CORNER`` measures the four flavours sg13_lv_nmos, sg13_lv_pmos, sg13_hv_nmos and sg13_hv_pmos, each as one instance line at W = 1 um and the flavour's minimum length, with ng=1, m=1 and no as, ad, ps or pd, so that the model computes them. The lv flavours load cornerMOSlv.lib and the hv flavours cornerMOShv.lib, both at mos_PROCESS of the corner (design review R4). The minimum length and the width range come from the comment block "Valid range for model:" of that library and from nowhere else. An entry reads ``L = (a - b)um`` or ``W = (a - b)um``, followed by nmos or pmos where it holds for one polarity only. The reader refuses a library without the block or with two, an entry of another form, a range whose first size is not the smaller, two entries of one size for one polarity, and a flavour that the block gives no length for, naming the file and line. A width outside the range refuses the device. The kit gives these ranges.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - flavour
+       - corner library
+       - minimum length
+       - width range
+     * - sg13_lv_nmos, sg13_lv_pmos
+       - cornerMOSlv.lib
+       - 0.13 um
+       - 0.15 to 10 um
+     * - sg13_hv_nmos
+       - cornerMOShv.lib
+       - 0.45 um
+       - 0.30 to 10 um
+     * - sg13_hv_pmos
+       - cornerMOShv.lib
+       - 0.40 um
+       - 0.30 to 10 um
+
+  Each flavour is swept as an output device is, as the pull-down of a falling output for nmos and the pull-up of a rising one for pmos. The deck ``gate_cap.sp`` holds it with drain, source and bulk at its rail and ramps |Vgs| up and down at 10 V/ns, and the difference of the gate currents gives C(|Vgs|). The command prints a line as it starts each flavour, then writes ``build/reports/devices.CORNER.txt`` and ``build/devices/CORNER/flavours.json``. The report gives the figures of the following table, the playback, and the solver checks of the flavours and of every cell whose devices step has run at the corner. ``doc/reports/`` holds the reports of typ_1p20V_25C and sensor_standby.
 
   .. list-table::
      :header-rows: 1
@@ -260,21 +282,23 @@ Device flavours and the device report
        - definition
      * - R_switch
        - ohm
-       - at 1 um, of the edge that the flavour drives (falling for nmos, rising for pmos)
+       - at 1 um, over the range of the edge that the flavour drives
      * - R
        - kohm um
        - R_switch times the width, the unit resistance of the MOS Transistor Theory slides (RC Values)
      * - Cg
        - fF/um
-       - the gate charge from |Vgs| = 0 to Vdd over Vdd, with drain, source and bulk at the rail, from gate ramps up and down
+       - the gate charge from |Vgs| = 0 to Vdd over Vdd, a um of width
      * - Cd
        - fF/um
-       - the mean drain capacitance over the switching range
+       - the mean drain capacitance over the switching range, a um of width
      * - Qg
        - fC/um
-       - the charge that the gate step couples into the drain
+       - the charge that the gate step couples into the drain, a um of width
 
-  The R and C model is what neither OpenSTA nor Yosys reads, so ngspice plays it back against the transistor. A driver of the flavour at 2 um, its gate stepped on in 1 ps, drives 16 gates of its own flavour at 2 um, and its t50 is compared with (R / W) (16 Cg W + Cd W) ln 2. The bound is 25%. It catches a factor of 2 in R or C, or the resistance of the other polarity, and it is no accuracy gate of a written library.
+  The R and C model is what neither OpenSTA nor Yosys reads, so ngspice plays it back against the transistor. In the deck ``playback.sp`` a driver of the flavour at 2 um, its gate stepped on in 1 ps, drives 16 gates of its own flavour at 2 um, one instance with m=16 whose drain, source and bulk lie at the flavour's rail. Its t50 is compared with (R / W) (16 Cg W + Cd W) ln 2. The bound is 25% either way. It catches a factor of 2 in R or in C, or the resistance of the other polarity, and it is no accuracy gate of a written library. The model runs faster than the transistor at every flavour and corner, most for sg13_hv_pmos (the reports in ``doc/reports/``), since Cg is averaged over the whole swing while the loads' gates stay in inversion until the output crosses Vdd/2.
+
+  Two second methods stand in the tests. ``tests/test_flavours_ngspice.py`` integrates the small-signal gate capacitance of an AC analysis at 25 values of |Vgs| and holds the effective Cg to it within 2%. ``tests/test_devices_ngspice.py`` integrates the small-signal gate-drain coupling over the gate drive in the same way and holds the gate-step charge of XN16 and XP16 of sg13g2_dfrbp_2 to it within 2%.
 
 ``soleak/devices/rswitch.py`` also holds the closed forms of Design and Analysis of VLSI Subsystems, Lecture 23: Switching Resistance (IIIT Bangalore), slide times 05:41 to 15:06, as long_channel_rswitch and short_channel_rswitch at Vgs = Vdd, velocity_saturation_voltage, step_delay (R C ln 2) and width_scaled_resistance. short_channel_rswitch refuses a Vdsat above Vdd/2, below which the lecture gives no current. ``tests/test_rswitch.py`` recomputes the lecture's figures in the table below and holds each closed form to the tabulated path within 1e-4 relative. The lecture cuts its long-channel figures to the printed digits and multiplies rounded resistances by 0.693, so the tests give the unrounded figures beside the printed ones (``.venv/bin/pytest -q tests/test_rswitch.py`` on commit d7deaa9).
 
@@ -308,122 +332,6 @@ Device flavours and the device report
    * - long channel at 100 nm width (15:06)
      - 5.86 kohm
      - 5868.6 ohm
-
-Device flavours
----------------
-
-``soleak/devices/flavours.py`` gives the four device flavours sg13_lv_nmos, sg13_lv_pmos, sg13_hv_nmos and sg13_hv_pmos at a width of 1 um and their minimum length, for the per-flavour table of the device report. The lv flavours load cornerMOSlv.lib and the hv flavours cornerMOShv.lib, both at mos_PROCESS (design review R4). A flavour device is one instance line with w, l, ng=1 and m=1 and without as, ad, ps and pd, so that the model computes them. It connects drain, gate, source and bulk as a cell's instance line does.
-
-Minimum lengths
-  The minimum length and the width range come from the comment block "Valid range for model:" of the flavour's corner library in the kit's model folder, and from nowhere else. Each entry reads ``L = (a - b)um`` or ``W = (a - b)um``, followed by nmos or pmos where it holds for one polarity only. The reader refuses a library without the block, a second block, an entry of another form, a range whose first size is not the smaller, two entries of one size for the same polarity, and a flavour whose polarity the block gives no entry for. Each message names the file and line. A width outside the range refuses the device.
-
-  .. list-table::
-     :header-rows: 1
-
-     * - flavour
-       - corner library
-       - minimum length
-       - width range
-     * - sg13_lv_nmos, sg13_lv_pmos
-       - cornerMOSlv.lib
-       - 0.13 um
-       - 0.15 to 10 um
-     * - sg13_hv_nmos
-       - cornerMOShv.lib
-       - 0.45 um
-       - 0.30 to 10 um
-     * - sg13_hv_pmos
-       - cornerMOShv.lib
-       - 0.40 um
-       - 0.30 to 10 um
-
-Gate capacitance
-  The deck ``gate_cap.sp`` holds the flavour device with drain, source and bulk at its rail, 0 V for nmos and vdd for pmos. A source sets |Vgs| and ramps it at 1e10 V/s from 0.1 V below 0 to 0.1 V above vdd and back, with the options of the drain capacitance ramps. The difference of the gate currents up and down over twice the rate gives C(|Vgs|) on the sweep grid, and the DC gate current cancels. The effective gate capacitance is the charge over the swing from 0 to vdd divided by vdd, and the figure a um is that over the width in um. A ramp file that is missing, garbled or cut short, or a capacitance that is not positive at a point of the grid, stops the measurement.
-
-  A second method, in ``tests/test_flavours_ngspice.py`` only, takes the small-signal gate capacitance of an AC analysis at 1 MHz at 25 values of |Vgs| from 0 to vdd and integrates it by the trapezoidal rule. At typ_1p20V_25C the two effective values of each flavour agree within 0.01%, against the test's limit of 2%.
-
-Playback of the R and C model
-  The playback compares the RC model of the MOS Transistor Theory slides with a transient. Its inputs are the unit resistance R in ohm um and the gate and drain capacitance Cg and Cd in F/um. In the deck ``playback.sp`` a driver of the flavour at W = 2 um and its minimum length, with its gate stepped on in 1 ps, drives 16 gates of its own flavour at 2 um, one instance with m=16 whose drain, source and bulk lie at the flavour's rail. The output starts at the far rail by ``.ic``, vdd for nmos and 0 for pmos. The model's t50 is (R / W) (16 Cg W + Cd W) ln 2, and ngspice's t50 runs from the gate's midpoint to the output crossing vdd/2. The relative error is (model - ngspice) / ngspice. The bound is 25% either way, which a factor of 2 in R or in C misses, as does the other polarity's R on the lv flavours at typ_1p20V_25C. An error that is not a number gives no verdict and stops the check.
-
-The figures below come from ``.venv/bin/python tests/cases/probes/flavour_playback.py`` on commit f07bede. R is R_switch of the flavour at 1 um from the sweep's I-V deck and Cd the mean drain capacitance over the same range from the sweep's ramp deck. Cg is the effective gate capacitance. ``.venv/bin/pytest -s -m ngspice tests/test_flavours_ngspice.py`` on the same commit printed the same gate capacitance and the same lv nmos playback.
-
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - flavour
-     - R (kohm um)
-     - Cg (fF/um)
-     - Cd (fF/um)
-     - model t50 (ps)
-     - ngspice t50 (ps)
-     - error
-   * - typ_1p20V_25C
-     - sg13_lv_nmos
-     - 2.352
-     - 1.686
-     - 1.025
-     - 45.66
-     - 49.69
-     - -8.1%
-   * - typ_1p20V_25C
-     - sg13_lv_pmos
-     - 4.565
-     - 1.427
-     - 0.816
-     - 74.81
-     - 87.27
-     - -14.3%
-   * - typ_1p20V_25C
-     - sg13_hv_nmos
-     - 17.555
-     - 1.814
-     - 0.719
-     - 361.94
-     - 428.81
-     - -15.6%
-   * - typ_1p20V_25C
-     - sg13_hv_pmos
-     - 54.754
-     - 1.412
-     - 0.505
-     - 876.87
-     - 1133.41
-     - -22.6%
-   * - sensor_standby
-     - sg13_lv_nmos
-     - 4.684
-     - 1.588
-     - 1.014
-     - 85.78
-     - 91.03
-     - -5.8%
-   * - sensor_standby
-     - sg13_lv_pmos
-     - 8.622
-     - 1.356
-     - 0.816
-     - 134.53
-     - 156.98
-     - -14.3%
-   * - sensor_standby
-     - sg13_hv_nmos
-     - 49.486
-     - 1.596
-     - 0.707
-     - 900.13
-     - 970.81
-     - -7.3%
-   * - sensor_standby
-     - sg13_hv_pmos
-     - 155.430
-     - 1.235
-     - 0.498
-     - 2183.05
-     - 2701.13
-     - -19.2%
-
-Every playback passes, and the model is faster than ngspice in every case. The hv pmos at typ_1p20V_25C comes closest to the bound. The test suite plays back sg13_lv_nmos at typ_1p20V_25C only. The device report that will carry these figures is not built yet.
 
 Scaling to a target corner
 --------------------------

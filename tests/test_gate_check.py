@@ -5,7 +5,9 @@ from pathlib import Path
 import pytest
 
 from soleak import SoleakError
+from soleak.devices.flavours import FLAVOURS
 from soleak.gates import Written, check
+from soleak.reports.devices_report import FLAVOUR_LOADS
 from soleak.liberty.parse import parse_text
 
 REPO = Path(__file__).parents[1]
@@ -34,6 +36,15 @@ def device_check(corner, edge, error, load=1e-15, positions=("smallest",), rc_ln
                     "positions": list(positions), "rc_ln2": rc_ln2}
 
 
+def flavour_entry(model, error=0.0, playback_pct=-10.0):
+    checks = [{"device": model, "edge": "fall", "load": load, "rc_ln2": 41e-12, "t50": solver_check(ANCHOR, 0.0)["t50"]}
+              for load in FLAVOUR_LOADS]
+    checks[0]["t50"] = solver_check(ANCHOR, error)["t50"]
+    playback = {"model": 45e-12, "ngspice": 50e-12, "error_pct": playback_pct, "bound_pct": 25.0,
+                "pass": abs(playback_pct) <= 25}
+    return {"model": model, "checks": checks, "playback": playback}
+
+
 class Build:
     """A made-up build of one cell at the anchor and one target, in a scratch folder."""
 
@@ -52,6 +63,7 @@ class Build:
         self.solver([solver_check(ANCHOR, 0.0), solver_check(TARGET, 0.0)])
         for corner in (ANCHOR, TARGET):
             self.devices(corner, [device_check(corner, "rise", 0.0), device_check(corner, "fall", 0.0)])
+            self.flavours(corner, [flavour_entry(model) for model in FLAVOURS])
         (root / "pending").write_text("unbuilt:cell:x not built\n")
 
     def devices(self, corner, checks, edges=("rise", "fall")):
@@ -78,6 +90,9 @@ class Build:
                "devices": {"cell_rise": {"load": LOAD, "position": 1}}}
         write(self.root / "build/scaled" / TARGET / f"{CELL}.json", {"anchor": ANCHOR, "arcs": [arc], "solver": checks})
 
+    def flavours(self, corner, entries):
+        write(self.root / "build/devices" / corner / "flavours.json", {"corner": corner, "flavours": entries})
+
     def pending(self, text):
         (self.root / "pending").write_text(text)
 
@@ -99,7 +114,8 @@ def failed(result, text):
 def test_clean_build_passes(build):
     lines, failures = build.check()
     assert failures == []
-    assert sum("solver" in line for line in lines) == 4 + 2 * 2 * 2
+    assert sum("solver" in line for line in lines) == 4 + 2 * 2 * 2 + 2 * 4 * len(FLAVOUR_LOADS)
+    assert sum("playback" in line for line in lines) == 2 * 4
 
 
 # a cell that misses must be left out and listed with its error
@@ -251,6 +267,51 @@ def test_devices_without_checks_fail(build):
 
 def test_missing_devices_file_fails(build):
     (build.root / "build/devices" / ANCHOR / f"{CELL}.json").unlink()
+    with pytest.raises(SoleakError, match="no file"):
+        build.check()
+
+
+# the flavours of the device report
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_flavour_solver_just_past_its_bound_fails(build, sign):
+    entries = [flavour_entry(model, sign * BOUND * (1 + 1e-6) if model == FLAVOURS[2] else 0.0) for model in FLAVOURS]
+    build.flavours(TARGET, entries)
+    assert failed(build.check(), f"solver t50 {FLAVOURS[2]} at {TARGET}")
+    entries[2] = flavour_entry(FLAVOURS[2], sign * BOUND * (1 - 1e-6))
+    build.flavours(TARGET, entries)
+    assert build.check()[1] == []
+
+
+@pytest.mark.parametrize("error, passes", [(25.01, False), (-25.01, False), (24.99, True), (-24.99, True)])
+def test_flavour_playback_bound(build, error, passes):
+    entries = [flavour_entry(model, playback_pct=error if model == FLAVOURS[3] else -5.0) for model in FLAVOURS]
+    entries[3]["playback"]["pass"] = True
+    build.flavours(ANCHOR, entries)
+    assert bool(failed(build.check(), f"R and C playback {FLAVOURS[3]}")) is not passes
+
+
+def test_missing_flavour_fails(build):
+    build.flavours(ANCHOR, [flavour_entry(model) for model in FLAVOURS[:3]])
+    assert failed(build.check(), f"no figures of {FLAVOURS[3]}")
+
+
+def test_flavour_without_checks_fails(build):
+    entries = [flavour_entry(model) for model in FLAVOURS]
+    entries[0]["checks"] = []
+    build.flavours(ANCHOR, entries)
+    assert failed(build.check(), f"solver {FLAVOURS[0]} at {ANCHOR}: no check ran")
+
+
+def test_flavour_load_without_a_check_fails(build):
+    entries = [flavour_entry(model) for model in FLAVOURS]
+    del entries[1]["checks"][-1]
+    build.flavours(ANCHOR, entries)
+    assert failed(build.check(), f"solver {FLAVOURS[1]} at {ANCHOR}: no check at 100 fF")
+
+
+def test_missing_flavours_file_fails(build):
+    (build.root / "build/devices" / TARGET / "flavours.json").unlink()
     with pytest.raises(SoleakError, match="no file"):
         build.check()
 

@@ -69,6 +69,10 @@ def flavour_lines(corner):
     for entry in data.get("flavours", []):
         if not entry["checks"]:
             lines.append((False, f"solver {entry['model']} at {corner.name}: no check ran"))
+        checked = {check["load"] for check in entry["checks"]}
+        for load in FLAVOUR_LOADS:
+            if entry["checks"] and load not in checked:
+                lines.append((False, f"solver {entry['model']} at {corner.name}: no check at {load * 1e15:g} fF"))
         for check in entry["checks"]:
             result = check["t50"]
             ok = result["pass"] and abs(result["error"]) <= result["bound"]
@@ -160,15 +164,16 @@ def make(corner_name, jobs=None):
         "a falling output and a pull-up a rising one. R is R_switch times the width, Cg the gate charge from",
         "|Vgs| = 0 to vdd over vdd, Cd the mean drain capacitance over the switching range, Qg the charge that",
         "the gate step couples into the drain, each per um of width.",
+        "",
     ]
     lines += flavour_table(entries)
     lines += ["", f"The R and C model played back in ngspice: a driver of {flavours.PLAYBACK_WIDTH / MICRON:g} um "
                   f"into {flavours.FANOUT} gates of its own flavour", "at the same width, gate stepped on in 1 ps, "
-                  "t50 to vdd/2 against (R / W) (16 Cg W + Cd W) ln 2."]
+                  "t50 to vdd/2 against (R / W) (16 Cg W + Cd W) ln 2.", ""]
     lines += playback_table(entries)
     lines += ["", "The solver against ngspice transients of the same instance line, gate stepped on in 1 ps; t50 to",
               "vdd/2 for the flavours and to the library's thresholds for the cells, times and errors in ps;",
-              "tr err is the error of the transition between the slew thresholds. The bound is 5% or 2 ps."]
+              "tr err is the error of the transition between the slew thresholds. The bound is 5% or 2 ps.", ""]
     lines += solver_table(entries, cell_checks)
     path = report_path(corner)
     path.parent.mkdir(parents=True, exist_ok=True)
