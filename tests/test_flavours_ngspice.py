@@ -53,12 +53,7 @@ def unit_figures(runner, model, corner):
     the flavour device at 1 um, from the sweep's I-V and drain capacitance decks."""
     device = flavours.flavour_device(model)
     edge = "fall" if device.polarity == "n" else "rise"
-    grid = sweep.sweep_grid(corner.vdd)
-    iv_result, cap_result = runner.run(list(sweep.decks("flavour", model, edge, device, corner)))
-    ids = sweep.sweep_currents(iv_result.file("iv.txt"), grid)
-    cdrain = sweep.ramp_drain_capacitance(cap_result.file("ramp.txt"), grid)
-    iv = sweep.IV(device.name, model, "flavour", model, edge, device.polarity, corner.name, corner.vdd,
-                  grid, ids, cdrain)
+    iv = sweep.sweep_device(device, "flavour", model, edge, corner, runner, runner.root.parent / "devices")
     microns = flavours.WIDTH / flavours.MICRON
     return rswitch(iv) * microns, solver.mean_drain_capacitance(iv) / microns
 
