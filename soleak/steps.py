@@ -6,8 +6,6 @@ import shutil
 import subprocess
 from pathlib import Path
 
-import numpy as np
-
 from soleak import SoleakError, __date__, __version__, kit
 from soleak.characterise import arcs as arcsmod
 from soleak.characterise import capacitance

@@ -26,7 +26,7 @@ import math
 import numpy as np
 
 from soleak import SoleakError
-from soleak.devices.sweep import DEVICE_DIR, as_corner, model_library, output_device, sweep
+from soleak.devices.sweep import DEVICE_DIR, as_corner, model_library, sweep
 from soleak.devices.rswitch import (
     SWITCHING_THRESHOLD,
     check_threshold,
