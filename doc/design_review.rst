@@ -30,8 +30,8 @@ This is the project's table of failing cases found in the plan, with the fix eac
    * - R4
      - The hv flavours cannot be swept from cornerMOSlv.lib, and their minimum lengths are 0.45 and 0.40 um.
      - high
-     - hv flavours load cornerMOShv.lib; minimum lengths from the model files.
-     - The sweep deck of all four flavours in tests/test_devices_ngspice.py. Minimum lengths from the model files: not built yet (``unbuilt:review:R4``).
+     - hv flavours load cornerMOShv.lib. The minimum lengths are read from the comment "Valid range for model" of each corner library, and no length is typed into code.
+     - tests/test_flavours.py reads the kit's two libraries and gets 0.13, 0.13, 0.45 and 0.40 um; ``soleak devices CORNER`` sweeps all four flavours at every corner.
    * - R5
      - A scaled corner that loses sg13g2_lgcp_1 cannot map the timed design.
      - high
@@ -68,10 +68,10 @@ This is the project's table of failing cases found in the plan, with the fix eac
      - Every output carries the table's load. One stimulus serves every timing group of a related pin, which also halves the anchor's transients. A design that leaves Q_N open sees Q up to 6% slower than the table (H1).
      - Sign-off anchor and scaled, check arcs; the weakness stands as ``weakness:other_output_load``.
    * - R12
-     - The solver starts with the gate fully on and leaves out the charge that the gate step couples through the gate-drain capacitance. At 1 fF and typ_1p20V_25C it gives 2.37 ps where ngspice gives 4.49 ps for XN16, and 3.32 ps against 6.17 ps for XP16 (tests/test_devices_ngspice.py, test_solver_check_smallest_load).
+     - The solver started with the gate fully on and left out the charge that the gate step couples through the gate-drain capacitance. At 1 fF and typ_1p20V_25C it gave 2.37 ps where ngspice gave 4.49 ps for XN16, and 3.32 ps against 6.17 ps for XP16. At the middle loads the same offset made it 1.50% to 2.64% short (the solver checks of ``make`` on commit 86c4e69).
      - medium
-     - The ratio is taken at the table's middle load, and the two lightest columns are measured directly. The solver is checked at exactly the device, load and corner of every written ratio (F2). There its t50 was 1.50% to 2.64% short, a constant offset of the gate step whatever the load: 2.18 ps for the pull-downs and 2.97 ps for the pull-ups at typ_1p20V_25C, 3.80 ps and 5.30 ps at sensor_standby (the solver checks of ``make`` on commit 86c4e69).
-     - The solver checks of the scale step (``soleak check``). The smallest load stands as a listed miss, an expected failure in tests/test_devices_ngspice.py, and the checks at the smallest and largest loads, where no ratio is taken, are not built yet (``unbuilt:solver:smallest_load``, ``unbuilt:solver:largest_load``).
+     - The devices step measures the charge by ramping the gate drive up and down with |Vds| held at Vdd, 1.098 fC for XN16 and 1.287 fC for XP16 at typ_1p20V_25C, and the solver removes it at the current of |Vds| = Vdd. The worst t50 error at 1 fF became 0.23 ps for XN16 and 0.14 ps for XP16 (``soleak devices typ_1p20V_25C sg13g2_dfrbp_2`` on commit 73c1cd6). A second method, the small-signal gate-drain coupling integrated over the gate drive, agrees within 0.01%.
+     - The solver checks at the smallest, middle and largest load of every table at every corner, in ``soleak check``; tests/test_devices_ngspice.py at 1 fF and 0.6 pF and against the small-signal charge.
    * - R13
      - Refinement checks the midpoints of the kit's intervals only. After 0.0239 pF is added, the midpoint 0.01245 pF of the new first interval was 4.3% off at the anchor and 4.7% at sensor_standby, unchecked (the fixed sample of the build of commit 00c7914).
      - medium

@@ -229,13 +229,13 @@ library (soleak_sg13g2_stdcell_sensor_standby) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0239, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.45573, 0.50023, 0.5551, 0.63394, 0.76631, 0.98924, 1.3615, 1.9825", \
-            "0.49686, 0.54134, 0.59625, 0.67507, 0.80744, 1.0304, 1.4026, 2.0236", \
-            "0.5382, 0.58263, 0.63752, 0.71632, 0.84869, 1.0716, 1.4438, 2.065", \
-            "0.61476, 0.65923, 0.71416, 0.79294, 0.92533, 1.1482, 1.5205, 2.1414", \
-            "0.73939, 0.78401, 0.83886, 0.91762, 1.05, 1.2729, 1.6452, 2.2661", \
-            "0.93113, 0.97583, 1.0305, 1.1092, 1.2416, 1.4644, 1.8367, 2.4576", \
-            "1.2169, 1.2616, 1.3159, 1.3943, 1.5264, 1.7491, 2.1214, 2.7423" \
+            "0.45573, 0.50023, 0.55509, 0.6339, 0.76624, 0.9891, 1.3613, 1.9821", \
+            "0.49686, 0.54134, 0.59623, 0.67503, 0.80737, 1.0302, 1.4024, 2.0232", \
+            "0.5382, 0.58263, 0.63751, 0.71628, 0.84862, 1.0715, 1.4436, 2.0646", \
+            "0.61476, 0.65923, 0.71414, 0.7929, 0.92526, 1.148, 1.5202, 2.141", \
+            "0.73939, 0.78401, 0.83885, 0.91759, 1.0499, 1.2728, 1.645, 2.2657", \
+            "0.93113, 0.97583, 1.0305, 1.1092, 1.2415, 1.4643, 1.8365, 2.4572", \
+            "1.2169, 1.2616, 1.3159, 1.3942, 1.5263, 1.749, 2.1211, 2.7419" \
           );
         }
         rise_transition (TIMING_DELAY_7x8) {
@@ -255,13 +255,13 @@ library (soleak_sg13g2_stdcell_sensor_standby) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0239, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.3963, 0.44362, 0.494, 0.56254, 0.67609, 0.86648, 1.184, 1.7133", \
-            "0.43702, 0.48441, 0.53477, 0.60331, 0.71688, 0.90725, 1.2247, 1.754", \
-            "0.47797, 0.52544, 0.5758, 0.64439, 0.75793, 0.94832, 1.2658, 1.7951", \
-            "0.55493, 0.60232, 0.65268, 0.72127, 0.83483, 1.0252, 1.3427, 1.872", \
-            "0.67798, 0.72533, 0.77571, 0.84428, 0.95782, 1.1482, 1.4657, 1.995", \
-            "0.86278, 0.91022, 0.9606, 1.0292, 1.1428, 1.3331, 1.6506, 2.1799", \
-            "1.1224, 1.1698, 1.2202, 1.2888, 1.4023, 1.5927, 1.9102, 2.4395" \
+            "0.3963, 0.44362, 0.49394, 0.5624, 0.67582, 0.86598, 1.1831, 1.7118", \
+            "0.43702, 0.48441, 0.53471, 0.60317, 0.71661, 0.90675, 1.2239, 1.7525", \
+            "0.47797, 0.52544, 0.57574, 0.64424, 0.75766, 0.94782, 1.2649, 1.7936", \
+            "0.55493, 0.60232, 0.65262, 0.72112, 0.83456, 1.0247, 1.3418, 1.8705", \
+            "0.67798, 0.72533, 0.77565, 0.84413, 0.95755, 1.1477, 1.4648, 1.9935", \
+            "0.86278, 0.91022, 0.96054, 1.029, 1.1425, 1.3326, 1.6498, 2.1784", \
+            "1.1224, 1.1698, 1.2201, 1.2886, 1.4021, 1.5922, 1.9094, 2.438" \
           );
         }
         fall_transition (TIMING_DELAY_7x8) {
@@ -287,13 +287,13 @@ library (soleak_sg13g2_stdcell_sensor_standby) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.61727, 0.69477, 0.76239, 0.87535, 1.0653, 1.3825, 1.9117", \
-            "0.65582, 0.73337, 0.80099, 0.91395, 1.1039, 1.4212, 1.9503", \
-            "0.69558, 0.77314, 0.84074, 0.9537, 1.1437, 1.4609, 1.99", \
-            "0.77199, 0.84967, 0.91825, 1.0318, 1.2223, 1.5398, 2.0691", \
-            "0.89719, 0.97464, 1.0432, 1.1568, 1.3472, 1.6647, 2.194", \
-            "1.1088, 1.2047, 1.2733, 1.3868, 1.5772, 1.8947, 2.424", \
-            "1.495, 1.5907, 1.6592, 1.7727, 1.9631, 2.2806, 2.8098" \
+            "0.61727, 0.69477, 0.76231, 0.87514, 1.0649, 1.3817, 1.9102", \
+            "0.65582, 0.73337, 0.80091, 0.91374, 1.1035, 1.4204, 1.9488", \
+            "0.69558, 0.77314, 0.84066, 0.95349, 1.1432, 1.4601, 1.9886", \
+            "0.77199, 0.84967, 0.91817, 1.0316, 1.2218, 1.5389, 2.0677", \
+            "0.89719, 0.97464, 1.0431, 1.1566, 1.3467, 1.6639, 2.1926", \
+            "1.1088, 1.2047, 1.2732, 1.3866, 1.5768, 1.8939, 2.4226", \
+            "1.495, 1.5907, 1.6591, 1.7725, 1.9626, 2.2798, 2.8084" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
@@ -327,13 +327,13 @@ library (soleak_sg13g2_stdcell_sensor_standby) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.01245, 0.0239, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.26232, 0.32215, 0.36325, 0.43298, 0.51781, 0.6529, 0.87724, 1.2504, 1.8719", \
-            "0.30293, 0.36282, 0.40352, 0.47323, 0.55804, 0.69315, 0.91751, 1.2907, 1.9122", \
-            "0.34389, 0.40374, 0.44448, 0.51417, 0.59898, 0.73409, 0.95845, 1.3316, 1.9532", \
-            "0.42073, 0.48063, 0.52179, 0.59147, 0.67627, 0.81138, 1.0358, 1.4089, 2.0303", \
-            "0.54372, 0.6036, 0.64462, 0.71433, 0.79912, 0.93421, 1.1586, 1.5317, 2.1534", \
-            "0.72778, 0.78787, 0.82887, 0.89858, 0.98339, 1.1185, 1.3429, 1.7161, 2.3375", \
-            "0.98813, 1.048, 1.0889, 1.1584, 1.2432, 1.3783, 1.6027, 1.9759, 2.5974" \
+            "0.26232, 0.32215, 0.36323, 0.43293, 0.51772, 0.65275, 0.87699, 1.25, 1.8712", \
+            "0.30293, 0.36282, 0.40351, 0.47318, 0.55796, 0.693, 0.91726, 1.2903, 1.9115", \
+            "0.34389, 0.40374, 0.44446, 0.51412, 0.5989, 0.73394, 0.9582, 1.3312, 1.9525", \
+            "0.42073, 0.48063, 0.52177, 0.59142, 0.67618, 0.81123, 1.0355, 1.4085, 2.0297", \
+            "0.54372, 0.6036, 0.64461, 0.71428, 0.79904, 0.93407, 1.1583, 1.5313, 2.1527", \
+            "0.72778, 0.78787, 0.82886, 0.89853, 0.98331, 1.1184, 1.3426, 1.7157, 2.3369", \
+            "0.98813, 1.048, 1.0889, 1.1584, 1.2431, 1.3782, 1.6024, 1.9755, 2.5968" \
           );
         }
         rise_transition (TIMING_DELAY_7x9) {
@@ -353,13 +353,13 @@ library (soleak_sg13g2_stdcell_sensor_standby) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.01245, 0.0239, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.29702, 0.36885, 0.41824, 0.49541, 0.57877, 0.701, 0.89529, 1.2142, 1.7441", \
-            "0.33809, 0.4099, 0.45969, 0.5369, 0.62028, 0.74253, 0.9368, 1.2557, 1.7856", \
-            "0.37934, 0.45112, 0.50041, 0.57762, 0.66104, 0.78329, 0.9776, 1.2965, 1.8264", \
-            "0.45588, 0.52769, 0.57712, 0.65437, 0.73783, 0.86012, 1.0544, 1.3734, 1.9033", \
-            "0.58054, 0.65244, 0.70185, 0.77914, 0.86266, 0.98503, 1.1794, 1.4984, 2.0283", \
-            "0.77251, 0.84401, 0.89348, 0.97089, 1.0545, 1.1769, 1.3714, 1.6903, 2.2204", \
-            "1.0575, 1.1294, 1.18, 1.2583, 1.3423, 1.465, 1.6595, 1.9786, 2.5085" \
+            "0.29702, 0.36885, 0.41814, 0.49517, 0.57836, 0.70035, 0.89427, 1.2126, 1.7414", \
+            "0.33809, 0.4099, 0.45959, 0.53666, 0.61987, 0.74189, 0.93578, 1.2541, 1.783", \
+            "0.37934, 0.45112, 0.50031, 0.57738, 0.66063, 0.78264, 0.97658, 1.2949, 1.8238", \
+            "0.45588, 0.52769, 0.57702, 0.65413, 0.73742, 0.85948, 1.0534, 1.3717, 1.9007", \
+            "0.58054, 0.65244, 0.70175, 0.7789, 0.86225, 0.98439, 1.1784, 1.4967, 2.0257", \
+            "0.77251, 0.84401, 0.89338, 0.97065, 1.0541, 1.1763, 1.3703, 1.6887, 2.2177", \
+            "1.0575, 1.1294, 1.1799, 1.2581, 1.3419, 1.4643, 1.6585, 1.9769, 2.5059" \
           );
         }
         fall_transition (TIMING_DELAY_7x9) {
@@ -385,13 +385,13 @@ library (soleak_sg13g2_stdcell_sensor_standby) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.01245, 0.0239, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.43681, 0.51806, 0.5673, 0.64591, 0.73619, 0.87441, 1.1, 1.4737, 2.0956", \
-            "0.47548, 0.55663, 0.60572, 0.68433, 0.77461, 0.91284, 1.1384, 1.5121, 2.1339", \
-            "0.51522, 0.59641, 0.6458, 0.72439, 0.81468, 0.95291, 1.1785, 1.5522, 2.174", \
-            "0.59141, 0.67264, 0.71223, 0.78702, 0.87731, 1.0155, 1.2411, 1.6148, 2.2366", \
-            "0.71853, 0.79771, 0.83695, 0.90494, 0.98917, 1.1242, 1.3486, 1.7219, 2.3435", \
-            "0.97862, 1.0365, 1.077, 1.145, 1.2293, 1.3643, 1.5887, 1.9618, 2.5834", \
-            "1.3617, 1.4205, 1.4591, 1.5274, 1.6116, 1.7466, 1.9711, 2.3442, 2.9657" \
+            "0.43681, 0.51806, 0.56728, 0.64585, 0.7361, 0.87425, 1.0997, 1.4732, 2.0949", \
+            "0.47548, 0.55663, 0.6057, 0.68427, 0.77452, 0.91269, 1.1381, 1.5117, 2.1332", \
+            "0.51522, 0.59641, 0.64578, 0.72433, 0.81458, 0.95275, 1.1782, 1.5518, 2.1733", \
+            "0.59141, 0.67264, 0.71222, 0.78697, 0.87721, 1.0154, 1.2409, 1.6144, 2.236", \
+            "0.71853, 0.79771, 0.83693, 0.9049, 0.98909, 1.1241, 1.3484, 1.7215, 2.3428", \
+            "0.97862, 1.0365, 1.0769, 1.145, 1.2292, 1.3641, 1.5884, 1.9613, 2.5827", \
+            "1.3617, 1.4205, 1.4591, 1.5273, 1.6115, 1.7465, 1.9708, 2.3438, 2.965" \
           );
         }
         rise_transition (TIMING_DELAY_7x9) {
