@@ -161,7 +161,7 @@ This is the project's table of failing cases found in the plan, with the fix eac
      - The strict expected failure of the solver at 1 fF had no ``raises=AssertionError``, so a crash counted as the listed miss: with every ngspice run failing (SOLEAK_RUNNER=false) it still reported two expected failures.
      - medium
      - Every expected failure names AssertionError, so a run that cannot happen fails.
-     - tests/test_listed_misses.py, which runs the listed miss with SOLEAK_RUNNER=false and requires two failures.
+     - tests/test_listed_misses.py, which requires every expected failure to be strict and to name AssertionError. Since the solver's miss at 1 fF is mended (R12), it runs a planted listed miss, ``tests/cases/listed/listed_miss.py``, with SOLEAK_RUNNER=false and requires one failure.
    * - F5
      - The picks of the slowest state in ``Rows.read`` and of the reference in ``DirectRuns.read`` had no test with unequal values in both orders; turning either ``max`` into ``min`` left every unit test green.
      - medium
