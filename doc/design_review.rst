@@ -1,7 +1,7 @@
 Design review
 =============
 
-This is the project's table of failing cases found in the plan, with the fix each got and the test or run that covers it. R1 to R9 come from the first review of the architecture. R10 to R13 were found while the first slice was built. P1 to P4 are the cases of a second review of the plan, each shown by the shortest simulation named in its row. H1 to H9 come from a review of the plan as built, by a reviewer who had only the requirements and the plan. F1 to F13 come from the review of the first slice, rebuilt on a clean clone with an empty HOME and read as a new user would. G1 to G17 come from a review of the plan after those repairs, by a reviewer who had only the requirements and the plan; it worked G1, G2, G3 and G11 in simulation or OpenSTA and the rest by reasoning. B1 to B4 were found while the Liberty package was completed. L1 to L15 come from a review of the Liberty package, by a reviewer who had only the requirements of that part and the manual's sections on it. It ran each case but L9 in part, where the kit's cell sizes were reasoned from cuts.
+This is the project's table of failing cases found in the plan, with the fix each got and the test or run that covers it. R1 to R9 come from the first review of the architecture. R10 to R13 were found while the first slice was built. P1 to P4 are the cases of a second review of the plan, each shown by the shortest simulation named in its row. H1 to H9 come from a review of the plan as built, by a reviewer who had only the requirements and the plan. F1 to F13 come from the review of the first slice, rebuilt on a clean clone with an empty HOME and read as a new user would. G1 to G17 come from a review of the plan after those repairs, by a reviewer who had only the requirements and the plan; it worked G1, G2, G3 and G11 in simulation or OpenSTA and the rest by reasoning. B1 to B4 were found while the Liberty package was completed. L1 to L15 come from a review of the Liberty package, by a reviewer who had only the requirements of that part and the manual's sections on it. It ran each case but L9 in part, where the kit's cell sizes were reasoned from cuts. D1 to D11 come from a review of the switching-resistance engine, the solver and the device report, by a reviewer who had only the requirements of that part and the manual's sections on the solver and on scaling. It ran D1 to D7 in ngspice and reasoned D8 to D11. The figures of D1, D2 and D4 come from its runs on a clone of commit 53dd19b.
 
 .. list-table::
    :header-rows: 1
@@ -387,3 +387,58 @@ This is the project's table of failing cases found in the plan, with the fix eac
      - low
      - The message names the line and the statement it was printed from.
      - tests/test_liberty_write.py.
+   * - D1
+     - The ratio comes from a gate step on the output device. Where an input pin drives the output device directly, the slope of delay over load follows the input ramp. On sg13g2_inv_1 at sensor_standby with an input transition of 2.507 ns the slope ratio was 1.29 to 1.33 against the 2.011 used, and the scaled delay at 300 fF came out 34% high.
+     - high
+     - The output device is modelled only where an internal stage drives it, and a cell whose output device has an input pin on its gate is refused with that reason. Every cell of the CI set drives its outputs from an internal node.
+     - tests/test_netlist.py.
+   * - D2
+     - The output device was chosen by output pin and edge alone. On sg13g2_a21oi_1 the fall of Y from A1 runs through the stack of XN1 and XN2, but was scaled with XN0, the single device of B1, which put the delay at 300 fF 7.3% low at sensor_standby.
+     - high
+     - A pin that more than one device of the edge's polarity touches is refused, naming the devices.
+     - tests/test_netlist.py.
+   * - D3
+     - 28 of the kit's 84 cells have an output edge with no single device to the rail or with several, among them every nand, nor, einvn and ebufn, and the plan did not say what becomes of them.
+     - medium
+     - The devices step stops with the netlist's message, which names the pin, the rail and the devices. These cells lie outside the sequential cells that the project characterises.
+     - tests/test_netlist.py, with made cells and the kit's sg13g2_a21oi_1 and sg13g2_inv_1.
+   * - D4
+     - The hv flavours are swept at the corner's supply, near their threshold. sg13_hv_nmos gave 17.6 kohm um at 1.2 V and 49.5 kohm um at 0.9 V, against 4.76 kohm um at 3.3 V.
+     - medium
+     - The manual says that every flavour is swept at the corner's supply, the supply of the core cells, so that the hv figures are those of an hv device on that supply and not at its rating. No corner of the project names an IO supply.
+     - The manual, section Switching resistance and the solver.
+   * - D5
+     - The 25% playback cannot catch an error in Cd or Qg, and since Cg averages the gate charge over the whole swing while the loads stay in inversion, the model runs 6% to 23% fast, so at sg13_hv_pmos an R or Cg up to 1.6 times too high would pass.
+     - medium
+     - The playback is stated to catch a factor of 2 in R or Cg and the other polarity's R, and no more. Cd and Qg each have a second method in the tests, and the solver at 1 fF carries Qg. The limit stands as ``weakness:playback_reach``.
+     - tests/test_devices_ngspice.py (Cd at three bias points, Qg against the small-signal coupling), tests/test_flavours_ngspice.py.
+   * - D6
+     - The 2 ps floor of the solver bound is about 45% of t50 at 1 fF. With the drain capacitance of XN16 deleted the solver misses by 1.50 to 1.56 ps at the three loads of its tables at typ_1p20V_25C and passes, and a halved drain capacitance passes at both corners.
+     - low
+     - The floor is the specification's bound and stays. The drain capacitance has its own second method, small-signal within 1% at three bias points, but only for XN16 and XP16 at typ_1p20V_25C, and the limit stands as ``weakness:light_load_floor``.
+     - tests/test_devices_ngspice.py, test_sweep_one_device.
+   * - D7
+     - The gate held the anchor's and the target's t50 each to 5%, while the figure written is their ratio, so two opposite misses of 4.9% would pass with a ratio 10% off.
+     - low
+     - ``soleak check`` also holds the solver's ratio of t50 and of transition at each ratio's load to the ratio of the two ngspice transients within 5%, and a miss leaves the cell out at that target. The fixed sample judges the written tables, where the t50 ratio and the slope ratio part.
+     - tests/test_gate_check.py.
+   * - D8
+     - A check record that was never written could pass, since the report lists only the cells whose devices step has run.
+     - medium
+     - ``soleak check`` reads the devices file of every cell and corner it is given, and every output device and edge needs a check at the smallest, middle and largest load of its tables. A missing file or record fails.
+     - tests/test_gate_check.py.
+   * - D9
+     - The requirement asks for R_switch rising and falling of each flavour, and the report gives one edge a flavour.
+     - low
+     - On one curve the rising and the falling range cover the same |Vds| from Vdd/2 to Vdd and give the same R_switch (R8), so each flavour gives that of the edge it drives, falling for nmos and rising for pmos. The manual says so.
+     - tests/test_rswitch.py, the mirrored curve.
+   * - D10
+     - The plan did not name the tests that put the range ends just inside and just past Vdd/2.
+     - low
+     - The manual names them.
+     - tests/test_rswitch.py and tests/test_solver.py, the range-end tests.
+   * - D11
+     - The 10% check of R_switch C ln 2 ran only at the cells' middle loads, so the flavours' R, the figure the report gives per um, was tested only by the 25% playback. The wrong-side reading gives 0.39 to 0.56 times the resistance across the flavours.
+     - low
+     - ``soleak check`` holds R_switch C ln 2 of every flavour at 100 fF, where the gate step's charge matters least, to 10% of the ngspice t50.
+     - tests/test_gate_check.py, ``soleak check``.

@@ -223,9 +223,9 @@ Pin capacitance
 Switching resistance and the solver
 -----------------------------------
 
-For each output pin and edge the output device is the transistor between the pin and the rail: the pull-down for falling tables, the pull-up for rising tables. ``soleak devices CORNER CELL`` sweeps its instance line from the project's copy of the cell in three ngspice runs at the corner. The first sweeps Ids over Vds from 0 to Vdd in 5 mV steps at Vgs = Vdd. The second ramps Vds up and down at 10 V/ns with the gate on, and the difference of the two currents gives the drain capacitance. The third holds |Vds| at Vdd and ramps the gate drive from off to on and back at the same rate, and the difference gives the charge that the gate's turn-on couples into the drain through the gate-drain capacitance. A pmos is swept with its source and bulk at VDD and its table holds magnitudes, so both polarities share one form. The table is written to ``build/devices/CORNER/CELL.PIN.EDGE.iv``.
+For each output pin and edge the output device is the transistor between the pin and the rail: the pull-down for falling tables, the pull-up for rising tables. It must be the only device of its polarity that touches the pin, and an internal node must drive its gate, since the ratio comes from a gate step and a slow input ramp on that gate would give another slope (design review D1 and D2). A cell that breaks either rule, as every nand, nor and inverter of the kit does, stops the devices step with a message that names the pin and the devices. Every cell of the CI set drives each output from an internal node through one device a rail. ``soleak devices CORNER CELL`` sweeps its instance line from the project's copy of the cell in three ngspice runs at the corner. The first sweeps Ids over Vds from 0 to Vdd in 5 mV steps at Vgs = Vdd. The second ramps Vds up and down at 10 V/ns with the gate on, and the difference of the two currents gives the drain capacitance. The third holds |Vds| at Vdd and ramps the gate drive from off to on and back at the same rate, and the difference gives the charge that the gate's turn-on couples into the drain through the gate-drain capacitance. A pmos is swept with its source and bulk at VDD and its table holds magnitudes, so both polarities share one form. The table is written to ``build/devices/CORNER/CELL.PIN.EDGE.iv``.
 
-R_switch is the voltage-weighted mean of |Vds|/|Ids| over the output's switching range, Vdd to Vdd/2 falling and 0 to Vdd/2 rising, by the trapezoidal rule on the sweep. For a rising output the pull-up's |Vds| is Vdd minus the output, so both ranges cover |Vds| from Vdd/2 to Vdd (design review R8).
+R_switch is the voltage-weighted mean of |Vds|/|Ids| over the output's switching range, Vdd to Vdd/2 falling and 0 to Vdd/2 rising, by the trapezoidal rule on the sweep. For a rising output the pull-up's |Vds| is Vdd minus the output, so both ranges cover |Vds| from Vdd/2 to Vdd (design review R8). A mirrored curve therefore gives equal rising and falling R_switch, and the tests put the range ends just inside and just past Vdd/2.
 
 The solver integrates C(V) dV/dt = -I(V) from the starting rail to the output threshold, with C the load plus the drain capacitance, in closed form on each interval of the table. Before that it removes the gate step's charge at the current of |Vds| = Vdd, where the output lies at or beyond its starting rail. This time does not depend on the load and cancels from a transition. Without it the solver fell 2.1 ps short at 1 fF on sg13g2_dfrbp_2 at typ_1p20V_25C (design review R12). The solver reports t50 and, beside it, R_switch C ln 2 with C the load plus the mean drain capacitance over the range.
 
@@ -247,7 +247,7 @@ The solver is checked against an ngspice transient of the same instance line, ta
      - every corner, the four flavours at 1 um
      - ``soleak devices CORNER``
 
-``soleak check`` fails on any miss. A miss at a ratio's load also leaves the cell out at that target, as a miss of the fixed sample does. At each table's middle load R_switch C ln 2 must lie within 10% of the ngspice t50. A rising range read on the wrong side of Vdd/2 would give about 0.55 times the resistance, and that would fail this check.
+``soleak check`` fails on any miss, and on a missing check: every output device and edge of every cell and corner it is given needs a check at the smallest, middle and largest load of its tables. At each ratio's load it also holds the solver's ratio, target over anchor, to the ratio of the two ngspice transients within 5%, for t50 and for transition, since two opposite misses within the bound could move the ratio by twice as much (design review D7). A miss at a ratio's load leaves the cell out at that target, as a miss of the fixed sample does. R_switch C ln 2 must lie within 10% of the ngspice t50 at each table's middle load and, for the flavours, at 100 fF. A rising range read on the wrong side of Vdd/2 gives about half the resistance, and that fails this check.
 
 Device flavours and the device report
   ``soleak devices CORNER`` measures the four flavours sg13_lv_nmos, sg13_lv_pmos, sg13_hv_nmos and sg13_hv_pmos, each as one instance line at W = 1 um and the flavour's minimum length, with ng=1, m=1 and no as, ad, ps or pd, so that the model computes them. The lv flavours load cornerMOSlv.lib and the hv flavours cornerMOShv.lib, both at mos_PROCESS of the corner (design review R4). The minimum length and the width range come from the comment block "Valid range for model:" of that library and from nowhere else. An entry reads ``L = (a - b)um`` or ``W = (a - b)um``, followed by nmos or pmos where it holds for one polarity only. The reader refuses a library without the block or with two, an entry of another form, a range whose first size is not the smaller, two entries of one size for one polarity, and a flavour that the block gives no length for, naming the file and line. A width outside the range refuses the device. The kit gives these ranges.
@@ -272,7 +272,7 @@ Device flavours and the device report
        - 0.40 um
        - 0.30 to 10 um
 
-  Each flavour is swept as an output device is, as the pull-down of a falling output for nmos and the pull-up of a rising one for pmos. The deck ``gate_cap.sp`` holds it with drain, source and bulk at its rail and ramps |Vgs| up and down at 10 V/ns, and the difference of the gate currents gives C(|Vgs|). The command prints a line as it starts each flavour, then writes ``build/reports/devices.CORNER.txt`` and ``build/devices/CORNER/flavours.json``. The report gives the figures of the following table, the playback, and the solver checks of the flavours and of every cell whose devices step has run at the corner. ``doc/reports/`` holds the reports of typ_1p20V_25C and sensor_standby.
+  Each flavour is swept as an output device is, at the corner's supply, as the pull-down of a falling output for nmos and the pull-up of a rising one for pmos. On one curve the two ranges give the same R_switch, so each flavour gives that of the edge it drives (design review D9). The hv flavours, rated for 3.3 V, thus show their figures on the core supply near their threshold, and not at their rating (design review D4). The deck ``gate_cap.sp`` holds it with drain, source and bulk at its rail and ramps |Vgs| up and down at 10 V/ns, and the difference of the gate currents gives C(|Vgs|). The command prints a line as it starts each flavour, then writes ``build/reports/devices.CORNER.txt`` and ``build/devices/CORNER/flavours.json``. The report gives the figures of the following table, the playback, and the solver checks of the flavours and of every cell whose devices step has run at the corner. ``doc/reports/`` holds the reports of typ_1p20V_25C and sensor_standby.
 
   .. list-table::
      :header-rows: 1
@@ -296,7 +296,7 @@ Device flavours and the device report
        - fC/um
        - the charge that the gate step couples into the drain, a um of width
 
-  The R and C model is what neither OpenSTA nor Yosys reads, so ngspice plays it back against the transistor. In the deck ``playback.sp`` a driver of the flavour at 2 um, its gate stepped on in 1 ps, drives 16 gates of its own flavour at 2 um, one instance with m=16 whose drain, source and bulk lie at the flavour's rail. Its t50 is compared with (R / W) (16 Cg W + Cd W) ln 2. The bound is 25% either way. It catches a factor of 2 in R or in C, or the resistance of the other polarity, and it is no accuracy gate of a written library. The model runs faster than the transistor at every flavour and corner, most for sg13_hv_pmos (the reports in ``doc/reports/``), since Cg is averaged over the whole swing while the loads' gates stay in inversion until the output crosses Vdd/2.
+  The R and C model is what neither OpenSTA nor Yosys reads, so ngspice plays it back against the transistor. In the deck ``playback.sp`` a driver of the flavour at 2 um, its gate stepped on in 1 ps, drives 16 gates of its own flavour at 2 um, one instance with m=16 whose drain, source and bulk lie at the flavour's rail. Its t50 is compared with (R / W) (16 Cg W + Cd W) ln 2. The bound is 25% either way. It catches a factor of 2 in R or in Cg, or the resistance of the other polarity, and it is no accuracy gate of a written library. It cannot see an error in Cd or Qg, which the tests hold to second methods of their own (design review D5). The model runs faster than the transistor at every flavour and corner, most for sg13_hv_pmos (the reports in ``doc/reports/``), since Cg is averaged over the whole swing while the loads' gates stay in inversion until the output crosses Vdd/2.
 
   Two second methods stand in the tests. ``tests/test_flavours_ngspice.py`` integrates the small-signal gate capacitance of an AC analysis at 25 values of |Vgs| and holds the effective Cg to it within 2%. ``tests/test_devices_ngspice.py`` integrates the small-signal gate-drain coupling over the gate drive in the same way and holds the gate-step charge of XN16 and XP16 of sg13g2_dfrbp_2 to it within 2%.
 
@@ -362,6 +362,9 @@ The own checks simulate the kit's SPICE file directly, never the project's copie
    * - the same at the smallest, middle and largest load of every table, every output device and edge, every corner
      - 5% or 2 ps
      - ``soleak devices CORNER CELL``, ``soleak check``
+   * - the solver's ratio of t50 and of transition at each ratio's load, against the ratio of the two ngspice transients
+     - 5%
+     - ``soleak check``
    * - R_switch C ln 2 against the ngspice t50 at each table's middle load
      - 10%
      - ``soleak devices CORNER CELL``, ``soleak check``

@@ -8,7 +8,7 @@ from pathlib import Path
 from soleak import SoleakError, kit
 from soleak.characterise.capacitance import CAPACITANCES
 from soleak.corners import CORNER_DIR, anchor_corner, load_corner
-from soleak.devices.solver import RC_LN2_SPREAD, rc_ln2_verdict
+from soleak.devices.solver import BOUND_RELATIVE, RC_LN2_SPREAD, rc_ln2_verdict
 from soleak.reports.devices_report import flavour_lines
 from soleak.liberty.model import LibertyError
 from soleak.liberty.parse import parse_file
@@ -30,6 +30,7 @@ LEAKAGE_DEFAULTS = ("default_cell_leakage_power", "default_leakage_power_density
 CATEGORIES = {"anchor": "anchor", "scale": "scaled", "solver": "checks", "devices": "checks", "flavours": "checks",
               "capacitance": "checks"}
 MEASURES = ("transients", "instance_us")
+LOAD_POSITIONS = ("smallest", "middle", "largest")
 KIT_CELL = re.compile(r"^\s*cell\s*\(\s*\"?([\w]+)\"?\s*\)", re.M)
 
 
@@ -224,6 +225,20 @@ def solver_lines(corner, cell):
                 lines.append((ok, f"solver {figure} {cell} {check['device']} {pin}/{edge} at {name}, {load * 1e15:.4g} fF: "
                                   f"{result['error'] * 1e12:+.2f} ps ({result['error_pct']:+.2f}%) against ngspice "
                                   f"(bound {result['bound'] * 1e12:.2f} ps)"))
+        pair = [checks.get((pin, edge, load, name)) for name in (anchor, corner.name)]
+        if None in pair:
+            continue
+        # two opposite misses within the bound could still move the ratio (design review D7)
+        for figure in ("t50", "transition"):
+            ours = pair[1][figure]["solver"] / pair[0][figure]["solver"]
+            theirs = pair[1][figure]["ngspice"] / pair[0][figure]["ngspice"]
+            error = 100 * (ours / theirs - 1)
+            ok = abs(error) <= 100 * BOUND_RELATIVE
+            if not ok:
+                misses.append(error)
+            lines.append((ok, f"solver {figure} ratio {cell} {pair[0]['device']} {pin}/{edge} at {corner.name} over "
+                              f"{anchor}, {load * 1e15:.4g} fF: {ours:.4f} against ngspice {theirs:.4f} ({error:+.2f}%, "
+                              f"bound {100 * BOUND_RELATIVE:g}%)"))
     return lines, misses
 
 
@@ -236,11 +251,15 @@ def device_lines(corner, cell):
     if not checks:
         return [(False, f"solver {cell} at {corner.name}: {path} holds no check")]
     lines = []
-    edges = {(check["pin"], check["edge"]) for check in checks}
+    covered = {}
+    for check in checks:
+        covered.setdefault((check["pin"], check["edge"]), set()).update(check["positions"])
     for key in data["devices"]:
         pin, edge = key.split("/")
-        if (pin, edge) not in edges:
-            lines.append((False, f"solver {cell} {pin}/{edge} at {corner.name}: no check at the tables' loads"))
+        missing = [end for end in LOAD_POSITIONS if end not in covered.get((pin, edge), set())]
+        if missing:
+            lines.append((False, f"solver {cell} {pin}/{edge} at {corner.name}: no check at the "
+                                 f"{' and '.join([', '.join(missing[:-1]), missing[-1]] if len(missing) > 1 else missing)} load of its tables"))
     for check in checks:
         where = (f"{cell} {check['device']} {check['pin']}/{check['edge']} at {corner.name}, "
                  f"{check['load'] * 1e15:.4g} fF ({', '.join(check['positions'])})")

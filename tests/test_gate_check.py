@@ -30,7 +30,7 @@ def solver_check(corner, error):
             "t50": figure, "transition": dict(figure)}
 
 
-def device_check(corner, edge, error, load=1e-15, positions=("smallest",), rc_ln2=41e-12):
+def device_check(corner, edge, error, load=1e-15, positions=("smallest", "middle", "largest"), rc_ln2=41e-12):
     check = solver_check(corner, error)
     return check | {"edge": edge, "device": "XP16" if edge == "rise" else "XN16", "load": load,
                     "positions": list(positions), "rc_ln2": rc_ln2}
@@ -114,7 +114,7 @@ def failed(result, text):
 def test_clean_build_passes(build):
     lines, failures = build.check()
     assert failures == []
-    assert sum("solver" in line for line in lines) == 4 + 2 * 2 * 2 + 2 * 4 * len(FLAVOUR_LOADS)
+    assert sum("solver" in line for line in lines) == 4 + 2 + 2 * 2 * 2 + 2 * 4 * len(FLAVOUR_LOADS)
     assert sum("playback" in line for line in lines) == 2 * 4
 
 
@@ -189,6 +189,20 @@ def test_solver_pass_flag_is_not_trusted(build):
     assert failed(build.check(), "solver t50")
 
 
+# misses in opposite senses within the bound still move the ratio (design review D7)
+@pytest.mark.parametrize("error, passes", [(0.049, True), (0.0506, False), (-0.0506, False)])
+def test_ratio_against_the_ngspice_ratio(build, error, passes):
+    anchor, target = solver_check(ANCHOR, 0.0), solver_check(TARGET, 0.0)
+    anchor["t50"] |= {"solver": 40e-12, "ngspice": 40e-12}
+    target["t50"] |= {"solver": 80e-12 * (1 + error), "ngspice": 80e-12}
+    target["t50"]["error"] = 0.0
+    build.solver([anchor, target])
+    result = build.check()
+    assert bool(failed(result, "solver t50 ratio")) is not passes
+    if not passes:
+        assert failed(result, f"listed as scaled:liberty:{CELL}/{TARGET}/present with its error {100 * error:+.1f}%")
+
+
 def test_ratio_without_a_check_at_the_anchor_fails(build):
     build.solver([solver_check(TARGET, 0.0)])
     assert failed(build.check(), f"at {ANCHOR}: no check at the ratio's load")
@@ -217,7 +231,7 @@ def test_anchor_alone_needs_no_solver(build):
 def test_device_check_just_past_its_bound_fails(build, corner, sign):
     error = sign * BOUND * (1 + 1e-6)
     build.devices(corner, [device_check(corner, "rise", 0.0), device_check(corner, "fall", error)])
-    assert failed(build.check(), f"solver t50 {CELL} XN16 Q/fall at {corner}, 1 fF (smallest)")
+    assert failed(build.check(), f"solver t50 {CELL} XN16 Q/fall at {corner}, 1 fF (smallest, middle, largest)")
     # leaving the cell out does not excuse it
     build.omitted(corner)
     config = "anchor" if corner == ANCHOR else "scaled"
@@ -251,13 +265,21 @@ def test_rc_ln2_at_the_middle_load(build, rc_ln2, passes):
 
 
 def test_rc_ln2_away_from_the_middle_load_is_not_judged(build):
-    build.devices(ANCHOR, [device_check(ANCHOR, "rise", 0.0, rc_ln2=20e-12), device_check(ANCHOR, "fall", 0.0)])
+    checks = [device_check(ANCHOR, "rise", 0.0, positions=("smallest", "largest"), rc_ln2=20e-12),
+              device_check(ANCHOR, "rise", 0.0, positions=("middle",)), device_check(ANCHOR, "fall", 0.0)]
+    build.devices(ANCHOR, checks)
     assert build.check()[1] == []
+
+
+@pytest.mark.parametrize("positions, missing", [(("smallest", "middle"), "largest"), (("largest",), "smallest and middle")])
+def test_table_load_without_a_check_fails(build, positions, missing):
+    build.devices(TARGET, [device_check(TARGET, "rise", 0.0, positions=positions), device_check(TARGET, "fall", 0.0)])
+    assert failed(build.check(), f"solver {CELL} Q/rise at {TARGET}: no check at the {missing} load of its tables")
 
 
 def test_edge_without_a_device_check_fails(build):
     build.devices(ANCHOR, [device_check(ANCHOR, "rise", 0.0)])
-    assert failed(build.check(), f"solver {CELL} Q/fall at {ANCHOR}: no check at the tables' loads")
+    assert failed(build.check(), f"solver {CELL} Q/fall at {ANCHOR}: no check at the smallest, middle and largest load")
 
 
 def test_devices_without_checks_fail(build):
@@ -289,6 +311,22 @@ def test_flavour_playback_bound(build, error, passes):
     entries[3]["playback"]["pass"] = True
     build.flavours(ANCHOR, entries)
     assert bool(failed(build.check(), f"R and C playback {FLAVOURS[3]}")) is not passes
+
+
+@pytest.mark.parametrize("rc_ln2, passes", [(44e-12 * (1 - 1e-6), True), (44e-12 * (1 + 1e-6), False),
+                                            (36e-12 * (1 - 1e-6), False)])
+def test_flavour_rc_ln2_at_the_largest_load(build, rc_ln2, passes):
+    entries = [flavour_entry(model) for model in FLAVOURS]
+    entries[0]["checks"][-1]["rc_ln2"] = rc_ln2
+    build.flavours(TARGET, entries)
+    assert bool(failed(build.check(), f"R_switch C ln 2 {FLAVOURS[0]} at {TARGET}, 100 fF")) is not passes
+
+
+def test_flavour_rc_ln2_at_a_lighter_load_is_not_judged(build):
+    entries = [flavour_entry(model) for model in FLAVOURS]
+    entries[0]["checks"][0]["rc_ln2"] = 20e-12
+    build.flavours(TARGET, entries)
+    assert build.check()[1] == []
 
 
 def test_missing_flavour_fails(build):

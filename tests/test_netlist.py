@@ -69,10 +69,31 @@ def test_short_line_fails():
         parse_device("XN0 Y A VSS sg13_lv_nmos")
 
 
-def test_made_inverter():
-    inverter = cut("made_inverter", CASES)
-    assert inverter.output_device("Y", "fall").name == "XN0"
-    assert inverter.output_device("Y", "rise").name == "XP0"
+def test_made_buffer():
+    buffer = cut("made_buffer", CASES)
+    assert buffer.output_device("Y", "fall").name == "XN1"
+    assert buffer.output_device("Y", "rise").name == "XP1"
+
+
+# the ratio comes from a gate step, which an input ramp does not give (design review D1)
+@pytest.mark.parametrize("edge, name", [("fall", "XN0"), ("rise", "XP0")])
+def test_output_device_driven_by_an_input_fails(edge, name):
+    with pytest.raises(NetlistError, match=f"the gate of {name} is the input A"):
+        cut("made_inverter", CASES).output_device("Y", edge)
+
+
+# a path through a stack beside the single device (design review D2)
+def test_parallel_stack_fails():
+    cell = cut("made_parallel_stack", CASES)
+    with pytest.raises(NetlistError, match=r"2 pull-down devices touch Y \(XN1, XN2\)"):
+        cell.output_device("Y", "fall")
+    assert cell.output_device("Y", "rise").name == "XP1"
+
+
+@pytest.mark.parametrize("cell", ["sg13g2_a21oi_1", "sg13g2_inv_1"])
+def test_kit_cells_outside_the_model_fail(cell):
+    with pytest.raises(NetlistError):
+        cut(cell).output_device("Y", "fall")
 
 
 def test_two_devices_on_one_rail_fail():

@@ -79,6 +79,13 @@ def flavour_lines(corner):
             lines.append((ok, f"solver t50 {entry['model']} at {corner.name}, {check['load'] * 1e15:.4g} fF: "
                               f"{result['error'] * 1e12:+.2f} ps ({result['error_pct']:+.2f}%) against ngspice "
                               f"(bound {result['bound'] * 1e12:.2f} ps)"))
+            # the R of the report, at the load where the gate-step charge matters least
+            if check["load"] == max(FLAVOUR_LOADS):
+                ok = solver.rc_ln2_verdict(check["rc_ln2"], result["ngspice"])
+                lines.append((ok, f"R_switch C ln 2 {entry['model']} at {corner.name}, {check['load'] * 1e15:.4g} fF: "
+                                  f"{check['rc_ln2'] * 1e12:.2f} ps against the ngspice t50 {result['ngspice'] * 1e12:.2f} ps "
+                                  f"({100 * (check['rc_ln2'] / result['ngspice'] - 1):+.2f}%, spread "
+                                  f"{100 * solver.RC_LN2_SPREAD:g}%)"))
         played = entry["playback"]
         ok = flavours.playback_verdict(played["error_pct"] / 100) == "pass"
         lines.append((ok, f"R and C playback {entry['model']} at {corner.name}: {played['error_pct']:+.2f}% "

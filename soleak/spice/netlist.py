@@ -78,6 +78,19 @@ class Subcircuit:
         device = found[0]
         if device.drain != pin:
             raise NetlistError(f"{self.name}: {device.name} has its source on {pin}")
+        # a parallel path through a stack would drive some arcs through other devices
+        touching = [d.name for d in self.devices if d.polarity == polarity and pin in (d.drain, d.source)]
+        if len(touching) != 1:
+            raise NetlistError(
+                f"{self.name}: {len(touching)} {SUPPLIES[rail]} devices touch {pin} ({', '.join(touching)}),"
+                f" and only a single device between the pin and {rail} is modelled"
+            )
+        # the ratio comes from a gate step, which an input ramp does not give (design review D1)
+        if device.gate in self.ports:
+            raise NetlistError(
+                f"{self.name}: the gate of {device.name} is the input {device.gate}, and the output"
+                f" device is modelled only where an internal stage drives it"
+            )
         return device
 
 
