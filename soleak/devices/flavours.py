@@ -39,7 +39,7 @@ import numpy as np
 
 from soleak import kit
 from soleak.devices.rswitch import trapezoid
-from soleak.devices.solver import GATE_RAMP, MARGIN, STEPS
+from soleak.devices.solver import step_values
 from soleak.devices.sweep import (
     MODEL,
     RAMP_OVERRUN,
@@ -305,29 +305,16 @@ def playback_deck(model, corner, estimate, folder=None):
     vdd = corner.vdd
     driver = flavour_device(model, PLAYBACK_WIDTH, folder, name="XDRIVER")
     load = flavour_device(model, PLAYBACK_WIDTH, folder, name="XLOAD", multiplier=FANOUT)
-    if driver.polarity == "n":
-        gate_off, gate_on, gate_edge, start, output_edge = 0.0, vdd, "rise", vdd, "fall"
-    else:
-        gate_off, gate_on, gate_edge, start, output_edge = vdd, 0.0, "fall", 0.0, "rise"
     estimate = check_positive("model t50 (s)", estimate)
     text = render(
         "playback",
-        **deck_values(driver, corner),
+        **step_values(driver, corner, estimate, PLAYBACK_WINDOW),
+        device=driver.name,
         width=f"{PLAYBACK_WIDTH / MICRON:g}",
         fanout=str(FANOUT),
-        rail=f"{rail(driver, vdd):.6g}",
-        gate_off=f"{gate_off:.6g}",
-        gate_on=f"{gate_on:.6g}",
-        ramp=f"{GATE_RAMP:.6g}",
         driver=driver.instance(driver.name, "out", "gate", "rail", "rail"),
         load=load.instance(load.name, "rail", "out", "rail", "rail"),
-        start=f"{start:.6g}",
-        step=f"{estimate / STEPS:.4g}",
-        stop=f"{GATE_RAMP + PLAYBACK_WINDOW * estimate + MARGIN:.4g}",
-        gate_middle=f"{vdd / 2:.6g}",
-        gate_edge=gate_edge,
         target=f"{vdd / 2:.6g}",
-        output_edge=output_edge,
     )
     return Deck(f"playback.{corner.name}.{model}", text, measures=["t50"])
 

@@ -140,18 +140,39 @@ def bound(reference):
     return max(BOUND_RELATIVE * abs(reference), BOUND_ABSOLUTE)
 
 
+def step_values(device, corner, estimate, window=WINDOW):
+    """Template values of a transient in which DEVICE's gate steps on at t = 0 and its drain
+    starts at the far rail: the rails, the gate's ramp, the edges, and a time step and a stop
+    time that follow ESTIMATE, a t50, for WINDOW of them."""
+    vdd = corner.vdd
+    if device.polarity == "n":
+        rail, gate_off, gate_on, gate_edge, start, output_edge = 0.0, 0.0, vdd, "rise", vdd, "fall"
+    else:
+        rail, gate_off, gate_on, gate_edge, start, output_edge = vdd, vdd, 0.0, "fall", 0.0, "rise"
+    return {
+        "model": device.model,
+        "library": model_library(device.model),
+        "corner": corner.name,
+        "process": corner.process,
+        "temp": f"{corner.temp:g}",
+        "rail": f"{rail:.6g}",
+        "gate_off": f"{gate_off:.6g}",
+        "gate_on": f"{gate_on:.6g}",
+        "ramp": f"{GATE_RAMP:.6g}",
+        "start": f"{start:.6g}",
+        "step": f"{estimate / STEPS:.4g}",
+        "stop": f"{GATE_RAMP + window * estimate + MARGIN:.4g}",
+        "gate_middle": f"{vdd / 2:.6g}",
+        "gate_edge": gate_edge,
+        "output_edge": output_edge,
+    }
+
+
 def check_deck(iv, device, corner, cload, threshold, estimate, slew=None):
     """A transient of the device's instance line driving CLOAD, gate stepped on at t = 0; with
     SLEW, the (lower, upper) thresholds, it also measures the output's transition between them."""
-    vdd = corner.vdd
-    if device.polarity == "n":
-        rail, gate_off, gate_on, gate_edge = 0.0, 0.0, vdd, "rise"
-        start, output_edge = vdd, "fall"
-    else:
-        rail, gate_off, gate_on, gate_edge = vdd, vdd, 0.0, "fall"
-        start, output_edge = 0.0, "rise"
-    step = estimate / STEPS
-    stop = GATE_RAMP + WINDOW * estimate + MARGIN
+    values = step_values(device, corner, estimate)
+    vdd, output_edge = corner.vdd, values["output_edge"]
     transition, measures = "", ["t50"]
     if slew is not None:
         lower, upper = (x * vdd for x in slew)
@@ -161,25 +182,11 @@ def check_deck(iv, device, corner, cload, threshold, estimate, slew=None):
         measures.append("transition")
     text = render(
         "solver_check",
+        **values,
         device=device.name,
-        model=device.model,
-        library=model_library(device.model),
-        corner=corner.name,
-        process=corner.process,
-        temp=f"{corner.temp:g}",
-        rail=f"{rail:.6g}",
-        gate_off=f"{gate_off:.6g}",
-        gate_on=f"{gate_on:.6g}",
-        ramp=f"{GATE_RAMP:.6g}",
         instance=device.instance(device.name, "out", "gate", "rail", "rail"),
         cload=f"{cload:.6g}",
-        start=f"{start:.6g}",
-        step=f"{step:.4g}",
-        stop=f"{stop:.4g}",
-        gate_middle=f"{vdd / 2:.6g}",
-        gate_edge=gate_edge,
         target=f"{threshold * vdd:.6g}",
-        output_edge=output_edge,
         transition=transition,
     )
     name = f"check.{corner.name}.{iv.cell}.{iv.pin}.{iv.edge}.{cload * 1e15:.6g}fF.{threshold * 100:g}pct"
