@@ -70,7 +70,7 @@ This is the project's table of failing cases found in the plan, with the fix eac
    * - R12
      - The solver started with the gate fully on and left out the charge that the gate step couples through the gate-drain capacitance. At 1 fF and typ_1p20V_25C it gave 2.37 ps where ngspice gave 4.49 ps for XN16, and 3.32 ps against 6.17 ps for XP16. At the middle loads the same offset made it 1.50% to 2.64% short (the solver checks of ``make`` on commit 86c4e69).
      - medium
-     - The devices step measures the charge by ramping the gate drive up and down with |Vds| held at Vdd, 1.098 fC for XN16 and 1.287 fC for XP16 at typ_1p20V_25C, and the solver removes it at the current of |Vds| = Vdd. The worst t50 error at 1 fF became 0.23 ps for XN16 and 0.14 ps for XP16 (``soleak devices typ_1p20V_25C sg13g2_dfrbp_2`` on commit 73c1cd6). A second method, the small-signal gate-drain coupling integrated over the gate drive, agrees within 0.01%.
+     - The devices step measures the charge by ramping the gate drive up and down with |Vds| held at Vdd, 1.098 fC for XN16 and 1.287 fC for XP16 at typ_1p20V_25C, and the solver removes it at the current of |Vds| = Vdd. The worst t50 error at 1 fF became 0.23 ps for XN16 and 0.14 ps for XP16 (``soleak devices typ_1p20V_25C sg13g2_dfrbp_2`` in ``make`` on commit 61a9e06, doc/reports/devices.typ_1p20V_25C.txt). A second method, the small-signal gate-drain coupling integrated over the gate drive, agrees within 0.01% (``pytest -s tests/test_devices_ngspice.py -k small_signal`` on commit 960e2c5).
      - The solver checks at the smallest, middle and largest load of every table at every corner, in ``soleak check``; tests/test_devices_ngspice.py at 1 fF and 0.6 pF and against the small-signal charge.
    * - R13
      - Refinement checks the midpoints of the kit's intervals only. After 0.0239 pF is added, the midpoint 0.01245 pF of the new first interval was 4.3% off at the anchor and 4.7% at sensor_standby, unchecked (the fixed sample of the build of commit 00c7914).

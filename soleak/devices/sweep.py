@@ -22,6 +22,7 @@ import numpy as np
 
 from soleak import SoleakError
 from soleak.corners import Corner, load_corner
+from soleak.devices.rswitch import trapezoid
 from soleak.spice import netlist
 from soleak.spice.runner import Deck, render
 
@@ -290,7 +291,7 @@ def ramp_gate_charge(path, vdd):
         coupling = ramp_capacitance(drive, ids, grid, RAMP_RATE)
     except DeviceError as error:
         raise DeviceError(f"{path}: {error}") from error
-    return -float(np.sum((coupling[1:] + coupling[:-1]) * np.diff(grid)) / 2)
+    return -trapezoid(coupling, grid)
 
 
 def as_corner(corner):
