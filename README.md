@@ -106,7 +106,7 @@ The first two write cells of the kit's typical corner, and the merge joins them.
 | soleak/devices/ | I-V sweeps, R_switch, the solver, device flavours and their RC playback |
 | soleak/characterise/ | state planner, transient benches, arcs, capacitance |
 | soleak/scale.py | ratios and scaled tables |
-| soleak/reports/ | fixed sample and scale report |
+| soleak/reports/ | fixed sample, scale report, kit findings and device report |
 | corners/ | one TOML file a corner |
 | signoff/ | sign-off configurations, locked limits, the pending list |
 | lib/ | committed samples of the written libraries and their list, made by `make samples` |
