@@ -9,7 +9,8 @@ from soleak import SoleakError, kit
 from soleak.characterise.capacitance import CAPACITANCES
 from soleak.corners import CORNER_DIR, anchor_corner, load_corner
 from soleak.devices.solver import BOUND_RELATIVE, RC_LN2_SPREAD, rc_ln2_verdict
-from soleak.reports.devices_report import flavour_lines
+from soleak.devices import flavours
+from soleak.reports.devices_report import FLAVOUR_LOADS, flavours_path
 from soleak.liberty.model import LibertyError
 from soleak.liberty.parse import parse_file
 from soleak.liberty.tables import DELAY_KINDS
@@ -204,6 +205,20 @@ def budget(path="budget.toml", counts=BUILD / "counts"):
     return {key: (used[key], limits[key]) for key in limits}
 
 
+def solver_line(figure, where, result):
+    """One solver check of FIGURE at WHERE as (pass, text). The written pass flag alone is not trusted."""
+    ok = result["pass"] and abs(result["error"]) <= result["bound"]
+    return ok, (f"solver {figure} {where}: {result['error'] * 1e12:+.2f} ps ({result['error_pct']:+.2f}%) "
+                f"against ngspice (bound {result['bound'] * 1e12:.2f} ps)")
+
+
+def rc_ln2_line(where, estimate, reference):
+    """R_switch C ln 2 at WHERE against the ngspice t50 as (pass, text)."""
+    return rc_ln2_verdict(estimate, reference), (
+        f"R_switch C ln 2 {where}: {estimate * 1e12:.2f} ps against the ngspice t50 {reference * 1e12:.2f} ps "
+        f"({100 * (estimate / reference - 1):+.2f}%, spread {100 * RC_LN2_SPREAD:g}%)")
+
+
 def solver_lines(corner, cell):
     """Each solver check of the ratios of CELL's tables at a target CORNER as (pass, text), and
     the misses among them in percent. Every ratio needs a check at the anchor and the target."""
@@ -218,13 +233,11 @@ def solver_lines(corner, cell):
                 lines.append((False, f"solver {cell} {pin}/{edge} at {name}: no check at the ratio's load {load:g} F"))
                 continue
             for figure in ("t50", "transition"):
-                result = check[figure]
-                ok = result["pass"] and abs(result["error"]) <= result["bound"]
+                ok, text = solver_line(figure, f"{cell} {check['device']} {pin}/{edge} at {name}, {load * 1e15:.4g} fF",
+                                       check[figure])
                 if not ok:
-                    misses.append(result["error_pct"])
-                lines.append((ok, f"solver {figure} {cell} {check['device']} {pin}/{edge} at {name}, {load * 1e15:.4g} fF: "
-                                  f"{result['error'] * 1e12:+.2f} ps ({result['error_pct']:+.2f}%) against ngspice "
-                                  f"(bound {result['bound'] * 1e12:.2f} ps)"))
+                    misses.append(check[figure]["error_pct"])
+                lines.append((ok, text))
         pair = [checks.get((pin, edge, load, name)) for name in (anchor, corner.name)]
         if None in pair:
             continue
@@ -259,21 +272,39 @@ def device_lines(corner, cell):
         missing = [end for end in LOAD_POSITIONS if end not in covered.get((pin, edge), set())]
         if missing:
             lines.append((False, f"solver {cell} {pin}/{edge} at {corner.name}: no check at the "
-                                 f"{' and '.join([', '.join(missing[:-1]), missing[-1]] if len(missing) > 1 else missing)} load of its tables"))
+                                 f"{', '.join(missing)} load of its tables"))
     for check in checks:
         where = (f"{cell} {check['device']} {check['pin']}/{check['edge']} at {corner.name}, "
                  f"{check['load'] * 1e15:.4g} fF ({', '.join(check['positions'])})")
-        for figure in ("t50", "transition"):
-            result = check[figure]
-            ok = result["pass"] and abs(result["error"]) <= result["bound"]
-            lines.append((ok, f"solver {figure} {where}: {result['error'] * 1e12:+.2f} ps ({result['error_pct']:+.2f}%) "
-                              f"against ngspice (bound {result['bound'] * 1e12:.2f} ps)"))
+        lines += [solver_line(figure, where, check[figure]) for figure in ("t50", "transition")]
         if "middle" in check["positions"]:
-            reference = check["t50"]["ngspice"]
-            ok = rc_ln2_verdict(check["rc_ln2"], reference)
-            lines.append((ok, f"R_switch C ln 2 {where}: {check['rc_ln2'] * 1e12:.2f} ps against the ngspice t50 "
-                              f"{reference * 1e12:.2f} ps ({100 * (check['rc_ln2'] / reference - 1):+.2f}%, "
-                              f"spread {100 * RC_LN2_SPREAD:g}%)"))
+            lines.append(rc_ln2_line(where, check["rc_ln2"], check["t50"]["ngspice"]))
+    return lines
+
+
+def flavour_lines(corner):
+    """The flavours' solver checks, R_switch C ln 2 and playbacks at CORNER as (pass, text)."""
+    data = read_json(flavours_path(corner))
+    found = {entry["model"] for entry in data.get("flavours", [])}
+    lines = [(False, f"devices at {corner.name}: no figures of {model}")
+             for model in flavours.FLAVOURS if model not in found]
+    for entry in data.get("flavours", []):
+        if not entry["checks"]:
+            lines.append((False, f"solver {entry['model']} at {corner.name}: no check ran"))
+        checked = {check["load"] for check in entry["checks"]}
+        for load in FLAVOUR_LOADS:
+            if entry["checks"] and load not in checked:
+                lines.append((False, f"solver {entry['model']} at {corner.name}: no check at {load * 1e15:g} fF"))
+        for check in entry["checks"]:
+            where = f"{entry['model']} at {corner.name}, {check['load'] * 1e15:.4g} fF"
+            lines.append(solver_line("t50", where, check["t50"]))
+            # the R of the report, at the load where the gate-step charge matters least
+            if check["load"] == max(FLAVOUR_LOADS):
+                lines.append(rc_ln2_line(where, check["rc_ln2"], check["t50"]["ngspice"]))
+        played = entry["playback"]
+        ok = flavours.playback_verdict(played["error_pct"] / 100) == "pass"
+        lines.append((ok, f"R and C playback {entry['model']} at {corner.name}: {played['error_pct']:+.2f}% "
+                          f"against ngspice (bound {played['bound_pct']:g}%)"))
     return lines
 
 

@@ -271,7 +271,7 @@ def test_rc_ln2_away_from_the_middle_load_is_not_judged(build):
     assert build.check()[1] == []
 
 
-@pytest.mark.parametrize("positions, missing", [(("smallest", "middle"), "largest"), (("largest",), "smallest and middle")])
+@pytest.mark.parametrize("positions, missing", [(("smallest", "middle"), "largest"), (("largest",), "smallest, middle")])
 def test_table_load_without_a_check_fails(build, positions, missing):
     build.devices(TARGET, [device_check(TARGET, "rise", 0.0, positions=positions), device_check(TARGET, "fall", 0.0)])
     assert failed(build.check(), f"solver {CELL} Q/rise at {TARGET}: no check at the {missing} load of its tables")
@@ -279,7 +279,7 @@ def test_table_load_without_a_check_fails(build, positions, missing):
 
 def test_edge_without_a_device_check_fails(build):
     build.devices(ANCHOR, [device_check(ANCHOR, "rise", 0.0)])
-    assert failed(build.check(), f"solver {CELL} Q/fall at {ANCHOR}: no check at the smallest, middle and largest load")
+    assert failed(build.check(), f"solver {CELL} Q/fall at {ANCHOR}: no check at the smallest, middle, largest load")
 
 
 def test_devices_without_checks_fail(build):

@@ -42,14 +42,13 @@ from soleak.devices.rswitch import trapezoid
 from soleak.devices.solver import step_values
 from soleak.devices.sweep import (
     MODEL,
-    RAMP_OVERRUN,
     RAMP_RATE,
-    RAMP_RESOLUTION,
     DeviceError,
     as_corner,
     deck_values,
     model_library,
     ramp_capacitance,
+    ramp_values,
     read_columns,
     sweep_grid,
 )
@@ -208,21 +207,14 @@ def gate_cap_deck(model, corner, width=WIDTH, folder=None):
         positive, negative = "gate", "rail"
     else:
         positive, negative = "rail", "gate"
-    low, high = -RAMP_OVERRUN, corner.vdd + RAMP_OVERRUN
-    turn = (high - low) / RAMP_RATE
     text = render(
         "gate_cap",
         **deck_values(device, corner),
+        **ramp_values(corner.vdd),
         rail=f"{rail(device, corner.vdd):.6g}",
         positive=positive,
         negative=negative,
         instance=device.instance(device.name, "rail", "gate", "rail", "rail"),
-        rate=f"{RAMP_RATE:g}",
-        low=f"{low:.6g}",
-        high=f"{high:.6g}",
-        turn=f"{turn:.9g}",
-        stop=f"{2 * turn:.9g}",
-        step=f"{RAMP_RESOLUTION / RAMP_RATE:.6g}",
     )
     return Deck(f"gate.{corner.name}.{model}.{width / MICRON:g}um", text, outputs=["ramp.txt"])
 

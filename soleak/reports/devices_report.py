@@ -60,39 +60,6 @@ def measure_flavour(model, corner, used):
     }
 
 
-def flavour_lines(corner):
-    """The flavours' solver checks and playbacks at CORNER as (pass, text)."""
-    data = read_json(flavours_path(corner))
-    found = {entry["model"] for entry in data.get("flavours", [])}
-    lines = [(False, f"devices at {corner.name}: no figures of {model}")
-             for model in flavours.FLAVOURS if model not in found]
-    for entry in data.get("flavours", []):
-        if not entry["checks"]:
-            lines.append((False, f"solver {entry['model']} at {corner.name}: no check ran"))
-        checked = {check["load"] for check in entry["checks"]}
-        for load in FLAVOUR_LOADS:
-            if entry["checks"] and load not in checked:
-                lines.append((False, f"solver {entry['model']} at {corner.name}: no check at {load * 1e15:g} fF"))
-        for check in entry["checks"]:
-            result = check["t50"]
-            ok = result["pass"] and abs(result["error"]) <= result["bound"]
-            lines.append((ok, f"solver t50 {entry['model']} at {corner.name}, {check['load'] * 1e15:.4g} fF: "
-                              f"{result['error'] * 1e12:+.2f} ps ({result['error_pct']:+.2f}%) against ngspice "
-                              f"(bound {result['bound'] * 1e12:.2f} ps)"))
-            # the R of the report, at the load where the gate-step charge matters least
-            if check["load"] == max(FLAVOUR_LOADS):
-                ok = solver.rc_ln2_verdict(check["rc_ln2"], result["ngspice"])
-                lines.append((ok, f"R_switch C ln 2 {entry['model']} at {corner.name}, {check['load'] * 1e15:.4g} fF: "
-                                  f"{check['rc_ln2'] * 1e12:.2f} ps against the ngspice t50 {result['ngspice'] * 1e12:.2f} ps "
-                                  f"({100 * (check['rc_ln2'] / result['ngspice'] - 1):+.2f}%, spread "
-                                  f"{100 * solver.RC_LN2_SPREAD:g}%)"))
-        played = entry["playback"]
-        ok = flavours.playback_verdict(played["error_pct"] / 100) == "pass"
-        lines.append((ok, f"R and C playback {entry['model']} at {corner.name}: {played['error_pct']:+.2f}% "
-                          f"against ngspice (bound {played['bound_pct']:g}%)"))
-    return lines
-
-
 def flavour_table(entries):
     lines = [f"{'flavour':14} {'L um':>5} {'edge':4} {'R_switch':>9} {'R':>8} {'Cg':>6} {'Cd':>6} {'Qg':>6}",
              f"{'':14} {'':>5} {'':4} {'ohm':>9} {'kohm um':>8} {'fF/um':>6} {'fF/um':>6} {'fC/um':>6}"]
