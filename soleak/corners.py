@@ -1,5 +1,7 @@
 """Corner files: name, process, supply and temperature."""
 
+import importlib.util
+import os
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -9,6 +11,8 @@ from soleak import SoleakError
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 TEMP_RANGE = (-40.0, 125.0)
 CORNER_DIR = Path("corners")
+# the corner files installed with soleak, the repository's corners/ under another name
+SHIPPED = "soleak.corner_files"
 KEYS = {"name", "role", "process", "vdd", "temp"}
 ROLES = ("anchor", "validation", "target")
 
@@ -69,15 +73,77 @@ def parse_corner(data, source):
     return Corner(str(data["name"]), data["process"], vdd, temp, role)
 
 
-def load_corner(name, folder=CORNER_DIR):
-    path = Path(name)
-    if path.suffix != ".toml":
-        path = Path(folder) / f"{name}.toml"
-    if not path.is_file():
-        raise CornerError(f"no corner file {path}")
+def shipped_folder():
+    """The folder of the corner files installed with soleak, or None where they are not installed."""
+    spec = importlib.util.find_spec(SHIPPED)
+    if spec is None or not spec.submodule_search_locations:
+        return None
+    return Path(list(spec.submodule_search_locations)[0])
+
+
+def search_folders():
+    """The folders a corner name is looked up in: corners/ of the current folder, then the shipped corners
+    where they are installed and are not that folder."""
+    folders = [Path.cwd() / CORNER_DIR]
+    shipped = shipped_folder()
+    if shipped is not None and not (folders[0].is_dir() and os.path.samefile(shipped, folders[0])):
+        folders.append(shipped)
+    return folders
+
+
+def _searched(folders, folder, joint):
+    """The folders searched, joined by JOINT, for a message; FOLDER is the one given, or None for the lookup."""
+    if folder is not None:
+        return str(folders[0])
+    shipped = shipped_folder()
+    names = [f"{place} (shipped with soleak)" if place == shipped else str(place) for place in folders]
+    if shipped is None:
+        names.append(f"the shipped corners, which are not installed ({SHIPPED})")
+    return joint.join(names)
+
+
+def is_path(name):
+    """Whether NAME gives a corner file by its path rather than a corner by its name."""
+    text = str(name)
+    return text.endswith(".toml") or any(sep and sep in text for sep in (os.sep, os.altsep))
+
+
+def corner_file(name, folder=None):
+    """The corner file that NAME gives.
+
+    NAME is a path to the file where it ends in .toml or holds a path
+    separator. Otherwise it is a corner's name, looked up as NAME.toml in
+    FOLDER alone where one is given, else in corners/ of the current folder
+    and then among the corner files shipped with soleak.
+    """
+    if is_path(name):
+        path = Path(name)
+        if not path.is_file():
+            raise CornerError(f"no corner file {path}")
+        return path
+    folders = [Path(folder)] if folder is not None else search_folders()
+    for place in folders:
+        path = place / f"{name}.toml"
+        if path.is_file():
+            return path
+    raise CornerError(f"no corner file {name}.toml in {_searched(folders, folder, ' or in ')}")
+
+
+def corner_files(folder=None):
+    """Every corner file by its corner's name: those of FOLDER where one is given, else those of corners/
+    of the current folder and the shipped ones of other names."""
+    found = {}
+    for place in [Path(folder)] if folder is not None else search_folders():
+        for path in sorted(place.glob("*.toml")):
+            found.setdefault(path.stem, path)
+    return found
+
+
+def load_corner(name, folder=None):
+    path = corner_file(name, folder)
     try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
+        data = tomllib.loads(path.read_text(encoding="utf-8"))
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise CornerError(f"{path}: {error}") from error
     corner = parse_corner(data, path)
     if path.stem != corner.name:
@@ -85,9 +151,11 @@ def load_corner(name, folder=CORNER_DIR):
     return corner
 
 
-def anchor_corner(folder=CORNER_DIR):
-    anchors = [load_corner(p) for p in sorted(Path(folder).glob("*.toml"))]
+def anchor_corner(folder=None):
+    folders = [Path(folder)] if folder is not None else search_folders()
+    anchors = [load_corner(path) for path in corner_files(folder).values()]
     anchors = [c for c in anchors if c.role == "anchor"]
     if len(anchors) != 1:
-        raise CornerError(f"{folder}: expected one anchor corner, found {len(anchors)}")
+        raise CornerError(f"expected one anchor corner in {_searched(folders, folder, ' and ')}, "
+                          f"found {len(anchors)}")
     return anchors[0]

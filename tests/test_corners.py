@@ -3,7 +3,10 @@ from pathlib import Path
 
 import pytest
 
-from soleak.corners import TEMP_RANGE, Corner, CornerError, anchor_corner, load_corner, parse_corner
+from soleak.corners import (
+    TEMP_RANGE, Corner, CornerError, anchor_corner, corner_file, corner_files, is_path, load_corner, parse_corner,
+    search_folders, shipped_folder,
+)
 from soleak.kit import SHIPPED_CORNERS
 
 CORNER_DIR = Path(__file__).parents[1] / "corners"
@@ -136,3 +139,110 @@ def test_other_conditions_are_not_kit_corners(process, vdd, temp):
 def test_project_corners_by_conditions():
     assert load_corner("typ_1p20V_25C", CORNER_DIR).shipped == "typ_1p20V_25C"
     assert load_corner("sensor_standby", CORNER_DIR).shipped is None
+
+
+# looking a corner up
+
+REPO = Path(__file__).parents[1]
+COLD = 'name = "{name}"\nrole = "{role}"\nprocess = "ss"\nvdd = 1.1\ntemp = -20\n'
+
+
+def _corner_file(folder, name, role="target"):
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.toml"
+    path.write_text(COLD.format(name=name, role=role))
+    return path
+
+
+def test_the_shipped_corners_are_the_repository_corners():
+    shipped = shipped_folder()
+    assert shipped is not None
+    assert sorted(p.name for p in shipped.glob("*.toml")) == sorted(p.name for p in CORNER_DIR.glob("*.toml"))
+    for path in CORNER_DIR.glob("*.toml"):
+        assert (shipped / path.name).read_bytes() == path.read_bytes()
+
+
+def test_a_name_outside_the_checkout_is_a_shipped_corner(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    assert search_folders() == [tmp_path / "corners", shipped_folder()]
+    assert corner_file("sensor_standby") == shipped_folder() / "sensor_standby.toml"
+    assert load_corner("sensor_standby") == load_corner("sensor_standby", CORNER_DIR)
+    assert anchor_corner() == load_corner("typ_1p20V_25C", CORNER_DIR)
+
+
+def test_corners_of_the_current_folder_come_first(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    _corner_file(tmp_path / "corners", "sensor_standby")
+    _corner_file(tmp_path / "corners", "cold")
+    assert load_corner("sensor_standby").vdd == 1.1
+    assert load_corner("cold").vdd == 1.1
+    assert load_corner("typ_1p20V_25C").vdd == 1.2
+    # the anchor is the shipped one where the current folder has none
+    assert anchor_corner().name == "typ_1p20V_25C"
+    assert sorted(corner_files()) == ["cold", "sensor_standby", "typ_1p20V_25C"]
+    assert corner_files()["sensor_standby"] == tmp_path / "corners" / "sensor_standby.toml"
+
+
+def test_a_second_anchor_in_the_current_folder_fails(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    _corner_file(tmp_path / "corners", "cold", role="anchor")
+    with pytest.raises(CornerError) as error:
+        anchor_corner()
+    assert str(error.value) == (f"expected one anchor corner in {tmp_path / 'corners'} and {shipped_folder()} "
+                                f"(shipped with soleak), found 2")
+
+
+@pytest.mark.parametrize("given", ["own/cold.toml", "own/cold", "cold.toml"])
+def test_a_path_is_taken_as_given(tmp_path, monkeypatch, given):
+    monkeypatch.chdir(tmp_path)
+    _corner_file(tmp_path / "own", "cold")
+    _corner_file(tmp_path / "corners", "cold")
+    (tmp_path / "own" / "cold").write_text(COLD.format(name="cold", role="target"))
+    assert is_path(given)
+    if given == "cold.toml":
+        # not corners/cold.toml, though it exists
+        with pytest.raises(CornerError, match="^no corner file cold.toml$"):
+            load_corner(given)
+    else:
+        assert corner_file(given) == Path(given)
+        assert load_corner(given).vdd == 1.1
+
+
+@pytest.mark.parametrize("name", ["sensor_standby", "cold", "a.b"])
+def test_a_name_is_no_path(name):
+    assert not is_path(name)
+
+
+def test_an_unknown_name_names_every_folder_searched(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    with pytest.raises(CornerError) as error:
+        load_corner("nocorner")
+    assert str(error.value) == (f"no corner file nocorner.toml in {tmp_path / 'corners'} or in {shipped_folder()} "
+                                f"(shipped with soleak)")
+
+
+def test_in_the_checkout_the_shipped_folder_is_searched_once(monkeypatch):
+    monkeypatch.chdir(REPO)
+    assert search_folders() == [REPO / "corners"]
+    with pytest.raises(CornerError, match=f"^no corner file nocorner.toml in {REPO / 'corners'} "
+                                          r"\(shipped with soleak\)$"):
+        load_corner("nocorner")
+
+
+def test_without_shipped_corners_the_message_says_so(tmp_path, monkeypatch):
+    from soleak import corners
+
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(corners, "SHIPPED", "soleak.nocorners")
+    with pytest.raises(CornerError) as error:
+        load_corner("sensor_standby")
+    assert str(error.value) == (f"no corner file sensor_standby.toml in {tmp_path / 'corners'} or in the shipped "
+                                f"corners, which are not installed (soleak.nocorners)")
+
+
+def test_a_garbled_corner_of_the_current_folder_fails(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "corners").mkdir()
+    (tmp_path / "corners" / "sensor_standby.toml").write_text("name = \n")
+    with pytest.raises(CornerError, match="sensor_standby.toml: "):
+        load_corner("sensor_standby")

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from soleak import kit
+from soleak import corners, kit
 from soleak.cli import main
 from soleak.liberty import Group, Header, differences, operations, parse_file, read_table, round5
 
@@ -344,14 +344,56 @@ def test_a_missing_factor_table_fails_with_its_name(tmp_path, capsys):
     assert message == f"soleak scale: {tmp_path / 'nofactors.toml'}: no such factor table\n"
 
 
-def test_an_unknown_corner_fails(tmp_path, monkeypatch, capsys):
-    monkeypatch.chdir(REPO)
+def test_an_unknown_corner_fails_and_names_the_folders_searched(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
     message = _refused(capsys, tmp_path, "rename-corner", CASES / "small.lib", "-o", tmp_path / "out.lib",
                        "--corner", "nocorner")
-    assert message == "soleak rename-corner: no corner file corners/nocorner.toml\n"
+    assert message == (f"soleak rename-corner: no corner file nocorner.toml in {tmp_path / 'corners'} or in "
+                       f"{corners.shipped_folder()} (shipped with soleak)\n")
 
 
 def test_an_unknown_cell_fails(tmp_path, capsys):
     message = _refused(capsys, tmp_path, "subset", CASES / "small.lib", "-o", tmp_path / "out.lib",
                        "--cells", "dff_cell", "nocell")
     assert message.startswith("soleak subset: library small") and message.endswith("no cell nocell\n")
+
+
+# corners by name outside the checkout
+
+def test_rename_corner_finds_a_shipped_corner_outside_the_checkout(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    assert soleak("rename-corner", CASES / "small.lib", "-o", "renamed.lib", "--corner", "sensor_standby") == 0
+    header = Header.read(parse_file(tmp_path / "renamed.lib"))
+    assert (header.conditions.name, header.conditions.voltage) == ("sensor_standby", 0.9)
+
+
+def test_rename_corner_takes_a_corner_file_by_its_path(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "own").mkdir()
+    (tmp_path / "own" / "cold.toml").write_text('name = "cold"\nprocess = "ss"\nvdd = 1.1\ntemp = -20\n')
+    for corner in ("own/cold.toml", "./own/cold.toml", tmp_path / "own" / "cold.toml"):
+        assert soleak("rename-corner", CASES / "small.lib", "-o", "renamed.lib", "--corner", corner) == 0
+        header = Header.read(parse_file(tmp_path / "renamed.lib"))
+        assert (header.conditions.name, header.conditions.voltage, header.conditions.temperature) == (
+            "cold", 1.1, -20.0)
+    capsys.readouterr()
+    # a path is taken as given
+    message = _refused(capsys, tmp_path, "rename-corner", CASES / "small.lib", "-o", "out.lib", "--corner",
+                       "own/cold")
+    assert message == "soleak rename-corner: no corner file own/cold\n"
+
+
+def test_the_installed_command_renames_outside_the_checkout(tmp_path):
+    done = subprocess.run([Path(sys.executable).parent / "soleak", "rename-corner", CASES / "small.lib", "-o",
+                           "renamed.lib", "--corner", "sensor_standby"], capture_output=True, text=True, cwd=tmp_path)
+    assert (done.returncode, done.stderr) == (0, "")
+    assert parse_file(tmp_path / "renamed.lib").name == "small_sensor_standby"
+
+
+def test_the_header_alone_outside_the_checkout(tmp_path, monkeypatch):
+    from soleak import steps
+
+    monkeypatch.chdir(tmp_path)
+    steps.make_skeleton("sg13g2_dfrbp_2")
+    assert soleak("merge", "-o", "standby.lib", "--header", "sensor_standby") == 0
+    assert parse_file(tmp_path / "standby.lib").name == "soleak_sg13g2_stdcell_sensor_standby"
