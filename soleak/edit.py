@@ -1,7 +1,9 @@
 """The Liberty edit commands: each reads Liberty files, edits a copy and writes it only when every
 difference from its source is declared."""
 
-from soleak.corners import load_corner
+import os
+
+from soleak.corners import corner_file, load_corner
 from soleak.kit import SHIPPED_CORNERS
 from soleak.liberty import operations as ops
 from soleak.liberty.model import LibertyError, differences
@@ -39,7 +41,27 @@ def _count(number, noun):
     return f"{number} {noun}" if number == 1 else f"{number} {noun}s"
 
 
-def write(library, output, source, edits):
+def same_file(one, other):
+    """Whether the paths ONE and OTHER lead to the same file: the same resolved path, or where both
+    exist, the same device and inode, as a hard link gives."""
+    if os.path.realpath(one) == os.path.realpath(other):
+        return True
+    try:
+        return os.path.samefile(one, other)
+    except OSError:
+        return False
+
+
+def separate(output, inputs):
+    """Refuse an OUTPUT that is one of the files INPUTS, since writing it would destroy that input."""
+    for path in inputs:
+        if same_file(output, path):
+            raise LibertyError(f"{output}: not written, it is the same file as the input {path}")
+
+
+def write(library, output, source, edits, inputs):
+    """Write LIBRARY, made from the files INPUTS, to OUTPUT, and the line that says so."""
+    separate(output, inputs)
     write_library(library, output, source=source, edits=edits)
     return summary(output, library, source)
 
@@ -47,14 +69,14 @@ def write(library, output, source, edits):
 def subset(input, output, cells):
     source = parse_file(input)
     library, edits = ops.subset(source, cells)
-    return write(library, output, source, edits)
+    return write(library, output, source, edits, [input])
 
 
 def merge(inputs, output):
     """The cells of INPUTS, in the order given, in one library with the first input's header."""
     libraries = [parse_file(path) for path in inputs]
     library, edits = ops.merge(libraries)
-    return write(library, output, libraries[0], edits)
+    return write(library, output, libraries[0], edits, inputs)
 
 
 def library_name(library, corner):
@@ -78,11 +100,12 @@ def library_name(library, corner):
 
 
 def rename_corner(input, output, corner, name=None):
-    """INPUT at the conditions of the corner file corners/CORNER.toml, named NAME or after the corner."""
+    """INPUT at the conditions of the corner CORNER, a name or a path as load_corner takes it, named NAME
+    or after the corner."""
     found = load_corner(corner)
     source = parse_file(input)
     library, edits = ops.rename_corner(source, found, name or library_name(source, found))
-    return write(library, output, source, edits)
+    return write(library, output, source, edits, [input, corner_file(corner)])
 
 
 def scale(input, output, factor=None, factors=None, **choices):
@@ -92,7 +115,7 @@ def scale(input, output, factor=None, factors=None, **choices):
     by = read_factors(factors) if factors is not None else factor
     source = parse_file(input)
     library, edits = ops.scale(source, by, **choices)
-    return write(library, output, source, edits)
+    return write(library, output, source, edits, [input] + ([factors] if factors is not None else []))
 
 
 def header(corner, output):
@@ -100,4 +123,4 @@ def header(corner, output):
     from soleak import steps
 
     skeleton, library, edits = steps.header_only(corner)
-    return write(library, output, skeleton, edits)
+    return write(library, output, skeleton, edits, [skeleton.source, corner_file(corner)])

@@ -358,6 +358,85 @@ def test_an_unknown_cell_fails(tmp_path, capsys):
     assert message.startswith("soleak subset: library small") and message.endswith("no cell nocell\n")
 
 
+# an output that is one of the inputs
+
+@pytest.fixture
+def halves(tmp_path):
+    """small.lib as a.lib, its two cells as dff.lib and gate.lib, and a copy of the corner sensor_standby and
+    of the factor table, each with its text."""
+    small = CASES / "small.lib"
+    files = {"a.lib": small.read_text()}
+    for name, cell in (("dff.lib", "dff_cell"), ("gate.lib", "gate_cell")):
+        assert soleak("subset", small, "-o", tmp_path / name, "--cells", cell) == 0
+        files[name] = (tmp_path / name).read_text()
+    for name, source in (("standby.toml", REPO / "corners" / "sensor_standby.toml"),
+                         ("factors.toml", CASES / "factors_2x3.toml")):
+        files[name] = source.read_text()
+    (tmp_path / "standby").mkdir()
+    (tmp_path / "standby" / "sensor_standby.toml").write_text(files.pop("standby.toml"))
+    (tmp_path / "factors.toml").write_text(files["factors.toml"])
+    (tmp_path / "a.lib").write_text(files["a.lib"])
+    return files
+
+
+def _listing(folder):
+    return sorted(str(path.relative_to(folder)) for path in folder.rglob("*"))
+
+
+@pytest.mark.parametrize("arguments, output, input", [
+    (("subset", "a.lib", "-o", "a.lib", "--cells", "dff_cell"), "a.lib", "a.lib"),
+    (("subset", "./a.lib", "-o", "a.lib", "--cells", "dff_cell"), "a.lib", "./a.lib"),
+    (("subset", "a.lib", "-o", "./a.lib", "--cells", "dff_cell"), "./a.lib", "a.lib"),
+    (("subset", "link.lib", "-o", "a.lib", "--cells", "dff_cell"), "a.lib", "link.lib"),
+    (("subset", "a.lib", "-o", "link.lib", "--cells", "dff_cell"), "link.lib", "a.lib"),
+    (("subset", "a.lib", "-o", "hard.lib", "--cells", "dff_cell"), "hard.lib", "a.lib"),
+    (("subset", "a.lib", "-o", "{folder}/a.lib", "--cells", "dff_cell"), "{folder}/a.lib", "a.lib"),
+    (("merge", "-o", "gate.lib", "dff.lib", "gate.lib"), "gate.lib", "gate.lib"),
+    (("merge", "-o", "dff.lib", "dff.lib", "gate.lib"), "dff.lib", "dff.lib"),
+    (("rename-corner", "a.lib", "-o", "a.lib", "--corner", "sensor_standby"), "a.lib", "a.lib"),
+    (("rename-corner", "a.lib", "-o", "standby/sensor_standby.toml", "--corner", "standby/sensor_standby.toml"),
+     "standby/sensor_standby.toml", "standby/sensor_standby.toml"),
+    (("scale", "a.lib", "-o", "a.lib", "--factor", "2"), "a.lib", "a.lib"),
+    (("scale", "a.lib", "-o", "factors.toml", "--factors", "factors.toml"), "factors.toml", "factors.toml"),
+])
+def test_an_output_that_is_an_input_is_refused(halves, tmp_path, monkeypatch, capsys, arguments, output, input):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "link.lib").symlink_to("a.lib")
+    (tmp_path / "hard.lib").hardlink_to("a.lib")
+    before = _listing(tmp_path)
+    arguments = [argument.format(folder=tmp_path) for argument in arguments]
+    assert soleak(*arguments) == 1
+    output, input = output.format(folder=tmp_path), input.format(folder=tmp_path)
+    assert capsys.readouterr().err == (f"soleak {arguments[0]}: {output}: not written, it is the same file as the "
+                                       f"input {input}\n")
+    assert _listing(tmp_path) == before
+    for name, text in halves.items():
+        assert (tmp_path / name).read_text() == text, name
+    assert (tmp_path / "link.lib").is_symlink()
+
+
+def test_a_header_onto_its_skeleton_is_refused(tmp_path, monkeypatch, capsys):
+    from soleak import steps
+
+    monkeypatch.chdir(tmp_path)
+    steps.make_skeleton("sg13g2_dfrbp_2")
+    skeleton = steps.skeleton_path("sg13g2_dfrbp_2")
+    text = skeleton.read_text()
+    before = _listing(tmp_path)
+    assert soleak("merge", "-o", skeleton, "--header", "sensor_standby") == 1
+    assert capsys.readouterr().err == (f"soleak merge: {skeleton}: not written, it is the same file as the input "
+                                       f"{skeleton}\n")
+    assert skeleton.read_text() == text and _listing(tmp_path) == before
+
+
+def test_an_output_beside_its_input_is_written(halves, tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "copy.lib").write_text(halves["a.lib"])
+    assert soleak("subset", "a.lib", "-o", "copy.lib", "--cells", "dff_cell") == 0
+    assert [cell.name for cell in parse_file(tmp_path / "copy.lib").cells()] == ["dff_cell"]
+    assert (tmp_path / "a.lib").read_text() == halves["a.lib"]
+
+
 # corners by name outside the checkout
 
 def test_rename_corner_finds_a_shipped_corner_outside_the_checkout(tmp_path, monkeypatch):
