@@ -140,9 +140,20 @@ def main(argv=None):
         message = str(error).removeprefix(f"{arguments.command}: ")
         print(f"soleak {arguments.command}: {message}", file=sys.stderr)
         return 1
+    except OSError as error:
+        print(f"soleak {arguments.command}: {_reason(error)}", file=sys.stderr)
+        return 1
     if result is not None:
         print(result)
     return 0
+
+
+def _reason(error):
+    """The path and reason of the file-system ERROR in one line."""
+    if error.filename is None:
+        return str(error)
+    path = str(error.filename) if error.filename2 is None else f"{error.filename} to {error.filename2}"
+    return f"{path}: {error.strerror or error}"
 
 
 if __name__ == "__main__":

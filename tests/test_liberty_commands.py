@@ -1,3 +1,5 @@
+import errno
+import os
 import re
 import subprocess
 import sys
@@ -476,3 +478,50 @@ def test_the_header_alone_outside_the_checkout(tmp_path, monkeypatch):
     steps.make_skeleton("sg13g2_dfrbp_2")
     assert soleak("merge", "-o", "standby.lib", "--header", "sensor_standby") == 0
     assert parse_file(tmp_path / "standby.lib").name == "soleak_sg13g2_stdcell_sensor_standby"
+
+
+# file-system errors end in one line, and leave no file behind
+
+@pytest.mark.parametrize("make, output, reason", [
+    (lambda folder: (folder / "out.lib").mkdir(), "out.lib", "it is a folder"),
+    (lambda folder: (folder / "afile").write_text("a file\n"), "afile/out.lib", "no folder afile"),
+    (lambda folder: os.mkfifo(folder / "out.lib"), "out.lib", "it is no regular file"),
+    (lambda folder: None, "x" * 300 + ".lib", "File name too long"),
+])
+def test_an_output_that_cannot_be_written_fails_in_one_line(tmp_path, monkeypatch, capsys, make, output, reason):
+    monkeypatch.chdir(tmp_path)
+    make(tmp_path)
+    before = _listing(tmp_path)
+    assert soleak("subset", CASES / "small.lib", "-o", output, "--cells", "dff_cell") == 1
+    assert capsys.readouterr().err == f"soleak subset: {output}: not written, {reason}\n"
+    assert _listing(tmp_path) == before
+
+
+def test_a_failed_replace_leaves_no_file(tmp_path, monkeypatch, capsys):
+    from soleak.liberty import write
+
+    def full(source, target):
+        raise OSError(errno.ENOSPC, os.strerror(errno.ENOSPC), source, None, target)
+
+    monkeypatch.setattr(write.os, "replace", full)
+    output = tmp_path / "out.lib"
+    assert soleak("subset", CASES / "small.lib", "-o", output, "--cells", "dff_cell") == 1
+    assert capsys.readouterr().err == f"soleak subset: {output}: not written, No space left on device\n"
+    assert _listing(tmp_path) == []
+
+
+@pytest.mark.parametrize("error, line", [
+    (OSError(errno.EIO, "Input/output error", "in.lib"), "in.lib: Input/output error"),
+    (OSError(errno.EXDEV, "Invalid cross-device link", "a.lib", None, "b.lib"),
+     "a.lib to b.lib: Invalid cross-device link"),
+    (OSError("no path"), "no path"),
+])
+def test_a_file_system_error_is_one_line(monkeypatch, capsys, error, line):
+    from soleak import edit
+
+    def failing(*arguments):
+        raise error
+
+    monkeypatch.setattr(edit, "parse_file", failing)
+    assert soleak("subset", "in.lib", "-o", "out.lib", "--cells", "dff_cell") == 1
+    assert capsys.readouterr().err == f"soleak subset: {line}\n"

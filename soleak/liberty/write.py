@@ -2,6 +2,7 @@
 
 import os
 import re
+import stat
 import tempfile
 from pathlib import Path
 
@@ -97,7 +98,21 @@ def write_library(group, path, source=None, edits=()):
     folder = path.parent
     if not folder.is_dir():
         raise WriteError(f"{path}: not written, no folder {folder}")
-    handle, temporary = tempfile.mkstemp(prefix=f".{path.name}.", suffix=".tmp", dir=folder)
+    # os.replace would put the file in place of a device or pipe, and fails on a folder
+    try:
+        mode = os.stat(path).st_mode
+    except FileNotFoundError:
+        mode = None
+    except OSError as error:
+        raise WriteError(f"{path}: not written, {error.strerror or error}") from None
+    if mode is not None and stat.S_ISDIR(mode):
+        raise WriteError(f"{path}: not written, it is a folder")
+    if mode is not None and not stat.S_ISREG(mode):
+        raise WriteError(f"{path}: not written, it is no regular file")
+    try:
+        handle, temporary = tempfile.mkstemp(prefix=f".{path.name}.", suffix=".tmp", dir=folder)
+    except OSError as error:
+        raise WriteError(f"{path}: not written, {error.strerror or error}") from None
     try:
         with os.fdopen(handle, "w", encoding="utf-8") as stream:
             stream.write(text)
@@ -113,6 +128,10 @@ def write_library(group, path, source=None, edits=()):
             raise WriteError(f"{path}: not written, printing changes {len(changed)} statements, "
                              f"the first at {changed[0]}")
         os.replace(temporary, path)
+    except OSError as error:
+        if os.path.exists(temporary):
+            os.unlink(temporary)
+        raise WriteError(f"{path}: not written, {error.strerror or error}") from None
     except BaseException:
         if os.path.exists(temporary):
             os.unlink(temporary)
