@@ -525,3 +525,23 @@ def test_a_file_system_error_is_one_line(monkeypatch, capsys, error, line):
     monkeypatch.setattr(edit, "parse_file", failing)
     assert soleak("subset", "in.lib", "-o", "out.lib", "--cells", "dff_cell") == 1
     assert capsys.readouterr().err == f"soleak subset: {line}\n"
+
+
+# products that OpenSTA would not read
+
+def test_scale_refuses_a_factor_whose_products_opensta_cannot_read(tmp_path, capsys):
+    message = _refused(capsys, tmp_path, "scale", CASES / "small.lib", "-o", tmp_path / "out.lib",
+                       "--factor", "1e308")
+    assert message == ("soleak scale: cell(dff_cell)/pin(Q)/timing(CK,rising_edge)/cell_rise/values row 1, "
+                       "column 1: 30.5 times 1e+308 is not finite\n")
+    message = _refused(capsys, tmp_path, "scale", CASES / "small.lib", "-o", tmp_path / "out.lib",
+                       "--factor", "1e37")
+    assert message == ("soleak scale: cell(dff_cell)/pin(Q)/timing(CK,rising_edge)/cell_rise/values row 1, "
+                       "column 2: 41.25 times 1e+37 is 4.125e+38, beyond the largest float that OpenSTA reads\n")
+
+
+def test_scale_of_a_kit_library_by_1e308_is_refused(two_corners, tmp_path, capsys):
+    typ, _ = two_corners
+    message = _refused(capsys, tmp_path, "scale", typ, "-o", tmp_path / "out.lib", "--factor", "1e308")
+    assert message.startswith("soleak scale: cell(sg13g2_dfrbp_2)/pin(Q)/timing(CLK,rising_edge)/cell_rise/values "
+                              "row 1, column 1: ")

@@ -1,3 +1,6 @@
+import math
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 from types import SimpleNamespace
@@ -11,6 +14,7 @@ from soleak.liberty import (
     read_factors, read_table, remove_attributes, remove_groups, rename_corner, round5, scale, set_attribute, subset,
     undeclared, write_library,
 )
+from soleak.liberty.operations import unreadable
 
 CASES = Path(__file__).parent / "cases" / "liberty"
 CELL = "sg13g2_dfrbp_2"
@@ -378,16 +382,146 @@ def test_scale_refuses_a_factor_that_is_not_a_number(small, factor):
         scale(small, factor)
 
 
-def test_scale_takes_the_smallest_and_largest_factors_that_fit(small, tmp_path):
-    tiny, edits = scale(small, 1e-300)
-    assert _values(tiny, f"{Q_TIMING}/cell_rise")[0, 0] == 3.05e-299
+def test_scale_takes_factors_whose_products_opensta_reads(small, tmp_path):
+    tiny, edits = scale(small, 1e-40)
+    assert _values(tiny, f"{Q_TIMING}/cell_rise")[0, 0] == 3.05e-39
     write_library(tiny, tmp_path / "tiny.lib", source=small, edits=edits)
-    huge, _ = scale(small, 1e300)
-    assert _values(huge, f"{Q_TIMING}/cell_rise")[1, 2] == 1.015e302
-    # the product of the largest float overflows, and the table is named
-    with pytest.raises(LibertyError, match=f"{Q_TIMING.replace('(', '.').replace(')', '.')}/cell_rise: "
-                                           "non-finite number inf"):
-        scale(small, sys.float_info.max)
+    huge, edits = scale(small, 3e36)
+    assert _values(huge, f"{Q_TIMING}/cell_rise")[1, 2] == 3.045e38
+    write_library(huge, tmp_path / "huge.lib", source=small, edits=edits)
+
+
+# the limits of what OpenSTA reads, the text of the exact halfway points past the largest single-precision
+# float and below the smallest
+OVERFLOW = "340282356779733661637539395458142568448"
+UNDERFLOW = ("7.00649232162408535461864791644958065640130970938257885878534141944895541342930300743319094181060791015625"
+             "e-46")
+ONE = "1.0000000000000000"
+HALF = "0.50000000000000000"
+Q_RISE_VALUES = f"{Q_TIMING}/cell_rise/values"
+
+
+def _entries(small, rows):
+    small.find(f"{Q_TIMING}/cell_rise").attribute("values").texts = ['"' + ", ".join(row) + '"' for row in rows]
+    return small
+
+
+def _refusal(library, factor, **choices):
+    with pytest.raises(LibertyError) as error:
+        scale(library, factor, **choices)
+    return str(error.value)
+
+
+@pytest.mark.parametrize("text, reason", [
+    (OVERFLOW, "beyond"),
+    ("-" + OVERFLOW, "beyond"),
+    ("340282356779733661637539395458142568447.999", None),
+    ("3.4028235677973366e38", None),
+    ("3.4028235677973367e38", "beyond"),
+    ("1e39", "beyond"),
+    (UNDERFLOW, "below"),
+    ("-" + UNDERFLOW, "below"),
+    (UNDERFLOW.replace("625e-46", "626e-46"), None),
+    ("7.006492321624086e-46", None),
+    ("7.006492321624085e-46", "below"),
+    ("1e-39", None),
+    ("0", None),
+    ("-0", None),
+])
+def test_the_limits_of_what_opensta_reads(text, reason):
+    found = unreadable(text)
+    assert (found.split()[0] if found else None) == reason
+
+
+def test_scale_takes_a_product_just_inside_the_largest_float(small):
+    library = _entries(small, [(HALF, HALF, HALF), (HALF, HALF, ONE)])
+    result, _ = scale(library, float(2**128 - 2**103), table="cell_rise")
+    assert result.find(Q_RISE_VALUES).texts[1].endswith('3.4028235677973366e+38"')
+
+
+def test_scale_refuses_a_product_just_past_the_largest_float(small):
+    library = _entries(small, [(HALF, HALF, HALF), (HALF, HALF, ONE)])
+    factor = math.nextafter(float(2**128 - 2**103), math.inf)
+    assert _refusal(library, factor, table="cell_rise") == (
+        f"scale: {Q_RISE_VALUES} row 2, column 3: {ONE} times {factor!r} is 3.402823567797337e+38, beyond the "
+        f"largest float that OpenSTA reads")
+
+
+def test_scale_takes_a_product_just_inside_the_smallest_float(small):
+    library = _entries(small, [(ONE, "0", "0"), ("0", "0", "0")])
+    result, _ = scale(library, 2.0**-150, table="cell_rise")
+    assert result.find(Q_RISE_VALUES).texts[0] == '"7.0064923216240854e-46, 0, 0"'
+
+
+def test_scale_refuses_a_product_just_below_the_smallest_float(small):
+    library = _entries(small, [("0", "0", "0"), ("0", ONE, "0")])
+    factor = math.nextafter(2.0**-150, 0)
+    assert _refusal(library, factor, table="cell_rise") == (
+        f"scale: {Q_RISE_VALUES} row 2, column 2: {ONE} times {factor!r} is 7.0064923216240846e-46, below the "
+        f"smallest float that OpenSTA reads, which it takes for zero")
+
+
+def test_scale_refuses_a_product_that_underflows_to_zero(small):
+    library = _entries(small, [("0", "1e-30", "0"), ("0", "0", "0")])
+    assert _refusal(library, 1e-300, table="cell_rise") == (
+        f"scale: {Q_RISE_VALUES} row 1, column 2: 1e-30 times 1e-300 is 0, zero where the value is not")
+
+
+@pytest.mark.parametrize("value, factor", [("30.5", sys.float_info.max), ("2", 8.9884e307)])
+def test_scale_refuses_a_product_that_is_not_finite(small, value, factor):
+    # 2 times 8.9884e307 is finite, and its five digits are not
+    library = _entries(small, [(value, "1", "1"), ("1", "1", "1")])
+    assert _refusal(library, factor, table="cell_rise") == (
+        f"scale: {Q_RISE_VALUES} row 1, column 1: {value} times {factor!r} is not finite")
+
+
+@pytest.mark.parametrize("factors, reason", [
+    ("[[1, 1e37, 1], [1e-47, 1, 1]]", "41.25 times 1e+37 is 4.125e+38, beyond"),
+    ("[[1, 1e-47, 1], [1e37, 1, 1]]", "41.25 times 1e-47 is 4.125e-46, below"),
+])
+def test_scale_names_the_first_entry_that_opensta_would_not_read(small, tmp_path, factors, reason):
+    path = _factor_file(tmp_path, f"index_1 = [10, 100]\nindex_2 = [1, 5, 20]\nvalues = {factors}\n")
+    message = _refusal(small, read_factors(path), table="cell_rise")
+    assert message.startswith(f"scale: {Q_RISE_VALUES} row 1, column 2: {reason}")
+
+
+def _opensta(tmp_path, text):
+    """What OpenSTA prints on reading TEXT as a Liberty file."""
+    path = tmp_path / "read.lib"
+    path.write_text(text)
+    sta = shutil.which("sta")
+    assert sta, "OpenSTA (sta) is not on PATH"
+    done = subprocess.run([sta, "-no_init", "-no_splash"], input=f"read_liberty {path}\n", capture_output=True,
+                          text=True, timeout=60)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return done.stdout + done.stderr
+
+
+@pytest.mark.sta
+@pytest.mark.parametrize("text", [
+    OVERFLOW, "340282356779733661637539395458142568447.999", "3.4028235677973366e+38", "3.402823567797337e+38",
+    UNDERFLOW, UNDERFLOW.replace("625e-46", "626e-46"), "7.0064923216240854e-46", "7.0064923216240846e-46",
+    "-" + OVERFLOW, "-3.4028235677973366e+38", "1e-39", "0",
+])
+def test_opensta_reads_what_the_limits_let_through(tmp_path, text):
+    source = (CASES / "small.lib").read_text()
+    assert '"30.5, 41.25, 80"' in source
+    printed = _opensta(tmp_path, source.replace('"30.5, 41.25, 80"', f'"{text}, 41.25, 80"'))
+    assert ("is not a float" in printed) == (unreadable(text) is not None), printed
+
+
+@pytest.mark.sta
+def test_opensta_reads_the_products_just_inside_the_limits(small, tmp_path):
+    library = _entries(small, [(ONE, HALF, HALF), (HALF, HALF, ONE)])
+    result, edits = scale(library, float(2**128 - 2**103), table="cell_rise")
+    path = write_library(result, tmp_path / "large.lib", source=library, edits=edits)
+    assert "3.4028235677973366e+38" in path.read_text()
+    assert "is not a float" not in _opensta(tmp_path, path.read_text())
+    library = _entries(parse_file(CASES / "small.lib"), [(ONE, "0", "0"), ("0", "0", ONE)])
+    result, edits = scale(library, 2.0**-150, table="cell_rise")
+    path = write_library(result, tmp_path / "small.lib", source=library, edits=edits)
+    assert "7.0064923216240854e-46" in path.read_text()
+    assert "is not a float" not in _opensta(tmp_path, path.read_text())
 
 
 def test_scale_by_a_factor_table(small, tmp_path):

@@ -3,6 +3,7 @@
 import datetime
 import math
 import re
+from fractions import Fraction
 
 from soleak.liberty.header import TEMPLATE_TYPES
 from soleak.liberty.model import (
@@ -625,19 +626,46 @@ def _digits(text):
     return len(mantissa.replace(".", "").lstrip("0"))
 
 
+# OpenSTA reads a table value as the nearest single-precision float and refuses one that rounds to
+# infinity or, not being zero, to zero: the halfway points past the largest float and below the smallest
+FLOAT_OVERFLOW = Fraction(2**128 - 2**103)
+FLOAT_UNDERFLOW = Fraction(1, 2**150)
+
+
+def unreadable(text):
+    """Why OpenSTA would not read the number TEXT as a float, or None where it would."""
+    size = abs(Fraction(text))
+    if size >= FLOAT_OVERFLOW:
+        return "beyond the largest float that OpenSTA reads"
+    if 0 < size <= FLOAT_UNDERFLOW:
+        return "below the smallest float that OpenSTA reads, which it takes for zero"
+    return None
+
+
 def _product(x, factor, text, where):
-    """X times FACTOR and its text, with the significant digits of TEXT, the value's own, and at least five."""
-    product = x * factor
-    if not math.isfinite(product):
-        raise LibertyError(f"scale: {where}: non-finite number {product} cannot enter a library")
+    """X times FACTOR and its text, with the significant digits of TEXT, the value's own, and at least five.
+
+    A product that is not finite, that OpenSTA would not read, or that is zero where X is not is refused
+    with WHERE, the table entry.
+    """
     # seventeen digits spell any float exactly
     digits = min(17, max(5, _digits(text)))
+    product = x * factor
+    # rounding can carry the largest doubles past the range
+    if not math.isfinite(float(f"{product:.{digits}g}")):
+        raise LibertyError(f"scale: {where}: {text.strip()} times {factor!r} is not finite")
     number = rounded(product, digits)
-    return digits_text(number, digits), number
+    printed = digits_text(number, digits)
+    reason = unreadable(printed)
+    if reason is None and number == 0 and x != 0:
+        reason = "zero where the value is not"
+    if reason is not None:
+        raise LibertyError(f"scale: {where}: {text.strip()} times {factor!r} is {printed}, {reason}")
+    return printed, number
 
 
 def _scaled(values, factors, where):
-    """The values attribute VALUES times FACTORS (rows of numbers), in the same rows.
+    """The values attribute VALUES times FACTORS (rows of numbers), in the same rows; WHERE is the table's path.
 
     Where every product equals its value, the attribute keeps its text.
     """
@@ -646,8 +674,8 @@ def _scaled(values, factors, where):
     start = 0
     for row, value in enumerate(values.values):
         items = value.split(",")
-        products = [_product(x, f, item, where)
-                    for x, f, item in zip(flat[start:start + len(items)], factors[row], items)]
+        products = [_product(x, f, item, f"{where}/values row {row + 1}, column {column + 1}")
+                    for column, (x, f, item) in enumerate(zip(flat[start:start + len(items)], factors[row], items))]
         start += len(items)
         texts.append('"' + ", ".join(text for text, _ in products) + '"')
         numbers.extend(number for _, number in products)
