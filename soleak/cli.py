@@ -1,85 +1,165 @@
 """The soleak command."""
 
 import argparse
+import os
 import sys
 
-from soleak import SoleakError
+from soleak import SoleakError, __version__
+
+CORNER = ("a corner: NAME for corners/NAME.toml of the current folder, else the corner NAME shipped with soleak, "
+          "or a path to a corner file (one that ends in .toml or holds a /)")
+NAMES = "blank-separated or comma lists; a list ends at the next option or at the name of an existing file"
+
+
+class Names(argparse.Action):
+    """A list of names, given blank-separated, in comma lists or both."""
+
+    def __call__(self, parser, namespace, values, option_string=None):
+        names = [name.strip() for value in values for name in value.split(",")]
+        if names == [""]:
+            parser.error(f"argument {option_string}: expected one or more names")
+        if "" in names:
+            parser.error(f"argument {option_string}: an empty name in {','.join(values)!r}")
+        setattr(namespace, self.dest, (getattr(namespace, self.dest) or []) + names)
+
+
+class Parser(argparse.ArgumentParser):
+    """An argument parser whose lists of names end at an option or at the name of an existing file, which
+    then serves as the positional input."""
+
+    def parse_known_args(self, args=None, namespace=None):
+        if args is None:
+            args = sys.argv[1:]
+        return super().parse_known_args(self._bounded(list(args)), namespace)
+
+    def _option(self, text):
+        """The long option that TEXT names, in full or by a prefix of one option only, or None."""
+        options = [option for action in self._actions for option in action.option_strings
+                   if option.startswith("--")]
+        if text in options:
+            return text
+        found = [option for option in options if text.startswith("--") and option.startswith(text)]
+        return found[0] if len(found) == 1 else None
+
+    def _bounded(self, args):
+        """ARGS with each list of names joined into one --option=name,name argument."""
+        lists = {option for action in self._actions if isinstance(action, Names) for option in action.option_strings}
+        bounded = []
+        position = 0
+        while position < len(args):
+            text = args[position]
+            position += 1
+            if text == "--":
+                bounded.extend(args[position - 1:])
+                break
+            option = self._option(text)
+            if option not in lists:
+                bounded.append(text)
+                continue
+            names = []
+            while (position < len(args) and not args[position].startswith("-")
+                   and not os.path.isfile(args[position])):
+                names.append(args[position])
+                position += 1
+            bounded.append(f"{option}={','.join(names)}")
+        return bounded
 
 
 def _jobs(parser):
     parser.add_argument("-j", "--jobs", type=int, default=None, help="parallel ngspice runs (default: the cores of the CPU affinity)")
 
 
-def build_parser():
-    parser = argparse.ArgumentParser(prog="soleak", description=__doc__)
-    commands = parser.add_subparsers(dest="command", required=True)
+def _names(command, option, help, required=False, metavar=None):
+    command.add_argument(option, nargs="+", action=Names, required=required, default=None, metavar=metavar,
+                         help=f"{help}; {NAMES}")
 
+
+def build_parser():
+    parser = Parser(prog="soleak", description=__doc__)
+    parser.add_argument("--version", action="version", version=f"soleak {__version__}",
+                        help="print soleak's version and stop")
+    commands = parser.add_subparsers(dest="command", required=True, metavar="COMMAND",
+                                     help="a build step or a Liberty edit; soleak COMMAND --help tells more")
+
+    cell = "a cell of the kit's sg13g2_stdcell library, such as sg13g2_dfrbp_2"
+    corner = "a corner, such as sensor_standby, from corners/ of the current folder or those shipped with soleak"
     command = commands.add_parser("netlist", help="cut CELL from the kit's SPICE into build/netlists/")
-    command.add_argument("cell")
+    command.add_argument("cell", help=cell)
     command = commands.add_parser("skeleton", help="the kit's anchor Liberty cut down to CELL")
-    command.add_argument("cell")
+    command.add_argument("cell", help=cell)
     command = commands.add_parser(
         "devices", help="with CELL, its output devices and their solver checks at CORNER; without, the device report")
-    command.add_argument("corner")
-    command.add_argument("cell", nargs="?", default=None)
+    command.add_argument("corner", help=corner)
+    command.add_argument("cell", nargs="?", default=None, help=f"{cell}; without it, the device report of CORNER")
     _jobs(command)
     command = commands.add_parser("anchor", help="characterise CELL at the anchor corner")
-    command.add_argument("cell")
+    command.add_argument("cell", help=cell)
     _jobs(command)
     command = commands.add_parser("rescale", help="rescale CELL's anchor tables to CORNER")
-    command.add_argument("corner")
-    command.add_argument("cell")
+    command.add_argument("corner", help=f"{corner}, a target")
+    command.add_argument("cell", help=cell)
     _jobs(command)
     command = commands.add_parser("sample", help="the fixed sample of CELL's tables at CORNER against direct runs")
-    command.add_argument("corner")
-    command.add_argument("cell")
+    command.add_argument("corner", help=corner)
+    command.add_argument("cell", help=cell)
     _jobs(command)
     command = commands.add_parser("write", help="write build/lib/CORNER/CELL.lib, or leave the cell out")
-    command.add_argument("corner")
-    command.add_argument("cell")
+    command.add_argument("corner", help=corner)
+    command.add_argument("cell", help=cell)
     command = commands.add_parser("report", help="the scale report of a target CORNER")
-    command.add_argument("corner")
-    command.add_argument("cells", nargs="+")
+    command.add_argument("corner", help=f"{corner}, a target")
+    command.add_argument("cells", nargs="+", metavar="cell", help="the cells of the report")
     command = commands.add_parser("samples", help="copy the written libraries to lib/ and list them in lib/README.md")
-    command.add_argument("--corners", nargs="+", required=True)
-    command.add_argument("--cells", nargs="+", required=True)
+    _names(command, "--corners", "the corners", required=True)
+    _names(command, "--cells", "the cells", required=True)
     command = commands.add_parser("check", help="the own gates over what the build made")
-    command.add_argument("--corners", nargs="+", required=True)
-    command.add_argument("--cells", nargs="+", required=True)
-    command.add_argument("--pending", default="signoff/pending")
+    _names(command, "--corners", "the corners to check", required=True)
+    _names(command, "--cells", "the cells to check", required=True)
+    command.add_argument("--pending", default="signoff/pending", help="the pending list (default: signoff/pending)")
     _edits(commands)
     return parser
 
 
+def _input(command):
+    command.add_argument("input", help="the Liberty file to read")
+
+
 def _output(command):
-    command.add_argument("-o", "--output", required=True, help="the Liberty file to write")
+    command.add_argument("-o", "--output", required=True,
+                         help="the Liberty file to write; it must not be an input, and is left as it was on a refusal")
 
 
 def _edits(commands):
     """The Liberty edit commands."""
     command = commands.add_parser("subset", help="keep the named cells of a library")
-    command.add_argument("input")
+    _input(command)
     _output(command)
-    command.add_argument("--cells", nargs="+", required=True)
+    _names(command, "--cells", "the cells to keep", required=True, metavar="CELL")
     command = commands.add_parser("merge", help="join libraries of equal headers, in the order given")
     _output(command)
-    command.add_argument("inputs", nargs="*", metavar="INPUT")
+    command.add_argument("inputs", nargs="*", metavar="INPUT", help="the Liberty files to join, in this order")
     command.add_argument("--header", metavar="CORNER", default=None,
-                         help="without inputs: the written header of CORNER alone, from the first skeleton")
+                         help=f"without inputs: the written header of CORNER alone, from the first skeleton; {CORNER}")
     command = commands.add_parser("rename-corner", help="give a library the name and conditions of a corner")
-    command.add_argument("input")
+    _input(command)
     _output(command)
-    command.add_argument("--corner", required=True, help="a corner of corners/CORNER.toml")
+    command.add_argument("--corner", required=True, help=CORNER)
     command.add_argument("--library", default=None,
                          help="the library name (default: the input's name with its corner replaced)")
     command = commands.add_parser("scale", help="multiply the values of chosen tables by a factor")
-    command.add_argument("input")
+    _input(command)
     _output(command)
-    for choice in ("cell", "pin", "related-pin", "timing-type", "table"):
-        command.add_argument(f"--{choice}", nargs="+", default=None, metavar=choice.upper().replace("-", "_"))
+    for choice, help in (("cell", "the cells whose tables are chosen"), ("pin", "the pins whose tables are chosen"),
+                         ("related-pin", "the related pins of the timing groups chosen"),
+                         ("timing-type", "the timing types chosen; a timing group without one is combinational"),
+                         ("table", "the tables chosen, such as cell_rise or rise_transition")):
+        _names(command, f"--{choice}", f"{help} (default: all)", metavar=choice.upper().replace("-", "_"))
     factor = command.add_mutually_exclusive_group(required=True)
-    factor.add_argument("--factor", type=float, default=None)
-    factor.add_argument("--factors", metavar="FILE", default=None, help="a factor table, TOML")
+    factor.add_argument("--factor", type=float, default=None,
+                        help="the factor, finite and positive, that multiplies each value of the chosen tables; "
+                             "each product must be a float that OpenSTA reads")
+    factor.add_argument("--factors", metavar="FILE", default=None,
+                        help="a factor table, TOML with index_1, index_2 and values, applied point by point")
 
 
 def run(arguments):
