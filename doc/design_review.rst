@@ -442,3 +442,28 @@ This is the project's table of failing cases found in the plan, with the fix eac
      - low
      - ``soleak check`` holds R_switch C ln 2 of every flavour at 100 fF, where the gate step's charge matters least, to 10% of the ngspice t50.
      - tests/test_gate_check.py, ``soleak check``.
+   * - U1
+     - An output that is one of the inputs destroyed the input. ``soleak subset in.lib -o in.lib --cells sg13g2_dlhq_1`` printed ``wrote in.lib: 1 cell``, exited 0 and left one cell, and ``scale X -o X``, ``merge -o X Y X``, ``./X`` and a symbolic link to X did the same.
+     - high
+     - Every edit command writes through ``write`` in ``soleak/edit.py`` with the files it read, the corner file, skeleton and factor table included. An output with the resolved path of an input, or with its device and inode where both exist, is refused before the writer runs, and the message names both paths.
+     - tests/test_liberty_commands.py, test_an_output_that_is_an_input_is_refused (same name, ``./X`` either side, a symbolic link either side, a hard link, an absolute path, merge, rename-corner onto its corner file, scale onto its factor table), test_a_header_onto_its_skeleton_is_refused and test_an_output_beside_its_input_is_written.
+   * - U3
+     - ``soleak rename-corner a.lib -o s.lib --corner sensor_standby`` failed outside the checkout with ``no corner file corners/sensor_standby.toml``, while the README shows this form, and merge ``--header`` looked its corner up the same way.
+     - medium
+     - The corner files stay in ``corners/`` and are installed as ``soleak.corner_files`` by a package-dir mapping. A name ending in ``.toml`` or holding a path separator is read as given, else NAME is ``corners/NAME.toml`` of the current folder and then the shipped corner, for load_corner, anchor_corner and merge ``--header`` alike. The error names every folder searched, and ``--help`` and the README say where a corner is found.
+     - tests/test_corners.py, the lookup tests; tests/test_liberty_commands.py, test_rename_corner_finds_a_shipped_corner_outside_the_checkout, test_the_installed_command_renames_outside_the_checkout, test_the_header_alone_outside_the_checkout and test_an_unknown_corner_fails_and_names_the_folders_searched; tests/test_package.py, the wheel from ``pip wheel --no-deps --no-build-isolation`` holds the corner files and renames by a corner name outside the checkout.
+   * - U5
+     - ``-o`` onto an existing folder ended in a Python traceback (IsADirectoryError), and an output in a folder that cannot hold a file, such as ``/proc``, in another (FileNotFoundError).
+     - medium
+     - The writer refuses an output that is a folder or no regular file and turns its own file-system errors into refusals naming the output, with the temporary file removed. The command line turns any other OSError into ``soleak COMMAND: PATH: reason`` with exit status 1.
+     - tests/test_liberty_commands.py, test_an_output_that_cannot_be_written_fails_in_one_line (a folder, a parent that is a file, a pipe, a name too long, each with the folder listed before and after), test_a_failed_replace_leaves_no_file and test_a_file_system_error_is_one_line.
+   * - U6
+     - ``soleak scale --factor 1e308`` wrote values that OpenSTA refuses with ``is not a float``, since a product was only held finite as a double while OpenSTA reads single precision.
+     - medium
+     - A product whose printed text OpenSTA would read as infinite or, not being zero, as zero is refused, and so is a product that is zero where its value is not. The limits are the halfway points 2^128 - 2^103 and 2^-150 that ``tests/cases/probes/opensta_float_range.sh`` found with OpenSTA 3.1.0. The message names the first table entry by its path, row and column.
+     - tests/test_liberty_operations.py, test_the_limits_of_what_opensta_reads, the tests of products just inside and just past each limit, test_scale_refuses_a_product_that_underflows_to_zero, test_scale_refuses_a_product_that_is_not_finite, test_scale_names_the_first_entry_that_opensta_would_not_read (both orders) and the sta tests test_opensta_reads_what_the_limits_let_through and test_opensta_reads_the_products_just_inside_the_limits; tests/test_liberty_commands.py, test_scale_refuses_a_factor_whose_products_opensta_cannot_read and test_scale_of_a_kit_library_by_1e308_is_refused.
+   * - U7
+     - The inputs and the options ``--cells``, ``--cell``, ``--pin``, ``--related-pin``, ``--timing-type``, ``--table`` and ``--factor`` had no help text and there was no ``--version``. ``soleak subset --cells X a.lib -o o.lib`` took a.lib for a cell and then asked for the input.
+     - low
+     - Every argument and option has help text, ``soleak --version`` prints the version, and every option of names takes blank-separated or comma lists that end at the next option or at an argument naming an existing file, which then serves as the input.
+     - tests/test_cli.py, test_every_argument_and_option_has_help, test_version, test_subset_with_the_cells_before_the_input, test_scale_with_the_choices_before_the_input and the tests of lists.

@@ -88,6 +88,20 @@ A corner is a TOML file in ``corners/`` with ``name``, ``role`` (anchor, validat
      - 0.90
      - 25
 
+The corner files have one copy, in ``corners/`` at the repository's root, where the Makefile and the build steps name them. The package installs the same files as ``soleak/corner_files`` through a package-dir mapping in ``pyproject.toml``, and ``corners/__init__.py`` makes the folder a package that an editable install can map too. Every command takes a corner the same way, ``soleak rename-corner``, ``soleak merge --header`` and the build steps alike.
+
+.. list-table::
+   :header-rows: 1
+
+   * - the corner given
+     - the file read
+   * - a path, a name that ends in ``.toml`` or holds a path separator
+     - that file, as given
+   * - a name NAME
+     - ``corners/NAME.toml`` of the current folder where it exists, else ``NAME.toml`` of the shipped corners
+
+In the checkout the two folders are one and it is searched once. A name that neither folder holds fails with ``no corner file NAME.toml in FOLDER or in FOLDER (shipped with soleak)``, naming every folder searched. The anchor is the one corner of role anchor among the corner files of both folders, where a file of the current folder stands in for a shipped file of the same name. When ``soleak check`` reads the written libraries, it takes the anchor and the corner names that the pending list may name from ``corners/`` of the current folder alone, since it judges a build made there. ``tests/test_corners.py`` shows the order and the message, and ``tests/test_package.py`` builds a wheel from a copy of the checkout with ``pip wheel --no-deps --no-build-isolation``, finds every corner file in it, and renames a library by a corner name from a folder without ``corners/``, with the unpacked wheel alone on the Python path.
+
 Liberty
 -------
 
@@ -404,6 +418,8 @@ Editing Liberty
 
 The edit commands work on any Liberty file that soleak parses, the kit's included, and the build's merge is one of them. Each reads its inputs, makes its edit on a copy with the operation of the same name in ``soleak/liberty/operations.py``, and writes the copy through the writer. The writer compares the copy with the first input and refuses any difference that the edit does not declare, then prints the copy, parses the text and refuses any difference from the copy. On a refusal nothing is written, an existing output is left as it was, and the message names the first difference by its cell, group path and attribute, as in ``cell(sg13g2_dfrbp_2)/pin(Q)/timing(CLK,rising_edge)/cell_rise/index_1``. A missing or garbled input fails with the file's name and line. Each command prints the file it wrote, its cells and the number of tables whose values or indices differ from the first input.
 
+Every edit command writes through one function, ``write`` in ``soleak/edit.py``, which is given the files that the command read: the Liberty inputs, the corner file of rename-corner and merge ``--header``, the skeleton of merge ``--header`` and the factor table of scale. Before the writer runs, an output that is one of these files is refused, and the message names both paths, as in ``soleak subset: in.lib: not written, it is the same file as the input ./in.lib``. Two paths are the same file when their resolved paths are equal, which covers a relative path, ``./X`` and a symbolic link, or when both exist and have the same device and inode, which covers a hard link. The writer then refuses an output that is a folder or that exists and is no regular file, such as a pipe or a device, which the final rename would replace. It writes a temporary file beside the output and renames it onto the output, and removes the temporary file on any failure. A file-system error of the writer, such as a name too long, becomes a refusal that names the output and the system's reason. Any other file-system error of any command ends in one line, ``soleak COMMAND: PATH: reason``, with exit status 1 and no traceback.
+
 .. list-table::
    :header-rows: 1
 
@@ -420,17 +436,36 @@ The edit commands work on any Liberty file that soleak parses, the kit's include
      - the written header of CORNER from the first skeleton under ``build/skeleton/``, with no cell
      - no skeleton, a skeleton without date or revision
    * - ``soleak rename-corner INPUT -o OUTPUT --corner NAME [--library LIBRARY]``
-     - the input at the name, supply and temperature of ``corners/NAME.toml``, in its default operating conditions, nom_voltage, nom_temperature and voltage_map, called LIBRARY
+     - the input at the name, supply and temperature of the corner NAME, looked up as section Corners says, in its default operating conditions, nom_voltage, nom_temperature and voltage_map, called LIBRARY
      - an unknown corner, a library without default operating conditions, a library with input_voltage or output_voltage groups
    * - ``soleak scale INPUT -o OUTPUT [CHOICES] (--factor X | --factors FILE)``
      - the values of the chosen tables times the factor or the factor table
-     - a choice of no table, a factor that is not finite and positive, a chosen table of other indices than the factor table
+     - a choice of no table, a factor that is not finite and positive, a chosen table of other indices than the factor table, a product that OpenSTA would not read
+
+Every command refuses an output that is one of its inputs, a folder or no regular file.
+
+``soleak --version`` prints soleak's version, and ``soleak COMMAND --help`` gives a line of help for every argument and option. The options that take names, ``--cells``, ``--corners``, ``--cell``, ``--pin``, ``--related-pin``, ``--timing-type`` and ``--table``, take them blank-separated, in comma lists or both, and a repeated option adds its names. A list ends at the next option or at an argument that names an existing file, which is then the command's input, so that ``soleak subset --cells sg13g2_dlhq_1 typ.lib -o latch.lib`` and ``soleak scale --cell sg13g2_dfrbp_2 --table cell_rise typ.lib -o slower.lib --factor 1.1`` read as they are meant. A name that is not a file stays in the list, so that an input that does not exist is taken for a name and the command then lacks its input. A name that is also the name of a file in the current folder can be given in the form ``--cells=NAME``, which ends the list at once. An empty list or an empty name between commas fails. ``tests/test_cli.py`` shows these forms.
 
 The library name that rename-corner writes is by default the input's name with the corner at its end, a kit corner or the input's default operating conditions, replaced by NAME, so that sg13g2_stdcell_typ_1p20V_25C becomes sg13g2_stdcell_sensor_standby. A name that ends in no corner takes NAME after an underscore. nom_process and the process of the operating conditions are kept. The kit writes 1 in both at every corner, and a corner's process names a section of the kit's model library, not a Liberty number.
 
 rename-corner is for core cell libraries of one supply. A library that holds input_voltage or output_voltage groups, as each of the kit's sg13g2_io files does, has supply levels that follow one of several supplies, and a corner of one supply cannot tell which. The command refuses it and names the first such group.
 
 The choices of ``soleak scale`` are ``--cell``, ``--pin``, ``--related-pin``, ``--timing-type`` and ``--table`` (cell_rise, rise_transition and the like). Each takes one or more names and may be left out. The tables are those of the timing groups of the cells' pins. A table is chosen when it matches every choice given, and a timing group without timing_type is combinational, as Liberty reads it. Every name given must choose a table with the rest of the selection, or the command refuses and names the selection. A factor table is a TOML file with ``index_1``, ``index_2`` and ``values``, one row a slew as in Liberty, whose factors are finite and positive; ``tests/cases/liberty/factors_2x3.toml`` is one. It applies point by point to each chosen table whose index_1 and index_2, its own or its template's, equal the file's, and a chosen table of other indices refuses the command by its path, since nothing is interpolated. A table takes each index it lacks from the lu_table_template or power_lut_template of its template's name, as the four tables of pin pad of the kit's sg13g2_IOPadAnalog do, and a table whose values do not fit its indices refuses the command by its path. Each product keeps as many significant digits as the value it multiplies has in the input, trailing zeros included, and never fewer than five or more than the seventeen that spell any float. It enters the library as the number that its printed text reads back to, so that the library holds exactly what is printed. A table whose products all equal its values keeps its text, so that a scale by 1 changes no table. The edit declares only the values attribute of each chosen table, so that a change of any index is an undeclared difference and the write refuses.
+
+OpenSTA reads a table value as the nearest single-precision float, and where that is infinite, or zero for a number that is not, it warns ``is not a float`` and drops the entry from its row. A product is refused, with its table's path, row and column, where it is not finite, where its printed text is at least 2^128 - 2^103 (3.40282357e38, halfway past the largest float) or at most 2^-150 (7.0064923e-46, halfway below the smallest) in magnitude and not zero, or where it is zero and its value is not. The first entry in the order of the library, row by row, is named, as in ``cell(dff_cell)/pin(Q)/timing(CK,rising_edge)/cell_rise/values row 1, column 2: 41.25 times 1e+37 is 4.125e+38, beyond the largest float that OpenSTA reads``. The text is compared exactly, since a printed number can lie between the limit and the double nearest it. The limits come from ``bash tests/cases/probes/opensta_float_range.sh``, which reads ``tests/cases/liberty/small.lib`` with its first cell_rise value replaced by each number with ``read_liberty`` of OpenSTA 3.1.0. On commit 8839254 it printed
+
+.. code-block:: text
+
+   340282356779733661637539395458142568447.999: read without a word on it
+   340282356779733661637539395458142568448: Warning 1310: value.lib line 76, 340282356779733661637539395458142568448 is not a float.
+   3.4028235677973366e+38: read without a word on it
+   3.402823567797337e+38: Warning 1310: value.lib line 76, 3.402823567797337e+38 is not a float.
+   7.0064923216240854e-46: read without a word on it
+   7.0064923216240846e-46: Warning 1310: value.lib line 76, 7.0064923216240846e-46 is not a float.
+   1e-39: read without a word on it
+   0: read without a word on it
+
+so a value just below the smallest normal float, 1e-39, is read, and only the two halfway points bound what OpenSTA takes. ``tests/test_liberty_operations.py`` holds the limits just inside and just past each end, in both signs, and runs OpenSTA on the same texts and on libraries scaled to the products just inside (marked sta). OpenSTA multiplies each value by the library's unit after reading it. Whether a value near the lower end survives that product was not tried, and soleak does not judge it.
 
 Faults
 ------

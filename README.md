@@ -74,15 +74,19 @@ The rescale step, for instance, rescales the anchor tables of sg13g2_dfrbp_2 to 
 
 The edit commands work on any Liberty file that soleak parses, the kit's included. Each reads its inputs, edits a copy and writes it only when every difference from the first input is one that the edit declares and the printed text reads back to the same library. On a refusal nothing is written, an existing output is left as it was, and the message names the first difference by its cell, group path and attribute. A missing or garbled input fails with the file's name and line. Each command prints the file it wrote, its cells and the number of tables whose values or indices changed.
 
+An output that is one of the inputs, the corner file or the factor table is refused, whether it is named the same way, as `./X`, through a symbolic link or as a hard link, and the message names both paths. An output that is a folder or no regular file is refused too. Any other file-system error ends in one line, `soleak COMMAND: PATH: reason`, with exit status 1, and no partial or temporary file is left. `soleak --version` prints the version, and `soleak COMMAND --help` describes every argument.
+
 | command | result |
 |---|---|
 | `soleak subset INPUT -o OUTPUT --cells CELL...` | the named cells in the input's order, with the whole header |
 | `soleak merge -o OUTPUT INPUT...` | the cells of all inputs in the order given, under the first input's header; a cell in two inputs or headers that differ (table templates apart) refuse |
-| `soleak rename-corner INPUT -o OUTPUT --corner NAME [--library LIBRARY]` | the library at the name, supply and temperature of `corners/NAME.toml`, called LIBRARY, by default the input's name with the corner at its end (a kit corner or the default operating conditions) replaced by NAME, or NAME added |
+| `soleak rename-corner INPUT -o OUTPUT --corner NAME [--library LIBRARY]` | the library at the name, supply and temperature of the corner NAME, called LIBRARY, by default the input's name with the corner at its end (a kit corner or the default operating conditions) replaced by NAME, or NAME added |
 | `soleak scale INPUT -o OUTPUT [CHOICES] --factor X` | the values of the chosen tables times X |
 | `soleak scale INPUT -o OUTPUT [CHOICES] --factors FILE` | the values of the chosen tables times the factor table FILE, point by point |
 
-The choices of `soleak scale` are `--cell`, `--pin`, `--related-pin`, `--timing-type` and `--table` (cell_rise, rise_transition and the like), each taking one or more names. A table is chosen when it matches every choice given, and a timing group without timing_type is combinational. Every name given must choose a table, or the command refuses and names the selection. A factor must be finite and positive. A factor table is a TOML file with `index_1`, `index_2` and `values`, one row a slew as in Liberty, such as `tests/cases/liberty/factors_2x3.toml`. It applies only to tables whose index_1 and index_2 equal its own, and a chosen table of other indices refuses the command, since nothing is interpolated. Each product keeps the significant digits of the value it multiplies, and at least five, so a factor of 1 changes nothing. Only the values of each chosen table are declared, so an edit that moved an index would be refused.
+A corner NAME is `corners/NAME.toml` of the current folder where that file exists, else the corner of that name shipped with soleak, so that sensor_standby and typ_1p20V_25C work in any folder. A path to a corner file, one that ends in `.toml` or holds a `/`, is read as given. An unknown corner fails and names every folder searched. `merge --header` looks its corner up the same way.
+
+The choices of `soleak scale` are `--cell`, `--pin`, `--related-pin`, `--timing-type` and `--table` (cell_rise, rise_transition and the like), each taking one or more names. The names of these and of `--cells` stand apart or in comma lists, as in `--cells sg13g2_dfrbp_2,sg13g2_dlhq_1`. A list ends at the next option or at the name of an existing file, which is then the input, so `soleak subset --cells sg13g2_dlhq_1 typ.lib -o latch.lib` works. A name that is also a file of the current folder can be given as `--cells=NAME`. A table is chosen when it matches every choice given, and a timing group without timing_type is combinational. Every name given must choose a table, or the command refuses and names the selection. A factor must be finite and positive, and each product must be a number that OpenSTA reads as a single-precision float, from about 7.0e-46 to 3.4e38 in magnitude, or zero where the value is zero. Otherwise the command refuses and names the first table entry by its path, row and column. A factor table is a TOML file with `index_1`, `index_2` and `values`, one row a slew as in Liberty, such as `tests/cases/liberty/factors_2x3.toml`. It applies only to tables whose index_1 and index_2 equal its own, and a chosen table of other indices refuses the command, since nothing is interpolated. Each product keeps the significant digits of the value it multiplies, and at least five, so a factor of 1 changes nothing. Only the values of each chosen table are declared, so an edit that moved an index would be refused.
 
 For example, with `KIT=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib`:
 
