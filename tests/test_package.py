@@ -19,8 +19,9 @@ def wheel(tmp_path_factory):
     shutil.copy(REPO / "pyproject.toml", source)
     for name in ("soleak", "corners"):
         shutil.copytree(REPO / name, source / name, ignore=shutil.ignore_patterns("__pycache__"))
-    done = subprocess.run([sys.executable, "-m", "pip", "wheel", "--no-deps", "--no-build-isolation", "-w",
-                           folder / "dist", source], capture_output=True, text=True, timeout=300)
+    done = subprocess.run([sys.executable, "-m", "pip", "wheel", "--disable-pip-version-check", "--no-deps",
+                           "--no-build-isolation", "-w", folder / "dist", source],
+                          capture_output=True, text=True, timeout=300)
     assert done.returncode == 0, done.stdout + done.stderr
     found = list((folder / "dist").glob("soleak-*.whl"))
     assert len(found) == 1, found
