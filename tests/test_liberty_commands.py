@@ -1,3 +1,5 @@
+import errno
+import os
 import re
 import subprocess
 import sys
@@ -5,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from soleak import kit
+from soleak import corners, kit
 from soleak.cli import main
 from soleak.liberty import Group, Header, differences, operations, parse_file, read_table, round5
 
@@ -344,14 +346,202 @@ def test_a_missing_factor_table_fails_with_its_name(tmp_path, capsys):
     assert message == f"soleak scale: {tmp_path / 'nofactors.toml'}: no such factor table\n"
 
 
-def test_an_unknown_corner_fails(tmp_path, monkeypatch, capsys):
-    monkeypatch.chdir(REPO)
+def test_an_unknown_corner_fails_and_names_the_folders_searched(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
     message = _refused(capsys, tmp_path, "rename-corner", CASES / "small.lib", "-o", tmp_path / "out.lib",
                        "--corner", "nocorner")
-    assert message == "soleak rename-corner: no corner file corners/nocorner.toml\n"
+    assert message == (f"soleak rename-corner: no corner file nocorner.toml in {tmp_path / 'corners'} or in "
+                       f"{corners.shipped_folder()} (shipped with soleak)\n")
 
 
 def test_an_unknown_cell_fails(tmp_path, capsys):
     message = _refused(capsys, tmp_path, "subset", CASES / "small.lib", "-o", tmp_path / "out.lib",
                        "--cells", "dff_cell", "nocell")
     assert message.startswith("soleak subset: library small") and message.endswith("no cell nocell\n")
+
+
+# an output that is one of the inputs
+
+@pytest.fixture
+def halves(tmp_path):
+    """small.lib as a.lib, its two cells as dff.lib and gate.lib, and a copy of the corner sensor_standby and
+    of the factor table, each with its text."""
+    small = CASES / "small.lib"
+    files = {"a.lib": small.read_text()}
+    for name, cell in (("dff.lib", "dff_cell"), ("gate.lib", "gate_cell")):
+        assert soleak("subset", small, "-o", tmp_path / name, "--cells", cell) == 0
+        files[name] = (tmp_path / name).read_text()
+    for name, source in (("standby.toml", REPO / "corners" / "sensor_standby.toml"),
+                         ("factors.toml", CASES / "factors_2x3.toml")):
+        files[name] = source.read_text()
+    (tmp_path / "standby").mkdir()
+    (tmp_path / "standby" / "sensor_standby.toml").write_text(files.pop("standby.toml"))
+    (tmp_path / "factors.toml").write_text(files["factors.toml"])
+    (tmp_path / "a.lib").write_text(files["a.lib"])
+    return files
+
+
+def _listing(folder):
+    return sorted(str(path.relative_to(folder)) for path in folder.rglob("*"))
+
+
+@pytest.mark.parametrize("arguments, output, input", [
+    (("subset", "a.lib", "-o", "a.lib", "--cells", "dff_cell"), "a.lib", "a.lib"),
+    (("subset", "./a.lib", "-o", "a.lib", "--cells", "dff_cell"), "a.lib", "./a.lib"),
+    (("subset", "a.lib", "-o", "./a.lib", "--cells", "dff_cell"), "./a.lib", "a.lib"),
+    (("subset", "link.lib", "-o", "a.lib", "--cells", "dff_cell"), "a.lib", "link.lib"),
+    (("subset", "a.lib", "-o", "link.lib", "--cells", "dff_cell"), "link.lib", "a.lib"),
+    (("subset", "a.lib", "-o", "hard.lib", "--cells", "dff_cell"), "hard.lib", "a.lib"),
+    (("subset", "a.lib", "-o", "{folder}/a.lib", "--cells", "dff_cell"), "{folder}/a.lib", "a.lib"),
+    (("merge", "-o", "gate.lib", "dff.lib", "gate.lib"), "gate.lib", "gate.lib"),
+    (("merge", "-o", "dff.lib", "dff.lib", "gate.lib"), "dff.lib", "dff.lib"),
+    (("rename-corner", "a.lib", "-o", "a.lib", "--corner", "sensor_standby"), "a.lib", "a.lib"),
+    (("rename-corner", "a.lib", "-o", "standby/sensor_standby.toml", "--corner", "standby/sensor_standby.toml"),
+     "standby/sensor_standby.toml", "standby/sensor_standby.toml"),
+    (("scale", "a.lib", "-o", "a.lib", "--factor", "2"), "a.lib", "a.lib"),
+    (("scale", "a.lib", "-o", "factors.toml", "--factors", "factors.toml"), "factors.toml", "factors.toml"),
+])
+def test_an_output_that_is_an_input_is_refused(halves, tmp_path, monkeypatch, capsys, arguments, output, input):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "link.lib").symlink_to("a.lib")
+    (tmp_path / "hard.lib").hardlink_to("a.lib")
+    before = _listing(tmp_path)
+    arguments = [argument.format(folder=tmp_path) for argument in arguments]
+    assert soleak(*arguments) == 1
+    output, input = output.format(folder=tmp_path), input.format(folder=tmp_path)
+    assert capsys.readouterr().err == (f"soleak {arguments[0]}: {output}: not written, it is the same file as the "
+                                       f"input {input}\n")
+    assert _listing(tmp_path) == before
+    for name, text in halves.items():
+        assert (tmp_path / name).read_text() == text, name
+    assert (tmp_path / "link.lib").is_symlink()
+
+
+def test_a_header_onto_its_skeleton_is_refused(tmp_path, monkeypatch, capsys):
+    from soleak import steps
+
+    monkeypatch.chdir(tmp_path)
+    steps.make_skeleton("sg13g2_dfrbp_2")
+    skeleton = steps.skeleton_path("sg13g2_dfrbp_2")
+    text = skeleton.read_text()
+    before = _listing(tmp_path)
+    assert soleak("merge", "-o", skeleton, "--header", "sensor_standby") == 1
+    assert capsys.readouterr().err == (f"soleak merge: {skeleton}: not written, it is the same file as the input "
+                                       f"{skeleton}\n")
+    assert skeleton.read_text() == text and _listing(tmp_path) == before
+
+
+def test_an_output_beside_its_input_is_written(halves, tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "copy.lib").write_text(halves["a.lib"])
+    assert soleak("subset", "a.lib", "-o", "copy.lib", "--cells", "dff_cell") == 0
+    assert [cell.name for cell in parse_file(tmp_path / "copy.lib").cells()] == ["dff_cell"]
+    assert (tmp_path / "a.lib").read_text() == halves["a.lib"]
+
+
+# corners by name outside the checkout
+
+def test_rename_corner_finds_a_shipped_corner_outside_the_checkout(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    assert soleak("rename-corner", CASES / "small.lib", "-o", "renamed.lib", "--corner", "sensor_standby") == 0
+    header = Header.read(parse_file(tmp_path / "renamed.lib"))
+    assert (header.conditions.name, header.conditions.voltage) == ("sensor_standby", 0.9)
+
+
+def test_rename_corner_takes_a_corner_file_by_its_path(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "own").mkdir()
+    (tmp_path / "own" / "cold.toml").write_text('name = "cold"\nprocess = "ss"\nvdd = 1.1\ntemp = -20\n')
+    for corner in ("own/cold.toml", "./own/cold.toml", tmp_path / "own" / "cold.toml"):
+        assert soleak("rename-corner", CASES / "small.lib", "-o", "renamed.lib", "--corner", corner) == 0
+        header = Header.read(parse_file(tmp_path / "renamed.lib"))
+        assert (header.conditions.name, header.conditions.voltage, header.conditions.temperature) == (
+            "cold", 1.1, -20.0)
+    capsys.readouterr()
+    # a path is taken as given
+    message = _refused(capsys, tmp_path, "rename-corner", CASES / "small.lib", "-o", "out.lib", "--corner",
+                       "own/cold")
+    assert message == "soleak rename-corner: no corner file own/cold\n"
+
+
+def test_the_installed_command_renames_outside_the_checkout(tmp_path):
+    done = subprocess.run([Path(sys.executable).parent / "soleak", "rename-corner", CASES / "small.lib", "-o",
+                           "renamed.lib", "--corner", "sensor_standby"], capture_output=True, text=True, cwd=tmp_path)
+    assert (done.returncode, done.stderr) == (0, "")
+    assert parse_file(tmp_path / "renamed.lib").name == "small_sensor_standby"
+
+
+def test_the_header_alone_outside_the_checkout(tmp_path, monkeypatch):
+    from soleak import steps
+
+    monkeypatch.chdir(tmp_path)
+    steps.make_skeleton("sg13g2_dfrbp_2")
+    assert soleak("merge", "-o", "standby.lib", "--header", "sensor_standby") == 0
+    assert parse_file(tmp_path / "standby.lib").name == "soleak_sg13g2_stdcell_sensor_standby"
+
+
+# file-system errors end in one line, and leave no file behind
+
+@pytest.mark.parametrize("make, output, reason", [
+    (lambda folder: (folder / "out.lib").mkdir(), "out.lib", "it is a folder"),
+    (lambda folder: (folder / "afile").write_text("a file\n"), "afile/out.lib", "no folder afile"),
+    (lambda folder: os.mkfifo(folder / "out.lib"), "out.lib", "it is no regular file"),
+    (lambda folder: None, "x" * 300 + ".lib", "File name too long"),
+])
+def test_an_output_that_cannot_be_written_fails_in_one_line(tmp_path, monkeypatch, capsys, make, output, reason):
+    monkeypatch.chdir(tmp_path)
+    make(tmp_path)
+    before = _listing(tmp_path)
+    assert soleak("subset", CASES / "small.lib", "-o", output, "--cells", "dff_cell") == 1
+    assert capsys.readouterr().err == f"soleak subset: {output}: not written, {reason}\n"
+    assert _listing(tmp_path) == before
+
+
+def test_a_failed_replace_leaves_no_file(tmp_path, monkeypatch, capsys):
+    from soleak.liberty import write
+
+    def full(source, target):
+        raise OSError(errno.ENOSPC, os.strerror(errno.ENOSPC), source, None, target)
+
+    monkeypatch.setattr(write.os, "replace", full)
+    output = tmp_path / "out.lib"
+    assert soleak("subset", CASES / "small.lib", "-o", output, "--cells", "dff_cell") == 1
+    assert capsys.readouterr().err == f"soleak subset: {output}: not written, No space left on device\n"
+    assert _listing(tmp_path) == []
+
+
+@pytest.mark.parametrize("error, line", [
+    (OSError(errno.EIO, "Input/output error", "in.lib"), "in.lib: Input/output error"),
+    (OSError(errno.EXDEV, "Invalid cross-device link", "a.lib", None, "b.lib"),
+     "a.lib to b.lib: Invalid cross-device link"),
+    (OSError("no path"), "no path"),
+])
+def test_a_file_system_error_is_one_line(monkeypatch, capsys, error, line):
+    from soleak import edit
+
+    def failing(*arguments):
+        raise error
+
+    monkeypatch.setattr(edit, "parse_file", failing)
+    assert soleak("subset", "in.lib", "-o", "out.lib", "--cells", "dff_cell") == 1
+    assert capsys.readouterr().err == f"soleak subset: {line}\n"
+
+
+# products that OpenSTA would not read
+
+def test_scale_refuses_a_factor_whose_products_opensta_cannot_read(tmp_path, capsys):
+    message = _refused(capsys, tmp_path, "scale", CASES / "small.lib", "-o", tmp_path / "out.lib",
+                       "--factor", "1e308")
+    assert message == ("soleak scale: cell(dff_cell)/pin(Q)/timing(CK,rising_edge)/cell_rise/values row 1, "
+                       "column 1: 30.5 times 1e+308 is not finite\n")
+    message = _refused(capsys, tmp_path, "scale", CASES / "small.lib", "-o", tmp_path / "out.lib",
+                       "--factor", "1e37")
+    assert message == ("soleak scale: cell(dff_cell)/pin(Q)/timing(CK,rising_edge)/cell_rise/values row 1, "
+                       "column 2: 41.25 times 1e+37 is 4.125e+38, beyond the largest float that OpenSTA reads\n")
+
+
+def test_scale_of_a_kit_library_by_1e308_is_refused(two_corners, tmp_path, capsys):
+    typ, _ = two_corners
+    message = _refused(capsys, tmp_path, "scale", typ, "-o", tmp_path / "out.lib", "--factor", "1e308")
+    assert message.startswith("soleak scale: cell(sg13g2_dfrbp_2)/pin(Q)/timing(CLK,rising_edge)/cell_rise/values "
+                              "row 1, column 1: ")
