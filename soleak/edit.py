@@ -1,6 +1,8 @@
 """The Liberty edit commands: each reads Liberty files, edits a copy and writes it only when every
 difference from its source is declared."""
 
+import sys
+
 from soleak.corners import load_corner
 from soleak.kit import SHIPPED_CORNERS
 from soleak.liberty import operations as ops
@@ -39,8 +41,12 @@ def _count(number, noun):
     return f"{number} {noun}" if number == 1 else f"{number} {noun}s"
 
 
-def write(library, output, source, edits):
-    write_library(library, output, source=source, edits=edits)
+def write(library, output, source, edits, other_sources=()):
+    """Write LIBRARY to OUTPUT; each name kept as the sources hold it is a warning on standard error."""
+    warnings = []
+    write_library(library, output, source=source, edits=edits, other_sources=other_sources, warnings=warnings)
+    for warning in warnings:
+        print(f"warning: {warning}", file=sys.stderr)
     return summary(output, library, source)
 
 
@@ -54,7 +60,7 @@ def merge(inputs, output):
     """The cells of INPUTS, in the order given, in one library with the first input's header."""
     libraries = [parse_file(path) for path in inputs]
     library, edits = ops.merge(libraries)
-    return write(library, output, libraries[0], edits)
+    return write(library, output, libraries[0], edits, libraries[1:])
 
 
 def library_name(library, corner):

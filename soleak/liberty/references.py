@@ -1,7 +1,9 @@
-"""Names that a cell's attributes refer to: each must be a pin or a state variable of the cell.
+"""Names that a cell's attributes refer to: each must be a pin or a state variable of the cell,
+and a power pin a pg_pin of it.
 
 OpenSTA warns on a function that names no port of its cell and may then stop, so a library
 whose edit removed a pin that other statements still name is refused before it is written.
+A name that the source already holds is written as read, with a warning.
 """
 
 import re
@@ -52,11 +54,12 @@ def _plain(text):
     return unquote(text.strip()).strip()
 
 
-def unknown_references(library):
-    """(path, attribute, name) of every reference in LIBRARY to no pin or state of its cell."""
+def unknown_references(library, cells=None):
+    """(path, attribute, name) of every reference in LIBRARY to no pin or state of its cell, where
+    path is that of the group that holds the attribute; with CELLS, only in the cells of those paths."""
     found = []
     for segment, statement in zip(segments(library.statements), library.statements):
-        if isinstance(statement, Group) and statement.type == "cell":
+        if isinstance(statement, Group) and statement.type == "cell" and (cells is None or segment in cells):
             _scope(statement, segment, found)
     return found
 

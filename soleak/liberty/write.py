@@ -9,7 +9,7 @@ from soleak.liberty.model import (
     ROOT, Attribute, ComplexAttribute, Group, LibertyError, differences, join, segments,
 )
 from soleak.liberty.parse import parse_file
-from soleak.liberty.references import unknown_references
+from soleak.liberty.references import POWER_PINS, unknown_references
 
 INDENT = "  "
 PLACE = re.compile(r":(\d+):(\d+): ")
@@ -74,25 +74,29 @@ def undeclared(source, library, edits):
     return [d for d in differences(source, library) if not any(e.covers(d.path) for e in edits)]
 
 
-def write_library(group, path, source=None, edits=()):
+def write_library(group, path, source=None, edits=(), other_sources=(), warnings=None):
     """Write GROUP to PATH when its text reads back to the same tree.
 
     With SOURCE, the model GROUP was made from, every difference between the
-    two must lie under the path of one of EDITS. On any refusal nothing is
-    written and an existing file at PATH is left as it was.
+    two must lie under the path of one of EDITS. OTHER_SOURCES are the other
+    libraries that GROUP takes statements from, as the later inputs of a
+    merge. A name that is no pin or pg_pin of its cell is refused, unless one
+    of these sources holds it at the same place. Such a name is written as
+    read, and WARNINGS, a list, takes one line naming it; without WARNINGS it
+    refuses the write, so that no caller drops the warning. On any refusal
+    nothing is written and an existing file at PATH is left as it was.
     """
     path = Path(path)
     edits = list(edits)
+    sources = [] if source is None else [source, *other_sources]
     if source is not None:
         extra = undeclared(source, group, edits)
         if extra:
             raise WriteError(f"{path}: not written, {len(extra)} undeclared differences from the source, "
                              f"the first at {extra[0]}")
-    unknown = unknown_references(group)
-    if unknown:
-        where, attribute, name = unknown[0]
-        raise WriteError(f"{path}: not written, {where}: {attribute} names {name}, which is no pin, bus or "
-                         f"state variable of its cell")
+    held = _held_references(group, sources, path)
+    if held and warnings is None:
+        raise WriteError(f"{path}: not written, {held[0]}, and this write takes no warnings")
     text, lines = _format(group)
     folder = path.parent
     if not folder.is_dir():
@@ -113,11 +117,42 @@ def write_library(group, path, source=None, edits=()):
             raise WriteError(f"{path}: not written, printing changes {len(changed)} statements, "
                              f"the first at {changed[0]}")
         os.replace(temporary, path)
+        if warnings is not None:
+            warnings.extend(f"{message}, and {path} keeps it as read" for message in held)
     except BaseException:
         if os.path.exists(temporary):
             os.unlink(temporary)
         raise
     return path
+
+
+def _name(library):
+    return library.source or f"library {library.name}"
+
+
+def _held_references(group, sources, path):
+    """A message for each name in GROUP that is no pin or pg_pin of its cell and that one of SOURCES
+    holds at the same place; a name that no source holds refuses the write."""
+    unknown = unknown_references(group)
+    if not unknown:
+        return []
+    cells = {where.split("/")[0] for where, _, _ in unknown}
+    holders = {}
+    for library in sources:
+        for reference in unknown_references(library, cells):
+            holders.setdefault(reference, library)
+    found = []
+    for reference in unknown:
+        where, attribute, name = reference
+        kind = "pg_pin" if attribute in POWER_PINS else "pin, bus or state variable"
+        cell = group.find(where.split("/")[0]).name
+        library = holders.get(reference)
+        if library is None:
+            raise WriteError(f"{path}: not written, {where}: {attribute} names {name}, which is no {kind} of "
+                             f"its cell")
+        found.append(f"{_name(library)}: {where}: {attribute} names {name}, which is no {kind} of cell {cell}; "
+                     f"the source holds it")
+    return found
 
 
 def _statement(error, lines):
