@@ -20,6 +20,11 @@ def bare(text):
     return PIECES.sub(lambda match: match.group(1) or "", text)
 
 
+def notice(text):
+    """The comments before the library group, found without soleak's reader, joined as the writer prints them."""
+    return "\n".join(re.findall(r"/\*.*?\*/", text[:text.index("library")], re.S))
+
+
 def kit_files():
     files = [kit.stdcell_liberty(corner) for corner in CORNERS]
     for library in LIBRARIES:
@@ -46,6 +51,7 @@ def test_stdcell_corner_round_trip(corner):
     assert differences(library, again) == []
     assert bare(printed) == bare(text)
     assert len(library.cells()) == 84
+    assert "Apache License" in notice(text) and printed.startswith(notice(text) + "\n\nlibrary (")
 
 
 @pytest.mark.parametrize("path", [p for p in FILES if "sg13g2_stdcell" not in p.name], ids=lambda p: p.name)
@@ -57,6 +63,7 @@ def test_io_and_sram_round_trip(path):
     # these files leave out some semicolons, which the writer puts back
     assert bare(printed).replace(";", "") == bare(text).replace(";", "")
     assert library.cells()
+    assert "Apache License" in notice(text) and printed.startswith(notice(text) + "\n\nlibrary (")
 
 
 @pytest.mark.parametrize("path", FILES[:13] + [p for p in FILES if "typ_1p20V" in p.name and "RM_" in p.name][:3],

@@ -38,7 +38,8 @@ def test_layout_of_a_table(small):
 
 def test_layout_of_statements(small):
     text = format_library(small)
-    assert text.startswith("library (small) {\n  define (drive_class, cell, string);\n  delay_model : table_lookup;\n")
+    assert text.startswith("/* a small library with made-up numbers for the parser and writer tests */\n\n"
+                           "library (small) {\n  define (drive_class, cell, string);\n  delay_model : table_lookup;\n")
     assert "  capacitive_load_unit (1, ff);\n" in text
     assert "    ff (IQ, IQN) {\n" in text
     assert "      timing () {\n" in text

@@ -16,6 +16,8 @@ LABELS = ("related_pin", "timing_type", "when")
 # complex attributes that repeat in a group are told apart by their first value
 KEYED_COMPLEX = ("voltage_map", "fanout_length", "wire_load_from_area")
 ROOT = "library"
+# the path of the comments before the library group, which no Liberty name can spell
+NOTICE = "(notice)"
 ACTIONS = ("remove", "add", "set")
 
 
@@ -192,17 +194,22 @@ class Define(ComplexAttribute):
 
 
 class Group:
-    """A group `type (names) { statements }`; names keep their source text."""
+    """A group `type (names) { statements }`; names keep their source text.
 
-    __slots__ = ("type", "names", "statements", "line", "column", "source")
+    notice holds the comments that stand before a library group in its source,
+    each exactly as written, such as a licence notice.
+    """
 
-    def __init__(self, type, names=(), statements=(), line=None, column=None, source=None):
+    __slots__ = ("type", "names", "statements", "line", "column", "source", "notice")
+
+    def __init__(self, type, names=(), statements=(), line=None, column=None, source=None, notice=()):
         self.type = type
         self.names = list(names)
         self.statements = list(statements)
         self.line = line
         self.column = column
         self.source = source
+        self.notice = tuple(notice)
 
     @property
     def name(self):
@@ -211,7 +218,7 @@ class Group:
 
     def clone(self):
         return Group(self.type, self.names, [s.clone() for s in self.statements],
-                     self.line, self.column, self.source)
+                     self.line, self.column, self.source, self.notice)
 
     def __eq__(self, other):
         return isinstance(other, Group) and not differences(self, other)
@@ -463,10 +470,35 @@ def differences(old, new, prefix=ROOT):
     """
     found = []
     digest = _Digests()
+    if prefix == ROOT:
+        _notice(old.notice, new.notice, found)
     if old.type != new.type or old.names != new.names:
         found.append(Difference(prefix, "changed", f"{old.label()} became {new.label()}"))
     _children(old, new, "" if prefix == ROOT else prefix, found, digest)
     return found
+
+
+def excerpt(comment):
+    """The first words of COMMENT, to name it in a message."""
+    words = " ".join(comment.split()).strip("/* ")
+    return f"/* {words[:60]}{' ...' if len(words) > 60 else ''} */"
+
+
+def holds_notice(notice, block):
+    """Whether the comments of BLOCK, a source's notice, stand in NOTICE in a row and in their order."""
+    notice, block = tuple(notice), tuple(block)
+    size = len(block)
+    return any(notice[start:start + size] == block for start in range(len(notice) - size + 1))
+
+
+def _notice(old, new, found):
+    """Differences of the comments before the library group."""
+    removed = [Difference(NOTICE, "removed", f"comment {excerpt(c)} removed") for c in old if c not in new]
+    added = [Difference(NOTICE, "added", f"comment {excerpt(c)} added") for c in new if c not in old]
+    found += removed + added
+    if old != new and not (removed or added):
+        found.append(Difference(NOTICE, "changed", "the comments before the library group are repeated or "
+                                                   "in another order"))
 
 
 def _children(old, new, prefix, found, digest):

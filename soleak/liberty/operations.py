@@ -9,6 +9,7 @@ from soleak.liberty.model import (
     Attribute, ComplexAttribute, Edit, Group, LibertyError, ROOT, differences, digits_text, join, number_text,
     parse_number, round5, rounded, segments, unquote,
 )
+from soleak.liberty.model import NOTICE, holds_notice
 from soleak.liberty.tables import INDICES, Factors, read_table, table_templates
 
 TOKEN = re.compile(r"[A-Za-z0-9_.+\-]+")
@@ -85,7 +86,8 @@ def subset(library, cells):
             edits.append(Edit("remove", segment, "cell not in the subset"))
             continue
         statements.append(statement.clone())
-    result = Group(library.type, library.names, statements, library.line, library.column, library.source)
+    result = Group(library.type, library.names, statements, library.line, library.column, library.source,
+                   library.notice)
     return result, edits
 
 
@@ -158,6 +160,9 @@ def merge(libraries):
     same type and variables. Where their index values differ, the first
     input's are kept, and only when every table of the inputs that uses the
     template carries its own indices.
+
+    The notice of the first input comes first, and that of each later input
+    follows, unless the notices before it already hold it.
     """
     libraries = [_library(library) for library in libraries]
     if not libraries:
@@ -183,7 +188,17 @@ def merge(libraries):
             result.statements.insert(last, copy)
             added.append((copy, _input(libraries, position)))
     edits = [Edit("add", _child_path("", result, copy), f"cell merged from {name}") for copy, name in added]
-    return result, edits + _merge_templates(libraries, result)
+    return result, _merge_notices(libraries, result) + edits + _merge_templates(libraries, result)
+
+
+def _merge_notices(libraries, result):
+    """Add to RESULT the notice of each later input that it does not hold."""
+    edits = []
+    for position, library in enumerate(libraries[1:], start=1):
+        if not holds_notice(result.notice, library.notice):
+            result.notice += library.notice
+            edits.append(Edit("add", NOTICE, f"notice of {_input(libraries, position)}"))
+    return edits
 
 
 def _merge_templates(libraries, result):

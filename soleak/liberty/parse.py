@@ -193,7 +193,19 @@ def _library(statements, text, source):
         extra = statements[1]
         raise LibertyError(f"{source}:{extra.line}:{extra.column}: a statement follows the library group")
     first.source = source
+    first.notice = _notice(text)
     return first
+
+
+def _notice(text):
+    """The comments before the library group, each as written."""
+    _, _, gap, _ = _patterns()
+    return tuple(_comment().findall(text, 0, gap.match(text).end()))
+
+
+@functools.cache
+def _comment():
+    return re.compile(_parser().get_terminal("COMMENT").pattern.to_regexp())
 
 
 def _read(text, source):

@@ -8,6 +8,7 @@ from pathlib import Path
 from soleak.liberty.model import (
     ROOT, Attribute, ComplexAttribute, Group, LibertyError, differences, join, segments,
 )
+from soleak.liberty.model import NOTICE, excerpt, holds_notice
 from soleak.liberty.parse import parse_file
 from soleak.liberty.references import POWER_PINS, unknown_references
 
@@ -20,7 +21,8 @@ class WriteError(LibertyError):
 
 
 def format_library(group):
-    """Liberty text of GROUP in the kit's layout: two-space indent, one table row a line."""
+    """Liberty text of GROUP in the kit's layout: its notice, then the group with a two-space
+    indent and one table row a line."""
     return _format(group)[0]
 
 
@@ -29,7 +31,9 @@ def _format(group):
     if not isinstance(group, Group):
         raise WriteError(f"cannot format {group!r}: a library is a group")
     lines = []
-    paths = []
+    if group.notice:
+        lines = "\n".join(group.notice).split("\n") + [""]
+    paths = [NOTICE] * len(lines)
     _group(group, 0, lines, paths, ROOT)
     lines.append("")
     return "\n".join(lines), paths
@@ -78,17 +82,23 @@ def write_library(group, path, source=None, edits=(), other_sources=(), warnings
     """Write GROUP to PATH when its text reads back to the same tree.
 
     With SOURCE, the model GROUP was made from, every difference between the
-    two must lie under the path of one of EDITS. OTHER_SOURCES are the other
-    libraries that GROUP takes statements from, as the later inputs of a
-    merge. A name that is no pin or pg_pin of its cell is refused, unless one
-    of these sources holds it at the same place. Such a name is written as
-    read, and WARNINGS, a list, takes one line naming it; without WARNINGS it
-    refuses the write, so that no caller drops the warning. On any refusal
-    nothing is written and an existing file at PATH is left as it was.
+    two must lie under the path of one of EDITS, and GROUP must keep every
+    comment of the notice of SOURCE and of OTHER_SOURCES, the other libraries
+    that GROUP takes statements from, as the later inputs of a merge. A name
+    that is no pin or pg_pin of its cell is refused, unless one of these
+    sources holds it at the same place. Such a name is written as read, and
+    WARNINGS, a list, takes one line naming it; without WARNINGS it refuses
+    the write, so that no caller drops the warning. On any refusal nothing is
+    written and an existing file at PATH is left as it was.
     """
     path = Path(path)
     edits = list(edits)
     sources = [] if source is None else [source, *other_sources]
+    for library in sources:
+        if not holds_notice(group.notice, library.notice):
+            lost = [comment for comment in library.notice if comment not in group.notice]
+            where = f"its comment {excerpt(lost[0])} is missing" if lost else "its comments are not in a row"
+            raise WriteError(f"{path}: not written, the notice of {_name(library)} is not kept, {where}")
     if source is not None:
         extra = undeclared(source, group, edits)
         if extra:
