@@ -50,6 +50,10 @@ NUMERIC_PREFIX = re.compile(r"k_(?:process|temp|volt)_\w+")
 # complex attributes whose every item is a number
 # braces outside strings and comments; an unterminated string or comment runs to the end
 BRACES = re.compile(r'"(?:[^"\\]|\\.)*(?:"|\Z)|/\*(?s:.*?)(?:\*/|\Z)|[{}]', re.S)
+# a control character or a byte that is not UTF-8, which only comments and strings may hold
+NOT_TEXT = re.compile(r"[\x00-\x08\x0b\x0e-\x1f\x7f\udc80-\udcff]")
+# text up to the first such character outside comments and strings, or to an unterminated one
+TEXT = re.compile(r'(?:"(?:[^"\\]|\\.)*"|/\*.*?\*/|[^"/\x00-\x08\x0b\x0e-\x1f\x7f\udc80-\udcff]|/(?!\*))*+', re.S)
 NUMBER_LISTS = frozenset(("index_1", "index_2", "index_3", "values"))
 NUMBER_LIST = re.compile(rf"\s*{NUMBER.pattern}(?:\s*,\s*{NUMBER.pattern})*\s*")
 
@@ -153,24 +157,31 @@ def _patterns():
 
 
 def parse_file(path):
-    """The library group of the Liberty file at PATH."""
+    """The library group of the Liberty file at PATH.
+
+    Bytes that are not UTF-8 are kept as surrogates, as errors="surrogateescape"
+    reads them, and the writer prints them back as the same bytes. The reader
+    takes them in comments and quoted strings only.
+    """
     path = Path(path)
     if not path.is_file():
         raise LibertyError(f"{path}: no such Liberty file")
     try:
-        text = path.read_text(encoding="utf-8")
-    except (OSError, UnicodeDecodeError) as error:
+        data = path.read_bytes()
+    except OSError as error:
         raise LibertyError(f"{path}: cannot read: {error}") from error
-    return parse_text(text, str(path))
+    return parse_text(data.decode("utf-8", errors="surrogateescape"), str(path))
 
 
 def parse_text(text, source="<text>"):
     """The library group of Liberty TEXT; SOURCE names it in error messages."""
+    _refuse_binary(text, source)
     return _library(_read(text, source), text, source)
 
 
 def reference(text, source="<text>"):
     """The library group of TEXT read by the grammar's LALR parser alone; slow, for tests."""
+    _refuse_binary(text, source)
     try:
         statements = _parser().parse(text, start="start")
     except UnexpectedInput as error:
@@ -206,6 +217,24 @@ def _notice(text):
 @functools.cache
 def _comment():
     return re.compile(_parser().get_terminal("COMMENT").pattern.to_regexp())
+
+
+def _refuse_binary(text, source):
+    """Refuse TEXT at its first NUL, or at a byte before it that is not text outside comments and strings."""
+    nul = text.find("\0")
+    if nul < 0:
+        return
+    end = TEXT.match(text, 0, nul).end()
+    position = end if end < nul and NOT_TEXT.match(text, end) else nul
+    line = text.count("\n", 0, position) + 1
+    column = position - text.rfind("\n", 0, position)
+    raise LibertyError(f"{source}:{line}:{column}: {_not_text(text[position])}")
+
+
+def _not_text(char):
+    """The reason that refuses CHAR, a control character or a byte that is not UTF-8 kept as a surrogate."""
+    code = ord(char)
+    return f"not Liberty text: byte 0x{code - 0xDC00 if code >= 0xDC80 else code:02x}"
 
 
 def _read(text, source):
@@ -324,6 +353,8 @@ def _reason(error, text):
             return error.line, error.column, "unterminated string"
         if text.startswith("/*", error.pos_in_stream):
             return error.line, error.column, "unterminated comment"
+        if NOT_TEXT.match(char):
+            return error.line, error.column, _not_text(char)
         return error.line, error.column, f"unexpected character {char!r}"
     if isinstance(error, UnexpectedToken) and error.token.type != "$END":
         token = error.token

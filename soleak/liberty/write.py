@@ -113,7 +113,8 @@ def write_library(group, path, source=None, edits=(), other_sources=(), warnings
         raise WriteError(f"{path}: not written, no folder {folder}")
     handle, temporary = tempfile.mkstemp(prefix=f".{path.name}.", suffix=".tmp", dir=folder)
     try:
-        with os.fdopen(handle, "w", encoding="utf-8") as stream:
+        # bytes that are not UTF-8 were read as surrogates and go back as the same bytes
+        with os.fdopen(handle, "w", encoding="utf-8", errors="surrogateescape") as stream:
             stream.write(text)
         # mkstemp creates the file readable by its owner only
         os.chmod(temporary, 0o644)
