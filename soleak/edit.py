@@ -34,7 +34,13 @@ def summary(path, library, source):
         shown += f" and {len(cells) - SHOWN_CELLS} more"
     listed = f" ({shown})" if cells else ""
     changed = len(changed_tables(source, library))
-    return f"wrote {path}: {_count(len(cells), 'cell')}{listed}, {_count(changed, 'table')} changed"
+    return printable(f"wrote {path}: {_count(len(cells), 'cell')}{listed}, {_count(changed, 'table')} changed")
+
+
+def printable(text):
+    """TEXT with each byte that is not UTF-8, which the reader keeps as a surrogate, shown as \\xNN,
+    since standard output may refuse surrogates."""
+    return text.encode("utf-8", errors="surrogateescape").decode("utf-8", errors="backslashreplace")
 
 
 def _count(number, noun):

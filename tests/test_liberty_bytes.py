@@ -1,6 +1,8 @@
 import gzip
+import os
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -53,6 +55,18 @@ def test_a_latin1_byte_in_a_comment_inside_the_library_is_read(tmp_path):
 def test_both_readers_read_a_latin1_byte(name):
     text = _decoded((CASES / name).read_bytes())
     assert reference(text, name) == parse_text(text, name)
+
+
+def test_a_cell_name_of_a_latin1_byte_is_printed_on_a_strict_standard_output(tmp_path):
+    path = tmp_path / "name.lib"
+    path.write_bytes((CASES / "latin1_string.lib").read_bytes().replace(b"cell (inverter)", b'cell ("invert\xe9r")'))
+    output = tmp_path / "out.lib"
+    environment = os.environ | {"PYTHONIOENCODING": "utf-8:strict"}
+    done = subprocess.run([sys.executable, "-m", "soleak.cli", "subset", str(path), "-o", str(output), "--cells",
+                           b"invert\xe9r"], capture_output=True, env=environment, timeout=120)
+    assert done.returncode == 0, done.stderr
+    assert done.stdout == f"wrote {output}: 1 cell (invert\\xe9r), 0 tables changed\n".encode()
+    assert b'cell ("invert\xe9r")' in output.read_bytes()
 
 
 def test_valid_utf8_is_read_as_utf8(tmp_path):
@@ -158,6 +172,13 @@ def test_opensta_reads_latin1_and_nul_bytes_in_comments_and_strings(tmp_path, na
 
 
 @pytest.mark.sta
+def test_opensta_reads_a_nul_byte_in_a_string(tmp_path):
+    path = tmp_path / "nul.lib"
+    path.write_bytes((CASES / "latin1_string.lib").read_bytes().replace(b"r\xe9sum\xe9", b"r\x00sume", 1))
+    assert _sta(tmp_path, path).strip() == "read"
+
+
+@pytest.mark.sta
 def test_opensta_reads_a_gzip_compressed_library(tmp_path):
     path = tmp_path / "latin1.lib.gz"
     path.write_bytes(gzip.compress((CASES / "latin1_string.lib").read_bytes(), mtime=0))
@@ -165,7 +186,7 @@ def test_opensta_reads_a_gzip_compressed_library(tmp_path):
 
 
 @pytest.mark.sta
-@pytest.mark.parametrize("new", [b"  \xe9delay_model", b"  \x00delay_model"])
+@pytest.mark.parametrize("new", [b"  \xe9delay_model", b"  \x00delay_model", b"  \x1fdelay_model"])
 def test_opensta_refuses_a_byte_outside_comments_and_strings(tmp_path, new):
     path = tmp_path / "bad.lib"
     path.write_bytes((CASES / "latin1_string.lib").read_bytes().replace(b"  delay_model", new, 1))
