@@ -442,3 +442,18 @@ This is the project's table of failing cases found in the plan, with the fix eac
      - low
      - ``soleak check`` holds R_switch C ln 2 of every flavour at 100 fF, where the gate step's charge matters least, to 10% of the ngspice t50.
      - tests/test_gate_check.py, ``soleak check``.
+   * - U2
+     - Every output dropped every comment, the kit's Apache License 2.0 notice included, which the licence requires a derived work to keep. A subset of the kit's typical corner and the written cell libraries of ``lib/`` held no notice.
+     - high
+     - The library group keeps the comments before ``library (`` exactly as written as its notice, and the writer prints them at the head of the file and compares them on reading back. Every operation keeps the notice of its source, a merge keeps each distinct notice once in input order, and the writer refuses an output that lacks a source's notice. Comments inside the library are still not kept.
+     - tests/test_liberty_notice.py, among them test_a_subset_of_the_kit_holds_its_notice and test_the_written_cell_library_and_its_merge_hold_the_kit_notice on the write step from made-up tables. test_every_committed_sample_holds_the_kit_notice fails until ``lib/`` is rebuilt by a build of this change.
+   * - U4
+     - A Latin-1 byte in a comment refused the whole file with "'utf-8' codec can't decode byte ... in position N", while OpenSTA reads it, and a binary file got the same message with a byte position.
+     - medium
+     - The reader decodes the bytes with surrogateescape and takes a byte that is not UTF-8 in comments and strings, and the writer prints it back as the same byte. A NUL byte anywhere, or such a byte or a control character elsewhere, refuses the file with its line and column, ``not Liberty text: byte 0x1f`` for a gzip file. The manual gives what OpenSTA does with each.
+     - tests/test_liberty_bytes.py, the Latin-1 cases, the NUL cases and the gzip copy of small.lib, and its sta tests of OpenSTA.
+   * - U8
+     - Three sky130 io libraries on this machine read and OpenSTA reads them without a warning, but their write was refused. In sky130_ef_io__gpiov2_pad_tt_tt_025C_1v80_3v30.lib bus DM names vccd and vssd beside the pg_pins VCCD and VSSD, and the two sky130_dummy_io.lib files name a VDDC that no pg_pin has.
+     - low
+     - A wrong name that a source holds at the same group path and attribute is written as read, with a warning on standard error that names the file, the group path with its cell and the attribute and says that the source holds it. A wrong name that the edit leaves is still refused, and a write without a list of warnings refuses.
+     - tests/test_liberty_held_names.py on tests/cases/liberty/power_pins_held.lib and on the three files, and the probe ``tests/cases/probes/other_kits.py``.

@@ -97,6 +97,27 @@ The grammar, ``soleak/liberty/liberty.lark``, is lark's LALR form of Liberty: gr
 
 The reader does not run the LALR parser over a whole file. It takes one statement a regular-expression match, with patterns composed from the grammar's terminals, and keeps the open groups on a stack. Where no statement matches, the grammar's parser reads on from that statement to place the error, so a refusal carries the grammar's own message. ``soleak.liberty.parse.reference`` reads a text with the LALR parser alone, and the tests compare the two. Where Liberty wants a number, the reader requires one: in the simple attributes of Liberty's float type that the kit uses (``NUMERIC`` in ``parse.py``, among them area, capacitance, the thresholds and nom_voltage) and in every item of index_1, index_2, index_3 and values. The simple attributes are those named in ``NUMERIC`` of ``parse.py`` and the scaling factors ``k_process_*``, ``k_temp_*`` and ``k_volt_*``. Elsewhere a value such as ``revision : 1.0.0`` or the wire load name ``0_1k`` stays text.
 
+The reader takes a file as bytes and decodes it as UTF-8. A byte that is not UTF-8 is kept as Python's surrogateescape decoding keeps it, and the writer prints it back as the same byte, so a Latin-1 byte in a quoted string or in the notice survives a round trip. Such a byte, and a control character other than tab, line feed, carriage return and form feed, may stand only inside a comment or a quoted string. Elsewhere it refuses the file at its line and column with ``not Liberty text: byte 0xe9``. The summary line of an edit command shows such a byte as ``\xe9``, since a standard output may refuse it. A NUL byte refuses the file wherever it stands. The message names the first NUL or, where such a byte stands before it outside comments and strings, that byte. A gzip-compressed library is refused at line 1, column 1 with ``byte 0x1f``. OpenSTA 3.1.0 reads some of these files, as ``tests/test_liberty_bytes.py`` shows when it runs OpenSTA on each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - input
+     - OpenSTA 3.1.0
+     - soleak
+   * - a Latin-1 byte in the notice, in a comment inside the library or in a quoted string
+     - reads it without a warning
+     - reads it and writes it back as the same byte, but for a comment inside the library, which is not written
+   * - a NUL byte in a comment or a quoted string
+     - reads it without a warning
+     - refuses the file at the NUL
+   * - a Latin-1 byte, a NUL or another control character outside comments and strings
+     - a syntax error at its line
+     - refuses the file at its line and column
+   * - a gzip-compressed library
+     - reads it
+     - refuses it at line 1, column 1
+
 A refusal names the file, line and column.
 
 .. list-table::
@@ -120,6 +141,9 @@ A refusal names the file, line and column.
    * - an empty file, or comments only
      - the end of the input
      - ``empty input, no library group``
+   * - a NUL byte anywhere, or a control character or a byte that is not UTF-8 outside comments and strings
+     - the byte
+     - ``not Liberty text: byte 0x8b``
    * - any other statement the grammar refuses
      - the token
      - ``unexpected 'TOKEN', expected ...``
@@ -128,19 +152,37 @@ Boolean expressions of function, when, next_state, clear, preset, enable, data_i
 
 The writer prints two spaces an indent level and one table row a line. It writes to a temporary file, reads that file again and compares it with the model. Given the source the model was made from, it also requires every difference between the two to lie under the path of an edit that the operation declared. On any other difference nothing is written, an existing file is left as it was, and the message names the first difference by cell, group path and attribute. Where the printed text does not read back, the message names the line and the statement it was printed from. Before printing, the writer checks that every name in a cell's expressions and in related_pin and related_bus_pins is a pin, bus, bundle or state variable of the cell (ff, latch and statetable names, and a bit such as ``D[3]`` of a bus), and that related_power_pin and related_ground_pin name a pg_pin. A test_cell group names its own pins. An edit that removes a pin still named elsewhere is refused. On such a made-up library OpenSTA 3.1.0 warned and then stopped with a segmentation fault when it was run here, while liberty-parser read it. Every Liberty file of the kit passes the check.
 
+A name that the source already gets wrong is kept as read. Where a name that the check refuses stands in a source too, in the same attribute of the group at the same path, the writer writes it as read and gives a warning that names the source file, the group path with its cell, the attribute and the name, and says that the source holds it. The sources are the library that the edit started from and, for a merge, every input. A wrong name that no source holds, such as one that an edit leaves by removing a pin or pg_pin that is still named (design review L5), refuses the write. The edit commands print each warning to standard error after ``warning:``, and the write goes on.
+
+.. code-block:: text
+
+   warning: tests/cases/liberty/power_pins_held.lib: cell(pad_wrapped)/bus(DM): related_power_pin names vccd, which is no pg_pin of cell pad_wrapped; the source holds it, and out.lib keeps it as read
+
+``write_library`` appends the warnings to the list given as its ``warnings`` argument. A call without one refuses such a name, saying that the source holds it and that the call takes no warnings, so that no caller drops a warning. The build's steps pass no list, so that a wrong name in the kit would still stop them. Every Liberty file of the kit passes the check. Three files of the other kits on this machine hold such names, and OpenSTA 3.1.0 reads each without a warning. In sky130A's ``sky130_ef_io__gpiov2_pad_tt_tt_025C_1v80_3v30.lib`` bus DM names the power pins vccd and vssd, while the cell's pg_pins are VCCD and VSSD. In the two ``sky130_dummy_io.lib`` files of the OpenROAD flow's platforms sky130hd and sky130io, 27 related_power_pin attributes name VDDC, which no pg_pin has.
+
+On commit 470df2a, ``.venv/bin/python tests/cases/probes/other_kits.py`` read the 744 files named ``*.lib`` under 10 MB below ``$PDK_ROOT``, but for ihp-sg13g2, and below ``$FLOW_HOME/platforms``. 703 were written as a subset of all their cells and read back to the same tree, the three files above among them with 2, 27 and 27 warnings. The other 41 are refused on reading, and OpenSTA 3.1.0 stops on each of them too with a syntax error at the same line. 40 of them close the comment of their notice early, so that its remaining lines stand outside it, and asap7's ``cds.lib`` is no Liberty.
+
+The comments that stand before ``library (`` in a source, such as the kit's Apache License 2.0 notice, are the library's notice. The reader keeps each of them exactly as written, and the writer prints them at the head of the file, each after the one before on a new line, with a blank line before the library group. The read-back comparison includes them, so a notice that does not print back to the same comments refuses the write. A difference of the notice has the path ``(notice)``, which no Liberty name can spell. Every operation keeps the notice of its source, so that every library that soleak writes from the kit's structure holds the kit's notice, the skeleton, the cell libraries and their merge among them. A merge keeps the notice of its first input and adds that of each later input, in input order, unless the notices before it already hold it, and declares what it adds. Given a source, the writer refuses an output that does not hold the notice of each source as a row of its comments in their order, whatever the edits declare. Comments inside the library group are not kept.
+
 .. list-table::
    :header-rows: 1
 
    * - test
      - what it shows
    * - ``tests/test_liberty_kit.py``
-     - Every Liberty file of the kit (6 sg13g2_stdcell, 7 sg13g2_io and 84 sg13g2_sram) reads, and written and read again gives the same tree. The written text equals the input apart from whitespace and comments, and for sg13g2_io and sg13g2_sram apart from the semicolons put back. The reader and the LALR parser give the same tree for the six corners, the seven sg13g2_io files and three sg13g2_sram files. Every distinct expression of those attributes in the sg13g2_stdcell, sg13g2_io and typical sg13g2_sram files prints and reads back to the same tree and evaluates the same on every assignment.
+     - Every Liberty file of the kit (6 sg13g2_stdcell, 7 sg13g2_io and 84 sg13g2_sram) reads, and written and read again gives the same tree. The written text equals the input apart from whitespace and comments, and for sg13g2_io and sg13g2_sram apart from the semicolons put back, and it begins with the input's notice, which holds the Apache License. The reader and the LALR parser give the same tree for the six corners, the seven sg13g2_io files and three sg13g2_sram files. Every distinct expression of those attributes in the sg13g2_stdcell, sg13g2_io and typical sg13g2_sram files prints and reads back to the same tree and evaluates the same on every assignment.
    * - ``tests/test_liberty_mutants.py``
      - 240 mutants of the shipped corners, 40 a corner from a fixed seed, each with one change (a character deleted, inserted, replaced or swapped, a line deleted or repeated, or the text cut), half of them on a syntax character. Each is read whole or refused with a place inside the text; one that reads prints back to the mutant apart from layout and semicolons. 150 mutants each of ``tests/cases/liberty/small.lib`` and the kit's sg13g2_io_dummy are read to the same tree by both readers, or refused by both at the same place with the same reason. The lists of expected tokens may differ, since the grammar's parser starts where the reader stopped.
    * - ``tests/test_liberty_parse.py``
      - The refusals of the table above, on files in ``tests/cases/liberty/`` and on short texts. In 20 braces deleted at random from each of the typical corner, sg13g2_io_dummy and the first sg13g2_sram file, the brace lies between the two lines that the message names, or inside the group that it names (``tests/test_liberty_mutants.py``).
    * - ``tests/test_liberty_references.py``
      - Each kind of reference to a name the cell lacks is found, state variables, bus bits, power pins and test_cell pins are known, a write that removed a named pin is refused, and all six corners, one sg13g2_io and one sg13g2_sram file pass.
+   * - ``tests/test_liberty_bytes.py``
+     - A Latin-1 byte in the notice and in a quoted string is written back as the same byte, one in a comment inside the library is read, and both readers read the three. A byte that is not text outside comments and strings, a NUL in a comment, in a string or outside both, and a gzip-compressed copy of ``tests/cases/liberty/small.lib`` are refused at their line and column. An edit command prints a cell name of a Latin-1 byte on a standard output that refuses surrogates. The tests marked sta hold what OpenSTA does with each (the table above).
+   * - ``tests/test_liberty_held_names.py``
+     - On ``tests/cases/liberty/power_pins_held.lib``, whose cell names vccd beside its pg_pin VCCD and a related_ground_pin VSSC of no pg_pin, the subset is written with one warning each on standard error and read back, a merge names the input that holds the name, and a write without a list of warnings refuses. A pg_pin removed while still named, and a wrong name at another place, refuse. Each of the three files of the other kits is read, written as a subset of all its cells with its warnings and read back.
+   * - ``tests/test_liberty_notice.py``
+     - The kit's notice is read as written, printed at the head and read back. Every operation keeps it, a merge keeps each distinct notice once in input order, and a subset of the typical corner, a rename, a scale, the written header, the skeleton, a cell library of the write step and its merge hold it. The writer refuses an output that lacks a source's notice or splits it, an undeclared added comment, and a notice that does not print back. One test greps the committed samples ``lib/*.lib`` for it, and fails until the samples are rebuilt from a build that keeps the notice.
    * - ``tests/test_peer.py``
      - liberty-parser reads every file soleak writes and agrees on the counts, described below.
 
@@ -402,7 +444,7 @@ The build counts its transients and instance-microseconds, reused folders includ
 Editing Liberty
 ---------------
 
-The edit commands work on any Liberty file that soleak parses, the kit's included, and the build's merge is one of them. Each reads its inputs, makes its edit on a copy with the operation of the same name in ``soleak/liberty/operations.py``, and writes the copy through the writer. The writer compares the copy with the first input and refuses any difference that the edit does not declare, then prints the copy, parses the text and refuses any difference from the copy. On a refusal nothing is written, an existing output is left as it was, and the message names the first difference by its cell, group path and attribute, as in ``cell(sg13g2_dfrbp_2)/pin(Q)/timing(CLK,rising_edge)/cell_rise/index_1``. A missing or garbled input fails with the file's name and line. Each command prints the file it wrote, its cells and the number of tables whose values or indices differ from the first input.
+The edit commands work on any Liberty file that soleak parses, the kit's included, and the build's merge is one of them. Each reads its inputs, makes its edit on a copy with the operation of the same name in ``soleak/liberty/operations.py``, and writes the copy through the writer. The writer compares the copy with the first input and refuses any difference that the edit does not declare, then prints the copy, parses the text and refuses any difference from the copy. On a refusal nothing is written, an existing output is left as it was, and the message names the first difference by its cell, group path and attribute, as in ``cell(sg13g2_dfrbp_2)/pin(Q)/timing(CLK,rising_edge)/cell_rise/index_1``. A missing or garbled input fails with the file's name and line. The output keeps the comments before the input's library group, such as the kit's licence notice. A pin or power pin name that the input already gets wrong is written as read, with a warning on standard error that says so. Each command prints the file it wrote, its cells and the number of tables whose values or indices differ from the first input.
 
 .. list-table::
    :header-rows: 1

@@ -72,7 +72,7 @@ The rescale step, for instance, rescales the anchor tables of sg13g2_dfrbp_2 to 
 
 ## Editing Liberty
 
-The edit commands work on any Liberty file that soleak parses, the kit's included. Each reads its inputs, edits a copy and writes it only when every difference from the first input is one that the edit declares and the printed text reads back to the same library. On a refusal nothing is written, an existing output is left as it was, and the message names the first difference by its cell, group path and attribute. A missing or garbled input fails with the file's name and line. Each command prints the file it wrote, its cells and the number of tables whose values or indices changed.
+The edit commands work on any Liberty file that soleak parses, the kit's included. Each reads its inputs, edits a copy and writes it only when every difference from the first input is one that the edit declares and the printed text reads back to the same library. On a refusal nothing is written, an existing output is left as it was, and the message names the first difference by its cell, group path and attribute. A missing or garbled input fails with the file's name and line. The output keeps the comments before the input's library group, such as the kit's licence notice. A pin or power pin name that the input already gets wrong is written as read, with a warning on standard error that says so. Each command prints the file it wrote, its cells and the number of tables whose values or indices changed.
 
 | command | result |
 |---|---|
