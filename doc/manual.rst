@@ -182,7 +182,7 @@ The comments that stand before ``library (`` in a source, such as the kit's Apac
    * - ``tests/test_liberty_held_names.py``
      - On ``tests/cases/liberty/power_pins_held.lib``, whose cell names vccd beside its pg_pin VCCD and a related_ground_pin VSSC of no pg_pin, the subset is written with one warning each on standard error and read back, a merge names the input that holds the name, and a write without a list of warnings refuses. A pg_pin removed while still named, and a wrong name at another place, refuse. Each of the three files of the other kits is read, written as a subset of all its cells with its warnings and read back.
    * - ``tests/test_liberty_notice.py``
-     - The kit's notice is read as written, printed at the head and read back. Every operation keeps it, a merge keeps each distinct notice once in input order, and a subset of the typical corner, a rename, a scale, the written header, the skeleton, a cell library of the write step and its merge hold it. The writer refuses an output that lacks a source's notice or splits it, an undeclared added comment, and a notice that does not print back. One test greps the committed samples ``lib/*.lib`` for it, and fails until the samples are rebuilt from a build that keeps the notice.
+     - The kit's notice is read as written, printed at the head and read back. Every operation keeps it, a merge keeps each distinct notice once in input order, and a subset of the typical corner, a rename, a scale, the written header, the skeleton, a cell library of the write step and its merge, and the header alone that ``soleak merge --header`` writes hold it. The writer refuses an output that lacks a source's notice or splits it, an undeclared added comment, and a notice that does not print back. One test greps the committed samples ``lib/*.lib`` for it, and fails until the samples are rebuilt from a build that keeps the notice.
    * - ``tests/test_peer.py``
      - liberty-parser reads every file soleak writes and agrees on the counts, described below.
 

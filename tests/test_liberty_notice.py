@@ -260,6 +260,16 @@ def test_the_skeleton_holds_the_kit_notice(written, typical):  # noqa: F811
     assert parse_file(skeleton).notice == typical.notice
 
 
+def test_the_header_of_a_corner_without_cells_holds_the_kit_notice(written, typical, tmp_path,  # noqa: F811
+                                                                    monkeypatch):
+    monkeypatch.chdir(REPO)
+    monkeypatch.setattr(steps, "BUILD", written[0].parents[2])
+    output = tmp_path / "header.lib"
+    assert main(["merge", "-o", str(output), "--header", "sensor_standby"]) == 0
+    library = parse_file(output)
+    assert library.cells() == [] and library.notice == typical.notice
+
+
 def test_every_committed_sample_holds_the_kit_notice():
     samples = sorted((REPO / "lib").glob("*.lib"))
     assert samples, "no committed sample in lib/"

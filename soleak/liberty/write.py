@@ -82,9 +82,10 @@ def write_library(group, path, source=None, edits=(), other_sources=(), warnings
     """Write GROUP to PATH when its text reads back to the same tree.
 
     With SOURCE, the model GROUP was made from, every difference between the
-    two must lie under the path of one of EDITS, and GROUP must keep every
-    comment of the notice of SOURCE and of OTHER_SOURCES, the other libraries
-    that GROUP takes statements from, as the later inputs of a merge. A name
+    two must lie under the path of one of EDITS, and GROUP must hold the
+    notice of SOURCE and of each of OTHER_SOURCES, the other libraries that
+    GROUP takes statements from, as the later inputs of a merge, each notice
+    as a row of its comments in their order. A name
     that is no pin or pg_pin of its cell is refused, unless one of these
     sources holds it at the same place. Such a name is written as read, and
     WARNINGS, a list, takes one line naming it; without WARNINGS it refuses
