@@ -2,6 +2,7 @@
 difference from its source is declared."""
 
 import os
+import sys
 
 from soleak.corners import corner_file, load_corner
 from soleak.kit import SHIPPED_CORNERS
@@ -34,7 +35,13 @@ def summary(path, library, source):
         shown += f" and {len(cells) - SHOWN_CELLS} more"
     listed = f" ({shown})" if cells else ""
     changed = len(changed_tables(source, library))
-    return f"wrote {path}: {_count(len(cells), 'cell')}{listed}, {_count(changed, 'table')} changed"
+    return printable(f"wrote {path}: {_count(len(cells), 'cell')}{listed}, {_count(changed, 'table')} changed")
+
+
+def printable(text):
+    """TEXT with each byte that is not UTF-8, which the reader keeps as a surrogate, shown as \\xNN,
+    since standard output may refuse surrogates."""
+    return text.encode("utf-8", errors="surrogateescape").decode("utf-8", errors="backslashreplace")
 
 
 def _count(number, noun):
@@ -59,10 +66,14 @@ def separate(output, inputs):
             raise LibertyError(f"{output}: not written, it is the same file as the input {path}")
 
 
-def write(library, output, source, edits, inputs):
-    """Write LIBRARY, made from the files INPUTS, to OUTPUT, and the line that says so."""
+def write(library, output, source, edits, inputs, other_sources=()):
+    """Write LIBRARY, made from the files INPUTS, to OUTPUT, and the line that says so; each name kept
+    as the sources hold it is a warning on standard error."""
     separate(output, inputs)
-    write_library(library, output, source=source, edits=edits)
+    warnings = []
+    write_library(library, output, source=source, edits=edits, other_sources=other_sources, warnings=warnings)
+    for warning in warnings:
+        print(f"warning: {warning}", file=sys.stderr)
     return summary(output, library, source)
 
 
@@ -76,7 +87,7 @@ def merge(inputs, output):
     """The cells of INPUTS, in the order given, in one library with the first input's header."""
     libraries = [parse_file(path) for path in inputs]
     library, edits = ops.merge(libraries)
-    return write(library, output, libraries[0], edits, inputs)
+    return write(library, output, libraries[0], edits, inputs, libraries[1:])
 
 
 def library_name(library, corner):
