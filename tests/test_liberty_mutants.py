@@ -5,7 +5,7 @@ import pytest
 
 from soleak import kit
 from soleak.liberty import LibertyError, differences, format_library, parse_text
-from soleak.liberty.parse import reference
+from soleak.liberty.parse import NUMBER_LIST, reference
 from test_liberty_kit import CASES, bare
 
 CORNERS = sorted(kit.SHIPPED_CORNERS)
@@ -15,6 +15,9 @@ SEED = 20261220
 SYNTAX = '{}();:,"\\/*'
 ALPHABET = SYNTAX + "\n x1.-"
 PLACE = re.compile(r"^mutant:(\d+):(\d+): \S")
+# strings and comments; the reader keeps a quoted list of numbers with its items joined by commas
+STRINGS = re.compile(r'("[^"\\\n]*(?:\\(?:\r?\n|.)[^"\\\n]*)*")|/\*.*?\*/', re.S)
+NUMBERS = re.compile(r'"[-+0-9.eE ,]*"')
 
 
 def mutate(text, draw):
@@ -55,8 +58,15 @@ def outcome(mutant):
         assert 1 <= line <= mutant.count("\n") + 1 and column >= 1, str(error)
         return "refused"
     # nothing dropped: the printed library holds every statement of the mutant
-    assert bare(format_library(library)).replace(";", "") == bare(mutant).replace(";", "")
+    assert bare(format_library(library)).replace(";", "") == bare(STRINGS.sub(_joined, mutant)).replace(";", "")
     return "read"
+
+
+def _joined(match):
+    text = match.group()
+    if not NUMBERS.fullmatch(text) or NUMBER_LIST.fullmatch(text[1:-1]):
+        return text
+    return '"' + ", ".join(item for item in re.split("[ ,]+", text[1:-1]) if item) + '"'
 
 
 @pytest.mark.parametrize("corner", CORNERS)

@@ -51,7 +51,11 @@ NUMERIC_PREFIX = re.compile(r"k_(?:process|temp|volt)_\w+")
 # braces outside strings and comments; an unterminated string or comment runs to the end
 BRACES = re.compile(r'"(?:[^"\\]|\\.)*(?:"|\Z)|/\*(?s:.*?)(?:\*/|\Z)|[{}]', re.S)
 NUMBER_LISTS = frozenset(("index_1", "index_2", "index_3", "values"))
-NUMBER_LIST = re.compile(rf"\s*{NUMBER.pattern}(?:\s*,\s*{NUMBER.pattern})*\s*")
+# OpenSTA splits a quoted list at commas and blanks, skips empty items and reads each
+# item as a float without a plus sign; a tab is no separator
+LIST_NUMBER = re.compile(r"-?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+NUMBER_LIST = re.compile(rf" *{LIST_NUMBER.pattern}(?: *, *{LIST_NUMBER.pattern})* *")
+LIST_SEPARATORS = re.compile("[ ,]+")
 
 
 class _Builder(Transformer):
@@ -88,15 +92,27 @@ def _complex(name, texts, line, column):
     if name == "define":
         return Define(texts, line, column)
     if name in NUMBER_LISTS:
-        for text in texts:
-            items = unquote(text)
-            if NUMBER_LIST.fullmatch(items):
-                continue
-            for item in items.split(","):
-                if not NUMBER.fullmatch(item.strip()):
-                    shown = item.strip() or "an empty item"
-                    raise _Misread(line, column, f"{name}: {shown!r} is not a number", item.strip())
+        texts = [_number_list(name, text, line, column) for text in texts]
     return ComplexAttribute(name, texts, None, line, column)
+
+
+def _number_list(name, text, line, column):
+    """TEXT, one value of a number list; a quoted list that OpenSTA reads with blanks or empty
+    items apart becomes its items joined by commas, so that every reader takes the same numbers."""
+    if not text.startswith('"'):
+        if not NUMBER.fullmatch(text):
+            raise _Misread(line, column, f"{name}: {text!r} is not a number", text)
+        return text
+    items = unquote(text)
+    if NUMBER_LIST.fullmatch(items):
+        return text
+    found = [item for item in LIST_SEPARATORS.split(items) if item]
+    if not found:
+        raise _Misread(line, column, f"{name}: {text} holds no number")
+    for item in found:
+        if not LIST_NUMBER.fullmatch(item):
+            raise _Misread(line, column, f"{name}: {item!r} is not a number", item)
+    return '"' + ", ".join(found) + '"'
 
 
 class _Misread(Exception):
