@@ -12,6 +12,7 @@ from pathlib import Path
 from lark import Lark, Transformer
 from lark.exceptions import UnexpectedCharacters, UnexpectedEOF, UnexpectedInput, UnexpectedToken
 
+from soleak.liberty import conformance
 from soleak.liberty.model import (
     NUMBER, Attribute, ComplexAttribute, Define, Group, LibertyError, ROOT, unquote,
 )
@@ -209,6 +210,7 @@ def _library(statements, text, source):
         extra = statements[1]
         raise LibertyError(f"{source}:{extra.line}:{extra.column}: a statement follows the library group")
     first.source = source
+    conformance.require(first)
     return first
 
 
