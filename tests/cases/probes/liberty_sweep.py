@@ -1,8 +1,8 @@
 """Reads each Liberty file named on standard input with soleak, writes it to a temporary folder,
 where the writer reads it again, and prints one line a file: written, refused on read or refused
 on write, with the reason, then the counts. With --opensta each line also gives the first
-warning or error of OpenSTA's read_liberty on the file, or how OpenSTA ended when it did not
-finish, or clean.
+warning or error of OpenSTA's read_liberty on the file, else how OpenSTA ended when it did not
+finish, else clean.
 
     find "$PDK_ROOT" "$FLOW_HOME" -name '*.lib' -size -10M -type f -not -path "$PDK_ROOT/ihp-sg13g2/*" \\
         | sort | .venv/bin/python tests/cases/probes/liberty_sweep.py --opensta
@@ -23,9 +23,11 @@ def opensta(path, folder):
     done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
                           capture_output=True, text=True, timeout=600)
     complaints = [line for line in (done.stdout + done.stderr).splitlines() if line.startswith(("Warning", "Error"))]
+    if complaints:
+        return complaints[0]
     if done.returncode != 0 or "sweep_read_done" not in done.stdout:
         return f"ended with status {done.returncode}"
-    return complaints[0] if complaints else "clean"
+    return "clean"
 
 
 def main():
