@@ -442,3 +442,8 @@ This is the project's table of failing cases found in the plan, with the fix eac
      - low
      - ``soleak check`` holds R_switch C ln 2 of every flavour at 100 fF, where the gate step's charge matters least, to 10% of the ngspice t50.
      - tests/test_gate_check.py, ``soleak check``.
+   * - U9
+     - OpenSTA 3.1.0 warned on or stopped at 202 of the 300 one-character or one-line mutants of a two-cell subset of the typical corner (sg13g2_dfrbp_2 and sg13g2_dlhq_1, the draw of tests/test_liberty_conformance.py, seed 20261221), and soleak of commit 9f53291 read and wrote 56 of them. 41 held a table whose rows or values in a row did not fit its axes (``cell_fall has 8 rows but axis has 7``), 4 a ``values ()`` left by a deleted last row, on which OpenSTA stopped with a segmentation fault, 3 an index that did not rise, 3 a template that was not defined, and one each an unsupported axis variable, a table without values, a leakage_power group without value, an unknown timing_type and a delay table without its transition table. On ``tests/cases/liberty/conforming.lib`` with one change each, soleak also wrote a timing group without related_pin, a wire load named but not defined, a unit OpenSTA does not read and statement names such as ``fanout._length`` and ``default_wire_load_m.de``, since the grammar's NAME allowed ``.``, ``[`` and ``]``. In the other direction soleak refused values apart by blanks, ``"0.685115 1.01808"``, which OpenSTA reads as two numbers, and a trailing comma (L13).
+     - medium
+     - ``soleak/liberty/conformance.py`` checks the library as OpenSTA reads it, called by the reader, and refuses the first finding in the text with its line, column and group path: tables against their own or their template's indices, indices rising strictly in single precision, templates of the table's kind defined before its cell, related_pin except for the four timing types that OpenSTA reads without one, template variables, timing types and senses, units, and the wire loads, selection and operating conditions named in the header. NAME is a letter and then letters, digits and ``_`` up to a blank or a punctuation character, as OpenSTA's lexer reads it. A quoted number list is split at commas and blanks with empty items skipped, as OpenSTA splits it, and kept as its items joined by commas, so a scale splits it the same way. This reads L13's trailing comma, and ``weakness:trailing_comma`` goes from ``signoff/pending``. A tab or a plus sign in a list, on which OpenSTA warns, is refused. The mutant draw now leaves one of its 202 mutants written, the delay table without its transition table. That kind, and a form feed, a lone carriage return and a backslash that blanks part from its newline, on which OpenSTA stops and which the grammar's SPACE and CONTINUATION terminals read, stand as listed misses. The 744 Liberty files of the other kits read as before.
+     - tests/test_liberty_conformance.py, the cases past and inside each limit, test_every_mutant_that_opensta_warns_on_is_refused and the listed misses in test_what_opensta_refuses_is_refused; tests/test_liberty_parse.py; the sweep of ``tests/cases/probes/liberty_sweep.py`` in the manual's section Liberty.

@@ -91,11 +91,13 @@ A corner is a TOML file in ``corners/`` with ``name``, ``role`` (anchor, validat
 Liberty
 -------
 
-The Liberty package, ``soleak/liberty/``, reads, edits and writes any sg13g2 Liberty file of the kit: the six sg13g2_stdcell corners, sg13g2_io and sg13g2_sram. A library is a tree of groups (type, names and ordered statements), simple attributes, complex attributes and define statements. Each value keeps its source text, and a number is read from the text where it is used. A number that soleak measures is rounded to five significant digits as it enters the model, and a scaled value keeps the significant digits of the value it multiplies, at least five. Either way the model holds exactly what is printed.
+The Liberty package, ``soleak/liberty/``, reads, edits and writes any sg13g2 Liberty file of the kit: the six sg13g2_stdcell corners, sg13g2_io and sg13g2_sram. A library is a tree of groups (type, names and ordered statements), simple attributes, complex attributes and define statements. Each value keeps its source text, but for a number list that OpenSTA splits at blanks or empty items (below), and a number is read from the text where it is used. A number that soleak measures is rounded to five significant digits as it enters the model, and a scaled value keeps the significant digits of the value it multiplies, at least five. Either way the model holds exactly what is printed.
 
-The grammar, ``soleak/liberty/liberty.lark``, is lark's LALR form of Liberty: groups, simple and complex attributes, define statements, comments, quoted strings with line continuations, and bus ranges such as ``A_ADDR[7:0]`` as group names. statetable tables and test_cell groups need no rule of their own. The semicolon that ends a simple or complex attribute may be left out, and one may follow the closing brace of a group, as OpenSTA 3.1.0 reads them. The kit's sg13g2_io_dummy and every sg13g2_sram file leave some semicolons out, and the writer puts them back. A bare value holds letters, digits and ``_ . + - [ ]``, the characters that the kit uses and that OpenSTA reads. Another character, as in ``cell (inv#1)``, must stand in quotes, and OpenSTA stops with a syntax error on it.
+The grammar, ``soleak/liberty/liberty.lark``, is lark's LALR form of Liberty: groups, simple and complex attributes, define statements, comments, quoted strings with line continuations, and bus ranges such as ``A_ADDR[7:0]`` as group names. statetable tables and test_cell groups need no rule of their own. The semicolon that ends a simple or complex attribute may be left out, and one may follow the closing brace of a group, as OpenSTA 3.1.0 reads them. The kit's sg13g2_io_dummy and every sg13g2_sram file leave some semicolons out, and the writer puts them back. A bare value holds letters, digits and ``_ . + - [ ]``, the characters that the kit uses and that OpenSTA reads. Another character, as in ``cell (inv#1)``, must stand in quotes, and OpenSTA stops with a syntax error on it. A statement name is a letter and then letters, digits and ``_``, up to a blank or a punctuation character, as OpenSTA's lexer reads a name. OpenSTA stops with a syntax error on ``fanout._length``, ``area[0]``, ``_area`` and ``area/* a */ :``, and the reader refuses them. The grammar's first version let a name hold ``.``, ``[`` and ``]`` and gave no reason. These characters belong to pin and bus names, which stand as values, and no Liberty file of the kit or of the other kits on this machine has them in a statement name (the sweep below).
 
 The reader does not run the LALR parser over a whole file. It takes one statement a regular-expression match, with patterns composed from the grammar's terminals, and keeps the open groups on a stack. Where no statement matches, the grammar's parser reads on from that statement to place the error, so a refusal carries the grammar's own message. ``soleak.liberty.parse.reference`` reads a text with the LALR parser alone, and the tests compare the two. Where Liberty wants a number, the reader requires one: in the simple attributes of Liberty's float type that the kit uses (``NUMERIC`` in ``parse.py``, among them area, capacitance, the thresholds and nom_voltage) and in every item of index_1, index_2, index_3 and values. The simple attributes are those named in ``NUMERIC`` of ``parse.py`` and the scaling factors ``k_process_*``, ``k_temp_*`` and ``k_volt_*``. Elsewhere a value such as ``revision : 1.0.0`` or the wire load name ``0_1k`` stays text.
+
+A quoted number list of index_1, index_2, index_3 or values holds its numbers apart by commas or blanks, as OpenSTA splits it, and OpenSTA skips an empty item. So ``"0.685115 1.01808"`` holds two numbers, and ``"1, 2, 3,"`` and ``"1,, 2, 3"`` hold three. The reader keeps such a list as its items joined by commas, so that the printed text gives OpenSTA the numbers it read from the input and every operation of soleak, a scale among them, splits the list as OpenSTA does. A list whose items stand apart by commas alone keeps its text. An item is a number without a plus sign, and OpenSTA reads ``+0.5`` and an item with a tab in it as a number that is not one, so the reader refuses both. A bare number in a list, outside quotes, may carry its sign. OpenSTA also splits a list at braces, which the reader refuses, and it reads a quoted list without a number, which the reader refuses as well.
 
 A refusal names the file, line and column.
 
@@ -123,6 +125,55 @@ A refusal names the file, line and column.
    * - any other statement the grammar refuses
      - the token
      - ``unexpected 'TOKEN', expected ...``
+   * - a statement name that OpenSTA's lexer does not read
+     - the name
+     - ``unexpected 'fanout._length', expected '}' or a name``
+   * - a tab or a plus sign in a quoted number list
+     - the item
+     - ``values: '+0.04125' is not a number``
+
+After the grammar, the reader checks the library as OpenSTA 3.1.0 reads it, with ``soleak/liberty/conformance.py``, and refuses it at the first statement in the text on which OpenSTA warns or stops. The message gives the line and column, the reason and the group path. OpenSTA reads a library's templates, wire loads, selection and operating conditions again before each cell, so a name is known to the cells that follow its definition and to the library's statements up to the next cell. Only the first wire_load_selection group of those statements is read. The tables checked are those that OpenSTA reads. These are the delay, transition and constraint tables of a timing group in a pin, bus or bundle, when the delay_model is table_lookup, with their sigma, receiver capacitance and output current tables, the power tables of internal_power, and at library level the transition degradation and driver waveform tables and ocv_derate_factors. A table takes the template of its name among those of its kind, lu_table_template for delay, transition and constraint tables and power_lut_template for power tables, or the predefined template scalar, which has no index. The template's variables give the table its dimensions, and each index is the table's own or else the template's. A table of two indices holds a row for each entry of index_1 and a value in a row for each entry of index_2. A table of one index holds one row, and a table without indices one value. OpenSTA compares the entries of an index in single precision, and so does the check, so ``0.02, 0.020000000001`` does not rise. A table group without a template name is read by OpenSTA as no table, without a warning, and is not checked.
+
+.. list-table::
+   :header-rows: 1
+
+   * - input
+     - place
+     - message
+   * - a table whose rows or values in a row differ in number from the entries of its indices, its own or its template's
+     - the values
+     - ``cell_rise has 3 rows of values, and index_1 of template delay_2x3 has 2 entries``, ``row 1 of cell_rise holds 4 values, and index_2 of template delay_2x3 has 3 entries``, ``row 1 of rise_constraint holds 2 values, and a table without indices holds one value``
+   * - an index whose entry is not above the one before it, or an index without entries
+     - the index
+     - ``index_1 does not rise strictly: 0.02 follows 0.02``, ``index_1 () holds no number``
+   * - a table's own index_2 or index_3 where its template has no such variable, on which OpenSTA stops with a segmentation fault
+     - the index
+     - ``index_2 in a table whose template constraint_3 has no variable_2``
+   * - a table that names no template of its kind defined before its cell
+     - the table
+     - ``cell_fall names table template delay_2x4, which no lu_table_template defined before its cell names``
+   * - a table without values, a leakage_power group without value
+     - the group
+     - ``cell_fall has no values``, ``leakage_power group without value``
+   * - a timing group without related_pin or related_bus_pins, or with an empty one, unless its timing_type is min_pulse_width, minimum_period, min_clock_tree_path or max_clock_tree_path, which OpenSTA reads without one
+     - the timing group
+     - ``timing group of timing_type rising_edge without related_pin or related_bus_pins``
+   * - a template variable that OpenSTA does not support, on which it stops with a segmentation fault
+     - the variable
+     - ``variable_1 : fanout_number is no table variable that OpenSTA supports``
+   * - default_wire_load, wire_load_from_area, default_wire_load_selection or default_operating_conditions naming no group defined before the next cell
+     - the attribute
+     - ``default_wire_load : "smal" names no wire_load group defined before the next cell``
+   * - a timing_type or timing_sense that OpenSTA does not know
+     - the attribute
+     - ``timing_type : rising_edgee is no timing type that OpenSTA knows``
+   * - a unit of time, voltage, current, leakage power, pulling resistance or distance other than 1, 10 or 100 times the unit after one of k, m, u, n, p or f or alone, in either case, and a capacitive_load_unit other than a number and ff or pf
+     - the attribute
+     - ``time_unit : "2ns" has the multiplier 2, not 1, 10 or 100``
+
+OpenSTA warns on more than the check refuses. A timing group without tables, a constraint table indexed by load and a bus_type or scaling_factors that names no group are not checked. A gate timing group, such as one of timing_type rising_edge, with cell_rise and without rise_transition, or the reverse, is read, since ``tests/cases/liberty/small.lib`` and ``pad.lib``, which the tests of the edit operations read, are of that form. OpenSTA stops with a syntax error on a form feed, on a carriage return that no newline follows and on a backslash that blanks part from its newline, and the grammar's SPACE and CONTINUATION terminals read them. Both stand as listed misses in ``tests/test_liberty_conformance.py``. In the other direction, OpenSTA reads ``;;`` after a statement and braces between the numbers of a list, and the reader refuses them.
+
+The Liberty files of the other kits on this machine were swept with ``tests/cases/probes/liberty_sweep.py --opensta``, whose command in the file reads the 744 files under 10 MB in ``$PDK_ROOT`` outside ihp-sg13g2 and in ``$FLOW_HOME``. On commit 6c07eca it printed the same lines as with soleak of commit 9f53291 on the Python path, before the check and the narrower names. 700 files are written, 41 are refused on read, where OpenSTA stops with a syntax error too (40 sky130_fd_io files whose leading comment is closed before its last lines, and asap7's cds.lib, which is no Liberty), and 3 are refused on write for a related_power_pin that names no pg_pin. OpenSTA warns on 586 of the 700, each time that default_fanout_load is 0.0, which no check refuses.
 
 Boolean expressions of function, when, next_state, clear, preset, enable, data_in, state_function, clocked_on and three_state parse into a small tree that can be evaluated on an assignment and printed. ! and the postfix ' are not, ^ is xor, & and * are and, | and + are or, in that order of binding. The kit's mixed forms, such as ``!CLK&!D&RESET_B&!Q*Q_N``, read as written. Two operands side by side are Liberty's space for and, as OpenSTA reads them, so that ``!(A B)`` is !(A&B). This and binds as & does and prints as &. The kit's sdf_cond strings are SDF's syntax and stay text.
 
@@ -136,9 +187,11 @@ The writer prints two spaces an indent level and one table row a line. It writes
    * - ``tests/test_liberty_kit.py``
      - Every Liberty file of the kit (6 sg13g2_stdcell, 7 sg13g2_io and 84 sg13g2_sram) reads, and written and read again gives the same tree. The written text equals the input apart from whitespace and comments, and for sg13g2_io and sg13g2_sram apart from the semicolons put back. The reader and the LALR parser give the same tree for the six corners, the seven sg13g2_io files and three sg13g2_sram files. Every distinct expression of those attributes in the sg13g2_stdcell, sg13g2_io and typical sg13g2_sram files prints and reads back to the same tree and evaluates the same on every assignment.
    * - ``tests/test_liberty_mutants.py``
-     - 240 mutants of the shipped corners, 40 a corner from a fixed seed, each with one change (a character deleted, inserted, replaced or swapped, a line deleted or repeated, or the text cut), half of them on a syntax character. Each is read whole or refused with a place inside the text; one that reads prints back to the mutant apart from layout and semicolons. 150 mutants each of ``tests/cases/liberty/small.lib`` and the kit's sg13g2_io_dummy are read to the same tree by both readers, or refused by both at the same place with the same reason. The lists of expected tokens may differ, since the grammar's parser starts where the reader stopped.
+     - 240 mutants of the shipped corners, 40 a corner from a fixed seed, each with one change (a character deleted, inserted, replaced or swapped, a line deleted or repeated, or the text cut), half of them on a syntax character. Each is read whole or refused with a place inside the text; one that reads prints back to the mutant apart from layout, semicolons and the separators of a number list that the reader joins by commas. 150 mutants each of ``tests/cases/liberty/small.lib`` and the kit's sg13g2_io_dummy are read to the same tree by both readers, or refused by both at the same place with the same reason. The lists of expected tokens may differ, since the grammar's parser starts where the reader stopped.
    * - ``tests/test_liberty_parse.py``
      - The refusals of the table above, on files in ``tests/cases/liberty/`` and on short texts. In 20 braces deleted at random from each of the typical corner, sg13g2_io_dummy and the first sg13g2_sram file, the brace lies between the two lines that the message names, or inside the group that it names (``tests/test_liberty_mutants.py``).
+   * - ``tests/test_liberty_conformance.py``
+     - Each refusal of the check above on ``tests/cases/liberty/conforming.lib`` with one change, just past each limit: a row one too many and one too few, a value in a row one too many and one too few, an index equal to the entry before it and one equal in single precision. Each case just inside is read and written back: the case itself, an index just rising, a scalar table of one value, related_bus_pins, a unit in capitals, values apart by blanks, a trailing comma and empty items. The first finding in the text is named, whether the checks find it first or last. OpenSTA warns on or stops at every refused case, reads every case that is read without a word, and writes the same tables from a list with blanks or a trailing comma as from soleak's written file (marked sta). 300 one-character or one-line mutants of the two-cell subset sg13g2_dfrbp_2 and sg13g2_dlhq_1 of the typical corner, from a fixed seed, are read by OpenSTA and by soleak, and every mutant that OpenSTA warns on or stops at is refused on read or on write, except the two kinds listed as misses (marked sta).
    * - ``tests/test_liberty_references.py``
      - Each kind of reference to a name the cell lacks is found, state variables, bus bits, power pins and test_cell pins are known, a write that removed a named pin is refused, and all six corners, one sg13g2_io and one sg13g2_sram file pass.
    * - ``tests/test_peer.py``
@@ -146,7 +199,7 @@ The writer prints two spaces an indent level and one table row a line. It writes
 
 liberty-parser, version 0.0.29 in the test extra of ``pyproject.toml``, serves as a peer in the tests and the benchmark only. soleak itself never imports it. ``tests/test_peer.py`` has both parsers read every Liberty file that soleak writes. These are the committed samples in ``lib/``, the writer's cut of each of the six cells of the CI set from the kit's typ_1p20V_25C library, and the libraries under ``build/lib/`` where a build has left them. In each file both must find the same cells in the same order, and in each cell the same numbers of pin, bus, bundle, pg_pin and timing groups at any depth. A sample that ``lib/README.md`` lists and that is missing fails, as does a file that either parser cannot read. A missing ``build/`` folder leaves only its files unchecked in the unit tests. ``make test`` reads them after the build with ``make peer``, which sets ``SOLEAK_PEER_BUILD`` so that a build without libraries fails. A separate test compares the same counts on each of the kit's six shipped sg13g2_stdcell corners. A written file that liberty-parser cannot read while OpenSTA's ``read_liberty`` reads it would stand as a listed miss with its reason. None of the committed samples and cuts needs one.
 
-``benchmarks/parse_speed.py`` times the two parsers on the same text in one process. It reads the file once, then parses the text with soleak's ``parse_text`` and liberty-parser's ``parse_liberty`` in turn, each parse after a garbage collection. It prints every time, the median of each parser, and the ratio of soleak's median to liberty-parser's beside the goal of at most 0.5, with the commit and both versions. The ratio is a figure, not a gate. The exit status is 0 whatever the ratio, and 1 when the file cannot be read or either parser fails on it. ``make benchmark`` runs it on the kit's typical corner with 5 parses of each, and ``.venv/bin/python benchmarks/parse_speed.py --repeat N FILE`` on another file. On commit 1c2cae1, ``taskset -c 5 .venv/bin/python benchmarks/parse_speed.py --repeat 7`` gave medians of 0.197 s for soleak and 1.281 s for liberty-parser, a ratio of 0.15. On commit cf1fc97, before the reader took statements without semicolons, the same command gave 0.221 s against 1.565 s, 0.14. The same command with soleak of commit 18bdca9 on the Python path, whose reader ran the LALR parser over the whole text, gave 1.639 s against 2.480 s, a ratio of 0.66. During the runs on commit cf1fc97 other cores of the machine ran a CI build, and the times of one parser varied by up to a factor of 1.6 within a run. The ratio compares the two parsers within the same run.
+``benchmarks/parse_speed.py`` times the two parsers on the same text in one process. It reads the file once, then parses the text with soleak's ``parse_text`` and liberty-parser's ``parse_liberty`` in turn, each parse after a garbage collection. It prints every time, the median of each parser, and the ratio of soleak's median to liberty-parser's beside the goal of at most 0.5, with the commit and both versions. The ratio is a figure, not a gate. The exit status is 0 whatever the ratio, and 1 when the file cannot be read or either parser fails on it. ``make benchmark`` runs it on the kit's typical corner with 5 parses of each, and ``.venv/bin/python benchmarks/parse_speed.py --repeat N FILE`` on another file. On commit 1c2cae1, ``taskset -c 5 .venv/bin/python benchmarks/parse_speed.py --repeat 7`` gave medians of 0.197 s for soleak and 1.281 s for liberty-parser, a ratio of 0.15. On commit cf1fc97, before the reader took statements without semicolons, the same command gave 0.221 s against 1.565 s, 0.14. The same command with soleak of commit 18bdca9 on the Python path, whose reader ran the LALR parser over the whole text, gave 1.639 s against 2.480 s, a ratio of 0.66. During the runs on commit cf1fc97 other cores of the machine ran a CI build, and the times of one parser varied by up to a factor of 1.6 within a run. On commit 6c07eca, with the check of ``conformance.py`` in the reader and other work on the machine, the same command gave 0.392 s against 1.918 s, a ratio of 0.20. The check keeps the numbers of each distinct index text for the rest of the process, which speeds the later parses of a run. The ratio compares the two parsers within the same run.
 
 Kit findings
 ------------
