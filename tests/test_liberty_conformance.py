@@ -9,6 +9,7 @@ import pytest
 
 from soleak import kit
 from soleak.liberty import Group, LibertyError, parse_file, parse_text, scale, subset, write_library
+from soleak.liberty import parse
 from soleak.liberty.conformance import findings
 from soleak.liberty.tables import read_table
 
@@ -207,8 +208,8 @@ def test_the_case_conforms():
 def test_a_wire_load_after_the_next_cell_is_not_known():
     wire_load = BASE[BASE.index('  wire_load ("small") {'):BASE.index("  wire_load_selection")]
     text = _edited((wire_load, END), ("", "  }\n" + wire_load + "}\n"))
-    with pytest.raises(LibertyError, match="^case:28:5: wire_load_from_area names small, which no wire_load "
-                                           r"group defined before the next cell names, at wire_load_selection\(by_area\)"):
+    with pytest.raises(LibertyError, match="^case:28:5: wire_load_from_area names small, which no wire_load group "
+                                           r"defined before the next cell names, at wire_load_selection\(by_area\)"):
         parse_text(text, "case")
     # before the next cell a wire load may follow the statements that name it
     text = _edited((wire_load, "  lu_table_template (delay_2x3)"),
@@ -250,9 +251,7 @@ def test_the_first_finding_in_the_text_is_named(earlier, later):
 
 def _unchecked(text):
     """TEXT read without the conformance check, for the findings of a refused library."""
-    from soleak.liberty import parse
-    statements = parse._read(text, "case")
-    return findings(statements[0])
+    return findings(parse._read(text, "case")[0])
 
 
 def test_findings_of_no_library_fail():
