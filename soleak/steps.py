@@ -143,13 +143,9 @@ def table_loads(cell_group, pin):
 
 
 def check_record(key, figures, names=("t50", "transition")):
-    """KEY with the solver's and ngspice's figures of NAMES, their error and its bound."""
+    """KEY with the solver's and ngspice's figures of NAMES, their error, its bound and the verdict."""
     for name in names:
-        reference = figures[f"{name}_ngspice"]
-        error = figures[f"{name}_solver"] - reference
-        key[name] = {"solver": figures[f"{name}_solver"], "ngspice": reference, "error": error,
-                     "error_pct": 100 * error / reference, "bound": solver.bound(reference),
-                     "pass": abs(error) <= solver.bound(reference)}
+        key[name] = solver.compared(figures[f"{name}_solver"], figures[f"{name}_ngspice"])
     return key
 
 

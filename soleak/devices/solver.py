@@ -140,6 +140,37 @@ def bound(reference):
     return max(BOUND_RELATIVE * abs(reference), BOUND_ABSOLUTE)
 
 
+def compared(solver_figure, ngspice_figure):
+    """One figure of the solver against ngspice as a check record holds it: both figures in s,
+    the error and its percentage of the ngspice figure, the bound and whether the error lies
+    within it."""
+    for name, value in (("solver", solver_figure), ("ngspice", ngspice_figure)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise SolverError(f"the {name} figure {value!r} is not a time")
+    error = solver_figure - ngspice_figure
+    allowed = bound(ngspice_figure)
+    return {"solver": solver_figure, "ngspice": ngspice_figure, "error": error,
+            "error_pct": 100 * error / ngspice_figure, "bound": allowed, "pass": abs(error) <= allowed}
+
+
+def judged(record):
+    """A figure of a written check record judged again from its solver and ngspice figures, as
+    (the recomputed record, the written fields that disagree with it)."""
+    if not isinstance(record, dict):
+        raise SolverError(f"a check record is {record!r}")
+    again = compared(record.get("solver"), record.get("ngspice"))
+    return again, [name for name in ("error", "error_pct", "bound", "pass") if not agrees(record.get(name), again[name])]
+
+
+def agrees(written, recomputed):
+    """Whether a written field equals its recomputed value, a float to 1e-12 relatively."""
+    if isinstance(recomputed, bool) or isinstance(written, bool):
+        return written is recomputed
+    if not isinstance(written, (int, float)):
+        return False
+    return math.isclose(written, recomputed, rel_tol=1e-12, abs_tol=0)
+
+
 def step_values(device, corner, estimate, window=WINDOW):
     """Template values of a transient in which DEVICE's gate steps on at t = 0 and its drain
     starts at the far rail: the rails, the gate's ramp, the edges, and a time step and a stop
@@ -250,11 +281,23 @@ def check_tables(cases, runner, devices=None):
         solver_t50 = t50(iv, cload, threshold)
         decks.append(check_deck(iv, device, corner, cload, threshold, solver_t50, slew))
         prepared.append((iv, cload, slew, solver_t50))
+    results = runner.run(decks) if decks else []
+    if len(results) != len(decks):
+        raise SolverError(f"{len(decks)} check decks gave {len(results)} results")
     found = []
-    for (iv, cload, slew, solver_t50), result in zip(prepared, runner.run(decks) if decks else []):
-        figures = {"t50_solver": solver_t50, "t50_ngspice": result.values["t50"]}
+    for (iv, cload, slew, solver_t50), deck, result in zip(prepared, decks, results):
+        figures = {"t50_solver": solver_t50, "t50_ngspice": measured(result, "t50", deck)}
         if slew is not None:
             figures["transition_solver"] = transition(iv, cload, *slew)
-            figures["transition_ngspice"] = result.values["transition"]
+            figures["transition_ngspice"] = measured(result, "transition", deck)
         found.append(figures)
     return found
+
+
+def measured(result, name, deck):
+    """The measure NAME of a check transient, a positive time; a transition taken between its
+    thresholds in the wrong order comes out negative."""
+    value = result.values.get(name)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise SolverError(f"{deck.name}: the measure {name} is {value!r}, not a time")
+    return float(value)
