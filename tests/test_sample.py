@@ -1,5 +1,9 @@
+import math
+from types import SimpleNamespace
+
 import pytest
 
+from soleak.reports import sample
 from soleak.reports.sample import BOUND_PCT, BOUND_PS, SampleError, error_of, points, worst
 
 SLEWS = [0.01, 0.03, 0.07, 0.15, 0.31, 0.63, 1.27]
@@ -75,3 +79,92 @@ def test_worst_of_equal_rows_is_the_first():
 def test_worst_of_nothing_fails():
     with pytest.raises(SampleError, match="no sample point"):
         worst([])
+
+
+# check itself, with stand-ins for the direct runs and the second capacitance method
+
+INDEX_1, INDEX_2 = [0.01, 0.1, 1.0], [0.001, 0.01, 0.1]
+ARC = SimpleNamespace(pin="Q", related="CLK", timing_type="rising_edge", when=None)
+
+
+class Direct:
+    """Stands in for DirectRuns: every point of the sample at DELAY and TRANSITION in ns, but
+    the points of MOVED, by (edge, slew, load), at their own pair."""
+
+    moved = {}
+    delay = transition = 1.0
+
+    def __init__(self, arc, sample, bench, kit_netlist, prefix):
+        self.sample, self.decks = sample, []
+
+    def read(self, results):
+        found = {(edge, slew, load): (self.delay, self.transition)
+                 for edge in ("rise", "fall") for _, slew, load in self.sample}
+        return {point: self.moved.get(point, figures) for point, figures in found.items()}
+
+
+def sample_check(monkeypatch, tables, moved=None, direct=1.0):
+    monkeypatch.setattr(Direct, "moved", moved or {})
+    monkeypatch.setattr(Direct, "delay", direct)
+    monkeypatch.setattr(Direct, "transition", direct)
+    monkeypatch.setattr(sample, "DirectRuns", Direct)
+    monkeypatch.setattr(sample, "second_capacitance", lambda written, bench, runner, kit_netlist: {"pass": True})
+    data = {"arcs": [{"pin": "Q", "related_pin": "CLK", "timing_type": "rising_edge", "when": None,
+                      "index_1": INDEX_1, "index_2": INDEX_2, "tables": tables}], "capacitance": {}}
+    return sample.check(data, [ARC], None, None, SimpleNamespace(time_unit=1e-9), "sg13g2_stdcell.spice")
+
+
+def flat(value):
+    return [[value] * len(INDEX_2) for _ in INDEX_1]
+
+
+# a written value off by a share of its bound at the slowest, heaviest point; the percentage
+# governs at 1 ns and the 2 ps floor at 10 ps
+@pytest.mark.parametrize("direct, bound", [(1.0, 0.05), (0.01, 0.002)])
+@pytest.mark.parametrize("kind", ["cell_rise", "fall_transition"])
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("share, misses", [(1 + 1e-6, True), (1 - 1e-6, False)])
+def test_check_at_the_bound(monkeypatch, direct, bound, kind, sign, share, misses):
+    table = flat(direct)
+    table[-1][-1] = direct + sign * bound * share
+    result = sample_check(monkeypatch, {kind: table, "cell_fall": flat(direct)}, direct=direct)
+    assert len(result["rows"]) == 14
+    assert [(row["table"], row["point"]) for row in result["misses"]] == \
+        ([(kind, "slowest, heaviest")] if misses else [])
+    assert result["worst"]["table"] == kind and result["worst"]["point"] == "slowest, heaviest"
+    assert result["worst"]["share"] == pytest.approx(share, rel=1e-6)
+
+
+def test_check_of_a_direct_run_off_the_written_table(monkeypatch):
+    # the direct run moves, not the table: 5.2% past at the centre of the rise, inside on the fall
+    moved = {("rise", 0.1, 0.01): (1 / 1.052, 1.0), ("fall", 0.1, 0.01): (1 / 1.049, 1.0)}
+    result = sample_check(monkeypatch, {"cell_rise": flat(1.0), "cell_fall": flat(1.0)}, moved)
+    assert [(row["table"], row["point"]) for row in result["misses"]] == [("cell_rise", "centre")]
+    assert result["misses"][0]["error_pct"] == pytest.approx(5.2, rel=1e-9)
+
+
+def test_check_without_a_direct_point_fails(monkeypatch):
+    class Partial(Direct):
+        def read(self, results):
+            found = super().read(results)
+            del found[("fall", 1.0, 0.1)]
+            return found
+
+    monkeypatch.setattr(sample, "DirectRuns", Partial)
+    monkeypatch.setattr(sample, "second_capacitance", lambda *args: {"pass": True})
+    data = {"arcs": [{"pin": "Q", "related_pin": "CLK", "timing_type": "rising_edge", "when": None,
+                      "index_1": INDEX_1, "index_2": INDEX_2, "tables": {"cell_fall": flat(1.0)}}], "capacitance": {}}
+    with pytest.raises(SampleError, match="no direct run of the fall edge at slew 1 and load 0.1"):
+        sample.check(data, [ARC], None, None, SimpleNamespace(time_unit=1e-9), "sg13g2_stdcell.spice")
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf])
+def test_check_of_a_direct_figure_that_is_not_a_number_fails(monkeypatch, value):
+    with pytest.raises(SampleError, match="direct figure"):
+        sample_check(monkeypatch, {"cell_rise": flat(1.0)}, {("rise", 0.1, 0.01): (value, 1.0)})
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf])
+def test_error_of_a_written_figure_that_is_not_a_number_fails(value):
+    with pytest.raises(SampleError, match="written figure"):
+        error_of(value, 1.0, PICOSECOND)

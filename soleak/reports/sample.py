@@ -9,11 +9,16 @@ from soleak.characterise import capacitance
 from soleak.characterise.arcs import KINDS, edge_from, run_all
 from soleak.characterise.bench import Probe, Segment
 from soleak.characterise.interpolate import bilinear
+from soleak.devices.solver import agrees
 from soleak.liberty.model import round5
 
 BOUND_PCT = 5.0
 BOUND_PS = 2.0
 CAPACITANCE_PCT = 5.0
+# the compared figures of a pin: its three capacitances and both ends of both ranges
+RANGE_ENDS = ("least", "largest")
+COMPARED_FIGURES = capacitance.CAPACITANCES + tuple(
+    f"{name} {end}" for name in capacitance.CAPACITANCE_RANGES for end in RANGE_ENDS)
 
 
 class SampleError(SoleakError):
@@ -41,6 +46,9 @@ def points(index_1, index_2):
 def error_of(value, direct, picosecond):
     """Error of VALUE against DIRECT, its bound (5% or 2 ps, whichever is larger) and the
     error as a share of that bound."""
+    for name, figure in (("written", value), ("direct", direct)):
+        if isinstance(figure, bool) or not isinstance(figure, (int, float)) or not math.isfinite(figure):
+            raise SampleError(f"the {name} figure {figure!r} is not a number")
     bound = max(BOUND_PCT / 100 * abs(direct), BOUND_PS * picosecond)
     error = value - direct
     return {"error": error, "error_pct": 100 * error / direct if direct else float("inf"),
@@ -111,6 +119,8 @@ def check(data, arcs, bench, runner, header, kit_netlist):
             edge = "rise" if kind in KINDS["rise"] else "fall"
             slot = 0 if kind.startswith("cell_") else 1
             for name, slew, load in sample:
+                if (edge, slew, load) not in direct:
+                    raise SampleError(f"{prefix}: no direct run of the {edge} edge at slew {slew:g} and load {load:g}")
                 reference = direct[(edge, slew, load)][slot]
                 written = bilinear(entry["index_1"], entry["index_2"], table, slew, load)
                 row = {"arc": prefix, "table": kind, "point": name, "slew": slew, "load": load,
@@ -152,20 +162,50 @@ def compare_capacitance(written, pin, direct):
         values = figures.get(name)
         if not isinstance(values, (list, tuple)) or len(values) != 2:
             raise SampleError(f"written {pin} {name} is {values!r}, not a least and a largest value")
-        for end, label in enumerate(("least", "largest")):
+        for end, label in enumerate(RANGE_ENDS):
             rows.append((f"{name} {label}", values[end], direct[name][end]))
-    compared = []
-    for name, value, reference in rows:
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise SampleError(f"written {pin} {name} is {value!r}")
-        if not (math.isfinite(reference) and reference > 0):
-            raise SampleError(f"the second method gives {pin} {name} as {reference!r}")
-        error_pct = 100 * (value - reference) / reference
-        compared.append({"pin": pin, "figure": name, "written": value, "direct": reference,
-                         "error_pct": error_pct, "share": abs(error_pct) / CAPACITANCE_PCT})
+    compared = [capacitance_row(pin, name, value, reference) for name, value, reference in rows]
+    return capacitance_verdict(pin, compared) | {
+        "method": "slow ramp", "slew": figures.get("slew"), "ramp": direct["ramp"],
+        "window": direct["window"], "states": direct["states"]}
+
+
+def capacitance_row(pin, name, value, reference):
+    """One written capacitance figure against the second method's, its error in percent and the
+    error as a share of CAPACITANCE_PCT."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise SampleError(f"written {pin} {name} is {value!r}")
+    if isinstance(reference, bool) or not isinstance(reference, (int, float)) or not (
+            math.isfinite(reference) and reference > 0):
+        raise SampleError(f"the second method gives {pin} {name} as {reference!r}")
+    error_pct = 100 * (value - reference) / reference
+    return {"pin": pin, "figure": name, "written": value, "direct": reference,
+            "error_pct": error_pct, "share": abs(error_pct) / CAPACITANCE_PCT}
+
+
+def capacitance_verdict(pin, compared):
+    """The capacitance verdict of PIN from its compared rows: the worst row and whether every
+    row lies within CAPACITANCE_PCT."""
     largest = worst(compared)
     return {"compared": compared, "worst": largest, "error_pct": largest["error_pct"],
             "pin": pin, "written": largest["written"], "direct": largest["direct"],
-            "pass": all(row["share"] <= 1 for row in compared),
-            "method": "slow ramp", "slew": figures.get("slew"), "ramp": direct["ramp"],
-            "window": direct["window"], "states": direct["states"]}
+            "pass": all(row["share"] <= 1 for row in compared)}
+
+
+def judged_capacitance(record):
+    """A written capacitance record judged again from the written and direct value of each
+    compared figure, as (the recomputed verdict, the written fields that disagree with it).
+    A record without every compared figure fails."""
+    rows = record.get("compared") if isinstance(record, dict) else None
+    if not isinstance(rows, list) or not all(isinstance(row, dict) for row in rows):
+        raise SampleError(f"the capacitance record {record!r} compares no figure")
+    names = [str(row.get("figure")) for row in rows]
+    if sorted(names) != sorted(COMPARED_FIGURES):
+        raise SampleError(f"the capacitance record compares {', '.join(names)}, not {', '.join(COMPARED_FIGURES)}")
+    pin = record.get("pin")
+    again = capacitance_verdict(pin, [capacitance_row(pin, row["figure"], row.get("written"), row.get("direct"))
+                                      for row in rows])
+    disagree = [f"{row['figure']} {name}" for row, other in zip(rows, again["compared"])
+                for name in ("error_pct", "share") if not agrees(row.get(name), other[name])]
+    disagree += [name for name in ("error_pct", "pass") if not agrees(record.get(name), again[name])]
+    return again, disagree
