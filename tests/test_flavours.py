@@ -66,6 +66,8 @@ def test_block_without_width_fails():
     ("twice.lib", r"twice\.lib:4: a second length range, after line 3"),
     ("inverted.lib", r"inverted\.lib:4: the range 'W = \(8 - 0\.25\)um' is not from a smaller to a larger size"),
     ("two_blocks.lib", r"two_blocks\.lib:6: a second 'Valid range for model:' block"),
+    ("twice_nmos.lib", r"twice_nmos\.lib:5: a second length range, after line 3"),
+    ("equal.lib", r"equal\.lib:3: the range 'L = \(0\.5 - 0\.5\)um   nmos' is not from a smaller to a larger size"),
 ])
 def test_conflicting_block_fails(name, message):
     with pytest.raises(FlavourError, match=message):
@@ -197,6 +199,12 @@ def test_ramp_cut_inside_a_row_fails(tmp_path):
 def test_negative_gate_capacitance_fails(tmp_path):
     path = ramp_file(tmp_path / "ramp.txt", lambda v: np.where(v > 0.6025, -1e-15, 2e-15))
     with pytest.raises(FlavourError, match=r"gate capacitance -1e-15 F at \|Vgs\| = 0\.605 V"):
+        flavours.ramp_gate_capacitance(path, sweep_grid(1.2))
+
+
+def test_zero_gate_capacitance_fails(tmp_path):
+    path = ramp_file(tmp_path / "ramp.txt", lambda v: np.where(v > 0.6025, 0.0, 2e-15))
+    with pytest.raises(FlavourError, match=r"gate capacitance 0 F at \|Vgs\| = 0\.605 V"):
         flavours.ramp_gate_capacitance(path, sweep_grid(1.2))
 
 

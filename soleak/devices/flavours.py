@@ -326,11 +326,18 @@ class Playback:
     @property
     def error(self):
         """(model - ngspice) / ngspice."""
-        return (self.t50_model - self.t50_ngspice) / self.t50_ngspice
+        return playback_error(self.t50_model, self.t50_ngspice)
 
     @property
     def verdict(self):
         return playback_verdict(self.error)
+
+
+def playback_error(model, ngspice):
+    """(MODEL - NGSPICE) / NGSPICE of the model's and the transient's t50 in s."""
+    model = check_positive("model t50 (s)", model)
+    ngspice = check_positive("ngspice t50 (s)", ngspice)
+    return (model - ngspice) / ngspice
 
 
 def playback_verdict(error, bound=PLAYBACK_BOUND):
