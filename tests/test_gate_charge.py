@@ -8,6 +8,9 @@ from soleak.devices.sweep import DeviceError, ramp_gate_charge
 from soleak.spice.netlist import parse_device
 
 VDD = 1.2
+# the charges are about 1e-15 C, which pytest's default absolute tolerance of 1e-12 would accept
+# at any value
+CHARGE = 1e-21
 
 
 def ramp_file(path, coupling, current=lambda v: 1e-4 * v**2, low=-0.1, high=VDD + 0.1, names="time drive ids"):
@@ -26,19 +29,19 @@ def ramp_file(path, coupling, current=lambda v: 1e-4 * v**2, low=-0.1, high=VDD 
 
 def test_constant_coupling(tmp_path):
     path = ramp_file(tmp_path / "gate.txt", lambda v: np.full_like(v, 0.5e-15))
-    assert ramp_gate_charge(path, VDD) == pytest.approx(0.5e-15 * VDD, rel=1e-6)
+    assert ramp_gate_charge(path, VDD) == pytest.approx(0.5e-15 * VDD, rel=1e-6, abs=CHARGE)
 
 
 def test_coupling_that_grows_with_the_drive(tmp_path):
     # C = c0 + c1 v integrates to c0 vdd + c1 vdd^2 / 2
     c0, c1 = 0.2e-15, 0.5e-15
     path = ramp_file(tmp_path / "gate.txt", lambda v: c0 + c1 * v)
-    assert ramp_gate_charge(path, VDD) == pytest.approx(c0 * VDD + c1 * VDD**2 / 2, rel=1e-4)
+    assert ramp_gate_charge(path, VDD) == pytest.approx(c0 * VDD + c1 * VDD**2 / 2, rel=1e-4, abs=CHARGE)
 
 
 def test_coupling_with_the_conducting_current_is_negative(tmp_path):
     path = ramp_file(tmp_path / "gate.txt", lambda v: np.full_like(v, -0.5e-15))
-    assert ramp_gate_charge(path, VDD) == pytest.approx(-0.6e-15, rel=1e-6)
+    assert ramp_gate_charge(path, VDD) == pytest.approx(-0.6e-15, rel=1e-6, abs=CHARGE)
 
 
 @pytest.mark.parametrize("change, message", [
