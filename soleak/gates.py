@@ -8,12 +8,13 @@ from pathlib import Path
 from soleak import SoleakError, kit
 from soleak.characterise.capacitance import CAPACITANCES
 from soleak.corners import CORNER_DIR, anchor_corner, load_corner
-from soleak.devices.solver import BOUND_RELATIVE, RC_LN2_SPREAD, rc_ln2_verdict
+from soleak.devices.solver import BOUND_RELATIVE, RC_LN2_SPREAD, agrees, judged, rc_ln2_verdict
 from soleak.devices import flavours
 from soleak.reports.devices_report import FLAVOUR_LOADS, flavours_path
 from soleak.liberty.model import LibertyError
 from soleak.liberty.parse import parse_file
 from soleak.liberty.tables import DELAY_KINDS
+from soleak.reports.sample import judged_capacitance
 from soleak.steps import (
     BUILD, SIZE_LIMIT, lib_path, omitted_path, ratio_loads, read_json, refinement_misses, tables_path,
 )
@@ -205,11 +206,21 @@ def budget(path="budget.toml", counts=BUILD / "counts"):
     return {key: (used[key], limits[key]) for key in limits}
 
 
+def contradiction(fields, figures):
+    """The line of a record whose written FIELDS differ from what its FIGURES give."""
+    return f"the record's {', '.join(fields)} {'differs' if len(fields) == 1 else 'differ'} from what its {figures} give"
+
+
 def solver_line(figure, where, result):
-    """One solver check of FIGURE at WHERE as (pass, text). The written pass flag alone is not trusted."""
-    ok = result["pass"] and abs(result["error"]) <= result["bound"]
-    return ok, (f"solver {figure} {where}: {result['error'] * 1e12:+.2f} ps ({result['error_pct']:+.2f}%) "
-                f"against ngspice (bound {result['bound'] * 1e12:.2f} ps)")
+    """One solver check of FIGURE at WHERE as (pass, text, the recomputed record, whether the
+    written record agrees with it), judged from the record's solver and ngspice figures. A
+    record whose written error, bound or verdict disagrees with them fails."""
+    again, disagree = judged(result)
+    text = (f"solver {figure} {where}: {again['error'] * 1e12:+.2f} ps ({again['error_pct']:+.2f}%) "
+            f"against ngspice (bound {again['bound'] * 1e12:.2f} ps)")
+    if disagree:
+        text += f"; {contradiction(disagree, 'solver and ngspice figures')}"
+    return again["pass"] and not disagree, text, again, not disagree
 
 
 def rc_ln2_line(where, estimate, reference):
@@ -220,8 +231,10 @@ def rc_ln2_line(where, estimate, reference):
 
 
 def solver_lines(corner, cell):
-    """Each solver check of the ratios of CELL's tables at a target CORNER as (pass, text), and
-    the misses among them in percent. Every ratio needs a check at the anchor and the target."""
+    """Each solver check of the ratios of CELL's tables at a target CORNER as (pass, text,
+    whether leaving the cell out excuses a miss), and the misses among them in percent. Every
+    ratio needs a check at the anchor and the target. A record that contradicts itself is
+    excused by nothing."""
     data = read_json(tables_path(corner, cell))
     anchor = data["anchor"]
     checks = {(c["pin"], c["edge"], c["load"], c["corner"]): c for c in data["solver"]}
@@ -230,14 +243,15 @@ def solver_lines(corner, cell):
         for name in (anchor, corner.name):
             check = checks.get((pin, edge, load, name))
             if check is None:
-                lines.append((False, f"solver {cell} {pin}/{edge} at {name}: no check at the ratio's load {load:g} F"))
+                lines.append((False, f"solver {cell} {pin}/{edge} at {name}: no check at the ratio's load {load:g} F",
+                              True))
                 continue
             for figure in ("t50", "transition"):
-                ok, text = solver_line(figure, f"{cell} {check['device']} {pin}/{edge} at {name}, {load * 1e15:.4g} fF",
-                                       check[figure])
-                if not ok:
-                    misses.append(check[figure]["error_pct"])
-                lines.append((ok, text))
+                ok, text, again, trusted = solver_line(figure, f"{cell} {check['device']} {pin}/{edge} at {name}, "
+                                                               f"{load * 1e15:.4g} fF", check[figure])
+                if not again["pass"]:
+                    misses.append(again["error_pct"])
+                lines.append((ok, text, trusted))
         pair = [checks.get((pin, edge, load, name)) for name in (anchor, corner.name)]
         if None in pair:
             continue
@@ -251,7 +265,7 @@ def solver_lines(corner, cell):
                 misses.append(error)
             lines.append((ok, f"solver {figure} ratio {cell} {pair[0]['device']} {pin}/{edge} at {corner.name} over "
                               f"{anchor}, {load * 1e15:.4g} fF: {ours:.4f} against ngspice {theirs:.4f} ({error:+.2f}%, "
-                              f"bound {100 * BOUND_RELATIVE:g}%)"))
+                              f"bound {100 * BOUND_RELATIVE:g}%)", True))
     return lines, misses
 
 
@@ -276,7 +290,7 @@ def device_lines(corner, cell):
     for check in checks:
         where = (f"{cell} {check['device']} {check['pin']}/{check['edge']} at {corner.name}, "
                  f"{check['load'] * 1e15:.4g} fF ({', '.join(check['positions'])})")
-        lines += [solver_line(figure, where, check[figure]) for figure in ("t50", "transition")]
+        lines += [solver_line(figure, where, check[figure])[:2] for figure in ("t50", "transition")]
         if "middle" in check["positions"]:
             lines.append(rc_ln2_line(where, check["rc_ln2"], check["t50"]["ngspice"]))
     return lines
@@ -297,15 +311,26 @@ def flavour_lines(corner):
                 lines.append((False, f"solver {entry['model']} at {corner.name}: no check at {load * 1e15:g} fF"))
         for check in entry["checks"]:
             where = f"{entry['model']} at {corner.name}, {check['load'] * 1e15:.4g} fF"
-            lines.append(solver_line("t50", where, check["t50"]))
+            lines.append(solver_line("t50", where, check["t50"])[:2])
             # the R of the report, at the load where the gate-step charge matters least
             if check["load"] == max(FLAVOUR_LOADS):
                 lines.append(rc_ln2_line(where, check["rc_ln2"], check["t50"]["ngspice"]))
-        played = entry["playback"]
-        ok = flavours.playback_verdict(played["error_pct"] / 100) == "pass"
-        lines.append((ok, f"R and C playback {entry['model']} at {corner.name}: {played['error_pct']:+.2f}% "
-                          f"against ngspice (bound {played['bound_pct']:g}%)"))
+        lines.append(playback_line(entry["model"], corner, entry["playback"]))
     return lines
+
+
+def playback_line(model, corner, played):
+    """The playback of MODEL's R and C at CORNER as (pass, text), judged from the model's and
+    ngspice's t50. A record whose written error, bound or verdict disagrees with them fails."""
+    error = flavours.playback_error(played.get("model"), played.get("ngspice"))
+    ok = flavours.playback_verdict(error) == "pass"
+    written = {"error_pct": 100 * error, "bound_pct": 100 * flavours.PLAYBACK_BOUND, "pass": ok}
+    disagree = [name for name, value in written.items() if not agrees(played.get(name), value)]
+    text = (f"R and C playback {model} at {corner.name}: {100 * error:+.2f}% against ngspice "
+            f"(bound {100 * flavours.PLAYBACK_BOUND:g}%)")
+    if disagree:
+        text += f"; {contradiction(disagree, 'model and ngspice t50')}"
+    return ok and not disagree, text
 
 
 def check(corners, cells, pending, written=None):
@@ -328,13 +353,17 @@ def check(corners, cells, pending, written=None):
             misses = [row["error_pct"] for row in sample["misses"]]
             for points in refinement_misses(cell).values():
                 misses += [100 * (p["interpolated"] - p["simulated"]) / p["simulated"] for p in points.values()]
-            if not sample["capacitance"]["pass"]:
-                misses.append(sample["capacitance"]["error_pct"])
+            capacitance, disagree = judged_capacitance(sample["capacitance"])
+            if disagree:
+                verdict(False, f"capacitance {cell} at {corner.name}: "
+                               f"{contradiction(disagree, 'written and direct figures')}")
+            if not capacitance["pass"]:
+                misses.append(capacitance["error_pct"])
             solver = []
             if config_name(corner) == "scaled":
                 solver, missed = solver_lines(corner, cell)
                 if not solver:
-                    solver = [(False, f"solver {cell} at {corner.name}: no check ran")]
+                    solver = [(False, f"solver {cell} at {corner.name}: no check ran", True)]
                 misses += missed
             key = f"{config_name(corner)}:liberty:{cell}/{corner.name}/present"
             worst = sample["worst"]
@@ -351,9 +380,9 @@ def check(corners, cells, pending, written=None):
                 size = path.stat().st_size if path.is_file() else None
                 verdict(size is not None and size < SIZE_LIMIT,
                         f"{path} is {size} bytes (under {SIZE_LIMIT})" if size is not None else f"{path} is missing")
-            for ok, text in solver:
+            for ok, text, excused in solver:
                 # a miss leaves the cell out, which the lines above judge
-                verdict(ok or (left_out and bool(misses)), text)
+                verdict(ok or (excused and left_out and bool(misses)), text)
             # the solver at the tables' loads is an accuracy gate of its own
             for ok, text in device_lines(corner, cell):
                 verdict(ok, text)

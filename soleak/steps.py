@@ -313,12 +313,21 @@ def solver_checks(arcs, tables, header, used):
 
 def solver_misses(corner, cell):
     """Solver checks of the ratios of CELL's tables at CORNER that miss their bound, as
-    percentages; the anchor's tables take no ratio."""
+    percentages recomputed from the solver and ngspice figures; the anchor's tables take no
+    ratio. A record whose written error, bound or verdict disagrees with its figures fails."""
     if corner.name == anchor_corner().name:
         return []
-    data = read_json(tables_path(corner, cell))
-    return [check[name]["error_pct"] for check in data["solver"] for name in ("t50", "transition")
-            if not check[name]["pass"]]
+    path = tables_path(corner, cell)
+    misses = []
+    for check in read_json(path)["solver"]:
+        for name in ("t50", "transition"):
+            again, disagree = solver.judged(check[name])
+            if disagree:
+                raise StepError(f"{path}: the {name} record of {check['pin']}/{check['edge']} at {check['corner']} "
+                                f"gives a {', '.join(disagree)} other than its solver and ngspice figures give")
+            if not again["pass"]:
+                misses.append(again["error_pct"])
+    return misses
 
 
 def tables_path(corner, cell):
@@ -444,19 +453,27 @@ def refinement_misses(cell):
 
 
 def make_write(corner_name, cell):
-    """Write the cell's library at CORNER, or leave it out when its fixed sample misses."""
+    """Write the cell's library at CORNER, or leave it out when its fixed sample misses. The
+    solver and capacitance verdicts are recomputed from the measured figures of their records."""
+    from soleak.reports.sample import judged_capacitance
+
     corner = load_corner(corner_name)
     data = read_json(tables_path(corner, cell))
-    sample = read_json(BUILD / "samples" / corner.name / f"{cell}.json")
+    sample_file = BUILD / "samples" / corner.name / f"{cell}.json"
+    sample = read_json(sample_file)
     path, omitted = lib_path(corner, cell), omitted_path(corner, cell)
     path.parent.mkdir(parents=True, exist_ok=True)
     for stale in (path, omitted):
         stale.unlink(missing_ok=True)
     refinement = refinement_misses(cell)
     solver_missed = solver_misses(corner, cell)
-    if sample["misses"] or refinement or solver_missed or not sample["capacitance"]["pass"]:
+    pin_capacitance, disagree = judged_capacitance(sample["capacitance"])
+    if disagree:
+        raise StepError(f"{sample_file}: the capacitance record gives a {', '.join(disagree)} other than its "
+                        f"written and direct figures give")
+    if sample["misses"] or refinement or solver_missed or not pin_capacitance["pass"]:
         write_json(omitted, {"cell": cell, "corner": corner.name, "misses": sample["misses"],
-                             "refinement": refinement, "solver": solver_missed, "capacitance": sample["capacitance"]})
+                             "refinement": refinement, "solver": solver_missed, "capacitance": pin_capacitance})
         return omitted
     skeleton, library, edits = liberty_edits(corner, cell, data)
     write_library(library, path, source=skeleton, edits=edits)

@@ -5,9 +5,12 @@ from pathlib import Path
 import pytest
 
 from soleak import SoleakError
-from soleak.devices.flavours import FLAVOURS
+from soleak.characterise.capacitance import CAPACITANCE_RANGES, CAPACITANCES
+from soleak.devices.flavours import FLAVOURS, playback_error
+from soleak.devices.solver import compared
 from soleak.gates import Written, check
 from soleak.reports.devices_report import FLAVOUR_LOADS
+from soleak.reports.sample import compare_capacitance
 from soleak.liberty.parse import parse_text
 
 REPO = Path(__file__).parents[1]
@@ -15,6 +18,8 @@ CELL = "sg13g2_dfrbp_2"
 ANCHOR, TARGET = "typ_1p20V_25C", "sensor_standby"
 LOAD = 0.0648e-12
 BOUND = 2e-12
+# a solver error within the bound, so that the solver's and ngspice's t50 differ
+SOLVER_ERROR = 1.5e-12
 LIBRARY = f"library (written) {{\n  cell ({CELL}) {{\n    pin (D) {{ direction : input; }}\n  }}\n}}\n"
 
 
@@ -24,8 +29,7 @@ def write(path, data):
 
 
 def solver_check(corner, error):
-    figure = {"solver": 40e-12 + error, "ngspice": 40e-12, "error": error, "error_pct": 100 * error / 40e-12,
-              "bound": BOUND, "pass": abs(error) <= BOUND}
+    figure = compared(40e-12 + error, 40e-12)
     return {"pin": "Q", "edge": "rise", "device": "XP16", "load": LOAD, "corner": corner,
             "t50": figure, "transition": dict(figure)}
 
@@ -36,13 +40,32 @@ def device_check(corner, edge, error, load=1e-15, positions=("smallest", "middle
                     "positions": list(positions), "rc_ln2": rc_ln2}
 
 
-def flavour_entry(model, error=0.0, playback_pct=-10.0):
-    checks = [{"device": model, "edge": "fall", "load": load, "rc_ln2": 41e-12, "t50": solver_check(ANCHOR, 0.0)["t50"]}
-              for load in FLAVOUR_LOADS]
+def flavour_entry(model, error=SOLVER_ERROR, playback_pct=-10.0):
+    checks = [{"device": model, "edge": "fall", "load": load, "rc_ln2": 41e-12,
+               "t50": solver_check(ANCHOR, SOLVER_ERROR)["t50"]} for load in FLAVOUR_LOADS]
     checks[0]["t50"] = solver_check(ANCHOR, error)["t50"]
-    playback = {"model": 45e-12, "ngspice": 50e-12, "error_pct": playback_pct, "bound_pct": 25.0,
-                "pass": abs(playback_pct) <= 25}
-    return {"model": model, "checks": checks, "playback": playback}
+    return {"model": model, "checks": checks, "playback": playback_record(playback_pct)}
+
+
+def playback_record(error_pct, ngspice=50e-12):
+    model = ngspice * (1 + error_pct / 100)
+    error = playback_error(model, ngspice)
+    return {"model": model, "ngspice": ngspice, "error_pct": 100 * error, "bound_pct": 25.0, "pass": abs(error) <= 0.25}
+
+
+# the second method's figures of D, and the written figures, one of them off by ERROR_PCT
+DIRECT = {"capacitance": 1.7e-3, "rise_capacitance": 1.7e-3, "fall_capacitance": 1.6e-3,
+          "rise_capacitance_range": [1.5e-3, 1.7e-3], "fall_capacitance_range": [1.4e-3, 1.6e-3],
+          "ramp": 4e-9, "window": 1e-9, "states": 4}
+
+
+def capacitance_record(error_pct=0.5, figure="rise_capacitance", end=0):
+    written = {name: DIRECT[name] for name in CAPACITANCES} | {name: list(DIRECT[name]) for name in CAPACITANCE_RANGES}
+    if figure in CAPACITANCES:
+        written[figure] *= 1 + error_pct / 100
+    else:
+        written[figure][end] *= 1 + error_pct / 100
+    return compare_capacitance({"D": written | {"slew": 0.3}}, "D", DIRECT)
 
 
 class Build:
@@ -62,7 +85,7 @@ class Build:
             self.written(corner)
         self.solver([solver_check(ANCHOR, 0.0), solver_check(TARGET, 0.0)])
         for corner in (ANCHOR, TARGET):
-            self.devices(corner, [device_check(corner, "rise", 0.0), device_check(corner, "fall", 0.0)])
+            self.devices(corner, [device_check(corner, "rise", SOLVER_ERROR), device_check(corner, "fall", -SOLVER_ERROR)])
             self.flavours(corner, [flavour_entry(model) for model in FLAVOURS])
         (root / "pending").write_text("unbuilt:cell:x not built\n")
 
@@ -71,11 +94,11 @@ class Build:
         write(self.root / "build/devices" / corner / f"{CELL}.json",
               {"cell": CELL, "corner": corner, "devices": devices, "checks": checks})
 
-    def sample(self, corner, misses):
+    def sample(self, corner, misses, capacitance=None):
         worst = {"error_pct": max(misses, key=abs) if misses else 1.0, "table": "cell_rise", "point": "centre"}
         write(self.root / "build/samples" / corner / f"{CELL}.json",
               {"misses": [{"error_pct": m} for m in misses], "worst": worst,
-               "capacitance": {"pass": True, "error_pct": 0.5}})
+               "capacitance": capacitance or capacitance_record()})
 
     def written(self, corner):
         write(self.root / "build/lib" / corner / f"{CELL}.lib", LIBRARY)
@@ -133,6 +156,17 @@ def test_miss_listed_with_its_error_passes(build):
     assert build.check()[1] == []
 
 
+# the worst miss is the largest by magnitude, in either order
+@pytest.mark.parametrize("misses", [[-6.0, 5.2], [5.2, -6.0]])
+def test_worst_miss_by_magnitude(build, misses):
+    build.sample(TARGET, misses)
+    build.omitted(TARGET)
+    build.pending(f"scaled:liberty:{CELL}/{TARGET}/present  misses, worst -6.0% at the centre\n")
+    assert build.check()[1] == []
+    build.pending(f"scaled:liberty:{CELL}/{TARGET}/present  misses, worst +5.2% at the centre\n")
+    assert failed(build.check(), "with its error -6.0%")
+
+
 @pytest.mark.parametrize("reason", ["misses at the centre", "misses, worst +5.1%", "misses, worst +5.3%"])
 def test_row_that_does_not_give_the_measured_error_fails(build, reason):
     build.sample(TARGET, [5.2])
@@ -160,6 +194,70 @@ def test_refinement_miss_counts(build):
     build.omitted(TARGET)
     build.pending(f"anchor:liberty:{CELL}/{ANCHOR}/present  +6.0%\nscaled:liberty:{CELL}/{TARGET}/present  +6.0%\n")
     assert build.check()[1] == []
+
+
+# capacitance, recomputed from the written and direct figure of each compared row
+
+@pytest.mark.parametrize("figure, end", [("rise_capacitance", 0), ("fall_capacitance_range", 0),
+                                         ("rise_capacitance_range", 1)])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_capacitance_just_past_its_bound_leaves_the_cell_out(build, figure, end, sign):
+    build.sample(ANCHOR, [], capacitance_record(sign * 5.0 * (1 + 1e-6), figure, end))
+    listed = f"anchor:liberty:{CELL}/{ANCHOR}/present"
+    assert failed(build.check(), f"listed as {listed} with its error {sign * 5.0:+.1f}%")
+    build.omitted(ANCHOR)
+    build.pending(f"{listed}  the capacitance of D misses by {sign * 5.0:+.1f}%\n")
+    assert build.check()[1] == []
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_capacitance_just_inside_its_bound_passes(build, sign):
+    build.sample(TARGET, [], capacitance_record(sign * 5.0 * (1 - 1e-6), "fall_capacitance"))
+    assert build.check()[1] == []
+
+
+@pytest.mark.parametrize("error_pct, field, value", [
+    (5.5, "pass", True), (5.5, "error_pct", 0.5), (0.5, "pass", False), (0.5, "error_pct", 5.5),
+])
+def test_capacitance_record_that_disagrees_with_its_figures_fails(build, error_pct, field, value):
+    record = capacitance_record(error_pct)
+    record[field] = value
+    build.sample(ANCHOR, [], record)
+    assert failed(build.check(), f"capacitance {CELL} at {ANCHOR}: the record's {field} differs from what its "
+                                 f"written and direct figures give")
+
+
+def test_capacitance_row_that_disagrees_with_its_figures_fails(build):
+    record = capacitance_record(5.5)
+    record["compared"][1]["share"] = 0.5
+    build.sample(ANCHOR, [], record)
+    assert failed(build.check(), "the record's rise_capacitance share differs")
+
+
+@pytest.mark.parametrize("change", ["no rows", "a row left out", "a written figure that is not a number"])
+def test_garbled_capacitance_record_fails(build, change):
+    record = capacitance_record()
+    if change == "no rows":
+        del record["compared"]
+    elif change == "a row left out":
+        del record["compared"][-1]
+    else:
+        record["compared"][0]["written"] = None
+    build.sample(TARGET, [], record)
+    with pytest.raises(SoleakError, match="capacitance"):
+        build.check()
+
+
+# the gate takes the sample's misses from the list that the sample step writes
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="the gate reads the fixed sample's list of misses and does not judge its rows again")
+def test_sample_miss_written_in_the_rows_alone_fails(build):
+    path = build.root / "build/samples" / TARGET / f"{CELL}.json"
+    data = json.loads(path.read_text())
+    data["rows"] = [{"table": "cell_rise", "point": "centre", "direct": 1.0, "written": 1.06, "error": 0.06,
+                     "error_pct": 6.0, "bound": 0.05, "share": 1.2}]
+    path.write_text(json.dumps(data))
+    assert failed(build.check(), f"{CELL} at {TARGET}")
 
 
 # the solver at the load of each ratio
@@ -193,14 +291,39 @@ def test_solver_pass_flag_is_not_trusted(build):
 @pytest.mark.parametrize("error, passes", [(0.049, True), (0.0506, False), (-0.0506, False)])
 def test_ratio_against_the_ngspice_ratio(build, error, passes):
     anchor, target = solver_check(ANCHOR, 0.0), solver_check(TARGET, 0.0)
-    anchor["t50"] |= {"solver": 40e-12, "ngspice": 40e-12}
-    target["t50"] |= {"solver": 80e-12 * (1 + error), "ngspice": 80e-12}
-    target["t50"]["error"] = 0.0
+    target["t50"] = compared(80e-12 * (1 + error), 80e-12)
     build.solver([anchor, target])
     result = build.check()
     assert bool(failed(result, "solver t50 ratio")) is not passes
     if not passes:
         assert failed(result, f"listed as scaled:liberty:{CELL}/{TARGET}/present with its error {100 * error:+.1f}%")
+
+
+# the gate recomputes the error, bound and verdict from the solver and ngspice figures, and a
+# record that contradicts itself fails whichever way its figures point
+@pytest.mark.parametrize("error, field, value", [
+    (3 * BOUND, "error", 0.0), (3 * BOUND, "bound", 10 * BOUND), (3 * BOUND, "error_pct", 0.0),
+    (3 * BOUND, "pass", True), (0.5e-12, "error", 0.0), (0.5e-12, "pass", False),
+])
+def test_solver_record_that_disagrees_with_its_figures_fails(build, error, field, value):
+    checks = [solver_check(ANCHOR, 0.0), solver_check(TARGET, error)]
+    checks[1]["transition"][field] = value
+    build.solver(checks)
+    build.omitted(TARGET)
+    build.pending(f"scaled:liberty:{CELL}/{TARGET}/present  the solver misses by +15.0%\n")
+    assert failed(build.check(), f"solver transition {CELL} XP16 Q/rise at {TARGET}, 64.8 fF: "
+                                 f"{error * 1e12:+.2f} ps ({100 * error / 40e-12:+.2f}%) against ngspice "
+                                 f"(bound 2.00 ps); the record's {field} differs from what its solver and ngspice "
+                                 f"figures give")
+
+
+@pytest.mark.parametrize("field, value", [("error", 0.0), ("bound", 10 * BOUND), ("pass", True)])
+def test_device_record_that_disagrees_with_its_figures_fails(build, field, value):
+    checks = [device_check(ANCHOR, "rise", SOLVER_ERROR), device_check(ANCHOR, "fall", 3 * BOUND)]
+    checks[1]["t50"][field] = value
+    build.devices(ANCHOR, checks)
+    assert failed(build.check(), f"solver t50 {CELL} XN16 Q/fall at {ANCHOR}, 1 fF (smallest, middle, largest): "
+                                 f"+6.00 ps (+15.00%) against ngspice (bound 2.00 ps); the record's {field} differs")
 
 
 def test_ratio_without_a_check_at_the_anchor_fails(build):
@@ -258,15 +381,17 @@ def test_device_check_pass_flag_is_not_trusted(build):
                                             (36e-12 * (1 + 1e-6), True), (36e-12 * (1 - 1e-6), False),
                                             (22e-12, False)])
 def test_rc_ln2_at_the_middle_load(build, rc_ln2, passes):
-    checks = [device_check(ANCHOR, "rise", 0.0, positions=("middle",), rc_ln2=rc_ln2),
-              device_check(ANCHOR, "fall", 0.0)]
+    # the solver's t50 lies 1.5 ps above ngspice's, which the check must not take
+    checks = [device_check(ANCHOR, "rise", SOLVER_ERROR, positions=("middle",), rc_ln2=rc_ln2),
+              device_check(ANCHOR, "fall", SOLVER_ERROR)]
     build.devices(ANCHOR, checks)
     assert bool(failed(build.check(), "R_switch C ln 2")) is not passes
 
 
 def test_rc_ln2_away_from_the_middle_load_is_not_judged(build):
-    checks = [device_check(ANCHOR, "rise", 0.0, positions=("smallest", "largest"), rc_ln2=20e-12),
-              device_check(ANCHOR, "rise", 0.0, positions=("middle",)), device_check(ANCHOR, "fall", 0.0)]
+    checks = [device_check(ANCHOR, "rise", SOLVER_ERROR, positions=("smallest", "largest"), rc_ln2=20e-12),
+              device_check(ANCHOR, "rise", SOLVER_ERROR, positions=("middle",)),
+              device_check(ANCHOR, "fall", SOLVER_ERROR)]
     build.devices(ANCHOR, checks)
     assert build.check()[1] == []
 
@@ -308,9 +433,17 @@ def test_flavour_solver_just_past_its_bound_fails(build, sign):
 @pytest.mark.parametrize("error, passes", [(25.01, False), (-25.01, False), (24.99, True), (-24.99, True)])
 def test_flavour_playback_bound(build, error, passes):
     entries = [flavour_entry(model, playback_pct=error if model == FLAVOURS[3] else -5.0) for model in FLAVOURS]
-    entries[3]["playback"]["pass"] = True
     build.flavours(ANCHOR, entries)
     assert bool(failed(build.check(), f"R and C playback {FLAVOURS[3]}")) is not passes
+
+
+@pytest.mark.parametrize("field, value", [("error_pct", -5.0), ("pass", True), ("bound_pct", 50.0)])
+def test_flavour_playback_record_that_disagrees_with_its_figures_fails(build, field, value):
+    entries = [flavour_entry(model, playback_pct=-30.0 if model == FLAVOURS[3] else -5.0) for model in FLAVOURS]
+    entries[3]["playback"][field] = value
+    build.flavours(ANCHOR, entries)
+    assert failed(build.check(), f"R and C playback {FLAVOURS[3]} at {ANCHOR}: -30.00% against ngspice (bound 25%); "
+                                 f"the record's {field} differs from what its model and ngspice t50 give")
 
 
 @pytest.mark.parametrize("rc_ln2, passes", [(44e-12 * (1 - 1e-6), True), (44e-12 * (1 + 1e-6), False),
@@ -352,6 +485,32 @@ def test_missing_flavours_file_fails(build):
     (build.root / "build/devices" / TARGET / "flavours.json").unlink()
     with pytest.raises(SoleakError, match="no file"):
         build.check()
+
+
+# the budget, just past and at each limit of 9
+
+def count(build, step, corner, transients, instance_us):
+    """The build's only count, of STEP at CORNER."""
+    (build.root / "build/counts/anchor.json").unlink()
+    write(build.root / "build/counts" / f"{step}.{corner}.json",
+          {"step": step, "corner": corner, "cell": CELL, "transients": transients, "instance_us": instance_us})
+
+
+@pytest.mark.parametrize("step, corner, name", [("anchor", ANCHOR, "anchor"), ("scale", TARGET, "scaled"),
+                                                ("devices", TARGET, "checks")])
+@pytest.mark.parametrize("measure", ["transients", "instance_us"])
+def test_budget_just_past_its_limit_fails(build, step, corner, name, measure):
+    past = {"transients": 10, "instance_us": 9 * (1 + 1e-6)}
+    count(build, step, corner, **{other: past[other] if other == measure else 1 for other in past})
+    lines, failures = build.check()
+    assert [line for line in failures if line.startswith("budget")] == [
+        f"budget {name}: {past[measure]:.6g} {measure.replace('_', '-')} of 9"]
+
+
+@pytest.mark.parametrize("step, corner", [("anchor", ANCHOR), ("scale", TARGET), ("solver", TARGET)])
+def test_budget_at_its_limit_passes(build, step, corner):
+    count(build, step, corner, 9, 9.0)
+    assert build.check()[1] == []
 
 
 # inputs that cannot be read fail

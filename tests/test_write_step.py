@@ -1,0 +1,122 @@
+"""The write step leaves a cell out on a solver or capacitance miss that it recomputes from the
+measured figures of the records, and refuses a record that contradicts itself."""
+
+import json
+import shutil
+from pathlib import Path
+
+import pytest
+
+from soleak import steps
+from soleak.devices.solver import compared
+from soleak.steps import StepError, make_write
+
+from test_gate_check import ANCHOR, CELL, LOAD, TARGET, capacitance_record
+
+REPO = Path(__file__).parents[1]
+
+
+def write(path, data):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(data))
+
+
+def solver_check(corner, error):
+    figure = compared(40e-12 + error, 40e-12)
+    return {"pin": "Q", "edge": "rise", "device": "XP16", "load": LOAD, "corner": corner,
+            "t50": figure, "transition": dict(figure)}
+
+
+class Build:
+    """The records that the write step reads, for one cell at the anchor and one target."""
+
+    def __init__(self, root):
+        self.root = root
+        shutil.copytree(REPO / "corners", root / "corners")
+        write(root / "build/anchor" / f"{CELL}.json",
+              {"arcs": [{"pin": "Q", "related_pin": "CLK", "timing_type": "rising_edge", "misses": {}}]})
+        self.solver([solver_check(ANCHOR, 0.0), solver_check(TARGET, 0.0)])
+        for corner in (ANCHOR, TARGET):
+            self.sample(corner, capacitance_record())
+
+    def sample(self, corner, capacitance):
+        write(self.root / "build/samples" / corner / f"{CELL}.json", {"misses": [], "capacitance": capacitance})
+
+    def solver(self, checks):
+        write(self.root / "build/scaled" / TARGET / f"{CELL}.json", {"anchor": ANCHOR, "arcs": [], "solver": checks})
+
+    def files(self, corner):
+        return sorted(path.name for path in (self.root / "build/lib" / corner).iterdir())
+
+
+@pytest.fixture
+def build(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+
+    # a cell that passes is written from its skeleton, which these records do not need
+    def written(library, path, source, edits):
+        Path(path).write_text(library)
+
+    monkeypatch.setattr(steps, "liberty_edits", lambda corner, cell, data: (None, "library (written) {}\n", []))
+    monkeypatch.setattr(steps, "write_library", written)
+    return Build(tmp_path)
+
+
+@pytest.mark.parametrize("corner", [ANCHOR, TARGET])
+def test_cell_that_passes_is_written(build, corner):
+    assert make_write(corner, CELL).name == f"{CELL}.lib"
+    assert build.files(corner) == [f"{CELL}.lib"]
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("share, left_out", [(1 + 1e-6, True), (1 - 1e-6, False)])
+def test_capacitance_at_its_bound(build, sign, share, left_out):
+    build.sample(ANCHOR, capacitance_record(sign * 5.0 * share, "fall_capacitance_range", 1))
+    path = make_write(ANCHOR, CELL)
+    assert (path.name == f"{CELL}.omitted") is left_out
+    assert build.files(ANCHOR) == [path.name]
+    if left_out:
+        omitted = json.loads(path.read_text())
+        assert omitted["capacitance"]["pass"] is False
+        assert omitted["capacitance"]["error_pct"] == pytest.approx(sign * 5.0 * share, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("corner", [ANCHOR, TARGET])
+@pytest.mark.parametrize("error_pct, field, value", [(5.5, "pass", True), (0.5, "pass", False),
+                                                     (5.5, "error_pct", 0.5)])
+def test_capacitance_record_that_disagrees_with_its_figures_is_refused(build, corner, error_pct, field, value):
+    record = capacitance_record(error_pct)
+    record[field] = value
+    build.sample(corner, record)
+    with pytest.raises(StepError, match=f"the capacitance record gives a {field} other than"):
+        make_write(corner, CELL)
+    assert build.files(corner) == []
+
+
+@pytest.mark.parametrize("corner", [ANCHOR, TARGET])
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("share, left_out", [(1 + 1e-6, True), (1 - 1e-6, False)])
+def test_solver_at_its_bound(build, corner, sign, share, left_out):
+    checks = [solver_check(ANCHOR, 0.0), solver_check(TARGET, 0.0)]
+    checks[corner == TARGET] = solver_check(corner, sign * 2e-12 * share)
+    build.solver(checks)
+    path = make_write(TARGET, CELL)
+    assert (path.name == f"{CELL}.omitted") is left_out
+    if left_out:
+        assert json.loads(path.read_text())["solver"] == pytest.approx([sign * 5.0 * share] * 2, rel=1e-6, abs=0)
+
+
+@pytest.mark.parametrize("error, field, value", [(6e-12, "pass", True), (6e-12, "error", 0.0),
+                                                 (6e-12, "bound", 20e-12), (0.5e-12, "pass", False)])
+def test_solver_record_that_disagrees_with_its_figures_is_refused(build, error, field, value):
+    checks = [solver_check(ANCHOR, 0.0), solver_check(TARGET, error)]
+    checks[1]["t50"][field] = value
+    build.solver(checks)
+    with pytest.raises(StepError, match=f"the t50 record of Q/rise at {TARGET} gives a {field} other than"):
+        make_write(TARGET, CELL)
+    assert build.files(TARGET) == []
+
+
+def test_anchor_takes_no_solver_record(build):
+    build.solver([solver_check(ANCHOR, 6e-12)])
+    assert make_write(ANCHOR, CELL).name == f"{CELL}.lib"
