@@ -23,11 +23,16 @@ CONFIGURATIONS = ("anchor", "scaled")
 # sign-off's accuracy checks, which kind models can never hold pending
 SIGNOFF_ACCURACY = ("arcs", "reference")
 # the own accuracy gates, as a row's key names them
-OWN_ACCURACY = ("sample", "unseen", "arcs", "reference", "median", "solver", "capacitance", "leakage", "paths")
+OWN_ACCURACY = ("sample", "unseen", "arcs", "reference", "median", "solver", "capacitance", "leakage", "pad_leakage",
+                "paths")
 TIMING = ("sample", "unseen", "arcs", "reference", "median")
 # own rows: a part not built yet, or a weakness measured within its bounds
 OWN_PREFIXES = ("unbuilt", "weakness")
-UNBUILT_PARTS = ("cell", "corner", "constraints", "internal_power", "formats", "rswitch", "fault", "review") + OWN_ACCURACY
+UNBUILT_PARTS = ("cell", "corner", "constraints", "internal_power", "formats", "rswitch", "fault", "review",
+                 "histograms") + OWN_ACCURACY
+# the error histograms of each corner, under the build folder once they are built
+HISTOGRAMS = "reports/histograms.{corner}.png"
+PAD_LIBRARY = "sg13g2_io"
 LEAKAGE_DEFAULTS = ("default_cell_leakage_power", "default_leakage_power_density")
 CATEGORIES = {"anchor": "anchor", "scale": "scaled", "solver": "checks", "devices": "checks", "flavours": "checks",
               "capacitance": "checks"}
@@ -59,18 +64,23 @@ def read_pending(path):
 
 
 class Written:
-    """What the written libraries carry: by (corner, cell), each written cell library."""
+    """What the written libraries carry: by (corner, cell), each written cell library; beside
+    them whether the project has a design to time, the kit's cell and pad cell names, and the
+    histogram files that the build has written, by corner."""
 
-    def __init__(self, libraries, designs=False, kit_cells=(), corners=()):
+    def __init__(self, libraries, designs=False, kit_cells=(), corners=(), pad_cells=(), histograms=None):
         self.libraries = dict(libraries)
         self.designs = designs
-        self.kit_cells = set(kit_cells) | {cell for _, cell in self.libraries}
+        self.pad_cells = set(pad_cells)
+        self.kit_cells = set(kit_cells) | self.pad_cells | {cell for _, cell in self.libraries}
         self.corners = set(corners) | {corner for corner, _ in self.libraries}
+        self.histograms = dict(histograms or {})
 
     @classmethod
     def read(cls, build=BUILD, designs=Path("designs"), corner_dir=CORNER_DIR):
         """The cell libraries under BUILD/lib/CORNER/, whether the project has a design to time,
-        and the kit's cell names. No library at all fails."""
+        the kit's cell names of sg13g2_stdcell and sg13g2_io, and the histograms under BUILD.
+        No library at all fails."""
         build = Path(build)
         files = sorted((build / "lib").glob("*/*.lib"))
         if not files:
@@ -87,9 +97,11 @@ class Written:
                 raise GateError(f"{path}: {error}") from error
             libraries[(corner, cell)] = library
         text = kit.stdcell_liberty(anchor).read_text(errors="replace")
+        pads = {name for path in kit.liberty_files(PAD_LIBRARY) for name in KIT_CELL.findall(
+            path.read_text(errors="replace"))}
         corners = [path.stem for path in Path(corner_dir).glob("*.toml")]
         present = Path(designs).is_dir() and any(Path(designs).glob("*.v"))
-        return cls(libraries, present, KIT_CELL.findall(text), corners)
+        return cls(libraries, present, KIT_CELL.findall(text), corners, pads, histogram_files(build))
 
     def _chosen(self, tokens):
         cells = {t for t in tokens if t in self.kit_cells}
@@ -108,9 +120,25 @@ class Written:
             return any(_capacitance(self.libraries[key].cell(key[1])) for key in chosen)
         if gate == "leakage":
             return any(_leakage(self.libraries[key], key[1]) for key in chosen)
+        if gate == "pad_leakage":
+            return any(_leakage(self.libraries[key], cell.name) for key in chosen
+                       for cell in self.libraries[key].cells() if cell.name in self.pad_cells)
         if gate == "paths":
             return self.designs
         raise GateError(f"no rule for the accuracy gate {gate}")
+
+    def histograms_of(self, tokens):
+        """The histogram files written for the corners that TOKENS name (all where none is named)."""
+        corners = {t for t in tokens if t in self.corners}
+        return [path for corner, path in sorted(self.histograms.items()) if not corners or corner in corners]
+
+
+def histogram_files(build=BUILD):
+    """The histogram files under BUILD, by corner."""
+    build = Path(build)
+    pattern = HISTOGRAMS.format(corner="*")
+    prefix, suffix = HISTOGRAMS.split("{corner}")
+    return {str(path.relative_to(build))[len(prefix):-len(suffix)]: path for path in sorted(build.glob(pattern))}
 
 
 def _tables(cell):
@@ -163,6 +191,20 @@ def accuracy_rows(rows, written):
         tokens = [token for field in fields[1:] for token in field.split("/")]
         if any(written.carries(gate, tokens) for gate in gates):
             found.append(key)
+    return found
+
+
+def stale_rows(rows, written):
+    """Rows of a part not built yet that the build has written, as (key, files): a histograms
+    row once a histogram of a corner that it names, or of any corner where it names none, is
+    written."""
+    found = []
+    for key in rows:
+        fields = key.split(":")
+        if fields[:2] == ["unbuilt", "histograms"]:
+            paths = written.histograms_of([token for field in fields[2:] for token in field.split("/")])
+            if paths:
+                found.append((key, paths))
     return found
 
 
@@ -346,6 +388,8 @@ def check(corners, cells, pending, written=None):
 
     for key in accuracy_rows(rows, written):
         verdict(False, f"pending row {key} stands for an accuracy gate of what a written library carries")
+    for key, paths in stale_rows(rows, written):
+        verdict(False, f"pending row {key} is stale: the build has written {', '.join(map(str, paths))}")
     for corner_name in corners:
         corner = load_corner(corner_name)
         for cell in cells:

@@ -1,10 +1,14 @@
+from pathlib import Path
+
 import pytest
 
-from soleak.gates import GateError, Written, accuracy_rows
+from soleak.gates import GateError, Written, accuracy_rows, read_pending, stale_rows
 from soleak.liberty.parse import parse_text
 
+REPO = Path(__file__).parents[1]
 CELL = "sg13g2_dfrbp_2"
 OTHER = "sg13g2_sdfbbp_1"
+PAD = "sg13g2_IOPadIn"
 ANCHOR, TARGET = "typ_1p20V_25C", "sensor_standby"
 
 BARE = """library (written) {
@@ -37,8 +41,24 @@ LEAKAGE_GROUP = BARE.replace(
     "cell (sg13g2_dfrbp_2) {", 'cell (sg13g2_dfrbp_2) {\n    leakage_power () { value : 600; when : "D"; }')
 
 
-def written(text=BARE, corner=ANCHOR, designs=False):
-    return Written({(corner, CELL): parse_text(text)}, designs, kit_cells=[CELL, OTHER], corners=[ANCHOR, TARGET])
+PAD_BARE = """library (written) {
+  cell (sg13g2_IOPadIn) {
+    pin (p2c) { direction : output; }
+  }
+}
+"""
+PAD_LEAKAGE = PAD_BARE.replace("cell (sg13g2_IOPadIn) {", "cell (sg13g2_IOPadIn) {\n    cell_leakage_power : 600;")
+PAD_LEAKAGE_GROUP = PAD_BARE.replace(
+    "cell (sg13g2_IOPadIn) {", 'cell (sg13g2_IOPadIn) {\n    leakage_power () { value : 600; when : "p2c"; }')
+PAD_LEAKAGE_DEFAULT = PAD_BARE.replace("library (written) {", "library (written) {\n  default_cell_leakage_power : 0;")
+
+
+def written(text=BARE, corner=ANCHOR, designs=False, pad=None, histograms=None):
+    libraries = {(corner, CELL): parse_text(text)}
+    if pad is not None:
+        libraries[(corner, PAD)] = parse_text(pad)
+    return Written(libraries, designs, kit_cells=[CELL, OTHER], corners=[ANCHOR, TARGET],
+                   pad_cells=[PAD, "sg13g2_IOPadOut4mA"], histograms=histograms)
 
 
 # sign-off's arcs and reference can never be pending in kind models
@@ -155,3 +175,67 @@ def test_row_of_unknown_words_fails(key, message):
 def test_load_end_on_a_row_of_another_gate_does_not_exempt_it():
     key = f"unbuilt:sample:{CELL}:largest_load"
     assert accuracy_rows({key: "reason"}, written(TIMED)) == [key]
+
+
+# parts not built yet: the pad cells' leakage and the error histograms
+
+PAD_ROW = "unbuilt:pad_leakage:sg13g2_io"
+
+
+@pytest.mark.parametrize("text, pad", [(BARE, None), (TIMED, None), (LEAKAGE, None), (LEAKAGE_DEFAULT, None),
+                                       (TIMED, PAD_BARE)])
+def test_pad_leakage_row_stands_while_no_pad_cell_carries_leakage(text, pad):
+    assert accuracy_rows({PAD_ROW: "not built"}, written(text, pad=pad)) == []
+
+
+@pytest.mark.parametrize("pad", [PAD_LEAKAGE, PAD_LEAKAGE_GROUP, PAD_LEAKAGE_DEFAULT])
+@pytest.mark.parametrize("corner", [ANCHOR, TARGET])
+def test_pad_leakage_row_fails_once_a_pad_cell_carries_leakage(pad, corner):
+    assert accuracy_rows({PAD_ROW: "not built"}, written(BARE, corner, pad=pad)) == [PAD_ROW]
+
+
+def test_pad_leakage_row_of_another_pad_cell_stands():
+    key = "unbuilt:pad_leakage:sg13g2_IOPadOut4mA"
+    assert accuracy_rows({key: "not built"}, written(pad=PAD_LEAKAGE)) == []
+    assert accuracy_rows({f"unbuilt:pad_leakage:{PAD}": "not built"}, written(pad=PAD_LEAKAGE)) == \
+        [f"unbuilt:pad_leakage:{PAD}"]
+
+
+def test_histograms_row_is_of_no_accuracy_gate():
+    assert accuracy_rows({"unbuilt:histograms": "not built"}, written(TIMED, histograms={ANCHOR: Path("h.png")})) == []
+
+
+def test_histograms_row_stands_while_no_histogram_is_written():
+    rows = {"unbuilt:histograms": "not built", f"unbuilt:histograms:{TARGET}": "not built"}
+    assert stale_rows(rows, written(TIMED)) == []
+
+
+@pytest.mark.parametrize("key, corner, stale", [
+    ("unbuilt:histograms", ANCHOR, True), ("unbuilt:histograms", TARGET, True),
+    (f"unbuilt:histograms:{TARGET}", TARGET, True), (f"unbuilt:histograms:{TARGET}", ANCHOR, False),
+])
+def test_histograms_row_is_stale_once_a_histogram_is_written(key, corner, stale):
+    path = Path(f"build/reports/histograms.{corner}.png")
+    found = stale_rows({key: "not built", "unbuilt:paths": "not built"}, written(TIMED, histograms={corner: path}))
+    assert found == ([(key, [path])] if stale else [])
+
+
+def test_read_finds_the_kits_pad_cells_and_the_written_histograms(tmp_path):
+    build = tmp_path / "build"
+    (build / "lib" / ANCHOR).mkdir(parents=True)
+    (build / "lib" / ANCHOR / f"{CELL}.lib").write_text(BARE.replace("written", "one"))
+    found = Written.read(build, tmp_path / "designs", REPO / "corners")
+    assert {PAD, "sg13g2_IOPadAnalog", "sg13g2_Filler200"} <= found.pad_cells
+    assert CELL not in found.pad_cells and found.histograms == {}
+    (build / "reports").mkdir()
+    for name in (f"histograms.{TARGET}.png", "histograms.png", f"histogram.{ANCHOR}.png"):
+        (build / "reports" / name).write_bytes(b"")
+    found = Written.read(build, tmp_path / "designs", REPO / "corners")
+    assert found.histograms == {TARGET: build / "reports" / f"histograms.{TARGET}.png"}
+
+
+def test_project_pending_list_stands_beside_a_written_timing_library():
+    rows = read_pending(REPO / "signoff/pending")
+    assert {"unbuilt:histograms", PAD_ROW} <= set(rows)
+    assert accuracy_rows(rows, written(TIMED)) == []
+    assert stale_rows(rows, written(TIMED)) == []

@@ -513,6 +513,23 @@ def test_budget_at_its_limit_passes(build, step, corner):
     assert build.check()[1] == []
 
 
+# the pending list
+
+def test_histograms_row_stands_while_no_histogram_is_written(build):
+    build.pending("unbuilt:histograms  not built yet\n")
+    assert build.check()[1] == []
+
+
+@pytest.mark.parametrize("key", ["unbuilt:histograms", f"unbuilt:histograms:{TARGET}"])
+def test_histograms_row_fails_once_a_histogram_is_written(build, key):
+    build.pending(f"{key}  not built yet\n")
+    written = {TARGET: build.root / "build/reports" / f"histograms.{TARGET}.png"}
+    result = check([ANCHOR, TARGET], [CELL], build.root / "pending",
+                   Written({(c, CELL): parse_text(LIBRARY) for c in (ANCHOR, TARGET)}, False, [CELL], (ANCHOR, TARGET),
+                           histograms=written))
+    assert failed(result, f"pending row {key} is stale: the build has written {written[TARGET]}")
+
+
 # inputs that cannot be read fail
 
 def test_missing_sample_fails(build):
