@@ -10,6 +10,7 @@ import soleak
 from soleak.characterise import arcs as arcsmod
 from soleak.liberty import Header, LibertyError, parse_file, read_revision, read_table
 from soleak.liberty.tables import DELAY_KINDS
+from soleak.reports.sample import compare_capacitance
 
 REPO = Path(__file__).parents[1]
 CELL = "sg13g2_dfrbp_2"
@@ -43,7 +44,9 @@ def _prepare(steps, build):
     steps.write_json(build / "anchor" / f"{CELL}.json",
                      {"cell": CELL, "corner": ANCHOR, "arcs": _made_up_tables(cell_group),
                       "capacitance": {pin: figures for pin in inputs}})
-    steps.write_json(build / "samples" / ANCHOR / f"{CELL}.json", {"misses": [], "capacitance": {"pass": True}})
+    # the second method agrees with the written figures of D
+    second = compare_capacitance({"D": figures}, "D", figures | {"ramp": 4e-9, "window": 1e-9, "states": 4})
+    steps.write_json(build / "samples" / ANCHOR / f"{CELL}.json", {"misses": [], "capacitance": second})
 
 
 @pytest.fixture(scope="module")
