@@ -442,3 +442,58 @@ This is the project's table of failing cases found in the plan, with the fix eac
      - low
      - ``soleak check`` holds R_switch C ln 2 of every flavour at 100 fF, where the gate step's charge matters least, to 10% of the ngspice t50.
      - tests/test_gate_check.py, ``soleak check``.
+   * - U10
+     - ``check_tables`` had no test with figures of its own. With the ngspice t50 replaced by the solver's in a copy, every fast test passed, and so did the ngspice tests ``test_solver_check_middle_load[Q-fall-XN16-typ_1p20V_25C]`` and ``test_solver_check_load_ends[Q-fall-1e-15-typ_1p20V_25C]``, which printed "solver 4.26 ps, ngspice 4.26 ps" where the unchanged copy prints 4.49 ps for ngspice (both run on commit 4aa671f). Every solver check would have compared the solver with itself.
+     - high
+     - ``tests/test_solver_check.py`` runs ``check_tables`` against a stand-in for ngspice that measures each meas line of the deck on a known output, an exponential of 1.3 times the solver's R C starting 3 ps after the gate step, and holds every figure to its own source. A measure that is not a positive time, and a batch with fewer results than decks, stop the check.
+     - tests/test_solver_check.py, test_check_tables_takes_the_transient_measures and test_check_figures_with_a_slew, both edges.
+   * - U11
+     - No test passed a slew to ``check_tables`` or ``check_figures``. The ngspice transition set from the solver's own, or the slew thresholds taken in one order for both edges, passed every test.
+     - high
+     - The stand-in tests pass slew thresholds of 10% and 70%, which give different transitions on the two edges, and hold the transition of each edge to the stand-in's. A transition measured in the wrong order comes out negative and stops the check.
+     - tests/test_solver_check.py, test_check_tables_takes_the_transient_measures and test_check_figures_with_a_slew, both edges.
+   * - U12
+     - ``check_record`` had no test, so its bound times 10 or its error times 0 passed every test, and ``gates.solver_line`` judged the error and bound written in the record.
+     - high
+     - One function, ``solver.compared``, writes a record's error, bound and verdict from the solver's and ngspice's figures, and ``solver.judged`` recomputes them for ``soleak check`` and for the write step's decision to leave a cell out. A record whose written error, bound or verdict differs from its figures fails the gate with a line that says so, and the write step refuses it. The playback's error is recomputed from the model's and ngspice's t50 in the same way.
+     - tests/test_solver_check.py, test_check_record and test_check_record_at_its_bound; tests/test_gate_check.py, test_solver_record_that_disagrees_with_its_figures_fails, test_device_record_that_disagrees_with_its_figures_fails and test_flavour_playback_record_that_disagrees_with_its_figures_fails; tests/test_write_step.py, test_solver_at_its_bound and test_solver_record_that_disagrees_with_its_figures_is_refused.
+   * - U13
+     - R_switch C ln 2 held to the solver's t50 instead of ngspice's passed the tests of ``device_lines`` and ``flavour_lines``, since every fixture set the two equal.
+     - medium
+     - The fixtures give the solver's t50 an error of 1.5 ps against ngspice's, within the bound.
+     - tests/test_gate_check.py, test_rc_ln2_at_the_middle_load and test_flavour_rc_ln2_at_the_largest_load.
+   * - U14
+     - The gate took the capacitance verdict from the pass flag of the sample, and the fixture always wrote a pass, so a gate that never saw a capacitance miss passed.
+     - high
+     - ``sample.judged_capacitance`` recomputes each of the seven compared figures' error from its written and direct values against 5%, for ``soleak check`` and for the write step. A miss leaves the cell out and must be listed with its error, and a record that contradicts itself fails.
+     - tests/test_gate_check.py, test_capacitance_just_past_its_bound_leaves_the_cell_out, test_capacitance_just_inside_its_bound_passes and test_capacitance_record_that_disagrees_with_its_figures_fails; tests/test_write_step.py, test_capacitance_at_its_bound.
+   * - U15
+     - The listed error, the largest miss by magnitude, was tested only with misses of +5.2% and -3.0%, so the largest signed miss passed.
+     - low
+     - Misses of -6.0% and +5.2%, in both orders, must be listed as -6.0%.
+     - tests/test_gate_check.py, test_worst_miss_by_magnitude.
+   * - U16
+     - ``sample.check`` had no test, so its miss condition loosened from a share of 1 to 1.5 passed.
+     - high
+     - ``sample.check`` runs with stand-ins for the direct runs and the second capacitance method, with a written value just past and just inside its bound, both signs, at 1 ns and at the 2 ps floor. A direct point that is missing or a figure that is not a number fails.
+     - tests/test_sample.py, test_check_at_the_bound.
+   * - U17
+     - ``read_valid_range`` took a repeated ``L ... nmos`` entry in place of the first when the refusal was taken out, and a range of two equal sizes or a gate capacitance of zero passed with the refusal loosened, since no case had one.
+     - medium
+     - Cases of a repeated nmos length, of a length range from 0.5 to 0.5 um and of a gate capacitance of zero over half the ramp, each refused with its file and line or its point.
+     - tests/test_flavours.py, test_conflicting_block_fails (twice_nmos.lib and equal.lib) and test_zero_gate_capacitance_fails.
+   * - U18
+     - Three gate-charge tests compared charges of about 1e-15 C with pytest's default absolute tolerance of 1e-12, so a charge returned as 0 or doubled passed.
+     - medium
+     - Each comparison takes an absolute tolerance of 1e-21 C.
+     - tests/test_gate_charge.py, test_constant_coupling, test_coupling_that_grows_with_the_drive and test_coupling_with_the_conducting_current_is_negative.
+   * - U19
+     - The budget verdict held to twice its limit passed, since no test counted past a limit through ``soleak check``.
+     - medium
+     - Cases one transient past each limit of transients, instance-microseconds a millionth past each of theirs, and counts at each limit.
+     - tests/test_gate_check.py, test_budget_just_past_its_limit_fails and test_budget_at_its_limit_passes.
+   * - U20
+     - ``signoff/pending`` had no row for two parts of the specification that are not built, the error histograms of each corner and the sg13g2_io pad leakage of the next release.
+     - medium
+     - Rows ``unbuilt:histograms`` and ``unbuilt:pad_leakage:sg13g2_io``. A pad_leakage row fails where a written library carries leakage of a cell of the kit's sg13g2_io Liberty, and a histograms row fails as stale once the build has written ``build/reports/histograms.CORNER.png``.
+     - tests/test_accuracy_rows.py, the pad_leakage and histograms tests and test_project_pending_list_stands_beside_a_written_timing_library; tests/test_gate_check.py, the histograms tests.

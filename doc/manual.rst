@@ -229,7 +229,7 @@ R_switch is the voltage-weighted mean of |Vds|/|Ids| over the output's switching
 
 The solver integrates C(V) dV/dt = -I(V) from the starting rail to the output threshold, with C the load plus the drain capacitance, in closed form on each interval of the table. Before that it removes the gate step's charge at the current of |Vds| = Vdd, where the output lies at or beyond its starting rail. This time does not depend on the load and cancels from a transition. Without it the solver fell 2.1 ps short at 1 fF on sg13g2_dfrbp_2 at typ_1p20V_25C (design review R12). The solver reports t50 and, beside it, R_switch C ln 2 with C the load plus the mean drain capacitance over the range.
 
-The solver is checked against an ngspice transient of the same instance line, taken from the kit's SPICE file, driving the same load, with the gate stepped on in 1 ps. t50 runs from the gate's midpoint to the output threshold. The bound is 5% or 2 ps, whichever is larger, for t50 and for the time between the slew thresholds. The checks run at these points.
+The solver is checked against an ngspice transient of the same instance line, taken from the kit's SPICE file, driving the same load, with the gate stepped on in 1 ps. t50 runs from the gate's midpoint to the output threshold. The bound is 5% or 2 ps, whichever is larger, for t50 and for the time between the slew thresholds. Each measure must be a positive time, so a transition measured between its thresholds in the wrong order, which ngspice gives as a negative time, stops the check, as does a batch that returns fewer results than it ran decks. ``tests/test_solver_check.py`` runs ``check_tables`` and ``check_figures`` against a stand-in for ngspice whose output is an exponential of 1.3 times the solver's R C, 3 ps after the gate step, for both edges and with slew thresholds of 10% and 70%, so that each figure of a record must come from its own source. The checks run at these points.
 
 .. list-table::
    :header-rows: 1
@@ -250,7 +250,7 @@ The solver is checked against an ngspice transient of the same instance line, ta
 ``soleak check`` fails on any miss, and on a missing check: every output device and edge of every cell and corner it is given needs a check at the smallest, middle and largest load of its tables. At each ratio's load it also holds the solver's ratio, target over anchor, to the ratio of the two ngspice transients within 5%, for t50 and for transition, since two opposite misses within the bound could move the ratio by twice as much (design review D7). A miss at a ratio's load leaves the cell out at that target, as a miss of the fixed sample does. R_switch C ln 2 must lie within 10% of the ngspice t50 at each table's middle load and, for the flavours, at 100 fF. A rising range read on the wrong side of Vdd/2 gives about half the resistance, and that fails this check.
 
 Device flavours and the device report
-  ``soleak devices CORNER`` measures the four flavours sg13_lv_nmos, sg13_lv_pmos, sg13_hv_nmos and sg13_hv_pmos, each as one instance line at W = 1 um and the flavour's minimum length, with ng=1, m=1 and no as, ad, ps or pd, so that the model computes them. The lv flavours load cornerMOSlv.lib and the hv flavours cornerMOShv.lib, both at mos_PROCESS of the corner (design review R4). The minimum length and the width range come from the comment block "Valid range for model:" of that library and from nowhere else. An entry reads ``L = (a - b)um`` or ``W = (a - b)um``, followed by nmos or pmos where it holds for one polarity only. The reader refuses a library without the block or with two, an entry of another form, a range whose first size is not the smaller, two entries of one size for one polarity, and a flavour that the block gives no length for, naming the file and line. A width outside the range refuses the device. The kit gives these ranges.
+  ``soleak devices CORNER`` measures the four flavours sg13_lv_nmos, sg13_lv_pmos, sg13_hv_nmos and sg13_hv_pmos, each as one instance line at W = 1 um and the flavour's minimum length, with ng=1, m=1 and no as, ad, ps or pd, so that the model computes them. The lv flavours load cornerMOSlv.lib and the hv flavours cornerMOShv.lib, both at mos_PROCESS of the corner (design review R4). The minimum length and the width range come from the comment block "Valid range for model:" of that library and from nowhere else. An entry reads ``L = (a - b)um`` or ``W = (a - b)um``, followed by nmos or pmos where it holds for one polarity only. The reader refuses a library without the block or with two, an entry of another form, a range whose first size is not smaller than its second, two entries of one size for one polarity, and a flavour that the block gives no length for, naming the file and line. A width outside the range refuses the device. The kit gives these ranges.
 
   .. list-table::
      :header-rows: 1
@@ -272,7 +272,7 @@ Device flavours and the device report
        - 0.40 um
        - 0.30 to 10 um
 
-  Each flavour is swept as an output device is, at the corner's supply, as the pull-down of a falling output for nmos and the pull-up of a rising one for pmos. On one curve the two ranges give the same R_switch, so each flavour gives that of the edge it drives (design review D9). The hv flavours, rated for 3.3 V, thus show their figures on the core supply near their threshold, and not at their rating (design review D4). The deck ``gate_cap.sp`` holds it with drain, source and bulk at its rail and ramps |Vgs| up and down at 10 V/ns, and the difference of the gate currents gives C(|Vgs|). The command prints a line as it starts each flavour, then writes ``build/reports/devices.CORNER.txt`` and ``build/devices/CORNER/flavours.json``. The report gives the figures of the following table, the playback, and the solver checks of the flavours and of every cell whose devices step has run at the corner. ``doc/reports/`` holds the reports of typ_1p20V_25C and sensor_standby.
+  Each flavour is swept as an output device is, at the corner's supply, as the pull-down of a falling output for nmos and the pull-up of a rising one for pmos. On one curve the two ranges give the same R_switch, so each flavour gives that of the edge it drives (design review D9). The hv flavours, rated for 3.3 V, thus show their figures on the core supply near their threshold, and not at their rating (design review D4). The deck ``gate_cap.sp`` holds it with drain, source and bulk at its rail and ramps |Vgs| up and down at 10 V/ns, and the difference of the gate currents gives C(|Vgs|), which must be positive at every point of the grid. The command prints a line as it starts each flavour, then writes ``build/reports/devices.CORNER.txt`` and ``build/devices/CORNER/flavours.json``. The report gives the figures of the following table, the playback, and the solver checks of the flavours and of every cell whose devices step has run at the corner. ``doc/reports/`` holds the reports of typ_1p20V_25C and sensor_standby.
 
   .. list-table::
      :header-rows: 1
@@ -391,9 +391,31 @@ The own checks simulate the kit's SPICE file directly, never the project's copie
 
 The fixed sample of a table is its four grid corners, its centre and the two slowest-slew midpoints (the middle of the first and of the last load interval at the slowest slew). Every class of timing group is held to 5% or 2 ps at every corner, the scaled ones included; no bound is widened where a model misses.
 
+``soleak check`` judges the solver, capacitance and playback records from their measured figures, never from the verdict that the judged step wrote beside them. ``soleak write`` leaves a cell out on the solver and capacitance verdicts, computed by the same functions.
+
+.. list-table::
+   :header-rows: 1
+
+   * - record
+     - figures judged
+     - verdict, in ``soleak/``
+   * - a solver check
+     - the solver's and ngspice's t50 or transition
+     - the error is the solver's figure less ngspice's, the bound 5% of ngspice's figure or 2 ps, whichever is larger, ``devices/solver.py``, ``judged``
+   * - the capacitance of the fixed sample
+     - the written and the second method's value of each of the seven compared figures
+     - each error as a percentage of the second method's value, against 5%, ``reports/sample.py``, ``judged_capacitance``
+   * - the playback of a flavour
+     - the model's and ngspice's t50
+     - the model's t50 less ngspice's over ngspice's, against 25%, ``devices/flavours.py``, ``playback_error``
+
+A record whose written error, bound or verdict differs from what its figures give contradicts itself and is trusted neither way. ``soleak check`` fails it with a line that names the fields, and ``soleak write`` refuses it and writes neither the library nor ``CELL.omitted``. A missing or garbled figure, or a capacitance record that lacks one of the seven figures, stops both. The fixed sample's misses are taken from the list that the sample step writes and are not judged again from its rows, and the listed miss ``test_sample_miss_written_in_the_rows_alone_fails`` in ``tests/test_gate_check.py`` stands for it.
+
 A cell that is left out stands on ``signoff/pending`` under sign-off's key ``NAME:liberty:CELL/CORNER/present``, and its row must give the measured error that ``soleak check`` finds. A row for a cell that no longer misses fails the check.
 
-``soleak check`` and ``.ci/run`` fail on any row of ``signoff/pending`` that stands for an accuracy gate of what a written library carries. Every sign-off row under arcs or reference is such a row, whatever its name, wildcard or variant (``*:arcs``, ``scaled-base:arcs``, ``anchor*:reference``). An own row is such a row when a field of its key names an own accuracy gate (sample, unseen, arcs, reference, median, solver, capacitance, leakage or paths) and the written cell libraries under ``build/lib/`` carry what that gate judges, for the cells and corners that the key names, or for all where it names none. Timing gates judge the delay and transition tables, capacitance the pins' capacitance attributes, and leakage the leakage_power groups and cell_leakage_power. A solver row judges the timing tables, since the solver is checked at every load of every table and at every corner. A paths row judges any design under ``designs/``. A row for a part that no written library carries, such as leakage while it is removed as a declared edit, may stand, and the check confirms by reading the libraries that none carries it.
+``soleak check`` and ``.ci/run`` fail on any row of ``signoff/pending`` that stands for an accuracy gate of what a written library carries. Every sign-off row under arcs or reference is such a row, whatever its name, wildcard or variant (``*:arcs``, ``scaled-base:arcs``, ``anchor*:reference``). An own row is such a row when a field of its key names an own accuracy gate (sample, unseen, arcs, reference, median, solver, capacitance, leakage, pad_leakage or paths) and the written cell libraries under ``build/lib/`` carry what that gate judges, for the cells and corners that the key names, or for all where it names none. Timing gates judge the delay and transition tables, capacitance the pins' capacitance attributes, and leakage the leakage_power groups and cell_leakage_power. A pad_leakage row judges the same of a pad cell, a cell of any of the kit's sg13g2_io Liberty files, in any written library. A solver row judges the timing tables, since the solver is checked at every load of every table and at every corner. A paths row judges any design under ``designs/``. A row for a part that no written library carries, such as leakage while it is removed as a declared edit, may stand, and the check confirms by reading the libraries that none carries it.
+
+A row of a part that is not built yet and judges no written library stands until the build writes the part. ``unbuilt:histograms`` stands for the error histograms of each corner, which are to be written as ``build/reports/histograms.CORNER.png`` (``HISTOGRAMS`` in ``soleak/gates.py``). ``soleak check`` fails the row as stale once the build has written a histogram of a corner that the row names, or of any corner where it names none.
 
 The write step starts from the skeleton and refuses any difference from it that no edit declares. The library is named soleak_sg13g2_stdcell_CORNER, and its default operating conditions, nom_voltage and nom_temperature take the corner's name, supply and temperature. The kit's default_cell_leakage_power and default_leakage_power_density are removed, so that no cell carries a leakage figure while leakage is not written, and the comment says that no constraint, internal power or leakage is written, so that STA checks no setup or hold on these cells. The written revision names soleak's version and the kit revision read from the skeleton, as in ``soleak 0.1.0 from sg13g2_stdcell 0.1.4``. The written date is the date of soleak's version, ``__date__`` beside ``__version__`` in ``soleak/__init__.py``, so that a rebuild of the same source writes the same header. The comment names the kit's date and revision, and a kit library without them stops the write. A table whose grid differs in size from its template's takes a template named for its size, such as ``TIMING_DELAY_7x9`` for 7 slews by 9 loads, with the kit template's variables and the grid of the first such table as its indices. Every table carries its own indices. ``soleak merge`` adds a template that only some cell libraries hold, and where the inputs give one template different indices it keeps the first input's only if every table that uses it carries its own.
 
@@ -453,6 +475,6 @@ Each fault is a patch under ``tests/faults/`` whose first lines say that it is a
 Not built yet
 -------------
 
-These parts of the design stand on ``signoff/pending`` under the project's own ``unbuilt:`` keys: the other five cells of the CI set, the validation corners typ_1p50V_25C and slow_1p08V_125C, leakage, constraints, internal power, the timed path and its formats, and the three leakage faults.
+These parts of the design stand on ``signoff/pending`` under the project's own ``unbuilt:`` keys: the other five cells of the CI set, the validation corners typ_1p50V_25C and slow_1p08V_125C, leakage, constraints, internal power, the timed path and its formats, the three leakage faults, the error histograms of each corner, and the leakage of the kit's sg13g2_io pad cells, planned for the next release.
 
 Leakage, when built, writes cell_leakage_power by the anchor's convention that the skeleton step reads, and follows one more rule (design review P1 and H4). In the session and in each direct run the node voltages reached by the sequence are taken as nodesets for a DC operating point, the run confirms that the state held, and leakage is read at that operating point. The transient only reaches and confirms the state. A transient window of tens of nanoseconds is not a settled state: on sg13g2_dfrbp_2 at typ_1p20V_25C the state !CLK&!D&RESET_B with IQ low drew 805 pW averaged from 25 to 36 ns and 563 pW from 15 to 20 us (``ngspice -b tests/cases/probes/leakage_settling.sp`` on commit 84d7d8e). The deck asks for 25 to 35 ns, and ngspice ends that average at 35.86 ns, its first time point past 35 ns.
