@@ -168,3 +168,20 @@ def test_check_of_a_direct_figure_that_is_not_a_number_fails(monkeypatch, value)
 def test_error_of_a_written_figure_that_is_not_a_number_fails(value):
     with pytest.raises(SampleError, match="written figure"):
         error_of(value, 1.0, PICOSECOND)
+
+
+# the capacitance verdict, recomputed from the compared rows
+
+FIGURES = {"capacitance": 1.7e-3, "rise_capacitance": 1.7e-3, "fall_capacitance": 1.6e-3,
+           "rise_capacitance_range": [1.5e-3, 1.7e-3], "fall_capacitance_range": [1.4e-3, 1.6e-3]}
+
+
+def test_capacitance_worst_by_magnitude_in_both_orders():
+    written = FIGURES | {"rise_capacitance": 1.7e-3 * 1.04, "fall_capacitance": 1.6e-3 * 0.955}
+    record = sample.compare_capacitance({"D": written}, "D", FIGURES | {"ramp": 4e-9, "window": 1e-9, "states": 4})
+    assert record["error_pct"] == pytest.approx(-4.5, rel=1e-9) and record["pass"] is True
+    for rows in (record["compared"], record["compared"][::-1]):
+        again, disagree = sample.judged_capacitance(record | {"compared": rows})
+        assert disagree == []
+        assert again["worst"]["figure"] == "fall_capacitance"
+        assert again["error_pct"] == pytest.approx(-4.5, rel=1e-9)
