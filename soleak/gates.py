@@ -16,7 +16,7 @@ from soleak.liberty.parse import parse_file
 from soleak.liberty.tables import DELAY_KINDS
 from soleak.reports.sample import judged_capacitance
 from soleak.steps import (
-    BUILD, SIZE_LIMIT, lib_path, omitted_path, ratio_loads, read_json, refinement_misses, tables_path,
+    BUILD, SIZE_LIMIT, lib_path, omitted_path, read_json, refinement_misses, solver_verdicts,
 )
 
 CONFIGURATIONS = ("anchor", "scaled")
@@ -254,15 +254,18 @@ def contradiction(fields, figures):
 
 
 def solver_line(figure, where, result):
-    """One solver check of FIGURE at WHERE as (pass, text, the recomputed record, whether the
-    written record agrees with it), judged from the record's solver and ngspice figures. A
-    record whose written error, bound or verdict disagrees with them fails."""
-    again, disagree = judged(result)
+    """One solver check of FIGURE at WHERE as (pass, text), judged from the record's solver and
+    ngspice figures. A record whose written error, bound or verdict disagrees with them fails."""
+    return solver_text(figure, where, *judged(result))
+
+
+def solver_text(figure, where, again, disagree):
+    """A judged solver check of FIGURE at WHERE as (pass, text)."""
     text = (f"solver {figure} {where}: {again['error'] * 1e12:+.2f} ps ({again['error_pct']:+.2f}%) "
             f"against ngspice (bound {again['bound'] * 1e12:.2f} ps)")
     if disagree:
         text += f"; {contradiction(disagree, 'solver and ngspice figures')}"
-    return again["pass"] and not disagree, text, again, not disagree
+    return again["pass"] and not disagree, text
 
 
 def rc_ln2_line(where, estimate, reference):
@@ -274,40 +277,28 @@ def rc_ln2_line(where, estimate, reference):
 
 def solver_lines(corner, cell):
     """Each solver check of the ratios of CELL's tables at a target CORNER as (pass, text,
-    whether leaving the cell out excuses a miss), and the misses among them in percent. Every
-    ratio needs a check at the anchor and the target. A record that contradicts itself is
-    excused by nothing."""
-    data = read_json(tables_path(corner, cell))
-    anchor = data["anchor"]
-    checks = {(c["pin"], c["edge"], c["load"], c["corner"]): c for c in data["solver"]}
+    whether leaving the cell out excuses a miss), and the misses among them in percent, from the
+    verdicts that the write step takes. Every ratio needs a check at the anchor and the target.
+    A record that contradicts itself is excused by nothing."""
+    anchor, entries = solver_verdicts(corner, cell)
     lines, misses = [], []
-    for pin, edge, load in ratio_loads(data["arcs"]):
-        for name in (anchor, corner.name):
-            check = checks.get((pin, edge, load, name))
-            if check is None:
-                lines.append((False, f"solver {cell} {pin}/{edge} at {name}: no check at the ratio's load {load:g} F",
-                              True))
-                continue
-            for figure in ("t50", "transition"):
-                ok, text, again, trusted = solver_line(figure, f"{cell} {check['device']} {pin}/{edge} at {name}, "
-                                                               f"{load * 1e15:.4g} fF", check[figure])
-                if not again["pass"]:
-                    misses.append(again["error_pct"])
-                lines.append((ok, text, trusted))
-        pair = [checks.get((pin, edge, load, name)) for name in (anchor, corner.name)]
-        if None in pair:
+    for entry in entries:
+        again, load = entry["verdict"], entry["load"]
+        where = f"{cell} {entry['device']} {entry['pin']}/{entry['edge']} at {entry['corner']}"
+        if again is None:
+            lines.append((False, f"solver {cell} {entry['pin']}/{entry['edge']} at {entry['corner']}: no check at the "
+                                 f"ratio's load {load:g} F", True))
             continue
-        # two opposite misses within the bound could still move the ratio (design review D7)
-        for figure in ("t50", "transition"):
-            ours = pair[1][figure]["solver"] / pair[0][figure]["solver"]
-            theirs = pair[1][figure]["ngspice"] / pair[0][figure]["ngspice"]
-            error = 100 * (ours / theirs - 1)
-            ok = abs(error) <= 100 * BOUND_RELATIVE
-            if not ok:
-                misses.append(error)
-            lines.append((ok, f"solver {figure} ratio {cell} {pair[0]['device']} {pin}/{edge} at {corner.name} over "
-                              f"{anchor}, {load * 1e15:.4g} fF: {ours:.4f} against ngspice {theirs:.4f} ({error:+.2f}%, "
-                              f"bound {100 * BOUND_RELATIVE:g}%)", True))
+        if not again["pass"]:
+            misses.append(again["error_pct"])
+        if entry["ratio"]:
+            # two opposite misses within the bound could still move the ratio (design review D7)
+            lines.append((again["pass"], f"solver {entry['figure']} ratio {where} over {anchor}, {load * 1e15:.4g} fF: "
+                                         f"{again['solver']:.4f} against ngspice {again['ngspice']:.4f} "
+                                         f"({again['error_pct']:+.2f}%, bound {100 * BOUND_RELATIVE:g}%)", True))
+        else:
+            ok, text = solver_text(entry["figure"], f"{where}, {load * 1e15:.4g} fF", again, entry["disagree"])
+            lines.append((ok, text, not entry["disagree"]))
     return lines, misses
 
 
@@ -332,7 +323,7 @@ def device_lines(corner, cell):
     for check in checks:
         where = (f"{cell} {check['device']} {check['pin']}/{check['edge']} at {corner.name}, "
                  f"{check['load'] * 1e15:.4g} fF ({', '.join(check['positions'])})")
-        lines += [solver_line(figure, where, check[figure])[:2] for figure in ("t50", "transition")]
+        lines += [solver_line(figure, where, check[figure]) for figure in ("t50", "transition")]
         if "middle" in check["positions"]:
             lines.append(rc_ln2_line(where, check["rc_ln2"], check["t50"]["ngspice"]))
     return lines
@@ -353,7 +344,7 @@ def flavour_lines(corner):
                 lines.append((False, f"solver {entry['model']} at {corner.name}: no check at {load * 1e15:g} fF"))
         for check in entry["checks"]:
             where = f"{entry['model']} at {corner.name}, {check['load'] * 1e15:.4g} fF"
-            lines.append(solver_line("t50", where, check["t50"])[:2])
+            lines.append(solver_line("t50", where, check["t50"]))
             # the R of the report, at the load where the gate-step charge matters least
             if check["load"] == max(FLAVOUR_LOADS):
                 lines.append(rc_ln2_line(where, check["rc_ln2"], check["t50"]["ngspice"]))

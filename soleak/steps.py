@@ -311,22 +311,67 @@ def solver_checks(arcs, tables, header, used):
     return [check_record(key, figures) for key, figures in zip(keys, solver.check_tables(cases, used))]
 
 
+def solver_verdicts(corner, cell):
+    """The solver checks of every ratio of CELL's tables at a target CORNER, judged again from
+    their solver and ngspice figures, as (the anchor's name, entries). For each ratio's pin, edge
+    and load come the t50 and transition checks at the anchor and at the target, then the
+    solver's ratio of each figure against the ratio of the two ngspice transients (design review
+    D7). Each entry holds the pin, edge, load, corner, figure, device, whether it is a ratio,
+    the recomputed verdict (None where the check is missing) and the written fields that
+    disagree with it."""
+    data = read_json(tables_path(corner, cell))
+    anchor = data["anchor"]
+    checks = {(c["pin"], c["edge"], c["load"], c["corner"]): c for c in data["solver"]}
+    found = []
+    for pin, edge, load in ratio_loads(data["arcs"]):
+        pair = [checks.get((pin, edge, load, name)) for name in (anchor, corner.name)]
+        for name, check in zip((anchor, corner.name), pair):
+            place = {"pin": pin, "edge": edge, "load": load, "corner": name, "ratio": False}
+            if check is None:
+                found.append(place | {"figure": None, "device": None, "verdict": None, "disagree": []})
+                continue
+            for figure in ("t50", "transition"):
+                again, disagree = solver.judged(check[figure])
+                found.append(place | {"figure": figure, "device": check["device"], "verdict": again,
+                                      "disagree": disagree})
+        if None in pair:
+            continue
+        for figure in ("t50", "transition"):
+            found.append({"pin": pin, "edge": edge, "load": load, "corner": corner.name, "ratio": True,
+                          "figure": figure, "device": pair[0]["device"],
+                          "verdict": ratio_verdict(pair[0][figure], pair[1][figure]), "disagree": []})
+    return anchor, found
+
+
+def ratio_verdict(anchor, target):
+    """The solver's ratio of a figure, target over anchor, against the ratio of the two ngspice
+    figures, from the anchor's and the target's check records once judged: both ratios, the
+    error in percent and whether it lies within the solver's relative bound."""
+    ours = target["solver"] / anchor["solver"]
+    theirs = target["ngspice"] / anchor["ngspice"]
+    error_pct = 100 * (ours / theirs - 1)
+    return {"solver": ours, "ngspice": theirs, "error_pct": error_pct,
+            "pass": abs(error_pct) <= 100 * solver.BOUND_RELATIVE}
+
+
 def solver_misses(corner, cell):
-    """Solver checks of the ratios of CELL's tables at CORNER that miss their bound, as
+    """The solver's misses at the ratios of CELL's tables at CORNER, each check and each ratio, as
     percentages recomputed from the solver and ngspice figures; the anchor's tables take no
-    ratio. A record whose written error, bound or verdict disagrees with its figures fails."""
+    ratio. A missing check, or a record whose written error, bound or verdict disagrees with
+    its figures, fails."""
     if corner.name == anchor_corner().name:
         return []
     path = tables_path(corner, cell)
     misses = []
-    for check in read_json(path)["solver"]:
-        for name in ("t50", "transition"):
-            again, disagree = solver.judged(check[name])
-            if disagree:
-                raise StepError(f"{path}: the {name} record of {check['pin']}/{check['edge']} at {check['corner']} "
-                                f"gives a {', '.join(disagree)} other than its solver and ngspice figures give")
-            if not again["pass"]:
-                misses.append(again["error_pct"])
+    for entry in solver_verdicts(corner, cell)[1]:
+        where = f"{entry['pin']}/{entry['edge']} at {entry['corner']}"
+        if entry["verdict"] is None:
+            raise StepError(f"{path}: no solver check of {where} at the ratio's load {entry['load']:g} F")
+        if entry["disagree"]:
+            raise StepError(f"{path}: the {entry['figure']} record of {where} gives a {', '.join(entry['disagree'])} "
+                            f"other than its solver and ngspice figures give")
+        if not entry["verdict"]["pass"]:
+            misses.append(entry["verdict"]["error_pct"])
     return misses
 
 

@@ -1,4 +1,5 @@
 import json
+import math
 import shutil
 from pathlib import Path
 
@@ -297,6 +298,37 @@ def test_ratio_against_the_ngspice_ratio(build, error, passes):
     assert bool(failed(result, "solver t50 ratio")) is not passes
     if not passes:
         assert failed(result, f"listed as scaled:liberty:{CELL}/{TARGET}/present with its error {100 * error:+.1f}%")
+
+
+def ratio_checks(sign, share, order):
+    """Checks at the anchor and the target, each within its bound, whose solver ratio lies SHARE
+    of 5% above (SIGN 1) or below the ngspice ratio, in ORDER."""
+    factor = math.sqrt(1 + sign * 0.05 * share)
+    anchor, target = solver_check(ANCHOR, 0.0), solver_check(TARGET, 0.0)
+    for check, figure in ((anchor, compared(40e-12 / factor, 40e-12)), (target, compared(80e-12 * factor, 80e-12))):
+        assert figure["pass"]
+        check["t50"], check["transition"] = figure, dict(figure)
+    return [anchor, target][::order]
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("order", [1, -1])
+def test_ratio_just_past_its_bound_leaves_the_cell_out(build, sign, order):
+    build.solver(ratio_checks(sign, 1 + 1e-6, order))
+    key = f"scaled:liberty:{CELL}/{TARGET}/present"
+    result = build.check()
+    assert failed(result, "solver t50 ratio") and failed(result, "solver transition ratio")
+    assert failed(result, f"2 misses, left out and listed as {key} with its error {sign * 5.0:+.1f}%")
+    build.omitted(TARGET)
+    build.pending(f"{key}  the solver's ratio misses by {sign * 5.0:+.1f}%\n")
+    assert build.check()[1] == []
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("order", [1, -1])
+def test_ratio_just_inside_its_bound_passes(build, sign, order):
+    build.solver(ratio_checks(sign, 1 - 1e-6, order))
+    assert build.check()[1] == []
 
 
 # the gate recomputes the error, bound and verdict from the solver and ngspice figures, and a

@@ -11,7 +11,7 @@ from soleak import steps
 from soleak.devices.solver import compared
 from soleak.steps import StepError, make_write
 
-from test_gate_check import ANCHOR, CELL, LOAD, TARGET, capacitance_record
+from test_gate_check import ANCHOR, CELL, LOAD, TARGET, capacitance_record, ratio_checks
 
 REPO = Path(__file__).parents[1]
 
@@ -43,7 +43,8 @@ class Build:
         write(self.root / "build/samples" / corner / f"{CELL}.json", {"misses": [], "capacitance": capacitance})
 
     def solver(self, checks):
-        write(self.root / "build/scaled" / TARGET / f"{CELL}.json", {"anchor": ANCHOR, "arcs": [], "solver": checks})
+        arc = {"pin": "Q", "devices": {"cell_rise": {"load": LOAD, "position": 1}}}
+        write(self.root / "build/scaled" / TARGET / f"{CELL}.json", {"anchor": ANCHOR, "arcs": [arc], "solver": checks})
 
     def files(self, corner):
         return sorted(path.name for path in (self.root / "build/lib" / corner).iterdir())
@@ -97,13 +98,35 @@ def test_capacitance_record_that_disagrees_with_its_figures_is_refused(build, co
 @pytest.mark.parametrize("sign", [1, -1])
 @pytest.mark.parametrize("share, left_out", [(1 + 1e-6, True), (1 - 1e-6, False)])
 def test_solver_at_its_bound(build, corner, sign, share, left_out):
-    checks = [solver_check(ANCHOR, 0.0), solver_check(TARGET, 0.0)]
+    # the other check lies 4% off the same way, so that the ratio stays within its bound
+    checks = [solver_check(ANCHOR, sign * 1.6e-12), solver_check(TARGET, sign * 1.6e-12)]
     checks[corner == TARGET] = solver_check(corner, sign * 2e-12 * share)
     build.solver(checks)
     path = make_write(TARGET, CELL)
     assert (path.name == f"{CELL}.omitted") is left_out
     if left_out:
         assert json.loads(path.read_text())["solver"] == pytest.approx([sign * 5.0 * share] * 2, rel=1e-6, abs=0)
+
+
+# the ratio of the two checks against the ngspice ratio, each check within its bound (design review D7)
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("share, left_out", [(1 + 1e-6, True), (1 - 1e-6, False)])
+def test_ratio_at_its_bound(build, sign, order, share, left_out):
+    build.solver(ratio_checks(sign, share, order))
+    path = make_write(TARGET, CELL)
+    assert (path.name == f"{CELL}.omitted") is left_out
+    assert build.files(TARGET) == [path.name]
+    if left_out:
+        assert json.loads(path.read_text())["solver"] == pytest.approx([sign * 5.0 * share] * 2, rel=1e-6, abs=0)
+
+
+@pytest.mark.parametrize("corner", [ANCHOR, TARGET])
+def test_ratio_without_its_check_is_refused(build, corner):
+    build.solver([solver_check(c, 0.0) for c in (ANCHOR, TARGET) if c != corner])
+    with pytest.raises(StepError, match=f"no solver check of Q/rise at {corner} at the ratio's load"):
+        make_write(TARGET, CELL)
+    assert build.files(TARGET) == []
 
 
 @pytest.mark.parametrize("error, field, value", [(6e-12, "pass", True), (6e-12, "error", 0.0),
