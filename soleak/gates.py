@@ -16,7 +16,7 @@ from soleak.liberty.parse import parse_file
 from soleak.liberty.tables import DELAY_KINDS
 from soleak.reports.sample import judged_capacitance
 from soleak.steps import (
-    BUILD, SIZE_LIMIT, lib_path, omitted_path, read_json, refinement_misses, solver_verdicts,
+    BUILD, SIZE_LIMIT, judged_sample, lib_path, omitted_path, read_json, refinement_misses, solver_verdicts,
 )
 
 CONFIGURATIONS = ("anchor", "scaled")
@@ -384,8 +384,10 @@ def check(corners, cells, pending, written=None):
     for corner_name in corners:
         corner = load_corner(corner_name)
         for cell in cells:
-            sample = read_json(BUILD / "samples" / corner.name / f"{cell}.json")
-            misses = [row["error_pct"] for row in sample["misses"]]
+            sample, sampled, disagree = judged_sample(corner, cell)
+            if disagree:
+                verdict(False, f"sample {cell} at {corner.name}: {contradiction(disagree, 'written and direct figures')}")
+            misses = [row["error_pct"] for row in sampled["misses"]]
             for points in refinement_misses(cell).values():
                 misses += [100 * (p["interpolated"] - p["simulated"]) / p["simulated"] for p in points.values()]
             capacitance, disagree = judged_capacitance(sample["capacitance"])
@@ -401,7 +403,7 @@ def check(corners, cells, pending, written=None):
                     solver = [(False, f"solver {cell} at {corner.name}: no check ran", True)]
                 misses += missed
             key = f"{config_name(corner)}:liberty:{cell}/{corner.name}/present"
-            worst = sample["worst"]
+            worst = sampled["worst"]
             summary = f"{cell} at {corner.name}: worst sample error {worst['error_pct']:+.2f}% ({worst['table']}, {worst['point']})"
             left_out = omitted_path(corner, cell).is_file() and not lib_path(corner, cell).is_file()
             if misses:

@@ -391,7 +391,7 @@ def make_sample(corner_name, cell, jobs=None):
     used = runner("sample", corner, cell, jobs)
     result = sample.check(data, arcs, bench, used, header, KIT_NETLIST)
     record("sample", corner, cell, used)
-    return write_json(BUILD / "samples" / corner.name / f"{cell}.json", result | {"cell": cell, "corner": corner.name})
+    return write_json(sample_path(corner, cell), result | {"cell": cell, "corner": corner.name})
 
 
 LIBRARY_NAME = "soleak_sg13g2_stdcell_{corner}"
@@ -487,6 +487,26 @@ def liberty_edits(corner, cell, data):
     return skeleton, library, edits
 
 
+def picosecond(cell):
+    """One picosecond in the time unit of CELL's skeleton, the unit of every table."""
+    return 1e-12 / load_skeleton(cell)[2].time_unit
+
+
+def sample_path(corner, cell):
+    return BUILD / "samples" / corner.name / f"{cell}.json"
+
+
+def judged_sample(corner, cell):
+    """The fixed sample of CELL at CORNER as written, its rows judged again from their written
+    and direct figures with the bound's 2 ps in the time unit of the cell's skeleton, and the
+    written fields that disagree with them."""
+    from soleak.reports.sample import judged_rows
+
+    sample = read_json(sample_path(corner, cell))
+    again, disagree = judged_rows(sample, picosecond(cell))
+    return sample, again, disagree
+
+
 def refinement_misses(cell):
     """Points of the anchor's tables that refinement could not mend, by arc; a cell with any
     is left out at every corner, since the scaled tables keep the anchor's grid."""
@@ -497,28 +517,46 @@ def refinement_misses(cell):
     }
 
 
-def make_write(corner_name, cell):
-    """Write the cell's library at CORNER, or leave it out when its fixed sample misses. The
-    solver and capacitance verdicts are recomputed from the measured figures of their records."""
+def write_verdict(corner, cell):
+    """What leaves CELL out at CORNER, judged again from the measured figures: the fixed sample's
+    misses, the anchor's refinement misses by arc, the solver's misses at the ratios' loads and
+    the capacitance verdict. A record that contradicts its figures fails."""
     from soleak.reports.sample import judged_capacitance
 
-    corner = load_corner(corner_name)
-    data = read_json(tables_path(corner, cell))
-    sample_file = BUILD / "samples" / corner.name / f"{cell}.json"
-    sample = read_json(sample_file)
-    path, omitted = lib_path(corner, cell), omitted_path(corner, cell)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    for stale in (path, omitted):
-        stale.unlink(missing_ok=True)
+    sample, rows, disagree = judged_sample(corner, cell)
+    if disagree:
+        raise StepError(f"{sample_path(corner, cell)}: the fixed sample gives a {', '.join(disagree)} other than "
+                        f"its rows' written and direct figures give")
     refinement = refinement_misses(cell)
     solver_missed = solver_misses(corner, cell)
     pin_capacitance, disagree = judged_capacitance(sample["capacitance"])
     if disagree:
-        raise StepError(f"{sample_file}: the capacitance record gives a {', '.join(disagree)} other than its "
-                        f"written and direct figures give")
-    if sample["misses"] or refinement or solver_missed or not pin_capacitance["pass"]:
-        write_json(omitted, {"cell": cell, "corner": corner.name, "misses": sample["misses"],
-                             "refinement": refinement, "solver": solver_missed, "capacitance": pin_capacitance})
+        raise StepError(f"{sample_path(corner, cell)}: the capacitance record gives a {', '.join(disagree)} other "
+                        f"than its written and direct figures give")
+    return {"misses": rows["misses"], "refinement": refinement, "solver": solver_missed,
+            "capacitance": pin_capacitance}
+
+
+def omission_reasons(verdict):
+    """Why a cell of the write VERDICT is left out, none where it is written."""
+    return [reason for reason, missed in (
+        ("the fixed sample misses", verdict["misses"]), ("refinement misses at the anchor", verdict["refinement"]),
+        ("the solver misses at a ratio's load", verdict["solver"]),
+        ("the capacitance misses", not verdict["capacitance"]["pass"])) if missed]
+
+
+def make_write(corner_name, cell):
+    """Write the cell's library at CORNER, or leave it out when its write verdict, recomputed
+    from the measured figures of its records, finds a miss."""
+    corner = load_corner(corner_name)
+    data = read_json(tables_path(corner, cell))
+    path, omitted = lib_path(corner, cell), omitted_path(corner, cell)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    for stale in (path, omitted):
+        stale.unlink(missing_ok=True)
+    verdict = write_verdict(corner, cell)
+    if omission_reasons(verdict):
+        write_json(omitted, {"cell": cell, "corner": corner.name} | verdict)
         return omitted
     skeleton, library, edits = liberty_edits(corner, cell, data)
     write_library(library, path, source=skeleton, edits=edits)

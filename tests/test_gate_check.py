@@ -1,18 +1,21 @@
 import json
 import math
 import shutil
+from functools import lru_cache
 from pathlib import Path
 
 import pytest
 
-from soleak import SoleakError
+from soleak import SoleakError, kit
 from soleak.characterise.capacitance import CAPACITANCE_RANGES, CAPACITANCES
 from soleak.devices.flavours import FLAVOURS, playback_error
 from soleak.devices.solver import compared
 from soleak.gates import Written, check
 from soleak.reports.devices_report import FLAVOUR_LOADS
-from soleak.reports.sample import compare_capacitance
-from soleak.liberty.parse import parse_text
+from soleak.reports.sample import compare_capacitance, error_of, worst
+from soleak.liberty.operations import subset
+from soleak.liberty.parse import parse_file, parse_text
+from soleak.liberty.write import format_library
 
 REPO = Path(__file__).parents[1]
 CELL = "sg13g2_dfrbp_2"
@@ -22,6 +25,8 @@ BOUND = 2e-12
 # a solver error within the bound, so that the solver's and ngspice's t50 differ
 SOLVER_ERROR = 1.5e-12
 LIBRARY = f"library (written) {{\n  cell ({CELL}) {{\n    pin (D) {{ direction : input; }}\n  }}\n}}\n"
+# the kit's tables are in ns, so one picosecond is 0.001 of the time unit
+PICOSECOND = 1e-3
 
 
 def write(path, data):
@@ -69,6 +74,33 @@ def capacitance_record(error_pct=0.5, figure="rise_capacitance", end=0):
     return compare_capacitance({"D": written | {"slew": 0.3}}, "D", DIRECT)
 
 
+
+@lru_cache(maxsize=None)
+def skeleton_text():
+    """The kit's anchor library cut down to the cell, whose header gives the time unit and whose
+    timing groups give the kit's grid."""
+    library, _ = subset(parse_file(kit.stdcell_liberty(ANCHOR)), [CELL])
+    return format_library(library)
+
+
+def sample_row(point, direct, written, picosecond=PICOSECOND):
+    """A row of the fixed sample as the sample step writes it."""
+    return {"arc": "Q.CLK.rising_edge.0", "table": "cell_rise", "point": point, "slew": 0.3294, "load": 0.0648,
+            "direct": direct, "written": written} | error_of(written, direct, picosecond)
+
+
+def sample_record(rows, capacitance=None, picosecond=PICOSECOND):
+    """A fixed sample of ROWS with its misses and worst row as the sample step writes them."""
+    rows = [sample_row(row["point"], row["direct"], row["written"], picosecond) for row in rows]
+    return {"rows": rows, "misses": [row for row in rows if row["share"] > 1], "worst": worst(rows),
+            "capacitance": capacitance or capacitance_record()}
+
+
+def sample_errors(errors_pct):
+    """Rows at a direct 1 ns, one 1% off and one for each error in percent."""
+    return [sample_row(f"point {number}", 1.0, 1.0 + pct / 100) for number, pct in enumerate([1.0, *errors_pct])]
+
+
 class Build:
     """A made-up build of one cell at the anchor and one target, in a scratch folder."""
 
@@ -79,8 +111,8 @@ class Build:
                                           "[instance_us]\nanchor = 9\nscaled = 9\nchecks = 9\n")
         write(root / "build/counts/anchor.json", {"step": "anchor", "corner": ANCHOR, "cell": CELL,
                                                   "transients": 1, "instance_us": 1})
-        write(root / "build/anchor" / f"{CELL}.json", {"arcs": [{"pin": "Q", "related_pin": "CLK",
-                                                                 "timing_type": "rising_edge", "misses": {}}]})
+        write(root / "build/skeleton" / f"{CELL}.lib", skeleton_text())
+        self.anchor({"pin": "Q", "related_pin": "CLK", "timing_type": "rising_edge", "misses": {}})
         for corner in (ANCHOR, TARGET):
             self.sample(corner, [])
             self.written(corner)
@@ -95,11 +127,14 @@ class Build:
         write(self.root / "build/devices" / corner / f"{CELL}.json",
               {"cell": CELL, "corner": corner, "devices": devices, "checks": checks})
 
-    def sample(self, corner, misses, capacitance=None):
-        worst = {"error_pct": max(misses, key=abs) if misses else 1.0, "table": "cell_rise", "point": "centre"}
-        write(self.root / "build/samples" / corner / f"{CELL}.json",
-              {"misses": [{"error_pct": m} for m in misses], "worst": worst,
-               "capacitance": capacitance or capacitance_record()})
+    def sample(self, corner, errors_pct, capacitance=None):
+        self.sample_file(corner, sample_record(sample_errors(errors_pct), capacitance))
+
+    def sample_file(self, corner, record):
+        write(self.root / "build/samples" / corner / f"{CELL}.json", record)
+
+    def anchor(self, arc):
+        write(self.root / "build/anchor" / f"{CELL}.json", {"cell": CELL, "corner": ANCHOR, "arcs": [arc]})
 
     def written(self, corner):
         write(self.root / "build/lib" / corner / f"{CELL}.lib", LIBRARY)
@@ -249,9 +284,8 @@ def test_garbled_capacitance_record_fails(build, change):
         build.check()
 
 
-# the gate takes the sample's misses from the list that the sample step writes
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="the gate reads the fixed sample's list of misses and does not judge its rows again")
+# the fixed sample's misses, judged again from each row's written and direct figures; the
+# percentage governs at 1 ns and the 2 ps floor at 10 ps
 def test_sample_miss_written_in_the_rows_alone_fails(build):
     path = build.root / "build/samples" / TARGET / f"{CELL}.json"
     data = json.loads(path.read_text())
@@ -259,6 +293,100 @@ def test_sample_miss_written_in_the_rows_alone_fails(build):
                      "error_pct": 6.0, "bound": 0.05, "share": 1.2}]
     path.write_text(json.dumps(data))
     assert failed(build.check(), f"{CELL} at {TARGET}")
+
+
+def bound_row(direct, bound, sign, share):
+    return sample_row("centre", direct, direct + sign * bound * share)
+
+
+@pytest.mark.parametrize("direct, bound", [(1.0, 0.05), (0.01, 0.002)])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_sample_row_just_past_its_bound_leaves_the_cell_out(build, direct, bound, sign):
+    build.sample_file(TARGET, sample_record(sample_errors([]) + [bound_row(direct, bound, sign, 1 + 1e-6)]))
+    error = f"{100 * sign * bound * (1 + 1e-6) / direct:+.1f}%"
+    key = f"scaled:liberty:{CELL}/{TARGET}/present"
+    assert failed(build.check(), f"1 misses, left out and listed as {key} with its error {error}")
+    build.omitted(TARGET)
+    build.pending(f"{key}  misses by {error}\n")
+    assert build.check()[1] == []
+
+
+@pytest.mark.parametrize("direct, bound", [(1.0, 0.05), (0.01, 0.002)])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_sample_row_just_inside_its_bound_passes(build, direct, bound, sign):
+    build.sample_file(TARGET, sample_record(sample_errors([]) + [bound_row(direct, bound, sign, 1 - 1e-6)]))
+    assert build.check()[1] == []
+
+
+# a row just past its bound that the written list leaves out, and one just inside that it lists,
+# fail whether or not the cell is left out
+@pytest.mark.parametrize("direct, bound", [(1.0, 0.05), (0.01, 0.002)])
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("share", [1 + 1e-6, 1 - 1e-6])
+@pytest.mark.parametrize("left_out", [False, True])
+def test_sample_misses_that_disagree_with_the_rows_fail(build, direct, bound, sign, share, left_out):
+    row = bound_row(direct, bound, sign, share)
+    record = sample_record(sample_errors([]) + [row])
+    record["misses"] = [] if share > 1 else [record["rows"][-1]]
+    build.sample_file(TARGET, record)
+    if left_out:
+        build.omitted(TARGET)
+        build.pending(f"scaled:liberty:{CELL}/{TARGET}/present  misses by {100 * sign * bound * share / direct:+.1f}%\n")
+    assert failed(build.check(), f"sample {CELL} at {TARGET}: the record's misses differs from what its written and "
+                                 f"direct figures give")
+
+
+@pytest.mark.parametrize("field, value", [("share", 0.5), ("error", 0.0), ("error_pct", 0.0), ("bound", 0.5)])
+def test_sample_row_that_disagrees_with_its_figures_fails(build, field, value):
+    record = sample_record(sample_errors([6.0]))
+    record["rows"][-1][field] = value
+    record["misses"][-1][field] = value
+    build.sample_file(ANCHOR, record)
+    assert failed(build.check(), f"sample {CELL} at {ANCHOR}: the record's Q.CLK.rising_edge.0 cell_rise point 1 "
+                                 f"{field} differs")
+
+
+def test_sample_worst_that_disagrees_with_the_rows_fails(build):
+    record = sample_record(sample_errors([4.0]))
+    record["worst"] = record["rows"][0]
+    build.sample_file(ANCHOR, record)
+    assert failed(build.check(), f"sample {CELL} at {ANCHOR}: the record's worst differs")
+
+
+# the 2 ps floor is read in the time unit of the skeleton: 1.9 units off a direct 10 pass under
+# a skeleton in ps, while the same rows judged in ns would miss
+def test_sample_floor_is_in_the_skeletons_time_unit(build):
+    record = sample_record([sample_row("centre", 10.0, 11.9, 1.0)], picosecond=1.0)
+    assert record["misses"] == []
+    for corner in (ANCHOR, TARGET):
+        build.sample_file(corner, record)
+    path = build.root / "build/skeleton" / f"{CELL}.lib"
+    assert 'time_unit : "1ns";' in skeleton_text()
+    path.write_text(skeleton_text().replace('time_unit : "1ns";', 'time_unit : "1ps";'))
+    assert build.check()[1] == []
+    path.write_text(skeleton_text())
+    assert failed(build.check(), f"sample {CELL} at {TARGET}: the record's Q.CLK.rising_edge.0 cell_rise centre bound")
+
+
+@pytest.mark.parametrize("change", ["written", "direct"])
+@pytest.mark.parametrize("value", [None, "1.06", math.nan, True])
+def test_garbled_sample_row_fails(build, change, value):
+    record = sample_record(sample_errors([6.0]))
+    record["rows"][-1][change] = value
+    build.sample_file(TARGET, record)
+    with pytest.raises(SoleakError, match=f"the {change} figure"):
+        build.check()
+
+
+@pytest.mark.parametrize("rows", [None, [], ["a row"]])
+def test_sample_without_rows_fails(build, rows):
+    record = sample_record(sample_errors([]))
+    record["rows"] = rows
+    if rows is None:
+        del record["rows"]
+    build.sample_file(TARGET, record)
+    with pytest.raises(SoleakError, match="the fixed sample holds no rows"):
+        build.check()
 
 
 # the solver at the load of each ratio

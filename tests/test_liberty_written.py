@@ -46,7 +46,10 @@ def _prepare(steps, build):
                       "capacitance": {pin: figures for pin in inputs}})
     # the second method agrees with the written figures of D
     second = compare_capacitance({"D": figures}, "D", figures | {"ramp": 4e-9, "window": 1e-9, "states": 4})
-    steps.write_json(build / "samples" / ANCHOR / f"{CELL}.json", {"misses": [], "capacitance": second})
+    row = {"arc": "Q.CLK.rising_edge.0", "table": "cell_rise", "point": "centre", "direct": 0.1, "written": 0.1,
+           "error": 0.0, "error_pct": 0.0, "bound": 0.005, "share": 0.0}
+    steps.write_json(build / "samples" / ANCHOR / f"{CELL}.json",
+                     {"rows": [row], "misses": [], "worst": row, "capacitance": second})
 
 
 @pytest.fixture(scope="module")

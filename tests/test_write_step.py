@@ -1,5 +1,6 @@
-"""The write step leaves a cell out on a solver or capacitance miss that it recomputes from the
-measured figures of the records, and refuses a record that contradicts itself."""
+"""The write step leaves a cell out on a miss of the fixed sample, the refinement, the solver or
+the capacitance that it recomputes from the measured figures of the records, and refuses a
+record that contradicts itself."""
 
 import json
 import shutil
@@ -7,11 +8,13 @@ from pathlib import Path
 
 import pytest
 
-from soleak import steps
+from soleak import SoleakError, steps
 from soleak.devices.solver import compared
 from soleak.steps import StepError, make_write
 
-from test_gate_check import ANCHOR, CELL, LOAD, TARGET, capacitance_record, ratio_checks
+from test_gate_check import (
+    ANCHOR, CELL, LOAD, TARGET, bound_row, capacitance_record, ratio_checks, sample_errors, sample_record, skeleton_text,
+)
 
 REPO = Path(__file__).parents[1]
 
@@ -33,14 +36,21 @@ class Build:
     def __init__(self, root):
         self.root = root
         shutil.copytree(REPO / "corners", root / "corners")
-        write(root / "build/anchor" / f"{CELL}.json",
-              {"arcs": [{"pin": "Q", "related_pin": "CLK", "timing_type": "rising_edge", "misses": {}}]})
+        (root / "build/skeleton").mkdir(parents=True)
+        (root / "build/skeleton" / f"{CELL}.lib").write_text(skeleton_text())
+        self.anchor({"pin": "Q", "related_pin": "CLK", "timing_type": "rising_edge", "misses": {}})
         self.solver([solver_check(ANCHOR, 0.0), solver_check(TARGET, 0.0)])
         for corner in (ANCHOR, TARGET):
             self.sample(corner, capacitance_record())
 
     def sample(self, corner, capacitance):
-        write(self.root / "build/samples" / corner / f"{CELL}.json", {"misses": [], "capacitance": capacitance})
+        self.sample_file(corner, sample_record(sample_errors([]), capacitance))
+
+    def sample_file(self, corner, record):
+        write(self.root / "build/samples" / corner / f"{CELL}.json", record)
+
+    def anchor(self, arc):
+        write(self.root / "build/anchor" / f"{CELL}.json", {"cell": CELL, "corner": ANCHOR, "arcs": [arc]})
 
     def solver(self, checks):
         arc = {"pin": "Q", "devices": {"cell_rise": {"load": LOAD, "position": 1}}}
@@ -143,3 +153,41 @@ def test_solver_record_that_disagrees_with_its_figures_is_refused(build, error, 
 def test_anchor_takes_no_solver_record(build):
     build.solver([solver_check(ANCHOR, 6e-12)])
     assert make_write(ANCHOR, CELL).name == f"{CELL}.lib"
+
+
+# the fixed sample, judged again from its rows; the percentage governs at 1 ns, the 2 ps floor at 10 ps
+
+@pytest.mark.parametrize("corner", [ANCHOR, TARGET])
+@pytest.mark.parametrize("direct, bound", [(1.0, 0.05), (0.01, 0.002)])
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("share, left_out", [(1 + 1e-6, True), (1 - 1e-6, False)])
+def test_sample_at_its_bound(build, corner, direct, bound, sign, share, left_out):
+    build.sample_file(corner, sample_record(sample_errors([]) + [bound_row(direct, bound, sign, share)]))
+    path = make_write(corner, CELL)
+    assert (path.name == f"{CELL}.omitted") is left_out
+    assert build.files(corner) == [path.name]
+    if left_out:
+        (miss,) = json.loads(path.read_text())["misses"]
+        assert miss["share"] == pytest.approx(share, rel=1e-6, abs=0) and miss["point"] == "centre"
+
+
+@pytest.mark.parametrize("direct, bound", [(1.0, 0.05), (0.01, 0.002)])
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("share", [1 + 1e-6, 1 - 1e-6])
+def test_sample_misses_that_disagree_with_the_rows_are_refused(build, direct, bound, sign, share):
+    record = sample_record(sample_errors([]) + [bound_row(direct, bound, sign, share)])
+    record["misses"] = [] if share > 1 else [record["rows"][-1]]
+    build.sample_file(TARGET, record)
+    with pytest.raises(StepError, match="the fixed sample gives a misses other than its rows' written and direct"):
+        make_write(TARGET, CELL)
+    assert build.files(TARGET) == []
+
+
+@pytest.mark.parametrize("change", ["written", "direct"])
+def test_garbled_sample_row_is_refused(build, change):
+    record = sample_record(sample_errors([6.0]))
+    del record["rows"][-1][change]
+    build.sample_file(ANCHOR, record)
+    with pytest.raises(SoleakError, match=f"the {change} figure None is not a number"):
+        make_write(ANCHOR, CELL)
+    assert build.files(ANCHOR) == []

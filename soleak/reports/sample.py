@@ -192,6 +192,27 @@ def capacitance_verdict(pin, compared):
             "pass": all(row["share"] <= 1 for row in compared)}
 
 
+def judged_rows(record, picosecond):
+    """A written fixed sample judged again from the written and direct figure of each row, with
+    the bound's 2 ps as PICOSECOND in the tables' time unit, as (the recomputed rows, misses and
+    worst row, the written fields that disagree with them). A sample without rows, or a row
+    figure that is not a number, fails."""
+    rows = record.get("rows") if isinstance(record, dict) else None
+    if not isinstance(rows, list) or not rows or not all(isinstance(row, dict) for row in rows):
+        raise SampleError("the fixed sample holds no rows")
+    again = [row | error_of(row.get("written"), row.get("direct"), picosecond) for row in rows]
+    disagree = [f"{row.get('arc')} {row.get('table')} {row.get('point')} {name}" for row, other in zip(rows, again)
+                for name in ("error", "error_pct", "bound", "share") if not agrees(row.get(name), other[name])]
+    missed = [number for number, row in enumerate(again) if row["share"] > 1]
+    best = worst(again)
+    largest = next(number for number, row in enumerate(again) if row is best)
+    if record.get("misses") != [rows[number] for number in missed]:
+        disagree.append("misses")
+    if record.get("worst") != rows[largest]:
+        disagree.append("worst")
+    return {"rows": again, "misses": [again[number] for number in missed], "worst": again[largest]}, disagree
+
+
 def judged_capacitance(record):
     """A written capacitance record judged again from the written and direct value of each
     compared figure, as (the recomputed verdict, the written fields that disagree with it).

@@ -2,7 +2,7 @@
 
 from soleak.corners import anchor_corner, load_corner
 from soleak.reports.sample import worst
-from soleak.steps import BUILD, commit, read_json, write_json
+from soleak.steps import BUILD, commit, judged_sample, omission_reasons, read_json, write_json, write_verdict
 
 
 def table_rows(scaled, sample):
@@ -48,9 +48,12 @@ def make(corner_name, cells):
     summary = {"corner": corner.name, "anchor": anchor.name, "cells": {}}
     for cell in cells:
         scaled = read_json(BUILD / "scaled" / corner.name / f"{cell}.json")
-        sample = read_json(BUILD / "samples" / corner.name / f"{cell}.json")
+        # the write step's verdict, which refuses a sample that contradicts its rows
+        verdict = write_verdict(corner, cell)
+        reasons = omission_reasons(verdict)
+        _, sample, _ = judged_sample(corner, cell)
         rows = table_rows(scaled, sample)
-        best = worst(sample["rows"], "share")
+        best = sample["worst"]
         single = worst(sample["rows"], "single_share")
         summary["cells"][cell] = {
             "tables": rows,
@@ -58,10 +61,10 @@ def make(corner_name, cells):
             "worst_written": f"{best['arc']} {best['table']} at {best['point']}",
             "worst_single_pct": single["single_error_pct"],
             "worst_single": f"{single['arc']} {single['table']} at {single['point']}",
-            "capacitance": sample["capacitance"],
-            "written": not sample["misses"],
+            "capacitance": verdict["capacitance"],
+            "written": not reasons,
         }
-        lines.append(f"{cell}: {'written' if not sample['misses'] else 'left out, the sample misses'}")
+        lines.append(f"{cell}: " + (f"left out, {' and '.join(reasons)}" if reasons else "written"))
         lines.append(
             f"{'arc':34} {'table':16} {'device':6} {'ratio':>7} {'t50 a':>8} {'RCln2 a':>8} {'tr a':>8} "
             f"{'t50 t':>8} {'RCln2 t':>8} {'tr t':>8} {'written':>8} {'single':>8}"
@@ -77,7 +80,7 @@ def make(corner_name, cells):
             f"worst written {best['error_pct']:+.2f}% ({summary['cells'][cell]['worst_written']}); "
             f"worst single-ratio {single['single_error_pct']:+.2f}% ({summary['cells'][cell]['worst_single']})"
         )
-        cap = sample["capacitance"]
+        cap = verdict["capacitance"]
         worst_cap = cap["worst"]
         lines.append(
             f"capacitance of {worst_cap['pin']} against the second method, worst figure {worst_cap['figure']}: "
