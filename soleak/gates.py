@@ -16,7 +16,7 @@ from soleak.liberty.parse import parse_file
 from soleak.liberty.tables import DELAY_KINDS
 from soleak.reports.sample import judged_capacitance
 from soleak.steps import (
-    BUILD, SIZE_LIMIT, judged_sample, lib_path, omitted_path, read_json, refinement_misses, solver_verdicts,
+    BUILD, SIZE_LIMIT, judged_refinement, judged_sample, lib_path, omitted_path, read_json, solver_verdicts,
 )
 
 CONFIGURATIONS = ("anchor", "scaled")
@@ -388,7 +388,10 @@ def check(corners, cells, pending, written=None):
             if disagree:
                 verdict(False, f"sample {cell} at {corner.name}: {contradiction(disagree, 'written and direct figures')}")
             misses = [row["error_pct"] for row in sampled["misses"]]
-            for points in refinement_misses(cell).values():
+            refinement, disagree = judged_refinement(cell)
+            if disagree:
+                verdict(False, f"refinement {cell} at the anchor: {contradiction(disagree, 'simulated points')}")
+            for points in refinement.values():
                 misses += [100 * (p["interpolated"] - p["simulated"]) / p["simulated"] for p in points.values()]
             capacitance, disagree = judged_capacitance(sample["capacitance"])
             if disagree:

@@ -6,6 +6,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import numpy as np
+
 from soleak import SoleakError, __date__, __version__, kit
 from soleak.characterise import arcs as arcsmod
 from soleak.characterise import capacitance
@@ -507,14 +509,79 @@ def judged_sample(corner, cell):
     return sample, again, disagree
 
 
-def refinement_misses(cell):
-    """Points of the anchor's tables that refinement could not mend, by arc; a cell with any
-    is left out at every corner, since the scaled tables keep the anchor's grid."""
-    data = read_json(BUILD / "anchor" / f"{cell}.json")
-    return {
-        f"{arc['pin']}/{arc['related_pin']}/{arc['timing_type']}": arc["misses"]
-        for arc in data["arcs"] if arc["misses"]
-    }
+def judged_refinement(cell):
+    """The points of the anchor's tables that refinement could not mend, by arc, judged again
+    from the simulated value of every simulated point and bilinear interpolation of the written
+    grid, and the written fields that disagree with them. A midpoint of the kit's grid misses
+    past 2.5% or 1 ps, any other simulated point past 5% or 2 ps, in the time unit of the cell's
+    skeleton. A cell with any miss is left out at every corner, since the scaled tables keep the
+    anchor's grid."""
+    path = BUILD / "anchor" / f"{cell}.json"
+    data = read_json(path)
+    _, cell_group, header = load_skeleton(cell)
+    unit = 1e-12 / header.time_unit
+    kit_arcs = arcsmod.arcs_of(cell_group)
+    found, disagree = {}, []
+    for entry in data["arcs"]:
+        arc = arc_of(kit_arcs, entry)
+        try:
+            misses, written = arc_misses(entry, arc, unit)
+        except (AttributeError, KeyError, TypeError, ValueError) as error:
+            raise StepError(f"{path}: the simulated points of {arc.key} cannot be read ({error!r})") from error
+        disagree += [f"{arc.key} {name}" for name in written]
+        if misses:
+            found[arc.key] = misses
+    return found, disagree
+
+
+def arc_misses(entry, arc, unit):
+    """The refinement misses of one arc of the anchor, by point, and the written fields that
+    disagree with them: the tables where they differ from the simulated values at the grid,
+    and the misses where they differ from the recomputed ones."""
+    from soleak.characterise.interpolate import bilinear
+
+    simulated = entry["dense"]
+    slews, loads = [float(v) for v in simulated["index_1"]], [float(v) for v in simulated["index_2"]]
+    index_1, index_2 = [float(v) for v in entry["index_1"]], [float(v) for v in entry["index_2"]]
+    if any(b <= a for values in (slews, loads, index_1, index_2) for a, b in zip(values, values[1:])):
+        raise ValueError("an index does not rise")
+    if not set(arc.index_1) <= set(index_1) or not set(arc.index_2) <= set(index_2):
+        raise ValueError("the written grid lacks a point of the kit's grid")
+    if sorted(entry["tables"]) != sorted(simulated["tables"]):
+        raise ValueError("the written and the simulated tables are of other kinds")
+    rows, columns = [slews.index(v) for v in index_1], [loads.index(v) for v in index_2]
+    kit_slews, kit_loads = set(arcsmod.dense(arc.index_1)), set(arcsmod.dense(arc.index_2))
+    worst, written = {}, []
+    for kind, values in simulated["tables"].items():
+        table = np.array(values, dtype=float)
+        if table.shape != (len(slews), len(loads)) or not np.isfinite(table).all():
+            raise ValueError(f"the {kind} table is not a {len(slews)} by {len(loads)} table of numbers")
+        grid = table[np.ix_(rows, columns)]
+        if not np.array_equal(np.array(entry["tables"][kind], dtype=float), grid):
+            written.append(f"{kind} tables")
+        for r, slew in enumerate(slews):
+            for c, load in enumerate(loads):
+                if r in rows and c in columns:
+                    continue
+                value = float(table[r, c])
+                interpolated = bilinear(index_1, index_2, grid, slew, load)
+                error = abs(interpolated - value)
+                limit = max(arcsmod.REFINE_PCT / 100 * abs(value), arcsmod.REFINE_PS * unit)
+                allowed = limit if slew in kit_slews and load in kit_loads else max(
+                    arcsmod.BOUND_PCT / 100 * abs(value), arcsmod.BOUND_PS * unit)
+                point = f"{slew:g},{load:g}"
+                # the bound is twice the limit, so the worst table by ratio is the worst either way
+                if error > allowed and error / limit > worst.get(point, {"ratio": 0.0})["ratio"]:
+                    worst[point] = {"ratio": error / limit, "table": kind, "interpolated": interpolated,
+                                    "simulated": value}
+    misses = entry["misses"]
+    same = isinstance(misses, dict) and sorted(misses) == sorted(worst) and all(
+        isinstance(misses[point], dict) and misses[point].get("table") == worst[point]["table"]
+        and all(solver.agrees(misses[point].get(name), worst[point][name])
+                for name in ("ratio", "interpolated", "simulated")) for point in worst)
+    if not same:
+        written.append("misses")
+    return worst, written
 
 
 def write_verdict(corner, cell):
@@ -527,7 +594,10 @@ def write_verdict(corner, cell):
     if disagree:
         raise StepError(f"{sample_path(corner, cell)}: the fixed sample gives a {', '.join(disagree)} other than "
                         f"its rows' written and direct figures give")
-    refinement = refinement_misses(cell)
+    refinement, disagree = judged_refinement(cell)
+    if disagree:
+        raise StepError(f"{BUILD / 'anchor' / f'{cell}.json'}: the anchor gives a {', '.join(disagree)} other than "
+                        f"its simulated points give")
     solver_missed = solver_misses(corner, cell)
     pin_capacitance, disagree = judged_capacitance(sample["capacitance"])
     if disagree:

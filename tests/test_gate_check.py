@@ -4,9 +4,11 @@ import shutil
 from functools import lru_cache
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from soleak import SoleakError, kit
+from soleak.characterise.arcs import Refiner, arcs_of, dense, midpoint_errors
 from soleak.characterise.capacitance import CAPACITANCE_RANGES, CAPACITANCES
 from soleak.devices.flavours import FLAVOURS, playback_error
 from soleak.devices.solver import compared
@@ -101,6 +103,26 @@ def sample_errors(errors_pct):
     return [sample_row(f"point {number}", 1.0, 1.0 + pct / 100) for number, pct in enumerate([1.0, *errors_pct])]
 
 
+def plane(slew, load):
+    return 0.01 + 0.2 * slew + 1.0 * load
+
+
+def anchor_arc(moved=None, added=()):
+    """The anchor's record of Q from CLK on the kit's grid with the ADDED loads, as the anchor
+    step's refiner writes it, every simulated point on a plane but those of MOVED, by (slew,
+    load, table), at their own value."""
+    (arc,) = [arc for arc in arcs_of(parse_text(skeleton_text()).cell(CELL))
+              if (arc.pin, arc.related, arc.timing_type) == ("Q", "CLK", "rising_edge")]
+    grid = sorted([*arc.index_2, *added])
+    slews, loads = dense(arc.index_1), dense(grid)
+    tables = {kind: np.array([[(moved or {}).get((slew, load, kind), plane(slew, load)) for load in loads]
+                              for slew in slews]) for kind in arc.kinds}
+    refiner = Refiner(arc, {}, slews, loads, tables, None, "Q", PICOSECOND)
+    refiner.grid["index_2"], refiner.added["index_2"] = grid, list(added)
+    refiner.errors = midpoint_errors(slews, loads, tables, *refiner._positions(), PICOSECOND)
+    return {"pin": "Q", "related_pin": "CLK", "timing_type": "rising_edge", "when": None} | refiner.result()
+
+
 class Build:
     """A made-up build of one cell at the anchor and one target, in a scratch folder."""
 
@@ -112,7 +134,7 @@ class Build:
         write(root / "build/counts/anchor.json", {"step": "anchor", "corner": ANCHOR, "cell": CELL,
                                                   "transients": 1, "instance_us": 1})
         write(root / "build/skeleton" / f"{CELL}.lib", skeleton_text())
-        self.anchor({"pin": "Q", "related_pin": "CLK", "timing_type": "rising_edge", "misses": {}})
+        self.anchor(anchor_arc())
         for corner in (ANCHOR, TARGET):
             self.sample(corner, [])
             self.written(corner)
@@ -222,14 +244,92 @@ def test_stale_row_fails(build):
     assert failed(build.check(), f"stale row anchor:liberty:{CELL}/{ANCHOR}/present")
 
 
-def test_refinement_miss_counts(build):
-    point = {"ratio": 1.5, "table": "cell_rise", "interpolated": 1.06, "simulated": 1.0}
-    write(build.root / "build/anchor" / f"{CELL}.json",
-          {"arcs": [{"pin": "Q", "related_pin": "CLK", "timing_type": "rising_edge", "misses": {"0.1,0.2": point}}]})
+# refinement, judged again from every simulated point of the anchor and its written grid; the
+# load 0.0239 added to the grid makes 0.01245 and 0.03535 simulated points beyond the kit grid's
+# midpoints, held to 5% or 2 ps
+ADDED = (0.0239,)
+POINTS = {("kit midpoint", "percentage"): (1.8852, 0.48), ("kit midpoint", "floor"): (0.0576, 0.001),
+          ("other", "percentage"): (2.5074, 0.03535), ("other", "floor"): (0.0186, 0.01245)}
+LIMITS = {"kit midpoint": (2.5, 1.0), "other": (5.0, 2.0)}
+
+
+def moved_point(place, governs, sign, share, kind="fall_transition"):
+    """The simulated value at a point of PLACE that the plane's interpolation misses by SHARE of
+    its limit, with the error (interpolated less simulated) in percent."""
+    slew, load = POINTS[(place, governs)]
+    interpolated = plane(slew, load)
+    pct, floor = LIMITS[place]
+    if governs == "percentage":
+        simulated = interpolated / (1 + sign * share * pct / 100)
+        assert pct / 100 * simulated > floor * PICOSECOND
+    else:
+        simulated = interpolated - sign * share * floor * PICOSECOND
+        assert pct / 100 * simulated < floor * PICOSECOND
+    return {(slew, load, kind): simulated}, 100 * (interpolated - simulated) / simulated
+
+
+@pytest.mark.parametrize("place, governs", list(POINTS))
+@pytest.mark.parametrize("sign", [1, -1])
+def test_refinement_just_past_its_limit_leaves_the_cell_out(build, place, governs, sign):
+    moved, error = moved_point(place, governs, sign, 1 + 1e-6)
+    build.anchor(anchor_arc(moved, ADDED))
+    rows = f"anchor:liberty:{CELL}/{ANCHOR}/present  {error:+.1f}%\nscaled:liberty:{CELL}/{TARGET}/present  {error:+.1f}%\n"
+    assert failed(build.check(), f"listed as anchor:liberty:{CELL}/{ANCHOR}/present with its error {error:+.1f}%")
     build.omitted(ANCHOR)
     build.omitted(TARGET)
-    build.pending(f"anchor:liberty:{CELL}/{ANCHOR}/present  +6.0%\nscaled:liberty:{CELL}/{TARGET}/present  +6.0%\n")
+    build.pending(rows)
     assert build.check()[1] == []
+
+
+@pytest.mark.parametrize("place, governs", list(POINTS))
+@pytest.mark.parametrize("sign", [1, -1])
+def test_refinement_just_inside_its_limit_passes(build, place, governs, sign):
+    moved, _ = moved_point(place, governs, sign, 1 - 1e-6)
+    build.anchor(anchor_arc(moved, ADDED))
+    assert build.check()[1] == []
+
+
+# the written misses contradict the simulated points: a miss left off the list, a point just
+# inside the limit listed, and a written table that differs from the simulated values
+@pytest.mark.parametrize("place, governs", list(POINTS))
+def test_refinement_misses_that_disagree_with_the_simulated_points_fail(build, place, governs):
+    past, _ = moved_point(place, governs, 1, 1 + 1e-6)
+    inside, _ = moved_point(place, governs, -1, 1 - 1e-6)
+    record = anchor_arc(past, ADDED)
+    listed = anchor_arc(inside, ADDED) | {"misses": record["misses"]}
+    assert record["misses"] and not anchor_arc(inside, ADDED)["misses"]
+    for arc in (record | {"misses": {}}, listed):
+        build.anchor(arc)
+        build.omitted(ANCHOR)
+        build.omitted(TARGET)
+        build.pending(f"anchor:liberty:{CELL}/{ANCHOR}/present  misses\nscaled:liberty:{CELL}/{TARGET}/present  misses\n")
+        assert failed(build.check(), f"refinement {CELL} at the anchor: the record's Q/CLK/rising_edge misses "
+                                     f"differs from what its simulated points give")
+
+
+def test_written_table_that_differs_from_the_simulated_points_fails(build):
+    arc = anchor_arc()
+    arc["tables"]["cell_rise"][3][2] *= 1.1
+    build.anchor(arc)
+    assert failed(build.check(), "the record's Q/CLK/rising_edge cell_rise tables differs")
+
+
+@pytest.mark.parametrize("change", ["no simulated points", "a value that is not a number", "a missing row",
+                                    "a kit grid load left out"])
+def test_garbled_anchor_record_fails(build, change):
+    arc = anchor_arc()
+    if change == "no simulated points":
+        del arc["dense"]
+    elif change == "a value that is not a number":
+        arc["dense"]["tables"]["cell_fall"][1][1] = None
+    elif change == "a missing row":
+        del arc["dense"]["tables"]["cell_fall"][-1]
+    else:
+        arc["index_2"] = arc["index_2"][:-1]
+        arc["tables"] = {kind: [row[:-1] for row in table] for kind, table in arc["tables"].items()}
+    build.anchor(arc)
+    with pytest.raises(SoleakError, match="the simulated points of Q/CLK/rising_edge cannot be read"):
+        build.check()
 
 
 # capacitance, recomputed from the written and direct figure of each compared row

@@ -18,17 +18,23 @@ ANCHOR = "typ_1p20V_25C"
 
 
 def _made_up_tables(cell_group):
-    """Anchor results of made-up numbers: the first arc on 9 loads, the second on 8, the rest on the kit's 7."""
+    """Anchor results of made-up numbers on a plane, simulated at the midpoints of every interval
+    too: the first arc on 9 loads, the second on 8, the rest on the kit's 7."""
+    def plane(index_1, index_2):
+        return 0.02 + np.add.outer(0.3 * np.array(index_1), 5.0 * np.array(index_2))
+
     arcs = []
     for number, arc in enumerate(arcsmod.arcs_of(cell_group)):
         loads = list(arc.index_2)
         added = {0: [0.012, 0.24], 1: [0.012]}.get(number, [])
         loads = sorted(loads + added)
-        values = 0.02 + np.add.outer(0.3 * np.array(arc.index_1), 5.0 * np.array(loads))
+        slews, points = arcsmod.dense(arc.index_1), arcsmod.dense(loads)
         arcs.append({
             "pin": arc.pin, "related_pin": arc.related, "timing_type": arc.timing_type, "when": arc.when,
-            "index_1": list(arc.index_1), "index_2": loads, "misses": [],
-            "tables": {kind: values.tolist() for kind in arc.kinds},
+            "index_1": list(arc.index_1), "index_2": loads, "misses": {},
+            "tables": {kind: plane(arc.index_1, loads).tolist() for kind in arc.kinds},
+            "dense": {"index_1": slews, "index_2": points,
+                      "tables": {kind: plane(slews, points).tolist() for kind in arc.kinds}},
         })
     return arcs
 

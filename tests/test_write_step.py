@@ -6,6 +6,7 @@ import json
 import shutil
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from soleak import SoleakError, steps
@@ -13,7 +14,8 @@ from soleak.devices.solver import compared
 from soleak.steps import StepError, make_write
 
 from test_gate_check import (
-    ANCHOR, CELL, LOAD, TARGET, bound_row, capacitance_record, ratio_checks, sample_errors, sample_record, skeleton_text,
+    ADDED, ANCHOR, CELL, LOAD, POINTS, TARGET, anchor_arc, bound_row, capacitance_record, moved_point, ratio_checks,
+    sample_errors, sample_record, skeleton_text,
 )
 
 REPO = Path(__file__).parents[1]
@@ -38,7 +40,7 @@ class Build:
         shutil.copytree(REPO / "corners", root / "corners")
         (root / "build/skeleton").mkdir(parents=True)
         (root / "build/skeleton" / f"{CELL}.lib").write_text(skeleton_text())
-        self.anchor({"pin": "Q", "related_pin": "CLK", "timing_type": "rising_edge", "misses": {}})
+        self.anchor(anchor_arc())
         self.solver([solver_check(ANCHOR, 0.0), solver_check(TARGET, 0.0)])
         for corner in (ANCHOR, TARGET):
             self.sample(corner, capacitance_record())
@@ -191,3 +193,54 @@ def test_garbled_sample_row_is_refused(build, change):
     with pytest.raises(SoleakError, match=f"the {change} figure None is not a number"):
         make_write(ANCHOR, CELL)
     assert build.files(ANCHOR) == []
+
+
+# refinement, judged again from the anchor's simulated points; a miss leaves the cell out at every corner
+
+@pytest.mark.parametrize("corner", [ANCHOR, TARGET])
+@pytest.mark.parametrize("place, governs", list(POINTS))
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("share, left_out", [(1 + 1e-6, True), (1 - 1e-6, False)])
+def test_refinement_at_its_limit(build, corner, place, governs, sign, share, left_out):
+    moved, error = moved_point(place, governs, sign, share)
+    build.anchor(anchor_arc(moved, ADDED))
+    path = make_write(corner, CELL)
+    assert (path.name == f"{CELL}.omitted") is left_out
+    if left_out:
+        (point,) = json.loads(path.read_text())["refinement"]["Q/CLK/rising_edge"].values()
+        assert 100 * (point["interpolated"] - point["simulated"]) / point["simulated"] == pytest.approx(error, rel=1e-9)
+
+
+@pytest.mark.parametrize("share", [1 + 1e-6, 1 - 1e-6])
+def test_refinement_misses_that_disagree_with_the_simulated_points_are_refused(build, share):
+    moved, _ = moved_point("other", "floor", 1, share)
+    record = anchor_arc(moved, ADDED)
+    record["misses"] = {} if share > 1 else anchor_arc(moved_point("other", "floor", 1, 1 + 1e-6)[0], ADDED)["misses"]
+    build.anchor(record)
+    with pytest.raises(StepError, match="the anchor gives a Q/CLK/rising_edge misses other than its simulated points"):
+        make_write(TARGET, CELL)
+    assert build.files(TARGET) == []
+
+
+# the refiner's own record, whose added loads bring simulated points beyond the kit grid's
+# midpoints, is judged alike: a knee of 10 ps misses the bound there, one of 5 ps does not
+@pytest.mark.parametrize("height, left_out", [(0.005, False), (0.01, True)])
+def test_refiner_record_is_judged_alike(build, monkeypatch, height, left_out):
+    from soleak.characterise import arcs as arcsmod
+    from soleak.characterise.arcs import Refiner, arcs_of, dense
+    from soleak.liberty.parse import parse_text
+    from test_transition_ratio import FakeRows, knee
+
+    monkeypatch.setattr(arcsmod, "Rows", FakeRows)
+    monkeypatch.setattr(FakeRows, "height", height)
+    (arc,) = [arc for arc in arcs_of(parse_text(skeleton_text()).cell(CELL)) if arc.key == "Q/CLK/rising_edge"]
+    slews, loads = dense(arc.index_1), dense(arc.index_2)
+    tables = {"rise_transition": np.array([[knee(s, c, height) for c in loads] for s in slews])}
+    refiner = Refiner(arc, {}, slews, loads, tables, None, "Q", 1e-3)
+    while (job := refiner.next_job()) is not None:
+        refiner.absorb(job.read(None)[arc.key])
+    record = {"pin": "Q", "related_pin": "CLK", "timing_type": "rising_edge", "when": None} | refiner.result()
+    assert record["added"]["index_2"] and bool(record["misses"]) is left_out
+    build.anchor(json.loads(json.dumps(record)))
+    assert steps.judged_refinement(CELL) == ({"Q/CLK/rising_edge": record["misses"]} if left_out else {}, [])
+    assert (make_write(ANCHOR, CELL).name == f"{CELL}.omitted") is left_out
