@@ -497,3 +497,18 @@ This is the project's table of failing cases found in the plan, with the fix eac
      - medium
      - Rows ``unbuilt:histograms`` and ``unbuilt:pad_leakage:sg13g2_io``. A pad_leakage row fails where a written library carries leakage of a cell of the kit's sg13g2_io Liberty, and a histograms row fails as stale once the build has written ``build/reports/histograms.CORNER.png``.
      - tests/test_accuracy_rows.py, the pad_leakage and histograms tests and test_project_pending_list_stands_beside_a_written_timing_library; tests/test_gate_check.py, the histograms tests.
+   * - U21
+     - ``soleak check``, the write step and the scale report took the fixed sample's misses from the list that the sample step wrote and did not judge its rows again. A sample whose rows held a miss of 6% beside an empty list passed the gate and was written (the listed miss ``test_sample_miss_written_in_the_rows_alone_fails``).
+     - high
+     - ``sample.judged_rows`` recomputes each row's error, bound and share from its written and direct values, with the 2 ps of the bound in the time unit of the cell's skeleton, and takes the misses and the worst row from them. ``steps.judged_sample`` reads the time unit and serves the gate, the write step and the scale report. A sample whose list of misses, worst row or a row's error, bound or share differs from its rows fails the gate and stops the write step and the report, and a sample without rows or with a row figure that is not a number stops all three.
+     - tests/test_gate_check.py, test_sample_miss_written_in_the_rows_alone_fails, test_sample_row_just_past_its_bound_leaves_the_cell_out, test_sample_row_just_inside_its_bound_passes, test_sample_misses_that_disagree_with_the_rows_fail, test_sample_floor_is_in_the_skeletons_time_unit and test_garbled_sample_row_fails; tests/test_write_step.py, test_sample_at_its_bound and test_sample_misses_that_disagree_with_the_rows_are_refused; tests/test_scale_report.py.
+   * - U22
+     - ``soleak check`` counted a miss of the solver's t50 or transition ratio against the ngspice ratio (design review D7) as a miss of the cell, while the write step did not leave the cell out for it, so such a build wrote the cell and then failed the check.
+     - medium
+     - ``steps.solver_verdicts`` judges every check at each ratio's load and each ratio, and both the gate and the write step take their misses from it. A ratio miss leaves the cell out at that target, and a ratio without its check at the anchor or the target stops the write step.
+     - tests/test_write_step.py, test_ratio_at_its_bound and test_ratio_without_its_check_is_refused; tests/test_gate_check.py, test_ratio_just_past_its_bound_leaves_the_cell_out and test_ratio_just_inside_its_bound_passes; each with the ratio just past and just inside 5%, both signs and both orders of the anchor's and the target's checks.
+   * - U23
+     - The gate and the write step took the refinement misses from the list that the anchor step wrote in ``build/anchor/CELL.json``, although the file holds the simulated value of every simulated point and the written grid.
+     - medium
+     - ``steps.judged_refinement`` interpolates the written grid at every simulated point off it and holds a midpoint of the kit's grid, read from the skeleton, to 2.5% or 1 ps and any other point to 5% or 2 ps. An arc whose misses, or whose tables at the grid, differ from its simulated points fails the gate and stops the write step, and an arc without readable simulated points stops both.
+     - tests/test_gate_check.py, test_refinement_just_past_its_limit_leaves_the_cell_out, test_refinement_just_inside_its_limit_passes, test_refinement_misses_that_disagree_with_the_simulated_points_fail, test_written_table_that_differs_from_the_simulated_points_fails and test_garbled_anchor_record_fails; tests/test_write_step.py, test_refinement_at_its_limit, test_refinement_misses_that_disagree_with_the_simulated_points_are_refused and test_refiner_record_is_judged_alike.

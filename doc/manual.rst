@@ -43,7 +43,7 @@ The build runs these steps for each cell. Each reads and writes files under ``bu
      - ``build/samples/CORNER/CELL.json``
    * - write
      - ``soleak write CORNER CELL``
-     - skeleton, tables, sample
+     - skeleton, anchor, tables, sample
      - ``build/lib/CORNER/CELL.lib`` or ``CELL.omitted``
    * - merge
      - ``soleak merge -o build/lib/CORNER.lib build/lib/CORNER/*.lib``, or ``--header CORNER`` in place of the inputs when every cell is left out
@@ -51,7 +51,7 @@ The build runs these steps for each cell. Each reads and writes files under ``bu
      - ``build/lib/CORNER.lib``
    * - report
      - ``soleak report CORNER CELL...``
-     - scaled tables, samples
+     - skeleton, anchor, scaled tables, samples
      - ``build/reports/scale.CORNER.txt``
    * - check
      - ``soleak check``
@@ -391,7 +391,7 @@ The own checks simulate the kit's SPICE file directly, never the project's copie
 
 The fixed sample of a table is its four grid corners, its centre and the two slowest-slew midpoints (the middle of the first and of the last load interval at the slowest slew). Every class of timing group is held to 5% or 2 ps at every corner, the scaled ones included; no bound is widened where a model misses.
 
-``soleak check`` judges the solver, capacitance and playback records from their measured figures, never from the verdict that the judged step wrote beside them. ``soleak write`` leaves a cell out on the solver and capacitance verdicts, computed by the same functions.
+``soleak check`` judges the fixed sample, the anchor's refinement and the solver, capacitance and playback records from their measured figures, never from the verdict or the list of misses that the judged step wrote beside them. ``soleak write`` leaves a cell out on the verdicts of the fixed sample, the refinement, the solver at each ratio's load and the capacitance, computed by the same functions, and the scale report says whether a cell is written from the same verdict, ``write_verdict`` in ``soleak/steps.py``. The 2 ps of a bound is taken in the time unit of the cell's skeleton.
 
 .. list-table::
    :header-rows: 1
@@ -399,9 +399,18 @@ The fixed sample of a table is its four grid corners, its centre and the two slo
    * - record
      - figures judged
      - verdict, in ``soleak/``
+   * - a row of the fixed sample
+     - the written and the direct value
+     - the error is the written value less the direct one, the bound 5% of the direct value or 2 ps, whichever is larger, and a share of the bound over 1 is a miss, ``reports/sample.py``, ``judged_rows``
+   * - the refinement of an arc at the anchor
+     - the simulated value of every simulated point and the written grid
+     - bilinear interpolation of the grid at each simulated point off it, against 2.5% of the simulated value or 1 ps at a midpoint of the kit's grid and 5% or 2 ps at any other point, ``steps.py``, ``judged_refinement``
    * - a solver check
      - the solver's and ngspice's t50 or transition
      - the error is the solver's figure less ngspice's, the bound 5% of ngspice's figure or 2 ps, whichever is larger, ``devices/solver.py``, ``judged``
+   * - the solver's ratio at a ratio's load
+     - the solver's and ngspice's t50 or transition at the anchor and at the target
+     - the solver's ratio, target over anchor, over ngspice's ratio less 1, against 5%, ``steps.py``, ``solver_verdicts``
    * - the capacitance of the fixed sample
      - the written and the second method's value of each of the seven compared figures
      - each error as a percentage of the second method's value, against 5%, ``reports/sample.py``, ``judged_capacitance``
@@ -409,7 +418,7 @@ The fixed sample of a table is its four grid corners, its centre and the two slo
      - the model's and ngspice's t50
      - the model's t50 less ngspice's over ngspice's, against 25%, ``devices/flavours.py``, ``playback_error``
 
-A record whose written error, bound or verdict differs from what its figures give contradicts itself and is trusted neither way. ``soleak check`` fails it with a line that names the fields, and ``soleak write`` refuses it and writes neither the library nor ``CELL.omitted``. A missing or garbled figure, or a capacitance record that lacks one of the seven figures, stops both. The fixed sample's misses are taken from the list that the sample step writes and are not judged again from its rows, and the listed miss ``test_sample_miss_written_in_the_rows_alone_fails`` in ``tests/test_gate_check.py`` stands for it.
+A record whose written error, bound or verdict differs from what its figures give contradicts itself and is trusted neither way. So does a fixed sample whose list of misses or worst row differs from its rows, and an arc of the anchor whose misses, or whose tables at the grid, differ from its simulated points. ``soleak check`` fails it with a line that names the fields, and ``soleak write`` and ``soleak report`` refuse it, and the write step writes neither the library nor ``CELL.omitted``. A missing or garbled figure, a sample without rows, an arc of the anchor without its simulated points, or a capacitance record that lacks one of the seven figures, stops all three. A ratio without its check at the anchor or the target fails the check and stops the write step.
 
 A cell that is left out stands on ``signoff/pending`` under sign-off's key ``NAME:liberty:CELL/CORNER/present``, and its row must give the measured error that ``soleak check`` finds. A row for a cell that no longer misses fails the check.
 

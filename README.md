@@ -39,7 +39,7 @@ On a fresh machine with the tools below, two commands run the whole job:
 | `soleak anchor CELL` | delay and transition tables and pin capacitance at the anchor, `build/anchor/CELL.json` |
 | `soleak rescale CORNER CELL` | the anchor tables rescaled to a target corner, `build/scaled/CORNER/CELL.json` |
 | `soleak sample CORNER CELL` | the fixed sample against direct runs of the kit's SPICE file, `build/samples/CORNER/CELL.json` |
-| `soleak write CORNER CELL` | `build/lib/CORNER/CELL.lib`, or `CELL.omitted` when the sample misses |
+| `soleak write CORNER CELL` | `build/lib/CORNER/CELL.lib`, or `CELL.omitted` when the fixed sample, the anchor's refinement, the solver at a ratio's load or the capacitance misses |
 | `soleak merge -o build/lib/CORNER.lib build/lib/CORNER/*.lib` | `build/lib/CORNER.lib` from the cell files, which make gives in byte order of their names |
 | `soleak merge -o build/lib/CORNER.lib --header CORNER` | `build/lib/CORNER.lib` with the written header alone, from the first skeleton, when every cell of the corner is left out |
 | `soleak report CORNER CELL...` | the scale report, `build/reports/scale.CORNER.txt` |
