@@ -511,4 +511,4 @@ This is the project's table of failing cases found in the plan, with the fix eac
      - The gate and the write step took the refinement misses from the list that the anchor step wrote in ``build/anchor/CELL.json``, although the file holds the simulated value of every simulated point and the written grid.
      - medium
      - ``steps.judged_refinement`` interpolates the written grid at every simulated point off it and holds a midpoint of the kit's grid, read from the skeleton, to 2.5% or 1 ps and any other point to 5% or 2 ps. An arc whose misses, or whose tables at the grid, differ from its simulated points fails the gate and stops the write step, and an arc without readable simulated points stops both.
-     - tests/test_gate_check.py, test_refinement_just_past_its_limit_leaves_the_cell_out, test_refinement_just_inside_its_limit_passes, test_refinement_misses_that_disagree_with_the_simulated_points_fail, test_written_table_that_differs_from_the_simulated_points_fails and test_garbled_anchor_record_fails; tests/test_write_step.py, test_refinement_at_its_limit, test_refinement_misses_that_disagree_with_the_simulated_points_are_refused and test_refiner_record_is_judged_alike.
+     - tests/test_gate_check.py, test_refinement_just_past_its_limit_leaves_the_cell_out, test_refinement_just_inside_its_limit_passes, test_refinement_misses_that_disagree_with_the_simulated_points_fail, test_refinement_floor_is_in_the_skeletons_time_unit, test_written_table_that_differs_from_the_simulated_points_fails and test_garbled_anchor_record_fails; tests/test_write_step.py, test_refinement_at_its_limit, test_refinement_misses_that_disagree_with_the_simulated_points_are_refused and test_refiner_record_is_judged_alike.

@@ -107,7 +107,7 @@ def plane(slew, load):
     return 0.01 + 0.2 * slew + 1.0 * load
 
 
-def anchor_arc(moved=None, added=()):
+def anchor_arc(moved=None, added=(), picosecond=PICOSECOND):
     """The anchor's record of Q from CLK on the kit's grid with the ADDED loads, as the anchor
     step's refiner writes it, every simulated point on a plane but those of MOVED, by (slew,
     load, table), at their own value."""
@@ -117,9 +117,9 @@ def anchor_arc(moved=None, added=()):
     slews, loads = dense(arc.index_1), dense(grid)
     tables = {kind: np.array([[(moved or {}).get((slew, load, kind), plane(slew, load)) for load in loads]
                               for slew in slews]) for kind in arc.kinds}
-    refiner = Refiner(arc, {}, slews, loads, tables, None, "Q", PICOSECOND)
+    refiner = Refiner(arc, {}, slews, loads, tables, None, "Q", picosecond)
     refiner.grid["index_2"], refiner.added["index_2"] = grid, list(added)
-    refiner.errors = midpoint_errors(slews, loads, tables, *refiner._positions(), PICOSECOND)
+    refiner.errors = midpoint_errors(slews, loads, tables, *refiner._positions(), picosecond)
     return {"pin": "Q", "related_pin": "CLK", "timing_type": "rising_edge", "when": None} | refiner.result()
 
 
@@ -287,6 +287,20 @@ def test_refinement_just_inside_its_limit_passes(build, place, governs, sign):
     moved, _ = moved_point(place, governs, sign, 1 - 1e-6)
     build.anchor(anchor_arc(moved, ADDED))
     assert build.check()[1] == []
+
+
+# the 1 ps floor is read in the time unit of the skeleton: a kit grid midpoint 0.9 units off
+# passes under a skeleton in ps, while the same record judged in ns would miss
+def test_refinement_floor_is_in_the_skeletons_time_unit(build):
+    moved = {(0.0576, 0.001, "cell_rise"): plane(0.0576, 0.001) + 0.9}
+    build.anchor(anchor_arc(moved, picosecond=1.0))
+    for corner in (ANCHOR, TARGET):
+        build.sample_file(corner, sample_record(sample_errors([]), picosecond=1.0))
+    path = build.root / "build/skeleton" / f"{CELL}.lib"
+    path.write_text(skeleton_text().replace('time_unit : "1ns";', 'time_unit : "1ps";'))
+    assert build.check()[1] == []
+    path.write_text(skeleton_text())
+    assert failed(build.check(), f"refinement {CELL} at the anchor: the record's Q/CLK/rising_edge misses differs")
 
 
 # the written misses contradict the simulated points: a miss left off the list, a point just
