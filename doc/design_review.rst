@@ -487,3 +487,73 @@ This is the project's table of failing cases found in the plan, with the fix eac
      - medium
      - ``soleak/liberty/conformance.py`` checks the library as OpenSTA reads it, called by the reader, and refuses the first finding in the text with its line, column and group path: tables against their own or their template's indices, indices rising strictly in single precision, templates of the table's kind defined before its cell, related_pin except for the four timing types that OpenSTA reads without one, template variables, timing types and senses, units, and the wire loads, selection and operating conditions named in the header. NAME is a letter and then letters, digits and ``_`` up to a blank or a punctuation character, as OpenSTA's lexer reads it. A quoted number list is split at commas and blanks with empty items skipped, as OpenSTA splits it, and kept as its items joined by commas, so a scale splits it the same way. This reads L13's trailing comma, and ``weakness:trailing_comma`` goes from ``signoff/pending``. A tab or a plus sign in a list, on which OpenSTA warns, is refused. The mutant draw now leaves one of its 202 mutants written, the delay table without its transition table. That kind, and a form feed, a lone carriage return and a backslash that blanks part from its newline, on which OpenSTA stops and which the grammar's SPACE and CONTINUATION terminals read, stand as listed misses. The 744 Liberty files of the other kits read as before.
      - tests/test_liberty_conformance.py, the cases past and inside each limit, test_every_mutant_that_opensta_warns_on_is_refused and the listed misses in test_what_opensta_refuses_is_refused; tests/test_liberty_parse.py; the sweep of ``tests/cases/probes/liberty_sweep.py`` in the manual's section Liberty.
+   * - U10
+     - ``check_tables`` had no test with figures of its own. With the ngspice t50 replaced by the solver's in a copy, every fast test passed, and so did the ngspice tests ``test_solver_check_middle_load[Q-fall-XN16-typ_1p20V_25C]`` and ``test_solver_check_load_ends[Q-fall-1e-15-typ_1p20V_25C]``, which printed "solver 4.26 ps, ngspice 4.26 ps" where the unchanged copy prints 4.49 ps for ngspice (both run on commit 4aa671f). Every solver check would have compared the solver with itself.
+     - high
+     - ``tests/test_solver_check.py`` runs ``check_tables`` against a stand-in for ngspice that measures each meas line of the deck on a known output, an exponential of 1.3 times the solver's R C starting 3 ps after the gate step, and holds every figure to its own source. A measure that is not a positive time, and a batch with fewer results than decks, stop the check.
+     - tests/test_solver_check.py, test_check_tables_takes_the_transient_measures and test_check_figures_with_a_slew, both edges.
+   * - U11
+     - No test passed a slew to ``check_tables`` or ``check_figures``. The ngspice transition set from the solver's own, or the slew thresholds taken in one order for both edges, passed every test.
+     - high
+     - The stand-in tests pass slew thresholds of 10% and 70%, which give different transitions on the two edges, and hold the transition of each edge to the stand-in's. A transition measured in the wrong order comes out negative and stops the check.
+     - tests/test_solver_check.py, test_check_tables_takes_the_transient_measures and test_check_figures_with_a_slew, both edges.
+   * - U12
+     - ``check_record`` had no test, so its bound times 10 or its error times 0 passed every test, and ``gates.solver_line`` judged the error and bound written in the record.
+     - high
+     - One function, ``solver.compared``, writes a record's error, bound and verdict from the solver's and ngspice's figures, and ``solver.judged`` recomputes them for ``soleak check`` and for the write step's decision to leave a cell out. A record whose written error, bound or verdict differs from its figures fails the gate with a line that says so, and the write step refuses it. The playback's error is recomputed from the model's and ngspice's t50 in the same way.
+     - tests/test_solver_check.py, test_check_record and test_check_record_at_its_bound; tests/test_gate_check.py, test_solver_record_that_disagrees_with_its_figures_fails, test_device_record_that_disagrees_with_its_figures_fails and test_flavour_playback_record_that_disagrees_with_its_figures_fails; tests/test_write_step.py, test_solver_at_its_bound and test_solver_record_that_disagrees_with_its_figures_is_refused.
+   * - U13
+     - R_switch C ln 2 held to the solver's t50 instead of ngspice's passed the tests of ``device_lines`` and ``flavour_lines``, since every fixture set the two equal.
+     - medium
+     - The fixtures give the solver's t50 an error of 1.5 ps against ngspice's, within the bound.
+     - tests/test_gate_check.py, test_rc_ln2_at_the_middle_load and test_flavour_rc_ln2_at_the_largest_load.
+   * - U14
+     - The gate took the capacitance verdict from the pass flag of the sample, and the fixture always wrote a pass, so a gate that never saw a capacitance miss passed.
+     - high
+     - ``sample.judged_capacitance`` recomputes each of the seven compared figures' error from its written and direct values against 5%, for ``soleak check`` and for the write step. A miss leaves the cell out and must be listed with its error, and a record that contradicts itself fails.
+     - tests/test_gate_check.py, test_capacitance_just_past_its_bound_leaves_the_cell_out, test_capacitance_just_inside_its_bound_passes and test_capacitance_record_that_disagrees_with_its_figures_fails; tests/test_write_step.py, test_capacitance_at_its_bound.
+   * - U15
+     - The listed error, the largest miss by magnitude, was tested only with misses of +5.2% and -3.0%, so the largest signed miss passed.
+     - low
+     - Misses of -6.0% and +5.2%, in both orders, must be listed as -6.0%.
+     - tests/test_gate_check.py, test_worst_miss_by_magnitude.
+   * - U16
+     - ``sample.check`` had no test, so its miss condition loosened from a share of 1 to 1.5 passed.
+     - high
+     - ``sample.check`` runs with stand-ins for the direct runs and the second capacitance method, with a written value just past and just inside its bound, both signs, at 1 ns and at the 2 ps floor. A direct point that is missing or a figure that is not a number fails.
+     - tests/test_sample.py, test_check_at_the_bound.
+   * - U17
+     - ``read_valid_range`` took a repeated ``L ... nmos`` entry in place of the first when the refusal was taken out, and a range of two equal sizes or a gate capacitance of zero passed with the refusal loosened, since no case had one.
+     - medium
+     - Cases of a repeated nmos length, of a length range from 0.5 to 0.5 um and of a gate capacitance of zero over half the ramp, each refused with its file and line or its point.
+     - tests/test_flavours.py, test_conflicting_block_fails (twice_nmos.lib and equal.lib) and test_zero_gate_capacitance_fails.
+   * - U18
+     - Three gate-charge tests compared charges of about 1e-15 C with pytest's default absolute tolerance of 1e-12, so a charge returned as 0 or doubled passed.
+     - medium
+     - Each comparison takes an absolute tolerance of 1e-21 C.
+     - tests/test_gate_charge.py, test_constant_coupling, test_coupling_that_grows_with_the_drive and test_coupling_with_the_conducting_current_is_negative.
+   * - U19
+     - The budget verdict held to twice its limit passed, since no test counted past a limit through ``soleak check``.
+     - medium
+     - Cases one transient past each limit of transients, instance-microseconds a millionth past each of theirs, and counts at each limit.
+     - tests/test_gate_check.py, test_budget_just_past_its_limit_fails and test_budget_at_its_limit_passes.
+   * - U20
+     - ``signoff/pending`` had no row for two parts of the specification that are not built, the error histograms of each corner and the sg13g2_io pad leakage of the next release.
+     - medium
+     - Rows ``unbuilt:histograms`` and ``unbuilt:pad_leakage:sg13g2_io``. A pad_leakage row fails where a written library carries leakage of a cell of the kit's sg13g2_io Liberty, and a histograms row fails as stale once the build has written ``build/reports/histograms.CORNER.png``.
+     - tests/test_accuracy_rows.py, the pad_leakage and histograms tests and test_project_pending_list_stands_beside_a_written_timing_library; tests/test_gate_check.py, the histograms tests.
+   * - U21
+     - ``soleak check``, the write step and the scale report took the fixed sample's misses from the list that the sample step wrote and did not judge its rows again. A sample whose rows held a miss of 6% beside an empty list passed the gate and was written (the listed miss ``test_sample_miss_written_in_the_rows_alone_fails``).
+     - high
+     - ``sample.judged_rows`` recomputes each row's error, bound and share from its written and direct values, with the 2 ps of the bound in the time unit of the cell's skeleton, and takes the misses and the worst row from them. ``steps.judged_sample`` reads the time unit and serves the gate, the write step and the scale report. A sample whose list of misses, worst row or a row's error, bound or share differs from its rows fails the gate and stops the write step and the report, and a sample without rows or with a row figure that is not a number stops all three.
+     - tests/test_gate_check.py, test_sample_miss_written_in_the_rows_alone_fails, test_sample_row_just_past_its_bound_leaves_the_cell_out, test_sample_row_just_inside_its_bound_passes, test_sample_misses_that_disagree_with_the_rows_fail, test_sample_floor_is_in_the_skeletons_time_unit and test_garbled_sample_row_fails; tests/test_write_step.py, test_sample_at_its_bound and test_sample_misses_that_disagree_with_the_rows_are_refused; tests/test_scale_report.py.
+   * - U22
+     - ``soleak check`` counted a miss of the solver's t50 or transition ratio against the ngspice ratio (design review D7) as a miss of the cell, while the write step did not leave the cell out for it, so such a build wrote the cell and then failed the check.
+     - medium
+     - ``steps.solver_verdicts`` judges every check at each ratio's load and each ratio, and both the gate and the write step take their misses from it. A ratio miss leaves the cell out at that target, and a ratio without its check at the anchor or the target stops the write step.
+     - tests/test_write_step.py, test_ratio_at_its_bound and test_ratio_without_its_check_is_refused; tests/test_gate_check.py, test_ratio_just_past_its_bound_leaves_the_cell_out and test_ratio_just_inside_its_bound_passes; each with the ratio just past and just inside 5%, both signs and both orders of the anchor's and the target's checks.
+   * - U23
+     - The gate and the write step took the refinement misses from the list that the anchor step wrote in ``build/anchor/CELL.json``, although the file holds the simulated value of every simulated point and the written grid.
+     - medium
+     - ``steps.judged_refinement`` interpolates the written grid at every simulated point off it and holds a midpoint of the kit's grid, read from the skeleton, to 2.5% or 1 ps and any other point to 5% or 2 ps. An arc whose misses, or whose tables at the grid, differ from its simulated points fails the gate and stops the write step, and an arc without readable simulated points stops both.
+     - tests/test_gate_check.py, test_refinement_just_past_its_limit_leaves_the_cell_out, test_refinement_just_inside_its_limit_passes, test_refinement_misses_that_disagree_with_the_simulated_points_fail, test_refinement_floor_is_in_the_skeletons_time_unit, test_written_table_that_differs_from_the_simulated_points_fails and test_garbled_anchor_record_fails; tests/test_write_step.py, test_refinement_at_its_limit, test_refinement_misses_that_disagree_with_the_simulated_points_are_refused and test_refiner_record_is_judged_alike.

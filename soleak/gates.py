@@ -8,25 +8,31 @@ from pathlib import Path
 from soleak import SoleakError, kit
 from soleak.characterise.capacitance import CAPACITANCES
 from soleak.corners import CORNER_DIR, anchor_corner, load_corner
-from soleak.devices.solver import BOUND_RELATIVE, RC_LN2_SPREAD, rc_ln2_verdict
+from soleak.devices.solver import BOUND_RELATIVE, RC_LN2_SPREAD, agrees, judged, rc_ln2_verdict
 from soleak.devices import flavours
 from soleak.reports.devices_report import FLAVOUR_LOADS, flavours_path
 from soleak.liberty.model import LibertyError
 from soleak.liberty.parse import parse_file
 from soleak.liberty.tables import DELAY_KINDS
+from soleak.reports.sample import judged_capacitance
 from soleak.steps import (
-    BUILD, SIZE_LIMIT, lib_path, omitted_path, ratio_loads, read_json, refinement_misses, tables_path,
+    BUILD, SIZE_LIMIT, judged_refinement, judged_sample, lib_path, omitted_path, read_json, solver_verdicts,
 )
 
 CONFIGURATIONS = ("anchor", "scaled")
 # sign-off's accuracy checks, which kind models can never hold pending
 SIGNOFF_ACCURACY = ("arcs", "reference")
 # the own accuracy gates, as a row's key names them
-OWN_ACCURACY = ("sample", "unseen", "arcs", "reference", "median", "solver", "capacitance", "leakage", "paths")
+OWN_ACCURACY = ("sample", "unseen", "arcs", "reference", "median", "solver", "capacitance", "leakage", "pad_leakage",
+                "paths")
 TIMING = ("sample", "unseen", "arcs", "reference", "median")
 # own rows: a part not built yet, or a weakness measured within its bounds
 OWN_PREFIXES = ("unbuilt", "weakness")
-UNBUILT_PARTS = ("cell", "corner", "constraints", "internal_power", "formats", "rswitch", "fault", "review") + OWN_ACCURACY
+UNBUILT_PARTS = ("cell", "corner", "constraints", "internal_power", "formats", "rswitch", "fault", "review",
+                 "histograms") + OWN_ACCURACY
+# the error histograms of each corner, under the build folder once they are built
+HISTOGRAMS = "reports/histograms.{corner}.png"
+PAD_LIBRARY = "sg13g2_io"
 LEAKAGE_DEFAULTS = ("default_cell_leakage_power", "default_leakage_power_density")
 CATEGORIES = {"anchor": "anchor", "scale": "scaled", "solver": "checks", "devices": "checks", "flavours": "checks",
               "capacitance": "checks"}
@@ -58,18 +64,23 @@ def read_pending(path):
 
 
 class Written:
-    """What the written libraries carry: by (corner, cell), each written cell library."""
+    """What the written libraries carry: by (corner, cell), each written cell library; beside
+    them whether the project has a design to time, the kit's cell and pad cell names, and the
+    histogram files that the build has written, by corner."""
 
-    def __init__(self, libraries, designs=False, kit_cells=(), corners=()):
+    def __init__(self, libraries, designs=False, kit_cells=(), corners=(), pad_cells=(), histograms=None):
         self.libraries = dict(libraries)
         self.designs = designs
-        self.kit_cells = set(kit_cells) | {cell for _, cell in self.libraries}
+        self.pad_cells = set(pad_cells)
+        self.kit_cells = set(kit_cells) | self.pad_cells | {cell for _, cell in self.libraries}
         self.corners = set(corners) | {corner for corner, _ in self.libraries}
+        self.histograms = dict(histograms or {})
 
     @classmethod
     def read(cls, build=BUILD, designs=Path("designs"), corner_dir=CORNER_DIR):
         """The cell libraries under BUILD/lib/CORNER/, whether the project has a design to time,
-        and the kit's cell names. No library at all fails."""
+        the kit's cell names of sg13g2_stdcell and sg13g2_io, and the histograms under BUILD.
+        No library at all fails."""
         build = Path(build)
         files = sorted((build / "lib").glob("*/*.lib"))
         if not files:
@@ -86,9 +97,11 @@ class Written:
                 raise GateError(f"{path}: {error}") from error
             libraries[(corner, cell)] = library
         text = kit.stdcell_liberty(anchor).read_text(errors="replace")
+        pads = {name for path in kit.liberty_files(PAD_LIBRARY) for name in KIT_CELL.findall(
+            path.read_text(errors="replace"))}
         corners = [path.stem for path in Path(corner_dir).glob("*.toml")]
         present = Path(designs).is_dir() and any(Path(designs).glob("*.v"))
-        return cls(libraries, present, KIT_CELL.findall(text), corners)
+        return cls(libraries, present, KIT_CELL.findall(text), corners, pads, histogram_files(build))
 
     def _chosen(self, tokens):
         cells = {t for t in tokens if t in self.kit_cells}
@@ -107,9 +120,25 @@ class Written:
             return any(_capacitance(self.libraries[key].cell(key[1])) for key in chosen)
         if gate == "leakage":
             return any(_leakage(self.libraries[key], key[1]) for key in chosen)
+        if gate == "pad_leakage":
+            return any(_leakage(self.libraries[key], cell.name) for key in chosen
+                       for cell in self.libraries[key].cells() if cell.name in self.pad_cells)
         if gate == "paths":
             return self.designs
         raise GateError(f"no rule for the accuracy gate {gate}")
+
+    def histograms_of(self, tokens):
+        """The histogram files written for the corners that TOKENS name (all where none is named)."""
+        corners = {t for t in tokens if t in self.corners}
+        return [path for corner, path in sorted(self.histograms.items()) if not corners or corner in corners]
+
+
+def histogram_files(build=BUILD):
+    """The histogram files under BUILD, by corner."""
+    build = Path(build)
+    pattern = HISTOGRAMS.format(corner="*")
+    prefix, suffix = HISTOGRAMS.split("{corner}")
+    return {str(path.relative_to(build))[len(prefix):-len(suffix)]: path for path in sorted(build.glob(pattern))}
 
 
 def _tables(cell):
@@ -165,6 +194,20 @@ def accuracy_rows(rows, written):
     return found
 
 
+def stale_rows(rows, written):
+    """Rows of a part not built yet that the build has written, as (key, files): a histograms
+    row once a histogram of a corner that it names, or of any corner where it names none, is
+    written."""
+    found = []
+    for key in rows:
+        fields = key.split(":")
+        if fields[:2] == ["unbuilt", "histograms"]:
+            paths = written.histograms_of([token for field in fields[2:] for token in field.split("/")])
+            if paths:
+                found.append((key, paths))
+    return found
+
+
 def config_name(corner):
     return "anchor" if corner.name == anchor_corner().name else "scaled"
 
@@ -205,11 +248,24 @@ def budget(path="budget.toml", counts=BUILD / "counts"):
     return {key: (used[key], limits[key]) for key in limits}
 
 
+def contradiction(fields, figures):
+    """The line of a record whose written FIELDS differ from what its FIGURES give."""
+    return f"the record's {', '.join(fields)} {'differs' if len(fields) == 1 else 'differ'} from what its {figures} give"
+
+
 def solver_line(figure, where, result):
-    """One solver check of FIGURE at WHERE as (pass, text). The written pass flag alone is not trusted."""
-    ok = result["pass"] and abs(result["error"]) <= result["bound"]
-    return ok, (f"solver {figure} {where}: {result['error'] * 1e12:+.2f} ps ({result['error_pct']:+.2f}%) "
-                f"against ngspice (bound {result['bound'] * 1e12:.2f} ps)")
+    """One solver check of FIGURE at WHERE as (pass, text), judged from the record's solver and
+    ngspice figures. A record whose written error, bound or verdict disagrees with them fails."""
+    return solver_text(figure, where, *judged(result))
+
+
+def solver_text(figure, where, again, disagree):
+    """A judged solver check of FIGURE at WHERE as (pass, text)."""
+    text = (f"solver {figure} {where}: {again['error'] * 1e12:+.2f} ps ({again['error_pct']:+.2f}%) "
+            f"against ngspice (bound {again['bound'] * 1e12:.2f} ps)")
+    if disagree:
+        text += f"; {contradiction(disagree, 'solver and ngspice figures')}"
+    return again["pass"] and not disagree, text
 
 
 def rc_ln2_line(where, estimate, reference):
@@ -220,38 +276,29 @@ def rc_ln2_line(where, estimate, reference):
 
 
 def solver_lines(corner, cell):
-    """Each solver check of the ratios of CELL's tables at a target CORNER as (pass, text), and
-    the misses among them in percent. Every ratio needs a check at the anchor and the target."""
-    data = read_json(tables_path(corner, cell))
-    anchor = data["anchor"]
-    checks = {(c["pin"], c["edge"], c["load"], c["corner"]): c for c in data["solver"]}
+    """Each solver check of the ratios of CELL's tables at a target CORNER as (pass, text,
+    whether leaving the cell out excuses a miss), and the misses among them in percent, from the
+    verdicts that the write step takes. Every ratio needs a check at the anchor and the target.
+    A record that contradicts itself is excused by nothing."""
+    anchor, entries = solver_verdicts(corner, cell)
     lines, misses = [], []
-    for pin, edge, load in ratio_loads(data["arcs"]):
-        for name in (anchor, corner.name):
-            check = checks.get((pin, edge, load, name))
-            if check is None:
-                lines.append((False, f"solver {cell} {pin}/{edge} at {name}: no check at the ratio's load {load:g} F"))
-                continue
-            for figure in ("t50", "transition"):
-                ok, text = solver_line(figure, f"{cell} {check['device']} {pin}/{edge} at {name}, {load * 1e15:.4g} fF",
-                                       check[figure])
-                if not ok:
-                    misses.append(check[figure]["error_pct"])
-                lines.append((ok, text))
-        pair = [checks.get((pin, edge, load, name)) for name in (anchor, corner.name)]
-        if None in pair:
+    for entry in entries:
+        again, load = entry["verdict"], entry["load"]
+        where = f"{cell} {entry['device']} {entry['pin']}/{entry['edge']} at {entry['corner']}"
+        if again is None:
+            lines.append((False, f"solver {cell} {entry['pin']}/{entry['edge']} at {entry['corner']}: no check at the "
+                                 f"ratio's load {load:g} F", True))
             continue
-        # two opposite misses within the bound could still move the ratio (design review D7)
-        for figure in ("t50", "transition"):
-            ours = pair[1][figure]["solver"] / pair[0][figure]["solver"]
-            theirs = pair[1][figure]["ngspice"] / pair[0][figure]["ngspice"]
-            error = 100 * (ours / theirs - 1)
-            ok = abs(error) <= 100 * BOUND_RELATIVE
-            if not ok:
-                misses.append(error)
-            lines.append((ok, f"solver {figure} ratio {cell} {pair[0]['device']} {pin}/{edge} at {corner.name} over "
-                              f"{anchor}, {load * 1e15:.4g} fF: {ours:.4f} against ngspice {theirs:.4f} ({error:+.2f}%, "
-                              f"bound {100 * BOUND_RELATIVE:g}%)"))
+        if not again["pass"]:
+            misses.append(again["error_pct"])
+        if entry["ratio"]:
+            # two opposite misses within the bound could still move the ratio (design review D7)
+            lines.append((again["pass"], f"solver {entry['figure']} ratio {where} over {anchor}, {load * 1e15:.4g} fF: "
+                                         f"{again['solver']:.4f} against ngspice {again['ngspice']:.4f} "
+                                         f"({again['error_pct']:+.2f}%, bound {100 * BOUND_RELATIVE:g}%)", True))
+        else:
+            ok, text = solver_text(entry["figure"], f"{where}, {load * 1e15:.4g} fF", again, entry["disagree"])
+            lines.append((ok, text, not entry["disagree"]))
     return lines, misses
 
 
@@ -301,11 +348,22 @@ def flavour_lines(corner):
             # the R of the report, at the load where the gate-step charge matters least
             if check["load"] == max(FLAVOUR_LOADS):
                 lines.append(rc_ln2_line(where, check["rc_ln2"], check["t50"]["ngspice"]))
-        played = entry["playback"]
-        ok = flavours.playback_verdict(played["error_pct"] / 100) == "pass"
-        lines.append((ok, f"R and C playback {entry['model']} at {corner.name}: {played['error_pct']:+.2f}% "
-                          f"against ngspice (bound {played['bound_pct']:g}%)"))
+        lines.append(playback_line(entry["model"], corner, entry["playback"]))
     return lines
+
+
+def playback_line(model, corner, played):
+    """The playback of MODEL's R and C at CORNER as (pass, text), judged from the model's and
+    ngspice's t50. A record whose written error, bound or verdict disagrees with them fails."""
+    error = flavours.playback_error(played.get("model"), played.get("ngspice"))
+    ok = flavours.playback_verdict(error) == "pass"
+    written = {"error_pct": 100 * error, "bound_pct": 100 * flavours.PLAYBACK_BOUND, "pass": ok}
+    disagree = [name for name, value in written.items() if not agrees(played.get(name), value)]
+    text = (f"R and C playback {model} at {corner.name}: {100 * error:+.2f}% against ngspice "
+            f"(bound {100 * flavours.PLAYBACK_BOUND:g}%)")
+    if disagree:
+        text += f"; {contradiction(disagree, 'model and ngspice t50')}"
+    return ok and not disagree, text
 
 
 def check(corners, cells, pending, written=None):
@@ -321,23 +379,34 @@ def check(corners, cells, pending, written=None):
 
     for key in accuracy_rows(rows, written):
         verdict(False, f"pending row {key} stands for an accuracy gate of what a written library carries")
+    for key, paths in stale_rows(rows, written):
+        verdict(False, f"pending row {key} is stale: the build has written {', '.join(map(str, paths))}")
     for corner_name in corners:
         corner = load_corner(corner_name)
         for cell in cells:
-            sample = read_json(BUILD / "samples" / corner.name / f"{cell}.json")
-            misses = [row["error_pct"] for row in sample["misses"]]
-            for points in refinement_misses(cell).values():
+            sample, sampled, disagree = judged_sample(corner, cell)
+            if disagree:
+                verdict(False, f"sample {cell} at {corner.name}: {contradiction(disagree, 'written and direct figures')}")
+            misses = [row["error_pct"] for row in sampled["misses"]]
+            refinement, disagree = judged_refinement(cell)
+            if disagree:
+                verdict(False, f"refinement {cell} at the anchor: {contradiction(disagree, 'simulated points')}")
+            for points in refinement.values():
                 misses += [100 * (p["interpolated"] - p["simulated"]) / p["simulated"] for p in points.values()]
-            if not sample["capacitance"]["pass"]:
-                misses.append(sample["capacitance"]["error_pct"])
+            capacitance, disagree = judged_capacitance(sample["capacitance"])
+            if disagree:
+                verdict(False, f"capacitance {cell} at {corner.name}: "
+                               f"{contradiction(disagree, 'written and direct figures')}")
+            if not capacitance["pass"]:
+                misses.append(capacitance["error_pct"])
             solver = []
             if config_name(corner) == "scaled":
                 solver, missed = solver_lines(corner, cell)
                 if not solver:
-                    solver = [(False, f"solver {cell} at {corner.name}: no check ran")]
+                    solver = [(False, f"solver {cell} at {corner.name}: no check ran", True)]
                 misses += missed
             key = f"{config_name(corner)}:liberty:{cell}/{corner.name}/present"
-            worst = sample["worst"]
+            worst = sampled["worst"]
             summary = f"{cell} at {corner.name}: worst sample error {worst['error_pct']:+.2f}% ({worst['table']}, {worst['point']})"
             left_out = omitted_path(corner, cell).is_file() and not lib_path(corner, cell).is_file()
             if misses:
@@ -351,9 +420,9 @@ def check(corners, cells, pending, written=None):
                 size = path.stat().st_size if path.is_file() else None
                 verdict(size is not None and size < SIZE_LIMIT,
                         f"{path} is {size} bytes (under {SIZE_LIMIT})" if size is not None else f"{path} is missing")
-            for ok, text in solver:
+            for ok, text, excused in solver:
                 # a miss leaves the cell out, which the lines above judge
-                verdict(ok or (left_out and bool(misses)), text)
+                verdict(ok or (excused and left_out and bool(misses)), text)
             # the solver at the tables' loads is an accuracy gate of its own
             for ok, text in device_lines(corner, cell):
                 verdict(ok, text)

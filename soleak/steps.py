@@ -6,6 +6,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import numpy as np
+
 from soleak import SoleakError, __date__, __version__, kit
 from soleak.characterise import arcs as arcsmod
 from soleak.characterise import capacitance
@@ -143,13 +145,9 @@ def table_loads(cell_group, pin):
 
 
 def check_record(key, figures, names=("t50", "transition")):
-    """KEY with the solver's and ngspice's figures of NAMES, their error and its bound."""
+    """KEY with the solver's and ngspice's figures of NAMES, their error, its bound and the verdict."""
     for name in names:
-        reference = figures[f"{name}_ngspice"]
-        error = figures[f"{name}_solver"] - reference
-        key[name] = {"solver": figures[f"{name}_solver"], "ngspice": reference, "error": error,
-                     "error_pct": 100 * error / reference, "bound": solver.bound(reference),
-                     "pass": abs(error) <= solver.bound(reference)}
+        key[name] = solver.compared(figures[f"{name}_solver"], figures[f"{name}_ngspice"])
     return key
 
 
@@ -315,14 +313,68 @@ def solver_checks(arcs, tables, header, used):
     return [check_record(key, figures) for key, figures in zip(keys, solver.check_tables(cases, used))]
 
 
+def solver_verdicts(corner, cell):
+    """The solver checks of every ratio of CELL's tables at a target CORNER, judged again from
+    their solver and ngspice figures, as (the anchor's name, entries). For each ratio's pin, edge
+    and load come the t50 and transition checks at the anchor and at the target, then the
+    solver's ratio of each figure against the ratio of the two ngspice transients (design review
+    D7). Each entry holds the pin, edge, load, corner, figure, device, whether it is a ratio,
+    the recomputed verdict (None where the check is missing) and the written fields that
+    disagree with it."""
+    data = read_json(tables_path(corner, cell))
+    anchor = data["anchor"]
+    checks = {(c["pin"], c["edge"], c["load"], c["corner"]): c for c in data["solver"]}
+    found = []
+    for pin, edge, load in ratio_loads(data["arcs"]):
+        pair = [checks.get((pin, edge, load, name)) for name in (anchor, corner.name)]
+        for name, check in zip((anchor, corner.name), pair):
+            place = {"pin": pin, "edge": edge, "load": load, "corner": name, "ratio": False}
+            if check is None:
+                found.append(place | {"figure": None, "device": None, "verdict": None, "disagree": []})
+                continue
+            for figure in ("t50", "transition"):
+                again, disagree = solver.judged(check[figure])
+                found.append(place | {"figure": figure, "device": check["device"], "verdict": again,
+                                      "disagree": disagree})
+        if None in pair:
+            continue
+        for figure in ("t50", "transition"):
+            found.append({"pin": pin, "edge": edge, "load": load, "corner": corner.name, "ratio": True,
+                          "figure": figure, "device": pair[0]["device"],
+                          "verdict": ratio_verdict(pair[0][figure], pair[1][figure]), "disagree": []})
+    return anchor, found
+
+
+def ratio_verdict(anchor, target):
+    """The solver's ratio of a figure, target over anchor, against the ratio of the two ngspice
+    figures, from the anchor's and the target's check records once judged: both ratios, the
+    error in percent and whether it lies within the solver's relative bound."""
+    ours = target["solver"] / anchor["solver"]
+    theirs = target["ngspice"] / anchor["ngspice"]
+    error_pct = 100 * (ours / theirs - 1)
+    return {"solver": ours, "ngspice": theirs, "error_pct": error_pct,
+            "pass": abs(error_pct) <= 100 * solver.BOUND_RELATIVE}
+
+
 def solver_misses(corner, cell):
-    """Solver checks of the ratios of CELL's tables at CORNER that miss their bound, as
-    percentages; the anchor's tables take no ratio."""
+    """The solver's misses at the ratios of CELL's tables at CORNER, each check and each ratio, as
+    percentages recomputed from the solver and ngspice figures; the anchor's tables take no
+    ratio. A missing check, or a record whose written error, bound or verdict disagrees with
+    its figures, fails."""
     if corner.name == anchor_corner().name:
         return []
-    data = read_json(tables_path(corner, cell))
-    return [check[name]["error_pct"] for check in data["solver"] for name in ("t50", "transition")
-            if not check[name]["pass"]]
+    path = tables_path(corner, cell)
+    misses = []
+    for entry in solver_verdicts(corner, cell)[1]:
+        where = f"{entry['pin']}/{entry['edge']} at {entry['corner']}"
+        if entry["verdict"] is None:
+            raise StepError(f"{path}: no solver check of {where} at the ratio's load {entry['load']:g} F")
+        if entry["disagree"]:
+            raise StepError(f"{path}: the {entry['figure']} record of {where} gives a {', '.join(entry['disagree'])} "
+                            f"other than its solver and ngspice figures give")
+        if not entry["verdict"]["pass"]:
+            misses.append(entry["verdict"]["error_pct"])
+    return misses
 
 
 def tables_path(corner, cell):
@@ -341,7 +393,7 @@ def make_sample(corner_name, cell, jobs=None):
     used = runner("sample", corner, cell, jobs)
     result = sample.check(data, arcs, bench, used, header, KIT_NETLIST)
     record("sample", corner, cell, used)
-    return write_json(BUILD / "samples" / corner.name / f"{cell}.json", result | {"cell": cell, "corner": corner.name})
+    return write_json(sample_path(corner, cell), result | {"cell": cell, "corner": corner.name})
 
 
 LIBRARY_NAME = "soleak_sg13g2_stdcell_{corner}"
@@ -437,30 +489,144 @@ def liberty_edits(corner, cell, data):
     return skeleton, library, edits
 
 
-def refinement_misses(cell):
-    """Points of the anchor's tables that refinement could not mend, by arc; a cell with any
-    is left out at every corner, since the scaled tables keep the anchor's grid."""
-    data = read_json(BUILD / "anchor" / f"{cell}.json")
-    return {
-        f"{arc['pin']}/{arc['related_pin']}/{arc['timing_type']}": arc["misses"]
-        for arc in data["arcs"] if arc["misses"]
-    }
+def picosecond(cell):
+    """One picosecond in the time unit of CELL's skeleton, the unit of every table."""
+    return 1e-12 / load_skeleton(cell)[2].time_unit
+
+
+def sample_path(corner, cell):
+    return BUILD / "samples" / corner.name / f"{cell}.json"
+
+
+def judged_sample(corner, cell):
+    """The fixed sample of CELL at CORNER as written, its rows judged again from their written
+    and direct figures with the bound's 2 ps in the time unit of the cell's skeleton, and the
+    written fields that disagree with them."""
+    from soleak.reports.sample import judged_rows
+
+    sample = read_json(sample_path(corner, cell))
+    again, disagree = judged_rows(sample, picosecond(cell))
+    return sample, again, disagree
+
+
+def judged_refinement(cell):
+    """The points of the anchor's tables that refinement could not mend, by arc, judged again
+    from the simulated value of every simulated point and bilinear interpolation of the written
+    grid, and the written fields that disagree with them. A midpoint of the kit's grid misses
+    past 2.5% or 1 ps, any other simulated point past 5% or 2 ps, in the time unit of the cell's
+    skeleton. A cell with any miss is left out at every corner, since the scaled tables keep the
+    anchor's grid."""
+    path = BUILD / "anchor" / f"{cell}.json"
+    data = read_json(path)
+    _, cell_group, header = load_skeleton(cell)
+    unit = 1e-12 / header.time_unit
+    kit_arcs = arcsmod.arcs_of(cell_group)
+    found, disagree = {}, []
+    for entry in data["arcs"]:
+        arc = arc_of(kit_arcs, entry)
+        try:
+            misses, written = arc_misses(entry, arc, unit)
+        except (AttributeError, KeyError, TypeError, ValueError) as error:
+            raise StepError(f"{path}: the simulated points of {arc.key} cannot be read ({error!r})") from error
+        disagree += [f"{arc.key} {name}" for name in written]
+        if misses:
+            found[arc.key] = misses
+    return found, disagree
+
+
+def arc_misses(entry, arc, unit):
+    """The refinement misses of one arc of the anchor, by point, and the written fields that
+    disagree with them: the tables where they differ from the simulated values at the grid,
+    and the misses where they differ from the recomputed ones."""
+    from soleak.characterise.interpolate import bilinear
+
+    simulated = entry["dense"]
+    slews, loads = [float(v) for v in simulated["index_1"]], [float(v) for v in simulated["index_2"]]
+    index_1, index_2 = [float(v) for v in entry["index_1"]], [float(v) for v in entry["index_2"]]
+    if any(b <= a for values in (slews, loads, index_1, index_2) for a, b in zip(values, values[1:])):
+        raise ValueError("an index does not rise")
+    if not set(arc.index_1) <= set(index_1) or not set(arc.index_2) <= set(index_2):
+        raise ValueError("the written grid lacks a point of the kit's grid")
+    if sorted(entry["tables"]) != sorted(simulated["tables"]):
+        raise ValueError("the written and the simulated tables are of other kinds")
+    rows, columns = [slews.index(v) for v in index_1], [loads.index(v) for v in index_2]
+    kit_slews, kit_loads = set(arcsmod.dense(arc.index_1)), set(arcsmod.dense(arc.index_2))
+    worst, written = {}, []
+    for kind, values in simulated["tables"].items():
+        table = np.array(values, dtype=float)
+        if table.shape != (len(slews), len(loads)) or not np.isfinite(table).all():
+            raise ValueError(f"the {kind} table is not a {len(slews)} by {len(loads)} table of numbers")
+        grid = table[np.ix_(rows, columns)]
+        if not np.array_equal(np.array(entry["tables"][kind], dtype=float), grid):
+            written.append(f"{kind} tables")
+        for r, slew in enumerate(slews):
+            for c, load in enumerate(loads):
+                if r in rows and c in columns:
+                    continue
+                value = float(table[r, c])
+                interpolated = bilinear(index_1, index_2, grid, slew, load)
+                error = abs(interpolated - value)
+                limit = max(arcsmod.REFINE_PCT / 100 * abs(value), arcsmod.REFINE_PS * unit)
+                allowed = limit if slew in kit_slews and load in kit_loads else max(
+                    arcsmod.BOUND_PCT / 100 * abs(value), arcsmod.BOUND_PS * unit)
+                point = f"{slew:g},{load:g}"
+                # the bound is twice the limit, so the worst table by ratio is the worst either way
+                if error > allowed and error / limit > worst.get(point, {"ratio": 0.0})["ratio"]:
+                    worst[point] = {"ratio": error / limit, "table": kind, "interpolated": interpolated,
+                                    "simulated": value}
+    misses = entry["misses"]
+    same = isinstance(misses, dict) and sorted(misses) == sorted(worst) and all(
+        isinstance(misses[point], dict) and misses[point].get("table") == worst[point]["table"]
+        and all(solver.agrees(misses[point].get(name), worst[point][name])
+                for name in ("ratio", "interpolated", "simulated")) for point in worst)
+    if not same:
+        written.append("misses")
+    return worst, written
+
+
+def write_verdict(corner, cell):
+    """What leaves CELL out at CORNER, judged again from the measured figures: the fixed sample's
+    misses, the anchor's refinement misses by arc, the solver's misses at the ratios' loads and
+    the capacitance verdict. A record that contradicts its figures fails."""
+    from soleak.reports.sample import judged_capacitance
+
+    sample, rows, disagree = judged_sample(corner, cell)
+    if disagree:
+        raise StepError(f"{sample_path(corner, cell)}: the fixed sample gives a {', '.join(disagree)} other than "
+                        f"its rows' written and direct figures give")
+    refinement, disagree = judged_refinement(cell)
+    if disagree:
+        raise StepError(f"{BUILD / 'anchor' / f'{cell}.json'}: the anchor gives a {', '.join(disagree)} other than "
+                        f"its simulated points give")
+    solver_missed = solver_misses(corner, cell)
+    pin_capacitance, disagree = judged_capacitance(sample["capacitance"])
+    if disagree:
+        raise StepError(f"{sample_path(corner, cell)}: the capacitance record gives a {', '.join(disagree)} other "
+                        f"than its written and direct figures give")
+    return {"misses": rows["misses"], "refinement": refinement, "solver": solver_missed,
+            "capacitance": pin_capacitance}
+
+
+def omission_reasons(verdict):
+    """Why a cell of the write VERDICT is left out, none where it is written."""
+    return [reason for reason, missed in (
+        ("the fixed sample misses", verdict["misses"]), ("refinement misses at the anchor", verdict["refinement"]),
+        ("the solver misses at a ratio's load", verdict["solver"]),
+        ("the capacitance misses", not verdict["capacitance"]["pass"])) if missed]
 
 
 def make_write(corner_name, cell):
-    """Write the cell's library at CORNER, or leave it out when its fixed sample misses."""
+    """Write the cell's library at CORNER, or leave it out when its write verdict, recomputed
+    from the measured figures of its records, finds a miss."""
     corner = load_corner(corner_name)
     data = read_json(tables_path(corner, cell))
-    sample = read_json(BUILD / "samples" / corner.name / f"{cell}.json")
     path, omitted = lib_path(corner, cell), omitted_path(corner, cell)
     path.parent.mkdir(parents=True, exist_ok=True)
     for stale in (path, omitted):
         stale.unlink(missing_ok=True)
-    refinement = refinement_misses(cell)
-    solver_missed = solver_misses(corner, cell)
-    if sample["misses"] or refinement or solver_missed or not sample["capacitance"]["pass"]:
-        write_json(omitted, {"cell": cell, "corner": corner.name, "misses": sample["misses"],
-                             "refinement": refinement, "solver": solver_missed, "capacitance": sample["capacitance"]})
+    verdict = write_verdict(corner, cell)
+    if omission_reasons(verdict):
+        write_json(omitted, {"cell": cell, "corner": corner.name} | verdict)
         return omitted
     skeleton, library, edits = liberty_edits(corner, cell, data)
     write_library(library, path, source=skeleton, edits=edits)
