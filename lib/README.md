@@ -1,6 +1,6 @@
 # Committed samples of the written libraries
 
-This file and the libraries it lists were written by `make samples` (`soleak samples`) from the build of commit 61a9e06. Sign-off's rebuilt check compares each with the library that CI builds.
+This file and the libraries it lists were written by `make samples` (`soleak samples`) from the build of commit 41ed3bd. Sign-off's rebuilt check compares each with the library that CI builds.
 
 | file | copied from |
 |---|---|
