@@ -154,7 +154,7 @@ def test_each_command_prints_what_it_wrote(tmp_path, monkeypatch, capsys):
     assert soleak("scale", small, "-o", tmp_path / "scaled.lib", "--pin", "Q", "--factors",
                   CASES / "factors_2x3.toml") == 0
     assert capsys.readouterr().out == (
-        f"wrote {tmp_path / 'scaled.lib'}: 2 cells (dff_cell, gate_cell), 2 tables changed\n")
+        f"wrote {tmp_path / 'scaled.lib'}: 2 cells (dff_cell, gate_cell), 4 tables changed\n")
     assert soleak("rename-corner", small, "-o", tmp_path / "renamed.lib", "--corner", "sensor_standby",
                   "--library", "small_standby") == 0
     assert parse_file(tmp_path / "renamed.lib").name == "small_standby"
@@ -273,7 +273,7 @@ def test_scale_refuses_a_number_that_would_not_survive_printing(two_corners, tmp
     (("--cell", "dff_cell", "--pin", "Q", "QN"), "soleak scale: pin QN chooses no table with the rest"),
     (("--related-pin", "RN"), "soleak scale: related_pin RN chooses no table"),
     (("--timing-type", "combinational"), "soleak scale: timing_type combinational chooses no table"),
-    (("--table", "rise_transition"), "soleak scale: table rise_transition chooses no table"),
+    (("--table", "fall_constraint"), "soleak scale: table fall_constraint chooses no table"),
 ])
 def test_scale_refuses_a_selection_of_no_table(tmp_path, capsys, arguments, message):
     found = _refused(capsys, tmp_path, "scale", CASES / "small.lib", "-o", tmp_path / "out.lib", *arguments,
@@ -292,7 +292,7 @@ def test_scale_refuses_a_factor_table_of_other_indices(tmp_path, capsys):
     factors = tmp_path / "factors.toml"
     factors.write_text("index_1 = [10, 100]\nindex_2 = [1, 5, 21]\nvalues = [[1, 1, 1], [1, 1, 1]]\n")
     message = _refused(capsys, tmp_path, "scale", CASES / "small.lib", "-o", tmp_path / "out.lib",
-                       "--factors", factors)
+                       "--table", "cell_rise", "cell_fall", "--factors", factors)
     assert message.startswith(f"soleak scale: 2 chosen tables have other indices than the factor table {factors}, "
                               "the first cell(dff_cell)/pin(Q)/timing(CK,rising_edge)/cell_rise")
 
@@ -399,7 +399,8 @@ def _listing(folder):
     (("rename-corner", "a.lib", "-o", "standby/sensor_standby.toml", "--corner", "standby/sensor_standby.toml"),
      "standby/sensor_standby.toml", "standby/sensor_standby.toml"),
     (("scale", "a.lib", "-o", "a.lib", "--factor", "2"), "a.lib", "a.lib"),
-    (("scale", "a.lib", "-o", "factors.toml", "--factors", "factors.toml"), "factors.toml", "factors.toml"),
+    (("scale", "a.lib", "-o", "factors.toml", "--pin", "Q", "--factors", "factors.toml"), "factors.toml",
+     "factors.toml"),
 ])
 def test_an_output_that_is_an_input_is_refused(halves, tmp_path, monkeypatch, capsys, arguments, output, input):
     monkeypatch.chdir(tmp_path)
@@ -531,11 +532,11 @@ def test_a_file_system_error_is_one_line(monkeypatch, capsys, error, line):
 
 def test_scale_refuses_a_factor_whose_products_opensta_cannot_read(tmp_path, capsys):
     message = _refused(capsys, tmp_path, "scale", CASES / "small.lib", "-o", tmp_path / "out.lib",
-                       "--factor", "1e308")
+                       "--pin", "Q", "--factor", "1e308")
     assert message == ("soleak scale: cell(dff_cell)/pin(Q)/timing(CK,rising_edge)/cell_rise/values row 1, "
                        "column 1: 30.5 times 1e+308 is not finite\n")
     message = _refused(capsys, tmp_path, "scale", CASES / "small.lib", "-o", tmp_path / "out.lib",
-                       "--factor", "1e37")
+                       "--pin", "Q", "--factor", "1e37")
     assert message == ("soleak scale: cell(dff_cell)/pin(Q)/timing(CK,rising_edge)/cell_rise/values row 1, "
                        "column 2: 41.25 times 1e+37 is 4.125e+38, beyond the largest float that OpenSTA reads\n")
 

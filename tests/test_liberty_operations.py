@@ -361,7 +361,7 @@ def test_scale_by_one_leaves_every_table(typ):
 def test_scale_by_a_factor_table_of_ones_leaves_the_tables(small, tmp_path):
     path = tmp_path / "ones.toml"
     path.write_text("index_1 = [10, 100]\nindex_2 = [1, 5, 20]\nvalues = [[1, 1, 1], [1, 1, 1]]\n")
-    result, _ = scale(small, read_factors(path))
+    result, _ = scale(small, read_factors(path), pin="Q")
     assert differences(small, result) == []
 
 
@@ -526,7 +526,7 @@ def test_opensta_reads_the_products_just_inside_the_limits(small, tmp_path):
 
 def test_scale_by_a_factor_table(small, tmp_path):
     factors = read_factors(FACTORS)
-    result, edits = scale(small, factors, pin="Q")
+    result, edits = scale(small, factors, pin="Q", table=["cell_rise", "cell_fall"])
     assert [e.path for e in edits] == [f"{Q_TIMING}/cell_rise/values", f"{Q_TIMING}/cell_fall/values"]
     assert edits[0].reason == f"values scaled by the factor table {FACTORS}"
     # every corner of the factor table differs
@@ -585,14 +585,14 @@ def test_scale_refuses_a_factor_table_of_other_indices(small, tmp_path, index_1,
     with pytest.raises(LibertyError, match=f"2 chosen tables have other indices than the factor table {path}, "
                                            f"the first {Q_TIMING.replace('(', '.').replace(')', '.')}/cell_rise; "
                                            "tables are not interpolated"):
-        scale(small, read_factors(path))
+        scale(small, read_factors(path), table=["cell_rise", "cell_fall"])
 
 
 def test_scale_refuses_a_factor_table_on_one_table_of_other_indices(small):
     table = small.find(f"{Q_TIMING}/cell_fall")
     table.find("index_1").texts = ['"10, 101"']
     with pytest.raises(LibertyError, match=r"1 chosen tables .* the first .*/cell_fall;"):
-        scale(small, read_factors(FACTORS))
+        scale(small, read_factors(FACTORS), pin="Q")
 
 
 @pytest.mark.parametrize("choices, named", [
@@ -601,7 +601,7 @@ def test_scale_refuses_a_factor_table_on_one_table_of_other_indices(small):
     ({"cell": "dff_cell", "pin": "D"}, "cell dff_cell, pin D chooses no table"),
     ({"timing_type": "combinational"}, "timing_type combinational chooses no table"),
     ({"related_pin": "RN", "table": "cell_rise"}, "related_pin RN, table cell_rise chooses no table"),
-    ({"table": "rise_transition"}, "table rise_transition chooses no table"),
+    ({"table": "fall_constraint"}, "table fall_constraint chooses no table"),
 ])
 def test_scale_refuses_a_selection_of_no_table(small, choices, named):
     with pytest.raises(LibertyError, match=f"scale: {named} of library small"):
@@ -623,8 +623,8 @@ def test_scale_reads_an_absent_timing_type_as_combinational(small):
     timing = small.find(Q_TIMING)
     timing.remove(timing.attribute("timing_type"))
     result, edits = scale(small, 2, timing_type="combinational")
-    assert [e.path for e in edits] == ["cell(dff_cell)/pin(Q)/timing(CK)/cell_rise/values",
-                                       "cell(dff_cell)/pin(Q)/timing(CK)/cell_fall/values"]
+    assert [e.path for e in edits] == [f"cell(dff_cell)/pin(Q)/timing(CK)/{kind}/values" for kind in
+                                       ("cell_rise", "rise_transition", "cell_fall", "fall_transition")]
     with pytest.raises(LibertyError, match="timing_type rising_edge chooses no table"):
         scale(small, 2, timing_type="rising_edge")
 

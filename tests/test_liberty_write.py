@@ -140,6 +140,7 @@ def test_declared_parent_covers_its_contents(small, tmp_path):
     source = small.clone()
     timing = _table_group(small)
     timing.remove(timing.group("cell_fall"))
+    timing.remove(timing.group("fall_transition"))
     timing.set("timing_sense", "positive_unate")
     edits = [Edit("set", "cell(dff_cell)/pin(Q)/timing(CK,rising_edge)", "arc rebuilt")]
     write_library(small, tmp_path / "small.lib", source=source, edits=edits)

@@ -46,11 +46,23 @@ library (buses) {
       timing () {
         related_pin : "CK";
         timing_type : rising_edge;
+        cell_rise (scalar) {
+          values ("0.1");
+        }
+        rise_transition (scalar) {
+          values ("0.05");
+        }
       }
       pin (Q[0]) {
         timing () {
           related_pin : "CK";
           timing_type : rising_edge;
+          cell_rise (scalar) {
+            values ("0.1");
+          }
+          rise_transition (scalar) {
+            values ("0.05");
+          }
         }
       }
     }
@@ -61,11 +73,23 @@ library (buses) {
       pin (S0) {
         timing () {
           related_pin : "CK";
+          cell_rise (scalar) {
+            values ("0.1");
+          }
+          rise_transition (scalar) {
+            values ("0.05");
+          }
         }
       }
       pin (S1) {
         timing () {
           related_pin : "CK";
+          cell_rise (scalar) {
+            values ("0.1");
+          }
+          rise_transition (scalar) {
+            values ("0.05");
+          }
         }
       }
     }
@@ -81,6 +105,12 @@ library (buses) {
       function : "A";
       timing () {
         related_pin : "A";
+        cell_rise (scalar) {
+          values ("0.1");
+        }
+        rise_transition (scalar) {
+          values ("0.05");
+        }
       }
     }
   }

@@ -64,11 +64,24 @@ library (pad) {
             "52, 63.125, 101.5" \
           );
         }
+        rise_transition (delay_2x3) {
+          values ( \
+            "10, 30, 100", \
+            "20, 40, 110" \
+          );
+        }
         cell_fall (delay_2x3) {
           index_2 ("2, 6, 30");
           values ( \
             "28, 37.5, 70.25", \
             "49.75, 58, 92" \
+          );
+        }
+        fall_transition (delay_2x3) {
+          index_2 ("2, 6, 30");
+          values ( \
+            "9, 28, 90", \
+            "19, 38, 100" \
           );
         }
       }

@@ -51,12 +51,18 @@ library (small) {
         related_pin : "CK";
         timing_type : min_pulse_width;
         when : "RN";
+        rise_constraint (scalar) {
+          values ("40");
+        }
       }
       timing () {
         related_pin : "CK";
         timing_type : min_pulse_width;
         when : "RN";
         sdf_cond : "RN == 1'b1";
+        rise_constraint (scalar) {
+          values ("42");
+        }
       }
     }
     pin (RN) {
@@ -78,12 +84,28 @@ library (small) {
             "52, 63.125, 101.5" \
           );
         }
+        rise_transition (delay_2x3) {
+          index_1 ("10, 100");
+          index_2 ("1, 5, 20");
+          values ( \
+            "10, 30, 100", \
+            "20, 40, 110" \
+          );
+        }
         cell_fall (delay_2x3) {
           index_1 ("10, 100");
           index_2 ("1, 5, 20");
           values ( \
             "28, 37.5, 70.25", \
             "49.75, 58, 92" \
+          );
+        }
+        fall_transition (delay_2x3) {
+          index_1 ("10, 100");
+          index_2 ("1, 5, 20");
+          values ( \
+            "9, 28, 90", \
+            "19, 38, 100" \
           );
         }
       }
