@@ -318,13 +318,18 @@ def test_scale_needs_one_factor(tmp_path, capsys):
     ("garbled_attribute.lib", ":4:"),
     ("missing_brace.lib", ":9:"),
     ("nofile.lib", ": no such Liberty file"),
+    ("folder.lib", ": is a folder, not a Liberty file"),
 ])
 def test_a_missing_or_garbled_input_fails_with_its_name_and_place(tmp_path, monkeypatch, capsys, command, name,
                                                                    place):
     monkeypatch.chdir(REPO)
-    arguments = [str(a).format(input=CASES / name, output=tmp_path / "out.lib") for a in command]
+    given = CASES / name
+    if name == "folder.lib":
+        given = tmp_path / name
+        given.mkdir()
+    arguments = [str(a).format(input=given, output=tmp_path / "out.lib") for a in command]
     message = _refused(capsys, tmp_path, *arguments)
-    assert message.startswith(f"soleak {command[0]}: {CASES / name}{place}")
+    assert message.startswith(f"soleak {command[0]}: {given}{place}")
 
 
 @pytest.mark.parametrize("text, place", [

@@ -1,3 +1,4 @@
+import os
 import re
 from pathlib import Path
 
@@ -186,6 +187,20 @@ def test_bus_range_names_a_group():
 def test_missing_file_fails():
     with pytest.raises(LibertyError, match="nothere.lib: no such Liberty file"):
         parse_file(CASES / "nothere.lib")
+
+
+def test_a_folder_fails_as_a_folder(tmp_path):
+    folder = tmp_path / "typ.lib"
+    folder.mkdir()
+    with pytest.raises(LibertyError, match=f"^{folder}: is a folder, not a Liberty file$"):
+        parse_file(folder)
+
+
+def test_a_pipe_fails_as_no_regular_file(tmp_path):
+    pipe = tmp_path / "pipe.lib"
+    os.mkfifo(pipe)
+    with pytest.raises(LibertyError, match=f"^{pipe}: is no regular file, not a Liberty file$"):
+        parse_file(pipe)
 
 
 def test_liberty_error_is_a_soleak_error():

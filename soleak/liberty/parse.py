@@ -181,8 +181,13 @@ def parse_file(path):
     takes them in comments and quoted strings only.
     """
     path = Path(path)
-    if not path.is_file():
+    if path.is_dir():
+        raise LibertyError(f"{path}: is a folder, not a Liberty file")
+    if not path.exists():
         raise LibertyError(f"{path}: no such Liberty file")
+    if not path.is_file():
+        # a pipe or a device might never end
+        raise LibertyError(f"{path}: is no regular file, not a Liberty file")
     try:
         data = path.read_bytes()
     except OSError as error:
