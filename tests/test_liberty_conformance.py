@@ -16,6 +16,7 @@ from soleak.liberty.tables import read_table
 CASES = Path(__file__).parent / "cases" / "liberty"
 CASE = CASES / "conforming.lib"
 BASE = CASE.read_text()
+BUS = (CASES / "bus.lib").read_text()
 Q_TIMING = "cell(dff)/pin(Q)/timing(CK,rising_edge)"
 ROWS = '''          values ( \\
             "0.0305, 0.04125, 0.08", \\
@@ -30,6 +31,35 @@ CELL_FALL = '''          values ( \\
 '''
 POWER = '  power_lut_template (power_3) {\n'
 END = "  }\n}\n"
+D_SETUP = "        timing_type : setup_rising;\n"
+D_INPUT = "    pin (D) {\n      direction : input;"
+SETUP_RELATED = 'related_pin : "CK";\n        timing_type : setup_rising;'
+RISE_TRANSITION = '''        rise_transition (delay_2x3) {
+          values ( \\
+            "0.01, 0.03, 0.1", \\
+            "0.02, 0.04, 0.11" \\
+          );
+        }
+'''
+CELL_RISE = '''        cell_rise (delay_2x3) {
+          values ( \\
+            "0.0305, 0.04125, 0.08", \\
+            "0.052, 0.063125, 0.1015" \\
+          );
+        }
+'''
+Q_TABLES = CELL_RISE + RISE_TRANSITION + '''        cell_fall (delay_2x3) {
+          index_1 ("0.02, 0.2");
+          index_2 ("0.002, 0.006, 0.03");
+''' + CELL_FALL + '''        }
+        fall_transition (delay_2x3) {
+          values ( \\
+            "0.009, 0.028, 0.09", \\
+            "0.019, 0.038, 0.1" \\
+          );
+        }
+'''
+FACTORS = "  scaling_factors (slow) {\n    k_volt_cell_rise : 0.1;\n  }\n"
 TEMPLATE = '''  lu_table_template (constraint_3) {
     variable_1 : constrained_pin_transition;
     index_1 ("0.01, 0.1, 0.5");
@@ -145,6 +175,66 @@ REFUSED = [
                  r"values: '\+0.04125' is not a number", id="plus_sign_in_a_list"),
     pytest.param('"0.0305, 0.04125, 0.08"', '"0.0305,\t0.04125, 0.08"', 110, 21,
                  r"values: '\\t0.04125' is not a number", id="tab_in_a_list"),
+    pytest.param("  area : 12.5;", "  area :\f12.5;", 54, 11, "not Liberty text: byte 0x0c", id="form_feed"),
+    pytest.param("  area : 12.5;", "  area :\r12.5;", 54, 11, r"unexpected character '\\r'",
+                 id="carriage_return_alone"),
+    pytest.param("  area : 12.5;\n", "  area : 12.5;\r\r\n", 54, 17, r"unexpected character '\\r'",
+                 id="carriage_return_before_a_line_end"),
+    pytest.param('          values ( \\\n            "0.0305', '          values ( \\ \n            "0.0305', 109, 20,
+                 r"unexpected character '\\\\'", id="continuation_with_a_blank"),
+    pytest.param("  cell (dff) {", "  cell (dff) {;", 53, 15, "unexpected ';', expected '}' or a name",
+                 id="semicolon_after_a_brace_that_opens"),
+    pytest.param(RISE_TRANSITION, "", 104, 7,
+                 "timing group of timing_type rising_edge with cell_rise and without rise_transition",
+                 id="delay_without_transition"),
+    pytest.param(CELL_RISE, "", 104, 7,
+                 "timing group of timing_type rising_edge with rise_transition and without cell_rise",
+                 id="transition_without_delay"),
+    pytest.param("cell_rise (delay_2x3)", "cell_rise ()", 104, 7,
+                 "timing group of timing_type rising_edge with rise_transition and without cell_rise",
+                 id="delay_without_template_name"),
+    pytest.param(Q_TABLES, "", 104, 7, "timing group of timing_type rising_edge without cell_rise, cell_fall, "
+                 "rise_transition, fall_transition, rise_constraint or fall_constraint", id="timing_without_tables"),
+    pytest.param("variable_1 : constrained_pin_transition;", "variable_1 : total_output_net_capacitance;", 74, 9,
+                 r"rise_constraint \(constraint_3\) is indexed by total_output_net_capacitance, which OpenSTA does "
+                 "not take for a constraint table", id="constraint_indexed_by_load"),
+    pytest.param("variable_1 : input_net_transition;", "variable_1 : constrained_pin_transition;", 108, 9,
+                 r"cell_rise \(delay_2x3\) is indexed by constrained_pin_transition, which OpenSTA does not take "
+                 "for a delay or transition table", id="delay_indexed_by_a_constrained_pin"),
+    pytest.param(D_SETUP, "", 71, 7, "timing group of timing_type combinational to the input pin D",
+                 id="combinational_to_an_input"),
+    pytest.param(D_SETUP, "        timing_type : combinational;\n", 71, 7,
+                 "timing group of timing_type combinational to the input pin D", id="combinational_named"),
+    pytest.param(D_INPUT, "    pin (D) {\n      direction : inpt;", 69, 7,
+                 "direction : inpt is not input, output, inout or internal", id="direction_unknown"),
+    pytest.param(SETUP_RELATED, 'related_pin : "Q";\n        timing_type : setup_rising;', 72, 9,
+                 'related_pin : "Q" names Q, an output, which OpenSTA does not take as the start of a timing arc',
+                 id="related_pin_an_output"),
+    pytest.param("    area : 12.5;", "    area : 12.5;\n    scaling_factors : slow;", 55, 5,
+                 "scaling_factors : slow names no scaling_factors group defined before its cell",
+                 id="scaling_factors_undefined"),
+    pytest.param(("    area : 12.5;", END),
+                 ("    area : 12.5;\n    scaling_factors : slow;", "  }\n" + FACTORS + "}\n"), 55, 5, "scaling_factors : slow names no scaling_factors group defined before its cell",
+                 id="scaling_factors_after_the_cell"),
+    pytest.param("    pin (D) {", '    statetable ("X", "S") {\n      table : "L : - : L";\n    }\n    pin (D) {',
+                 68, 5,
+                 "statetable input X is no port of its cell", id="statetable_input_undefined"),
+    pytest.param("delay_model : table_lookup;", "delay_model : table_lookp;", 3, 3,
+                 "delay_model : table_lookp is not table_lookup or generic_cmos, the delay models that OpenSTA "
+                 "supports", id="delay_model_unknown"),
+    pytest.param("timing_type : rising_edge;", "timing_type : rising_edge;\n        timing_type : rising_edgee;",
+                 107, 9,
+                 "timing_type : rising_edgee is no timing type that OpenSTA knows", id="timing_type_repeated"),
+    pytest.param(RELATED, '        related_pin : "CK";\n        related_pin : "";\n        timing_type : rising_edge;',
+                 104, 7, "timing group of timing_type rising_edge without related_pin or related_bus_pins",
+                 id="related_pin_repeated_empty"),
+    pytest.param("variable_1 : constrained_pin_transition;",
+                 "variable_1 : constrained_pin_transition;\n    variable_1 : constrained_pin_transitio;", 47, 5,
+                 "variable_1 : constrained_pin_transitio is no table variable that OpenSTA supports",
+                 id="variable_repeated"),
+    pytest.param('when : "D";', 'when : "!\fD";', 58, 7,
+                 r'when : "!\fD" does not read as an expression: expression .*, column 2: unexpected character',
+                 id="form_feed_in_an_expression"),
 ]
 # just inside: each reads, and OpenSTA reads it without a word
 READ = [
@@ -159,27 +249,87 @@ READ = [
     pytest.param('"0.0305, 0.04125, 0.08"', '"0.0305, 0.04125, 0.08,"', id="trailing_comma"),
     pytest.param('"0.0305, 0.04125, 0.08"', '",0.0305,, 0.04125 , 0.08"', id="empty_items"),
     pytest.param('index_2 ("0.002, 0.006, 0.03");', 'index_2 ("0.002 0.006 0.03");', id="index_with_blanks"),
+    pytest.param((RISE_TRANSITION, "timing_type : rising_edge;"), ("", "timing_type : setup_rising;"),
+                 id="delay_alone_in_a_check"),
+    pytest.param((Q_TABLES, "delay_model : table_lookup;"), ("", "delay_model : generic_cmos;"),
+                 id="tables_not_read_in_generic_cmos"),
+    pytest.param("variable_1 : constrained_pin_transition;", "variable_1 : related_pin_transition;",
+                 id="constraint_indexed_by_the_related_pin"),
+    pytest.param(D_SETUP, "        timing_type : combinational_rise;\n", id="combinational_rise_to_an_input"),
+    pytest.param((D_SETUP, D_INPUT), ("", "    pin (D) {\n      direction : inout;"), id="combinational_to_an_inout"),
+    pytest.param((SETUP_RELATED, "direction : output;"),
+                 ('related_pin : "Q";\n        timing_type : setup_rising;', "direction : inout;"),
+                 id="related_pin_an_inout"),
+    pytest.param(("    area : 12.5;", "  cell (dff) {"), ("    area : 12.5;\n    scaling_factors : slow;",
+                                                          FACTORS + "  cell (dff) {"), id="scaling_factors_defined"),
+    pytest.param("timing_type : rising_edge;", "timing_type : rising_edgee;\n        timing_type : rising_edge;",
+                 id="timing_type_repeated_after_an_unknown"),
+    pytest.param('time_unit : "1ns";', 'time_unit : "2ns";\n  time_unit : "1ns";', id="unit_repeated_after_an_unknown"),
+    pytest.param('rise_constraint (constraint_3) {\n          values ("0.05, 0.07, 0.12");\n        }',
+                 'rise_constraint (constraint_3) {\n          values ("0.05, 0.07, 0.12");\n        }\n'
+                 '        rise_constraint (constraint_3) {\n          values ("0.05, 0.07");\n        }',
+                 id="table_repeated_with_a_wrong_one"),
+    pytest.param("    area : 12.5;", "    area : 12.5;;\n    ;", id="semicolons_after_a_statement"),
+    pytest.param("      }\n    }\n    pin (CK)", "      };;\n    }\n    pin (CK)", id="semicolons_after_a_group"),
+    pytest.param("/* a small library", "/* a\fsmall library", id="form_feed_in_a_comment"),
+    pytest.param('when : "D";', 'when : "!\tD";', id="tab_in_an_expression"),
 ]
-# what OpenSTA refuses and soleak reads: the grammar's terminals, and a gate timing group
-# with a delay table and without its transition table
-LISTED = [
-    pytest.param("  area : 12.5;", "  area :\f12.5;", id="form_feed"),
-    pytest.param("  area : 12.5;", "  area :\r12.5;", id="carriage_return_alone"),
-    pytest.param('          values ( \\\n            "0.0305', '          values ( \\ \n            "0.0305',
-                 id="continuation_with_a_blank"),
-    pytest.param('''        rise_transition (delay_2x3) {
-          values ( \\
-            "0.01, 0.03, 0.1", \\
-            "0.02, 0.04, 0.11" \\
-          );
-        }
-''', "", id="delay_without_transition"),
+# the same on tests/cases/liberty/bus.lib, a library with a bus type, a bus and a bundle
+BUS_TIMING = '''        timing () {
+          related_pin : "CK";
+          cell_rise (scalar) {
+            values ("0.1");
+          }
+          rise_transition (scalar) {
+            values ("0.05");
+          }
+        }'''
+BUS_TYPE = ("  type (word2) {\n    base_type : array;\n    data_type : bit;\n    bit_width : 2;\n    bit_from : 1;\n"
+            "    bit_to : 0;\n  }\n")
+BUS_REFUSED = [
+    pytest.param("    bus (D) {\n      bus_type : word2;", "    bus (D) {\n      bus_type : word3;", 32, 7,
+                 "bus_type : word3 names no type group defined before its cell or in it", id="bus_type_undefined"),
+    pytest.param("    bus (D) {\n      bus_type : word2;", "    bus (D) {", 31, 5,
+                 "bus group without bus_type, on which OpenSTA stops with a segmentation fault",
+                 id="bus_without_bus_type"),
+    pytest.param("    bit_from : 1;\n", "", 9, 3,
+                 "type group word2 without a number in bit_from, which OpenSTA does not read as a bus type",
+                 id="type_without_bit_from"),
+    pytest.param((BUS_TYPE, "  cell (buffer) {"), ("", BUS_TYPE + "  cell (buffer) {"), 25, 7,
+                 "bus_type : word2 names no type group defined before its cell or in it", id="type_after_the_cell"),
+    pytest.param("      pin (D[0]) {\n        capacitance : 0.001;",
+                 "      pin (D[0]) {\n        capacitance : 0.001;\n" + BUS_TIMING, 37, 9,
+                 r"timing group of timing_type combinational to the input pin D\[0\]",
+                 id="combinational_to_a_bit_of_an_input_bus"),
+    pytest.param('      direction : output;\n      function : "CK";\n      pin (S0)',
+                 '      direction : output;\n      function : "D[5]";\n      pin (S0)', 72, 7,
+                 r'function : "D\[5\]" names D\[5\], which is no port of its cell', id="bit_outside_its_bus"),
+]
+BUS_READ = [
+    pytest.param("", "", id="bus_case"),
+    pytest.param((BUS_TYPE, "    area : 20;"), ("", "    area : 20;\n" + BUS_TYPE.replace("\n  ", "\n    ")),
+                 id="type_in_the_cell"),
+    pytest.param('      direction : output;\n      function : "CK";\n      pin (S0)',
+                 '      direction : output;\n      function : "D[1]";\n      pin (S0)', id="bit_inside_its_bus"),
+    pytest.param("    bus (D) {\n      bus_type : word2;", '    bus (D) {\n      bus_type : "";', id="bus_type_empty"),
+]
+# listed misses: OpenSTA splits a number list at braces as at commas, and warns on a receiver
+# capacitance table whose axes are not a transition and a load, which no check reads
+LISTED_READ = [
+    pytest.param('values ("0.05, 0.07, 0.12");', 'values ("{0.05, 0.07, 0.12}");', id="braces_around_a_list"),
+    pytest.param('values ("0.05, 0.07, 0.12");', 'values ("0.05,}{0.07, 0.12");', id="braces_between_items"),
+]
+LISTED_REFUSED = [
+    pytest.param(("  cell (dff) {", "        cell_fall (delay_2x3) {"),
+                 (TEMPLATE.replace("constraint_3", "receiver_3") + "  cell (dff) {",
+                  '        receiver_capacitance1_rise (receiver_3) {\n          values ("0.04, 0.06, 0.1");\n'
+                  '        }\n        cell_fall (delay_2x3) {'), id="receiver_capacitance_of_a_constrained_pin"),
 ]
 
 
-def _edited(old, new):
-    """conforming.lib with the first place of OLD changed to NEW, or of each of OLD in turn."""
-    text = BASE
+def _edited(old, new, base=BASE):
+    """conforming.lib, or BASE, with the first place of OLD changed to NEW, or of each of OLD in turn."""
+    text = base
     for before, after in zip(*((old, new) if isinstance(old, tuple) else ((old,), (new,)))):
         if before:
             assert before in text, before
@@ -199,6 +349,26 @@ def test_read_and_written_as_read(old, new, tmp_path):
     assert findings(library) == []
     written = parse_file(write_library(library, tmp_path / "case.lib"))
     assert written == library
+
+
+@pytest.mark.parametrize("old, new, line, column, reason", BUS_REFUSED)
+def test_bus_case_refused_at_its_place(old, new, line, column, reason):
+    with pytest.raises(LibertyError, match=f"^case:{line}:{column}: {reason}"):
+        parse_text(_edited(old, new, BUS), "case")
+
+
+@pytest.mark.parametrize("old, new", BUS_READ)
+def test_bus_case_read_and_written_as_read(old, new, tmp_path):
+    library = parse_text(_edited(old, new, BUS), "case")
+    assert findings(library) == []
+    written = parse_file(write_library(library, tmp_path / "case.lib"))
+    assert written == library
+
+
+def test_line_ends_of_a_carriage_return_and_a_line_feed_are_read(tmp_path):
+    library = parse_text(BASE.replace("\n", "\r\n"), "case")
+    assert library == parse_text(BASE, "case")
+    assert parse_file(write_library(library, tmp_path / "case.lib")) == library
 
 
 def test_the_case_conforms():
@@ -261,18 +431,27 @@ def test_findings_of_no_library_fail():
         findings("library (x) { }")
 
 
-@pytest.mark.parametrize("old, new", LISTED)
+@pytest.mark.parametrize("old, new", LISTED_READ)
 @pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="soleak's SPACE and CONTINUATION terminals read a form feed, a carriage return alone and a "
-                          "backslash with blanks before its newline, where OpenSTA's lexer stops with a syntax error; "
-                          "and a gate timing group with a delay table and without its transition table is read, "
-                          "which OpenSTA warns on, since tests/cases/liberty/small.lib and pad.lib are of that form")
-def test_what_opensta_refuses_is_refused(old, new):
+                   reason="OpenSTA splits a quoted number list at braces as at commas and blanks, and the reader "
+                          "refuses a brace in a number list")
+def test_what_opensta_reads_is_read(old, new):
+    try:
+        parse_text(_edited(old, new), "case")
+    except LibertyError as error:
+        raise AssertionError(f"soleak refuses what OpenSTA reads: {error}") from None
+
+
+@pytest.mark.parametrize("old, new", LISTED_REFUSED)
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="OpenSTA warns on a receiver capacitance table whose axes are not an input transition "
+                          "and a load, and no check reads the axes of a receiver capacitance table")
+def test_what_opensta_warns_on_is_refused(old, new):
     try:
         parse_text(_edited(old, new), "case")
     except LibertyError:
         return
-    raise AssertionError("soleak reads what OpenSTA refuses")
+    raise AssertionError("soleak reads what OpenSTA warns on")
 
 
 # OpenSTA's own word on every case
@@ -307,8 +486,31 @@ def test_opensta_reads_every_case_that_is_read(old, new, tmp_path):
 
 
 @pytest.mark.sta
-@pytest.mark.parametrize("old, new", LISTED)
-def test_opensta_refuses_every_listed_case(old, new, tmp_path):
+@pytest.mark.parametrize("old, new, line, column, reason", BUS_REFUSED)
+def test_opensta_warns_on_every_refused_bus_case(old, new, line, column, reason, tmp_path):
+    assert _opensta(tmp_path, _edited(old, new, BUS)) != []
+
+
+@pytest.mark.sta
+@pytest.mark.parametrize("old, new", BUS_READ)
+def test_opensta_reads_every_bus_case_that_is_read(old, new, tmp_path):
+    assert _opensta(tmp_path, _edited(old, new, BUS)) == []
+
+
+@pytest.mark.sta
+def test_opensta_reads_line_ends_of_a_carriage_return_and_a_line_feed(tmp_path):
+    assert _opensta(tmp_path, BASE.replace("\n", "\r\n")) == []
+
+
+@pytest.mark.sta
+@pytest.mark.parametrize("old, new", LISTED_READ)
+def test_opensta_reads_every_listed_case_that_is_refused(old, new, tmp_path):
+    assert _opensta(tmp_path, _edited(old, new)) == []
+
+
+@pytest.mark.sta
+@pytest.mark.parametrize("old, new", LISTED_REFUSED)
+def test_opensta_warns_on_every_listed_case_that_is_read(old, new, tmp_path):
     assert _opensta(tmp_path, _edited(old, new)) != []
 
 
@@ -334,8 +536,6 @@ SEED = 20261221
 SYNTAX = '{}();:,"\\/*'
 ALPHABET = SYNTAX + "\n x1.-_"
 KINDS = ("delete", "insert", "replace", "swap", "delete line", "repeat line")
-GATE_PAIR = re.compile(r"Warning \d+: .* line \d+, missing (?:cell_(?:rise|fall)|(?:rise|fall)_transition)\.$")
-TERMINALS = re.compile(r"\\[ \t]+\r?\n|\f|\r(?!\n)")
 
 
 def mutant(text, draw):
@@ -387,9 +587,6 @@ def test_every_mutant_that_opensta_warns_on_is_refused(tmp_path):
             continue
         complained += 1
         if _refused(changed, tmp_path):
-            continue
-        if all(GATE_PAIR.match(line) for line in complaints) or TERMINALS.search(changed):
-            # listed in test_what_opensta_refuses_is_refused
             continue
         diff = [line for line in difflib.unified_diff(text.splitlines(), changed.splitlines(), lineterm="", n=0)
                 if line[:1] in "+-" and line[:3] not in ("+++", "---")]

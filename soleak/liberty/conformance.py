@@ -1,11 +1,18 @@
 """What OpenSTA requires of a library beyond the grammar, checked on the model.
 
 OpenSTA 3.1.0 warns on each of these and reads the library on, sometimes into a
-segmentation fault: a table whose values do not fit its axes, an index that does not
-rise strictly, a table template, wire load or operating condition named but not
-defined, a timing group without a related pin, an axis variable, timing type, timing
-sense or unit that it does not know, a table without values and a leakage_power group
-without value. The reader refuses a library with any of them at the place of the first.
+segmentation fault: a table whose values do not fit its axes or whose axes its model does
+not take, an index that does not rise strictly, a table template, wire load, operating
+condition, bus type or scaling factors named but not defined, a timing group without a
+related pin, without tables, or with a delay table and without its transition table or the
+reverse, a combinational timing group to an input pin or one from an output pin, a name in
+an expression or a related pin that is no port of its cell, an axis variable, delay model,
+direction, timing type, timing sense or unit that it does not know, a table without values
+and a leakage_power group without value. The reader refuses a library with any of them at
+the place of the first.
+
+OpenSTA takes the last of a repeated simple attribute and the first of a repeated complex
+attribute or group, and so does the check.
 """
 
 import functools
@@ -17,6 +24,7 @@ import numpy as np
 from soleak.liberty.model import (
     NUMBER, Attribute, ComplexAttribute, Group, LibertyError, ROOT, parse_number, segments, unquote,
 )
+from soleak.liberty.references import BIT, Scope, bus_type, names
 
 # template types and the kind of table that takes each
 TEMPLATES = {
@@ -44,7 +52,20 @@ TIMING_TYPES = UNRELATED | frozenset((
     "non_seq_hold_falling", "nochange_high_high", "nochange_high_low", "nochange_low_high", "nochange_low_low",
     "retaining_time",
 ))
+# timing types whose arcs OpenSTA takes from a delay and a transition table together
+GATES = frozenset((
+    "combinational", "combinational_rise", "combinational_fall", "three_state_disable",
+    "three_state_disable_rise", "three_state_disable_fall", "three_state_enable", "three_state_enable_rise",
+    "three_state_enable_fall", "rising_edge", "falling_edge", "preset", "clear",
+))
+# the axes that OpenSTA takes for a delay or transition table, and for a constraint table
+GATE_AXES = frozenset(("total_output_net_capacitance", "input_transition_time", "input_net_transition",
+                       "related_out_total_output_net_capacitance"))
+CHECK_AXES = frozenset(("constrained_pin_transition", "related_pin_transition",
+                        "related_out_total_output_net_capacitance"))
 SENSES = frozenset(("positive_unate", "negative_unate", "non_unate"))
+DELAY_MODELS = ("table_lookup", "generic_cmos")
+DIRECTIONS = ("input", "output", "inout", "internal")
 EDGES = ("rise", "fall")
 SPREADS = ("sigma", "std_dev", "mean_shift", "skewness")
 UNITS = {
@@ -55,13 +76,29 @@ MULTIPLIERS = ("1", "10", "100")
 SCALES = "kmunpf"
 CAPACITANCE_UNITS = ("ff", "pf")
 PORTS = ("pin", "bus", "bundle")
+STATES = ("ff", "ff_bank", "latch", "latch_bank")
 CELLS = ("cell", "scaled_cell")
 REFERENCES = {
     "default_wire_load": "wire_load",
     "default_wire_load_selection": "wire_load_selection",
     "default_operating_conditions": "operating_conditions",
 }
-DEFINING = frozenset(TEMPLATES) | {"wire_load", "wire_load_selection", "operating_conditions"}
+DEFINING = frozenset(TEMPLATES) | {"wire_load", "wire_load_selection", "operating_conditions", "type",
+                                   "scaling_factors"}
+# the attributes whose names OpenSTA looks up among the ports of the cell, by the group that holds them
+NAMED = {
+    "pin": ("function", "three_state"),
+    "bus": ("function", "three_state"),
+    "bundle": ("function", "three_state"),
+    "timing": ("related_pin", "related_bus_pins", "when"),
+    "internal_power": ("related_pin", "related_pg_pin", "when"),
+    "leakage_power": ("related_pg_pin", "when"),
+    "mode_value": ("when",),
+    "ff": ("clocked_on", "next_state", "clear", "preset"),
+    "ff_bank": ("clocked_on", "next_state", "clear", "preset"),
+    "latch": ("enable", "data_in", "clear", "preset"),
+    "latch_bank": ("enable", "data_in", "clear", "preset"),
+}
 LIBRARY_TABLES = ("rise_transition_degradation", "fall_transition_degradation", "normalized_driver_waveform")
 # the items of a quoted number list, as OpenSTA splits them
 SEPARATORS = re.compile("[ ,]+")
@@ -144,40 +181,54 @@ class _Check:
             if isinstance(statement, Group) and statement.type == "cell":
                 chunk += 1
         known = self._definitions(statements, chunks, chunk)
-        delay_model = _first(library, "delay_model", Attribute)
-        self.tables = delay_model is not None and unquote(delay_model.text).strip() == "table_lookup"
+        read = _read_in_chunks(statements, chunks)
+        delay_model = ""
         for statement, number in zip(statements, chunks):
             if isinstance(statement, Attribute):
+                if id(statement) not in read:
+                    continue
+                if statement.name == "delay_model":
+                    delay_model = unquote(statement.text).strip()
                 self._library_attribute(statement, trail, known[number])
             elif isinstance(statement, ComplexAttribute) and statement.name == "capacitive_load_unit":
+                if id(statement) not in read:
+                    continue
                 values = [value.strip() for value in statement.values]
                 if len(values) != 2 or not NUMBER.fullmatch(values[0]) \
                         or values[1].lower() not in CAPACITANCE_UNITS:
                     self.add(statement, trail, f"capacitive_load_unit ({', '.join(statement.texts)}) is not "
                              f"a number and ff or pf")
             elif isinstance(statement, Group):
+                # the delay model read last before the cell
+                self.tables = delay_model == "table_lookup"
                 self._library_group(statement, trail, known[number])
 
     # library
 
     def _definitions(self, statements, chunks, last):
         """For each chunk, the names defined up to its end: templates by kind, wire loads,
-        the first selection group of each chunk, and operating conditions."""
+        the first selection group of each chunk, operating conditions, bus types with their
+        bits and scaling factors."""
         defining = [[] for _ in range(last + 1)]
         for statement, chunk in zip(statements, chunks):
             if isinstance(statement, Group) and statement.names and statement.type in DEFINING:
                 defining[chunk].append(statement)
         known = []
         current = {"templates": {kind: {} for kind in KIND_TEMPLATE}, "wire_load": set(),
-                   "wire_load_selection": set(), "operating_conditions": set(), "selections": set()}
+                   "wire_load_selection": set(), "operating_conditions": set(), "selections": set(),
+                   "types": {}, "scaling_factors": set()}
         for groups in defining:
             if groups or not known:
                 current = {key: ({kind: dict(names) for kind, names in value.items()} if key == "templates"
-                                 else set(value)) for key, value in current.items()}
+                                 else type(value)(value)) for key, value in current.items()}
                 selection = False
                 for group in groups:
                     if group.type in TEMPLATES:
                         current["templates"][TEMPLATES[group.type]][group.name] = self._template(group)
+                    elif group.type == "type":
+                        span = self._bus_type(group, (self.library,))
+                        if span is not None:
+                            current["types"][group.name] = span
                     elif group.type != "wire_load_selection":
                         current[group.type].add(group.name)
                     elif not selection:
@@ -192,7 +243,7 @@ class _Check:
         trail = (self.library, group)
         axes = []
         for position in (1, 2, 3):
-            variable = _first(group, f"variable_{position}", Attribute)
+            variable = _last(group, f"variable_{position}")
             if variable is None:
                 axes.append(None)
                 continue
@@ -209,11 +260,27 @@ class _Check:
             axes.append((name, numbers))
         return Template(group.name, tuple(axes))
 
+    def _bus_type(self, group, trail):
+        """The bits of the type GROUP; one without bit_from or bit_to is a finding."""
+        span = bus_type(group)
+        if span is None:
+            ends = [_last(group, name) for name in ("bit_from", "bit_to")]
+            missing = "bit_from" if ends[0] is None or parse_number(unquote(ends[0].text)) is None else "bit_to"
+            self.add(group, trail, f"type group {group.name} without a number in {missing}, which OpenSTA does not "
+                     f"read as a bus type")
+        return span
+
     def _library_attribute(self, attribute, trail, known):
         if attribute.name in UNITS:
             reason = _unit(unquote(attribute.text).strip(), UNITS[attribute.name])
             if reason:
                 self.add(attribute, trail, f"{attribute.name} : {attribute.text} has {reason}")
+            return
+        if attribute.name == "delay_model":
+            name = unquote(attribute.text).strip()
+            if name and name not in DELAY_MODELS:
+                self.add(attribute, trail, f"delay_model : {attribute.text} is not table_lookup or generic_cmos, "
+                         f"the delay models that OpenSTA supports")
             return
         target = REFERENCES.get(attribute.name)
         if target is None:
@@ -243,84 +310,172 @@ class _Check:
     # cells
 
     def _cell(self, cell, trail, known):
+        types = dict(known["types"])
+        for child in cell.groups("type"):
+            span = self._bus_type(child, trail)
+            if span is not None and child.names:
+                types[child.name] = span
+        cell_known = dict(known, types=types)
+        scope = Scope(cell, known["types"])
+        factors = _last(cell, "scaling_factors")
+        if factors is not None:
+            name = unquote(factors.text).strip()
+            if name and name not in known["scaling_factors"]:
+                self.add(factors, trail, f"scaling_factors : {factors.text} names no scaling_factors group "
+                         f"defined before its cell")
+        ports = _Ports(cell)
         for child in cell.statements:
             if not isinstance(child, Group):
                 continue
             if child.type in PORTS:
-                self._port(child, trail + (child,), known)
-            elif child.type == "leakage_power" and _first(child, "value", Attribute) is None:
-                self.add(child, trail, "leakage_power group without value")
+                self._port(child, trail + (child,), cell_known, scope, ports, None)
+            elif child.type == "leakage_power":
+                if _last(child, "value") is None:
+                    self.add(child, trail, "leakage_power group without value")
+                self._names(child, trail + (child,), scope)
+            elif child.type in STATES:
+                self._names(child, trail + (child,), scope)
+            elif child.type == "statetable" and child.names:
+                tests = [Scope(group) for group in cell.groups("test_cell")]
+                for name in unquote(child.names[0]).split():
+                    if not scope.port(name) and not any(test.port(name) for test in tests):
+                        self.add(child, trail, f"statetable input {name} is no port of its cell")
+                        break
+            elif child.type == "mode_definition":
+                for value in child.groups("mode_value"):
+                    self._names(value, trail + (child, value), scope)
             elif child.type == "test_cell":
                 self._cell(child, trail + (child,), known)
             elif child.type == "ocv_derate":
                 self._derate(child, trail + (child,), known)
+
+    def _names(self, group, trail, scope):
+        """Each name in the attributes of GROUP that OpenSTA looks up among the ports of the cell."""
+        for name in NAMED.get(group.type, ()):
+            attribute = _last(group, name)
+            if attribute is None or not unquote(attribute.text).strip():
+                continue
+            found, garbled = _referred(name, attribute.text)
+            if garbled:
+                self.add(attribute, trail, f"{name} : {attribute.text} does not read as an expression: {garbled}")
+                continue
+            for missing in (n for n in found if not scope.port(n)):
+                self.add(attribute, trail, f"{name} : {attribute.text} names {missing}, which is no port of its "
+                         f"cell")
+                break
 
     def _derate(self, group, trail, known):
         for child in group.statements:
             if isinstance(child, Group) and child.type == "ocv_derate_factors":
                 self._table(child, trail, "ocv", known)
 
-    def _port(self, port, trail, known):
+    def _port(self, port, trail, known, scope, ports, inherited):
+        direction = _last(port, "direction")
+        facing = inherited
+        if direction is not None:
+            text = unquote(direction.text).strip()
+            if text and text not in DIRECTIONS:
+                self.add(direction, trail, f"direction : {direction.text} is not input, output, inout or internal")
+            facing = text or inherited
+        if port.type == "bus":
+            kind = _last(port, "bus_type")
+            if kind is None:
+                self.add(port, trail[:-1], "bus group without bus_type, on which OpenSTA stops with a "
+                         "segmentation fault")
+            elif unquote(kind.text).strip() and unquote(kind.text).strip() not in known["types"]:
+                self.add(kind, trail, f"bus_type : {kind.text} names no type group defined before its cell or in it")
+        self._names(port, trail, scope)
         for child in port.statements:
             if not isinstance(child, Group):
                 continue
             if child.type == "timing":
-                self._timing(child, trail + (child,), known)
+                self._timing(child, trail + (child,), known, scope, ports, port, facing)
             elif child.type == "internal_power":
+                self._names(child, trail + (child,), scope)
                 for table in child.statements:
                     if isinstance(table, Group) and table.type in ("rise_power", "fall_power", "power"):
                         self._table(table, trail + (child,), "power", known)
             elif child.type == "pin" and port.type in ("bus", "bundle"):
-                self._port(child, trail + (child,), known)
+                self._port(child, trail + (child,), known, scope, ports, facing)
 
-    def _timing(self, timing, trail, known):
+    def _timing(self, timing, trail, known, scope, ports, port, direction):
         parent = trail[:-1]
-        kind = _first(timing, "timing_type", Attribute)
+        kind = _last(timing, "timing_type")
         timing_type = "combinational"
         if kind is not None:
             timing_type = unquote(kind.text).strip()
             if timing_type not in TIMING_TYPES:
                 self.add(kind, trail, f"timing_type : {kind.text} is no timing type that OpenSTA knows")
                 timing_type = "combinational"
-        sense = _first(timing, "timing_sense", Attribute)
+        sense = _last(timing, "timing_sense")
         if sense is not None and unquote(sense.text).strip() not in SENSES:
             self.add(sense, trail, f"timing_sense : {sense.text} is not positive_unate, negative_unate or "
                      f"non_unate")
-        related = (_first(timing, name, Attribute) for name in ("related_pin", "related_bus_pins"))
-        if timing_type not in UNRELATED and not any(a is not None and unquote(a.text).split() for a in related):
+        if timing_type == "combinational" and direction == "input":
+            self.add(timing, parent, f"timing group of timing_type combinational to the input {port.type} "
+                     f"{port.name}")
+        related = {name: _last(timing, name) for name in ("related_pin", "related_bus_pins")}
+        if timing_type not in UNRELATED and not any(a is not None and unquote(a.text).split()
+                                                    for a in related.values()):
             self.add(timing, parent, f"timing group of timing_type {timing_type} without related_pin or "
                      f"related_bus_pins")
+        self._names(timing, trail, scope)
+        for name, attribute in related.items():
+            for pin in unquote(attribute.text).split() if attribute is not None else ():
+                if ports.output(pin, port, crossed=name == "related_bus_pins"):
+                    self.add(attribute, trail, f"{name} : {attribute.text} names {pin}, an output, which OpenSTA "
+                             f"does not take as the start of a timing arc")
+                    break
         if not self.tables:
             return
         tables = {}
         for child in timing.statements:
             if isinstance(child, Group):
                 tables.setdefault(child.type, []).append(child)
-        names = []
+        # OpenSTA reads the first table of a name, and none from a group without a template name
+        first = {kind: groups[0] for kind, groups in tables.items()}
+        read = {kind for kind, group in first.items() if group.names}
+        found = False
+        for edge in EDGES:
+            gate = (f"cell_{edge}", f"{edge}_transition")
+            if read & set(gate):
+                found = True
+                if timing_type in GATES and not set(gate) <= read:
+                    present, absent = gate if gate[0] in read else gate[::-1]
+                    self.add(timing, parent, f"timing group of timing_type {timing_type} with {present} and "
+                             f"without {absent}")
+            found = found or f"{edge}_constraint" in read
+        if not found:
+            self.add(timing, parent, f"timing group of timing_type {timing_type} without cell_rise, cell_fall, "
+                     f"rise_transition, fall_transition, rise_constraint or fall_constraint")
         for edge in EDGES:
             gate = (f"cell_{edge}", f"{edge}_transition")
             if gate[0] in tables or gate[1] in tables:
-                names += gate
-                names += [f"ocv_{spread}_cell_{edge}" for spread in SPREADS]
-                names += [f"ocv_{spread}_{edge}_transition" for spread in SPREADS]
-                names += [f"receiver_capacitance{number}_{edge}" for number in ("", "1", "2")]
+                for name in gate:
+                    self._table(first.get(name), trail, "delay", known, GATE_AXES)
+                for spread in SPREADS:
+                    for name in (f"ocv_{spread}_cell_{edge}", f"ocv_{spread}_{edge}_transition"):
+                        for table in _taken(tables, name):
+                            self._table(table, trail, "delay", known, GATE_AXES)
+                for number in ("", "1", "2"):
+                    self._table(first.get(f"receiver_capacitance{number}_{edge}"), trail, "delay", known)
             if f"{edge}_constraint" in tables:
-                # sic, the names OpenSTA reads
-                names += [f"{edge}_constraint"] + [f"ocv_{spread}_{edge}_constraiint" for spread in SPREADS]
-        for name in names:
-            for table in tables.get(name, ()):
-                self._table(table, trail, "delay", known)
+                self._table(first[f"{edge}_constraint"], trail, "delay", known, CHECK_AXES)
+                for spread in SPREADS:
+                    # sic, the names OpenSTA reads
+                    for table in _taken(tables, f"ocv_{spread}_{edge}_constraiint"):
+                        self._table(table, trail, "delay", known, CHECK_AXES)
         for edge in EDGES:
-            for current in tables.get(f"output_current_{edge}", ()):
-                for vector in current.statements:
-                    if isinstance(vector, Group) and vector.type == "vector" \
-                            and _first(vector, "reference_time", Attribute) is not None:
-                        self._table(vector, trail + (current,), "output_current", known)
+            current = first.get(f"output_current_{edge}")
+            for vector in current.statements if current is not None else ():
+                if isinstance(vector, Group) and vector.type == "vector" \
+                        and _last(vector, "reference_time") is not None:
+                    self._table(vector, trail + (current,), "output_current", known)
 
     # tables
 
-    def _table(self, group, trail, kind, known):
-        if not group.names:
+    def _table(self, group, trail, kind, known, axes=None):
+        if group is None or not group.names:
             # OpenSTA reads no table from a group without a template name, and says nothing
             return
         inner = trail + (group,)
@@ -373,6 +528,13 @@ class _Check:
         if len(values.texts) != rows[0]:
             self.add(values, inner, f"{group.type} has {_count(len(values.texts), 'row')} of values, "
                      f"and {rows[1]}")
+            return
+        taken = [axis[0] for axis in template.axes if axis is not None]
+        if axes is not None and any(variable not in axes for variable in taken):
+            variable = next(variable for variable in taken if variable not in axes)
+            model = "a constraint table" if axes is CHECK_AXES else "a delay or transition table"
+            self.add(group, trail, f"{group.type} ({name}) is indexed by {variable}, which OpenSTA does not take "
+                     f"for {model}")
 
     def _index(self, index, trail):
         """The numbers of the index attribute INDEX; one that does not rise strictly is a finding."""
@@ -382,6 +544,80 @@ class _Check:
         elif fault:
             self.add(index, trail, f"{index.name} does not rise strictly: {fault}")
         return numbers
+
+
+class _Ports:
+    """The direction and three_state of each port group of a cell, in the order that OpenSTA reads
+    them, to tell a related pin that is an output as OpenSTA sees it while it reads a timing group."""
+
+    def __init__(self, cell):
+        self.order = {}
+        self.ports = {}
+        self._collect(cell, None)
+
+    def _collect(self, group, inherited):
+        for child in group.statements:
+            if not isinstance(child, Group) or child.type not in PORTS:
+                continue
+            direction = _last(child, "direction")
+            facing = unquote(direction.text).strip() if direction is not None else ""
+            facing = facing or inherited
+            self.order[id(child)] = len(self.order)
+            for name in child.names:
+                self.ports[unquote(name).strip()] = (child, facing)
+            if child.type in ("bus", "bundle"):
+                self._collect(child, facing)
+
+    def output(self, name, port, crossed):
+        """Whether the related pin NAME of a timing group in PORT is an output when OpenSTA reads
+        the group. A three_state turns an output into a three-state pin once its port group is
+        read, and a related bus to a bus or bundle (CROSSED, related_bus_pins) is taken bit by bit
+        without the check."""
+        found = self.ports.get(name)
+        bit = None
+        if found is None:
+            bit = BIT.fullmatch(name)
+            found = self.ports.get(bit.group(1)) if bit else None
+        if found is None:
+            return False
+        group, direction = found
+        if direction != "output":
+            return False
+        if crossed and bit is None and group.type in ("bus", "bundle") and port.type in ("bus", "bundle"):
+            return False
+        three_state = _last(group, "three_state")
+        if three_state is not None and unquote(three_state.text).strip() \
+                and self.order[id(group)] <= self.order[id(port)]:
+            return False
+        return True
+
+
+def _taken(tables, name):
+    """The tables of NAME that OpenSTA reads: every sigma table, each early or late, else the first."""
+    found = tables.get(name, [])
+    return found if name.startswith("ocv_sigma_") else found[:1]
+
+
+def _read_in_chunks(statements, chunks):
+    """The ids of the library's attributes that OpenSTA reads: in each chunk, the last simple
+    attribute of each name and the first complex attribute."""
+    read = {}
+    for statement, chunk in zip(statements, chunks):
+        if isinstance(statement, Attribute):
+            read[(chunk, "simple", statement.name)] = id(statement)
+        elif isinstance(statement, ComplexAttribute):
+            read.setdefault((chunk, "complex", statement.name), id(statement))
+    return set(read.values())
+
+
+@functools.lru_cache(maxsize=4096)
+def _referred(name, text):
+    """The names that the attribute NAME of TEXT refers to, and why its expression does not read,
+    or an empty text; a library repeats most of its conditions."""
+    try:
+        return tuple(names(Attribute(name, text), "")), ""
+    except LibertyError as error:
+        return (), str(error).split(": ", 1)[-1]
 
 
 @functools.lru_cache(maxsize=4096)
@@ -411,11 +647,20 @@ def _entries(number):
 
 
 def _first(group, name, kind):
-    """The first attribute NAME of GROUP of KIND, simple or complex, as OpenSTA finds it, or None."""
+    """The first attribute NAME of GROUP of KIND, or None; OpenSTA reads the first complex attribute."""
     for statement in group.statements:
         if type(statement) is kind and statement.name == name:
             return statement
     return None
+
+
+def _last(group, name):
+    """The last simple attribute NAME of GROUP, the one that OpenSTA reads, or None."""
+    found = None
+    for statement in group.statements:
+        if type(statement) is Attribute and statement.name == name:
+            found = statement
+    return found
 
 
 def _items(text):

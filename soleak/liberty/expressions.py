@@ -11,7 +11,9 @@ from dataclasses import dataclass
 
 from soleak.liberty.model import LibertyError
 
-TOKEN = re.compile(r"\s*(?:(?P<name>[A-Za-z_][A-Za-z0-9_]*(?:\[\d+\])?)|(?P<const>[01])(?![0-9A-Za-z_])|(?P<op>[!'&*|+^()]))")
+# OpenSTA's expression lexer takes blanks and tabs between tokens, and no other space
+BLANKS = " \t"
+TOKEN = re.compile(r"[ \t]*(?:(?P<name>[A-Za-z_][A-Za-z0-9_]*(?:\[\d+\])?)|(?P<const>[01])(?![0-9A-Za-z_])|(?P<op>[!'&*|+^()]))")
 BINARY = {"&": "and", "*": "and", "|": "or", "+": "or", "^": "xor"}
 PRECEDENCE = {"or": 1, "and": 2, "xor": 3}
 SYMBOL = {"or": "|", "and": "&", "xor": "^"}
@@ -115,7 +117,7 @@ class _Parser:
         self.tokens = []
         position = 0
         while True:
-            while position < len(text) and text[position].isspace():
+            while position < len(text) and text[position] in BLANKS:
                 position += 1
             if position == len(text):
                 break
@@ -190,7 +192,7 @@ def parse_expression(text):
     """The expression tree of TEXT (quotes allowed around it)."""
     if not isinstance(text, str):
         raise ExpressionError(f"expression {text!r} is not text")
-    stripped = text.strip()
+    stripped = text.strip(BLANKS)
     if len(stripped) >= 2 and stripped[0] == stripped[-1] == '"':
         stripped = stripped[1:-1]
     return _Parser(stripped).parse()

@@ -52,9 +52,9 @@ NUMERIC_PREFIX = re.compile(r"k_(?:process|temp|volt)_\w+")
 # braces outside strings and comments; an unterminated string or comment runs to the end
 BRACES = re.compile(r'"(?:[^"\\]|\\.)*(?:"|\Z)|/\*(?s:.*?)(?:\*/|\Z)|[{}]', re.S)
 # a control character or a byte that is not UTF-8, which only comments and strings may hold
-NOT_TEXT = re.compile(r"[\x00-\x08\x0b\x0e-\x1f\x7f\udc80-\udcff]")
+NOT_TEXT = re.compile(r"[\x00-\x08\x0b\x0c\x0e-\x1f\x7f\udc80-\udcff]")
 # text up to the first such character outside comments and strings, or to an unterminated one
-TEXT = re.compile(r'(?:"(?:[^"\\]|\\.)*"|/\*.*?\*/|[^"/\x00-\x08\x0b\x0e-\x1f\x7f\udc80-\udcff]|/(?!\*))*+', re.S)
+TEXT = re.compile(r'(?:"(?:[^"\\]|\\.)*"|/\*.*?\*/|[^"/\x00-\x08\x0b\x0c\x0e-\x1f\x7f\udc80-\udcff]|/(?!\*))*+', re.S)
 NUMBER_LISTS = frozenset(("index_1", "index_2", "index_3", "values"))
 # OpenSTA splits a quoted list at commas and blanks, skips empty items and reads each
 # item as a float without a plus sign; a tab is no separator
@@ -164,10 +164,10 @@ def _patterns():
     value = f"(?>{terminal('STRING')}|{terminal('BUS')}|{terminal('WORD')})"
     simple_value = f"(?>{terminal('STRING')}|{terminal('WORD')})"
     values = f"{value}(?:{gap},{gap}{value})*+"
-    # groups: 1 name, 2 values, 3 '{', ';' or none, 4 simple value, 5 '}', 6 the end
+    # groups: 1 name, 2 values, 3 '{' or none, 4 simple value, 5 '}', 6 the end
     statement = (f"{gap}(?:({terminal('NAME')}){gap}"
-                 f"(?:\\({gap}({values})?{gap}\\)(?:{gap}([{{;]))?|:{gap}({simple_value})(?:{gap};)?)"
-                 f"|(\\}})(?:{gap};)?|(\\Z))")
+                 f"(?:\\({gap}({values})?{gap}\\)(?:{gap}(\\{{)|(?:{gap};)*)|:{gap}({simple_value})(?:{gap};)*)"
+                 f"|(\\}})(?:{gap};)*|(\\Z))")
     # the type of the group whose brace ends the search
     opening = re.compile(f"({terminal('NAME')}){gap}\\([^{{]*\\{{$")
     return re.compile(statement), re.compile(f"{gap}({value}){gap}(?:,|\\Z)"), re.compile(gap), opening
