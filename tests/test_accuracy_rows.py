@@ -13,6 +13,8 @@ ANCHOR, TARGET = "typ_1p20V_25C", "sensor_standby"
 
 BARE = """library (written) {
   cell (sg13g2_dfrbp_2) {
+    ff (IQ, IQN) { clocked_on : "CLK"; next_state : "D"; }
+    pin (CLK) { direction : input; clock : true; }
     pin (D) { direction : input; }
     pin (Q) { direction : output; function : "IQ"; }
   }
@@ -20,6 +22,8 @@ BARE = """library (written) {
 """
 TIMED = """library (written) {
   cell (sg13g2_dfrbp_2) {
+    ff (IQ, IQN) { clocked_on : "CLK"; next_state : "D"; }
+    pin (CLK) { direction : input; clock : true; }
     pin (D) { direction : input; }
     pin (Q) {
       direction : output;
