@@ -557,3 +557,43 @@ This is the project's table of failing cases found in the plan, with the fix eac
      - medium
      - ``steps.judged_refinement`` interpolates the written grid at every simulated point off it and holds a midpoint of the kit's grid, read from the skeleton, to 2.5% or 1 ps and any other point to 5% or 2 ps. An arc whose misses, or whose tables at the grid, differ from its simulated points fails the gate and stops the write step, and an arc without readable simulated points stops both.
      - tests/test_gate_check.py, test_refinement_just_past_its_limit_leaves_the_cell_out, test_refinement_just_inside_its_limit_passes, test_refinement_misses_that_disagree_with_the_simulated_points_fail, test_refinement_floor_is_in_the_skeletons_time_unit, test_written_table_that_differs_from_the_simulated_points_fails and test_garbled_anchor_record_fails; tests/test_write_step.py, test_refinement_at_its_limit, test_refinement_misses_that_disagree_with_the_simulated_points_are_refused and test_refiner_record_is_judged_alike.
+   * - U24
+     - After the kit's notice led the subset of tests/test_liberty_conformance.py, its fixed draw of 300 mutants held two that OpenSTA 3.1.0 warns on and soleak wrote, "combinational timing to an input port": mutant 83 deletes ``timing_type : min_pulse_width;`` and mutant 149 ``timing_type : hold_rising;``, each leaving a timing group of no timing_type, which is combinational, under an input pin. A direction that OpenSTA does not know, such as ``inpt``, on which it warns too, was also read.
+     - medium
+     - The check reads each pin's direction as OpenSTA does, the last direction of the pin or else that of its bus or bundle, and refuses a timing group of timing_type combinational, or of none, in an input pin, and a direction other than input, output, inout or internal. combinational_rise to an input and combinational to an inout pin are read, as OpenSTA reads them.
+     - tests/test_liberty_conformance.py, combinational_to_an_input, combinational_named, direction_unknown, combinational_to_a_bit_of_an_input_bus, combinational_rise_to_an_input and combinational_to_an_inout, with OpenSTA's word on each (marked sta); test_every_mutant_that_opensta_warns_on_is_refused.
+   * - U25
+     - A related_pin that names an output, such as ``related_pin : "Q"`` in the setup group of pin D, was read, and OpenSTA warns "timing group from output port" (found while probing the direction rule of U24).
+     - low
+     - The check refuses a related_pin or related_bus_pins that names a pin of direction output, unless a three_state of that pin stands in a pin read before the timing group or in its own pin, as OpenSTA reads the pins in order, or a related bus of a bus or bundle, which OpenSTA takes bit by bit without the check.
+     - tests/test_liberty_conformance.py, related_pin_an_output and related_pin_an_inout, with OpenSTA's word on each (marked sta).
+   * - U26
+     - Of a simple attribute stated twice in a group OpenSTA 3.1.0 takes the last, and the check took the first, so ``timing_type : rising_edge; timing_type : rising_edgee;``, a last related_pin that is empty and a last variable_1 that OpenSTA does not support were written, while the reverse orders were refused although OpenSTA reads them. The check also read every table of a name, and a unit or default wire load at every place, where OpenSTA reads the first table and the last attribute before each cell (found by probing OpenSTA with repeated statements).
+     - medium
+     - The check reads the last of a repeated simple attribute and the first of a repeated complex attribute or table group, but every ocv_sigma table, and of the library's attributes the last of each name among those that stand since the cell before, with the delay model read last before each cell.
+     - tests/test_liberty_conformance.py, timing_type_repeated, related_pin_repeated_empty, variable_repeated, timing_type_repeated_after_an_unknown, unit_repeated_after_an_unknown and table_repeated_with_a_wrong_one; tests/test_liberty_names.py, test_the_last_of_a_repeated_name_is_checked.
+   * - U27
+     - The held-name rule of U8 kept every wrong name that a source holds, with a warning, and the rule of U9 refuses what OpenSTA warns on. A source whose function named no pin, ``function : "IQX"``, was written by ``soleak subset`` with a warning, and OpenSTA 3.1.0 warns "function references unknown port IQX" and stops with a segmentation fault. A bit outside its bus, ``function : "D[5]"`` of a bus of bits 1 to 0, was taken as a pin, an input of a statetable that names no port was not checked, and a garbled expression was refused only on write.
+     - medium
+     - A name that the source gets wrong is refused on read, at its attribute, where OpenSTA looks it up among the ports of the cell and warns on it or stops: function, three_state, when, the attributes of ff and latch groups, related_pin, related_bus_pins, related_pg_pin and the inputs of a statetable. Where OpenSTA reads it without a word, x_function, state_function, clocked_on_also, enable_also, related_power_pin and related_ground_pin, a pg_pin in an expression or a related pin, and a pin that is no pg_pin in related_pg_pin, the rule of U8 keeps it as read with a warning. A bit must lie within its bus_type's bits. The manual's section Liberty gives the rule in a table with the OpenSTA runs that decided it.
+     - tests/test_liberty_names.py, a case of each kind refused and of each kind kept, with OpenSTA's word on each (marked sta); tests/test_liberty_references.py, test_a_bit_outside_its_bus_is_no_pin; tests/test_liberty_conformance.py, statetable_input_undefined and bit_outside_its_bus.
+   * - U28
+     - The grammar's SPACE terminal read a form feed and a carriage return that no line feed follows, and CONTINUATION a backslash that blanks part from its line end, on each of which OpenSTA 3.1.0 stops with a syntax error (the listed misses of U9), while the byte check let a form feed stand outside comments and strings. The expression reader took any space between tokens, so ``when : "!\fD"`` was written where OpenSTA stops with "when syntax error". In the other direction, ``area : 12.5;;`` was refused, which OpenSTA reads.
+     - low
+     - SPACE reads blanks, tabs, line feeds and a carriage return before a line feed, and CONTINUATION a backslash right before the line end, as OpenSTA's lexer. A form feed is a control character that only comments and strings may hold, ``not Liberty text: byte 0x0c``. Expressions take blanks and tabs between tokens. Any number of semicolons may follow a statement, as in OpenSTA's grammar, and one right after an opening brace is still refused. No Liberty file of the kit or of the other kits on this machine holds any of these forms.
+     - tests/test_liberty_conformance.py, form_feed, carriage_return_alone, carriage_return_before_a_line_end, continuation_with_a_blank, form_feed_in_an_expression, semicolon_after_a_brace_that_opens, semicolons_after_a_statement, semicolons_after_a_group, form_feed_in_a_comment, tab_in_an_expression and test_line_ends_of_a_carriage_return_and_a_line_feed_are_read, with OpenSTA's word on each (marked sta); the sweep in the manual.
+   * - U29
+     - A gate timing group with cell_rise and without rise_transition, or the reverse, which OpenSTA warns on with "missing rise_transition", was read (a listed miss of U9), since ``tests/cases/liberty/small.lib`` and ``pad.lib`` were of that form.
+     - low
+     - small.lib and pad.lib hold the transition tables beside their delay tables, and the tests that choose or count their tables choose the tables that they count. The check refuses a timing group of a timing type that OpenSTA reads as a gate with one table of a pair and without the other, where a table group without a template name counts as absent, as OpenSTA reads it.
+     - tests/test_liberty_conformance.py, delay_without_transition, transition_without_delay, delay_without_template_name and delay_alone_in_a_check, with OpenSTA's word on each (marked sta).
+   * - U30
+     - Warnings of OpenSTA 3.1.0 that no check read: a timing group without any table ("no table models found in timing group"), which small.lib and bus.lib held, a table whose template's axes its model does not take ("unsupported model axis"), such as a constraint table indexed by load, a bus_type that names no type group, a type group without bit_from, a bus without bus_type, on which OpenSTA stops with a segmentation fault, a scaling_factors that names no group, and a delay_model that OpenSTA does not know.
+     - medium
+     - The check refuses each at its place, with the templates, bus types and scaling factors known before each cell as OpenSTA reads them, and small.lib and bus.lib hold a table in every timing group. The axes of a receiver capacitance table, on which OpenSTA warns too, are not checked and stand as a listed miss, and braces in a number list, which OpenSTA reads and the reader refuses, stand as another.
+     - tests/test_liberty_conformance.py, timing_without_tables, constraint_indexed_by_load, delay_indexed_by_a_constrained_pin, bus_type_undefined, bus_without_bus_type, type_without_bit_from, type_after_the_cell, scaling_factors_undefined, scaling_factors_after_the_cell, delay_model_unknown and the cases just inside, with OpenSTA's word on each (marked sta); the listed misses test_what_opensta_warns_on_is_refused and test_what_opensta_reads_is_read.
+   * - U31
+     - A folder given as input was reported as "no such Liberty file" by parse_file, and so by every edit command.
+     - low
+     - parse_file names a folder "is a folder, not a Liberty file", and a pipe or device "is no regular file", which it does not read, since such a file might never end.
+     - tests/test_liberty_parse.py, test_a_folder_fails_as_a_folder and test_a_pipe_fails_as_no_regular_file; tests/test_liberty_commands.py, test_a_missing_or_garbled_input_fails_with_its_name_and_place for each command.

@@ -107,11 +107,11 @@ Liberty
 
 The Liberty package, ``soleak/liberty/``, reads, edits and writes any sg13g2 Liberty file of the kit: the six sg13g2_stdcell corners, sg13g2_io and sg13g2_sram. A library is a tree of groups (type, names and ordered statements), simple attributes, complex attributes and define statements. Each value keeps its source text, but for a number list that OpenSTA splits at blanks or empty items (below), and a number is read from the text where it is used. A number that soleak measures is rounded to five significant digits as it enters the model, and a scaled value keeps the significant digits of the value it multiplies, at least five. Either way the model holds exactly what is printed.
 
-The grammar, ``soleak/liberty/liberty.lark``, is lark's LALR form of Liberty: groups, simple and complex attributes, define statements, comments, quoted strings with line continuations, and bus ranges such as ``A_ADDR[7:0]`` as group names. statetable tables and test_cell groups need no rule of their own. The semicolon that ends a simple or complex attribute may be left out, and one may follow the closing brace of a group, as OpenSTA 3.1.0 reads them. The kit's sg13g2_io_dummy and every sg13g2_sram file leave some semicolons out, and the writer puts them back. A bare value holds letters, digits and ``_ . + - [ ]``, the characters that the kit uses and that OpenSTA reads. Another character, as in ``cell (inv#1)``, must stand in quotes, and OpenSTA stops with a syntax error on it. A statement name is a letter and then letters, digits and ``_``, up to a blank or a punctuation character, as OpenSTA's lexer reads a name. OpenSTA stops with a syntax error on ``fanout._length``, ``area[0]``, ``_area`` and ``area/* a */ :``, and the reader refuses them. The grammar's first version let a name hold ``.``, ``[`` and ``]`` and gave no reason. These characters belong to pin and bus names, which stand as values, and no Liberty file of the kit or of the other kits on this machine has them in a statement name (the sweep below).
+The grammar, ``soleak/liberty/liberty.lark``, is lark's LALR form of Liberty: groups, simple and complex attributes, define statements, comments, quoted strings with line continuations, and bus ranges such as ``A_ADDR[7:0]`` as group names. statetable tables and test_cell groups need no rule of their own. The semicolon that ends a simple or complex attribute may be left out or repeated, and any number may follow the closing brace of a group, as OpenSTA 3.1.0 reads them, so ``area : 12.5;;`` reads. A semicolon right after the brace that opens a group is refused, as OpenSTA stops there with a syntax error. The kit's sg13g2_io_dummy and every sg13g2_sram file leave some semicolons out, and the writer puts them back and prints one a statement. Outside comments and strings the grammar reads blanks, tabs and line ends as OpenSTA's lexer does. A line ends with a line feed, which a carriage return may precede, and a backslash right before a line end continues the line. A carriage return that no line feed follows, and a backslash that blanks or tabs part from its line end, are refused, as OpenSTA stops with a syntax error on each. A bare value holds letters, digits and ``_ . + - [ ]``, the characters that the kit uses and that OpenSTA reads. Another character, as in ``cell (inv#1)``, must stand in quotes, and OpenSTA stops with a syntax error on it. A statement name is a letter and then letters, digits and ``_``, up to a blank or a punctuation character, as OpenSTA's lexer reads a name. OpenSTA stops with a syntax error on ``fanout._length``, ``area[0]``, ``_area`` and ``area/* a */ :``, and the reader refuses them. The grammar's first version let a name hold ``.``, ``[`` and ``]`` and gave no reason. These characters belong to pin and bus names, which stand as values, and no Liberty file of the kit or of the other kits on this machine has them in a statement name (the sweep below).
 
 The reader does not run the LALR parser over a whole file. It takes one statement a regular-expression match, with patterns composed from the grammar's terminals, and keeps the open groups on a stack. Where no statement matches, the grammar's parser reads on from that statement to place the error, so a refusal carries the grammar's own message. ``soleak.liberty.parse.reference`` reads a text with the LALR parser alone, and the tests compare the two. Where Liberty wants a number, the reader requires one: in the simple attributes of Liberty's float type that the kit uses (``NUMERIC`` in ``parse.py``, among them area, capacitance, the thresholds and nom_voltage) and in every item of index_1, index_2, index_3 and values. The simple attributes are those named in ``NUMERIC`` of ``parse.py`` and the scaling factors ``k_process_*``, ``k_temp_*`` and ``k_volt_*``. Elsewhere a value such as ``revision : 1.0.0`` or the wire load name ``0_1k`` stays text.
 
-The reader takes a file as bytes and decodes it as UTF-8. A byte that is not UTF-8 is kept as Python's surrogateescape decoding keeps it, and the writer prints it back as the same byte, so a Latin-1 byte in a quoted string or in the notice survives a round trip. Such a byte, and a control character other than tab, line feed, carriage return and form feed, may stand only inside a comment or a quoted string. Elsewhere it refuses the file at its line and column with ``not Liberty text: byte 0xe9``. The summary line of an edit command shows such a byte as ``\xe9``, since a standard output may refuse it. A NUL byte refuses the file wherever it stands. The message names the first NUL or, where such a byte stands before it outside comments and strings, that byte. A gzip-compressed library is refused at line 1, column 1 with ``byte 0x1f``. OpenSTA 3.1.0 reads some of these files, as ``tests/test_liberty_bytes.py`` shows when it runs OpenSTA on each.
+The reader takes a file as bytes and decodes it as UTF-8. A byte that is not UTF-8 is kept as Python's surrogateescape decoding keeps it, and the writer prints it back as the same byte, so a Latin-1 byte in a quoted string or in the notice survives a round trip. Such a byte, and a control character other than tab, line feed and carriage return, a form feed among them, may stand only inside a comment or a quoted string. Elsewhere it refuses the file at its line and column with ``not Liberty text: byte 0xe9``. The summary line of an edit command shows such a byte as ``\xe9``, since a standard output may refuse it. A NUL byte refuses the file wherever it stands. The message names the first NUL or, where such a byte stands before it outside comments and strings, that byte. A gzip-compressed library is refused at line 1, column 1 with ``byte 0x1f``. OpenSTA 3.1.0 reads some of these files, as ``tests/test_liberty_bytes.py`` shows when it runs OpenSTA on each.
 
 .. list-table::
    :header-rows: 1
@@ -125,9 +125,12 @@ The reader takes a file as bytes and decodes it as UTF-8. A byte that is not UTF
    * - a NUL byte in a comment or a quoted string
      - reads it without a warning
      - refuses the file at the NUL
-   * - a Latin-1 byte, a NUL or another control character outside comments and strings
+   * - a Latin-1 byte, a NUL or another control character outside comments and strings, a form feed among them
      - a syntax error at its line
      - refuses the file at its line and column
+   * - a form feed in a comment or in a quoted string that is no expression
+     - reads it without a warning
+     - reads it
    * - a gzip-compressed library
      - reads it
      - refuses it at line 1, column 1
@@ -166,11 +169,17 @@ A refusal names the file, line and column.
    * - a statement name that OpenSTA's lexer does not read
      - the name
      - ``unexpected 'fanout._length', expected '}' or a name``
+   * - a carriage return that no line feed follows, a backslash that blanks part from its line end, outside comments and strings
+     - the character
+     - ``unexpected character '\r'``, ``unexpected character '\\'``
+   * - a semicolon right after the brace that opens a group
+     - the semicolon
+     - ``unexpected ';', expected '}' or a name``
    * - a tab or a plus sign in a quoted number list
      - the item
      - ``values: '+0.04125' is not a number``
 
-After the grammar, the reader checks the library as OpenSTA 3.1.0 reads it, with ``soleak/liberty/conformance.py``, and refuses it at the first statement in the text on which OpenSTA warns or stops. The message gives the line and column, the reason and the group path. OpenSTA reads a library's templates, wire loads, selection and operating conditions again before each cell, so a name is known to the cells that follow its definition and to the library's statements up to the next cell. Only the first wire_load_selection group of those statements is read. The tables checked are those that OpenSTA reads. These are the delay, transition and constraint tables of a timing group in a pin, bus or bundle, when the delay_model is table_lookup, with their sigma, receiver capacitance and output current tables, the power tables of internal_power, and at library level the transition degradation and driver waveform tables and ocv_derate_factors. A table takes the template of its name among those of its kind, lu_table_template for delay, transition and constraint tables and power_lut_template for power tables, or the predefined template scalar, which has no index. The template's variables give the table its dimensions, and each index is the table's own or else the template's. A table of two indices holds a row for each entry of index_1 and a value in a row for each entry of index_2. A table of one index holds one row, and a table without indices one value. OpenSTA compares the entries of an index in single precision, and so does the check, so ``0.02, 0.020000000001`` does not rise. A table group without a template name is read by OpenSTA as no table, without a warning, and is not checked.
+After the grammar, the reader checks the library as OpenSTA 3.1.0 reads it, with ``soleak/liberty/conformance.py``, and refuses it at the first statement in the text on which OpenSTA warns or stops. The message gives the line and column, the reason and the group path. OpenSTA reads a library's templates, wire loads, selection and operating conditions again before each cell, so a name is known to the cells that follow its definition and to the library's statements up to the next cell. Only the first wire_load_selection group of those statements is read. The tables checked are those that OpenSTA reads. These are the delay, transition and constraint tables of a timing group in a pin, bus or bundle, when the delay_model is table_lookup, with their sigma, receiver capacitance and output current tables, the power tables of internal_power, and at library level the transition degradation and driver waveform tables and ocv_derate_factors. A table takes the template of its name among those of its kind, lu_table_template for delay, transition and constraint tables and power_lut_template for power tables, or the predefined template scalar, which has no index. The template's variables give the table its dimensions, and each index is the table's own or else the template's. A table of two indices holds a row for each entry of index_1 and a value in a row for each entry of index_2. A table of one index holds one row, and a table without indices one value. OpenSTA compares the entries of an index in single precision, and so does the check, so ``0.02, 0.020000000001`` does not rise. A table group without a template name is read by OpenSTA as no table, without a warning, and is not checked. Of a simple attribute stated twice in a group OpenSTA takes the last, and of a complex attribute or a table group the first, so ``timing_type : rising_edgee; timing_type : rising_edge;`` reads and the reverse is refused. The check reads the same statements, but for the sigma tables of ``ocv_sigma_*``, which OpenSTA reads each, early and late. A library's attributes are read as OpenSTA reads them before each cell, the last of each name among those that stand since the cell before. The tables are checked under the delay_model read last before the cell.
 
 .. list-table::
    :header-rows: 1
@@ -208,16 +217,105 @@ After the grammar, the reader checks the library as OpenSTA 3.1.0 reads it, with
    * - a unit of time, voltage, current, leakage power, pulling resistance or distance other than 1, 10 or 100 times the unit after one of k, m, u, n, p or f or alone, in either case, and a capacitive_load_unit other than a number and ff or pf
      - the attribute
      - ``time_unit : "2ns" has the multiplier 2, not 1, 10 or 100``
+   * - a delay_model other than table_lookup or generic_cmos, the two that OpenSTA supports
+     - the attribute
+     - ``delay_model : table_lookp is not table_lookup or generic_cmos, the delay models that OpenSTA supports``
+   * - a timing group that OpenSTA reads as a gate, of timing_type combinational, combinational_rise or combinational_fall, rising_edge, falling_edge, preset, clear or one of the three_state types, with cell_rise and without rise_transition, or the reverse, and likewise for fall
+     - the timing group
+     - ``timing group of timing_type rising_edge with cell_rise and without rise_transition``
+   * - a timing group of any timing_type with none of cell_rise, cell_fall, rise_transition, fall_transition, rise_constraint and fall_constraint
+     - the timing group
+     - ``timing group of timing_type rising_edge without cell_rise, cell_fall, rise_transition, fall_transition, rise_constraint or fall_constraint``
+   * - a delay or transition table, or its sigma table, whose template has a variable other than input_net_transition, input_transition_time, total_output_net_capacitance and related_out_total_output_net_capacitance, and a constraint table, or its sigma table, with one other than constrained_pin_transition, related_pin_transition and related_out_total_output_net_capacitance, so a constraint table indexed by load
+     - the table
+     - ``rise_constraint (constraint_3) is indexed by total_output_net_capacitance, which OpenSTA does not take for a constraint table``
+   * - a timing group of timing_type combinational, or of none, in a pin whose direction is input, its own or its bus's or bundle's
+     - the timing group
+     - ``timing group of timing_type combinational to the input pin D``
+   * - a related_pin or related_bus_pins that names a pin of direction output, unless a three_state of that pin was read before, as OpenSTA reads the pins in order, or a related bus of a bus or bundle
+     - the attribute
+     - ``related_pin : "Q" names Q, an output, which OpenSTA does not take as the start of a timing arc``
+   * - a direction other than input, output, inout or internal
+     - the attribute
+     - ``direction : inpt is not input, output, inout or internal``
+   * - a bus without bus_type, on which OpenSTA stops with a segmentation fault, a bus_type naming no type group defined before its cell or in it, and a type group without a number in bit_from or bit_to
+     - the bus, the attribute or the type group
+     - ``bus_type : word3 names no type group defined before its cell or in it``
+   * - a scaling_factors of a cell naming no scaling_factors group defined before the cell
+     - the attribute
+     - ``scaling_factors : slow names no scaling_factors group defined before its cell``
+   * - a name that is no port of its cell in an attribute where OpenSTA looks names up (the table below), an input of a statetable that is no port of its cell or its test_cell, and an expression there that does not read
+     - the attribute or the statetable
+     - ``function : "IQX" names IQX, which is no port of its cell``, ``statetable input X is no port of its cell``, ``function : "IQ &" does not read as an expression: ...``
 
-OpenSTA warns on more than the check refuses. A timing group without tables, a constraint table indexed by load and a bus_type or scaling_factors that names no group are not checked. A gate timing group, such as one of timing_type rising_edge, with cell_rise and without rise_transition, or the reverse, is read, since ``tests/cases/liberty/small.lib`` and ``pad.lib``, which the tests of the edit operations read, are of that form. OpenSTA stops with a syntax error on a form feed, on a carriage return that no newline follows and on a backslash that blanks part from its newline, and the grammar's SPACE and CONTINUATION terminals read them. Both stand as listed misses in ``tests/test_liberty_conformance.py``. In the other direction, OpenSTA reads ``;;`` after a statement and braces between the numbers of a list, and the reader refuses them.
+``tests/cases/liberty/small.lib``, ``pad.lib`` and ``bus.lib`` hold a transition table beside each delay table and a table in each timing group, so that OpenSTA reads them without a word. OpenSTA warns on more than the check refuses. The check does not read the axes of a receiver capacitance table, on which OpenSTA warns where they are not an input transition and a load, nor those of the transition degradation tables, and it does not refuse default_fanout_load : 0.0, on which OpenSTA warns. The first stands as a listed miss in ``tests/test_liberty_conformance.py``. OpenSTA 3.1.0 holds further warnings, among them on ocv_derate groups and on a pg_type it does not know, that no case here has tried, and the check does not read them. In the other direction, OpenSTA splits a quoted number list at braces as at commas, so that ``"{0.05, 0.07}"`` holds two numbers, and the reader refuses a brace in a list, which stands as a listed miss too.
 
-The Liberty files of the other kits on this machine were swept with ``tests/cases/probes/liberty_sweep.py --opensta``, whose command in the file reads the 744 files under 10 MB in ``$PDK_ROOT`` outside ihp-sg13g2 and in ``$FLOW_HOME``. On commit 6c07eca it printed the same lines as with soleak of commit 9f53291 on the Python path, before the check and the narrower names. 700 files are written, 41 are refused on read, where OpenSTA stops with a syntax error too (40 sky130_fd_io files whose leading comment is closed before its last lines, and asap7's cds.lib, which is no Liberty), and 3 are refused on write for a related_power_pin that names no pg_pin. OpenSTA warns on 586 of the 700, each time that default_fanout_load is 0.0, which no check refuses.
+The Liberty files of the other kits on this machine were swept with ``tests/cases/probes/liberty_sweep.py --opensta``, which reads each file with soleak, writes it and reads the written file again, and gives OpenSTA's first complaint on each. The command
 
-Boolean expressions of function, when, next_state, clear, preset, enable, data_in, state_function, clocked_on and three_state parse into a small tree that can be evaluated on an assignment and printed. ! and the postfix ' are not, ^ is xor, & and * are and, | and + are or, in that order of binding. The kit's mixed forms, such as ``!CLK&!D&RESET_B&!Q*Q_N``, read as written. Two operands side by side are Liberty's space for and, as OpenSTA reads them, so that ``!(A B)`` is !(A&B). This and binds as & does and prints as &. The kit's sdf_cond strings are SDF's syntax and stay text.
+.. code-block:: text
 
-The writer prints two spaces an indent level and one table row a line. It writes to a temporary file, reads that file again and compares it with the model. Given the source the model was made from, it also requires every difference between the two to lie under the path of an edit that the operation declared. On any other difference nothing is written, an existing file is left as it was, and the message names the first difference by cell, group path and attribute. Where the printed text does not read back, the message names the line and the statement it was printed from. Before printing, the writer checks that every name in a cell's expressions and in related_pin and related_bus_pins is a pin, bus, bundle or state variable of the cell (ff, latch and statetable names, and a bit such as ``D[3]`` of a bus), and that related_power_pin and related_ground_pin name a pg_pin. A test_cell group names its own pins. An edit that removes a pin still named elsewhere is refused. On such a made-up library OpenSTA 3.1.0 warned and then stopped with a segmentation fault when it was run here, while liberty-parser read it. Every Liberty file of the kit passes the check.
+   find "$PDK_ROOT" "$FLOW_HOME" -name '*.lib' -size -10M -type f -not -path "$PDK_ROOT/ihp-sg13g2/*" \
+       | sort | .venv/bin/python tests/cases/probes/liberty_sweep.py --opensta
 
-A name that the source already gets wrong is kept as read. Where a name that the check refuses stands in a source too, in the same attribute of the group at the same path, the writer writes it as read and gives a warning that names the source file, the group path with its cell, the attribute and the name, and says that the source holds it. The sources are the library that the edit started from and, for a merge, every input. A wrong name that no source holds, such as one that an edit leaves by removing a pin or pg_pin that is still named (design review L5), refuses the write. The edit commands print each warning to standard error after ``warning:``, and the write goes on.
+with ``FLOW_HOME=/opt/orfs/flow`` reads 744 files. On commit 74b47e4, with the checks of design review U24 to U30, it printed the same verdict and reason for each file as with soleak of commit 41ed3bd, before them, on the Python path. 700 files are written, 41 are refused on read, where OpenSTA stops with a syntax error too (40 sky130_fd_io files whose leading comment is closed before its last lines, and asap7's ``cds.lib``, which is no Liberty), and 3 are refused on write for a related_power_pin that names no pg_pin, since the probe's write takes no warnings (the rule above keeps them with warnings). So the change refuses none of the files that were written. OpenSTA's first complaint on 586 of the 700 is that default_fanout_load is 0.0, which no check refuses. A separate run of OpenSTA's ``read_liberty`` alone on each of the 744 files, keeping every line that it printed, found no other warning in the 703 files that it reads.
+
+Boolean expressions of function, when, next_state, clear, preset, enable, data_in, state_function, clocked_on and three_state parse into a small tree that can be evaluated on an assignment and printed. Blanks and tabs stand between their tokens, as in OpenSTA's expression lexer, which stops with a syntax error on another space such as a form feed. ! and the postfix ' are not, ^ is xor, & and * are and, | and + are or, in that order of binding. The kit's mixed forms, such as ``!CLK&!D&RESET_B&!Q*Q_N``, read as written. Two operands side by side are Liberty's space for and, as OpenSTA reads them, so that ``!(A B)`` is !(A&B). This and binds as & does and prints as &. The kit's sdf_cond strings are SDF's syntax and stay text.
+
+The writer prints two spaces an indent level and one table row a line. It writes to a temporary file, reads that file again and compares it with the model. Given the source the model was made from, it also requires every difference between the two to lie under the path of an edit that the operation declared. On any other difference nothing is written, an existing file is left as it was, and the message names the first difference by cell, group path and attribute. Where the printed text does not read back, the message names the line and the statement it was printed from. Before printing, the writer checks that every name in a cell's expressions and in related_pin and related_bus_pins is a pin, bus, bundle or state variable of the cell (ff, latch and statetable names, a bundle's members, and a bit such as ``D[3]`` of a bus, within its bus_type's bits where the type is defined), and that related_power_pin, related_ground_pin and related_pg_pin name a pg_pin. A test_cell group names its own pins. An edit that removes a pin still named elsewhere is refused. On such a made-up library OpenSTA 3.1.0 warned and then stopped with a segmentation fault when it was run here, while liberty-parser read it. Every Liberty file of the kit passes the check.
+
+A name that the source gets wrong is refused on read, with its place, where OpenSTA warns on it or stops, and kept as read with a warning where OpenSTA reads it without a word. OpenSTA looks the names of some attributes up among the ports of the cell, which are its pins, buses and bundles with their bits and members, its pg_pins and its state variables, and warns on a name that is no port. The reader refuses such a name at the attribute with the check above, as in ``function : "IQX" names IQX, which is no port of its cell``. The other names that the writer's check finds are kept as read.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attribute
+     - groups where OpenSTA reads it
+     - OpenSTA 3.1.0 on a name that the cell lacks
+     - soleak
+   * - function, three_state
+     - pin, bus, bundle
+     - warns ``function references unknown port IQX`` and stops with a segmentation fault
+     - refuses the file on read
+   * - when
+     - timing, internal_power, leakage_power, mode_value
+     - warns ``when references unknown port X``
+     - refuses the file on read
+   * - clocked_on, next_state, clear, preset
+     - ff, ff_bank
+     - warns ``next_state references unknown port X``
+     - refuses the file on read
+   * - enable, data_in, clear, preset
+     - latch, latch_bank
+     - warns ``enable references unknown port X``
+     - refuses the file on read
+   * - related_pin, related_bus_pins, related_pg_pin
+     - timing, internal_power, leakage_power
+     - warns ``port X not found``
+     - refuses the file on read
+   * - the inputs of a statetable
+     - statetable
+     - warns ``statetable input port X not found``
+     - refuses the file on read
+   * - x_function, state_function, clocked_on_also, enable_also
+     - pin, ff, latch
+     - reads it without a word
+     - keeps it as read, with a warning
+   * - related_power_pin, related_ground_pin
+     - pin, bus, bundle
+     - reads it without a word
+     - keeps it as read, with a warning
+   * - a pg_pin in an expression, related_pin or related_bus_pins, a pin that is no pg_pin in related_pg_pin
+     - as above
+     - reads it without a word, since it is a port
+     - keeps it as read, with a warning
+   * - any of these in a group where OpenSTA does not read it, such as when in a min_pulse_width group
+     - none
+     - reads it without a word
+     - keeps it as read, with a warning
+
+The rule was decided by running OpenSTA 3.1.0 on one case of each kind, the tests marked sta in ``tests/test_liberty_names.py`` and, for the statetable, ``statetable_input_undefined`` in ``tests/test_liberty_conformance.py``: it warned on or stopped at every case of the first six rows and read every case of the last four without a word when ``.venv/bin/pytest -q -p no:cacheprovider -m "sta and not ngspice"`` ran on commit 4f5fac8. Of a repeated attribute OpenSTA looks up the last, and so does the reader. An expression of the first rows that does not read, on which OpenSTA stops with a syntax error, is refused on read too.
+
+Where a name that the writer's check refuses stands in a source too, in the same attribute of the group at the same path, the writer writes it as read and gives a warning that names the source file, the group path with its cell, the attribute and the name, and says that the source holds it. The sources are the library that the edit started from and, for a merge, every input. A wrong name that no source holds, such as one that an edit leaves by removing a pin or pg_pin that is still named (design review L5), refuses the write. The edit commands print each warning to standard error after ``warning:``, and the write goes on.
 
 .. code-block:: text
 
@@ -239,11 +337,13 @@ The comments that stand before ``library (`` in a source, such as the kit's Apac
    * - ``tests/test_liberty_mutants.py``
      - 240 mutants of the shipped corners, 40 a corner from a fixed seed, each with one change (a character deleted, inserted, replaced or swapped, a line deleted or repeated, or the text cut), half of them on a syntax character. Each is read whole or refused with a place inside the text; one that reads prints back to the mutant apart from layout, semicolons and the separators of a number list that the reader joins by commas. 150 mutants each of ``tests/cases/liberty/small.lib`` and the kit's sg13g2_io_dummy are read to the same tree by both readers, or refused by both at the same place with the same reason. The lists of expected tokens may differ, since the grammar's parser starts where the reader stopped.
    * - ``tests/test_liberty_parse.py``
-     - The refusals of the table above, on files in ``tests/cases/liberty/`` and on short texts. In 20 braces deleted at random from each of the typical corner, sg13g2_io_dummy and the first sg13g2_sram file, the brace lies between the two lines that the message names, or inside the group that it names (``tests/test_liberty_mutants.py``).
+     - The refusals of the table above, on files in ``tests/cases/liberty/`` and on short texts, and a folder and a pipe given as input, each named as such. In 20 braces deleted at random from each of the typical corner, sg13g2_io_dummy and the first sg13g2_sram file, the brace lies between the two lines that the message names, or inside the group that it names (``tests/test_liberty_mutants.py``).
    * - ``tests/test_liberty_conformance.py``
-     - Each refusal of the check above on ``tests/cases/liberty/conforming.lib`` with one change, just past each limit: a row one too many and one too few, a value in a row one too many and one too few, an index equal to the entry before it and one equal in single precision. Each case just inside is read and written back: the case itself, an index just rising, a scalar table of one value, related_bus_pins, a unit in capitals, values apart by blanks, a trailing comma and empty items. The first finding in the text is named, whether the checks find it first or last. OpenSTA warns on or stops at every refused case, reads every case that is read without a word, and writes the same tables from a list with blanks or a trailing comma as from soleak's written file (marked sta). 300 one-character or one-line mutants of the two-cell subset sg13g2_dfrbp_2 and sg13g2_dlhq_1 of the typical corner, from a fixed seed, are read by OpenSTA and by soleak, and every mutant that OpenSTA warns on or stops at is refused on read or on write, except the two kinds listed as misses (marked sta).
+     - Each refusal of the check above on ``tests/cases/liberty/conforming.lib``, or on ``bus.lib`` for buses, with one change, just past each limit: a row one too many and one too few, a value in a row one too many and one too few, an index equal to the entry before it and one equal in single precision, a delay table without its transition table and the reverse, a timing group without tables, each axis that a model does not take, a combinational timing group to an input pin and to a bit of an input bus, a related pin that is an output, a repeated attribute whose last is wrong, a form feed, a lone carriage return and a backslash before a blank. Each case just inside is read and written back: the case itself, an index just rising, a scalar table of one value, related_bus_pins, a unit in capitals, values apart by blanks, a trailing comma and empty items, a delay table alone in a setup group, combinational_rise to an input and combinational to an inout pin, a related pin that is an inout, the axes that each model takes, a repeated attribute whose first is wrong, semicolons repeated, a form feed in a comment, a tab in an expression and line ends of a carriage return and a line feed. The first finding in the text is named, whether the checks find it first or last. OpenSTA warns on or stops at every refused case, reads every case that is read without a word, and writes the same tables from a list with blanks or a trailing comma as from soleak's written file (marked sta). 300 one-character or one-line mutants of the two-cell subset sg13g2_dfrbp_2 and sg13g2_dlhq_1 of the typical corner, from a fixed seed, are read by OpenSTA and by soleak, and every mutant that OpenSTA warns on or stops at is refused on read or on write (marked sta). Braces in a number list and the axes of a receiver capacitance table stand as listed misses.
+   * - ``tests/test_liberty_names.py``
+     - A name of each kind that OpenSTA warns on or stops at is refused on read at its attribute, and one of each kind that OpenSTA reads without a word is written as a subset with one warning and read back (the table above). OpenSTA's word on every case (marked sta).
    * - ``tests/test_liberty_references.py``
-     - Each kind of reference to a name the cell lacks is found, state variables, bus bits, power pins and test_cell pins are known, a write that removed a named pin is refused, and all six corners, one sg13g2_io and one sg13g2_sram file pass.
+     - Each kind of reference to a name the cell lacks is found, state variables, bus bits, power pins and test_cell pins are known, a bit outside its bus is not, a write that removed a named pin is refused, and all six corners, one sg13g2_io and one sg13g2_sram file pass.
    * - ``tests/test_liberty_bytes.py``
      - A Latin-1 byte in the notice and in a quoted string is written back as the same byte, one in a comment inside the library is read, and both readers read the three. A byte that is not text outside comments and strings, a NUL in a comment, in a string or outside both, and a gzip-compressed copy of ``tests/cases/liberty/small.lib`` are refused at their line and column. An edit command prints a cell name of a Latin-1 byte on a standard output that refuses surrogates. The tests marked sta hold what OpenSTA does with each (the table above).
    * - ``tests/test_liberty_held_names.py``
@@ -255,7 +355,7 @@ The comments that stand before ``library (`` in a source, such as the kit's Apac
 
 liberty-parser, version 0.0.29 in the test extra of ``pyproject.toml``, serves as a peer in the tests and the benchmark only. soleak itself never imports it. ``tests/test_peer.py`` has both parsers read every Liberty file that soleak writes. These are the committed samples in ``lib/``, the writer's cut of each of the six cells of the CI set from the kit's typ_1p20V_25C library, and the libraries under ``build/lib/`` where a build has left them. In each file both must find the same cells in the same order, and in each cell the same numbers of pin, bus, bundle, pg_pin and timing groups at any depth. A sample that ``lib/README.md`` lists and that is missing fails, as does a file that either parser cannot read. A missing ``build/`` folder leaves only its files unchecked in the unit tests. ``make test`` reads them after the build with ``make peer``, which sets ``SOLEAK_PEER_BUILD`` so that a build without libraries fails. A separate test compares the same counts on each of the kit's six shipped sg13g2_stdcell corners. A written file that liberty-parser cannot read while OpenSTA's ``read_liberty`` reads it would stand as a listed miss with its reason. None of the committed samples and cuts needs one.
 
-``benchmarks/parse_speed.py`` times the two parsers on the same text in one process. It reads the file once, then parses the text with soleak's ``parse_text`` and liberty-parser's ``parse_liberty`` in turn, each parse after a garbage collection. It prints every time, the median of each parser, and the ratio of soleak's median to liberty-parser's beside the goal of at most 0.5, with the commit and both versions. The ratio is a figure, not a gate. The exit status is 0 whatever the ratio, and 1 when the file cannot be read or either parser fails on it. ``make benchmark`` runs it on the kit's typical corner with 5 parses of each, and ``.venv/bin/python benchmarks/parse_speed.py --repeat N FILE`` on another file. On commit 1c2cae1, ``taskset -c 5 .venv/bin/python benchmarks/parse_speed.py --repeat 7`` gave medians of 0.197 s for soleak and 1.281 s for liberty-parser, a ratio of 0.15. On commit cf1fc97, before the reader took statements without semicolons, the same command gave 0.221 s against 1.565 s, 0.14. The same command with soleak of commit 18bdca9 on the Python path, whose reader ran the LALR parser over the whole text, gave 1.639 s against 2.480 s, a ratio of 0.66. During the runs on commit cf1fc97 other cores of the machine ran a CI build, and the times of one parser varied by up to a factor of 1.6 within a run. On commit 6c07eca, with the check of ``conformance.py`` in the reader and other work on the machine, the same command gave 0.392 s against 1.918 s, a ratio of 0.20. The check keeps the numbers of each distinct index text for the rest of the process, which speeds the later parses of a run. The ratio compares the two parsers within the same run.
+``benchmarks/parse_speed.py`` times the two parsers on the same text in one process. It reads the file once, then parses the text with soleak's ``parse_text`` and liberty-parser's ``parse_liberty`` in turn, each parse after a garbage collection. It prints every time, the median of each parser, and the ratio of soleak's median to liberty-parser's beside the goal of at most 0.5, with the commit and both versions. The ratio is a figure, not a gate. The exit status is 0 whatever the ratio, and 1 when the file cannot be read or either parser fails on it. ``make benchmark`` runs it on the kit's typical corner with 5 parses of each, and ``.venv/bin/python benchmarks/parse_speed.py --repeat N FILE`` on another file. On commit 1c2cae1, ``taskset -c 5 .venv/bin/python benchmarks/parse_speed.py --repeat 7`` gave medians of 0.197 s for soleak and 1.281 s for liberty-parser, a ratio of 0.15. On commit cf1fc97, before the reader took statements without semicolons, the same command gave 0.221 s against 1.565 s, 0.14. The same command with soleak of commit 18bdca9 on the Python path, whose reader ran the LALR parser over the whole text, gave 1.639 s against 2.480 s, a ratio of 0.66. During the runs on commit cf1fc97 other cores of the machine ran a CI build, and the times of one parser varied by up to a factor of 1.6 within a run. On commit 6c07eca, with the check of ``conformance.py`` in the reader and other work on the machine, the same command gave 0.392 s against 1.918 s, a ratio of 0.20. On commit 4f5fac8, with the checks of design review U24 to U30, it gave 0.295 s against 1.198 s, a ratio of 0.25. The check keeps the numbers of each distinct index text and the names of each distinct expression for the rest of the process, which speeds the later parses of a run. The ratio compares the two parsers within the same run.
 
 Kit findings
 ------------
@@ -542,7 +642,7 @@ The build counts its transients and instance-microseconds, reused folders includ
 Editing Liberty
 ---------------
 
-The edit commands work on any Liberty file that soleak parses, the kit's included, and the build's merge is one of them. Each reads its inputs, makes its edit on a copy with the operation of the same name in ``soleak/liberty/operations.py``, and writes the copy through the writer. The writer compares the copy with the first input and refuses any difference that the edit does not declare, then prints the copy, parses the text and refuses any difference from the copy. On a refusal nothing is written, an existing output is left as it was, and the message names the first difference by its cell, group path and attribute, as in ``cell(sg13g2_dfrbp_2)/pin(Q)/timing(CLK,rising_edge)/cell_rise/index_1``. A missing or garbled input fails with the file's name and line. The output keeps the comments before the input's library group, such as the kit's licence notice. A pin or power pin name that the input already gets wrong is written as read, with a warning on standard error that says so. Each command prints the file it wrote, its cells and the number of tables whose values or indices differ from the first input.
+The edit commands work on any Liberty file that soleak parses, the kit's included, and the build's merge is one of them. Each reads its inputs, makes its edit on a copy with the operation of the same name in ``soleak/liberty/operations.py``, and writes the copy through the writer. The writer compares the copy with the first input and refuses any difference that the edit does not declare, then prints the copy, parses the text and refuses any difference from the copy. On a refusal nothing is written, an existing output is left as it was, and the message names the first difference by its cell, group path and attribute, as in ``cell(sg13g2_dfrbp_2)/pin(Q)/timing(CLK,rising_edge)/cell_rise/index_1``. A missing or garbled input fails with the file's name and line, and a folder given as input with its name and that it is a folder. The output keeps the comments before the input's library group, such as the kit's licence notice. A name that the input gets wrong where OpenSTA reads it without a word, such as a related_power_pin of no pg_pin, is written as read, with a warning on standard error that says so, and one that OpenSTA warns on, such as a function of no pin, refuses the input at its line. Each command prints the file it wrote, its cells and the number of tables whose values or indices differ from the first input.
 
 Every edit command writes through one function, ``write`` in ``soleak/edit.py``, which is given the files that the command read: the Liberty inputs, the corner file of rename-corner and merge ``--header``, the skeleton of merge ``--header`` and the factor table of scale. Before the writer runs, an output that is one of these files is refused, and the message names both paths, as in ``soleak subset: in.lib: not written, it is the same file as the input ./in.lib``. Two paths are the same file when their resolved paths are equal, which covers a relative path, ``./X`` and a symbolic link, or when both exist and have the same device and inode, which covers a hard link. The writer then refuses an output that is a folder or that exists and is no regular file, such as a pipe or a device, which the final rename would replace. It writes a temporary file beside the output and renames it onto the output, and removes the temporary file on any failure. A file-system error of the writer, such as a name too long, becomes a refusal that names the output and the system's reason. Any other file-system error of any command ends in one line, ``soleak COMMAND: PATH: reason``, with exit status 1 and no traceback.
 

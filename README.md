@@ -72,7 +72,7 @@ The rescale step, for instance, rescales the anchor tables of sg13g2_dfrbp_2 to 
 
 ## Editing Liberty
 
-The edit commands work on any Liberty file that soleak parses, the kit's included. Each reads its inputs, edits a copy and writes it only when every difference from the first input is one that the edit declares and the printed text reads back to the same library. On a refusal nothing is written, an existing output is left as it was, and the message names the first difference by its cell, group path and attribute. A missing or garbled input fails with the file's name and line. The output keeps the comments before the input's library group, such as the kit's licence notice. A pin or power pin name that the input already gets wrong is written as read, with a warning on standard error that says so. Each command prints the file it wrote, its cells and the number of tables whose values or indices changed.
+The edit commands work on any Liberty file that soleak parses, the kit's included. Each reads its inputs, edits a copy and writes it only when every difference from the first input is one that the edit declares and the printed text reads back to the same library. On a refusal nothing is written, an existing output is left as it was, and the message names the first difference by its cell, group path and attribute. A missing or garbled input fails with the file's name and line, and a folder given as input with its name and that it is a folder. The output keeps the comments before the input's library group, such as the kit's licence notice. A name that the input gets wrong where OpenSTA reads it without a word, such as a related_power_pin of no pg_pin, is written as read, with a warning on standard error that says so, and one that OpenSTA warns on, such as a function of no pin, refuses the input at its line. Each command prints the file it wrote, its cells and the number of tables whose values or indices changed.
 
 An output that is one of the inputs, the corner file or the factor table is refused, whether it is named the same way, as `./X`, through a symbolic link or as a hard link, and the message names both paths. An output that is a folder or no regular file is refused too. Any other file-system error ends in one line, `soleak COMMAND: PATH: reason`, with exit status 1, and no partial or temporary file is left. `soleak --version` prints the version, and `soleak COMMAND --help` describes every argument.
 
