@@ -1,7 +1,7 @@
 Design review
 =============
 
-This is the project's table of failing cases found in the plan, with the fix each got and the test or run that covers it. R1 to R9 come from the first review of the architecture. R10 to R13 were found while the first slice was built. P1 to P4 are the cases of a second review of the plan, each shown by the shortest simulation named in its row. H1 to H9 come from a review of the plan as built, by a reviewer who had only the requirements and the plan. F1 to F13 come from the review of the first slice, rebuilt on a clean clone with an empty HOME and read as a new user would. G1 to G17 come from a review of the plan after those repairs, by a reviewer who had only the requirements and the plan; it worked G1, G2, G3 and G11 in simulation or OpenSTA and the rest by reasoning. B1 to B4 were found while the Liberty package was completed. L1 to L15 come from a review of the Liberty package, by a reviewer who had only the requirements of that part and the manual's sections on it. It ran each case but L9 in part, where the kit's cell sizes were reasoned from cuts. D1 to D11 come from a review of the switching-resistance engine, the solver and the device report, by a reviewer who had only the requirements of that part and the manual's sections on the solver and on scaling. It ran D1 to D7 in ngspice and reasoned D8 to D11. The figures of D1, D2 and D4 come from its runs on a clone of commit 53dd19b.
+This is the project's table of failing cases found in the plan, with the fix each got and the test or run that covers it. R1 to R9 come from the first review of the architecture. R10 to R13 were found while the first slice was built. P1 to P4 are the cases of a second review of the plan, each shown by the shortest simulation named in its row. H1 to H9 come from a review of the plan as built, by a reviewer who had only the requirements and the plan. F1 to F13 come from the review of the first slice, rebuilt on a clean clone with an empty HOME and read as a new user would. G1 to G17 come from a review of the plan after those repairs, by a reviewer who had only the requirements and the plan; it worked G1, G2, G3 and G11 in simulation or OpenSTA and the rest by reasoning. B1 to B4 were found while the Liberty package was completed. L1 to L15 come from a review of the Liberty package, by a reviewer who had only the requirements of that part and the manual's sections on it. It ran each case but L9 in part, where the kit's cell sizes were reasoned from cuts. D1 to D11 come from a review of the switching-resistance engine, the solver and the device report, by a reviewer who had only the requirements of that part and the manual's sections on the solver and on scaling. It ran D1 to D7 in ngspice and reasoned D8 to D11. The figures of D1, D2 and D4 come from its runs on a clone of commit 53dd19b. U1 to U20 come from a review of the landed toolkit and its own checks. The toolkit was rebuilt on a clean clone with an empty HOME and tried as a new user would on the kit's Liberty and on the other kits' Liberty on this machine, and the own checks were changed one line at a time in a copy while the fast tests ran on each change. U21 to U31 were found while those were repaired.
 
 .. list-table::
    :header-rows: 1
@@ -447,11 +447,21 @@ This is the project's table of failing cases found in the plan, with the fix eac
      - high
      - Every edit command writes through ``write`` in ``soleak/edit.py`` with the files it read, the corner file, skeleton and factor table included. An output with the resolved path of an input, or with its device and inode where both exist, is refused before the writer runs, and the message names both paths.
      - tests/test_liberty_commands.py, test_an_output_that_is_an_input_is_refused (same name, ``./X`` either side, a symbolic link either side, a hard link, an absolute path, merge, rename-corner onto its corner file, scale onto its factor table), test_a_header_onto_its_skeleton_is_refused and test_an_output_beside_its_input_is_written.
+   * - U2
+     - Every output dropped every comment, the kit's Apache License 2.0 notice included, which the licence requires a derived work to keep. A subset of the kit's typical corner and the written cell libraries of ``lib/`` held no notice.
+     - high
+     - The library group keeps the comments before ``library (`` exactly as written as its notice, and the writer prints them at the head of the file and compares them on reading back. Every operation keeps the notice of its source, a merge keeps each distinct notice once in input order, and the writer refuses an output that lacks a source's notice. Comments inside the library are still not kept.
+     - tests/test_liberty_notice.py, among them test_a_subset_of_the_kit_holds_its_notice and test_the_written_cell_library_and_its_merge_hold_the_kit_notice on the write step from made-up tables. test_every_committed_sample_holds_the_kit_notice fails until ``lib/`` is rebuilt by a build of this change.
    * - U3
      - ``soleak rename-corner a.lib -o s.lib --corner sensor_standby`` failed outside the checkout with ``no corner file corners/sensor_standby.toml``, while the README shows this form, and merge ``--header`` looked its corner up the same way.
      - medium
      - The corner files stay in ``corners/`` and are installed as ``soleak.corner_files`` by a package-dir mapping. A name ending in ``.toml`` or holding a path separator is read as given, else NAME is ``corners/NAME.toml`` of the current folder and then the shipped corner, for load_corner, anchor_corner and merge ``--header`` alike. The error names every folder searched, and ``--help`` and the README say where a corner is found.
      - tests/test_corners.py, the lookup tests; tests/test_liberty_commands.py, test_rename_corner_finds_a_shipped_corner_outside_the_checkout, test_the_installed_command_renames_outside_the_checkout, test_the_header_alone_outside_the_checkout and test_an_unknown_corner_fails_and_names_the_folders_searched; tests/test_package.py, the wheel from ``pip wheel --no-deps --no-build-isolation`` holds the corner files and renames by a corner name outside the checkout.
+   * - U4
+     - A Latin-1 byte in a comment refused the whole file with "'utf-8' codec can't decode byte ... in position N", while OpenSTA reads it, and a binary file got the same message with a byte position.
+     - medium
+     - The reader decodes the bytes with surrogateescape and takes a byte that is not UTF-8 in comments and strings, and the writer prints it back as the same byte. A NUL byte anywhere, or such a byte or a control character elsewhere, refuses the file with its line and column, ``not Liberty text: byte 0x1f`` for a gzip file. The manual gives what OpenSTA does with each.
+     - tests/test_liberty_bytes.py, the Latin-1 cases, the NUL cases and the gzip copy of small.lib, and its sta tests of OpenSTA.
    * - U5
      - ``-o`` onto an existing folder ended in a Python traceback (IsADirectoryError), and an output in a folder that cannot hold a file, such as ``/proc``, in another (FileNotFoundError).
      - medium
@@ -467,21 +477,11 @@ This is the project's table of failing cases found in the plan, with the fix eac
      - low
      - Every argument and option has help text, ``soleak --version`` prints the version, and every option of names takes blank-separated or comma lists that end at the next option or at an argument naming an existing file, which then serves as the input.
      - tests/test_cli.py, test_every_argument_and_option_has_help, test_version, test_subset_with_the_cells_before_the_input, test_scale_with_the_choices_before_the_input and the tests of lists.
-   * - U2
-     - Every output dropped every comment, the kit's Apache License 2.0 notice included, which the licence requires a derived work to keep. A subset of the kit's typical corner and the written cell libraries of ``lib/`` held no notice.
-     - high
-     - The library group keeps the comments before ``library (`` exactly as written as its notice, and the writer prints them at the head of the file and compares them on reading back. Every operation keeps the notice of its source, a merge keeps each distinct notice once in input order, and the writer refuses an output that lacks a source's notice. Comments inside the library are still not kept.
-     - tests/test_liberty_notice.py, among them test_a_subset_of_the_kit_holds_its_notice and test_the_written_cell_library_and_its_merge_hold_the_kit_notice on the write step from made-up tables. test_every_committed_sample_holds_the_kit_notice fails until ``lib/`` is rebuilt by a build of this change.
-   * - U4
-     - A Latin-1 byte in a comment refused the whole file with "'utf-8' codec can't decode byte ... in position N", while OpenSTA reads it, and a binary file got the same message with a byte position.
-     - medium
-     - The reader decodes the bytes with surrogateescape and takes a byte that is not UTF-8 in comments and strings, and the writer prints it back as the same byte. A NUL byte anywhere, or such a byte or a control character elsewhere, refuses the file with its line and column, ``not Liberty text: byte 0x1f`` for a gzip file. The manual gives what OpenSTA does with each.
-     - tests/test_liberty_bytes.py, the Latin-1 cases, the NUL cases and the gzip copy of small.lib, and its sta tests of OpenSTA.
    * - U8
      - Three sky130 io libraries on this machine read and OpenSTA reads them without a warning, but their write was refused. In sky130_ef_io__gpiov2_pad_tt_tt_025C_1v80_3v30.lib bus DM names vccd and vssd beside the pg_pins VCCD and VSSD, and the two sky130_dummy_io.lib files name a VDDC that no pg_pin has.
      - low
      - A wrong name that a source holds at the same group path and attribute is written as read, with a warning on standard error that names the file, the group path with its cell and the attribute and says that the source holds it. A wrong name that the edit leaves is still refused, and a write without a list of warnings refuses.
-     - tests/test_liberty_held_names.py on tests/cases/liberty/power_pins_held.lib and on the three files, and the probe ``tests/cases/probes/other_kits.py``.
+     - tests/test_liberty_held_names.py on tests/cases/liberty/power_pins_held.lib and on the three files, and the sweep of ``tests/cases/probes/liberty_sweep.py`` in the manual.
    * - U9
      - OpenSTA 3.1.0 warned on or stopped at 202 of the 300 one-character or one-line mutants of a two-cell subset of the typical corner (sg13g2_dfrbp_2 and sg13g2_dlhq_1, the draw of tests/test_liberty_conformance.py, seed 20261221), and soleak of commit 9f53291 read and wrote 56 of them. 41 held a table whose rows or values in a row did not fit its axes (``cell_fall has 8 rows but axis has 7``), 4 a ``values ()`` left by a deleted last row, on which OpenSTA stopped with a segmentation fault, 3 an index that did not rise, 3 a template that was not defined, and one each an unsupported axis variable, a table without values, a leakage_power group without value, an unknown timing_type and a delay table without its transition table. On ``tests/cases/liberty/conforming.lib`` with one change each, soleak also wrote a timing group without related_pin, a wire load named but not defined, a unit OpenSTA does not read and statement names such as ``fanout._length`` and ``default_wire_load_m.de``, since the grammar's NAME allowed ``.``, ``[`` and ``]``. In the other direction soleak refused values apart by blanks, ``"0.685115 1.01808"``, which OpenSTA reads as two numbers, and a trailing comma (L13).
      - medium
