@@ -250,14 +250,14 @@ After the grammar, the reader checks the library as OpenSTA 3.1.0 reads it, with
 
 ``tests/cases/liberty/small.lib``, ``pad.lib`` and ``bus.lib`` hold a transition table beside each delay table and a table in each timing group, so that OpenSTA reads them without a word. OpenSTA warns on more than the check refuses. The check does not read the axes of a receiver capacitance table, on which OpenSTA warns where they are not an input transition and a load, nor those of the transition degradation tables, and it does not refuse default_fanout_load : 0.0, on which OpenSTA warns. The first stands as a listed miss in ``tests/test_liberty_conformance.py``. OpenSTA 3.1.0 holds further warnings, among them on ocv_derate groups and on a pg_type it does not know, that no case here has tried, and the check does not read them. In the other direction, OpenSTA splits a quoted number list at braces as at commas, so that ``"{0.05, 0.07}"`` holds two numbers, and the reader refuses a brace in a list, which stands as a listed miss too.
 
-The Liberty files of the other kits on this machine were swept with ``tests/cases/probes/liberty_sweep.py --opensta``, which reads each file with soleak, writes it and reads the written file again, and gives OpenSTA's first complaint on each. The command
+The Liberty files of the other kits on this machine were swept with ``tests/cases/probes/liberty_sweep.py``, which reads each file with soleak, writes it as a subset of all its cells, reads the written file again and compares it with the library, and with ``--opensta`` gives OpenSTA's first complaint on each. The command
 
 .. code-block:: text
 
    find "$PDK_ROOT" "$FLOW_HOME" -name '*.lib' -size -10M -type f -not -path "$PDK_ROOT/ihp-sg13g2/*" \
        | sort | .venv/bin/python tests/cases/probes/liberty_sweep.py --opensta
 
-with ``FLOW_HOME=/opt/orfs/flow`` reads 744 files. On commit 74b47e4, with the checks of design review U24 to U30, it printed the same verdict and reason for each file as with soleak of commit 41ed3bd, before them, on the Python path. 700 files are written, 41 are refused on read, where OpenSTA stops with a syntax error too (40 sky130_fd_io files whose leading comment is closed before its last lines, and asap7's ``cds.lib``, which is no Liberty), and 3 are refused on write for a related_power_pin that names no pg_pin, since the probe's write takes no warnings (the rule above keeps them with warnings). So the change refuses none of the files that were written. OpenSTA's first complaint on 586 of the 700 is that default_fanout_load is 0.0, which no check refuses. A separate run of OpenSTA's ``read_liberty`` alone on each of the 744 files, keeping every line that it printed, found no other warning in the 703 files that it reads.
+with ``FLOW_HOME=/opt/orfs/flow`` reads 744 files. On commit 4d2cebb, without ``--opensta`` and in four parts of the list, 700 files were written and read back to the same library, 3 were written with warnings for a related_power_pin that names no pg_pin (the rule of names that a source gets wrong, below), and 41 were refused on read. OpenSTA stops with a syntax error on each of the 41 too: 40 sky130_fd_io files close the comment of their notice before its last lines, and asap7's ``cds.lib`` is no Liberty. With ``--opensta``, on commit 74b47e4, where the probe still wrote without warnings, the sweep gave the same verdict and reason for each file as with soleak of commit 41ed3bd, before the checks of design review U24 to U30, so those checks refuse none of the files that were written. OpenSTA's first complaint on 586 of the 700 is that default_fanout_load is 0.0, which no check refuses. A separate run of OpenSTA's ``read_liberty`` alone on each of the 744 files, keeping every line that it printed, found no other warning in the 703 files that it reads.
 
 Boolean expressions of function, when, next_state, clear, preset, enable, data_in, state_function, clocked_on and three_state parse into a small tree that can be evaluated on an assignment and printed. Blanks and tabs stand between their tokens, as in OpenSTA's expression lexer, which stops with a syntax error on another space such as a form feed. ! and the postfix ' are not, ^ is xor, & and * are and, | and + are or, in that order of binding. The kit's mixed forms, such as ``!CLK&!D&RESET_B&!Q*Q_N``, read as written. Two operands side by side are Liberty's space for and, as OpenSTA reads them, so that ``!(A B)`` is !(A&B). This and binds as & does and prints as &. The kit's sdf_cond strings are SDF's syntax and stay text.
 
@@ -323,7 +323,7 @@ Where a name that the writer's check refuses stands in a source too, in the same
 
 ``write_library`` appends the warnings to the list given as its ``warnings`` argument. A call without one refuses such a name, saying that the source holds it and that the call takes no warnings, so that no caller drops a warning. The build's steps pass no list, so that a wrong name in the kit would still stop them. Every Liberty file of the kit passes the check. Three files of the other kits on this machine hold such names, and OpenSTA 3.1.0 reads each without a warning. In sky130A's ``sky130_ef_io__gpiov2_pad_tt_tt_025C_1v80_3v30.lib`` bus DM names the power pins vccd and vssd, while the cell's pg_pins are VCCD and VSSD. In the two ``sky130_dummy_io.lib`` files of the OpenROAD flow's platforms sky130hd and sky130io, 27 related_power_pin attributes name VDDC, which no pg_pin has.
 
-On commit 470df2a, ``.venv/bin/python tests/cases/probes/other_kits.py`` read the 744 files named ``*.lib`` under 10 MB below ``$PDK_ROOT``, but for ihp-sg13g2, and below ``$FLOW_HOME/platforms``. 703 were written as a subset of all their cells and read back to the same tree, the three files above among them with 2, 27 and 27 warnings. The other 41 are refused on reading, and OpenSTA 3.1.0 stops on each of them too with a syntax error at the same line. 40 of them close the comment of their notice early, so that its remaining lines stand outside it, and asap7's ``cds.lib`` is no Liberty.
+The sweep of the other kits above reads and writes each of the three with these warnings.
 
 The comments that stand before ``library (`` in a source, such as the kit's Apache License 2.0 notice, are the library's notice. The reader keeps each of them exactly as written, and the writer prints them at the head of the file, each after the one before on a new line, with a blank line before the library group. The read-back comparison includes them, so a notice that does not print back to the same comments refuses the write. A difference of the notice has the path ``(notice)``, which no Liberty name can spell. Every operation keeps the notice of its source, so that every library that soleak writes from the kit's structure holds the kit's notice, the skeleton, the cell libraries and their merge among them. A merge keeps the notice of its first input and adds that of each later input, in input order, unless the notices before it already hold it, and declares what it adds. Given a source, the writer refuses an output that does not hold the notice of each source as a row of its comments in their order, whatever the edits declare. Comments inside the library group are not kept.
 
