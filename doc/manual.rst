@@ -257,7 +257,7 @@ The Liberty files of the other kits on this machine were swept with ``tests/case
    find "$PDK_ROOT" "$FLOW_HOME" -name '*.lib' -size -10M -type f -not -path "$PDK_ROOT/ihp-sg13g2/*" \
        | sort | .venv/bin/python tests/cases/probes/liberty_sweep.py --opensta
 
-with ``FLOW_HOME=/opt/orfs/flow`` reads 744 files. On commit 4d2cebb, without ``--opensta`` and in four parts of the list, 700 files were written and read back to the same library, 3 were written with warnings for a related_power_pin that names no pg_pin (the rule of names that a source gets wrong, below), and 41 were refused on read. OpenSTA stops with a syntax error on each of the 41 too: 40 sky130_fd_io files close the comment of their notice before its last lines, and asap7's ``cds.lib`` is no Liberty. With ``--opensta``, on commit 74b47e4, where the probe still wrote without warnings, the sweep gave the same verdict and reason for each file as with soleak of commit 41ed3bd, before the checks of design review U24 to U30, so those checks refuse none of the files that were written. OpenSTA's first complaint on 586 of the 700 is that default_fanout_load is 0.0, which no check refuses. A separate run of OpenSTA's ``read_liberty`` alone on each of the 744 files, keeping every line that it printed, found no other warning in the 703 files that it reads.
+with ``FLOW_HOME`` set to the OpenROAD flow folder reads 744 files. On commit 4d2cebb, without ``--opensta`` and in four parts of the list, 700 files were written and read back to the same library, 3 were written with warnings for a related_power_pin that names no pg_pin (the rule of names that a source gets wrong, below), and 41 were refused on read. OpenSTA stops with a syntax error on each of the 41 too: 40 sky130_fd_io files close the comment of their notice before its last lines, and asap7's ``cds.lib`` is no Liberty. With ``--opensta``, on commit 74b47e4, where the probe still wrote without warnings, the sweep gave the same verdict and reason for each file as with soleak of commit 41ed3bd, before the checks of design review U24 to U30, so those checks refuse none of the files that were written. OpenSTA's first complaint on 586 of the 700 is that default_fanout_load is 0.0, which no check refuses. A separate run of OpenSTA's ``read_liberty`` alone on each of the 744 files, keeping every line that it printed, found no other warning in the 703 files that it reads.
 
 Boolean expressions of function, when, next_state, clear, preset, enable, data_in, state_function, clocked_on and three_state parse into a small tree that can be evaluated on an assignment and printed. Blanks and tabs stand between their tokens, as in OpenSTA's expression lexer, which stops with a syntax error on another space such as a form feed. ! and the postfix ' are not, ^ is xor, & and * are and, | and + are or, in that order of binding. The kit's mixed forms, such as ``!CLK&!D&RESET_B&!Q*Q_N``, read as written. Two operands side by side are Liberty's space for and, as OpenSTA reads them, so that ``!(A B)`` is !(A&B). This and binds as & does and prints as &. The kit's sdf_cond strings are SDF's syntax and stay text.
 
