@@ -481,7 +481,7 @@ This is the project's table of failing cases found in the plan, with the fix eac
      - Three sky130 io libraries on this machine read and OpenSTA reads them without a warning, but their write was refused. In sky130_ef_io__gpiov2_pad_tt_tt_025C_1v80_3v30.lib bus DM names vccd and vssd beside the pg_pins VCCD and VSSD, and the two sky130_dummy_io.lib files name a VDDC that no pg_pin has.
      - low
      - A wrong name that a source holds at the same group path and attribute is written as read, with a warning on standard error that names the file, the group path with its cell and the attribute and says that the source holds it. A wrong name that the edit leaves is still refused, and a write without a list of warnings refuses.
-     - tests/test_liberty_held_names.py on tests/cases/liberty/power_pins_held.lib and on the three files, and the sweep of ``tests/cases/probes/liberty_sweep.py`` in the manual.
+     - tests/test_liberty_held_names.py on tests/cases/liberty/power_pins_held.lib and on the sky130A file, and the sweep of all three by ``tests/cases/probes/liberty_sweep.py`` in the manual.
    * - U9
      - OpenSTA 3.1.0 warned on or stopped at 202 of the 300 one-character or one-line mutants of a two-cell subset of the typical corner (sg13g2_dfrbp_2 and sg13g2_dlhq_1, the draw of tests/test_liberty_conformance.py, seed 20261221), and soleak of commit 9f53291 read and wrote 56 of them. 41 held a table whose rows or values in a row did not fit its axes (``cell_fall has 8 rows but axis has 7``), 4 a ``values ()`` left by a deleted last row, on which OpenSTA stopped with a segmentation fault, 3 an index that did not rise, 3 a template that was not defined, and one each an unsupported axis variable, a table without values, a leakage_power group without value, an unknown timing_type and a delay table without its transition table. On ``tests/cases/liberty/conforming.lib`` with one change each, soleak also wrote a timing group without related_pin, a wire load named but not defined, a unit OpenSTA does not read and statement names such as ``fanout._length`` and ``default_wire_load_m.de``, since the grammar's NAME allowed ``.``, ``[`` and ``]``. In the other direction soleak refused values apart by blanks, ``"0.685115 1.01808"``, which OpenSTA reads as two numbers, and a trailing comma (L13).
      - medium

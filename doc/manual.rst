@@ -347,7 +347,7 @@ The comments that stand before ``library (`` in a source, such as the kit's Apac
    * - ``tests/test_liberty_bytes.py``
      - A Latin-1 byte in the notice and in a quoted string is written back as the same byte, one in a comment inside the library is read, and both readers read the three. A byte that is not text outside comments and strings, a NUL in a comment, in a string or outside both, and a gzip-compressed copy of ``tests/cases/liberty/small.lib`` are refused at their line and column. An edit command prints a cell name of a Latin-1 byte on a standard output that refuses surrogates. The tests marked sta hold what OpenSTA does with each (the table above).
    * - ``tests/test_liberty_held_names.py``
-     - On ``tests/cases/liberty/power_pins_held.lib``, whose cell names vccd beside its pg_pin VCCD and a related_ground_pin VSSC of no pg_pin, the subset is written with one warning each on standard error and read back, a merge names the input that holds the name, and a write without a list of warnings refuses. A pg_pin removed while still named, and a wrong name at another place, refuse. Each of the three files of the other kits is read, written as a subset of all its cells with its warnings and read back.
+     - On ``tests/cases/liberty/power_pins_held.lib``, whose cell names vccd beside its pg_pin VCCD and a related_ground_pin VSSC of no pg_pin, the subset is written with one warning each on standard error and read back, a merge names the input that holds the name, and a write without a list of warnings refuses. A pg_pin removed while still named, and a wrong name at another place, refuse. sky130A's sky130_ef_io__gpiov2_pad_tt_tt_025C_1v80_3v30.lib is read, written as a subset of all its cells with its two warnings and read back. The two sky130_dummy_io.lib files lie in the OpenROAD flow's platforms, outside ``$PDK_ROOT``, the only kit folder that CI is given, and only the sweep above reads them.
    * - ``tests/test_liberty_notice.py``
      - The kit's notice is read as written, printed at the head and read back. Every operation keeps it, a merge keeps each distinct notice once in input order, and a subset of the typical corner, a rename, a scale, the written header, the skeleton, a cell library of the write step and its merge, and the header alone that ``soleak merge --header`` writes hold it. The writer refuses an output that lacks a source's notice or splits it, an undeclared added comment, and a notice that does not print back. One test greps the committed samples ``lib/*.lib`` for it, and fails until the samples are rebuilt from a build that keeps the notice.
    * - ``tests/test_peer.py``

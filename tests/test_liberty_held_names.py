@@ -17,11 +17,11 @@ NAMES = [(f"{WRAPPED}/bus(DM)", "related_power_pin", "vccd"),
          (f"{WRAPPED}/pin(ANALOG_EN)", "related_ground_pin", "VSSC")]
 
 
-# the files of other kits on this machine that name a power pin their cell lacks
+# a file of another kit on this machine that names a power pin its cell lacks; the two
+# sky130_dummy_io.lib files of the OpenROAD flow's platforms lie outside PDK_ROOT, which CI sets
+# alone, and only the sweep probe reads them
 OTHER_KITS = {
     "gpiov2": ("PDK_ROOT", "sky130A/libs.ref/sky130_fd_io/lib/sky130_ef_io__gpiov2_pad_tt_tt_025C_1v80_3v30.lib"),
-    "sky130hd_dummy_io": ("FLOW_HOME", "platforms/sky130hd/lib/sky130_dummy_io.lib"),
-    "sky130io_dummy_io": ("FLOW_HOME", "platforms/sky130io/lib/sky130_dummy_io.lib"),
 }
 GPIO = "cell(sky130_ef_io__gpiov2_pad_wrapped)/bus(DM)"
 
@@ -135,11 +135,7 @@ def test_each_file_of_another_kit_is_written_with_warnings(tmp_path, name):
     assert path.is_file(), f"{path} is missing"
     source = parse_file(path)
     held = set(unknown_references(source))
-    if name == "gpiov2":
-        assert held == {(GPIO, "related_power_pin", "vccd"), (GPIO, "related_ground_pin", "vssd")}
-    else:
-        # the 27 lines of related_power_pin : VDDC in the one cell
-        assert len(held) == 27 and {(a, missing) for _, a, missing in held} == {("related_power_pin", "VDDC")}
+    assert held == {(GPIO, "related_power_pin", "vccd"), (GPIO, "related_ground_pin", "vssd")}
     library, edits = subset(source, [cell.name for cell in source.cells()])
     output = tmp_path / f"{name}.lib"
     warnings = []
