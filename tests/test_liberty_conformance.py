@@ -12,6 +12,7 @@ from soleak.liberty import Group, LibertyError, parse_file, parse_text, scale, s
 from soleak.liberty import parse
 from soleak.liberty.conformance import findings
 from soleak.liberty.tables import read_table
+from test_liberty_mutants import SYNTAX, mutate
 
 CASES = Path(__file__).parent / "cases" / "liberty"
 CASE = CASES / "conforming.lib"
@@ -533,7 +534,6 @@ def test_opensta_reads_the_same_numbers_from_the_written_file(old, new, tmp_path
 
 MUTANTS = 300
 SEED = 20261221
-SYNTAX = '{}();:,"\\/*'
 ALPHABET = SYNTAX + "\n x1.-_"
 KINDS = ("delete", "insert", "replace", "swap", "delete line", "repeat line")
 
@@ -541,26 +541,7 @@ KINDS = ("delete", "insert", "replace", "swap", "delete line", "repeat line")
 def mutant(text, draw):
     """TEXT with one character deleted, inserted, replaced or swapped with the next, or one line
     deleted or repeated; half of the changes fall on a syntax character."""
-    position = draw.randrange(len(text))
-    if draw.random() < 0.5:
-        found = [p for p in (text.find(char, position) for char in SYNTAX) if p >= 0]
-        if found:
-            position = min(found)
-    kind = draw.choice(KINDS)
-    start = text.rfind("\n", 0, position) + 1
-    end = text.find("\n", position)
-    end = len(text) if end < 0 else end + 1
-    if kind == "delete":
-        return text[:position] + text[position + 1:]
-    if kind == "insert":
-        return text[:position] + draw.choice(ALPHABET) + text[position:]
-    if kind == "replace":
-        return text[:position] + draw.choice(ALPHABET) + text[position + 1:]
-    if kind == "swap":
-        return text[:position] + text[position + 1:position + 2] + text[position] + text[position + 2:]
-    if kind == "delete line":
-        return text[:start] + text[end:]
-    return text[:end] + text[start:end] + text[end:]
+    return mutate(text, draw, KINDS, ALPHABET)
 
 
 def _refused(text, folder):

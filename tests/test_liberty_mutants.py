@@ -20,24 +20,28 @@ STRINGS = re.compile(r'("[^"\\\n]*(?:\\(?:\r?\n|.)[^"\\\n]*)*")|/\*.*?\*/', re.S
 NUMBERS = re.compile(r'"[-+0-9.eE ,]*"')
 
 
-def mutate(text, draw):
-    """TEXT with one random change; half of the changes fall on a syntax character."""
+KINDS = ("delete", "insert", "replace", "swap", "delete line", "repeat line", "truncate")
+
+
+def mutate(text, draw, kinds=KINDS, alphabet=ALPHABET):
+    """TEXT with one random change of one of KINDS, an inserted or replacing character drawn from
+    ALPHABET; half of the changes fall on a syntax character."""
     position = draw.randrange(len(text))
     if draw.random() < 0.5:
         found = [text.find(char, position) for char in SYNTAX]
         found = [p for p in found if p >= 0]
         if found:
             position = min(found)
-    kind = draw.choice(("delete", "insert", "replace", "swap", "delete line", "repeat line", "truncate"))
+    kind = draw.choice(kinds)
     start = text.rfind("\n", 0, position) + 1
     end = text.find("\n", position)
     end = len(text) if end < 0 else end + 1
     if kind == "delete":
         return text[:position] + text[position + 1:]
     if kind == "insert":
-        return text[:position] + draw.choice(ALPHABET) + text[position:]
+        return text[:position] + draw.choice(alphabet) + text[position:]
     if kind == "replace":
-        return text[:position] + draw.choice(ALPHABET) + text[position + 1:]
+        return text[:position] + draw.choice(alphabet) + text[position + 1:]
     if kind == "swap":
         return text[:position] + text[position + 1:position + 2] + text[position] + text[position + 2:]
     if kind == "delete line":
