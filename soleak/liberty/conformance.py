@@ -16,13 +16,12 @@ attribute or group, and so does the check.
 """
 
 import functools
-import re
 from dataclasses import dataclass
 
 import numpy as np
 
 from soleak.liberty.model import (
-    NUMBER, Attribute, ComplexAttribute, Group, LibertyError, ROOT, parse_number, segments, unquote,
+    LIST_SEPARATORS, NUMBER, Attribute, ComplexAttribute, Group, LibertyError, ROOT, parse_number, segments, unquote,
 )
 from soleak.liberty.references import BIT, Scope, bus_type, names
 
@@ -100,8 +99,6 @@ NAMED = {
     "latch_bank": ("enable", "data_in", "clear", "preset"),
 }
 LIBRARY_TABLES = ("rise_transition_degradation", "fall_transition_degradation", "normalized_driver_waveform")
-# the items of a quoted number list, as OpenSTA splits them
-SEPARATORS = re.compile("[ ,]+")
 
 
 @dataclass(frozen=True)
@@ -666,7 +663,7 @@ def _last(group, name):
 def _items(text):
     """The items of one value of a number list: a quoted list, or one bare number."""
     if text.startswith('"'):
-        return [item for item in SEPARATORS.split(unquote(text)) if item]
+        return [item for item in LIST_SEPARATORS.split(unquote(text)) if item]
     return [text]
 
 

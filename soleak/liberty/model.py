@@ -10,6 +10,8 @@ from soleak import SoleakError
 
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 CONTINUATION = re.compile(r"\\[ \t]*\r?\n")
+# OpenSTA splits a quoted number list at commas and blanks and skips empty items
+LIST_SEPARATORS = re.compile("[ ,]+")
 
 # unnamed groups are told apart by these attributes, in this order
 LABELS = ("related_pin", "timing_type", "when")

@@ -14,7 +14,7 @@ from lark.exceptions import UnexpectedCharacters, UnexpectedEOF, UnexpectedInput
 
 from soleak.liberty import conformance
 from soleak.liberty.model import (
-    NUMBER, Attribute, ComplexAttribute, Define, Group, LibertyError, ROOT, unquote,
+    LIST_SEPARATORS, NUMBER, Attribute, ComplexAttribute, Define, Group, LibertyError, ROOT, unquote,
 )
 
 GRAMMAR = Path(__file__).with_name("liberty.lark")
@@ -60,7 +60,6 @@ NUMBER_LISTS = frozenset(("index_1", "index_2", "index_3", "values"))
 # item as a float without a plus sign; a tab is no separator
 LIST_NUMBER = re.compile(r"-?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 NUMBER_LIST = re.compile(rf" *{LIST_NUMBER.pattern}(?: *, *{LIST_NUMBER.pattern})* *")
-LIST_SEPARATORS = re.compile("[ ,]+")
 
 
 class _Builder(Transformer):
