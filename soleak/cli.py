@@ -163,7 +163,7 @@ def _edits(commands):
 
 
 def run(arguments):
-    from soleak import edit, steps
+    from soleak import edit
 
     name = arguments.command
     if name == "subset":
@@ -181,29 +181,43 @@ def run(arguments):
                           cell=arguments.cell, pin=arguments.pin, related_pin=arguments.related_pin,
                           timing_type=arguments.timing_type, table=arguments.table)
     if name == "netlist":
-        return steps.make_netlist(arguments.cell)
-    if name == "skeleton":
-        return steps.make_skeleton(arguments.cell)
-    if name == "devices":
-        if arguments.cell is None:
-            from soleak.reports import devices_report
+        from soleak.steps.netlist import make_netlist
 
-            return devices_report.make(arguments.corner, arguments.jobs)
-        return steps.make_devices(arguments.corner, arguments.cell, arguments.jobs)
+        return make_netlist(arguments.cell)
+    if name == "skeleton":
+        from soleak.steps.skeleton import make_skeleton
+
+        return make_skeleton(arguments.cell)
+    if name == "devices":
+        from soleak.steps.devices import make_devices, make_flavours
+
+        if arguments.cell is None:
+            return make_flavours(arguments.corner, arguments.jobs)
+        return make_devices(arguments.corner, arguments.cell, arguments.jobs)
     if name == "anchor":
-        return steps.make_anchor(arguments.cell, arguments.jobs)
+        from soleak.steps.anchor import make_anchor
+
+        return make_anchor(arguments.cell, arguments.jobs)
     if name == "rescale":
-        return steps.make_rescale(arguments.corner, arguments.cell, arguments.jobs)
+        from soleak.steps.rescale import make_rescale
+
+        return make_rescale(arguments.corner, arguments.cell, arguments.jobs)
     if name == "sample":
-        return steps.make_sample(arguments.corner, arguments.cell, arguments.jobs)
+        from soleak.steps.sample import make_sample
+
+        return make_sample(arguments.corner, arguments.cell, arguments.jobs)
     if name == "write":
-        return steps.make_write(arguments.corner, arguments.cell)
+        from soleak.steps.write import make_write
+
+        return make_write(arguments.corner, arguments.cell)
     if name == "report":
         from soleak.reports import scale_report
 
         return scale_report.make(arguments.corner, arguments.cells)
     if name == "samples":
-        return steps.make_samples(arguments.corners, arguments.cells)
+        from soleak.steps.samples import make_samples
+
+        return make_samples(arguments.corners, arguments.cells)
     if name == "check":
         from soleak import gates
 

@@ -131,7 +131,7 @@ def scale(input, output, factor=None, factors=None, **choices):
 
 def header(corner, output):
     """The corner's written header without a cell: the library of a corner whose cells are all left out."""
-    from soleak import steps
+    from soleak.steps.write import header_only
 
-    skeleton, library, edits = steps.header_only(corner)
+    skeleton, library, edits = header_only(corner)
     return write(library, output, skeleton, edits, [skeleton.source, corner_file(corner)])

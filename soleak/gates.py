@@ -8,16 +8,16 @@ from pathlib import Path
 from soleak import SoleakError, kit
 from soleak.characterise.capacitance import CAPACITANCES
 from soleak.corners import CORNER_DIR, anchor_corner, load_corner
-from soleak.devices.solver import BOUND_RELATIVE, RC_LN2_SPREAD, agrees, judged, rc_ln2_verdict
 from soleak.devices import flavours
-from soleak.reports.devices_report import FLAVOUR_LOADS, flavours_path
+from soleak.devices.flavours import FLAVOUR_LOADS
+from soleak.devices.solver import BOUND_RELATIVE, RC_LN2_SPREAD, agrees, judged, rc_ln2_verdict
 from soleak.liberty.model import LibertyError
 from soleak.liberty.parse import parse_file
 from soleak.liberty.tables import DELAY_KINDS
-from soleak.reports.sample import judged_capacitance
-from soleak.steps import (
-    BUILD, SIZE_LIMIT, judged_refinement, judged_sample, lib_path, omitted_path, read_json, solver_verdicts,
-)
+from soleak import records
+from soleak.records import devices_path, flavours_path, lib_path, omitted_path, read_json
+from soleak.steps.write import SIZE_LIMIT
+from soleak.verdicts import judged_capacitance, judged_refinement, judged_sample, solver_verdicts
 
 CONFIGURATIONS = ("anchor", "scaled")
 # sign-off's accuracy checks, which kind models can never hold pending
@@ -77,11 +77,12 @@ class Written:
         self.histograms = dict(histograms or {})
 
     @classmethod
-    def read(cls, build=BUILD, designs=Path("designs"), corner_dir=CORNER_DIR):
+    def read(cls, build=None, designs=Path("designs"), corner_dir=CORNER_DIR):
         """The cell libraries under BUILD/lib/CORNER/, whether the project has a design to time,
-        the kit's cell names of sg13g2_stdcell and sg13g2_io, and the histograms under BUILD.
+        the kit's cell names of sg13g2_stdcell and sg13g2_io, and the histograms under BUILD, by
+        default the build folder.
         No library at all fails."""
-        build = Path(build)
+        build = Path(records.BUILD if build is None else build)
         files = sorted((build / "lib").glob("*/*.lib"))
         if not files:
             raise GateError(f"no written cell library under {build / 'lib'}; the build has not written one")
@@ -133,9 +134,9 @@ class Written:
         return [path for corner, path in sorted(self.histograms.items()) if not corners or corner in corners]
 
 
-def histogram_files(build=BUILD):
-    """The histogram files under BUILD, by corner."""
-    build = Path(build)
+def histogram_files(build=None):
+    """The histogram files under BUILD, by default the build folder, by corner."""
+    build = Path(records.BUILD if build is None else build)
     pattern = HISTOGRAMS.format(corner="*")
     prefix, suffix = HISTOGRAMS.split("{corner}")
     return {str(path.relative_to(build))[len(prefix):-len(suffix)]: path for path in sorted(build.glob(pattern))}
@@ -220,9 +221,10 @@ def category(step, corner):
     return CATEGORIES[step]
 
 
-def budget(path="budget.toml", counts=BUILD / "counts"):
+def budget(path="budget.toml", counts=None):
     """Transients and instance-microseconds by category against the budget, as
-    {(measure, category): (used, limit)}; a missing or garbled file fails."""
+    {(measure, category): (used, limit)}, from the counts under COUNTS, by default those of the
+    build folder; a missing or garbled file fails."""
     path = Path(path)
     if not path.is_file():
         raise GateError(f"no budget file {path}")
@@ -233,6 +235,7 @@ def budget(path="budget.toml", counts=BUILD / "counts"):
     except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
         raise GateError(f"{path}: {error}") from error
     used = {key: 0.0 for key in limits}
+    counts = records.BUILD / "counts" if counts is None else counts
     files = sorted(Path(counts).glob("*.json"))
     if not files:
         raise GateError(f"no transient counts in {counts}")
@@ -305,7 +308,7 @@ def solver_lines(corner, cell):
 def device_lines(corner, cell):
     """Each solver check of the devices step, at the smallest, middle and largest load of every
     table of CELL at CORNER and both edges, as (pass, text). A file without checks fails."""
-    path = BUILD / "devices" / corner.name / f"{cell}.json"
+    path = devices_path(corner, cell)
     data = read_json(path)
     checks = data.get("checks")
     if not checks:

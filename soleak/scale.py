@@ -75,3 +75,9 @@ def table_ratio(kind, target, anchor, load, header):
     else:
         ratio = solver_ratio(figures["transition_target"], figures["transition_anchor"])
     return ratio, figures
+
+
+def ratio_loads(arcs):
+    """Every (pin, edge, load in F) at which a ratio of ARCS (scale step entries) is taken."""
+    return sorted({(arc["pin"], RATIO_EDGE[kind], figures["load"])
+                   for arc in arcs for kind, figures in arc["devices"].items()})

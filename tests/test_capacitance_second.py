@@ -12,9 +12,10 @@ from soleak.characterise.capacitance import (
     slow_ramp_figures, slow_ramp_read,
 )
 from soleak.corners import load_corner
-from soleak.reports import sample
-from soleak.reports.sample import CAPACITANCE_PCT, SampleError, compare_capacitance, second_capacitance
 from soleak.spice.runner import Result
+from soleak.steps import sample
+from soleak.steps.sample import second_capacitance
+from soleak.verdicts import CAPACITANCE_PCT, SampleError, compare_capacitance
 
 from test_capacitance import expected
 from test_states import CELL, dfrbp

@@ -44,5 +44,6 @@ def test_garbled_cell_file_stops_the_report(folder, monkeypatch):
 @pytest.mark.parametrize("model, edge", [("sg13_lv_nmos", "fall"), ("sg13_hv_pmos", "rise")])
 def test_edge_of_a_flavour(model, edge):
     from soleak.devices.flavours import flavour_device
+    from soleak.steps.devices import edge_of
 
-    assert devices_report.edge_of(flavour_device(model)) == edge
+    assert edge_of(flavour_device(model)) == edge

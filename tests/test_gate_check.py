@@ -10,14 +10,13 @@ import pytest
 from soleak import SoleakError, kit
 from soleak.characterise.arcs import Refiner, arcs_of, dense, midpoint_errors
 from soleak.characterise.capacitance import CAPACITANCE_RANGES, CAPACITANCES
-from soleak.devices.flavours import FLAVOURS, playback_error
+from soleak.devices.flavours import FLAVOUR_LOADS, FLAVOURS, playback_error
 from soleak.devices.solver import compared
 from soleak.gates import Written, check
-from soleak.reports.devices_report import FLAVOUR_LOADS
-from soleak.reports.sample import compare_capacitance, error_of, worst
 from soleak.liberty.operations import subset
 from soleak.liberty.parse import parse_file, parse_text
 from soleak.liberty.write import format_library
+from soleak.verdicts import compare_capacitance, error_of, worst
 
 REPO = Path(__file__).parents[1]
 CELL = "sg13g2_dfrbp_2"

@@ -8,6 +8,7 @@ from kit_corners import CORNERS, kit_library
 from soleak import kit
 from soleak.liberty import LeakageConvention, LibertyError, NoConvention, leakage_convention, parse_file
 from soleak.liberty.leakage import TOLERANCE
+from soleak.steps.skeleton import make_skeleton
 
 REPO = Path(__file__).parents[1]
 CASES = Path(__file__).parent / "cases" / "liberty"
@@ -231,20 +232,20 @@ def _kit(root, libraries):
 
 @pytest.fixture
 def made_up_kit(monkeypatch, tmp_path):
-    from soleak import steps
+    from soleak import records
 
     monkeypatch.chdir(REPO)
-    monkeypatch.setattr(steps, "BUILD", tmp_path / "build")
+    monkeypatch.setattr(records, "BUILD", tmp_path / "build")
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
-    return steps, tmp_path / "pdk"
+    return records, tmp_path / "pdk"
 
 
 def test_skeleton_step_writes_the_kit_findings(made_up_kit):
-    steps, root = made_up_kit
+    records, root = made_up_kit
     _kit(root, dict(zip(CORNERS, ("mean", "max", "equal", "neither", "mixed", "mean"))))
-    steps.make_skeleton("rising")
-    assert steps.skeleton_path("rising").is_file()
-    report = steps.kit_findings_path().read_text()
+    make_skeleton("rising")
+    assert records.skeleton_path("rising").is_file()
+    report = records.kit_findings_path().read_text()
     table = report.split("\n\n")[2].splitlines()
     assert table[0].split()[:3] == ["corner", "convention", "compared"]
     rows = {line.split()[0]: line.split()[1:] for line in table[1:] if line.split()[0] in CORNERS}
@@ -261,29 +262,29 @@ def test_skeleton_step_writes_the_kit_findings(made_up_kit):
 
 
 def test_skeleton_step_stops_when_the_anchor_fits_none(made_up_kit):
-    steps, root = made_up_kit
+    records, root = made_up_kit
     _kit(root, dict(zip(CORNERS, ("neither", "mean", "mean", "mean", "mean", "mean"))))
     with pytest.raises(NoConvention, match="anchor corner's kit library follows no leakage convention.*cell between"):
-        steps.make_skeleton("mean_cell")
-    assert not steps.skeleton_path("mean_cell").exists()
-    assert "typ_1p20V_25C     none\n" in steps.kit_findings_path().read_text()
+        make_skeleton("mean_cell")
+    assert not records.skeleton_path("mean_cell").exists()
+    assert "typ_1p20V_25C     none\n" in records.kit_findings_path().read_text()
 
 
 def test_skeleton_step_stops_without_a_shipped_corner(made_up_kit):
-    steps, root = made_up_kit
+    records, root = made_up_kit
     _kit(root, dict(zip(CORNERS[:5], ("mean",) * 5)))
     with pytest.raises(kit.KitError, match="kit file missing: .*sg13g2_stdcell_slow_1p35V_125C.lib"):
-        steps.make_skeleton("rising")
-    assert not steps.skeleton_path("rising").exists()
+        make_skeleton("rising")
+    assert not records.skeleton_path("rising").exists()
 
 
 def test_skeleton_step_stops_on_a_garbled_kit_corner(made_up_kit):
-    steps, root = made_up_kit
+    records, root = made_up_kit
     folder = _kit(root, dict(zip(CORNERS, ("mean", "mean", "garbled", "mean", "mean", "mean"))))
-    steps.kit_findings_path().parent.mkdir(parents=True)
-    steps.kit_findings_path().write_text("an earlier report\n")
+    records.kit_findings_path().parent.mkdir(parents=True)
+    records.kit_findings_path().write_text("an earlier report\n")
     path = folder / "sg13g2_stdcell_fast_1p32V_m40C.lib"
     with pytest.raises(LibertyError, match=f"^{re.escape(str(path))}:21:7: value : 3O.5 is not a number$"):
-        steps.make_skeleton("rising")
-    assert not steps.kit_findings_path().exists()
-    assert not steps.skeleton_path("rising").exists()
+        make_skeleton("rising")
+    assert not records.kit_findings_path().exists()
+    assert not records.skeleton_path("rising").exists()

@@ -424,11 +424,12 @@ def test_an_output_that_is_an_input_is_refused(halves, tmp_path, monkeypatch, ca
 
 
 def test_a_header_onto_its_skeleton_is_refused(tmp_path, monkeypatch, capsys):
-    from soleak import steps
+    from soleak.records import skeleton_path
+    from soleak.steps.skeleton import make_skeleton
 
     monkeypatch.chdir(tmp_path)
-    steps.make_skeleton("sg13g2_dfrbp_2")
-    skeleton = steps.skeleton_path("sg13g2_dfrbp_2")
+    make_skeleton("sg13g2_dfrbp_2")
+    skeleton = skeleton_path("sg13g2_dfrbp_2")
     text = skeleton.read_text()
     before = _listing(tmp_path)
     assert soleak("merge", "-o", skeleton, "--header", "sensor_standby") == 1
@@ -478,10 +479,10 @@ def test_the_installed_command_renames_outside_the_checkout(tmp_path):
 
 
 def test_the_header_alone_outside_the_checkout(tmp_path, monkeypatch):
-    from soleak import steps
+    from soleak.steps.skeleton import make_skeleton
 
     monkeypatch.chdir(tmp_path)
-    steps.make_skeleton("sg13g2_dfrbp_2")
+    make_skeleton("sg13g2_dfrbp_2")
     assert soleak("merge", "-o", "standby.lib", "--header", "sensor_standby") == 0
     assert parse_file(tmp_path / "standby.lib").name == "soleak_sg13g2_stdcell_sensor_standby"
 

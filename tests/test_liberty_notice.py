@@ -4,14 +4,17 @@ from types import SimpleNamespace
 
 import pytest
 
-from soleak import kit, steps
+from soleak import kit
+from soleak import records
 from soleak.cli import main
+from soleak.corners import load_corner
 from soleak.liberty import (
     Edit, LibertyError, WriteError, add_power_pins, differences, format_library, merge, operations, parse_file,
     parse_text, remove_attributes, remove_groups, rename_corner, scale, set_attribute, set_revision,
     size_templates, subset, write_library,
 )
 from soleak.liberty.model import NOTICE, holds_notice
+from soleak.steps.write import written_header
 from test_liberty_written import written  # noqa: F401, the write step's library from made-up tables
 
 REPO = Path(__file__).parents[1]
@@ -242,7 +245,7 @@ def test_a_rename_and_a_scale_of_the_kit_hold_its_notice(typical, tmp_path, monk
 def test_the_written_header_holds_the_kit_notice(typical, tmp_path, monkeypatch):
     monkeypatch.chdir(REPO)
     skeleton, _ = subset(typical, [CELL])
-    library, edits = steps.written_header(skeleton, steps.load_corner("sensor_standby"))
+    library, edits = written_header(skeleton, load_corner("sensor_standby"))
     assert library.notice == typical.notice
     path = write_library(library, tmp_path / "header.lib", source=skeleton, edits=edits, warnings=[])
     assert LICENCE in path.read_text()
@@ -263,7 +266,7 @@ def test_the_skeleton_holds_the_kit_notice(written, typical):  # noqa: F811
 def test_the_header_of_a_corner_without_cells_holds_the_kit_notice(written, typical, tmp_path,  # noqa: F811
                                                                     monkeypatch):
     monkeypatch.chdir(REPO)
-    monkeypatch.setattr(steps, "BUILD", written[0].parents[2])
+    monkeypatch.setattr(records, "BUILD", written[0].parents[2])
     output = tmp_path / "header.lib"
     assert main(["merge", "-o", str(output), "--header", "sensor_standby"]) == 0
     library = parse_file(output)

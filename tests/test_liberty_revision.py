@@ -12,6 +12,8 @@ from soleak.corners import load_corner
 from soleak.liberty import (
     ComplexAttribute, LibertyError, parse_file, read_revision, set_revision, subset, undeclared, write_library,
 )
+from soleak.steps.skeleton import make_skeleton
+from soleak.steps.write import written_header
 
 REPO = Path(__file__).parents[1]
 CASES = Path(__file__).parent / "cases" / "liberty"
@@ -142,17 +144,17 @@ def test_set_revision_refuses_a_quote_in_the_writer(small):
 
 @pytest.fixture
 def in_repository(monkeypatch, tmp_path):
-    from soleak import steps
+    from soleak import records
 
     monkeypatch.chdir(REPO)
-    monkeypatch.setattr(steps, "BUILD", tmp_path / "build")
-    return steps
+    monkeypatch.setattr(records, "BUILD", tmp_path / "build")
+    return records
 
 
 def test_written_header_names_the_kit_date_and_revision(in_repository, typ):
-    steps = in_repository
+    records = in_repository
     skeleton, _ = subset(typ, ["sg13g2_dfrbp_2"])
-    library, edits = steps.written_header(skeleton, load_corner("sensor_standby"))
+    library, edits = written_header(skeleton, load_corner("sensor_standby"))
     assert library.get("date") == soleak.__date__
     assert library.get("revision") == f"soleak {soleak.__version__} from sg13g2_stdcell 0.1.4"
     comment = library.get("comment")
@@ -162,17 +164,17 @@ def test_written_header_names_the_kit_date_and_revision(in_repository, typ):
 
 
 def test_written_header_refuses_a_skeleton_without_a_date(in_repository, typ):
-    steps = in_repository
+    records = in_repository
     skeleton, _ = subset(typ, ["sg13g2_dfrbp_2"])
     skeleton.remove(skeleton.attribute("date"))
     with pytest.raises(LibertyError, match="no date"):
-        steps.written_header(skeleton, load_corner("sensor_standby"))
+        written_header(skeleton, load_corner("sensor_standby"))
 
 
 def test_the_header_alone_is_the_written_header(in_repository):
-    steps = in_repository
-    steps.make_skeleton("sg13g2_dfrbp_2")
-    path = steps.BUILD / "sensor_standby.lib"
+    records = in_repository
+    make_skeleton("sg13g2_dfrbp_2")
+    path = records.BUILD / "sensor_standby.lib"
     assert main(["merge", "-o", str(path), "--header", "sensor_standby"]) == 0
     library = parse_file(path)
     assert library.cells() == []
@@ -181,20 +183,20 @@ def test_the_header_alone_is_the_written_header(in_repository):
 
 
 def test_the_header_alone_refuses_a_skeleton_without_a_revision(in_repository, capsys):
-    steps = in_repository
-    steps.make_skeleton("sg13g2_dfrbp_2")
-    path = steps.skeleton_path("sg13g2_dfrbp_2")
+    records = in_repository
+    make_skeleton("sg13g2_dfrbp_2")
+    path = records.skeleton_path("sg13g2_dfrbp_2")
     path.write_text(re.sub(r"\n  revision : [^\n]*", "", path.read_text()))
-    output = steps.BUILD / "sensor_standby.lib"
+    output = records.BUILD / "sensor_standby.lib"
     assert main(["merge", "-o", str(output), "--header", "sensor_standby"]) == 1
     assert "no revision" in capsys.readouterr().err
     assert not output.exists()
 
 
 def test_the_header_alone_needs_a_skeleton(in_repository, capsys):
-    steps = in_repository
-    steps.BUILD.mkdir()
-    output = steps.BUILD / "sensor_standby.lib"
+    records = in_repository
+    records.BUILD.mkdir()
+    output = records.BUILD / "sensor_standby.lib"
     assert main(["merge", "-o", str(output), "--header", "sensor_standby"]) == 1
     assert "skeleton: no skeleton to take a header from" in capsys.readouterr().err
     assert not output.exists()

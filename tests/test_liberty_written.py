@@ -7,10 +7,17 @@ import numpy as np
 import pytest
 
 import soleak
+from soleak import records
 from soleak.characterise import arcs as arcsmod
+from soleak.corners import load_corner
 from soleak.liberty import Header, LibertyError, parse_file, read_revision, read_table
 from soleak.liberty.tables import DELAY_KINDS
-from soleak.reports.sample import compare_capacitance
+from soleak.records import StepError, lib_path, load_skeleton, skeleton_path, write_json
+from soleak.steps import write
+from soleak.steps.netlist import make_netlist
+from soleak.steps.skeleton import make_skeleton
+from soleak.steps.write import make_write
+from soleak.verdicts import compare_capacitance
 
 REPO = Path(__file__).parents[1]
 CELL = "sg13g2_dfrbp_2"
@@ -39,38 +46,37 @@ def _made_up_tables(cell_group):
     return arcs
 
 
-def _prepare(steps, build):
+def _prepare(build):
     """Netlist, skeleton, made-up anchor tables and a passing sample of the cell under BUILD."""
-    steps.make_netlist(CELL)
-    steps.make_skeleton(CELL)
-    _, cell_group, _ = steps.load_skeleton(CELL)
+    make_netlist(CELL)
+    make_skeleton(CELL)
+    _, cell_group, _ = load_skeleton(CELL)
     inputs = [p.name for p in cell_group.pins() if p.get("direction") == "input"]
     figures = {"capacitance": 0.002, "rise_capacitance": 0.002, "fall_capacitance": 0.0019,
                "rise_capacitance_range": [0.0018, 0.002], "fall_capacitance_range": [0.0017, 0.0019]}
-    steps.write_json(build / "anchor" / f"{CELL}.json",
-                     {"cell": CELL, "corner": ANCHOR, "arcs": _made_up_tables(cell_group),
-                      "capacitance": {pin: figures for pin in inputs}})
+    write_json(build / "anchor" / f"{CELL}.json",
+               {"cell": CELL, "corner": ANCHOR, "arcs": _made_up_tables(cell_group),
+                "capacitance": {pin: figures for pin in inputs}})
     # the second method agrees with the written figures of D
     second = compare_capacitance({"D": figures}, "D", figures | {"ramp": 4e-9, "window": 1e-9, "states": 4})
     row = {"arc": "Q.CLK.rising_edge.0", "table": "cell_rise", "point": "centre", "direct": 0.1, "written": 0.1,
            "error": 0.0, "error_pct": 0.0, "bound": 0.005, "share": 0.0}
-    steps.write_json(build / "samples" / ANCHOR / f"{CELL}.json",
-                     {"rows": [row], "misses": [], "worst": row, "capacitance": second})
+    write_json(build / "samples" / ANCHOR / f"{CELL}.json",
+               {"rows": [row], "misses": [], "worst": row, "capacitance": second})
 
 
 @pytest.fixture(scope="module")
 def written(tmp_path_factory):
     """A cell library written by the write step at the anchor from made-up tables, and its merge."""
-    from soleak import steps
     from soleak.cli import main
 
     build = tmp_path_factory.mktemp("written") / "build"
     patch = pytest.MonkeyPatch()
     patch.chdir(REPO)
-    patch.setattr(steps, "BUILD", build)
+    patch.setattr(records, "BUILD", build)
     try:
-        _prepare(steps, build)
-        path = steps.make_write(ANCHOR, CELL)
+        _prepare(build)
+        path = make_write(ANCHOR, CELL)
         merged = build / "lib" / f"{ANCHOR}.lib"
         assert main(["merge", "-o", str(merged), str(path)]) == 0
         yield path, merged
@@ -79,34 +85,30 @@ def written(tmp_path_factory):
 
 
 def test_the_write_step_refuses_a_skeleton_without_a_date(monkeypatch, tmp_path):
-    from soleak import steps
-
     build = tmp_path / "build"
     monkeypatch.chdir(REPO)
-    monkeypatch.setattr(steps, "BUILD", build)
-    _prepare(steps, build)
-    skeleton = steps.skeleton_path(CELL)
+    monkeypatch.setattr(records, "BUILD", build)
+    _prepare(build)
+    skeleton = skeleton_path(CELL)
     skeleton.write_text(re.sub(r"\n  date : [^\n]*", "", skeleton.read_text()))
     with pytest.raises(LibertyError, match="no date, so the date of the library read cannot be named"):
-        steps.make_write(ANCHOR, CELL)
-    assert not steps.lib_path(steps.load_corner(ANCHOR), CELL).exists()
+        make_write(ANCHOR, CELL)
+    assert not lib_path(load_corner(ANCHOR), CELL).exists()
 
 
 def test_the_write_step_refuses_a_library_of_the_size_limit(written, monkeypatch, tmp_path):
-    from soleak import steps
-
     size = written[0].stat().st_size
     build = tmp_path / "build"
     monkeypatch.chdir(REPO)
-    monkeypatch.setattr(steps, "BUILD", build)
-    _prepare(steps, build)
-    path = steps.lib_path(steps.load_corner(ANCHOR), CELL)
-    monkeypatch.setattr(steps, "SIZE_LIMIT", size)
-    with pytest.raises(steps.StepError, match=f"{size} bytes, the limit is under {size}"):
-        steps.make_write(ANCHOR, CELL)
+    monkeypatch.setattr(records, "BUILD", build)
+    _prepare(build)
+    path = lib_path(load_corner(ANCHOR), CELL)
+    monkeypatch.setattr(write, "SIZE_LIMIT", size)
+    with pytest.raises(StepError, match=f"{size} bytes, the limit is under {size}"):
+        make_write(ANCHOR, CELL)
     assert sorted(p.name for p in path.parent.iterdir()) == []
-    monkeypatch.setattr(steps, "SIZE_LIMIT", size + 1)
-    assert steps.make_write(ANCHOR, CELL) == path and path.stat().st_size == size
+    monkeypatch.setattr(write, "SIZE_LIMIT", size + 1)
+    assert make_write(ANCHOR, CELL) == path and path.stat().st_size == size
 
 
 def _tables(library):

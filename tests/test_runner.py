@@ -6,9 +6,9 @@ from pathlib import Path
 
 import pytest
 
-from soleak import steps
 from soleak.corners import load_corner
 from soleak.spice.runner import BudgetError, Deck, RunError, Runner, default_jobs, parse_log
+from soleak.steps import runs
 
 DIVIDER = """* resistor divider
 .include values.inc
@@ -255,7 +255,7 @@ def test_progress_line_a_deck(tmp_path, inputs, capsys):
 
 def test_step_runner_labels_step_cell_and_corner():
     corner = load_corner("sensor_standby", Path(__file__).parents[1] / "corners")
-    used = steps.runner("scale", corner, "sg13g2_dfrbp_2", 2)
+    used = runs.runner("scale", corner, "sg13g2_dfrbp_2", 2)
     assert used.label == "scale sg13g2_dfrbp_2 sensor_standby"
     assert used.root == Path("build/runs/sensor_standby/sg13g2_dfrbp_2/scale") and used.jobs == 2
 

@@ -3,8 +3,11 @@ from types import SimpleNamespace
 
 import pytest
 
-from soleak.reports import sample
-from soleak.reports.sample import BOUND_PCT, BOUND_PS, SampleError, error_of, points, worst
+from soleak import verdicts
+from soleak.characterise.arcs import BOUND_PCT, BOUND_PS
+from soleak.characterise.sample import points
+from soleak.steps import sample
+from soleak.verdicts import SampleError, error_of, worst
 
 SLEWS = [0.01, 0.03, 0.07, 0.15, 0.31, 0.63, 1.27]
 LOADS = [0.001, 0.003, 0.009, 0.027, 0.081, 0.243, 0.5]
@@ -178,10 +181,10 @@ FIGURES = {"capacitance": 1.7e-3, "rise_capacitance": 1.7e-3, "fall_capacitance"
 
 def test_capacitance_worst_by_magnitude_in_both_orders():
     written = FIGURES | {"rise_capacitance": 1.7e-3 * 1.04, "fall_capacitance": 1.6e-3 * 0.955}
-    record = sample.compare_capacitance({"D": written}, "D", FIGURES | {"ramp": 4e-9, "window": 1e-9, "states": 4})
+    record = verdicts.compare_capacitance({"D": written}, "D", FIGURES | {"ramp": 4e-9, "window": 1e-9, "states": 4})
     assert record["error_pct"] == pytest.approx(-4.5, rel=1e-9) and record["pass"] is True
     for rows in (record["compared"], record["compared"][::-1]):
-        again, disagree = sample.judged_capacitance(record | {"compared": rows})
+        again, disagree = verdicts.judged_capacitance(record | {"compared": rows})
         assert disagree == []
         assert again["worst"]["figure"] == "fall_capacitance"
         assert again["error_pct"] == pytest.approx(-4.5, rel=1e-9)

@@ -3,7 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from soleak.steps import StepError, make_samples
+from soleak.records import StepError
+from soleak.steps.samples import make_samples
 
 REPO = Path(__file__).parents[1]
 CELL = "sg13g2_dfrbp_2"

@@ -5,8 +5,8 @@ import json
 
 import pytest
 
+from soleak.records import StepError
 from soleak.reports import scale_report
-from soleak.steps import StepError
 
 from test_gate_check import (
     CELL, LOAD, TARGET, bound_row, build, capacitance_record, ratio_checks, sample_errors, sample_record, solver_check,

@@ -7,9 +7,9 @@ import numpy as np
 import pytest
 
 from soleak.characterise.arcs import Rows
+from soleak.characterise.sample import DirectRuns
 from soleak.characterise.states import Sequential
 from soleak.liberty.parse import parse_file
-from soleak.reports.sample import DirectRuns
 
 CASES = Path(__file__).parent / "cases"
 SLEWS = [0.1, 0.5]

@@ -10,11 +10,10 @@ import pytest
 
 from soleak.corners import Corner
 from soleak.devices import solver
-from soleak.devices.solver import SolverError
+from soleak.devices.solver import SolverError, check_record
 from soleak.devices.sweep import IV
 from soleak.spice.netlist import parse_device
 from soleak.spice.runner import Result, RunError
-from soleak.steps import check_record
 
 from test_rswitch import grid
 

@@ -2,8 +2,9 @@ from types import SimpleNamespace
 
 import pytest
 
-from soleak import steps
-from soleak.steps import StepError, table_loads
+from soleak.records import StepError
+from soleak.steps import devices
+from soleak.steps.devices import table_loads
 
 
 def arcs(*indices, pin="Q"):
@@ -13,7 +14,7 @@ def arcs(*indices, pin="Q"):
 @pytest.mark.parametrize("order", [1, -1])
 def test_ends_and_middles_of_every_table(monkeypatch, order):
     found = arcs((0.001, 0.0239, 0.0468, 0.078, 0.1296), (0.002, 0.05, 0.3))[::order]
-    monkeypatch.setattr(steps.arcsmod, "arcs_of", lambda cell: found + arcs((0.5, 0.9), pin="Q_N"))
+    monkeypatch.setattr(devices.arcsmod, "arcs_of", lambda cell: found + arcs((0.5, 0.9), pin="Q_N"))
     assert table_loads(SimpleNamespace(name="cell"), "Q") == [
         (0.001, ["smallest"]), (0.002, ["smallest"]), (0.0468, ["middle"]), (0.05, ["middle"]),
         (0.1296, ["largest"]), (0.3, ["largest"]),
@@ -21,11 +22,11 @@ def test_ends_and_middles_of_every_table(monkeypatch, order):
 
 
 def test_a_load_at_two_positions_is_checked_once(monkeypatch):
-    monkeypatch.setattr(steps.arcsmod, "arcs_of", lambda cell: arcs((0.001, 0.6)))
+    monkeypatch.setattr(devices.arcsmod, "arcs_of", lambda cell: arcs((0.001, 0.6)))
     assert table_loads(SimpleNamespace(name="cell"), "Q") == [(0.001, ["smallest"]), (0.6, ["largest", "middle"])]
 
 
 def test_pin_without_tables_fails(monkeypatch):
-    monkeypatch.setattr(steps.arcsmod, "arcs_of", lambda cell: arcs((0.001, 0.6), pin="Q_N"))
+    monkeypatch.setattr(devices.arcsmod, "arcs_of", lambda cell: arcs((0.001, 0.6), pin="Q_N"))
     with pytest.raises(StepError, match="output Q has no table"):
         table_loads(SimpleNamespace(name="cell"), "Q")

@@ -9,9 +9,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from soleak import SoleakError, steps
+from soleak import SoleakError, verdicts
 from soleak.devices.solver import compared
-from soleak.steps import StepError, make_write
+from soleak.records import StepError
+from soleak.steps import write as write_step
+from soleak.steps.write import make_write
 
 from test_gate_check import (
     ADDED, ANCHOR, CELL, LOAD, POINTS, TARGET, anchor_arc, bound_row, capacitance_record, moved_point, ratio_checks,
@@ -70,8 +72,8 @@ def build(tmp_path, monkeypatch):
     def written(library, path, source, edits):
         Path(path).write_text(library)
 
-    monkeypatch.setattr(steps, "liberty_edits", lambda corner, cell, data: (None, "library (written) {}\n", []))
-    monkeypatch.setattr(steps, "write_library", written)
+    monkeypatch.setattr(write_step, "liberty_edits", lambda corner, cell, data: (None, "library (written) {}\n", []))
+    monkeypatch.setattr(write_step, "write_library", written)
     return Build(tmp_path)
 
 
@@ -242,5 +244,5 @@ def test_refiner_record_is_judged_alike(build, monkeypatch, height, left_out):
     record = {"pin": "Q", "related_pin": "CLK", "timing_type": "rising_edge", "when": None} | refiner.result()
     assert record["added"]["index_2"] and bool(record["misses"]) is left_out
     build.anchor(json.loads(json.dumps(record)))
-    assert steps.judged_refinement(CELL) == ({"Q/CLK/rising_edge": record["misses"]} if left_out else {}, [])
+    assert verdicts.judged_refinement(CELL) == ({"Q/CLK/rising_edge": record["misses"]} if left_out else {}, [])
     assert (make_write(ANCHOR, CELL).name == f"{CELL}.omitted") is left_out

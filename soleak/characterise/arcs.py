@@ -24,6 +24,18 @@ class ArcError(SoleakError):
     pass
 
 
+def refine_limit(value, picosecond):
+    """The refinement limit at a simulated VALUE, REFINE_PCT of it or REFINE_PS, whichever is
+    larger, with PICOSECOND one picosecond in the table's time unit."""
+    return max(REFINE_PCT / 100 * abs(value), REFINE_PS * picosecond)
+
+
+def accuracy_bound(value, picosecond):
+    """The accuracy bound at a reference VALUE, BOUND_PCT of it or BOUND_PS, whichever is larger,
+    with PICOSECOND one picosecond in the table's time unit."""
+    return max(BOUND_PCT / 100 * abs(value), BOUND_PS * picosecond)
+
+
 @dataclass
 class Arc:
     """A timing group that gets own delay and transition tables."""
@@ -85,6 +97,16 @@ def arcs_of(cell):
                 )
             )
     return found
+
+
+def arc_of(arcs, data):
+    """The timing group of ARCS that a step's record DATA of an arc names."""
+    for arc in arcs:
+        if (arc.pin, arc.related, arc.timing_type, arc.when) == (
+            data["pin"], data["related_pin"], data["timing_type"], data["when"]
+        ):
+            return arc
+    raise ArcError(f"no timing group {data['pin']} {data['related_pin']} {data['timing_type']} in the skeleton")
 
 
 def dense(index):
@@ -256,7 +278,7 @@ def midpoint_errors(slews, loads, tables, rows, columns, picosecond):
                     continue
                 simulated = table[r, c]
                 predicted = bilinear(index_1, index_2, grid, slews[r], loads[c])
-                limit = max(REFINE_PCT / 100 * abs(simulated), REFINE_PS * picosecond)
+                limit = refine_limit(simulated, picosecond)
                 ratio = abs(predicted - simulated) / limit
                 if ratio > errors.get((r, c), (0, None))[0]:
                     errors[(r, c)] = (ratio, kind, predicted, simulated)
@@ -393,7 +415,7 @@ class Refiner:
                 if ratio > 1:
                     found[f"{slew:g},{load:g}"] = entry
                 continue
-            bound = max(BOUND_PCT / 100 * abs(simulated), BOUND_PS * self.picosecond)
+            bound = accuracy_bound(simulated, self.picosecond)
             if abs(predicted - simulated) > bound:
                 found[f"{slew:g},{load:g}"] = entry
             elif ratio > 1:

@@ -329,3 +329,13 @@ def slow_ramp(sequential, corner, unit, spice, runner, pin, name, ramp=SLOW_RAMP
         "states": len(plan.states), "ramp": ramp, "window": [-LEAD, ramp + TAIL],
         "rising": rising, "falling": falling,
     }
+
+
+def second_method(bench, runner, kit_netlist):
+    """The second method at the compared pin of the bench's cell, a slow ramp in each held state
+    with the kit's SPICE file included under the name KIT_NETLIST, as (pin, figures)."""
+    pin = compared_pin(bench.sequential)
+    spice = kit.stdcell_spice().with_name(kit_netlist)
+    return pin, slow_ramp(
+        bench.sequential, bench.corner, bench.header.capacitance_unit, spice, runner, pin, f"capacitance.second.{pin}"
+    )

@@ -61,6 +61,8 @@ WIDTH = 1e-6
 PLAYBACK_WIDTH = 2e-6
 FANOUT = 16
 PLAYBACK_BOUND = 0.25
+# loads of the solver checks of a flavour, for a device of 1 um
+FLAVOUR_LOADS = (1e-15, 10e-15, 100e-15)
 # the playback transient runs to PLAYBACK_WINDOW model t50 past the gate step,
 # wide enough for a model that is three times too fast
 PLAYBACK_WINDOW = 5

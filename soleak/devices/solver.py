@@ -162,6 +162,13 @@ def judged(record):
     return again, [name for name in ("error", "error_pct", "bound", "pass") if not agrees(record.get(name), again[name])]
 
 
+def check_record(key, figures, names=("t50", "transition")):
+    """KEY with the solver's and ngspice's figures of NAMES, their error, its bound and the verdict."""
+    for name in names:
+        key[name] = compared(figures[f"{name}_solver"], figures[f"{name}_ngspice"])
+    return key
+
+
 def agrees(written, recomputed):
     """Whether a written field equals its recomputed value, a float to 1e-12 relatively."""
     if isinstance(recomputed, bool) or isinstance(written, bool):

@@ -1,63 +1,16 @@
 """The device report of a corner: the four flavours at 1 um, their R and C model and its
 playback, and the solver against ngspice for the flavours and for every built cell's
-output devices."""
-
-import sys
+output devices, from the records of the devices step."""
 
 from soleak.corners import load_corner
-from soleak.devices import flavours, solver
-from soleak.devices.rswitch import rswitch
-from soleak.devices.sweep import EDGE_POLARITY, sweep_device
-from soleak.steps import BUILD, StepError, check_record, commit, read_json, record, runner, write_json
+from soleak.devices import flavours
+from soleak.records import StepError, commit, devices_folder, devices_path, flavours_path, read_json, reports_folder
 
-# loads of the flavour checks, for a device of 1 um
-FLAVOUR_LOADS = (1e-15, 10e-15, 100e-15)
-FLAVOUR_CELL = "flavour"
-MICRON = 1e-6
-
-
-def flavours_path(corner):
-    return BUILD / "devices" / corner.name / "flavours.json"
+MICRON = flavours.MICRON
 
 
 def report_path(corner):
-    return BUILD / "reports" / f"devices.{corner.name}.txt"
-
-
-def edge_of(device):
-    return next(edge for edge, polarity in EDGE_POLARITY.items() if polarity == device.polarity)
-
-
-def measure_flavour(model, corner, used):
-    """R_switch, the R and C model, its playback and the solver checks of one flavour at 1 um."""
-    device = flavours.flavour_device(model)
-    edge = edge_of(device)
-    microns = flavours.WIDTH / MICRON
-    iv = sweep_device(device, FLAVOUR_CELL, model, edge, corner, used, BUILD / "devices")
-    resistance = rswitch(iv)
-    gate = flavours.gate_capacitance(model, corner, used)
-    cdrain = solver.mean_drain_capacitance(iv) / microns
-    played = flavours.playback(model, corner, used, resistance * microns, gate.per_micron, cdrain)
-    cases = [(iv, corner, load, 0.5, None) for load in FLAVOUR_LOADS]
-    checks = []
-    for load, figures in zip(FLAVOUR_LOADS, solver.check_tables(cases, used, [device] * len(cases))):
-        key = {"device": model, "edge": edge, "load": load, "rc_ln2": solver.rc_ln2(iv, load)}
-        checks.append(check_record(key, figures, ("t50",)))
-    return {
-        "model": model,
-        "edge": edge,
-        "width": flavours.WIDTH,
-        "length": flavours.minimum_length(model),
-        "rswitch": resistance,
-        "resistance_um": resistance * microns,
-        "gate_um": gate.per_micron,
-        "drain_um": cdrain,
-        "gate_charge_um": iv.gate_charge / microns,
-        "playback": {"width": flavours.PLAYBACK_WIDTH, "fanout": flavours.FANOUT, "model": played.t50_model,
-                     "ngspice": played.t50_ngspice, "error_pct": 100 * played.error,
-                     "bound_pct": 100 * flavours.PLAYBACK_BOUND, "pass": played.verdict == "pass"},
-        "checks": checks,
-    }
+    return reports_folder() / f"devices.{corner.name}.txt"
 
 
 def flavour_table(entries):
@@ -107,28 +60,32 @@ def solver_table(entries, cells):
 
 def built_cells(corner):
     """The cells whose devices step has run at CORNER."""
-    folder = BUILD / "devices" / corner.name
+    folder = devices_folder() / corner.name
     return sorted(path.stem for path in folder.glob("*.json") if path != flavours_path(corner))
 
 
-def make(corner_name, jobs=None):
-    """Measure the flavours at CORNER and write the device report, with the checks of every cell
-    whose devices step has run there."""
-    corner = load_corner(corner_name)
-    cells = built_cells(corner)
-    cell_checks = {}
-    for cell in cells:
-        data = read_json(BUILD / "devices" / corner.name / f"{cell}.json")
+def cell_checks(corner):
+    """The device records of every cell whose devices step has run at CORNER, by cell; a record
+    without solver checks fails."""
+    found = {}
+    for cell in built_cells(corner):
+        data = read_json(devices_path(corner, cell))
         if not data.get("checks"):
             raise StepError(f"{cell} at {corner.name}: the devices step wrote no solver check")
-        cell_checks[cell] = data
-    used = runner("flavours", corner, FLAVOUR_CELL, jobs)
-    entries = []
-    for number, model in enumerate(flavours.FLAVOURS, start=1):
-        print(f"devices {corner.name}: flavour {number} of {len(flavours.FLAVOURS)}, {model}", file=sys.stderr, flush=True)
-        entries.append(measure_flavour(model, corner, used))
-    record("flavours", corner, FLAVOUR_CELL, used)
-    write_json(flavours_path(corner), {"corner": corner.name, "flavours": entries})
+        found[cell] = data
+    return found
+
+
+def make(corner_name):
+    """Write the device report of CORNER from the flavours' record and the checks of every cell
+    whose devices step has run there."""
+    corner = load_corner(corner_name)
+    checks = cell_checks(corner)
+    cells = list(checks)
+    data = read_json(flavours_path(corner))
+    entries = data.get("flavours") if isinstance(data, dict) else None
+    if not isinstance(entries, list) or not entries:
+        raise StepError(f"{flavours_path(corner)}: no figures of a flavour; run soleak devices {corner.name}")
     lines = [
         f"Device report, {corner.note()}",
         f"Made by soleak devices {corner.name} at commit {commit()}"
@@ -148,7 +105,7 @@ def make(corner_name, jobs=None):
     lines += ["", "The solver against ngspice transients of the same instance line, gate stepped on in 1 ps; t50 to",
               "vdd/2 for the flavours and to the library's thresholds for the cells, times and errors in ps;",
               "tr err is the error of the transition between the slew thresholds. The bound is 5% or 2 ps.", ""]
-    lines += solver_table(entries, cell_checks)
+    lines += solver_table(entries, checks)
     path = report_path(corner)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")

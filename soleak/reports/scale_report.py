@@ -1,8 +1,8 @@
 """The scale report of a target corner: ratios, t50 beside R_switch C ln 2, and sample errors."""
 
 from soleak.corners import anchor_corner, load_corner
-from soleak.reports.sample import worst
-from soleak.steps import BUILD, commit, judged_sample, omission_reasons, read_json, write_json, write_verdict
+from soleak.records import commit, read_json, reports_folder, scaled_path, write_json
+from soleak.verdicts import judged_sample, omission_reasons, worst, write_verdict
 
 
 def table_rows(scaled, sample):
@@ -47,7 +47,7 @@ def make(corner_name, cells):
     ]
     summary = {"corner": corner.name, "anchor": anchor.name, "cells": {}}
     for cell in cells:
-        scaled = read_json(BUILD / "scaled" / corner.name / f"{cell}.json")
+        scaled = read_json(scaled_path(corner, cell))
         # the write step's verdict, which refuses a sample that contradicts its rows
         verdict = write_verdict(corner, cell)
         reasons = omission_reasons(verdict)
@@ -92,7 +92,7 @@ def make(corner_name, cells):
         "table's middle load, a = anchor, t = target. Delay tables take the t50 ratio, transition tables the tr "
         "ratio. Errors are the worst of each table by share of the bound."
     )
-    folder = BUILD / "reports"
+    folder = reports_folder()
     folder.mkdir(parents=True, exist_ok=True)
     text = "\n".join(lines) + "\n"
     (folder / f"scale.{corner.name}.txt").write_text(text)

@@ -6,9 +6,11 @@ the cell at both corners; runs under build/runs/CORNER/CELL/probe.
     .venv/bin/python tests/cases/probes/capacitance_ramps.py
 """
 
-from soleak import kit, steps
+from soleak import kit
 from soleak.characterise import capacitance
 from soleak.corners import load_corner
+from soleak.steps.anchor import bench_for, middle_slew
+from soleak.steps.runs import runner as step_runner
 
 CELL = "sg13g2_dfrbp_2"
 CORNERS = ("typ_1p20V_25C", "sensor_standby")
@@ -26,10 +28,10 @@ def main():
           f"{'rise lo':>8} {'rise hi':>8} {'fall lo':>8} {'fall hi':>8}  (fF)")
     for name in CORNERS:
         corner = load_corner(name)
-        bench, arcs, _, header = steps.bench_for(corner, CELL)
+        bench, arcs, _, header = bench_for(corner, CELL)
         index = arcs[0].index_1
-        slews = [slew for slew in index if slew >= steps.middle_slew(arcs)]
-        runner = steps.runner("probe", corner, CELL, 2)
+        slews = [slew for slew in index if slew >= middle_slew(arcs)]
+        runner = step_runner("probe", corner, CELL, 2)
         lower, upper = header.slew_thresholds(True)
         for slew in slews:
             first = capacitance.measure(bench, runner, bench.sequential.inputs, slew, f"first.{slew:g}")
