@@ -7,7 +7,7 @@ SHELL := bash
 JOBS ?=
 JOBS_FLAG = $(if $(JOBS),-j $(JOBS))
 
-# a fault entry builds only the cells its patch touches, as in make check-anchor CELLS=CELL
+# a fault entry that builds cells builds only those its patch touches, as in make check-anchor CELLS=CELL
 CELLS := sg13g2_dfrbp_2
 ANCHOR := typ_1p20V_25C
 TARGETS := sensor_standby
@@ -17,7 +17,7 @@ SOURCES := $(shell find soleak -name '*.py' -o -name '*.sp' -o -name '*.lark') p
 CORNER_FILES := $(CORNERS:%=corners/%.toml)
 PY_STAMP := $(VENV)/installed
 
-.PHONY: all libraries reports check test signoff signoff-run samples tools benchmark peer clean
+.PHONY: all libraries reports check check-imports test signoff signoff-run samples tools benchmark peer clean
 .DELETE_ON_ERROR:
 
 all: libraries reports
@@ -90,6 +90,10 @@ check-anchor: $(foreach cell,$(CELLS),build/lib/$(ANCHOR)/$(cell).done) build/re
 check-scale: $(foreach corner,$(TARGETS),$(foreach cell,$(CELLS),build/lib/$(corner)/$(cell).done)) \
   $(TARGETS:%=build/reports/devices.%.txt)
 	$(SOLEAK) check --corners $(TARGETS) --cells $(CELLS)
+
+# the layout rules of the package's imports, which the import_loop fault entry breaks
+check-imports:
+	$(PYTHON) tests/import_graph.py soleak
 
 # committed samples of the written libraries, compared with each build by sign-off
 samples: libraries

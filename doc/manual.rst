@@ -33,7 +33,7 @@ The build runs these steps for each cell. Each reads and writes files under ``bu
      - ``soleak anchor CELL``
      - netlist, skeleton, devices
      - ``build/anchor/CELL.json``
-   * - scale
+   * - rescale
      - ``soleak rescale CORNER CELL``
      - anchor tables, devices at both corners, the kit's SPICE file
      - ``build/scaled/CORNER/CELL.json`` with the solver checks
@@ -62,7 +62,39 @@ The build runs these steps for each cell. Each reads and writes files under ``bu
      - the cell libraries
      - ``lib/CELL.CORNER.lib`` and ``lib/README.md``, committed
 
-Each ngspice run has its own folder under ``build/runs/CORNER/CELL/STEP/``, with the deck, a copy of the kit's ``.spiceinit``, the cell's netlist where the deck reads it, and the log. A folder is reused when its deck, its files, the kit's SPICE, model, OSDI and ``.spiceinit`` files and the ngspice version are all unchanged. Runs are single-threaded and are started by a pool of ``-j`` workers, by default as many as the cores that the process's CPU affinity allows (sign-off sets OMP_NUM_THREADS=1, which must not reduce them). Each finished run prints one line with its step, cell and corner and how many of its batch are done. A non-zero exit, an ngspice error line, a failed, missing or non-finite measure, or an output off its expected rail raises an error that names the folder. The runner prefix ``SOLEAK_RUNNER`` sends each run through a site's batch system.
+Each ngspice run has its own folder under ``build/runs/CORNER/CELL/STEP/``, where STEP is devices, flavours, anchor, capacitance, scale (the light columns of the rescale step), solver or sample, with the deck, a copy of the kit's ``.spiceinit``, the cell's netlist where the deck reads it, and the log. A folder is reused when its deck, its files, the kit's SPICE, model, OSDI and ``.spiceinit`` files and the ngspice version are all unchanged. Runs are single-threaded and are started by a pool of ``-j`` workers, by default as many as the cores that the process's CPU affinity allows (sign-off sets OMP_NUM_THREADS=1, which must not reduce them). Each finished run prints one line with its step, cell and corner and how many of its batch are done. A non-zero exit, an ngspice error line, a failed, missing or non-finite measure, or an output off its expected rail raises an error that names the folder. The runner prefix ``SOLEAK_RUNNER`` sends each run through a site's batch system.
+
+The package holds one module a build step, and measurement, verdicts and reports stand apart. A step's module reads the records of earlier steps through ``soleak/records.py``, measures with ``soleak/characterise/`` and ``soleak/devices/`` on a runner that ``soleak/steps/runs.py`` makes, and writes its own record.
+
+.. list-table::
+   :header-rows: 1
+
+   * - module
+     - holds
+   * - ``soleak/steps/``
+     - one module a build step of the table above, each with its ``make_*`` function: ``netlist``, ``skeleton``, ``devices`` (also the flavours of ``soleak devices CORNER``), ``anchor``, ``rescale``, ``sample``, ``write`` and ``samples``, and ``runs``, which makes each step's runner and counts its transients
+   * - ``soleak/records.py``
+     - the build folder, the path of every record under it, JSON reading and writing, the skeleton as every step reads it, and the source's commit
+   * - ``soleak/verdicts.py``
+     - the verdicts of the build's records: the fixed sample and its capacitance, the refinement, the solver at the ratios' loads and the write step's verdict, used by the sample and write steps, the scale report and ``soleak check``
+   * - ``soleak/gates.py``
+     - the own gates of ``soleak check``
+   * - ``soleak/characterise/``
+     - the state planner, benches, timing groups, refinement, capacitance and its second method, and the fixed sample's points and direct runs
+   * - ``soleak/devices/``
+     - I-V sweeps, R_switch, the solver and its check records, the device flavours and their playback
+   * - ``soleak/spice/``
+     - netlist cutting, deck templates and the ngspice runner
+   * - ``soleak/liberty/``
+     - the Liberty model, reader, conformance check, writer and edits
+   * - ``soleak/scale.py``
+     - the two-part and single-ratio tables and the loads of their ratios
+   * - ``soleak/reports/``
+     - the kit findings, the device report and the scale report, formatted from built records
+   * - ``soleak/edit.py``, ``soleak/cli.py``
+     - the Liberty edit commands and the soleak command
+
+No module imports one that imports it back, directly or through others. A module under ``soleak/reports/`` imports nothing of ``soleak.spice`` and reaches no module of ``soleak/steps/``, directly or through others, so that a report only reads and formats. A module under ``soleak/liberty/`` imports nothing of soleak outside it but the package root. Measurement, under ``soleak/characterise/``, ``soleak/devices/`` and ``soleak/spice/``, imports nothing of the steps, reports, verdicts, gates, records, edit commands or the command line. The package's ``__init__`` imports nothing of soleak, and another package's ``__init__`` only its own modules. Only ``soleak/steps/runs.py`` makes a runner, and no module binds the build folder ``BUILD`` by name, so that a changed build folder reaches every step. ``make check-imports`` runs ``tests/import_graph.py``, which reads every import statement of the package with ast, one inside a function too, and prints each breach. An import of a module counts as one of each package above it, since Python runs that package's ``__init__`` first, but for the importer's own packages. ``tests/test_imports.py`` holds soleak to these rules, imports each module alone in a fresh interpreter, tries each rule on small made-up packages, and applies the fault ``import_loop`` to a copy of soleak, where the check finds the planted loop. A report still reaches ``soleak/spice/runner.py`` through modules that it may import, such as ``soleak/devices/flavours.py`` for the flavours' names, but it makes no runner and reaches no module that holds one.
 
 Corners
 -------
@@ -600,7 +632,7 @@ The own checks simulate the kit's SPICE file directly, never the project's copie
 
 The fixed sample of a table is its four grid corners, its centre and the two slowest-slew midpoints (the middle of the first and of the last load interval at the slowest slew). Every class of timing group is held to 5% or 2 ps at every corner, the scaled ones included; no bound is widened where a model misses.
 
-``soleak check`` judges the fixed sample, the anchor's refinement and the solver, capacitance and playback records from their measured figures, never from the verdict or the list of misses that the judged step wrote beside them. ``soleak write`` leaves a cell out on the verdicts of the fixed sample, the refinement, the solver at each ratio's load and the capacitance, computed by the same functions, and the scale report says whether a cell is written from the same verdict, ``write_verdict`` in ``soleak/steps.py``. The 2 ps of a bound is taken in the time unit of the cell's skeleton.
+``soleak check`` judges the fixed sample, the anchor's refinement and the solver, capacitance and playback records from their measured figures, never from the verdict or the list of misses that the judged step wrote beside them. ``soleak write`` leaves a cell out on the verdicts of the fixed sample, the refinement, the solver at each ratio's load and the capacitance, computed by the same functions, and the scale report says whether a cell is written from the same verdict, ``write_verdict`` in ``soleak/verdicts.py``. The 2 ps of a bound is taken in the time unit of the cell's skeleton.
 
 .. list-table::
    :header-rows: 1
@@ -610,19 +642,19 @@ The fixed sample of a table is its four grid corners, its centre and the two slo
      - verdict, in ``soleak/``
    * - a row of the fixed sample
      - the written and the direct value
-     - the error is the written value less the direct one, the bound 5% of the direct value or 2 ps, whichever is larger, and a share of the bound over 1 is a miss, ``reports/sample.py``, ``judged_rows``
+     - the error is the written value less the direct one, the bound 5% of the direct value or 2 ps, whichever is larger, and a share of the bound over 1 is a miss, ``verdicts.py``, ``judged_rows``
    * - the refinement of an arc at the anchor
      - the simulated value of every simulated point and the written grid
-     - bilinear interpolation of the grid at each simulated point off it, against 2.5% of the simulated value or 1 ps at a midpoint of the kit's grid and 5% or 2 ps at any other point, ``steps.py``, ``judged_refinement``
+     - bilinear interpolation of the grid at each simulated point off it, against 2.5% of the simulated value or 1 ps at a midpoint of the kit's grid and 5% or 2 ps at any other point, ``verdicts.py``, ``judged_refinement``
    * - a solver check
      - the solver's and ngspice's t50 or transition
      - the error is the solver's figure less ngspice's, the bound 5% of ngspice's figure or 2 ps, whichever is larger, ``devices/solver.py``, ``judged``
    * - the solver's ratio at a ratio's load
      - the solver's and ngspice's t50 or transition at the anchor and at the target
-     - the solver's ratio, target over anchor, over ngspice's ratio less 1, against 5%, ``steps.py``, ``solver_verdicts``
+     - the solver's ratio, target over anchor, over ngspice's ratio less 1, against 5%, ``verdicts.py``, ``solver_verdicts``
    * - the capacitance of the fixed sample
      - the written and the second method's value of each of the seven compared figures
-     - each error as a percentage of the second method's value, against 5%, ``reports/sample.py``, ``judged_capacitance``
+     - each error as a percentage of the second method's value, against 5%, ``verdicts.py``, ``judged_capacitance``
    * - the playback of a flavour
      - the model's and ngspice's t50
      - the model's t50 less ngspice's over ngspice's, against 25%, ``devices/flavours.py``, ``playback_error``
@@ -696,7 +728,7 @@ so a value just below the smallest normal float, 1e-39, is read, and only the tw
 Faults
 ------
 
-Each fault is a patch under ``tests/faults/`` whose first lines say that it is a deliberate test bug. It is listed as a ``[[fault]]`` in the sign-off configuration whose own check catches it. A fault's command builds and checks only the cells that its patch touches, and reuses the run folders that sign-off copies with ``build/`` wherever a deck and its files are unchanged.
+Each fault is a patch under ``tests/faults/`` whose first lines say that it is a deliberate test bug. It is listed as a ``[[fault]]`` in the sign-off configuration whose own check catches it. The command of a fault of the build builds and checks only the cells that its patch touches, and reuses the run folders that sign-off copies with ``build/`` wherever a deck and its files are unchanged. The command of a fault of the layout reads the source and builds nothing.
 
 .. list-table::
    :header-rows: 1
@@ -710,6 +742,9 @@ Each fault is a patch under ``tests/faults/`` whose first lines say that it is a
    * - pull-down length doubled in the output stage of sg13g2_dfrbp_2
      - ``pull_down_doubled.patch``: the netlist step doubles l of XN16 in the project's copy
      - ``make check-anchor CELLS=sg13g2_dfrbp_2``, the anchor's fixed sample, whose decks include the kit's SPICE file
+   * - a loop of imports between the fixed sample's direct runs and the sample step
+     - ``import_loop.patch``: DirectRuns takes the name of the kit's SPICE file from the sample step when it is given none
+     - ``make check-imports``, the layout rules of the package's imports
 
 Not built yet
 -------------

@@ -1,5 +1,6 @@
-"""Every fault patch is a deliberate test bug that applies to the tree and has a [[fault]] entry,
-whose command builds only the cells the patch touches."""
+"""Every fault patch is a deliberate test bug that applies to the tree and has a [[fault]] entry.
+A fault of the build has a command that builds only the cells the patch touches; a fault of the
+source's layout has a command that reads the source and builds nothing."""
 
 import os
 import re
@@ -92,21 +93,25 @@ def command_cells(fault, default):
     return given[-1] if given else default
 
 
+# make targets that read the source and build nothing
+SOURCE_CHECKS = ("check-imports",)
 FAULTS = faults()
+BUILD_FAULTS = [entry for entry in FAULTS if not set(command_words(entry[2])) & set(SOURCE_CHECKS)]
+SOURCE_FAULTS = [entry for entry in FAULTS if set(command_words(entry[2])) & set(SOURCE_CHECKS)]
 
 
 def test_there_are_fault_entries():
     assert FAULTS
 
 
-@pytest.mark.parametrize("config, cells, fault", FAULTS, ids=[fault["name"] for _, _, fault in FAULTS])
+@pytest.mark.parametrize("config, cells, fault", BUILD_FAULTS, ids=[fault["name"] for _, _, fault in BUILD_FAULTS])
 def test_command_builds_the_cells_its_patch_names(config, cells, fault):
     universe = cells + [cell for cell in makefile_cells() if cell not in cells]
     expected = named_cells(fault["patch"], universe) or cells
     assert command_cells(fault, makefile_cells()) == expected
 
 
-@pytest.mark.parametrize("config, cells, fault", FAULTS, ids=[fault["name"] for _, _, fault in FAULTS])
+@pytest.mark.parametrize("config, cells, fault", BUILD_FAULTS, ids=[fault["name"] for _, _, fault in BUILD_FAULTS])
 def test_make_plans_only_those_cells(config, cells, fault, tmp_path):
     two = cells + [OTHER_CELL] if OTHER_CELL not in cells else cells
     makefile = (REPO / "Makefile").read_text()
@@ -122,6 +127,17 @@ def test_make_plans_only_those_cells(config, cells, fault, tmp_path):
     assert planned == set(expected)
     (check,) = [line for line in plan.splitlines() if re.match(r"^\S*soleak check ", line)]
     assert check.split("--cells")[1].split() == expected
+
+
+def test_there_are_faults_of_the_build():
+    assert BUILD_FAULTS
+
+
+@pytest.mark.parametrize("config, cells, fault", SOURCE_FAULTS, ids=[fault["name"] for _, _, fault in SOURCE_FAULTS])
+def test_a_fault_of_the_layout_plans_no_step(config, cells, fault):
+    plan = make("-n", "-B", *command_words(fault))
+    assert plan.strip()
+    assert not [line for line in plan.splitlines() if re.match(r"^\S*soleak ", line)]
 
 
 def test_named_cells_read_whole_names(tmp_path):

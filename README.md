@@ -104,13 +104,17 @@ The first two write cells of the kit's typical corner, and the merge joins them.
 
 | path | contents |
 |---|---|
+| soleak/steps/ | one module a build step (netlist, skeleton, devices, anchor, rescale, sample, write, samples) and the runner of a step |
+| soleak/records.py | the build folder, the paths of its records, JSON and the skeleton |
+| soleak/verdicts.py | the verdicts of the build's records, for the steps, the scale report and `soleak check` |
+| soleak/gates.py | the own gates of `soleak check` |
 | soleak/liberty/ | Liberty grammar, parser, writer, expressions and edits |
 | soleak/edit.py | the Liberty edit commands |
 | soleak/spice/ | netlist cutting, deck templates, the ngspice runner |
 | soleak/devices/ | I-V sweeps, R_switch, the solver, device flavours and their RC playback |
-| soleak/characterise/ | state planner, transient benches, arcs, capacitance |
+| soleak/characterise/ | state planner, transient benches, arcs, capacitance, the fixed sample's direct runs |
 | soleak/scale.py | ratios and scaled tables |
-| soleak/reports/ | fixed sample, scale report, kit findings and device report |
+| soleak/reports/ | kit findings, device report and scale report, formatted from built records |
 | corners/ | one TOML file a corner |
 | signoff/ | sign-off configurations, locked limits, the pending list |
 | lib/ | committed samples of the written libraries and their list, made by `make samples` |
