@@ -1,7 +1,7 @@
 Design review
 =============
 
-This is the project's table of failing cases found in the plan, with the fix each got and the test or run that covers it. R1 to R9 come from the first review of the architecture. R10 to R13 were found while the first slice was built. P1 to P4 are the cases of a second review of the plan, each shown by the shortest simulation named in its row. H1 to H9 come from a review of the plan as built, by a reviewer who had only the requirements and the plan. F1 to F13 come from the review of the first slice, rebuilt on a clean clone with an empty HOME and read as a new user would. G1 to G17 come from a review of the plan after those repairs, by a reviewer who had only the requirements and the plan; it worked G1, G2, G3 and G11 in simulation or OpenSTA and the rest by reasoning. B1 to B4 were found while the Liberty package was completed. L1 to L15 come from a review of the Liberty package, by a reviewer who had only the requirements of that part and the manual's sections on it. It ran each case but L9 in part, where the kit's cell sizes were reasoned from cuts. D1 to D11 come from a review of the switching-resistance engine, the solver and the device report, by a reviewer who had only the requirements of that part and the manual's sections on the solver and on scaling. It ran D1 to D7 in ngspice and reasoned D8 to D11. The figures of D1, D2 and D4 come from its runs on a clone of commit 53dd19b. U1 to U20 come from a review of the landed toolkit and its own checks. The toolkit was rebuilt on a clean clone with an empty HOME and tried as a new user would on the kit's Liberty and on the other kits' Liberty on this machine, and the own checks were changed one line at a time in a copy while the fast tests ran on each change. U21 to U31 were found while those were repaired.
+This is the project's table of failing cases found in the plan, with the fix each got and the test or run that covers it. R1 to R9 come from the first review of the architecture. R10 to R13 were found while the first slice was built. P1 to P4 are the cases of a second review of the plan, each shown by the shortest simulation named in its row. H1 to H9 come from a review of the plan as built, by a reviewer who had only the requirements and the plan. F1 to F13 come from the review of the first slice, rebuilt on a clean clone with an empty HOME and read as a new user would. G1 to G17 come from a review of the plan after those repairs, by a reviewer who had only the requirements and the plan; it worked G1, G2, G3 and G11 in simulation or OpenSTA and the rest by reasoning. B1 to B4 were found while the Liberty package was completed. L1 to L15 come from a review of the Liberty package, by a reviewer who had only the requirements of that part and the manual's sections on it. It ran each case but L9 in part, where the kit's cell sizes were reasoned from cuts. D1 to D11 come from a review of the switching-resistance engine, the solver and the device report, by a reviewer who had only the requirements of that part and the manual's sections on the solver and on scaling. It ran D1 to D7 in ngspice and reasoned D8 to D11. The figures of D1, D2 and D4 come from its runs on a clone of commit 53dd19b. U1 to U20 come from a review of the landed toolkit and its own checks. The toolkit was rebuilt on a clean clone with an empty HOME and tried as a new user would on the kit's Liberty and on the other kits' Liberty on this machine, and the own checks were changed one line at a time in a copy while the fast tests ran on each change. U21 to U31 were found while those were repaired. S1 is the defect of the landed layout that the split of the build steps repairs. S2 to S14 come from a review of the plan of that split, by a reviewer who had only its requirements and the plan. It showed S3, S4 and S5 by small experiments in copies of the source (a wheel of a stand-in tree, the reach of the planned reports, the import graph read three ways) and reasoned the rest.
 
 .. list-table::
    :header-rows: 1
@@ -597,3 +597,73 @@ This is the project's table of failing cases found in the plan, with the fix eac
      - low
      - parse_file names a folder "is a folder, not a Liberty file", and a pipe or device "is no regular file", which it does not read, since such a file might never end.
      - tests/test_liberty_parse.py, test_a_folder_fails_as_a_folder and test_a_pipe_fails_as_no_regular_file; tests/test_liberty_commands.py, test_a_missing_or_garbled_input_fails_with_its_name_and_place for each command.
+   * - S1
+     - soleak/steps.py held every build step and the shared helpers, and soleak/reports/sample.py imported ``arc_of`` from it while it imported ``check`` back, a loop of imports. The fixed sample's direct runs and the capacitance second method ran ngspice from a module under reports/, and the device report measured the flavours. Followed from ``make_sample``, a corner name passed through 13 modules.
+     - medium
+     - One module a build step under ``soleak/steps/``, the build's paths and JSON in ``soleak/records.py``, the verdicts of the records in ``soleak/verdicts.py``, the direct runs in ``soleak/characterise/sample.py``, the second method's measurement in ``soleak/characterise/capacitance.py`` and the flavour measurement in the devices step. The rules of the layout are checked by ``tests/import_graph.py``, which finds the old loop on the tree of b6ef5f2.
+     - tests/test_imports.py, test_soleak_keeps_its_layout and test_the_planted_loop_fails_in_a_copy; the fault ``import_loop`` of signoff/anchor.toml; the rendered decks of fresh builds of 9f53291, b6ef5f2 and the new layout compared file by file.
+   * - S2
+     - The planted loop as a ``[[fault]]`` fails tests/test_faults.py on a good tree, since that test requires every fault's command to plan a build step and one ``soleak check`` line, and every patch under tests/faults/ to have an entry.
+     - high
+     - tests/test_faults.py tells a fault of the layout, whose command is ``make check-imports``, from a fault of the build. A fault of the layout must plan no soleak command. The tests of the build's faults are unchanged and run on those faults only.
+     - tests/test_faults.py, test_a_fault_of_the_layout_plans_no_step and test_there_are_faults_of_the_build.
+   * - S3
+     - ``soleak.steps`` was missing from the explicit package list of pyproject.toml, so a wheel held none of the step modules and an installed soleak could run no command.
+     - high
+     - The package list names ``soleak.steps``.
+     - tests/test_package.py, test_the_wheel_holds_every_source_file and test_the_installed_wheel_finds_its_corners_outside_the_checkout.
+   * - S4
+     - A rule that only looks at what a report names would pass a report that reaches a step, and so a runner, through another module, or that runs ngspice with a runner made elsewhere.
+     - high
+     - A module under reports/ may reach no module of ``soleak/steps/`` directly or through others, the paths and JSON stand outside the steps in ``soleak/records.py``, and only ``soleak/steps/runs.py`` makes a Runner. A report still reaches ``soleak/spice/runner.py`` through modules whose names it reads, such as the flavours' names in ``soleak/devices/flavours.py``, which the rules allow.
+     - tests/test_imports.py, test_a_report_that_reaches_a_step_through_another_module_fails and test_a_runner_made_outside_the_runs_module_fails.
+   * - S5
+     - Reading ``from P import N`` as an import of P finds a loop in the unchanged Liberty package and misses a Liberty module that imports ``from soleak import steps``. Reading only the named module misses a package ``__init__`` that re-exports its modules, which crashed a stand-in tree on the order of its imports.
+     - medium
+     - ``from P import N`` is an import of the module P.N where there is one, relative imports are resolved, and an import of a module counts as one of each package above it but the importer's own. The package's ``__init__`` imports nothing of soleak, and another package's ``__init__`` only its own modules. Each module is imported alone in a fresh interpreter.
+     - tests/test_imports.py, test_from_a_package_import_a_module_is_an_import_of_the_module, test_a_module_that_imports_from_its_own_package_init_forms_no_loop, test_an_import_runs_the_package_above_the_module, test_the_init_of_the_package_imports_nothing_of_it and test_every_module_of_soleak_imports_alone.
+   * - S6
+     - The plan compared the new build with the committed reports and samples, which older commits made, and with the records of 9f53291, before the write verdict changed, so that a difference could predate the split or hide in it.
+     - medium
+     - Fresh builds of b6ef5f2, the parent of the split, and of the new layout are compared file by file under build/ and in their printed output, beside the decks of a fresh build of 9f53291. Only the commit hash is masked.
+     - The comparison named in the closing note of the split.
+   * - S7
+     - A test of the planted loop could pass without the loop, if the patch did not apply or the check read another tree.
+     - medium
+     - The test checks the copy before the patch, requires the patch to apply, and requires the loop and the measurement breach that name both planted modules. The check takes the package folder as its argument.
+     - tests/test_imports.py, test_the_planted_loop_fails_in_a_copy.
+   * - S8
+     - The plan changed no document, though the manual's gate table named soleak/steps.py and reports/sample.py, the README's layout table named neither the steps nor the gates, and the step table called the rescale step scale.
+     - medium
+     - The manual has a layout table and the rules of the imports under Design, the gate table names ``verdicts.py``, the step table names rescale beside the runner's name scale, and the README's layout table follows the modules.
+     - doc/manual.rst, Design and Checks and gates; README.md, Layout.
+   * - S9
+     - The refinement's limit and the accuracy bound were written out in characterise/arcs.py and again in the verdict that recomputes the refinement and the fixed sample.
+     - medium
+     - ``refine_limit`` and ``accuracy_bound`` in ``soleak/characterise/arcs.py`` serve the refinement and ``soleak/verdicts.py``. The misses of a cell are still listed twice, by the write step's ``write_verdict``, which stops on a record that contradicts itself, and by ``soleak check``, which prints it as a failed line and goes on; both take each record's verdict from the same functions. The verdicts stand in one module of 16 functions, to be split by record when leakage adds its own.
+     - tests/test_sample.py, tests/test_refine.py and tests/test_write_step.py, unchanged but for import paths.
+   * - S10
+     - SampleError had no planned home, and two classes would break the tests that catch one class from ``points``, ``error_of``, ``worst`` and ``check``.
+     - medium
+     - One SampleError in ``soleak/characterise/sample.py``, which the verdicts and the sample step import.
+     - tests/test_sample.py, test_points_of_a_one_entry_axis_fail and test_check_without_a_direct_point_fails.
+   * - S11
+     - The plan kept the capacitance second method in the sample step.
+     - low
+     - ``second_method`` in ``soleak/characterise/capacitance.py`` chooses the pin and runs the slow ramp with the kit's SPICE file. The sample step compares its figures.
+     - tests/test_capacitance_second.py, test_the_gate_runs_the_second_method_at_the_compared_pin.
+   * - S12
+     - A module that binds ``BUILD`` by name, as gates.py did in its default arguments, keeps the build folder of its import, so a test that changes the folder would write into ./build.
+     - low
+     - Every module reads ``records.BUILD`` when it makes a path, gates.py included, and the check refuses an import of ``BUILD`` by name.
+     - tests/test_imports.py, test_the_build_folder_imported_by_name_fails and test_soleak_keeps_its_layout.
+   * - S13
+     - The layers point both ways: the skeleton and devices steps call the kit findings and the device report, the edit commands take ``header_only`` and the gates ``SIZE_LIMIT`` from the write step.
+     - low
+     - The paths and JSON left the steps, so that no report reaches a step. A step still writes its report as part of its command, and the edit commands and the gates still import the write step, which imports no report and no gate.
+     - tests/test_imports.py, test_soleak_keeps_its_layout.
+   * - S14
+     - The fixed sample's bound and the bound of the refinement's other points are one constant, so a change of the refinement would move the sample's verdict.
+     - low
+     - Kept as one constant on purpose. Both are the specification's accuracy bound of 5% or 2 ps, given once as ``BOUND_PCT`` and ``BOUND_PS`` in ``soleak/characterise/arcs.py``, and the refinement's own limit is ``REFINE_PCT`` and ``REFINE_PS``.
+     - tests/test_sample.py, test_bounds_are_the_designs.
