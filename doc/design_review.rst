@@ -640,8 +640,8 @@ This is the project's table of failing cases found in the plan, with the fix eac
    * - S9
      - The refinement's limit and the accuracy bound were written out in characterise/arcs.py and again in the verdict that recomputes the refinement and the fixed sample.
      - medium
-     - ``refine_limit`` and ``accuracy_bound`` in ``soleak/characterise/arcs.py`` serve the refinement and ``soleak/verdicts.py``. The misses of a cell are still listed twice, by the write step's ``write_verdict``, which stops on a record that contradicts itself, and by ``soleak check``, which prints it as a failed line and goes on; both take each record's verdict from the same functions. The verdicts stand in one module of 16 functions, to be split by record when leakage adds its own.
-     - tests/test_sample.py, tests/test_refine.py and tests/test_write_step.py, unchanged but for import paths.
+     - ``refine_limit`` and ``accuracy_bound`` in ``soleak/characterise/arcs.py`` serve the refinement and ``soleak/verdicts.py``. ``missed_errors`` lists the errors of a cell's misses for ``soleak check`` beside ``omission_reasons``, which the write step and the scale report take. Each record is still judged on two paths, by ``write_verdict``, which stops on a record that contradicts itself, and by ``soleak check``, which prints it as a failed line and goes on, both with the same judging functions. The verdicts stand in one module of 17 functions, to be split by record when leakage adds its own.
+     - tests/test_sample.py, tests/test_refine.py and tests/test_write_step.py, unchanged but for import paths; tests/test_write_step.py, test_each_miss_gives_its_error_and_its_reason and test_misses_are_listed_in_the_order_of_the_records.
    * - S10
      - SampleError had no planned home, and two classes would break the tests that catch one class from ``points``, ``error_of``, ``worst`` and ``check``.
      - medium

@@ -5,7 +5,7 @@ import re
 import tomllib
 from pathlib import Path
 
-from soleak import SoleakError, kit
+from soleak import SoleakError, kit, records
 from soleak.characterise.capacitance import CAPACITANCES
 from soleak.corners import CORNER_DIR, anchor_corner, load_corner
 from soleak.devices import flavours
@@ -14,10 +14,9 @@ from soleak.devices.solver import BOUND_RELATIVE, RC_LN2_SPREAD, agrees, judged,
 from soleak.liberty.model import LibertyError
 from soleak.liberty.parse import parse_file
 from soleak.liberty.tables import DELAY_KINDS
-from soleak import records
 from soleak.records import devices_path, flavours_path, lib_path, omitted_path, read_json
 from soleak.steps.write import SIZE_LIMIT
-from soleak.verdicts import judged_capacitance, judged_refinement, judged_sample, solver_verdicts
+from soleak.verdicts import judged_capacitance, judged_refinement, judged_sample, missed_errors, solver_verdicts
 
 CONFIGURATIONS = ("anchor", "scaled")
 # sign-off's accuracy checks, which kind models can never hold pending
@@ -390,24 +389,20 @@ def check(corners, cells, pending, written=None):
             sample, sampled, disagree = judged_sample(corner, cell)
             if disagree:
                 verdict(False, f"sample {cell} at {corner.name}: {contradiction(disagree, 'written and direct figures')}")
-            misses = [row["error_pct"] for row in sampled["misses"]]
             refinement, disagree = judged_refinement(cell)
             if disagree:
                 verdict(False, f"refinement {cell} at the anchor: {contradiction(disagree, 'simulated points')}")
-            for points in refinement.values():
-                misses += [100 * (p["interpolated"] - p["simulated"]) / p["simulated"] for p in points.values()]
             capacitance, disagree = judged_capacitance(sample["capacitance"])
             if disagree:
                 verdict(False, f"capacitance {cell} at {corner.name}: "
                                f"{contradiction(disagree, 'written and direct figures')}")
-            if not capacitance["pass"]:
-                misses.append(capacitance["error_pct"])
-            solver = []
+            solver, missed = [], []
             if config_name(corner) == "scaled":
                 solver, missed = solver_lines(corner, cell)
                 if not solver:
                     solver = [(False, f"solver {cell} at {corner.name}: no check ran", True)]
-                misses += missed
+            misses = missed_errors({"misses": sampled["misses"], "refinement": refinement, "solver": missed,
+                                    "capacitance": capacitance})
             key = f"{config_name(corner)}:liberty:{cell}/{corner.name}/present"
             worst = sampled["worst"]
             summary = f"{cell} at {corner.name}: worst sample error {worst['error_pct']:+.2f}% ({worst['table']}, {worst['point']})"

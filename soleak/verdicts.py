@@ -304,6 +304,17 @@ def write_verdict(corner, cell):
             "capacitance": pin_capacitance}
 
 
+def missed_errors(verdict):
+    """The error in percent of every miss of a write VERDICT, in the order of the fixed sample's
+    rows, the refinement's points, the capacitance and the solver's checks and ratios."""
+    found = [row["error_pct"] for row in verdict["misses"]]
+    for points in verdict["refinement"].values():
+        found += [100 * (point["interpolated"] - point["simulated"]) / point["simulated"] for point in points.values()]
+    if not verdict["capacitance"]["pass"]:
+        found.append(verdict["capacitance"]["error_pct"])
+    return found + list(verdict["solver"])
+
+
 def omission_reasons(verdict):
     """Why a cell of the write VERDICT is left out, none where it is written."""
     return [reason for reason, missed in (

@@ -246,3 +246,31 @@ def test_refiner_record_is_judged_alike(build, monkeypatch, height, left_out):
     build.anchor(json.loads(json.dumps(record)))
     assert verdicts.judged_refinement(CELL) == ({"Q/CLK/rising_edge": record["misses"]} if left_out else {}, [])
     assert (make_write(ANCHOR, CELL).name == f"{CELL}.omitted") is left_out
+
+
+# the misses that leave a cell out, as the write step and soleak check list them
+
+CLEAN = {"misses": [], "refinement": {}, "solver": [], "capacitance": {"pass": True, "error_pct": 1.0}}
+POINT = {"ratio": 1.2, "table": "cell_rise", "interpolated": 1.03, "simulated": 1.0}
+
+
+@pytest.mark.parametrize("part, value, errors, reason", [
+    ("misses", [{"error_pct": 5.5}], [5.5], "the fixed sample misses"),
+    ("refinement", {"Q/CLK/rising_edge": {"0.1,0.01": POINT}}, [3.0], "refinement misses at the anchor"),
+    ("solver", [-6.0], [-6.0], "the solver misses at a ratio's load"),
+    ("capacitance", {"pass": False, "error_pct": -5.2}, [-5.2], "the capacitance misses"),
+])
+def test_each_miss_gives_its_error_and_its_reason(part, value, errors, reason):
+    verdict = CLEAN | {part: value}
+    assert verdicts.missed_errors(verdict) == pytest.approx(errors, rel=1e-12)
+    assert verdicts.omission_reasons(verdict) == [reason]
+
+
+def test_a_cell_without_a_miss_has_no_error_and_no_reason():
+    assert verdicts.missed_errors(CLEAN) == [] and verdicts.omission_reasons(CLEAN) == []
+
+
+def test_misses_are_listed_in_the_order_of_the_records():
+    verdict = {"misses": [{"error_pct": 5.5}], "refinement": {"Q/CLK/rising_edge": {"0.1,0.01": POINT}},
+               "solver": [-6.0], "capacitance": {"pass": False, "error_pct": -5.2}}
+    assert verdicts.missed_errors(verdict) == pytest.approx([5.5, 3.0, -5.2, -6.0], rel=1e-12)
