@@ -10,7 +10,7 @@ JOBS_FLAG = $(if $(JOBS),-j $(JOBS))
 # a fault entry that builds cells builds only those its patch touches, as in make check-anchor CELLS=CELL
 CELLS := sg13g2_dfrbp_2
 ANCHOR := typ_1p20V_25C
-TARGETS := sensor_standby
+TARGETS := typ_1p50V_25C slow_1p08V_125C sensor_standby
 CORNERS := $(ANCHOR) $(TARGETS)
 
 SOURCES := $(shell find soleak -name '*.py' -o -name '*.sp' -o -name '*.lark') pyproject.toml
