@@ -618,7 +618,7 @@ The own checks simulate the kit's SPICE file directly, never the project's copie
    * - each written cell library
      - under 50 KB
      - ``soleak write``, ``soleak check``
-   * - transients and instance-microseconds (instances times simulated time) of each kind of work
+   * - transients and instance-microseconds (instances times simulated time) of each kind of work at each corner
      - ``budget.toml``
      - ``soleak check``
    * - delays, transitions, capacitance against fresh ngspice runs
@@ -669,7 +669,7 @@ A row of a part that is not built yet and judges no written library stands until
 
 The write step starts from the skeleton and refuses any difference from it that no edit declares. The library is named soleak_sg13g2_stdcell_CORNER, and its default operating conditions, nom_voltage and nom_temperature take the corner's name, supply and temperature. The kit's default_cell_leakage_power and default_leakage_power_density are removed, so that no cell carries a leakage figure while leakage is not written, and the comment says that no constraint, internal power or leakage is written, so that STA checks no setup or hold on these cells. The written revision names soleak's version and the kit revision read from the skeleton, as in ``soleak 0.1.0 from sg13g2_stdcell 0.1.4``. The written date is the date of soleak's version, ``__date__`` beside ``__version__`` in ``soleak/__init__.py``, so that a rebuild of the same source writes the same header. The comment names the kit's date and revision, and a kit library without them stops the write. A table whose grid differs in size from its template's takes a template named for its size, such as ``TIMING_DELAY_7x9`` for 7 slews by 9 loads, with the kit template's variables and the grid of the first such table as its indices. Every table carries its own indices. ``soleak merge`` adds a template that only some cell libraries hold, and where the inputs give one template different indices it keeps the first input's only if every table that uses it carries its own.
 
-The build counts its transients and instance-microseconds, reused folders included, and ``soleak check`` compares the sums with ``budget.toml``. A transient's cost follows its instance-microseconds. Three anchor row decks of sg13g2_dfrbp_2 (CLK.0.row0, CLK.0.row12 and RESET_B.1.row6 of ``soleak anchor sg13g2_dfrbp_2`` on commit 86c4e69), each run alone with ``ngspice -b deck.sp``, took 57 to 66 s of one core an instance-microsecond. Sign-off's fault entry pull_down_doubled characterises the anchor of sg13g2_dfrbp_2 once more in its copy of the project, which CI's wall time includes. There is no reduced CI set: a cell that CI cannot build and sign off within 60 minutes is left out of the release and stands on ``signoff/pending`` by name.
+The build counts its transients and instance-microseconds, reused folders included, and ``soleak check`` compares the sums of each kind of work at each corner with ``budget.toml``. A limit holds at every corner alone, so that a new corner brings its own budget and no corner's work can grow into another's. The limits of the checks, 75 transients and 7.5 instance-microseconds a corner, are half of the former limits over the anchor and sensor_standby together. A transient's cost follows its instance-microseconds. Three anchor row decks of sg13g2_dfrbp_2 (CLK.0.row0, CLK.0.row12 and RESET_B.1.row6 of ``soleak anchor sg13g2_dfrbp_2`` on commit 86c4e69), each run alone with ``ngspice -b deck.sp``, took 57 to 66 s of one core an instance-microsecond. Sign-off's fault entry pull_down_doubled characterises the anchor of sg13g2_dfrbp_2 once more in its copy of the project, which CI's wall time includes. There is no reduced CI set: a cell that CI cannot build and sign off within 60 minutes is left out of the release and stands on ``signoff/pending`` by name.
 
 Editing Liberty
 ---------------
@@ -739,6 +739,9 @@ Each fault is a patch under ``tests/faults/`` whose first lines say that it is a
    * - scale ratio inverted
      - ``ratio_inverted.patch``: the ratio is t50 at the anchor over t50 at the target
      - ``make check-scale``, the fixed sample at sensor_standby
+   * - scale ratio stuck at 1
+     - ``ratio_stuck.patch``: every table takes the ratio 1
+     - ``make check-scale``, the single-ratio tables against the kit's at the validation corners
    * - pull-down length doubled in the output stage of sg13g2_dfrbp_2
      - ``pull_down_doubled.patch``: the netlist step doubles l of XN16 in the project's copy
      - ``make check-anchor CELLS=sg13g2_dfrbp_2``, the anchor's fixed sample, whose decks include the kit's SPICE file

@@ -221,9 +221,10 @@ def category(step, corner):
 
 
 def budget(path="budget.toml", counts=None):
-    """Transients and instance-microseconds by category against the budget, as
-    {(measure, category): (used, limit)}, from the counts under COUNTS, by default those of the
-    build folder; a missing or garbled file fails."""
+    """Transients and instance-microseconds of each category at each corner against the
+    category's budget, which holds at every corner alone, as {(measure, category, corner):
+    (used, limit)}, from the counts under COUNTS, by default those of the build folder; a
+    missing or garbled file fails."""
     path = Path(path)
     if not path.is_file():
         raise GateError(f"no budget file {path}")
@@ -233,21 +234,22 @@ def budget(path="budget.toml", counts=None):
                   for measure in MEASURES for name in limits[measure]}
     except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
         raise GateError(f"{path}: {error}") from error
-    used = {key: 0.0 for key in limits}
     counts = records.BUILD / "counts" if counts is None else counts
     files = sorted(Path(counts).glob("*.json"))
     if not files:
         raise GateError(f"no transient counts in {counts}")
+    used = {}
     for file in files:
         data = read_json(file)
         name = category(data["step"], data["corner"])
         for measure in MEASURES:
-            if (measure, name) not in used:
+            if (measure, name) not in limits:
                 raise GateError(f"{path}: no {measure} budget for {name}")
             if measure not in data:
                 raise GateError(f"{file}: no {measure}")
-            used[(measure, name)] += float(data[measure])
-    return {key: (used[key], limits[key]) for key in limits}
+            key = (measure, name, data["corner"])
+            used[key] = used.get(key, 0.0) + float(data[measure])
+    return {key: (used[key], limits[key[:2]]) for key in sorted(used)}
 
 
 def contradiction(fields, figures):
@@ -426,8 +428,8 @@ def check(corners, cells, pending, written=None):
                 verdict(ok, text)
         for ok, text in flavour_lines(corner):
             verdict(ok, text)
-    for (measure, name), (used, limit) in budget().items():
-        verdict(used <= limit, f"budget {name}: {used:.6g} {measure.replace('_', '-')} of {limit:g}")
+    for (measure, name, corner), (used, limit) in budget().items():
+        verdict(used <= limit, f"budget {name} at {corner}: {used:.6g} {measure.replace('_', '-')} of {limit:g}")
     return lines, failures
 
 

@@ -777,7 +777,7 @@ def test_budget_just_past_its_limit_fails(build, step, corner, name, measure):
     count(build, step, corner, **{other: past[other] if other == measure else 1 for other in past})
     lines, failures = build.check()
     assert [line for line in failures if line.startswith("budget")] == [
-        f"budget {name}: {past[measure]:.6g} {measure.replace('_', '-')} of 9"]
+        f"budget {name} at {corner}: {past[measure]:.6g} {measure.replace('_', '-')} of 9"]
 
 
 @pytest.mark.parametrize("step, corner", [("anchor", ANCHOR), ("scale", TARGET), ("solver", TARGET)])

@@ -76,18 +76,29 @@ def test_budget_at_its_limit(tmp_path, in_repo):
     folder = counts(tmp_path, ("anchor", "typ_1p20V_25C", 400), ("anchor", "typ_1p20V_25C", 20),
                     ("sample", "typ_1p20V_25C", 150), ("scale", "sensor_standby", 170))
     used = budget(limits(tmp_path), folder)
-    assert {name: used[("transients", name)] for name in ("anchor", "scaled", "checks")} == \
-        {"anchor": (420, 420), "scaled": (170, 170), "checks": (150, 150)}
-    assert used[("instance_us", "anchor")] == (pytest.approx(42), 42)
+    assert {key[1:]: value for key, value in used.items() if key[0] == "transients"} == {
+        ("anchor", "typ_1p20V_25C"): (420, 420), ("checks", "typ_1p20V_25C"): (150, 150),
+        ("scaled", "sensor_standby"): (170, 170)}
+    assert used[("instance_us", "anchor", "typ_1p20V_25C")] == (pytest.approx(42), 42)
 
 
 def test_budget_just_past_its_limit(tmp_path, in_repo):
     folder = counts(tmp_path, ("anchor", "typ_1p20V_25C", 421), ("sample", "sensor_standby", 171),
-                    ("devices", "sensor_standby", 100), ("capacitance", "typ_1p20V_25C", 51))
+                    ("devices", "sensor_standby", 100), ("capacitance", "sensor_standby", 51))
     used = budget(limits(tmp_path), folder)
-    assert {name: used[("transients", name)] for name in ("anchor", "scaled", "checks")} == \
-        {"anchor": (421, 420), "scaled": (171, 170), "checks": (151, 150)}
+    assert {key[1:]: value for key, value in used.items() if key[0] == "transients"} == {
+        ("anchor", "typ_1p20V_25C"): (421, 420), ("checks", "sensor_standby"): (151, 150),
+        ("scaled", "sensor_standby"): (171, 170)}
     assert all(count > limit for count, limit in used.values())
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_budget_holds_at_each_corner_alone(tmp_path, in_repo, order):
+    # two corners within the limit pass, though their sum is past it; the third corner is past
+    rows = [("devices", "typ_1p20V_25C", 150), ("devices", "sensor_standby", 150), ("devices", "typ_1p50V_25C", 151)]
+    used = budget(limits(tmp_path), counts(tmp_path, *rows[::order]))
+    assert {key[2]: value for key, value in used.items() if key[0] == "transients"} == {
+        "typ_1p20V_25C": (150, 150), "sensor_standby": (150, 150), "typ_1p50V_25C": (151, 150)}
 
 
 def test_missing_budget_file_fails(tmp_path, in_repo):
