@@ -20,8 +20,8 @@ This is the project's table of failing cases found in the plan, with the fix eac
    * - R2
      - typ_1p20V_25C to slow_1p08V_125C hides the supply-dependent spread that a supply-only step shows.
      - high
-     - typ_1p50V_25C as a supply-only validation corner.
-     - not built yet (``unbuilt:corner:typ_1p50V_25C``)
+     - typ_1p50V_25C as a supply-only validation corner, beside slow_1p08V_125C, which changes process, temperature and supply together.
+     - The fixed sample at both validation corners (``soleak check``); sign-off scaled, checks arcs and reference.
    * - R3
      - Every side state over the full grid costs about four hours of transients for the CI set.
      - high

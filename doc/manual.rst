@@ -114,11 +114,23 @@ A corner is a TOML file in ``corners/`` with ``name``, ``role`` (anchor, validat
      - tt
      - 1.20
      - 25
+   * - typ_1p50V_25C
+     - validation
+     - tt
+     - 1.50
+     - 25
+   * - slow_1p08V_125C
+     - validation
+     - ss
+     - 1.08
+     - 125
    * - sensor_standby
      - target
      - tt
      - 0.90
      - 25
+
+A validation corner is one that the kit ships. It is scaled from the anchor as a target corner is, with the same steps, checks and fixed sample, and its written tables can also be held to the kit's own tables there. typ_1p50V_25C changes only the supply, and slow_1p08V_125C changes process, temperature and supply together (design review R2).
 
 The corner files have one copy, in ``corners/`` at the repository's root, where the Makefile and the build steps name them. The package installs the same files as ``soleak/corner_files`` through a package-dir mapping in ``pyproject.toml``, and ``corners/__init__.py`` makes the folder a package that an editable install can map too. Every command takes a corner the same way, ``soleak rename-corner``, ``soleak merge --header`` and the build steps alike.
 
@@ -752,6 +764,6 @@ Each fault is a patch under ``tests/faults/`` whose first lines say that it is a
 Not built yet
 -------------
 
-These parts of the design stand on ``signoff/pending`` under the project's own ``unbuilt:`` keys: the other five cells of the CI set, the validation corners typ_1p50V_25C and slow_1p08V_125C, leakage, constraints, internal power, the timed path and its formats, the three leakage faults, the error histograms of each corner, and the leakage of the kit's sg13g2_io pad cells, planned for the next release.
+These parts of the design stand on ``signoff/pending`` under the project's own ``unbuilt:`` keys: the other five cells of the CI set, leakage, constraints, internal power, the timed path and its formats, the three leakage faults, the error histograms of each corner, and the leakage of the kit's sg13g2_io pad cells, planned for the next release.
 
 Leakage, when built, writes cell_leakage_power by the anchor's convention that the skeleton step reads, and follows one more rule (design review P1 and H4). In the session and in each direct run the node voltages reached by the sequence are taken as nodesets for a DC operating point, the run confirms that the state held, and leakage is read at that operating point. The transient only reaches and confirms the state. A transient window of tens of nanoseconds is not a settled state: on sg13g2_dfrbp_2 at typ_1p20V_25C the state !CLK&!D&RESET_B with IQ low drew 805 pW averaged from 25 to 36 ns and 563 pW from 15 to 20 us (``ngspice -b tests/cases/probes/leakage_settling.sp`` on commit 84d7d8e). The deck asks for 25 to 35 ns, and ngspice ends that average at 35.86 ns, its first time point past 35 ns.

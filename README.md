@@ -46,7 +46,7 @@ On a fresh machine with the tools below, two commands run the whole job:
 | `soleak check --corners ... --cells ...` | the own gates over the build |
 | `soleak samples --corners ... --cells ...` | copies the written cell libraries to `lib/CELL.CORNER.lib` and lists them with their commit in `lib/README.md` (`make samples`) |
 
-`make` runs these steps in order for each cell and corner. For example, the steps of sg13g2_dfrbp_2 at the anchor and at sensor_standby, with two parallel ngspice runs in each step that simulates, are:
+`make` runs these steps in order for each cell and corner. For example, the steps of sg13g2_dfrbp_2 at the anchor and at sensor_standby, with two parallel ngspice runs in each step that simulates, are below. The validation corners typ_1p50V_25C and slow_1p08V_125C take the same steps as sensor_standby, and the last two commands name all four corners.
 
 ```
 soleak netlist sg13g2_dfrbp_2
