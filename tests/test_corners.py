@@ -179,7 +179,7 @@ def test_corners_of_the_current_folder_come_first(tmp_path, monkeypatch):
     assert load_corner("typ_1p20V_25C").vdd == 1.2
     # the anchor is the shipped one where the current folder has none
     assert anchor_corner().name == "typ_1p20V_25C"
-    assert sorted(corner_files()) == ["cold", "sensor_standby", "typ_1p20V_25C"]
+    assert sorted(corner_files()) == ["cold", "sensor_standby", "slow_1p08V_125C", "typ_1p20V_25C", "typ_1p50V_25C"]
     assert corner_files()["sensor_standby"] == tmp_path / "corners" / "sensor_standby.toml"
 
 
