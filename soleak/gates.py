@@ -1,4 +1,5 @@
-"""The own gates over a build: fixed samples, solver checks, sizes, the budget and the pending list."""
+"""The own gates over a build: fixed samples, solver checks, the single-ratio tables against the
+kit's, sizes, the budget and the pending list."""
 
 import fnmatch
 import re
@@ -16,7 +17,9 @@ from soleak.liberty.parse import parse_file
 from soleak.liberty.tables import DELAY_KINDS
 from soleak.records import devices_path, flavours_path, lib_path, omitted_path, read_json
 from soleak.steps.write import SIZE_LIMIT
-from soleak.verdicts import judged_capacitance, judged_refinement, judged_sample, missed_errors, solver_verdicts
+from soleak.verdicts import (
+    judged_capacitance, judged_refinement, judged_sample, kit_median, median_text, missed_errors, solver_verdicts,
+)
 
 CONFIGURATIONS = ("anchor", "scaled")
 # sign-off's accuracy checks, which kind models can never hold pending
@@ -29,8 +32,11 @@ TIMING = ("sample", "unseen", "arcs", "reference", "median")
 OWN_PREFIXES = ("unbuilt", "weakness")
 UNBUILT_PARTS = ("cell", "corner", "constraints", "internal_power", "formats", "rswitch", "fault", "review",
                  "histograms") + OWN_ACCURACY
-# the error histograms of each corner, under the build folder once they are built
-HISTOGRAMS = "reports/histograms.{corner}.png"
+# the error histograms of each corner and reference, under the build folder once they are built
+HISTOGRAMS = "reports/histograms.{corner}.{reference}.png"
+REFERENCES = ("kit", "direct")
+# the own gate that judges the single-ratio tables, which no written library carries
+ALWAYS_ACCURACY = ("median",)
 PAD_LIBRARY = "sg13g2_io"
 LEAKAGE_DEFAULTS = ("default_cell_leakage_power", "default_leakage_power_density")
 CATEGORIES = {"anchor": "anchor", "scale": "scaled", "solver": "checks", "devices": "checks", "flavours": "checks",
@@ -65,7 +71,7 @@ def read_pending(path):
 class Written:
     """What the written libraries carry: by (corner, cell), each written cell library; beside
     them whether the project has a design to time, the kit's cell and pad cell names, and the
-    histogram files that the build has written, by corner."""
+    histogram files that the build has written, by (corner, reference)."""
 
     def __init__(self, libraries, designs=False, kit_cells=(), corners=(), pad_cells=(), histograms=None):
         self.libraries = dict(libraries)
@@ -128,17 +134,25 @@ class Written:
         raise GateError(f"no rule for the accuracy gate {gate}")
 
     def histograms_of(self, tokens):
-        """The histogram files written for the corners that TOKENS name (all where none is named)."""
+        """The histogram files written for the corners and references that TOKENS name (all
+        where none is named)."""
         corners = {t for t in tokens if t in self.corners}
-        return [path for corner, path in sorted(self.histograms.items()) if not corners or corner in corners]
+        references = {t for t in tokens if t in REFERENCES}
+        return [path for (corner, reference), path in sorted(self.histograms.items())
+                if (not corners or corner in corners) and (not references or reference in references)]
 
 
 def histogram_files(build=None):
-    """The histogram files under BUILD, by default the build folder, by corner."""
+    """The histogram files under BUILD, by default the build folder, by (corner, reference)."""
     build = Path(records.BUILD if build is None else build)
-    pattern = HISTOGRAMS.format(corner="*")
-    prefix, suffix = HISTOGRAMS.split("{corner}")
-    return {str(path.relative_to(build))[len(prefix):-len(suffix)]: path for path in sorted(build.glob(pattern))}
+    name = re.compile(re.escape(HISTOGRAMS).replace(re.escape("{corner}"), r"(?P<corner>[^./]+)").replace(
+        re.escape("{reference}"), f"(?P<reference>{'|'.join(REFERENCES)})"))
+    found = {}
+    for path in sorted(build.glob(HISTOGRAMS.format(corner="*", reference="*"))):
+        match = name.fullmatch(path.relative_to(build).as_posix())
+        if match:
+            found[(match["corner"], match["reference"])] = path
+    return found
 
 
 def _tables(cell):
@@ -170,8 +184,10 @@ def signoff_name(field):
 
 def accuracy_rows(rows, written):
     """Keys of rows that stand for an accuracy gate of what a written library carries, which
-    may never stand on the list. A sign-off row under arcs or reference always does; an own
-    row naming an accuracy gate does where WRITTEN carries what that gate judges."""
+    may never stand on the list. A sign-off row under arcs or reference always does, and so
+    does an own row naming the median gate, which judges the single-ratio tables that no
+    library carries; another own row naming an accuracy gate does where WRITTEN carries what
+    that gate judges."""
     found = []
     for key in rows:
         fields = key.split(":")
@@ -189,15 +205,15 @@ def accuracy_rows(rows, written):
                             f"({', '.join(UNBUILT_PARTS)})")
         gates = [field for field in fields[1:] if field in OWN_ACCURACY]
         tokens = [token for field in fields[1:] for token in field.split("/")]
-        if any(written.carries(gate, tokens) for gate in gates):
+        if any(gate in ALWAYS_ACCURACY or written.carries(gate, tokens) for gate in gates):
             found.append(key)
     return found
 
 
 def stale_rows(rows, written):
     """Rows of a part not built yet that the build has written, as (key, files): a histograms
-    row once a histogram of a corner that it names, or of any corner where it names none, is
-    written."""
+    row once a histogram of a corner and reference that it names, or of any where it names
+    none, is written."""
     found = []
     for key in rows:
         fields = key.split(":")
@@ -368,6 +384,18 @@ def playback_line(model, corner, played):
     return ok and not disagree, text
 
 
+def median_line(corner, cells):
+    """The single-ratio gate of a validation CORNER as (pass, text): the median of the absolute
+    errors of the single-ratio tables of CELLS against the kit's tables, against KIT_MEDIAN_PCT.
+    The median of the written tables stands beside it without a verdict, since sign-off's
+    reference check judges the written library. A comparison that cannot be made fails."""
+    try:
+        found = kit_median(corner, cells)
+    except SoleakError as error:
+        return False, f"single-ratio tables against the kit's at {corner.name}: cannot be compared, {error}"
+    return found["pass"], median_text(found)
+
+
 def check(corners, cells, pending, written=None):
     """Lines of the report and the failures among them."""
     rows = read_pending(pending)
@@ -426,6 +454,8 @@ def check(corners, cells, pending, written=None):
                 verdict(ok, text)
         for ok, text in flavour_lines(corner):
             verdict(ok, text)
+        if corner.role == "validation":
+            verdict(*median_line(corner, cells))
     for (measure, name), (used, limit) in budget().items():
         verdict(used <= limit, f"budget {name}: {used:.6g} {measure.replace('_', '-')} of {limit:g}")
     return lines, failures

@@ -1,22 +1,34 @@
 """The verdicts of the build's records, each written once: the fixed sample and its
-capacitance, the anchor's refinement, the solver at the ratios' loads, and the write step's
-verdict that leaves a cell out. The sample step writes its record with them, and the write
-step, the scale report and soleak check judge each record again from its measured figures."""
+capacitance, the anchor's refinement, the solver at the ratios' loads, the write step's
+verdict that leaves a cell out, and the comparison of the scaled tables with the kit's tables
+and the direct runs. The sample step writes its record with them, and the write step, the
+reports and soleak check judge each record again from its measured figures."""
 
+import bisect
+import functools
 import math
+from pathlib import Path
 
 import numpy as np
 
+from soleak import SoleakError, kit
 from soleak.characterise import arcs as arcsmod
 from soleak.characterise import capacitance
 from soleak.characterise.arcs import accuracy_bound, refine_limit
 from soleak.characterise.interpolate import bilinear
 from soleak.characterise.sample import SampleError
+from soleak.characterise.states import MEASURED_TYPES
 from soleak.corners import anchor_corner
 from soleak.devices import solver
 from soleak.devices.solver import agrees
-from soleak.records import StepError, anchor_path, load_skeleton, picosecond, read_json, sample_path, tables_path
-from soleak.scale import ratio_loads
+from soleak.liberty.header import Header
+from soleak.liberty.model import LibertyError
+from soleak.liberty.parse import parse_file
+from soleak.liberty.tables import DELAY_KINDS, read_table
+from soleak.records import (
+    StepError, anchor_path, load_skeleton, picosecond, read_json, sample_path, scaled_path, tables_path,
+)
+from soleak.scale import LIGHT_COLUMNS, ratio_loads
 
 CAPACITANCE_PCT = 5.0
 # the compared figures of a pin: its three capacitances and both ends of both ranges
@@ -321,3 +333,312 @@ def omission_reasons(verdict):
         ("the fixed sample misses", verdict["misses"]), ("refinement misses at the anchor", verdict["refinement"]),
         ("the solver misses at a ratio's load", verdict["solver"]),
         ("the capacitance misses", not verdict["capacitance"]["pass"])) if missed]
+
+
+# the comparison with the kit's tables and the direct runs
+
+KIT_MEDIAN_PCT = 25.0
+ARC_CLASSES = {"rising_edge": "edge", "falling_edge": "edge", "clear": "clear_preset", "preset": "clear_preset",
+               "combinational": "latch"}
+# every timing group of a clock gate is of the class gate, whatever its timing type
+CLOCK_GATE = "clock_gating_integrated_cell"
+COMPARED_UNITS = ("time_unit", "capacitance_unit")
+
+
+class ComparisonError(SoleakError):
+    pass
+
+
+def _number(value, what):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ComparisonError(f"{what} {value!r} is not a number")
+    return float(value)
+
+
+def median(values):
+    """The middle of VALUES, the mean of the two middle ones for an even count. No value, or a
+    value that is not a number, fails."""
+    ordered = sorted(_number(value, "the value") for value in values)
+    if not ordered:
+        raise ComparisonError("no value to take the median of")
+    middle = len(ordered) // 2
+    if len(ordered) % 2:
+        return ordered[middle]
+    return (ordered[middle - 1] + ordered[middle]) / 2
+
+
+def histogram(values, edges):
+    """The counts of VALUES in the bins between rising EDGES, the count below the first edge and
+    the count at or above the last. A value on an edge counts in the bin above it. Fewer than two
+    edges, edges that do not rise, or a value that is not a number fail."""
+    edges = [_number(edge, "the edge") for edge in edges]
+    if len(edges) < 2 or any(later <= earlier for earlier, later in zip(edges, edges[1:])):
+        raise ComparisonError(f"the edges {edges} are not two or more rising values")
+    counts, below, above = [0] * (len(edges) - 1), 0, 0
+    for value in values:
+        position = bisect.bisect_right(edges, _number(value, "the value"))
+        if position == 0:
+            below += 1
+        elif position == len(edges):
+            above += 1
+        else:
+            counts[position - 1] += 1
+    return {"edges": edges, "counts": counts, "below": below, "above": above}
+
+
+def arc_key(pin, related, timing_type, when):
+    """The name of an arc, as Arc.key gives it."""
+    key = f"{pin}/{related}/{timing_type}"
+    return f"{key}/{when}" if when else key
+
+
+def arc_class(cell_group, timing_type):
+    """The class of a timing group of CELL_GROUP: gate in a clock gate, else edge, clear_preset
+    or latch by its timing type."""
+    if cell_group.get(CLOCK_GATE) is not None:
+        return "gate"
+    if timing_type not in ARC_CLASSES:
+        raise ComparisonError(f"{cell_group.name}: the timing type {timing_type} is of no class")
+    return ARC_CLASSES[timing_type]
+
+
+def kind_class(kind):
+    """delay for cell_rise and cell_fall, transition for rise_transition and fall_transition."""
+    if kind not in DELAY_KINDS:
+        raise ComparisonError(f"{kind} is no delay or transition table")
+    return "delay" if kind.startswith("cell_") else "transition"
+
+
+def _position(index, value):
+    return next((number for number, entry in enumerate(index) if math.isclose(entry, value, rel_tol=1e-9)), None)
+
+
+def column_of(load, index_2):
+    """measured where LOAD is one of the LIGHT_COLUMNS lightest loads of the written grid
+    INDEX_2, whose columns are measured at the target, else scaled."""
+    return "measured" if _position(sorted(index_2)[:LIGHT_COLUMNS], load) is not None else "scaled"
+
+
+def error_pct(value, reference):
+    """VALUE less REFERENCE in percent of REFERENCE, which must not be 0."""
+    return 100 * (value - reference) / abs(reference)
+
+
+@functools.lru_cache(maxsize=None)
+def _parsed(path, stamp):
+    return parse_file(path)
+
+
+def kit_library(path):
+    """The Liberty file PATH, parsed once per process while the file is unchanged, since the
+    kit's files are large."""
+    path = Path(path).resolve()
+    if not path.is_file():
+        raise ComparisonError(f"no kit Liberty {path}")
+    status = path.stat()
+    return _parsed(path, (status.st_mtime_ns, status.st_size))
+
+
+def kit_liberty(corner):
+    """The kit's sg13g2_stdcell Liberty at the conditions of CORNER; a corner that the kit does
+    not ship fails."""
+    if corner.shipped is None:
+        raise ComparisonError(f"the kit ships no Liberty at {corner.note()}, so there are no kit tables to compare")
+    return kit.stdcell_liberty(corner.shipped)
+
+
+def kit_tables(source, cell):
+    """The kit's delay and transition tables of every measured timing group of CELL in the
+    Liberty file SOURCE, as {arc key: {kind: Table}} in the file's order. The file must give
+    times and loads in the units of the cell's skeleton, in which the records hold them."""
+    library = kit_library(source)
+    header, own = Header.read(library), load_skeleton(cell)[2]
+    for name in COMPARED_UNITS:
+        if not math.isclose(getattr(header, name), getattr(own, name), rel_tol=1e-9):
+            raise ComparisonError(f"{source}: its {name} {getattr(header, name):g} differs from the skeleton's "
+                                  f"{getattr(own, name):g}")
+    try:
+        group = library.cell(cell)
+    except LibertyError as error:
+        raise ComparisonError(f"{source}: {error}") from error
+    found = {}
+    for pin in group.pins():
+        for timing in pin.timings():
+            timing_type = timing.get("timing_type") or "combinational"
+            if timing_type not in MEASURED_TYPES:
+                continue
+            key = arc_key(pin.name, timing.get("related_pin"), timing_type, timing.get("when"))
+            if key in found:
+                raise ComparisonError(f"{source}: {cell} holds the arc {key} twice")
+            tables = {table.type: read_table(table, library) for table in timing.groups() if table.type in DELAY_KINDS}
+            for kind, table in tables.items():
+                if table.index_2 is None:
+                    raise ComparisonError(f"{source}: the kit's {kind} of {cell} {key} is no table of slews by loads")
+            found[key] = tables
+    return found
+
+
+def _entries(record, path):
+    """The arcs of a scale step's RECORD by key."""
+    arcs = record.get("arcs") if isinstance(record, dict) else None
+    if not isinstance(arcs, list) or not arcs or not all(isinstance(entry, dict) for entry in arcs):
+        raise ComparisonError(f"{path}: holds no arcs")
+    found = {}
+    for entry in arcs:
+        try:
+            key = arc_key(entry["pin"], entry["related_pin"], entry["timing_type"], entry.get("when"))
+        except KeyError as error:
+            raise ComparisonError(f"{path}: an arc without {error}") from error
+        if key in found:
+            raise ComparisonError(f"{path}: holds the arc {key} twice")
+        found[key] = entry
+    return found
+
+
+def _grid(entry, key, path):
+    """The written grid of an arc of a scale step's record."""
+    try:
+        grid = [[_number(value, "an index entry") for value in entry[name]] for name in ("index_1", "index_2")]
+    except (ComparisonError, KeyError, TypeError) as error:
+        raise ComparisonError(f"{path}: the grid of {key} cannot be read ({error})") from error
+    if any(len(index) < 2 or any(b <= a for a, b in zip(index, index[1:])) for index in grid):
+        raise ComparisonError(f"{path}: the grid of {key} is not two rising indices of two or more entries")
+    return grid
+
+
+def _table(entry, name, kind, grid, key, path):
+    """The table KIND of the arc's NAME (tables or single) as an array on the written GRID."""
+    tables = entry.get(name)
+    if not isinstance(tables, dict) or kind not in tables:
+        raise ComparisonError(f"{path}: the {name} tables of {key} hold no {kind}")
+    try:
+        values = np.array(tables[kind], dtype=float)
+    except (TypeError, ValueError) as error:
+        raise ComparisonError(f"{path}: the {name} {kind} of {key} cannot be read ({error})") from error
+    if values.shape != (len(grid[0]), len(grid[1])) or not np.isfinite(values).all():
+        raise ComparisonError(f"{path}: the {name} {kind} of {key} is not a {len(grid[0])} by {len(grid[1])} "
+                              f"table of numbers")
+    return values
+
+
+def _at(grid, values, slew, load, where):
+    """The value of a table on GRID at SLEW and LOAD, and whether it is a grid point; a point
+    off the grid is interpolated bilinearly."""
+    row, column = _position(grid[0], slew), _position(grid[1], load)
+    if row is not None and column is not None:
+        return float(values[row, column]), True
+    try:
+        return bilinear(grid[0], grid[1], values, slew, load), False
+    except SoleakError as error:
+        raise ComparisonError(f"{where}: {error}") from error
+
+
+def kit_errors(corner, cell, library=None):
+    """The written and the single-ratio tables of CELL at CORNER against the kit's tables at
+    every point of the kit's grid of every arc and kind, one row a point. LIBRARY is the kit's
+    Liberty file, by default the kit's file at CORNER's conditions. A kit arc or kind that the
+    scale step's record lacks, a record arc or kind that the kit lacks, or a kit value of 0
+    fails."""
+    source = Path(library) if library is not None else kit_liberty(corner)
+    kit_arcs = kit_tables(source, cell)
+    cell_group = load_skeleton(cell)[1]
+    path = scaled_path(corner, cell)
+    entries = _entries(read_json(path), path)
+    for key in entries:
+        if key not in kit_arcs:
+            raise ComparisonError(f"{source}: the kit has no arc {key} of {cell}, which {path} holds")
+    rows = []
+    for key, tables in kit_arcs.items():
+        if key not in entries:
+            raise ComparisonError(f"{path}: no arc {key}, which the kit's {source.name} holds")
+        entry = entries[key]
+        grid = _grid(entry, key, path)
+        for name in ("tables", "single"):
+            extra = sorted(set(entry.get(name) or ()) - set(tables))
+            if extra:
+                raise ComparisonError(f"{source}: the kit has no {', '.join(extra)} of {key}, which {path} holds")
+        classes = {"arc_class": arc_class(cell_group, entry["timing_type"])}
+        for kind, table in tables.items():
+            written = _table(entry, "tables", kind, grid, key, path)
+            single = _table(entry, "single", kind, grid, key, path)
+            for i, slew in enumerate(table.index_1):
+                for j, load in enumerate(table.index_2):
+                    slew, load, value = float(slew), float(load), float(table.values[i, j])
+                    where = f"{key} {kind} at slew {slew:g}, load {load:g}"
+                    if not math.isfinite(value) or value == 0:
+                        raise ComparisonError(f"{source}: the kit's {where} is {value:g}, no value to take an error "
+                                              f"in percent of")
+                    ours, on_grid = _at(grid, written, slew, load, f"{path}: {where}")
+                    other, _ = _at(grid, single, slew, load, f"{path}: {where}")
+                    rows.append({"cell": cell, "arc": key, "kind": kind, **classes, "kind_class": kind_class(kind),
+                                 "slew": slew, "load": load, "column": column_of(load, grid[1]), "kit": value,
+                                 "written": ours, "single": other, "written_from": "grid" if on_grid else "bilinear",
+                                 "written_error_pct": error_pct(ours, value),
+                                 "single_error_pct": error_pct(other, value)})
+    return rows
+
+
+def direct_errors(corner, cell, library=None):
+    """The written and the single-ratio errors of CELL at a scaled CORNER against the direct runs
+    of its fixed sample, one row a sample point, with the classes and column of kit_errors.
+    Where the kit ships the corner, or LIBRARY gives the kit's Liberty file, each row also holds
+    the kit's table, interpolated bilinearly on its own grid, against the direct run, a finding
+    of the kit. A row without a figure, or a direct value of 0, fails."""
+    path = sample_path(corner, cell)
+    rows = read_json(path).get("rows")
+    if not isinstance(rows, list) or not rows or not all(isinstance(row, dict) for row in rows):
+        raise ComparisonError(f"{path}: the fixed sample holds no rows")
+    tables_file = scaled_path(corner, cell)
+    entries = list(_entries(read_json(tables_file), tables_file).items())
+    cell_group = load_skeleton(cell)[1]
+    source = Path(library) if library is not None else kit_liberty(corner) if corner.shipped else None
+    kit_arcs = kit_tables(source, cell) if source is not None else None
+    found = []
+    for row in rows:
+        prefix, kind = str(row.get("arc")), row.get("table")
+        number = prefix.rsplit(".", 1)[-1]
+        if not number.isdigit() or int(number) >= len(entries):
+            raise ComparisonError(f"{path}: the row's arc {prefix} names no arc of {tables_file}")
+        key, entry = entries[int(number)]
+        if prefix != f"{entry['pin']}.{entry['related_pin']}.{entry['timing_type']}.{number}":
+            raise ComparisonError(f"{path}: the row's arc {prefix} is not {key}, arc {number} of {tables_file}")
+        where = f"{path}: {key} {kind} at {row.get('point')}"
+        try:
+            figures = {name: _number(row.get(name), name) for name in ("slew", "load", "direct", "written", "single")}
+        except ComparisonError as error:
+            raise ComparisonError(f"{where}: {error}") from error
+        if figures["direct"] == 0:
+            raise ComparisonError(f"{where}: the direct value is 0, no value to take an error in percent of")
+        grid = _grid(entry, key, tables_file)
+        line = {"cell": cell, "arc": key, "kind": kind, "arc_class": arc_class(cell_group, entry["timing_type"]),
+                "kind_class": kind_class(kind), "point": row.get("point"), **figures,
+                "column": column_of(figures["load"], grid[1]),
+                "written_error_pct": error_pct(figures["written"], figures["direct"]),
+                "single_error_pct": error_pct(figures["single"], figures["direct"])}
+        if kit_arcs is not None:
+            table = kit_arcs.get(key, {}).get(kind)
+            if table is None:
+                raise ComparisonError(f"{source}: the kit has no {kind} of {key}, which {path} holds")
+            value, _ = _at((table.index_1, table.index_2), table.values, figures["slew"], figures["load"],
+                           f"{source}: {key} {kind}")
+            line |= {"kit": value, "kit_error_pct": error_pct(value, figures["direct"])}
+        found.append(line)
+    return found
+
+
+def kit_median(corner, cells, library=None):
+    """The median of the absolute single-ratio errors against the kit's tables over every row of
+    every cell of CELLS at CORNER, against KIT_MEDIAN_PCT, with the median of the written tables
+    beside it, which sign-off's reference check judges."""
+    rows = [row for cell in cells for row in kit_errors(corner, cell, library)]
+    single = median(abs(row["single_error_pct"]) for row in rows)
+    return {"corner": corner.name, "cells": list(cells), "count": len(rows), "single_pct": single,
+            "written_pct": median(abs(row["written_error_pct"]) for row in rows), "limit_pct": KIT_MEDIAN_PCT,
+            "pass": single <= KIT_MEDIAN_PCT}
+
+
+def median_text(found):
+    """The line of the single-ratio gate from a kit_median result FOUND, without its verdict."""
+    return (f"single-ratio tables against the kit's at {found['corner']}: median {found['single_pct']:.2f}% "
+            f"(limit {found['limit_pct']:g}%) over {found['count']} points; the written tables' median "
+            f"{found['written_pct']:.2f}%, which sign-off's reference check judges")

@@ -118,11 +118,19 @@ def test_row_of_another_corner_stands():
     assert accuracy_rows({key: "reason"}, written(CAPACITANCE, corner=TARGET)) == [key]
 
 
-@pytest.mark.parametrize("gate", ["sample", "unseen", "median", "reference", "arcs"])
+@pytest.mark.parametrize("gate", ["sample", "unseen", "reference", "arcs"])
 def test_timing_rows_fail_while_tables_are_written(gate):
     key = f"weakness:{gate}:{CELL}"
     assert accuracy_rows({key: "reason"}, written(TIMED)) == [key]
     assert accuracy_rows({key: "reason"}, written(BARE)) == []
+
+
+# the median gate judges the single-ratio tables, which no written library carries
+@pytest.mark.parametrize("key", [f"weakness:median:{CELL}", "unbuilt:median:typ_1p50V_25C", "weakness:median",
+                                 f"unbuilt:median:{OTHER}/{TARGET}"])
+@pytest.mark.parametrize("text", [TIMED, BARE])
+def test_median_rows_always_fail(key, text):
+    assert accuracy_rows({key: "reason"}, written(text)) == [key]
 
 
 # the solver is checked at every load of every table, at every corner
@@ -206,7 +214,8 @@ def test_pad_leakage_row_of_another_pad_cell_stands():
 
 
 def test_histograms_row_is_of_no_accuracy_gate():
-    assert accuracy_rows({"unbuilt:histograms": "not built"}, written(TIMED, histograms={ANCHOR: Path("h.png")})) == []
+    found = written(TIMED, histograms={(ANCHOR, "direct"): Path("h.png")})
+    assert accuracy_rows({"unbuilt:histograms": "not built"}, found) == []
 
 
 def test_histograms_row_stands_while_no_histogram_is_written():
@@ -214,13 +223,16 @@ def test_histograms_row_stands_while_no_histogram_is_written():
     assert stale_rows(rows, written(TIMED)) == []
 
 
-@pytest.mark.parametrize("key, corner, stale", [
-    ("unbuilt:histograms", ANCHOR, True), ("unbuilt:histograms", TARGET, True),
-    (f"unbuilt:histograms:{TARGET}", TARGET, True), (f"unbuilt:histograms:{TARGET}", ANCHOR, False),
+@pytest.mark.parametrize("key, corner, reference, stale", [
+    ("unbuilt:histograms", ANCHOR, "direct", True), ("unbuilt:histograms", TARGET, "kit", True),
+    (f"unbuilt:histograms:{TARGET}", TARGET, "direct", True), (f"unbuilt:histograms:{TARGET}", ANCHOR, "direct", False),
+    (f"unbuilt:histograms:{ANCHOR}/kit", ANCHOR, "kit", True), (f"unbuilt:histograms:{ANCHOR}/kit", ANCHOR, "direct", False),
+    ("unbuilt:histograms:direct", TARGET, "direct", True), ("unbuilt:histograms:direct", TARGET, "kit", False),
 ])
-def test_histograms_row_is_stale_once_a_histogram_is_written(key, corner, stale):
-    path = Path(f"build/reports/histograms.{corner}.png")
-    found = stale_rows({key: "not built", "unbuilt:paths": "not built"}, written(TIMED, histograms={corner: path}))
+def test_histograms_row_is_stale_once_a_histogram_is_written(key, corner, reference, stale):
+    path = Path(f"build/reports/histograms.{corner}.{reference}.png")
+    found = stale_rows({key: "not built", "unbuilt:paths": "not built"},
+                       written(TIMED, histograms={(corner, reference): path}))
     assert found == ([(key, [path])] if stale else [])
 
 
@@ -232,14 +244,21 @@ def test_read_finds_the_kits_pad_cells_and_the_written_histograms(tmp_path):
     assert {PAD, "sg13g2_IOPadAnalog", "sg13g2_Filler200"} <= found.pad_cells
     assert CELL not in found.pad_cells and found.histograms == {}
     (build / "reports").mkdir()
-    for name in (f"histograms.{TARGET}.png", "histograms.png", f"histogram.{ANCHOR}.png"):
+    for name in (f"histograms.{TARGET}.kit.png", f"histograms.{TARGET}.direct.png", f"histograms.{ANCHOR}.png",
+                 "histograms.png", f"histogram.{ANCHOR}.direct.png", f"histograms.{ANCHOR}.other.png",
+                 f"histograms.{ANCHOR}.direct.png.partial", f"histograms.{ANCHOR}.x.direct.png"):
         (build / "reports" / name).write_bytes(b"")
     found = Written.read(build, tmp_path / "designs", REPO / "corners")
-    assert found.histograms == {TARGET: build / "reports" / f"histograms.{TARGET}.png"}
+    assert found.histograms == {(TARGET, reference): build / "reports" / f"histograms.{TARGET}.{reference}.png"
+                                for reference in ("kit", "direct")}
 
 
 def test_project_pending_list_stands_beside_a_written_timing_library():
     rows = read_pending(REPO / "signoff/pending")
-    assert {"unbuilt:histograms", PAD_ROW} <= set(rows)
+    assert {f"unbuilt:histograms:{ANCHOR}", PAD_ROW} <= set(rows)
     assert accuracy_rows(rows, written(TIMED)) == []
     assert stale_rows(rows, written(TIMED)) == []
+    # soleak report writes the histograms of the scaled corners, not of the anchor
+    found = {(corner, reference): Path(f"build/reports/histograms.{corner}.{reference}.png")
+             for corner in (TARGET, "typ_1p50V_25C", "slow_1p08V_125C") for reference in ("kit", "direct")}
+    assert stale_rows(rows, written(TIMED, histograms=found)) == []

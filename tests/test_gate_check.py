@@ -796,11 +796,11 @@ def test_histograms_row_stands_while_no_histogram_is_written(build):
 @pytest.mark.parametrize("key", ["unbuilt:histograms", f"unbuilt:histograms:{TARGET}"])
 def test_histograms_row_fails_once_a_histogram_is_written(build, key):
     build.pending(f"{key}  not built yet\n")
-    written = {TARGET: build.root / "build/reports" / f"histograms.{TARGET}.png"}
+    path = build.root / "build/reports" / f"histograms.{TARGET}.direct.png"
     result = check([ANCHOR, TARGET], [CELL], build.root / "pending",
                    Written({(c, CELL): parse_text(LIBRARY) for c in (ANCHOR, TARGET)}, False, [CELL], (ANCHOR, TARGET),
-                           histograms=written))
-    assert failed(result, f"pending row {key} is stale: the build has written {written[TARGET]}")
+                           histograms={(TARGET, "direct"): path}))
+    assert failed(result, f"pending row {key} is stale: the build has written {path}")
 
 
 # inputs that cannot be read fail

@@ -5,13 +5,16 @@ import json
 
 import pytest
 
+from soleak.corners import load_corner
 from soleak.records import StepError
-from soleak.reports import scale_report
+from soleak.reports import kit_comparison, scale_report
+from soleak.verdicts import ComparisonError, direct_errors, kit_errors, kit_median
 
 from test_gate_check import (
     CELL, LOAD, TARGET, bound_row, build, capacitance_record, ratio_checks, sample_errors, sample_record, solver_check,
     write,
 )
+from test_kit_comparison import CASE, VALIDATION, records, sample_rows
 
 DEVICE = {"device": "XP16", "load": LOAD, "position": 1, "t50_anchor": 40e-12, "t50_target": 80e-12,
           "rc_ln2_anchor": 41e-12, "rc_ln2_target": 82e-12, "transition_anchor": 50e-12, "transition_target": 99e-12}
@@ -66,5 +69,34 @@ def test_sample_that_contradicts_its_rows_stops_the_report(build, capsys):
     build.sample_file(TARGET, record)
     scaled(build, [solver_check(c, 0.0) for c in ("typ_1p20V_25C", TARGET)])
     with pytest.raises(StepError, match="the fixed sample gives a misses other than"):
+        scale_report.make(TARGET, [CELL])
+    assert not (build.root / "build/reports" / f"scale.{TARGET}.txt").exists()
+
+
+# the validation table of a validation corner
+
+def test_validation_table_of_the_made_up_kit(records):
+    records.sample("made_ff", sample_rows())
+    corner = load_corner(VALIDATION)
+    lines, found = scale_report.validation_lines(corner, ["made_ff"], CASE)
+    against = {"kit": kit_errors(corner, "made_ff", CASE), "direct": direct_errors(corner, "made_ff", CASE)}
+    assert [(row["reference"], row["tables"], row["count"]) for row in found["rows"]] == [
+        ("kit", "written", 72), ("kit", "single-ratio", 72), ("direct", "written", 2), ("direct", "single-ratio", 2)]
+    for row in found["rows"]:
+        key = "written_error_pct" if row["tables"] == "written" else "single_error_pct"
+        assert row["worst_pct"] == max((other[key] for other in against[row["reference"]]), key=abs)
+        line = (f"made_ff              {row['reference']:9} {row['tables']:13} {row['count']:5d} "
+                f"{row['median_pct']:7.2f}% {row['worst_pct']:+7.2f}%  {row['worst_at']}")
+        assert line in lines
+    assert found["median"] == kit_median(corner, ["made_ff"], CASE)
+    assert kit_comparison.gate_text(found["median"]) in lines
+
+
+def test_validation_corner_without_kit_tables_stops_the_report(build, capsys):
+    path = build.root / "corners" / f"{TARGET}.toml"
+    path.write_text(path.read_text().replace('role = "target"', 'role = "validation"'))
+    build.sample_file(TARGET, single(sample_record(sample_errors([]))))
+    scaled(build, [solver_check(c, 0.0) for c in ("typ_1p20V_25C", TARGET)])
+    with pytest.raises(ComparisonError, match=f"the kit ships no Liberty at corner {TARGET}"):
         scale_report.make(TARGET, [CELL])
     assert not (build.root / "build/reports" / f"scale.{TARGET}.txt").exists()

@@ -1,8 +1,12 @@
-"""The scale report of a target corner: ratios, t50 beside R_switch C ln 2, and sample errors."""
+"""The scale report of a scaled corner: ratios, t50 beside R_switch C ln 2, sample errors and, at
+a validation corner, the validation against the kit's tables and the direct runs."""
 
 from soleak.corners import anchor_corner, load_corner
 from soleak.records import commit, read_json, reports_folder, scaled_path, write_json
-from soleak.verdicts import judged_sample, omission_reasons, worst, write_verdict
+from soleak.reports import kit_comparison
+from soleak.verdicts import direct_errors, judged_sample, kit_errors, kit_median, omission_reasons, worst, write_verdict
+
+VALIDATION_TABLES = {"written_error_pct": "written", "single_error_pct": "single-ratio"}
 
 
 def table_rows(scaled, sample):
@@ -33,6 +37,35 @@ def table_rows(scaled, sample):
                 "single_point": single["point"],
             })
     return rows
+
+
+def validation_rows(corner, cells, library=None):
+    """The validation result of CELLS at a validation CORNER: for each cell, reference and table,
+    the count, the median of the absolute error and the worst error with its place. LIBRARY is
+    the kit's Liberty file, by default the kit's file at the corner's conditions."""
+    rows = []
+    for cell in cells:
+        for reference, found in (("kit", kit_errors(corner, cell, library)),
+                                 ("direct", direct_errors(corner, cell, library))):
+            for key, name in VALIDATION_TABLES.items():
+                rows.append({"cell": cell, "reference": reference, "tables": name, "count": len(found)} |
+                            kit_comparison.summary(found, key))
+    return rows
+
+
+def validation_lines(corner, cells, library=None):
+    """The lines of the validation table and of the single-ratio gate, and its rows for JSON."""
+    rows = validation_rows(corner, cells, library)
+    found = kit_median(corner, cells, library)
+    lines = [
+        f"Validation at {corner.name}: the written and the single-ratio tables against the kit's tables at every point",
+        "of the kit's grid, and against the direct runs at the fixed sample. Errors in percent of the reference.",
+        f"{'cell':20} {'reference':9} {'tables':13} {'count':>5} {'median':>8} {'worst':>8}  place of the worst",
+    ]
+    for row in rows:
+        lines.append(f"{row['cell']:20} {row['reference']:9} {row['tables']:13} {row['count']:5d} "
+                     f"{row['median_pct']:7.2f}% {row['worst_pct']:+7.2f}%  {row['worst_at']}")
+    return lines + [kit_comparison.gate_text(found), ""], {"rows": rows, "median": found}
 
 
 def make(corner_name, cells):
@@ -87,6 +120,9 @@ def make(corner_name, cells):
             f"written {worst_cap['written']:.5g}, second method {worst_cap['direct']:.5g} ({worst_cap['error_pct']:+.2f}%)"
         )
         lines.append("")
+    if corner.role == "validation":
+        validation, summary["validation"] = validation_lines(corner, cells)
+        lines += validation
     lines.append(
         "t50, R_switch C ln 2 (RCln2) and the solver's transition between the slew thresholds (tr) in ps at the "
         "table's middle load, a = anchor, t = target. Delay tables take the t50 ratio, transition tables the tr "
