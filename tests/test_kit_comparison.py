@@ -441,8 +441,8 @@ def test_check_gives_the_gate_of_a_validation_corner_only(tmp_path, monkeypatch)
         "corner sensor_standby: process tt, 0.9 V, 25 C, so there are no kit tables to compare"]
 
 
-# one figure of the build of the validation corner, by hand: the scale step's record of
-# sg13g2_dfrbp_2 at typ_1p50V_25C against the kit's file, read as text
+# one figure of a real build by hand: the fixture is the scale step's record of sg13g2_dfrbp_2 at
+# typ_1p50V_25C that make built on commit dc1f664, and the kit's value is read as text from its file
 
 def kit_value(path, cell, pin, related, kind, row, column):
     """The kit's value of KIND of PIN from RELATED at ROW and COLUMN, read from the text of its file."""
