@@ -667,3 +667,18 @@ This is the project's table of failing cases found in the plan, with the fix eac
      - low
      - Kept as one constant on purpose. Both are the specification's accuracy bound of 5% or 2 ps, given once as ``BOUND_PCT`` and ``BOUND_PS`` in ``soleak/characterise/arcs.py``, and the refinement's own limit is ``REFINE_PCT`` and ``REFINE_PS``.
      - tests/test_sample.py, test_bounds_are_the_designs.
+   * - K1
+     - An own row naming the median gate stood on ``signoff/pending`` wherever no written library carried timing tables, as ``unbuilt:median:typ_1p50V_25C`` beside a library without tables, though the gate judges the single-ratio tables, which no library carries.
+     - medium
+     - A row that names median is an accuracy row whatever the written libraries carry, so ``soleak check`` and ``.ci/run`` fail on it. The single-ratio gate of each validation corner reads no pending row.
+     - tests/test_accuracy_rows.py, test_median_rows_always_fail.
+   * - K2
+     - The histograms of a corner were one file, ``build/reports/histograms.CORNER.png``, and the row ``unbuilt:histograms`` stood for every corner. Once ``soleak report`` writes the histograms of the scaled corners, ``soleak check`` would fail that row as stale although the anchor's histograms are still not written.
+     - medium
+     - ``HISTOGRAMS`` is ``reports/histograms.{corner}.{reference}.png``, with the reference kit or direct, and ``histogram_files`` reads the corner and reference of each file. A row may name corners and references. The row is ``unbuilt:histograms:typ_1p20V_25C``, the anchor's histograms alone.
+     - tests/test_accuracy_rows.py, test_histograms_row_is_stale_once_a_histogram_is_written, test_read_finds_the_kits_pad_cells_and_the_written_histograms and test_project_pending_list_stands_beside_a_written_timing_library; tests/test_gate_check.py, test_histograms_row_fails_once_a_histogram_is_written.
+   * - K3
+     - The scale step's records hold their tables in the units of the cell's skeleton, the anchor's kit library. A kit library of the validation corner in other units, such as a time unit of 1ps, would have been compared number by number and given every error off by the factor of the units, without a word.
+     - medium
+     - ``kit_tables`` compares the kit library's time_unit and capacitive_load_unit with the skeleton's and fails where they differ.
+     - tests/test_kit_comparison.py, test_kit_errors_of_a_kit_in_other_units_fail.

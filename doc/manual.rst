@@ -51,8 +51,8 @@ The build runs these steps for each cell. Each reads and writes files under ``bu
      - ``build/lib/CORNER.lib``
    * - report
      - ``soleak report CORNER CELL...``
-     - skeleton, anchor, scaled tables, samples
-     - ``build/reports/scale.CORNER.txt``
+     - skeleton, anchor, scaled tables, samples, and at a validation corner the kit's Liberty of the corner
+     - ``build/reports/scale.CORNER.txt``, ``build/reports/kit_comparison.CORNER.txt`` and the histograms ``build/reports/histograms.CORNER.REFERENCE.png``
    * - check
      - ``soleak check``
      - all of the above, ``signoff/pending``, ``budget.toml``
@@ -76,7 +76,7 @@ The package holds one module a build step, and measurement, verdicts and reports
    * - ``soleak/records.py``
      - the build folder, the path of every record under it, JSON reading and writing, the skeleton as every step reads it, and the source's commit
    * - ``soleak/verdicts.py``
-     - the verdicts of the build's records: the fixed sample and its capacitance, the refinement, the solver at the ratios' loads and the write step's verdict, used by the sample and write steps, the scale report and ``soleak check``
+     - the verdicts of the build's records: the fixed sample and its capacitance, the refinement, the solver at the ratios' loads, the write step's verdict and the comparison with the kit's tables and the direct runs, used by the sample and write steps, the reports and ``soleak check``
    * - ``soleak/gates.py``
      - the own gates of ``soleak check``
    * - ``soleak/characterise/``
@@ -90,7 +90,7 @@ The package holds one module a build step, and measurement, verdicts and reports
    * - ``soleak/scale.py``
      - the two-part and single-ratio tables and the loads of their ratios
    * - ``soleak/reports/``
-     - the kit findings, the device report and the scale report, formatted from built records
+     - the kit findings, the device report, the scale report and the kit comparison with its histograms, formatted from built records
    * - ``soleak/edit.py``, ``soleak/cli.py``
      - the Liberty edit commands and the soleak command
 
@@ -583,6 +583,82 @@ The ratio of a delay table is t50 at the target over t50 at the anchor of the ta
 
 with column 1 the second lightest. The single-ratio table, the anchor table times the ratio, is computed too and reported beside the written one.
 
+Validation at shipped corners
+-----------------------------
+
+The kit ships Liberty at typ_1p50V_25C and slow_1p08V_125C, so these two corners are validation corners, of role validation in their corner files. typ_1p50V_25C is tt at 1.50 V and 25 C, a change of supply alone, and slow_1p08V_125C is ss at 1.08 V and 125 C, a change of process, temperature and supply. Both are scaled from the anchor as a target is, and their written and single-ratio tables are then held to the kit's own tables of the corner as well as to the direct runs of the fixed sample. The kit's values serve only as a reference and enter no written library. The kit's Liberty of a corner is the one whose conditions the corner has (``Corner.shipped``), and each file is parsed once in a process, since each is about 1.7 MB.
+
+``kit_errors`` and ``direct_errors`` in ``soleak/verdicts.py`` give one row a compared point. Against the kit, the points are every point of the kit's grid of every arc and kind of the cell. Where such a point is no point of the written grid, the written and the single-ratio values are the bilinear interpolation of their tables, and the row's ``written_from`` says bilinear in place of grid. The kit's grids at both validation corners are the anchor's, so every point lies on the written grid today. Against the direct runs, the points are the seven points of every table of the fixed sample, with its written, single-ratio and direct values. Where the kit ships the corner, each of these rows also holds the kit's table, interpolated bilinearly on the kit's own grid, against the direct run. That figure is a finding about the kit and judges nothing of soleak.
+
+.. list-table::
+   :header-rows: 1
+
+   * - field
+     - meaning
+   * - arc
+     - the timing group as pin, related pin and timing type, as in ``Q/CLK/rising_edge``, with its when condition where it has one
+   * - arc class
+     - edge for rising_edge and falling_edge, clear_preset for clear and preset, latch for combinational, and gate for every timing group of a clock gate, a cell with clock_gating_integrated_cell, whatever its timing type
+   * - kind class
+     - delay for cell_rise and cell_fall, transition for rise_transition and fall_transition
+   * - column
+     - measured where the load is one of the two lightest loads of the written grid (``LIGHT_COLUMNS``), whose columns are measured at the target, else scaled. A load off the written grid counts as scaled, even between the two lightest loads.
+   * - errors
+     - the written and the single-ratio value less the reference, in percent of the reference, the kit's value or the direct one
+
+The comparison fails with a message that names the arc, kind or point on a kit arc or kind that the scale step's record lacks, a record arc or kind that the kit lacks, a kit value of 0 or a direct value of 0, a figure that is not a number, a record table that does not fit its grid, and a kit point outside the written grid. The records hold their tables in the units of the cell's skeleton, so a kit library whose time_unit or capacitive_load_unit differs from the skeleton's fails too (design review K3). A corner whose conditions the kit does not ship has no kit tables, and comparing it with them fails.
+
+The single-ratio gate
+  ``kit_median`` takes the median of the absolute single-ratio errors against the kit's tables over every row of every cell at the corner. The mean of the two middle values is the median of an even count. The limit is the specification's 25% (``KIT_MEDIAN_PCT``), and a median of at most 25% passes. The median of the written tables stands beside it without a verdict, since sign-off's reference check judges the written library. ``soleak check`` gives one line a corner of role validation that it is given, such as ``PASS  single-ratio tables against the kit's at typ_1p50V_25C: median 2.04% (limit 25%) over 588 points``, followed by the written tables' median. A corner of another role gives no line. The gate fails CI when missed, and so does a comparison that cannot be made, such as a validation corner whose conditions the kit does not ship. It leaves no cell out, since it judges the tables that are not written. It is the own gate median, and any row of ``signoff/pending`` that names median fails ``soleak check`` and ``.ci/run`` (design review K1).
+
+The kit comparison report
+  ``soleak report CORNER CELL...`` writes the scale report and then ``build/reports/kit_comparison.CORNER.txt`` and ``.json`` with ``soleak/reports/kit_comparison.py``. For each cell they give the comparison against the kit's tables at a validation corner, the comparison against the direct runs at every scaled corner, and the kit's tables against the direct runs where the kit ships the corner. Each comparison gives, for every pair of arc class and kind class that holds a row and for all rows together, the count, the median of the absolute error and the worst error, signed, with its place, of the written and of the single-ratio tables. It gives them over all columns, and over the measured and the scaled columns apart. At a validation corner the gate's line heads the text, and the scale report ends with a table of the validation result, the median and the worst of the written and of the single-ratio tables against the kit and against the direct runs, with the same line. The text names the command and the commit that made it.
+
+Histograms
+  The same command writes ``build/reports/histograms.CORNER.REFERENCE.png``, where REFERENCE is kit at a validation corner and direct at every scaled corner. Each file holds two panels side by side, the written and the single-ratio tables, of the signed error in percent over every cell of the report. The bins are one percent wide from -10% to +10%, with one bin beyond each end, drawn in red. A value on a bin's edge counts in the bin above it, so +10% counts beyond the upper end, as ``histogram`` in ``soleak/verdicts.py`` counts. The figure is 8 by 3.4 inches at 80 dpi, 640 by 272 pixels, drawn by matplotlib's Agg renderer without pyplot, and its title names the command and the commit. Its metadata holds no Software entry, and matplotlib 3.11.2 writes no time or version into a PNG, so a rebuild on the same commit gives the same bytes. ``soleak report typ_1p50V_25C sg13g2_dfrbp_2`` run twice on commit f86c84e wrote the same bytes, compared with cmp, and each file of that commit is about 20 kB. ``tests/test_kit_comparison.py`` holds both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - reference, points
+     - written median
+     - written worst
+     - single-ratio median
+     - single-ratio worst
+   * - typ_1p50V_25C
+     - kit, 588
+     - 2.88%
+     - +33.64%, Q_N preset rise_transition at 0.0186 ns and 0.001 pF
+     - 2.04%
+     - +46.63%, Q_N preset rise_transition at 0.0966 ns and 0.001 pF
+   * - typ_1p50V_25C
+     - direct, 84
+     - 0.16%
+     - +2.84%, Q_N from CLK fall_transition at 0.0186 ns and 0.001 pF
+     - 1.77%
+     - +26.29%, Q_N from CLK cell_rise at 2.5074 ns and 0.001 pF
+   * - slow_1p08V_125C
+     - kit, 588
+     - 2.64%
+     - +43.99%, Q_N preset rise_transition at 0.0186 ns and 0.001 pF
+     - 1.77%
+     - +37.09%, Q_N preset rise_transition at 0.0966 ns and 0.001 pF
+   * - slow_1p08V_125C
+     - direct, 84
+     - 0.17%
+     - -2.55%, Q_N preset rise_transition at 2.5074 ns and 0.006725 pF
+     - 3.29%
+     - +20.61%, Q_N from CLK fall_transition at 2.5074 ns and 0.001 pF
+   * - sensor_standby
+     - direct, 84
+     - 0.20%
+     - +3.15%, Q from CLK fall_transition at 2.5074 ns and 0.001 pF
+     - 2.89%
+     - +23.78%, Q_N from CLK fall_transition at 2.5074 ns and 0.001 pF
+
+These figures of sg13g2_dfrbp_2 come from ``soleak report CORNER sg13g2_dfrbp_2`` for each corner on commit f86c84e, over the records that ``make`` built on commit dc1f664. ``doc/reports/`` holds the reports and histograms of that run. Both validation corners pass the single-ratio gate, with medians of 2.04% and 1.77%. The largest errors against the kit lie at the lightest load, where the kit's own tables lie farthest from the direct runs. The kit's tables against the direct runs give a median of 2.52% at typ_1p50V_25C and 2.21% at slow_1p08V_125C, and of 9.11% and 8.82% at the measured columns. Their worst is the rise transition of Q_N from RESET_B's preset at the fastest slew and lightest load, where the kit's value lies 24.55% and 30.03% below the direct run. The written tables lie within 2.84% and 2.55% of the direct runs at every sample point of the two corners, so the comparison with the kit measures the kit's distance from soleak's runs as much as the scaling. Whether the kit or soleak's runs are off at the lightest load was not examined.
+
 Checks and gates
 ----------------
 
@@ -618,6 +694,9 @@ The own checks simulate the kit's SPICE file directly, never the project's copie
    * - each written cell library
      - under 50 KB
      - ``soleak write``, ``soleak check``
+   * - the single-ratio tables against the kit's tables at every point of the kit's grid, over every cell at each validation corner
+     - a median of the absolute error of at most 25%
+     - ``soleak check``, the scale report and the kit comparison
    * - transients and instance-microseconds (instances times simulated time) of each kind of work
      - ``budget.toml``
      - ``soleak check``
@@ -663,9 +742,9 @@ A record whose written error, bound or verdict differs from what its figures giv
 
 A cell that is left out stands on ``signoff/pending`` under sign-off's key ``NAME:liberty:CELL/CORNER/present``, and its row must give the measured error that ``soleak check`` finds. A row for a cell that no longer misses fails the check.
 
-``soleak check`` and ``.ci/run`` fail on any row of ``signoff/pending`` that stands for an accuracy gate of what a written library carries. Every sign-off row under arcs or reference is such a row, whatever its name, wildcard or variant (``*:arcs``, ``scaled-base:arcs``, ``anchor*:reference``). An own row is such a row when a field of its key names an own accuracy gate (sample, unseen, arcs, reference, median, solver, capacitance, leakage, pad_leakage or paths) and the written cell libraries under ``build/lib/`` carry what that gate judges, for the cells and corners that the key names, or for all where it names none. Timing gates judge the delay and transition tables, capacitance the pins' capacitance attributes, and leakage the leakage_power groups and cell_leakage_power. A pad_leakage row judges the same of a pad cell, a cell of any of the kit's sg13g2_io Liberty files, in any written library. A solver row judges the timing tables, since the solver is checked at every load of every table and at every corner. A paths row judges any design under ``designs/``. A row for a part that no written library carries, such as leakage while it is removed as a declared edit, may stand, and the check confirms by reading the libraries that none carries it.
+``soleak check`` and ``.ci/run`` fail on any row of ``signoff/pending`` that stands for an accuracy gate of what a written library carries. Every sign-off row under arcs or reference is such a row, whatever its name, wildcard or variant (``*:arcs``, ``scaled-base:arcs``, ``anchor*:reference``). An own row that names median is such a row whatever the written libraries carry, since the single-ratio tables that the median gate judges stand in no library. Another own row is such a row when a field of its key names an own accuracy gate (sample, unseen, arcs, reference, solver, capacitance, leakage, pad_leakage or paths) and the written cell libraries under ``build/lib/`` carry what that gate judges, for the cells and corners that the key names, or for all where it names none. Timing gates judge the delay and transition tables, capacitance the pins' capacitance attributes, and leakage the leakage_power groups and cell_leakage_power. A pad_leakage row judges the same of a pad cell, a cell of any of the kit's sg13g2_io Liberty files, in any written library. A solver row judges the timing tables, since the solver is checked at every load of every table and at every corner. A paths row judges any design under ``designs/``. A row for a part that no written library carries, such as leakage while it is removed as a declared edit, may stand, and the check confirms by reading the libraries that none carries it.
 
-A row of a part that is not built yet and judges no written library stands until the build writes the part. ``unbuilt:histograms`` stands for the error histograms of each corner, which are to be written as ``build/reports/histograms.CORNER.png`` (``HISTOGRAMS`` in ``soleak/gates.py``). ``soleak check`` fails the row as stale once the build has written a histogram of a corner that the row names, or of any corner where it names none.
+A row of a part that is not built yet and judges no written library stands until the build writes the part. ``soleak report`` writes the error histograms of each scaled corner as ``build/reports/histograms.CORNER.REFERENCE.png`` (``HISTOGRAMS`` in ``soleak/gates.py``), and ``unbuilt:histograms:typ_1p20V_25C`` stands for those of the anchor, which no command writes yet. ``soleak check`` fails a histograms row as stale once the build has written a histogram of a corner and reference that the row names, or of any where it names none (design review K2).
 
 The write step starts from the skeleton and refuses any difference from it that no edit declares. The library is named soleak_sg13g2_stdcell_CORNER, and its default operating conditions, nom_voltage and nom_temperature take the corner's name, supply and temperature. The kit's default_cell_leakage_power and default_leakage_power_density are removed, so that no cell carries a leakage figure while leakage is not written, and the comment says that no constraint, internal power or leakage is written, so that STA checks no setup or hold on these cells. The written revision names soleak's version and the kit revision read from the skeleton, as in ``soleak 0.1.0 from sg13g2_stdcell 0.1.4``. The written date is the date of soleak's version, ``__date__`` beside ``__version__`` in ``soleak/__init__.py``, so that a rebuild of the same source writes the same header. The comment names the kit's date and revision, and a kit library without them stops the write. A table whose grid differs in size from its template's takes a template named for its size, such as ``TIMING_DELAY_7x9`` for 7 slews by 9 loads, with the kit template's variables and the grid of the first such table as its indices. Every table carries its own indices. ``soleak merge`` adds a template that only some cell libraries hold, and where the inputs give one template different indices it keeps the first input's only if every table that uses it carries its own.
 
@@ -749,6 +828,6 @@ Each fault is a patch under ``tests/faults/`` whose first lines say that it is a
 Not built yet
 -------------
 
-These parts of the design stand on ``signoff/pending`` under the project's own ``unbuilt:`` keys: the other five cells of the CI set, the validation corners typ_1p50V_25C and slow_1p08V_125C, leakage, constraints, internal power, the timed path and its formats, the three leakage faults, the error histograms of each corner, and the leakage of the kit's sg13g2_io pad cells, planned for the next release.
+These parts of the design stand on ``signoff/pending`` under the project's own ``unbuilt:`` keys: the other five cells of the CI set, the validation corners typ_1p50V_25C and slow_1p08V_125C, leakage, constraints, internal power, the timed path and its formats, the three leakage faults, the error histograms of the anchor, and the leakage of the kit's sg13g2_io pad cells, planned for the next release.
 
 Leakage, when built, writes cell_leakage_power by the anchor's convention that the skeleton step reads, and follows one more rule (design review P1 and H4). In the session and in each direct run the node voltages reached by the sequence are taken as nodesets for a DC operating point, the run confirms that the state held, and leakage is read at that operating point. The transient only reaches and confirms the state. A transient window of tens of nanoseconds is not a settled state: on sg13g2_dfrbp_2 at typ_1p20V_25C the state !CLK&!D&RESET_B with IQ low drew 805 pW averaged from 25 to 36 ns and 563 pW from 15 to 20 us (``ngspice -b tests/cases/probes/leakage_settling.sp`` on commit 84d7d8e). The deck asks for 25 to 35 ns, and ngspice ends that average at 35.86 ns, its first time point past 35 ns.

@@ -42,7 +42,7 @@ On a fresh machine with the tools below, two commands run the whole job:
 | `soleak write CORNER CELL` | `build/lib/CORNER/CELL.lib`, or `CELL.omitted` when the fixed sample, the anchor's refinement, the solver at a ratio's load or the capacitance misses |
 | `soleak merge -o build/lib/CORNER.lib build/lib/CORNER/*.lib` | `build/lib/CORNER.lib` from the cell files, which make gives in byte order of their names |
 | `soleak merge -o build/lib/CORNER.lib --header CORNER` | `build/lib/CORNER.lib` with the written header alone, from the first skeleton, when every cell of the corner is left out |
-| `soleak report CORNER CELL...` | the scale report, `build/reports/scale.CORNER.txt` |
+| `soleak report CORNER CELL...` | the scale report, `build/reports/scale.CORNER.txt`, and the kit comparison, `build/reports/kit_comparison.CORNER.txt` with the histograms `build/reports/histograms.CORNER.REFERENCE.png`, against the direct runs and, at a validation corner, the kit's own tables |
 | `soleak check --corners ... --cells ...` | the own gates over the build |
 | `soleak samples --corners ... --cells ...` | copies the written cell libraries to `lib/CELL.CORNER.lib` and lists them with their commit in `lib/README.md` (`make samples`) |
 
@@ -114,7 +114,7 @@ The first two write cells of the kit's typical corner, and the merge joins them.
 | soleak/devices/ | I-V sweeps, R_switch, the solver, device flavours and their RC playback |
 | soleak/characterise/ | state planner, transient benches, arcs, capacitance, the fixed sample's direct runs |
 | soleak/scale.py | ratios and scaled tables |
-| soleak/reports/ | kit findings, device report and scale report, formatted from built records |
+| soleak/reports/ | kit findings, device report, scale report and kit comparison, formatted from built records |
 | corners/ | one TOML file a corner |
 | signoff/ | sign-off configurations, locked limits, the pending list |
 | lib/ | committed samples of the written libraries and their list, made by `make samples` |
