@@ -525,7 +525,7 @@ Device flavours and the device report
        - 0.40 um
        - 0.30 to 10 um
 
-  Each flavour is swept as an output device is, at the corner's supply, as the pull-down of a falling output for nmos and the pull-up of a rising one for pmos. On one curve the two ranges give the same R_switch, so each flavour gives that of the edge it drives (design review D9). The hv flavours, rated for 3.3 V, thus show their figures on the core supply near their threshold, and not at their rating (design review D4). The deck ``gate_cap.sp`` holds it with drain, source and bulk at its rail and ramps |Vgs| up and down at 10 V/ns, and the difference of the gate currents gives C(|Vgs|), which must be positive at every point of the grid. The command prints a line as it starts each flavour, then writes the flavours' figures to ``build/devices/CORNER/flavours.json`` and, from them and the cells' records, the report ``build/reports/devices.CORNER.txt``. A cell record without solver checks stops the command before it measures a flavour. The report gives the figures of the following table, the playback, and the solver checks of the flavours and of every cell whose devices step has run at the corner. ``doc/reports/`` holds the reports of typ_1p20V_25C and sensor_standby.
+  Each flavour is swept as an output device is, at the corner's supply, as the pull-down of a falling output for nmos and the pull-up of a rising one for pmos. On one curve the two ranges give the same R_switch, so each flavour gives that of the edge it drives (design review D9). The hv flavours, rated for 3.3 V, thus show their figures on the core supply near their threshold, and not at their rating (design review D4). The deck ``gate_cap.sp`` holds it with drain, source and bulk at its rail and ramps |Vgs| up and down at 10 V/ns, and the difference of the gate currents gives C(|Vgs|), which must be positive at every point of the grid. The command prints a line as it starts each flavour, then writes the flavours' figures to ``build/devices/CORNER/flavours.json`` and, from them and the cells' records, the report ``build/reports/devices.CORNER.txt``. A cell record without solver checks stops the command before it measures a flavour. The report gives the figures of the following table, the playback, and the solver checks of the flavours and of every cell whose devices step has run at the corner. ``doc/reports/`` holds the reports of all four corners, those of the validation corners from ``make`` on commit 4b76423.
 
   .. list-table::
      :header-rows: 1
