@@ -1,7 +1,7 @@
 Design review
 =============
 
-This is the project's table of failing cases found in the plan, with the fix each got and the test or run that covers it. R1 to R9 come from the first review of the architecture. R10 to R13 were found while the first slice was built. P1 to P4 are the cases of a second review of the plan, each shown by the shortest simulation named in its row. H1 to H9 come from a review of the plan as built, by a reviewer who had only the requirements and the plan. F1 to F13 come from the review of the first slice, rebuilt on a clean clone with an empty HOME and read as a new user would. G1 to G17 come from a review of the plan after those repairs, by a reviewer who had only the requirements and the plan; it worked G1, G2, G3 and G11 in simulation or OpenSTA and the rest by reasoning. B1 to B4 were found while the Liberty package was completed. L1 to L15 come from a review of the Liberty package, by a reviewer who had only the requirements of that part and the manual's sections on it. It ran each case but L9 in part, where the kit's cell sizes were reasoned from cuts. D1 to D11 come from a review of the switching-resistance engine, the solver and the device report, by a reviewer who had only the requirements of that part and the manual's sections on the solver and on scaling. It ran D1 to D7 in ngspice and reasoned D8 to D11. The figures of D1, D2 and D4 come from its runs on a clone of commit 53dd19b. U1 to U20 come from a review of the landed toolkit and its own checks. The toolkit was rebuilt on a clean clone with an empty HOME and tried as a new user would on the kit's Liberty and on the other kits' Liberty on this machine, and the own checks were changed one line at a time in a copy while the fast tests ran on each change. U21 to U31 were found while those were repaired. S1 is the defect of the landed layout that the split of the build steps repairs. S2 to S14 come from a review of the plan of that split, by a reviewer who had only its requirements and the plan. It showed S3, S4 and S5 by small experiments in copies of the source (a wheel of a stand-in tree, the reach of the planned reports, the import graph read three ways) and reasoned the rest.
+This is the project's table of failing cases found in the plan, with the fix each got and the test or run that covers it. R1 to R9 come from the first review of the architecture. R10 to R13 were found while the first slice was built. P1 to P4 are the cases of a second review of the plan, each shown by the shortest simulation named in its row. H1 to H9 come from a review of the plan as built, by a reviewer who had only the requirements and the plan. F1 to F13 come from the review of the first slice, rebuilt on a clean clone with an empty HOME and read as a new user would. G1 to G17 come from a review of the plan after those repairs, by a reviewer who had only the requirements and the plan; it worked G1, G2, G3 and G11 in simulation or OpenSTA and the rest by reasoning. B1 to B4 were found while the Liberty package was completed. L1 to L15 come from a review of the Liberty package, by a reviewer who had only the requirements of that part and the manual's sections on it. It ran each case but L9 in part, where the kit's cell sizes were reasoned from cuts. D1 to D11 come from a review of the switching-resistance engine, the solver and the device report, by a reviewer who had only the requirements of that part and the manual's sections on the solver and on scaling. It ran D1 to D7 in ngspice and reasoned D8 to D11. The figures of D1, D2 and D4 come from its runs on a clone of commit 53dd19b. U1 to U20 come from a review of the landed toolkit and its own checks. The toolkit was rebuilt on a clean clone with an empty HOME and tried as a new user would on the kit's Liberty and on the other kits' Liberty on this machine, and the own checks were changed one line at a time in a copy while the fast tests ran on each change. U21 to U31 were found while those were repaired. S1 is the defect of the landed layout that the split of the build steps repairs. S2 to S14 come from a review of the plan of that split, by a reviewer who had only its requirements and the plan. It showed S3, S4 and S5 by small experiments in copies of the source (a wheel of a stand-in tree, the reach of the planned reports, the import graph read three ways) and reasoned the rest. K1 to K4 were found while the validation corners and the kit comparison were built.
 
 .. list-table::
    :header-rows: 1
@@ -682,3 +682,8 @@ This is the project's table of failing cases found in the plan, with the fix eac
      - medium
      - ``kit_tables`` compares the kit library's time_unit and capacitive_load_unit with the skeleton's and fails where they differ.
      - tests/test_kit_comparison.py, test_kit_errors_of_a_kit_in_other_units_fail.
+   * - K4
+     - ``budget.toml`` held the sum of each kind of work over all corners, so two more corners put the checks at 241 transients of 150, and any corner's work could grow into another's share.
+     - medium
+     - Each kind of work is held to its limit at each corner alone. The limits of the anchor and of the scale step are those of the one corner that each had. The limits of the checks are halved to 75 transients and 7.5 instance-microseconds a corner, as they covered the anchor and sensor_standby together, so that no corner may use more than before.
+     - tests/test_gates.py, test_budget_holds_at_each_corner_alone in both orders, test_budget_just_past_its_limit and test_budget_at_its_limit; tests/test_gate_check.py, test_budget_just_past_its_limit_fails.
