@@ -614,7 +614,7 @@ The kit ships Liberty at typ_1p50V_25C and slow_1p08V_125C, so these two corners
    * - kind class
      - delay for cell_rise and cell_fall, transition for rise_transition and fall_transition
    * - column
-     - measured where the load is one of the two lightest loads of the written grid (``LIGHT_COLUMNS``), whose columns are measured at the target, else scaled. A load off the written grid counts as scaled, even between the two lightest loads.
+     - measured where the load lies within the two lightest loads of the written grid (``LIGHT_COLUMNS``), whose columns are measured at the target, so that the value comes from measured columns alone, as at the fixed sample's first midpoint. Any heavier load is scaled.
    * - errors
      - the written and the single-ratio value less the reference, in percent of the reference, the kit's value or the direct one
 

@@ -414,9 +414,11 @@ def _position(index, value):
 
 
 def column_of(load, index_2):
-    """measured where LOAD is one of the LIGHT_COLUMNS lightest loads of the written grid
-    INDEX_2, whose columns are measured at the target, else scaled."""
-    return "measured" if _position(sorted(index_2)[:LIGHT_COLUMNS], load) is not None else "scaled"
+    """measured where LOAD lies within the LIGHT_COLUMNS lightest loads of the written grid
+    INDEX_2, whose columns are measured at the target, so that its value comes from measured
+    columns alone, else scaled."""
+    heaviest = sorted(index_2)[LIGHT_COLUMNS - 1]
+    return "measured" if load <= heaviest or math.isclose(load, heaviest, rel_tol=1e-9) else "scaled"
 
 
 def error_pct(value, reference):

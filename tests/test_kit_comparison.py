@@ -162,8 +162,10 @@ def test_classes_of_each_arc():
 
 
 def test_columns_are_the_two_lightest_loads_of_the_written_grid():
-    assert [column_of(load, [0.1, 0.001, 0.4, 0.0239]) for load in (0.001, 0.0239, 0.1, 0.4, 0.01)] == [
-        "measured", "measured", "scaled", "scaled", "scaled"]
+    # a load between the two lightest is interpolated from measured columns alone
+    loads = (0.001, 0.0239, 0.1, 0.4, 0.01, 0.0239 * (1 + 1e-6), 0.0239 * (1 + 1e-12))
+    assert [column_of(load, [0.1, 0.001, 0.4, 0.0239]) for load in loads] == [
+        "measured", "measured", "scaled", "scaled", "measured", "scaled", "measured"]
 
 
 # the written and single-ratio tables against the kit's, on the made-up kit library
@@ -293,7 +295,7 @@ def test_direct_errors_by_hand(records):
     records.sample("made_ff", sample_rows())
     first, second = direct_errors(load_corner(VALIDATION), "made_ff", CASE)
     assert (first["arc"], first["kind"], first["point"], first["column"]) == (
-        "Q/CK/rising_edge", "cell_rise", "centre", "scaled")
+        "Q/CK/rising_edge", "cell_rise", "centre", "measured")
     assert first["written_error_pct"] == pytest.approx(4.0, rel=1e-12)
     assert first["single_error_pct"] == pytest.approx(-4.0, rel=1e-12)
     # the kit's table on its own grid, the mean of its four corners 0.11, 0.13, 0.15 and 0.17

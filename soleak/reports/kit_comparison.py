@@ -132,8 +132,8 @@ def make(corner_name, cells, library=None):
         "Errors in percent, signed, the table less its reference, over the reference's value. Against the kit's "
         "tables, every point of the kit's grid of every arc and kind, where a point off the written grid takes the "
         "bilinear interpolation of the written tables. Against the direct runs, the seven points of every table of "
-        "the fixed sample. The measured columns are the two lightest loads of the written grid, measured at the "
-        "target, and the scaled columns the heavier ones. Median of the absolute error, worst by magnitude with its "
+        "the fixed sample. The measured columns are the loads up to the second lightest of the written grid, whose "
+        "two columns are measured at the target, and the scaled columns the heavier ones. Median of the absolute error, worst by magnitude with its "
         f"place, {units}.",
     ]
     if not validation:
