@@ -78,7 +78,12 @@ build/reports/devices.%.txt: $(foreach cell,$(CELLS),build/devices/%/$(cell).jso
 
 libraries: $(CORNERS:%=build/lib/%.lib)
 
-reports: $(TARGETS:%=build/reports/scale.%.txt) $(CORNERS:%=build/reports/devices.%.txt)
+# the anchor has no scale report, only its comparison with its direct runs
+build/reports/kit_comparison.$(ANCHOR).txt: $(foreach cell,$(CELLS),build/samples/$(ANCHOR)/$(cell).json)
+	$(SOLEAK) report $(ANCHOR) $(CELLS)
+
+reports: $(TARGETS:%=build/reports/scale.%.txt) build/reports/kit_comparison.$(ANCHOR).txt \
+  $(CORNERS:%=build/reports/devices.%.txt)
 
 # the own gates; check-anchor and check-scale serve the fault entries
 check: libraries reports

@@ -675,8 +675,8 @@ This is the project's table of failing cases found in the plan, with the fix eac
    * - K2
      - The histograms of a corner were one file, ``build/reports/histograms.CORNER.png``, and the row ``unbuilt:histograms`` stood for every corner. Once ``soleak report`` writes the histograms of the scaled corners, ``soleak check`` would fail that row as stale although the anchor's histograms are still not written.
      - medium
-     - ``HISTOGRAMS`` is ``reports/histograms.{corner}.{reference}.png``, with the reference kit or direct, and ``histogram_files`` reads the corner and reference of each file. A row may name corners and references. The row is ``unbuilt:histograms:typ_1p20V_25C``, the anchor's histograms alone.
-     - tests/test_accuracy_rows.py, test_histograms_row_is_stale_once_a_histogram_is_written, test_read_finds_the_kits_pad_cells_and_the_written_histograms and test_project_pending_list_stands_beside_a_written_timing_library; tests/test_gate_check.py, test_histograms_row_fails_once_a_histogram_is_written.
+     - ``HISTOGRAMS`` is ``reports/histograms.{corner}.{reference}.png``, with the reference kit or direct, and ``histogram_files`` reads the corner and reference of each file. A row may name corners and references. The row stood as ``unbuilt:histograms:typ_1p20V_25C`` for the anchor's histograms alone, until ``soleak report`` wrote those too, with the written tables alone, and the row left the list.
+     - tests/test_accuracy_rows.py, test_histograms_row_is_stale_once_a_histogram_is_written, test_read_finds_the_kits_pad_cells_and_the_written_histograms and test_project_pending_list_stands_beside_a_written_timing_library; tests/test_gate_check.py, test_histograms_row_fails_once_a_histogram_is_written; tests/test_kit_comparison.py, test_report_of_the_anchor_compares_the_written_tables_with_the_direct_runs.
    * - K3
      - The scale step's records hold their tables in the units of the cell's skeleton, the anchor's kit library. A kit library of the validation corner in other units, such as a time unit of 1ps, would have been compared number by number and given every error off by the factor of the units, without a word.
      - medium

@@ -51,8 +51,8 @@ The build runs these steps for each cell. Each reads and writes files under ``bu
      - ``build/lib/CORNER.lib``
    * - report
      - ``soleak report CORNER CELL...``
-     - skeleton, anchor, scaled tables, samples, and at a validation corner the kit's Liberty of the corner
-     - ``build/reports/scale.CORNER.txt``, ``build/reports/kit_comparison.CORNER.txt`` and the histograms ``build/reports/histograms.CORNER.REFERENCE.png``
+     - skeleton, anchor, scaled tables, samples, and the kit's Liberty where it ships the corner
+     - ``build/reports/scale.CORNER.txt`` (not at the anchor), ``build/reports/kit_comparison.CORNER.txt`` and the histograms ``build/reports/histograms.CORNER.REFERENCE.png``
    * - check
      - ``soleak check``
      - all of the above, ``signoff/pending``, ``budget.toml``
@@ -624,10 +624,10 @@ The single-ratio gate
   ``kit_median`` takes the median of the absolute single-ratio errors against the kit's tables over every row of every cell at the corner. The mean of the two middle values is the median of an even count. The limit is the specification's 25% (``KIT_MEDIAN_PCT``), and a median of at most 25% passes. The median of the written tables stands beside it without a verdict, since sign-off's reference check judges the written library. ``soleak check`` gives one line a corner of role validation that it is given, such as ``PASS  single-ratio tables against the kit's at typ_1p50V_25C: median 2.04% (limit 25%) over 588 points``, followed by the written tables' median. A corner of another role gives no line. The gate fails CI when missed, and so does a comparison that cannot be made, such as a validation corner whose conditions the kit does not ship. It leaves no cell out, since it judges the tables that are not written. It is the own gate median, and any row of ``signoff/pending`` that names median fails ``soleak check`` and ``.ci/run`` (design review K1).
 
 The kit comparison report
-  ``soleak report CORNER CELL...`` writes the scale report and then ``build/reports/kit_comparison.CORNER.txt`` and ``.json`` with ``soleak/reports/kit_comparison.py``. For each cell they give the comparison against the kit's tables at a validation corner, the comparison against the direct runs at every scaled corner, and the kit's tables against the direct runs where the kit ships the corner. Each comparison gives, for every pair of arc class and kind class that holds a row and for all rows together, the count, the median of the absolute error and the worst error, signed, with its place, of the written and of the single-ratio tables. It gives them over all columns, and over the measured and the scaled columns apart. At a validation corner the gate's line heads the text, and the scale report ends with a table of the validation result, the median and the worst of the written and of the single-ratio tables against the kit and against the direct runs, with the same line. The text names the command and the commit that made it.
+  ``soleak report CORNER CELL...`` writes the scale report and then ``build/reports/kit_comparison.CORNER.txt`` and ``.json`` with ``soleak/reports/kit_comparison.py``. For each cell they give the comparison against the kit's tables at a validation corner, the comparison against the direct runs at every corner, and the kit's tables against the direct runs where the kit ships the corner. At the anchor, which is characterised and not scaled, the command writes no scale report, and the comparison gives the written tables alone, since they take no ratio, each point of a measured column. Each comparison gives, for every pair of arc class and kind class that holds a row and for all rows together, the count, the median of the absolute error and the worst error, signed, with its place, of the written and of the single-ratio tables. It gives them over all columns, and over the measured and the scaled columns apart. At a validation corner the gate's line heads the text, and the scale report ends with a table of the validation result, the median and the worst of the written and of the single-ratio tables against the kit and against the direct runs, with the same line. The text names the command and the commit that made it.
 
 Histograms
-  The same command writes ``build/reports/histograms.CORNER.REFERENCE.png``, where REFERENCE is kit at a validation corner and direct at every scaled corner. Each file holds two panels side by side, the written and the single-ratio tables, of the signed error in percent over every cell of the report. The bins are one percent wide from -10% to +10%, with one bin beyond each end, drawn in red. A value on a bin's edge counts in the bin above it, so +10% counts beyond the upper end, as ``histogram`` in ``soleak/verdicts.py`` counts. The figure is 8 by 3.4 inches at 80 dpi, 640 by 272 pixels, drawn by matplotlib's Agg renderer without pyplot, and its title names the command and the commit. Its metadata holds no Software entry, and matplotlib 3.11.2 writes no time or version into a PNG, so a rebuild on the same commit gives the same bytes. ``soleak report typ_1p50V_25C sg13g2_dfrbp_2`` run twice on commit f86c84e wrote the same bytes, compared with cmp, and each file of that commit is about 20 kB. ``tests/test_kit_comparison.py`` holds both.
+  The same command writes ``build/reports/histograms.CORNER.REFERENCE.png``, where REFERENCE is kit at a validation corner and direct at every corner. Each file holds two panels side by side, the written and the single-ratio tables, or at the anchor the written tables alone, of the signed error in percent over every cell of the report. The bins are one percent wide from -10% to +10%, with one bin beyond each end, drawn in red. A value on a bin's edge counts in the bin above it, so +10% counts beyond the upper end, as ``histogram`` in ``soleak/verdicts.py`` counts. The figure is 8 by 3.4 inches at 80 dpi, 640 by 272 pixels, drawn by matplotlib's Agg renderer without pyplot, and its title names the command and the commit. Its metadata holds no Software entry, and matplotlib 3.11.2 writes no time or version into a PNG, so a rebuild on the same commit gives the same bytes. ``soleak report typ_1p50V_25C sg13g2_dfrbp_2`` run twice on commit f86c84e wrote the same bytes, compared with cmp, and each file of that commit is about 20 kB. ``tests/test_kit_comparison.py`` holds both.
 
 .. list-table::
    :header-rows: 1
@@ -756,7 +756,7 @@ A cell that is left out stands on ``signoff/pending`` under sign-off's key ``NAM
 
 ``soleak check`` and ``.ci/run`` fail on any row of ``signoff/pending`` that stands for an accuracy gate of what a written library carries. Every sign-off row under arcs or reference is such a row, whatever its name, wildcard or variant (``*:arcs``, ``scaled-base:arcs``, ``anchor*:reference``). An own row that names median is such a row whatever the written libraries carry, since the single-ratio tables that the median gate judges stand in no library. Another own row is such a row when a field of its key names an own accuracy gate (sample, unseen, arcs, reference, solver, capacitance, leakage, pad_leakage or paths) and the written cell libraries under ``build/lib/`` carry what that gate judges, for the cells and corners that the key names, or for all where it names none. Timing gates judge the delay and transition tables, capacitance the pins' capacitance attributes, and leakage the leakage_power groups and cell_leakage_power. A pad_leakage row judges the same of a pad cell, a cell of any of the kit's sg13g2_io Liberty files, in any written library. A solver row judges the timing tables, since the solver is checked at every load of every table and at every corner. A paths row judges any design under ``designs/``. A row for a part that no written library carries, such as leakage while it is removed as a declared edit, may stand, and the check confirms by reading the libraries that none carries it.
 
-A row of a part that is not built yet and judges no written library stands until the build writes the part. ``soleak report`` writes the error histograms of each scaled corner as ``build/reports/histograms.CORNER.REFERENCE.png`` (``HISTOGRAMS`` in ``soleak/gates.py``), and ``unbuilt:histograms:typ_1p20V_25C`` stands for those of the anchor, which no command writes yet. ``soleak check`` fails a histograms row as stale once the build has written a histogram of a corner and reference that the row names, or of any where it names none (design review K2).
+A row of a part that is not built yet and judges no written library stands until the build writes the part. ``soleak report`` writes the error histograms of each corner as ``build/reports/histograms.CORNER.REFERENCE.png`` (``HISTOGRAMS`` in ``soleak/gates.py``), the anchor's with the written tables alone. ``soleak check`` fails a histograms row as stale once the build has written a histogram of a corner and reference that the row names, or of any where it names none (design review K2).
 
 The write step starts from the skeleton and refuses any difference from it that no edit declares. The library is named soleak_sg13g2_stdcell_CORNER, and its default operating conditions, nom_voltage and nom_temperature take the corner's name, supply and temperature. The kit's default_cell_leakage_power and default_leakage_power_density are removed, so that no cell carries a leakage figure while leakage is not written, and the comment says that no constraint, internal power or leakage is written, so that STA checks no setup or hold on these cells. The written revision names soleak's version and the kit revision read from the skeleton, as in ``soleak 0.1.0 from sg13g2_stdcell 0.1.4``. The written date is the date of soleak's version, ``__date__`` beside ``__version__`` in ``soleak/__init__.py``, so that a rebuild of the same source writes the same header. The comment names the kit's date and revision, and a kit library without them stops the write. A table whose grid differs in size from its template's takes a template named for its size, such as ``TIMING_DELAY_7x9`` for 7 slews by 9 loads, with the kit template's variables and the grid of the first such table as its indices. Every table carries its own indices. ``soleak merge`` adds a template that only some cell libraries hold, and where the inputs give one template different indices it keeps the first input's only if every table that uses it carries its own.
 
@@ -843,6 +843,6 @@ Each fault is a patch under ``tests/faults/`` whose first lines say that it is a
 Not built yet
 -------------
 
-These parts of the design stand on ``signoff/pending`` under the project's own ``unbuilt:`` keys: the other five cells of the CI set, leakage, constraints, internal power, the timed path and its formats, the three leakage faults, the error histograms of the anchor, and the leakage of the kit's sg13g2_io pad cells, planned for the next release.
+These parts of the design stand on ``signoff/pending`` under the project's own ``unbuilt:`` keys: the other five cells of the CI set, leakage, constraints, internal power, the timed path and its formats, the three leakage faults, and the leakage of the kit's sg13g2_io pad cells, planned for the next release.
 
 Leakage, when built, writes cell_leakage_power by the anchor's convention that the skeleton step reads, and follows one more rule (design review P1 and H4). In the session and in each direct run the node voltages reached by the sequence are taken as nodesets for a DC operating point, the run confirms that the state held, and leakage is read at that operating point. The transient only reaches and confirms the state. A transient window of tens of nanoseconds is not a settled state: on sg13g2_dfrbp_2 at typ_1p20V_25C the state !CLK&!D&RESET_B with IQ low drew 805 pW averaged from 25 to 36 ns and 563 pW from 15 to 20 us (``ngspice -b tests/cases/probes/leakage_settling.sp`` on commit 84d7d8e). The deck asks for 25 to 35 ns, and ngspice ends that average at 35.86 ns, its first time point past 35 ns.

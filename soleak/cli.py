@@ -106,8 +106,9 @@ def build_parser():
     command = commands.add_parser("write", help="write build/lib/CORNER/CELL.lib, or leave the cell out")
     command.add_argument("corner", help=corner)
     command.add_argument("cell", help=cell)
-    command = commands.add_parser("report", help="the scale report and the kit comparison of a scaled CORNER")
-    command.add_argument("corner", help=f"{corner}, a target or validation corner")
+    command = commands.add_parser("report", help="the scale report and the kit comparison of a scaled CORNER, "
+                                                 "or the anchor's comparison with its direct runs")
+    command.add_argument("corner", help=f"{corner}, a target, validation or the anchor corner")
     command.add_argument("cells", nargs="+", metavar="cell", help="the cells of the report")
     command = commands.add_parser("samples", help="copy the written libraries to lib/ and list them in lib/README.md")
     _names(command, "--corners", "the corners", required=True)
@@ -211,9 +212,12 @@ def run(arguments):
 
         return make_write(arguments.corner, arguments.cell)
     if name == "report":
+        from soleak.corners import anchor_corner, load_corner
         from soleak.reports import kit_comparison, scale_report
 
-        scale_report.make(arguments.corner, arguments.cells)
+        # the anchor is characterised, not scaled, so it has no scale report
+        if load_corner(arguments.corner).name != anchor_corner().name:
+            scale_report.make(arguments.corner, arguments.cells)
         return kit_comparison.make(arguments.corner, arguments.cells)
     if name == "samples":
         from soleak.steps.samples import make_samples

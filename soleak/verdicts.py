@@ -581,8 +581,10 @@ def kit_errors(corner, cell, library=None):
 
 
 def direct_errors(corner, cell, library=None):
-    """The written and the single-ratio errors of CELL at a scaled CORNER against the direct runs
-    of its fixed sample, one row a sample point, with the classes and column of kit_errors.
+    """The written and the single-ratio errors of CELL at CORNER against the direct runs of its
+    fixed sample, one row a sample point, with the classes and column of kit_errors. The anchor's
+    tables take no ratio and every column of them is measured, so its rows hold the written errors
+    alone, each of a measured column.
     Where the kit ships the corner, or LIBRARY gives the kit's Liberty file, each row also holds
     the kit's table, interpolated bilinearly on its own grid, against the direct run, a finding
     of the kit. A row without a figure, or a direct value of 0, fails."""
@@ -590,8 +592,10 @@ def direct_errors(corner, cell, library=None):
     rows = read_json(path).get("rows")
     if not isinstance(rows, list) or not rows or not all(isinstance(row, dict) for row in rows):
         raise ComparisonError(f"{path}: the fixed sample holds no rows")
-    tables_file = scaled_path(corner, cell)
+    tables_file = tables_path(corner, cell)
     entries = list(_entries(read_json(tables_file), tables_file).items())
+    anchor = corner.name == anchor_corner().name
+    names = ("slew", "load", "direct", "written") + (() if anchor else ("single",))
     cell_group = load_skeleton(cell)[1]
     source = Path(library) if library is not None else kit_liberty(corner) if corner.shipped else None
     kit_arcs = kit_tables(source, cell) if source is not None else None
@@ -606,7 +610,7 @@ def direct_errors(corner, cell, library=None):
             raise ComparisonError(f"{path}: the row's arc {prefix} is not {key}, arc {number} of {tables_file}")
         where = f"{path}: {key} {kind} at {row.get('point')}"
         try:
-            figures = {name: _number(row.get(name), name) for name in ("slew", "load", "direct", "written", "single")}
+            figures = {name: _number(row.get(name), name) for name in names}
         except ComparisonError as error:
             raise ComparisonError(f"{where}: {error}") from error
         if figures["direct"] == 0:
@@ -614,9 +618,10 @@ def direct_errors(corner, cell, library=None):
         grid = _grid(entry, key, tables_file)
         line = {"cell": cell, "arc": key, "kind": kind, "arc_class": arc_class(cell_group, entry["timing_type"]),
                 "kind_class": kind_class(kind), "point": row.get("point"), **figures,
-                "column": column_of(figures["load"], grid[1]),
-                "written_error_pct": error_pct(figures["written"], figures["direct"]),
-                "single_error_pct": error_pct(figures["single"], figures["direct"])}
+                "column": "measured" if anchor else column_of(figures["load"], grid[1]),
+                "written_error_pct": error_pct(figures["written"], figures["direct"])}
+        if "single" in figures:
+            line["single_error_pct"] = error_pct(figures["single"], figures["direct"])
         if kit_arcs is not None:
             table = kit_arcs.get(key, {}).get(kind)
             if table is None:

@@ -255,10 +255,11 @@ def test_read_finds_the_kits_pad_cells_and_the_written_histograms(tmp_path):
 
 def test_project_pending_list_stands_beside_a_written_timing_library():
     rows = read_pending(REPO / "signoff/pending")
-    assert {f"unbuilt:histograms:{ANCHOR}", PAD_ROW} <= set(rows)
+    assert PAD_ROW in rows and not [key for key in rows if key.startswith("unbuilt:histograms")]
     assert accuracy_rows(rows, written(TIMED)) == []
     assert stale_rows(rows, written(TIMED)) == []
-    # soleak report writes the histograms of the scaled corners, not of the anchor
+    # soleak report writes the histograms of every corner, the anchor's against its direct runs
     found = {(corner, reference): Path(f"build/reports/histograms.{corner}.{reference}.png")
              for corner in (TARGET, "typ_1p50V_25C", "slow_1p08V_125C") for reference in ("kit", "direct")}
+    found[(ANCHOR, "direct")] = Path(f"build/reports/histograms.{ANCHOR}.direct.png")
     assert stale_rows(rows, written(TIMED, histograms=found)) == []

@@ -541,3 +541,57 @@ def test_report_of_a_validation_corner_that_cannot_be_compared_fails(records, ca
     with pytest.raises(SoleakError, match="no file"):
         kit_comparison.make(VALIDATION, list(CELLS), CASE)
     assert not (records.root / "build/reports" / f"kit_comparison.{VALIDATION}.txt").exists()
+
+
+# the anchor, whose tables take no ratio
+
+ANCHOR = "typ_1p20V_25C"
+
+
+def anchor_records(root):
+    """Records of made_ff at the anchor: its tables without single-ratio tables, and a sample
+    whose rows hold no single-ratio value."""
+    records = Records(root, ANCHOR)
+    arcs = [{name: value for name, value in arc_record(*arc).items() if name != "single"} for arc in ARCS["made_ff"]]
+    write(root / "build/anchor" / "made_ff.json", {"cell": "made_ff", "arcs": arcs})
+    records.sample("made_ff", [{name: value for name, value in row.items() if name != "single"}
+                               for row in sample_rows()])
+    return records
+
+
+def test_direct_errors_at_the_anchor_hold_the_written_tables_alone(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    anchor_records(tmp_path)
+    first, second = direct_errors(load_corner(ANCHOR), "made_ff", CASE)
+    assert first["written_error_pct"] == pytest.approx(4.0, rel=1e-12)
+    assert second["written_error_pct"] == pytest.approx(100 * (0.24 - 0.25) / 0.25, rel=1e-12)
+    assert "single_error_pct" not in first and "single_error_pct" not in second
+    # every column of the anchor is measured, the heavy load of the second row too
+    assert [row["column"] for row in (first, second)] == ["measured", "measured"]
+    assert second["kit_error_pct"] == pytest.approx(20.0, rel=1e-12)
+
+
+def test_a_target_row_without_its_single_ratio_value_fails(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    target = Records(tmp_path, "sensor_standby")
+    rows = sample_rows()
+    del rows[1]["single"]
+    target.sample("made_ff", rows)
+    with pytest.raises(ComparisonError, match="single None is not a number"):
+        direct_errors(load_corner("sensor_standby"), "made_ff")
+
+
+def test_report_of_the_anchor_compares_the_written_tables_with_the_direct_runs(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    anchor_records(tmp_path)
+    kit_comparison.make(ANCHOR, ["made_ff"], CASE)
+    text = capsys.readouterr().out
+    assert sorted(path.name for path in (tmp_path / "build/reports").iterdir()) == [
+        f"histograms.{ANCHOR}.direct.png", f"kit_comparison.{ANCHOR}.json", f"kit_comparison.{ANCHOR}.txt"]
+    assert "single-ratio" not in text and "written tables alone are compared" in text
+    summary = json.loads((tmp_path / "build/reports" / f"kit_comparison.{ANCHOR}.json").read_text())
+    assert set(summary["cells"]["made_ff"]) == {"direct", "kit_finding"}
+    groups = summary["cells"]["made_ff"]["direct"]
+    # the measured column holds every row, so only all columns are given
+    assert {group["columns"] for group in groups} == {"all"}
+    assert [group["written"]["worst_pct"] for group in groups if group["class"] == "all"] == [pytest.approx(4.0)]

@@ -8,7 +8,7 @@ import textwrap
 from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 
-from soleak.corners import load_corner
+from soleak.corners import anchor_corner, load_corner
 from soleak.records import commit, load_skeleton, reports_folder, write_json
 from soleak.verdicts import direct_errors, histogram, kit_errors, kit_median, median, median_text, worst
 
@@ -60,12 +60,14 @@ def classes(rows):
 
 def grouped(rows, keys):
     """The summary of each error of KEYS by class and by column, all columns first, the measured
-    and the scaled ones apart after them; a column of no row is left out."""
+    and the scaled ones apart after them; a column of no row, or of every row of the class, is
+    left out."""
     found = []
     for name, members in classes(rows):
         for column in COLUMNS:
             chosen = [row for row in members if column in ("all", row["column"])]
-            if chosen:
+            # a column that holds every row of the class, as at the anchor, repeats the line of all
+            if chosen and (column == "all" or len(chosen) < len(members)):
                 found.append({"class": name, "columns": column, "count": len(chosen)} |
                              {TABLES[key]: summary(chosen, key) for key in keys})
     return found
@@ -88,15 +90,18 @@ def gate_text(found):
     return f"{'PASS' if found['pass'] else 'FAIL'}  {median_text(found)}"
 
 
-def write_histograms(path, rows, title):
-    """Two panels side by side, the written and the single-ratio tables, of the signed error of
-    ROWS in percent, in one-percent bins from -10% to +10% and one bin beyond each end. The file
-    is a PNG of fixed size and resolution without software or date in its metadata."""
+def write_histograms(path, rows, title, keys=("written_error_pct", "single_error_pct")):
+    """A panel for each error of KEYS side by side, by default the written and the single-ratio
+    tables, of the signed error of ROWS in percent, in one-percent bins from -10% to +10% and one
+    bin beyond each end. The file is a PNG of fixed size and resolution without software or date
+    in its metadata."""
     figure = Figure(figsize=FIGURE_SIZE, dpi=DPI)
     FigureCanvasAgg(figure)
     axes = figure.subplots(1, 2, sharey=True)
     centres = [EDGES[0] - 0.5] + [edge + 0.5 for edge in EDGES[:-1]] + [EDGES[-1] + 0.5]
-    for panel, key in zip(axes, ("written_error_pct", "single_error_pct")):
+    for panel in axes[len(keys):]:
+        panel.set_axis_off()
+    for panel, key in zip(axes, keys):
         values = [row[key] for row in rows]
         counts = histogram(values, EDGES)
         heights = [counts["below"], *counts["counts"], counts["above"]]
@@ -117,12 +122,15 @@ def write_histograms(path, rows, title):
 
 
 def make(corner_name, cells, library=None):
-    """The kit comparison of CELLS at a scaled corner: build/reports/kit_comparison.CORNER.txt
-    and .json, and the histograms build/reports/histograms.CORNER.REFERENCE.png, REFERENCE kit
-    at a validation corner and direct at every corner. LIBRARY is the kit's Liberty file, by
-    default the kit's file at the corner's conditions."""
+    """The kit comparison of CELLS at a corner: build/reports/kit_comparison.CORNER.txt and
+    .json, and the histograms build/reports/histograms.CORNER.REFERENCE.png, REFERENCE kit at a
+    validation corner and direct at every corner. At the anchor, whose tables take no ratio, the
+    written tables alone are compared. LIBRARY is the kit's Liberty file, by default the kit's
+    file at the corner's conditions."""
     corner = load_corner(corner_name)
     validation = corner.role == "validation"
+    anchor = corner.name == anchor_corner().name
+    errors = ("written_error_pct",) if anchor else ("written_error_pct", "single_error_pct")
     made = f"soleak report {corner.name} {' '.join(cells)} at commit {commit()}"
     header = load_skeleton(cells[0])[2]
     units = f"slews in {unit_name(header.time_unit, 's')} and loads in {unit_name(header.capacitance_unit, 'F')}"
@@ -138,6 +146,9 @@ def make(corner_name, cells, library=None):
     ]
     if not validation:
         prose.append(f"{corner.name} is a corner of role {corner.role}, so no table is compared with the kit's.")
+    if anchor:
+        prose.append("The anchor's tables are measured in every column and take no ratio, so the written tables "
+                     "alone are compared, and every column counts as measured.")
     lines = [f"Kit comparison, {corner.note()}", f"Made by {made}.", ""]
     lines += [text for paragraph in prose for text in textwrap.wrap(paragraph, WIDTH)] + [""]
     summary_data = {"corner": corner.name, "role": corner.role, "made": made, "cells": {}}
@@ -152,7 +163,7 @@ def make(corner_name, cells, library=None):
             comparisons.append(("kit", "against the kit's tables", against["kit"][cell],
                                 ("written_error_pct", "single_error_pct")))
         direct = against["direct"][cell]
-        comparisons.append(("direct", "against the direct runs", direct, ("written_error_pct", "single_error_pct")))
+        comparisons.append(("direct", "against the direct runs", direct, errors))
         if "kit_error_pct" in direct[0]:
             comparisons.append(("kit_finding", "the kit's tables against the direct runs, a finding of the kit",
                                 direct, ("kit_error_pct",)))
@@ -168,7 +179,8 @@ def make(corner_name, cells, library=None):
         if rows:
             path = folder / f"histograms.{corner.name}.{reference}.png"
             title = f"{corner.name}, {' '.join(cells)}: signed error against {REFERENCES[reference]}\n{made}"
-            written.append(write_histograms(path, rows, title))
+            written.append(write_histograms(path, rows, title, errors if reference == "direct" else
+                                            ("written_error_pct", "single_error_pct")))
     lines.append("Histograms: " + ", ".join(str(path) for path in written) + ".")
     text = "\n".join(lines) + "\n"
     report = folder / f"kit_comparison.{corner.name}.txt"

@@ -42,7 +42,7 @@ On a fresh machine with the tools below, two commands run the whole job:
 | `soleak write CORNER CELL` | `build/lib/CORNER/CELL.lib`, or `CELL.omitted` when the fixed sample, the anchor's refinement, the solver at a ratio's load or the capacitance misses |
 | `soleak merge -o build/lib/CORNER.lib build/lib/CORNER/*.lib` | `build/lib/CORNER.lib` from the cell files, which make gives in byte order of their names |
 | `soleak merge -o build/lib/CORNER.lib --header CORNER` | `build/lib/CORNER.lib` with the written header alone, from the first skeleton, when every cell of the corner is left out |
-| `soleak report CORNER CELL...` | the scale report, `build/reports/scale.CORNER.txt`, and the kit comparison, `build/reports/kit_comparison.CORNER.txt` with the histograms `build/reports/histograms.CORNER.REFERENCE.png`, against the direct runs and, at a validation corner, the kit's own tables |
+| `soleak report CORNER CELL...` | the scale report, `build/reports/scale.CORNER.txt`, and the kit comparison, `build/reports/kit_comparison.CORNER.txt` with the histograms `build/reports/histograms.CORNER.REFERENCE.png`, against the direct runs and, at a validation corner, the kit's own tables; at the anchor the comparison alone |
 | `soleak check --corners ... --cells ...` | the own gates over the build |
 | `soleak samples --corners ... --cells ...` | copies the written cell libraries to `lib/CELL.CORNER.lib` and lists them with their commit in `lib/README.md` (`make samples`) |
 
@@ -62,6 +62,7 @@ soleak write sensor_standby sg13g2_dfrbp_2
 soleak merge -o build/lib/typ_1p20V_25C.lib build/lib/typ_1p20V_25C/sg13g2_dfrbp_2.lib
 soleak merge -o build/lib/sensor_standby.lib build/lib/sensor_standby/sg13g2_dfrbp_2.lib
 soleak report sensor_standby sg13g2_dfrbp_2
+soleak report typ_1p20V_25C sg13g2_dfrbp_2
 soleak devices typ_1p20V_25C -j 2
 soleak devices sensor_standby -j 2
 soleak check --corners typ_1p20V_25C sensor_standby --cells sg13g2_dfrbp_2
