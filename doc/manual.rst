@@ -669,7 +669,7 @@ Histograms
      - 2.89%
      - +23.78%, Q_N from CLK fall_transition at 2.5074 ns and 0.001 pF
 
-These figures of sg13g2_dfrbp_2 come from ``soleak report CORNER sg13g2_dfrbp_2`` for each corner on commit e832ecf, over the records that ``make`` built on commit dc1f664. ``doc/reports/`` holds the reports and histograms of that run. Both validation corners pass the single-ratio gate, with medians of 2.04% and 1.77%. The largest errors against the kit lie at the lightest load, where the kit's own tables lie farthest from the direct runs. The kit's tables against the direct runs give a median of 2.52% at typ_1p50V_25C and 2.21% at slow_1p08V_125C, and of 5.71% and 6.95% at the measured columns. Their worst is the rise transition of Q_N from RESET_B's preset at the fastest slew and lightest load, where the kit's value lies 24.55% and 30.03% below the direct run. The written tables lie within 2.84% and 2.55% of the direct runs at every sample point of the two corners, so the comparison with the kit measures the kit's distance from soleak's runs as much as the scaling. Whether the kit or soleak's runs are off at the lightest load was not examined.
+These figures of sg13g2_dfrbp_2 come from ``soleak report CORNER sg13g2_dfrbp_2`` for each corner on commit 067b03e, over the records that ``make`` built on commit dc1f664. At the anchor the written tables lie within a median of 0.08% of the direct runs, and within +3.17% at worst, and the kit's tables within a median of 2.67%, and -26.92% at worst, on the same rise transition of Q_N as at the validation corners. ``doc/reports/`` holds the reports and histograms of that run. Both validation corners pass the single-ratio gate, with medians of 2.04% and 1.77%. The largest errors against the kit lie at the lightest load, where the kit's own tables lie farthest from the direct runs. The kit's tables against the direct runs give a median of 2.52% at typ_1p50V_25C and 2.21% at slow_1p08V_125C, and of 5.71% and 6.95% at the measured columns. Their worst is the rise transition of Q_N from RESET_B's preset at the fastest slew and lightest load, where the kit's value lies 24.55% and 30.03% below the direct run. The written tables lie within 2.84% and 2.55% of the direct runs at every sample point of the two corners, so the comparison with the kit measures the kit's distance from soleak's runs as much as the scaling. Whether the kit or soleak's runs are off at the lightest load was not examined.
 
 Checks and gates
 ----------------
