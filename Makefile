@@ -17,7 +17,7 @@ SOURCES := $(shell find soleak -name '*.py' -o -name '*.sp' -o -name '*.lark') p
 CORNER_FILES := $(CORNERS:%=corners/%.toml)
 PY_STAMP := $(VENV)/installed
 
-.PHONY: all libraries reports check check-imports test signoff signoff-run samples tools benchmark peer clean
+.PHONY: all libraries reports check check-imports test signoff signoff-run samples tools benchmark peer cost clean
 .DELETE_ON_ERROR:
 
 all: libraries reports
@@ -123,11 +123,18 @@ signoff-run:
 	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "make: signoff $$name ended: $$last"; exit 1;; esac; \
 	done
 
+# pytest's JUnit file gives the cost account the tests' time
 test: tools $(PY_STAMP)
-	$(VENV)/bin/pytest -q
+	mkdir -p build
+	$(VENV)/bin/pytest -q --junitxml=build/tests.xml
 	$(MAKE) check
 	$(MAKE) peer
 	$(MAKE) signoff
+	$(MAKE) cost
+
+# the cost account of the build with the tests and sign-off, and the projection of the CI set
+cost:
+	$(SOLEAK) cost
 
 # liberty-parser reads the built libraries too
 peer: libraries

@@ -61,8 +61,12 @@ The build runs these steps for each cell. Each reads and writes files under ``bu
      - ``soleak samples``
      - the cell libraries
      - ``lib/CELL.CORNER.lib`` and ``lib/README.md``, committed
+   * - cost
+     - ``soleak cost``
+     - ``build/counts/``, ``build/tests.xml``, ``build/signoff/NAME/report.json``, the kit's anchor Liberty
+     - the cost account on standard output, and with ``-o FILE`` in FILE as well
 
-Each ngspice run has its own folder under ``build/runs/CORNER/CELL/STEP/``, where STEP is devices, flavours, anchor, capacitance, scale (the light columns of the rescale step), solver or sample, with the deck, a copy of the kit's ``.spiceinit``, the cell's netlist where the deck reads it, and the log. A folder is reused when its deck, its files, the kit's SPICE, model, OSDI and ``.spiceinit`` files and the ngspice version are all unchanged. Runs are single-threaded and are started by a pool of ``-j`` workers, by default as many as the cores that the process's CPU affinity allows (sign-off sets OMP_NUM_THREADS=1, which must not reduce them). Each finished run prints one line with its step, cell and corner and how many of its batch are done. A non-zero exit, an ngspice error line, a failed, missing or non-finite measure, or an output off its expected rail raises an error that names the folder. The runner prefix ``SOLEAK_RUNNER`` sends each run through a site's batch system.
+Each ngspice run has its own folder under ``build/runs/CORNER/CELL/STEP/``, where STEP is devices, flavours, anchor, capacitance, scale (the light columns of the rescale step), solver or sample, with the deck, a copy of the kit's ``.spiceinit``, the cell's netlist where the deck reads it, the log, and ``result.json`` with the measured values and ngspice's analysis time. A folder is reused when its deck, its files, the kit's SPICE, model, OSDI and ``.spiceinit`` files and the ngspice version are all unchanged. Runs are single-threaded and are started by a pool of ``-j`` workers, by default as many as the cores that the process's CPU affinity allows (sign-off sets OMP_NUM_THREADS=1, which must not reduce them). Each finished run prints one line with its step, cell and corner and how many of its batch are done. A non-zero exit, an ngspice error line, a failed, missing or non-finite measure, or an output off its expected rail raises an error that names the folder. The runner prefix ``SOLEAK_RUNNER`` sends each run through a site's batch system.
 
 The package holds one module a build step, and measurement, verdicts and reports stand apart. A step's module reads the records of earlier steps through ``soleak/records.py``, measures with ``soleak/characterise/`` and ``soleak/devices/`` on a runner that ``soleak/steps/runs.py`` makes, and writes its own record.
 
@@ -72,9 +76,9 @@ The package holds one module a build step, and measurement, verdicts and reports
    * - module
      - holds
    * - ``soleak/steps/``
-     - one module a build step of the table above, each with its ``make_*`` function: ``netlist``, ``skeleton``, ``devices`` (also the flavours of ``soleak devices CORNER``), ``anchor``, ``rescale``, ``sample``, ``write`` and ``samples``, and ``runs``, which makes each step's runner and counts its transients
+     - one module a build step of the table above, each with its ``make_*`` function: ``netlist``, ``skeleton``, ``devices`` (also the flavours of ``soleak devices CORNER``), ``anchor``, ``rescale``, ``sample``, ``write`` and ``samples``, and ``runs``, which makes each step's runner and writes its counts
    * - ``soleak/records.py``
-     - the build folder, the path of every record under it, JSON reading and writing, the skeleton as every step reads it, and the source's commit
+     - the build folder, the path of every record under it, JSON reading and writing, the skeleton as every step reads it, the budget's category of each step, and the source's commit
    * - ``soleak/verdicts.py``
      - the verdicts of the build's records: the fixed sample and its capacitance, the refinement, the solver at the ratios' loads, the write step's verdict and the comparison with the kit's tables and the direct runs, used by the sample and write steps, the reports and ``soleak check``
    * - ``soleak/gates.py``
@@ -90,7 +94,7 @@ The package holds one module a build step, and measurement, verdicts and reports
    * - ``soleak/scale.py``
      - the two-part and single-ratio tables and the loads of their ratios
    * - ``soleak/reports/``
-     - the kit findings, the device report, the scale report and the kit comparison with its histograms, formatted from built records
+     - the kit findings, the device report, the scale report, the kit comparison with its histograms, and the cost account, formatted from built records
    * - ``soleak/edit.py``, ``soleak/cli.py``
      - the Liberty edit commands and the soleak command
 
@@ -760,7 +764,106 @@ A row of a part that is not built yet and judges no written library stands until
 
 The write step starts from the skeleton and refuses any difference from it that no edit declares. The library is named soleak_sg13g2_stdcell_CORNER, and its default operating conditions, nom_voltage and nom_temperature take the corner's name, supply and temperature. The kit's default_cell_leakage_power and default_leakage_power_density are removed, so that no cell carries a leakage figure while leakage is not written, and the comment says that no constraint, internal power or leakage is written, so that STA checks no setup or hold on these cells. The written revision names soleak's version and the kit revision read from the skeleton, as in ``soleak 0.1.0 from sg13g2_stdcell 0.1.4``. The written date is the date of soleak's version, ``__date__`` beside ``__version__`` in ``soleak/__init__.py``, so that a rebuild of the same source writes the same header. The comment names the kit's date and revision, and a kit library without them stops the write. A table whose grid differs in size from its template's takes a template named for its size, such as ``TIMING_DELAY_7x9`` for 7 slews by 9 loads, with the kit template's variables and the grid of the first such table as its indices. Every table carries its own indices. ``soleak merge`` adds a template that only some cell libraries hold, and where the inputs give one template different indices it keeps the first input's only if every table that uses it carries its own.
 
-The build counts its transients and instance-microseconds, reused folders included, and ``soleak check`` compares the sums of each kind of work at each corner with ``budget.toml``. A limit holds at every corner alone, so that a new corner brings its own budget and no corner's work can grow into another's. The limits of the checks, 75 transients and 7.5 instance-microseconds a corner, are half of the former limits over the anchor and sensor_standby together. A transient's cost follows its instance-microseconds. Three anchor row decks of sg13g2_dfrbp_2 (CLK.0.row0, CLK.0.row12 and RESET_B.1.row6 of ``soleak anchor sg13g2_dfrbp_2`` on commit 86c4e69), each run alone with ``ngspice -b deck.sp``, took 57 to 66 s of one core an instance-microsecond. Sign-off's fault entry pull_down_doubled characterises the anchor of sg13g2_dfrbp_2 once more in its copy of the project, which CI's wall time includes. There is no reduced CI set: a cell that CI cannot build and sign off within 60 minutes is left out of the release and stands on ``signoff/pending`` by name.
+The build counts its transients and instance-microseconds, reused folders included, and ``soleak check`` compares the sums of each category of work at each corner with ``budget.toml``: the anchor step, the scaled work (the rescale step, and the fixed sample at a target or validation corner) and the checks (devices, flavours, solver, capacitance, and the fixed sample at the anchor). A limit holds at every corner alone, so that a new corner brings its own budget and no corner's work can grow into another's. The limits stay counts, since core-seconds vary from machine to machine. The cost account below gives what each count costs in core-seconds. There is no reduced CI set: a cell that CI cannot build and sign off within 60 minutes is left out of the release and stands on ``signoff/pending`` by name.
+
+Cost of a build
+---------------
+
+Every deck prints ngspice's own analysis time once. A cell deck holds its ``.tran`` line and its measures, and ``ngspice -b`` runs that line after the control block and prints the time at the end. The other templates run their analysis in the control block and end it with ``rusage time tranpoints``. The runner reads the time, and the transient timepoints where the log gives them, into the run's ``result.json``. A reused folder gives the time of its first run, so that the account of a build does not depend on what it reused. A log with two different analysis times fails the run, since a deck that simulates twice prints the time of its first run and then the sum of both. A log without a time leaves the run untimed.
+
+Each step writes ``build/counts/STEP.CORNER.CELL.json``. It holds the step's decks, transients, instance-microseconds (instances times simulated time) and core-seconds (the sum of the analysis times), reused folders included, the same figures for each part of the step, its untimed runs, its wall time from the making of its runner to its record, and the parallel runs it had. STEP is named as the run folders are. Each part grows with one unit of the cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - in the counts of
+     - unit
+   * - screening
+     - anchor, scale
+     - states
+   * - rows
+     - anchor
+     - stimuli
+   * - refinement
+     - anchor
+     - arcs
+   * - light columns
+     - scale
+     - stimuli
+   * - sample
+     - sample
+     - arc states
+   * - second capacitance
+     - sample
+     - cells
+   * - capacitance
+     - capacitance
+     - inputs
+   * - sweeps, solver checks
+     - devices, solver
+     - outputs
+   * - sweeps, playback
+     - flavours
+     - none, a fixed cost at each corner
+
+A stimulus serves the timing groups of a cell that share a related pin and a grid. Its states are the distinct side states of its groups and edges, as one screening transient holds them, and its arc states the side states of every group and edge, as the fixed sample runs them. The planner counts them from the kit's anchor Liberty. Where it cannot read a cell or a group, the statetable of sg13g2_lgcp_1 and the preset group of sg13g2_dllrq_1 today, the group counts at the bound of 2 to the power of the cell's inputs, every level of the other inputs with either stored value, and the account lists it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - stimuli
+     - states
+     - arc states
+     - arcs
+     - inputs
+     - outputs
+   * - sg13g2_dfrbp_2
+     - 2
+     - 6
+     - 12
+     - 4
+     - 3
+     - 2
+   * - sg13g2_dlhq_1
+     - 2
+     - 4
+     - 4
+     - 2
+     - 2
+     - 1
+   * - sg13g2_dllrq_1
+     - 3
+     - 12 (one group at the bound)
+     - 15
+     - 4
+     - 3
+     - 1
+   * - sg13g2_lgcp_1
+     - 1
+     - 4 (at the bound)
+     - 8
+     - 1
+     - 2
+     - 1
+   * - sg13g2_sdfrbpq_1
+     - 2
+     - 24
+     - 32
+     - 4
+     - 5
+     - 1
+   * - sg13g2_sdfbbp_1
+     - 3
+     - 56
+     - 120
+     - 8
+     - 6
+     - 2
+
+``soleak cost``, which ``make cost`` runs as the last step of ``make test``, prints the account. It gives the figures by corner, step and cell and by part of each step with its core-seconds a unit, the units of the CI set, and a projection of the CI set at the build's corners on two cores. The projection takes each part's core-seconds a unit of the built cells at the same corner, times the units of the CI set. It divides the sum between two cores with no idle core and adds each step's overhead a cell, the step's wall time beyond its core-seconds over its parallel runs, which holds Python's own time and the cores that a stage of few decks leaves idle. Sign-off's fault entries count as measured, from ``build/signoff/NAME/report.json``, and its other checks grow in proportion to the cells. The tests count as measured, from the JUnit file ``build/tests.xml`` that ``make test`` has pytest write. The projection also gives the counts of the CI set in each category of ``budget.toml``. A build without four corners, a count without these figures, an untimed run, a missing sign-off report or a missing or garbled JUnit file stops the command. ``tests/test_cost.py`` holds the projection to a hand sum and each input to its refusals.
+
 
 Editing Liberty
 ---------------

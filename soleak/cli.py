@@ -117,6 +117,9 @@ def build_parser():
     _names(command, "--corners", "the corners to check", required=True)
     _names(command, "--cells", "the cells to check", required=True)
     command.add_argument("--pending", default="signoff/pending", help="the pending list (default: signoff/pending)")
+    command = commands.add_parser("cost", help="the cost account of the build and the projection of the CI set "
+                                               "at four corners on two cores")
+    command.add_argument("-o", "--output", default=None, help="a file to write the account to as well")
     _edits(commands)
     return parser
 
@@ -227,6 +230,10 @@ def run(arguments):
         from soleak import gates
 
         return gates.main(arguments.corners, arguments.cells, arguments.pending)
+    if name == "cost":
+        from soleak.reports import cost
+
+        return cost.make(arguments.output)
     raise SoleakError(f"unknown command {name}")
 
 

@@ -15,7 +15,7 @@ from soleak.devices.solver import BOUND_RELATIVE, RC_LN2_SPREAD, agrees, judged,
 from soleak.liberty.model import LibertyError
 from soleak.liberty.parse import parse_file
 from soleak.liberty.tables import DELAY_KINDS
-from soleak.records import devices_path, flavours_path, lib_path, omitted_path, read_json
+from soleak.records import category, devices_path, flavours_path, lib_path, omitted_path, read_json
 from soleak.steps.write import SIZE_LIMIT
 from soleak.verdicts import (
     judged_capacitance, judged_refinement, judged_sample, kit_median, median_text, missed_errors, solver_verdicts,
@@ -39,8 +39,6 @@ REFERENCES = ("kit", "direct")
 ALWAYS_ACCURACY = ("median",)
 PAD_LIBRARY = "sg13g2_io"
 LEAKAGE_DEFAULTS = ("default_cell_leakage_power", "default_leakage_power_density")
-CATEGORIES = {"anchor": "anchor", "scale": "scaled", "solver": "checks", "devices": "checks", "flavours": "checks",
-              "capacitance": "checks"}
 MEASURES = ("transients", "instance_us")
 LOAD_POSITIONS = ("smallest", "middle", "largest")
 KIT_CELL = re.compile(r"^\s*cell\s*\(\s*\"?([\w]+)\"?\s*\)", re.M)
@@ -228,14 +226,6 @@ def config_name(corner):
     return "anchor" if corner.name == anchor_corner().name else "scaled"
 
 
-def category(step, corner):
-    if step == "sample":
-        return "checks" if corner == anchor_corner().name else "scaled"
-    if step not in CATEGORIES:
-        raise GateError(f"transients of an unknown step {step}")
-    return CATEGORIES[step]
-
-
 def budget(path="budget.toml", counts=None):
     """Transients and instance-microseconds of each category at each corner against the
     category's budget, which holds at every corner alone, as {(measure, category, corner):
@@ -257,7 +247,10 @@ def budget(path="budget.toml", counts=None):
     used = {}
     for file in files:
         data = read_json(file)
-        name = category(data["step"], data["corner"])
+        try:
+            name = category(data["step"], data["corner"])
+        except records.StepError as error:
+            raise GateError(f"{file}: {error}") from error
         for measure in MEASURES:
             if (measure, name) not in limits:
                 raise GateError(f"{path}: no {measure} budget for {name}")

@@ -102,6 +102,21 @@ def reports_folder():
     return BUILD / "reports"
 
 
+# the budget's category of each step's counts; the fixed sample is a check at the anchor and
+# part of the scaled work at a target
+CATEGORIES = {"anchor": "anchor", "scale": "scaled", "solver": "checks", "devices": "checks", "flavours": "checks",
+              "capacitance": "checks"}
+
+
+def category(step, corner):
+    """The budget category of STEP's counts at the corner named CORNER."""
+    if step == "sample":
+        return "checks" if corner == anchor_corner().name else "scaled"
+    if step not in CATEGORIES:
+        raise StepError(f"counts of an unknown step {step}")
+    return CATEGORIES[step]
+
+
 def counts_path(step, corner, cell):
     return BUILD / "counts" / f"{step}.{corner.name}.{cell}.json"
 

@@ -112,7 +112,7 @@ class StandInBench:
         self.rising, self.falling = rising, falling
         self.changes = changes or {}
 
-    def deck(self, name, probes, netlist_name=None, options=()):
+    def deck(self, name, probes, netlist_name=None, options=(), part=None):
         self.options = options
         return Deck(name, ""), probes
 

@@ -29,7 +29,7 @@ def _commands():
 
 def test_every_argument_and_option_has_help():
     parser, commands = _commands()
-    assert len(commands) == 14
+    assert len(commands) == 15
     missing = [f"soleak {action.dest}" for action in parser._actions if not action.help]
     for name, command in commands.items():
         missing += [f"soleak {name} {action.dest}" for action in command._actions if not action.help]

@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from soleak.corners import load_corner
-from soleak.spice.runner import BudgetError, Deck, RunError, Runner, default_jobs, parse_log
+from soleak.spice.runner import BudgetError, Deck, RunError, Runner, analysis_time, default_jobs, parse_log, render
 from soleak.steps import runs
 
 DIVIDER = """* resistor divider
@@ -87,6 +87,33 @@ def test_error_line_fails(line):
         parse_log(LOG + line + "\n", ["delay"], "here")
 
 
+# analysis time
+
+def test_analysis_time_is_read():
+    text = LOG + "Total analysis time (seconds) = 0.25\n\nTransient timepoints = 120\n"
+    assert analysis_time(text) == (0.25, 120)
+
+
+def test_log_without_analysis_time_gives_none():
+    assert analysis_time(LOG) == (None, None)
+
+
+def test_garbled_analysis_time_gives_none():
+    assert analysis_time(LOG + "Total analysis time (seconds) = fast\n") == (None, None)
+
+
+@pytest.mark.parametrize("times", [("0.25", "0.5"), ("0.5", "0.25")])
+def test_two_analysis_times_fail(times):
+    """A deck that simulates twice prints the time of the first and the sum of both."""
+    text = LOG + "".join(f"Total analysis time (seconds) = {t}\n" for t in times)
+    with pytest.raises(RunError, match="2 different analysis times"):
+        analysis_time(text)
+
+
+def test_repeated_equal_analysis_time_is_one():
+    assert analysis_time(LOG + "Total analysis time (seconds) = 0.5\n" * 2) == (0.5, None)
+
+
 # runs
 
 def test_divider_runs(tmp_path, inputs):
@@ -97,6 +124,43 @@ def test_divider_runs(tmp_path, inputs):
     assert result.file("out.txt").is_file()
     assert (result.folder / ".spiceinit").is_file()
     assert (runner.transients, runner.simulated) == (1, 1)
+
+
+def test_run_records_its_analysis_time_and_reuse_keeps_it(tmp_path, inputs):
+    runner = Runner(tmp_path / "runs", jobs=1, step="timed")
+    (result,) = runner.run([divider("timed", inputs)])
+    assert result.seconds is not None and result.seconds > 0
+    assert runner.seconds == pytest.approx(result.seconds) and runner.untimed == 0
+    again = Runner(tmp_path / "runs", jobs=1, step="timed")
+    (kept,) = again.run([divider("timed", inputs)])
+    assert again.simulated == 0 and kept.seconds == result.seconds
+    assert again.parts == {"timed": {"decks": 1, "transients": 1, "instance_us": 0.0,
+                                     "core_seconds": result.seconds, "untimed": 0}}
+
+
+def test_run_without_analysis_time_counts_untimed(tmp_path):
+    runner = Runner(tmp_path / "runs", jobs=1)
+    deck = Deck("op", OPERATING_POINT, part="operating point")
+    (result,) = runner.run([deck])
+    assert result.seconds is None
+    assert (runner.untimed, runner.parts["operating point"]["untimed"]) == (1, 1)
+    assert runner.reused == 0 and runner.run([deck]) and runner.reused == 1
+
+
+@pytest.mark.ngspice
+def test_cell_deck_simulates_once_and_gives_its_time(tmp_path):
+    """ngspice -b runs a deck's .tran line itself; a run command in its control block as well
+    would simulate it twice and print two analysis times."""
+    netlist = tmp_path / "empty.sp"
+    netlist.write_text("* no subcircuit\n")
+    text = render("cell_transient", title="rc", process="tt", netlist="empty.sp", options="", temp="25",
+                  vdd="1.2", body="r1 vdd out 1k\nc1 out 0 1p", step="1e-10", stop="5e-09",
+                  measures=".meas tran late find v(out) at=4e-09")
+    runner = Runner(tmp_path / "runs", jobs=1)
+    (result,) = runner.run([Deck("rc", text, ["late"], {"empty.sp": netlist})])
+    log = result.file("run.log").read_text()
+    assert log.count("Initial Transient Solution") == 1
+    assert result.seconds is not None and result["late"] == pytest.approx(1.2, rel=1e-3)
 
 
 def test_measure_that_cannot_trigger_fails_naming_its_folder(tmp_path, inputs):

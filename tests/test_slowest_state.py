@@ -63,7 +63,7 @@ class StandInBench:
     def loads(self, load):
         return {pin: load for pin in self.sequential.functions}
 
-    def deck(self, name, probes, netlist_name=None):
+    def deck(self, name, probes, netlist_name=None, part=None):
         return name, probes
 
     def read(self, result, probes):

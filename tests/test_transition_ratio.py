@@ -81,7 +81,7 @@ class FakeRows:
     asked = []
     height = 0.005
 
-    def __init__(self, arcs, winners, slews, loads, bench, prefix, rows_in_one=False):
+    def __init__(self, arcs, winners, slews, loads, bench, prefix, rows_in_one=False, part="rows"):
         self.slews, self.loads, self.arcs = list(slews), list(loads), arcs
         self.decks = ["deck"]
         FakeRows.asked.append((tuple(slews), tuple(loads)))

@@ -167,7 +167,7 @@ class Screening:
                 probes.append(Probe(f"{number}/{corner}", [Segment(state, edge)], bench.loads(load)))
         self.decks, self.context = [], None
         if probes:
-            deck, self.context = bench.deck(name, probes)
+            deck, self.context = bench.deck(name, probes, part="screening")
             self.decks = [deck]
 
     def read(self, results):
@@ -205,7 +205,7 @@ class Rows:
     arc and edge in turn. Where an edge has several slowest states, each point takes the
     slowest of them."""
 
-    def __init__(self, arcs, winners, slews, loads, bench, prefix, rows_in_one=False):
+    def __init__(self, arcs, winners, slews, loads, bench, prefix, rows_in_one=False, part="rows"):
         self.arcs, self.winners, self.bench, self.prefix = arcs, winners, bench, prefix
         self.shape = (len(slews), len(loads))
         self.states = []
@@ -223,7 +223,7 @@ class Rows:
         for number, group in enumerate(groups):
             probes = [probe for row, slew in group for probe in probes_of(row, slew)]
             name = f"{prefix}.all" if rows_in_one else f"{prefix}.row{number}"
-            deck, context = bench.deck(name, probes)
+            deck, context = bench.deck(name, probes, part=part)
             self.decks.append(deck)
             self.contexts.append(context)
 
@@ -383,9 +383,9 @@ class Refiner:
                 number = len(self.added["index_1"]) + len(self.added["index_2"])
                 name = f"{self.prefix}.more{number}"
                 if axis == "index_1":
-                    job = Rows([self.arc], self.winners, needed, self.loads, self.bench, name)
+                    job = Rows([self.arc], self.winners, needed, self.loads, self.bench, name, part="refinement")
                 else:
-                    job = Rows([self.arc], self.winners, self.slews, needed, self.bench, name)
+                    job = Rows([self.arc], self.winners, self.slews, needed, self.bench, name, part="refinement")
                 self.pending = (axis, needed)
                 return job
 

@@ -105,9 +105,10 @@ class Bench:
             beliefs = [new_stored]
         return power_up, plans
 
-    def deck(self, name, probes, netlist_name=None, options=()):
+    def deck(self, name, probes, netlist_name=None, options=(), part=None):
         """A Deck for PROBES, each with the same number of segments, and its timeline. OPTIONS
-        are more ngspice options, such as chgtol=1e-18."""
+        are more ngspice options, such as chgtol=1e-18. PART names the deck's share of its
+        step in the cost account."""
         if not probes:
             raise BenchError(f"{name}: no probes")
         count = {len(p.segments) for p in probes}
@@ -159,7 +160,7 @@ class Bench:
             measures="\n".join(measures),
         )
         files = {} if netlist_name else {self.netlist.name: self.netlist}
-        deck = Deck(name, text, names, files, work=len(probes) * timeline.stop)
+        deck = Deck(name, text, names, files, work=len(probes) * timeline.stop, part=part)
         return deck, (probes, plans, timeline)
 
     @staticmethod

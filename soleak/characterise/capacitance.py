@@ -89,7 +89,9 @@ def measure(bench, runner, pins, slew, prefix, netlist_name=None):
     decks, contexts, groups = [], [], []
     for pin in pins:
         probes = probes_for(bench.sequential, pin, slew)
-        deck, context = bench.deck(f"{prefix}.{pin}", probes, netlist_name=netlist_name, options=CHARGE_OPTIONS)
+        deck, context = bench.deck(
+            f"{prefix}.{pin}", probes, netlist_name=netlist_name, options=CHARGE_OPTIONS, part="capacitance"
+        )
         decks.append(deck)
         contexts.append(context)
         groups.append((pin, probes))
@@ -225,7 +227,7 @@ def slow_ramp_deck(sequential, corner, unit, spice, pin, name, ramp=SLOW_RAMP):
     )
     # the kit's own file is found on the source path of its .spiceinit; any other is copied beside the deck
     files = {} if Path(spice).resolve() == kit.stdcell_spice().resolve() else {Path(spice).name: Path(spice)}
-    deck = Deck(name, text, files=files, outputs=[WAVES], work=len(states) * stop)
+    deck = Deck(name, text, files=files, outputs=[WAVES], work=len(states) * stop, part="second capacitance")
     return deck, SlowRampPlan(pin, states, expected, windows, vdd, unit)
 
 

@@ -51,7 +51,9 @@ class DirectRuns:
                 for state_number, state in enumerate(arc.states(bench.sequential, edge))
                 for column, load in enumerate(loads)
             ]
-            deck, context = bench.deck(f"{prefix}.slew{number}", probes, netlist_name=kit_netlist)
+            deck, context = bench.deck(
+                f"{prefix}.slew{number}", probes, netlist_name=kit_netlist, part="sample"
+            )
             self.decks.append(deck)
             self.contexts.append(context)
             self.keys.append((slew, loads))

@@ -218,7 +218,7 @@ def gate_cap_deck(model, corner, width=WIDTH, folder=None):
         negative=negative,
         instance=device.instance(device.name, "rail", "gate", "rail", "rail"),
     )
-    return Deck(f"gate.{corner.name}.{model}.{width / MICRON:g}um", text, outputs=["ramp.txt"])
+    return Deck(f"gate.{corner.name}.{model}.{width / MICRON:g}um", text, outputs=["ramp.txt"], part="sweeps")
 
 
 def ramp_gate_capacitance(path, grid):
@@ -310,7 +310,7 @@ def playback_deck(model, corner, estimate, folder=None):
         load=load.instance(load.name, "rail", "out", "rail", "rail"),
         target=f"{vdd / 2:.6g}",
     )
-    return Deck(f"playback.{corner.name}.{model}", text, measures=["t50"])
+    return Deck(f"playback.{corner.name}.{model}", text, measures=["t50"], part="playback")
 
 
 @dataclass(frozen=True)

@@ -230,7 +230,7 @@ def check_deck(iv, device, corner, cload, threshold, estimate, slew=None):
     name = f"check.{corner.name}.{iv.cell}.{iv.pin}.{iv.edge}.{cload * 1e15:.6g}fF.{threshold * 100:g}pct"
     if slew is not None:
         name += f".{slew[0] * 100:g}to{slew[1] * 100:g}"
-    return Deck(name, text, measures=measures)
+    return Deck(name, text, measures=measures, part="solver checks")
 
 
 def check(cell, pin, edge, corner, cload, runner, netlist_path, threshold=0.5, folder=DEVICE_DIR):

@@ -199,9 +199,9 @@ def decks(cell, pin, edge, device, corner):
     cap_text = render("drain_cap", **values, **ramp_values(corner.vdd))
     charge_text = render("gate_charge", **(values | gate_ramp(device, corner.vdd)))
     return (
-        Deck(f"iv.{stem}", iv_text, outputs=["iv.txt"]),
-        Deck(f"cap.{stem}", cap_text, outputs=["ramp.txt"]),
-        Deck(f"charge.{stem}", charge_text, outputs=["gate.txt"]),
+        Deck(f"iv.{stem}", iv_text, outputs=["iv.txt"], part="sweeps"),
+        Deck(f"cap.{stem}", cap_text, outputs=["ramp.txt"], part="sweeps"),
+        Deck(f"charge.{stem}", charge_text, outputs=["gate.txt"], part="sweeps"),
     )
 
 

@@ -11,6 +11,7 @@ import shutil
 import subprocess
 import sys
 import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -22,6 +23,8 @@ DECK_DIR = Path(__file__).parent / "decks"
 MEASURE = re.compile(r"^(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|[-+]?nan|[-+]?inf)\b", re.I)
 FAILED = re.compile(r"^\s*\.?meas\w*\s+\w+\s+(\w+)\b.*failed!", re.I)
 ERROR = re.compile(r"^\s*(?:error|fatal)\b", re.I)
+ANALYSIS = re.compile(r"^\s*Total analysis time \(seconds\)\s*=\s*(\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)\s*$", re.M)
+TIMEPOINTS = re.compile(r"^\s*Transient timepoints\s*=\s*(\d+)\s*$", re.M)
 
 
 class RunError(SoleakError):
@@ -56,6 +59,7 @@ class Deck:
     files: dict = field(default_factory=dict)
     outputs: list = field(default_factory=list)
     work: float = 0.0
+    part: str = None
 
     @property
     def transient(self):
@@ -73,12 +77,26 @@ class Deck:
 class Result:
     folder: Path
     values: dict
+    seconds: float = None
+    timepoints: int = None
 
     def __getitem__(self, name):
         return self.values[name]
 
     def file(self, name):
         return self.folder / name
+
+
+def analysis_time(text):
+    """ngspice's own analysis time in seconds and its transient timepoints, as its rusage
+    command prints them, each None where the log lacks it. Two differing times are an error."""
+    times = {float(value) for value in ANALYSIS.findall(text)}
+    if len(times) > 1:
+        raise RunError(f"the log gives {len(times)} different analysis times")
+    points = {int(value) for value in TIMEPOINTS.findall(text)}
+    if len(points) > 1:
+        raise RunError(f"the log gives {len(points)} different counts of timepoints")
+    return (times.pop() if times else None), (points.pop() if points else None)
 
 
 def parse_log(text, measures, folder):
@@ -143,6 +161,12 @@ class Runner:
         self.transients = 0
         self.simulated = 0
         self.work = 0.0
+        self.started = time.monotonic()
+        self.decks = 0
+        self.reused = 0
+        self.seconds = 0.0
+        self.untimed = 0
+        self.parts = {}
 
     def run(self, decks):
         names = [deck.name for deck in decks]
@@ -165,6 +189,8 @@ class Runner:
                 done += 1
                 if not reused:
                     self.simulated += deck.transient
+                self.reused += reused
+                self._account(deck, result)
                 print(f"{self.label}: {done} of {len(decks)} decks done, {'reused' if reused else 'ran'}",
                       file=sys.stderr, flush=True)
             return result
@@ -173,6 +199,23 @@ class Runner:
             return [one(deck) for deck in decks]
         with ThreadPoolExecutor(max_workers=self.jobs) as pool:
             return list(pool.map(one, decks))
+
+    def _account(self, deck, result):
+        """Cost of DECK, reused or not: its analysis time as its first run recorded it."""
+        self.decks += 1
+        part = self.parts.setdefault(
+            deck.part or self.step,
+            {"decks": 0, "transients": 0, "instance_us": 0.0, "core_seconds": 0.0, "untimed": 0},
+        )
+        part["decks"] += 1
+        part["transients"] += deck.transient
+        part["instance_us"] += deck.work * 1e6
+        if result.seconds is None:
+            self.untimed += 1
+            part["untimed"] += 1
+        else:
+            self.seconds += result.seconds
+            part["core_seconds"] += result.seconds
 
     def _run_one(self, deck):
         """The deck's result and whether its folder was reused."""
@@ -184,7 +227,7 @@ class Runner:
             saved = json.loads(stamp.read_text())
             present = all((folder / name).is_file() for name in deck.outputs)
             if saved.get("key") == key and sorted(saved["values"]) == sorted(measures) and present:
-                return Result(folder, saved["values"]), True
+                return Result(folder, saved["values"], saved.get("seconds"), saved.get("timepoints")), True
         if folder.exists():
             shutil.rmtree(folder)
         folder.mkdir(parents=True)
@@ -206,8 +249,14 @@ class Runner:
             raise RunError(f"{folder}: ngspice exited with {process.returncode}")
         log = (folder / "run.log").read_text(errors="replace") if (folder / "run.log").exists() else ""
         values = parse_log(log + "\n" + process.stdout, measures, folder)
+        try:
+            seconds, timepoints = analysis_time(log + "\n" + process.stdout)
+        except RunError as error:
+            raise RunError(f"{folder}: {error}") from error
         for name in deck.outputs:
             if not (folder / name).is_file():
                 raise RunError(f"{folder}: ngspice wrote no {name}")
-        stamp.write_text(json.dumps({"key": key, "values": values}, indent=1))
-        return Result(folder, values), False
+        stamp.write_text(json.dumps(
+            {"key": key, "values": values, "seconds": seconds, "timepoints": timepoints}, indent=1
+        ))
+        return Result(folder, values, seconds, timepoints), False

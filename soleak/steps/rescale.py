@@ -33,7 +33,8 @@ def make_rescale(corner_name, cell, jobs=None):
         scaled, groups, [(data["index_1"], data["index_2"]) for _, data in entries], bench, used
     )
     columns = [
-        arcsmod.Rows([entries[i][0] for i in group], winners, *grids[group[0]], bench, f"{name}.light", rows_in_one=True)
+        arcsmod.Rows([entries[i][0] for i in group], winners, *grids[group[0]], bench, f"{name}.light", rows_in_one=True,
+                      part="light columns")
         for group, name in zip(groups, names)
     ]
     lights = {}

@@ -1,4 +1,6 @@
-"""The ngspice runs of a step: their folder, and the transients counted for the budget."""
+"""The ngspice runs of a step: their folder, and their cost for the budget and the cost account."""
+
+import time
 
 from soleak.records import counts_path, runs_folder, write_json
 from soleak.spice.runner import Runner
@@ -9,9 +11,13 @@ def runner(step, corner, cell, jobs):
 
 
 def record(step, corner, cell, used):
-    """Transients a step needed (reused folders included), for the budget check."""
+    """Transients, instance-microseconds and ngspice's analysis time that a step needed,
+    reused folders included, in all and by part of the step, and the step's wall time since
+    its runner was made with the parallel runs it had."""
     write_json(
         counts_path(step, corner, cell),
         {"step": step, "corner": corner.name, "cell": cell, "transients": used.transients,
-         "simulated": used.simulated, "instance_us": used.work * 1e6},
+         "simulated": used.simulated, "instance_us": used.work * 1e6, "decks": used.decks, "reused": used.reused,
+         "core_seconds": used.seconds, "untimed": used.untimed, "parts": used.parts,
+         "wall_seconds": time.monotonic() - used.started, "jobs": used.jobs},
     )

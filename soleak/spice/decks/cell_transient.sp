@@ -9,8 +9,9 @@ vss vss 0 0
 ${body}
 .tran ${step} ${stop}
 ${measures}
+* ngspice -b runs the .tran line itself after this block and prints its analysis time; a run
+* command here would simulate the deck a second time
 .control
 set num_threads=1
-run
 .endc
 .end

@@ -11,6 +11,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran ${step} ${stop} 0 ${step}
+rusage time tranpoints
 let vgs = v(${positive}) - v(${negative})
 let ig = -i(Vsweep)
 wrdata ramp.txt vgs ig

@@ -12,6 +12,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran ${step} ${stop} 0 ${step}
+rusage time tranpoints
 let drive = ${sense} * (v(gate) - v(rail))
 let ids = -i(Vsweep)
 wrdata gate.txt drive ids

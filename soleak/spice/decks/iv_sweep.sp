@@ -12,6 +12,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 dc Vsweep 0 ${vdd} ${step}
+rusage time tranpoints
 let vds = v(${positive}) - v(${negative})
 let ids = -i(Vsweep)
 wrdata iv.txt vds ids

@@ -10,6 +10,7 @@ Cload out 0 ${cload}
 .control
 set num_threads=1
 tran ${step} ${stop} 0 ${step}
+rusage time tranpoints
 meas tran t50 trig v(gate) val=${gate_middle} ${gate_edge}=1 targ v(out) val=${target} ${output_edge}=1
 ${transition}
 .endc

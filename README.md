@@ -11,7 +11,7 @@ On a fresh machine with the tools below, two commands run the whole job:
 | command | what it does |
 |---|---|
 | `make` | sets up `.venv` and builds the libraries of the CI set at its corners, `build/lib/CORNER.lib` |
-| `make test` | the whole check that CI runs: unit tests, the build, the own gates, liberty-parser on the built libraries and `signoff run` on both configurations |
+| `make test` | the whole check that CI runs: unit tests, the build, the own gates, liberty-parser on the built libraries, `signoff run` on both configurations and the cost account |
 
 `make -j1 JOBS=N` sets the number of parallel ngspice runs, by default the number of cores that the process's CPU affinity allows, whatever `OMP_NUM_THREADS` says.
 
@@ -45,6 +45,7 @@ On a fresh machine with the tools below, two commands run the whole job:
 | `soleak report CORNER CELL...` | the scale report, `build/reports/scale.CORNER.txt`, and the kit comparison, `build/reports/kit_comparison.CORNER.txt` with the histograms `build/reports/histograms.CORNER.REFERENCE.png`, against the direct runs and, at a validation corner, the kit's own tables; at the anchor the comparison alone |
 | `soleak check --corners ... --cells ...` | the own gates over the build |
 | `soleak samples --corners ... --cells ...` | copies the written cell libraries to `lib/CELL.CORNER.lib` and lists them with their commit in `lib/README.md` (`make samples`) |
+| `soleak cost` | the cost account of the build, its tests and sign-off, with a projection of the CI set at four corners on two cores (`make cost`) |
 
 `make` runs these steps in order for each cell and corner. For example, the steps of sg13g2_dfrbp_2 at the anchor and at sensor_standby, with two parallel ngspice runs in each step that simulates, are below. The validation corners typ_1p50V_25C and slow_1p08V_125C take the same steps as sensor_standby, and the last two commands name all four corners.
 
