@@ -123,9 +123,11 @@ signoff-run:
 	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "make: signoff $$name ended: $$last"; exit 1;; esac; \
 	done
 
-# pytest's JUnit file gives the cost account the tests' time
+# the cost account takes the run's start from build/test.start and the tests' time from
+# pytest's JUnit file
 test: tools $(PY_STAMP)
 	mkdir -p build
+	date +%s > build/test.start
 	$(VENV)/bin/pytest -q --junitxml=build/tests.xml
 	$(MAKE) check
 	$(MAKE) peer

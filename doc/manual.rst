@@ -769,9 +769,9 @@ The build counts its transients and instance-microseconds, reused folders includ
 Cost of a build
 ---------------
 
-Every deck prints ngspice's own analysis time once. A cell deck holds its ``.tran`` line and its measures, and ``ngspice -b`` runs that line after the control block and prints the time at the end. The other templates run their analysis in the control block and end it with ``rusage time tranpoints``. The runner reads the time, and the transient timepoints where the log gives them, into the run's ``result.json``. A reused folder gives the time of its first run, so that the account of a build does not depend on what it reused. A log with two different analysis times fails the run, since a deck that simulates twice prints the time of its first run and then the sum of both. A log without a time leaves the run untimed.
+The runner reaps each ngspice process with wait4, which gives the processor time of that process alone, whatever else the pool runs, and it reads ngspice's own analysis time from the log. A cell deck holds its ``.tran`` line and its measures, and ``ngspice -b`` runs that line after the control block and prints the time at the end. The other templates run their analysis in the control block and end it with ``rusage time tranpoints``. Each time that ngspice prints is the sum since it started, so the last one counts. The runner also counts the analyses that the log shows, one line of data rows each, against those that the deck asks for, its ``.tran``, ``.dc``, ``.ac`` and ``.op`` lines and the same commands in its control block. It writes the three figures, with the transient timepoints where the log gives them, into the run's ``result.json``. A reused folder gives the figures of its first run, so that the account of a build does not depend on what it reused. A run without a processor or analysis time is untimed, and one whose log shows more analyses than its deck asks for is repeated.
 
-Each step writes ``build/counts/STEP.CORNER.CELL.json``. It holds the step's decks, transients, instance-microseconds (instances times simulated time) and core-seconds (the sum of the analysis times), reused folders included, the same figures for each part of the step, its untimed runs, its wall time from the making of its runner to its record, and the parallel runs it had. STEP is named as the run folders are. Each part grows with one unit of the cell.
+Each step writes ``build/counts/STEP.CORNER.CELL.json``. It holds the step's decks, transients, instance-microseconds (instances times simulated time), core-seconds (the processor time of its ngspice processes) and analysis-seconds, reused folders included, the same figures for each part of the step, its reused, untimed and repeated runs, its wall time from the making of its runner to its record, and the parallel runs it had. STEP is named as the run folders are. Each part grows with one unit of the cell.
 
 .. list-table::
    :header-rows: 1
@@ -862,7 +862,7 @@ A stimulus serves the timing groups of a cell that share a related pin and a gri
      - 6
      - 2
 
-``soleak cost``, which ``make cost`` runs as the last step of ``make test``, prints the account. It gives the figures by corner, step and cell and by part of each step with its core-seconds a unit, the units of the CI set, and a projection of the CI set at the build's corners on two cores. The projection takes each part's core-seconds a unit of the built cells at the same corner, times the units of the CI set. It divides the sum between two cores with no idle core and adds each step's overhead a cell, the step's wall time beyond its core-seconds over its parallel runs, which holds Python's own time and the cores that a stage of few decks leaves idle. Sign-off's fault entries count as measured, from ``build/signoff/NAME/report.json``, and its other checks grow in proportion to the cells. The tests count as measured, from the JUnit file ``build/tests.xml`` that ``make test`` has pytest write. The projection also gives the counts of the CI set in each category of ``budget.toml``. A build without four corners, a count without these figures, an untimed run, a missing sign-off report or a missing or garbled JUnit file stops the command. ``tests/test_cost.py`` holds the projection to a hand sum and each input to its refusals.
+``soleak cost``, which ``make cost`` runs as the last step of ``make test``, prints the account. It gives the figures by corner, step and cell and by part of each step with its core-seconds a unit, the units of the CI set with the transistors of each cell in the kit's SPICE file, and a projection of the CI set at the build's corners on two cores. A deck's time grows with the size of its cell as well as with its instances, so the projection takes each part's core-seconds a unit and a transistor of the built cells at the same corner, times the units and transistors of the CI set, and each count a unit. It divides the core-seconds between two cores with no idle core and adds each step's overhead a cell, the step's wall time beyond its core-seconds over its parallel runs, which holds Python's own time and the cores that a stage of few decks leaves idle. Sign-off's fault entries count as measured, from ``build/signoff/NAME/report.json``, and its other checks grow in proportion to the cells. The tests count as measured, from the JUnit file ``build/tests.xml`` that ``make test`` has pytest write. The rest of the run, from the start that ``make test`` writes to ``build/test.start`` to the account, is the other steps of the build, the own gates and the peer parser, and grows with the cells too. The projection also gives the counts of the CI set in each category of ``budget.toml``. A build without four corners, a count without these figures, an untimed or repeated run, a step that reused a run, a missing sign-off report, JUnit file or start, and parts that add up to more than the run took, each stop the command. ``tests/test_cost.py`` holds the projection to a hand sum and each input to its refusals.
 
 
 Editing Liberty

@@ -16,15 +16,16 @@ def library():
     return parse_file(kit.stdcell_liberty(ANCHOR))
 
 
-def count(step, corner, cell, parts, wall=10.0, jobs=2, untimed=0):
+def count(step, corner, cell, parts, wall=10.0, jobs=2, untimed=0, repeated=0):
     totals = {measure: sum(part[measure] for part in parts.values()) for measure in cost.MEASURES}
     return {"step": step, "corner": corner, "cell": cell, "parts": parts, "wall_seconds": wall, "jobs": jobs,
-            "untimed": untimed, "simulated": 0, "reused": 0} | totals
+            "untimed": untimed, "repeated": repeated, "simulated": 0, "reused": 0} | totals
 
 
 def part(decks, seconds, transients=None, instance_us=1.0):
     return {"decks": decks, "transients": decks if transients is None else transients,
-            "instance_us": instance_us, "core_seconds": seconds, "untimed": 0}
+            "instance_us": instance_us, "core_seconds": seconds, "analysis_seconds": seconds * 0.9, "untimed": 0,
+            "repeated": 0}
 
 
 def write_counts(folder, counts):
@@ -54,12 +55,40 @@ def test_ci_set_has_six_cells(library):
     units = cost.ci_units(library)
     assert list(units) == list(cost.CI_SET)
     assert sum(u["stimuli"] for u in units.values()) == 13
+    assert units["sg13g2_dfrbp_2"]["devices"] == 34 and units["sg13g2_sdfbbp_1"]["devices"] == 48
+
+
+SPICE = """* two cells
+.subckt small A Y VDD VSS
+XP0 Y A VDD VDD sg13_lv_pmos w=1u l=0.13u
+XN0 Y A VSS VSS sg13_lv_nmos w=1u l=0.13u
+.ends
+.SUBCKT big A B Y VDD VSS
+MN0 Y A n1 VSS nmos
+MN1 n1 B VSS VSS nmos
++ m=1
+mp0 Y A VDD VDD pmos
+.ENDS
+"""
+
+
+def test_transistors_are_counted_a_subcircuit():
+    assert cost.device_counts(SPICE) == {"small": 2, "big": 3}
+
+
+def test_cell_without_a_subcircuit_fails(library, tmp_path):
+    spice = tmp_path / "cells.spice"
+    spice.write_text(SPICE)
+    with pytest.raises(CostError, match="sg13g2_dfrbp_2: no subcircuit"):
+        cost.ci_units(library, spice)
 
 
 # account and projection
 
-UNITS = {"a": {"stimuli": 2, "states": 4, "arc states": 6, "arcs": 2, "inputs": 3, "outputs": 2, "bounded": []},
-         "b": {"stimuli": 3, "states": 10, "arc states": 30, "arcs": 4, "inputs": 4, "outputs": 1, "bounded": []}}
+UNITS = {"a": {"stimuli": 2, "states": 4, "arc states": 6, "arcs": 2, "inputs": 3, "outputs": 2, "bounded": [],
+               "devices": 30},
+         "b": {"stimuli": 3, "states": 10, "arc states": 30, "arcs": 4, "inputs": 4, "outputs": 1, "bounded": [],
+               "devices": 45}}
 
 
 def built_a():
@@ -73,10 +102,13 @@ def built_a():
 def test_projection_against_a_hand_sum():
     rows = cost.account(built_a())
     (projected,) = cost.projection(rows, UNITS).values()
-    # rows 400 s for 2 stimuli, screening 12 s for 4 states, sample 60 s for 6 arc states;
-    # the CI set of a and b has 5 stimuli, 14 states and 36 arc states; flavours stay
-    hand = 400 / 2 * 5 + 12 / 4 * 14 + 60 / 6 * 36 + 16
+    # rows 400 s for 2 stimuli of 30 transistors, screening 12 s for 4 states, sample 60 s for
+    # 6 arc states; b has 3 stimuli, 10 states and 30 arc states of 45 transistors; flavours stay
+    hand = (400 / 60 * (60 + 135) + 12 / 120 * (120 + 450) + 60 / 180 * (180 + 1350)) + 16
     assert projected["core_seconds"] == pytest.approx(hand)
+    # counts grow with the units alone: 26 rows decks for 2 stimuli, 1 screening for 4 states,
+    # 12 sample decks for 6 arc states, 8 flavour decks
+    assert projected["decks"] == pytest.approx(26 / 2 * 5 + 1 / 4 * 14 + 12 / 6 * 36 + 8)
     # overhead: anchor 230 - 412 / 2 = 24 s a cell, sample 40 - 30 = 10 s a cell, flavours 1 s once
     assert projected["overhead"] == pytest.approx(24 * 2 + 10 * 2 + 1)
     assert projected["wall_seconds"] == pytest.approx(hand / 2 + 69)
@@ -85,7 +117,7 @@ def test_projection_against_a_hand_sum():
 def test_unit_costs_per_corner_apart():
     counts = built_a() + [count("anchor", TARGET, "a", {"rows": part(26, 100.0)})]
     projected = cost.projection(cost.account(counts), UNITS)
-    assert projected[TARGET]["core_seconds"] == pytest.approx(100 / 2 * 5)
+    assert projected[TARGET]["core_seconds"] == pytest.approx(100 / 60 * 195)
 
 
 def test_step_that_reused_runs_fails():
@@ -141,7 +173,13 @@ def test_count_without_time_fails(tmp_path):
 
 def test_untimed_runs_fail(tmp_path):
     data = built_a()[0] | {"untimed": 1}
-    with pytest.raises(CostError, match="1 runs have no analysis time"):
+    with pytest.raises(CostError, match="1 runs have no analysis or processor time"):
+        cost.read_counts(write_counts(tmp_path / "counts", [data]))
+
+
+def test_repeated_runs_fail(tmp_path):
+    data = built_a()[0] | {"repeated": 1}
+    with pytest.raises(CostError, match="1 runs ran more analyses than their decks ask for"):
         cost.read_counts(write_counts(tmp_path / "counts", [data]))
 
 
@@ -208,4 +246,43 @@ def test_missing_signoff_report_fails(tmp_path):
 def test_render_needs_four_corners():
     rows = cost.account(built_a())
     with pytest.raises(CostError, match="1 corners, the CI set 4"):
-        cost.render(rows, UNITS, ["a"], 500.0, {"anchor": {"faults": 1, "checks": 1, "projected": 2}})
+        cost.render(rows, UNITS, ["a"], 500.0, {"anchor": {"faults": 1, "checks": 1, "projected": 2}}, 2000.0)
+
+
+def test_render_of_four_corners_against_a_hand_sum():
+    counts = [data | {"corner": corner} for corner in ("c1", "c2", "c3", "c4") for data in built_a()]
+    rows = cost.account(counts)
+    signoff = {"anchor": {"faults": 100.0, "checks": 20.0, "projected": 100 + 20 * 2}}
+    elapsed = 500 + 4 * (230 + 40 + 9) + 120 + 30
+    text, projected, whole = cost.render(rows, UNITS, ["a"], 500.0, signoff, elapsed)
+    build = 4 * projected["c1"]["wall_seconds"]
+    assert whole == pytest.approx(build + 140 + 500 + 30 * 2)
+    assert "Other work of the run: 30 s, 60 s projected." in text
+
+
+def test_run_seconds(tmp_path):
+    path = tmp_path / "test.start"
+    path.write_text("1000\n")
+    assert cost.run_seconds(path, now=1600.0) == 600.0
+
+
+@pytest.mark.parametrize("text", [None, "", "soon", "2000"])
+def test_missing_garbled_or_future_start_fails(tmp_path, text):
+    path = tmp_path / "test.start"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(CostError):
+        cost.run_seconds(path, now=1600.0)
+
+
+def test_parts_longer_than_the_run_fail():
+    rows = cost.account(built_a())
+    signoff = {"anchor": {"faults": 100.0, "checks": 20.0, "projected": 140.0}}
+    with pytest.raises(CostError, match="more than the 700 s of the run"):
+        cost.other_seconds(700.0, 500.0, rows, signoff)
+
+
+def test_parts_just_within_the_run_leave_nothing_else():
+    rows = cost.account(built_a())
+    signoff = {"anchor": {"faults": 100.0, "checks": 20.0, "projected": 140.0}}
+    assert cost.other_seconds(500 + 279 + 120, 500.0, rows, signoff) == 0

@@ -90,28 +90,34 @@ def test_error_line_fails(line):
 # analysis time
 
 def test_analysis_time_is_read():
-    text = LOG + "Total analysis time (seconds) = 0.25\n\nTransient timepoints = 120\n"
-    assert analysis_time(text) == (0.25, 120)
+    text = "No. of Data Rows : 579\n" + LOG + "Total analysis time (seconds) = 0.25\n\nTransient timepoints = 120\n"
+    assert analysis_time(text) == (0.25, 120, 1)
 
 
 def test_log_without_analysis_time_gives_none():
-    assert analysis_time(LOG) == (None, None)
+    assert analysis_time(LOG) == (None, None, 0)
 
 
 def test_garbled_analysis_time_gives_none():
-    assert analysis_time(LOG + "Total analysis time (seconds) = fast\n") == (None, None)
+    assert analysis_time(LOG + "Total analysis time (seconds) = fast\n") == (None, None, 0)
 
 
 @pytest.mark.parametrize("times", [("0.25", "0.5"), ("0.5", "0.25")])
-def test_two_analysis_times_fail(times):
-    """A deck that simulates twice prints the time of the first and the sum of both."""
+def test_last_analysis_time_counts(times):
+    """ngspice prints the sum since it started, so the last line holds every analysis."""
     text = LOG + "".join(f"Total analysis time (seconds) = {t}\n" for t in times)
-    with pytest.raises(RunError, match="2 different analysis times"):
-        analysis_time(text)
+    assert analysis_time(text)[0] == float(times[-1])
 
 
-def test_repeated_equal_analysis_time_is_one():
-    assert analysis_time(LOG + "Total analysis time (seconds) = 0.5\n" * 2) == (0.5, None)
+def test_analyses_are_counted_by_their_data_rows():
+    text = "No. of Data Rows : 579\n" + LOG + "No. of Data Rows : 579\nTotal analysis time (seconds) = 0.5\n"
+    assert analysis_time(text) == (0.5, None, 2)
+
+
+def test_deck_counts_the_analyses_it_asks_for():
+    assert Deck("d", DIVIDER).analyses == 1
+    assert Deck("two", "* two\n.control\ntran 1p 1n\ndc v1 0 1 0.1\n.endc\n").analyses == 2
+    assert Deck("meas", "* meas\n.meas tran x find v(a) at=1n\n.control\nmeas tran y find v(a) at=1n\n.endc\n").analyses == 0
 
 
 # runs
@@ -126,16 +132,29 @@ def test_divider_runs(tmp_path, inputs):
     assert (runner.transients, runner.simulated) == (1, 1)
 
 
-def test_run_records_its_analysis_time_and_reuse_keeps_it(tmp_path, inputs):
+def test_run_records_its_times_and_reuse_keeps_them(tmp_path, inputs):
     runner = Runner(tmp_path / "runs", jobs=1, step="timed")
     (result,) = runner.run([divider("timed", inputs)])
-    assert result.seconds is not None and result.seconds > 0
-    assert runner.seconds == pytest.approx(result.seconds) and runner.untimed == 0
+    assert result.seconds > 0 and result.cpu_seconds > 0
+    assert runner.seconds == pytest.approx(result.cpu_seconds) and runner.untimed == 0
+    assert runner.analysis_seconds == pytest.approx(result.seconds)
     again = Runner(tmp_path / "runs", jobs=1, step="timed")
     (kept,) = again.run([divider("timed", inputs)])
-    assert again.simulated == 0 and kept.seconds == result.seconds
-    assert again.parts == {"timed": {"decks": 1, "transients": 1, "instance_us": 0.0,
-                                     "core_seconds": result.seconds, "untimed": 0}}
+    assert again.simulated == 0 and (kept.seconds, kept.cpu_seconds) == (result.seconds, result.cpu_seconds)
+    assert again.parts["timed"]["core_seconds"] == result.cpu_seconds
+    assert again.parts["timed"]["analysis_seconds"] == result.seconds
+
+
+def test_deck_with_a_meas_line_and_a_run_command_simulates_twice(tmp_path, inputs):
+    """The divider holds a .tran line, .meas lines and a run command: ngspice -b runs the
+    command and then the .tran line once more for the measures. The runner counts it repeated."""
+    runner = Runner(tmp_path / "runs", jobs=1)
+    (result,) = runner.run([divider("twice", inputs)])
+    assert (result.analyses, runner.repeated) == (2, 1)
+    once = Deck("once", DIVIDER.replace("$extra", "").replace("run\nwrdata out.txt v(out)\n", ""), ["half"],
+                {"values.inc": inputs / "twice.inc"})
+    (single,) = runner.run([once])
+    assert single.analyses == 1 and runner.repeated == 1
 
 
 def test_run_without_analysis_time_counts_untimed(tmp_path):
@@ -158,8 +177,7 @@ def test_cell_deck_simulates_once_and_gives_its_time(tmp_path):
                   measures=".meas tran late find v(out) at=4e-09")
     runner = Runner(tmp_path / "runs", jobs=1)
     (result,) = runner.run([Deck("rc", text, ["late"], {"empty.sp": netlist})])
-    log = result.file("run.log").read_text()
-    assert log.count("Initial Transient Solution") == 1
+    assert result.analyses == 1 == runner.decks and runner.repeated == 0
     assert result.seconds is not None and result["late"] == pytest.approx(1.2, rel=1e-3)
 
 

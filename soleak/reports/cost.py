@@ -2,6 +2,8 @@
 of each step by cell and corner, counted in stimuli and side states, and a projection of the CI
 set at its four corners on two cores with the tests and sign-off."""
 
+import re
+import time
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
@@ -30,11 +32,22 @@ UNITS = {
 }
 UNIT_NAMES = ("stimuli", "states", "arc states", "arcs", "inputs", "outputs")
 FIXED_STEP = "flavours"
-MEASURES = ("decks", "transients", "instance_us", "core_seconds")
+MEASURES = ("decks", "transients", "instance_us", "core_seconds", "analysis_seconds")
+# counts grow with a part's units, times also with the devices of the cell
+TIMES = ("core_seconds", "analysis_seconds")
+SUBCIRCUIT = re.compile(r"^\.subckt\s+(\S+)[^\n]*\n(.*?)^\.ends", re.M | re.S | re.I)
 
 
 class CostError(StepError):
     pass
+
+
+def device_counts(text):
+    """The transistors of each subcircuit of a SPICE TEXT, its instance lines by name."""
+    found = {}
+    for name, body in SUBCIRCUIT.findall(text):
+        found[name] = sum(1 for line in body.splitlines() if line[:1].upper() in ("M", "X"))
+    return found
 
 
 def cell_units(cell):
@@ -76,16 +89,24 @@ def cell_units(cell):
             "inputs": len(inputs), "outputs": len(outputs), "bounded": bounded}
 
 
-def ci_units(library=None):
-    """The units of every cell of the CI set, read from the kit's anchor library."""
+def ci_units(library=None, spice=None):
+    """The units of every cell of the CI set, read from the kit's anchor library, with the
+    transistors of each from the kit's SPICE file."""
     if library is None:
         library = parse_file(kit.stdcell_liberty(anchor_corner().name))
-    return {name: cell_units(library.cell(name)) for name in CI_SET}
+    devices = device_counts(Path(spice or kit.stdcell_spice()).read_text(errors="replace"))
+    found = {}
+    for name in CI_SET:
+        if not devices.get(name):
+            raise CostError(f"{name}: no subcircuit with transistors in the kit's SPICE file")
+        found[name] = cell_units(library.cell(name)) | {"devices": devices[name]}
+    return found
 
 
 def read_counts(folder=None):
-    """Every count of the build, each with its analysis time; a count without one, or a run
-    whose log gave none, fails."""
+    """Every count of the build, each with its processor and analysis time; a count without
+    them, a run whose log gave no analysis time, and a run whose log shows more analyses than
+    its deck asks for, fail."""
     folder = records.BUILD / "counts" if folder is None else Path(folder)
     files = sorted(Path(folder).glob("*.json"))
     if not files:
@@ -93,12 +114,15 @@ def read_counts(folder=None):
     found = []
     for path in files:
         data = read_json(path)
-        missing = [key for key in ("step", "corner", "cell", "parts", "wall_seconds", "jobs", "untimed", "reused")
+        missing = [key for key in ("step", "corner", "cell", "parts", "wall_seconds", "jobs", "untimed", "reused",
+                                   "repeated")
                    + MEASURES if key not in data]
         if missing:
             raise CostError(f"{path}: no {', '.join(missing)}; the build predates the cost account")
         if data["untimed"]:
-            raise CostError(f"{path}: {data['untimed']} runs have no analysis time in their logs")
+            raise CostError(f"{path}: {data['untimed']} runs have no analysis or processor time")
+        if data["repeated"]:
+            raise CostError(f"{path}: {data['repeated']} runs ran more analyses than their decks ask for")
         found.append(data)
     return found
 
@@ -118,9 +142,8 @@ def account(counts):
 
 
 def unit_costs(rows, units):
-    """Cost a unit of each (corner, step, part): decks, transients, instance-microseconds and
-    core-seconds per unit of the built cells, and the step's wall time beyond its core-seconds
-    shared among its runs (its overhead) per cell."""
+    """The figures of each (corner, step, part) with the units of the built cells that made them,
+    as they are (units) and times their transistors (weighted)."""
     found = {}
     for (corner, step, cell), row in rows.items():
         if step == FIXED_STEP:
@@ -130,15 +153,23 @@ def unit_costs(rows, units):
         for part, figures in row["parts"].items():
             if part not in UNITS:
                 raise CostError(f"{step} at {corner}: part {part!r} has no unit")
-            entry = found.setdefault((corner, step, part), {m: 0.0 for m in MEASURES} | {"units": 0, "cells": []})
+            entry = found.setdefault((corner, step, part),
+                                     {m: 0.0 for m in MEASURES} | {"units": 0, "weighted": 0, "cells": []})
             for measure in MEASURES:
                 entry[measure] += float(figures[measure])
-            entry["units"] += 1 if UNITS[part] == "cells" else units[cell][UNITS[part]]
+            count = unit_count(units[cell], UNITS[part])
+            entry["units"] += count
+            entry["weighted"] += count * units[cell]["devices"]
             entry["cells"].append(cell)
     for key, entry in found.items():
         if entry["units"] <= 0:
             raise CostError(f"{' '.join(key)}: the built cells have no {UNITS[key[2]]}")
     return found
+
+
+def unit_count(units, unit):
+    """The count of UNIT in a cell's UNITS; a cell is one unit of itself."""
+    return 1 if unit == "cells" else units[unit]
 
 
 def overheads(rows):
@@ -169,8 +200,10 @@ def projection(rows, units, cores=CI_CORES):
             if where != corner:
                 continue
             unit = UNITS[part]
-            count = len(units) if unit == "cells" else sum(u[unit] for u in units.values())
-            share = {m: entry[m] / entry["units"] * count for m in MEASURES}
+            count = sum(unit_count(u, unit) for u in units.values())
+            weighted = sum(unit_count(u, unit) * u["devices"] for u in units.values())
+            share = {m: entry[m] / entry["weighted"] * weighted if m in TIMES else entry[m] / entry["units"] * count
+                     for m in MEASURES}
             steps = total["steps"].setdefault(step, {m: 0.0 for m in MEASURES})
             for measure in MEASURES:
                 total[measure] += share[measure]
@@ -228,38 +261,66 @@ def signoff_seconds(built_cells, cells, folder=None):
     return found
 
 
+def run_seconds(path=None, now=None):
+    """Seconds since make test began, from the epoch second that it writes to build/test.start."""
+    path = records.BUILD / "test.start" if path is None else Path(path)
+    if not path.is_file():
+        raise CostError(f"no {path}; make test writes it")
+    try:
+        start = int(path.read_text().strip())
+    except ValueError as error:
+        raise CostError(f"{path}: {error}") from error
+    elapsed = (time.time() if now is None else now) - start
+    if elapsed < 0:
+        raise CostError(f"{path}: the run starts in the future")
+    return elapsed
+
+
+def other_seconds(elapsed, tests, rows, signoff):
+    """The run's seconds outside the tests, the steps that ran ngspice and sign-off: the other
+    steps of the build, the own gates and the peer parser. Parts that add up to more than the
+    run took fail, since their figures come from another run."""
+    parts = tests + sum(row["wall_seconds"] for row in rows.values()) + sum(
+        entry["faults"] + entry["checks"] for entry in signoff.values())
+    if parts > elapsed:
+        raise CostError(f"the tests, steps and sign-off took {parts:.0f} s, more than the {elapsed:.0f} s of the run")
+    return elapsed - parts
+
+
 def _figure(value):
     return f"{value:.1f}" if value < 1000 else f"{value:.0f}"
 
 
-def render(rows, units, built, tests, signoff, corners_expected=CI_CORNERS):
-    """The account as text."""
+def render(rows, units, built, tests, signoff, elapsed, corners_expected=CI_CORNERS):
+    """The account as text, the projection by corner, and the projected minutes of the whole run."""
     lines = [f"soleak cost on commit {commit()}", ""]
-    lines.append("Measured by step, cell and corner (core-seconds are ngspice's own analysis time, reused runs "
-                 "as first run; wall seconds at the jobs given)")
+    lines.append("Measured by corner, step and cell. Core-seconds are the processor time of the ngspice processes,")
+    lines.append("analysis-seconds ngspice's own analysis time, both of reused runs as first run. Wall seconds run")
+    lines.append("from the making of a step's runner to its record, with the jobs given.")
     lines.append(f"{'corner':<18}{'step':<13}{'cell':<18}{'decks':>7}{'transients':>12}{'instance-us':>13}"
-                 f"{'core-s':>9}{'wall-s':>9}{'jobs':>6}")
+                 f"{'core-s':>9}{'analysis-s':>12}{'wall-s':>9}{'jobs':>6}")
     totals = {measure: 0.0 for measure in MEASURES}
     for (corner, step, cell), row in sorted(rows.items()):
         lines.append(f"{corner:<18}{step:<13}{cell:<18}{row['decks']:>7.0f}{row['transients']:>12.0f}"
                      f"{row['instance_us']:>13.3f}{_figure(row['core_seconds']):>9}"
-                     f"{_figure(row['wall_seconds']):>9}{row['jobs']:>6}")
+                     f"{_figure(row['analysis_seconds']):>12}{_figure(row['wall_seconds']):>9}{row['jobs']:>6}")
         for measure in MEASURES:
             totals[measure] += row[measure]
     lines.append(f"{'all':<49}{totals['decks']:>7.0f}{totals['transients']:>12.0f}{totals['instance_us']:>13.3f}"
-                 f"{_figure(totals['core_seconds']):>9}")
-    lines += ["", "Measured by part of each step"]
+                 f"{_figure(totals['core_seconds']):>9}{_figure(totals['analysis_seconds']):>12}")
+    lines += ["", "Measured by part of each step, with its core-seconds a unit and a unit times a transistor"]
     lines.append(f"{'corner':<18}{'step':<13}{'part':<20}{'decks':>7}{'instance-us':>13}{'core-s':>9}"
-                 f"{'per unit':>10}  unit")
+                 f"{'a unit':>9}{'a unit-tr':>11}  unit")
     costs = unit_costs(rows, units)
     for (corner, step, part), entry in sorted(costs.items()):
-        per = entry["core_seconds"] / entry["units"]
         lines.append(f"{corner:<18}{step:<13}{part:<20}{entry['decks']:>7.0f}{entry['instance_us']:>13.3f}"
-                     f"{_figure(entry['core_seconds']):>9}{per:>10.2f}  {UNITS[part]} ({entry['units']:g})")
-    lines += ["", "Units of the CI set (from the kit's anchor library)"]
-    lines.append(f"{'cell':<18}" + "".join(f"{name:>12}" for name in UNIT_NAMES) + "  built")
+                     f"{_figure(entry['core_seconds']):>9}{entry['core_seconds'] / entry['units']:>9.2f}"
+                     f"{entry['core_seconds'] / entry['weighted']:>11.4f}  {UNITS[part]} ({entry['units']:g})")
+    lines += ["", "Units of the CI set, from the kit's anchor library and SPICE file"]
+    names = UNIT_NAMES + ("devices",)
+    lines.append(f"{'cell':<18}" + "".join(f"{name:>12}" for name in names) + "  built")
     for name, unit in units.items():
-        lines.append(f"{name:<18}" + "".join(f"{unit[u]:>12}" for u in UNIT_NAMES)
+        lines.append(f"{name:<18}" + "".join(f"{unit[u]:>12}" for u in names)
                      + f"  {'yes' if name in built else 'no'}")
     for name, unit in units.items():
         for group in unit["bounded"]:
@@ -281,17 +342,25 @@ def render(rows, units, built, tests, signoff, corners_expected=CI_CORNERS):
     for corner, total in projected.items():
         for name, entry in sorted(total["categories"].items()):
             lines.append(f"{corner:<18}{name:<10}{entry['transients']:>12.0f}{entry['instance_us']:>13.2f}")
-    lines.append("")
+    other = other_seconds(elapsed, tests, rows, signoff)
+    grown = len(units) / len(built)
     signoff_total = sum(entry["projected"] for entry in signoff.values())
+    whole = build_seconds + signoff_total + tests + other * grown
+    lines.append("")
+    lines.append(f"This run took {elapsed / 60:.1f} min from the start of make test to the account, with "
+                 f"{len(built)} built cells.")
     for name, entry in signoff.items():
-        lines.append(f"sign-off {name}: faults {entry['faults']:.0f} s as measured, other checks "
-                     f"{entry['checks']:.0f} s for {len(built)} built cells, {entry['projected']:.0f} s projected")
-    lines.append(f"tests: {tests:.0f} s as measured")
-    whole = build_seconds + signoff_total + tests
-    lines.append(f"build {build_seconds / 60:.1f} min, sign-off {signoff_total / 60:.1f} min, tests "
-                 f"{tests / 60:.1f} min: {whole / 60:.1f} min after the install")
-    lines += ["", "The projection takes each part's core-seconds a unit from the built cells at the same corner,",
-              "divides them among the cores with no idle core, and adds each step's measured overhead a cell."]
+        lines.append(f"Sign-off {name}: faults {entry['faults']:.0f} s as measured, other checks "
+                     f"{entry['checks']:.0f} s, {entry['projected']:.0f} s projected.")
+    lines.append(f"Tests: {tests:.0f} s as measured. Other work of the run: {other:.0f} s, "
+                 f"{other * grown:.0f} s projected.")
+    lines.append(f"Projected for the CI set: build {build_seconds / 60:.1f} min, sign-off {signoff_total / 60:.1f} min, "
+                 f"tests {tests / 60:.1f} min, other {other * grown / 60:.1f} min, in all {whole / 60:.1f} min "
+                 f"after the install.")
+    lines += ["", "The projection takes each part's core-seconds a unit times a transistor from the built cells",
+              "at the same corner, and its counts a unit. It divides the core-seconds between the cores with no",
+              "idle core and adds each step's overhead a cell. Sign-off's checks other than its faults and the",
+              "other work of the run grow with the cells."]
     return "\n".join(lines) + "\n", projected, whole
 
 
@@ -300,7 +369,8 @@ def make(output=None):
     rows = account(read_counts())
     units = ci_units()
     built = sorted({cell for _, step, cell in rows if step != FIXED_STEP})
-    text, _, _ = render(rows, units, built, tests_seconds(), signoff_seconds(len(built), len(units)))
+    signoff = signoff_seconds(len(built), len(units))
+    text, _, _ = render(rows, units, built, tests_seconds(), signoff, run_seconds())
     if output is not None:
         Path(output).parent.mkdir(parents=True, exist_ok=True)
         Path(output).write_text(text)

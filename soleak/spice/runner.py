@@ -25,6 +25,9 @@ FAILED = re.compile(r"^\s*\.?meas\w*\s+\w+\s+(\w+)\b.*failed!", re.I)
 ERROR = re.compile(r"^\s*(?:error|fatal)\b", re.I)
 ANALYSIS = re.compile(r"^\s*Total analysis time \(seconds\)\s*=\s*(\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)\s*$", re.M)
 TIMEPOINTS = re.compile(r"^\s*Transient timepoints\s*=\s*(\d+)\s*$", re.M)
+# ngspice prints a line of data rows as each analysis ends
+DATA_ROWS = re.compile(r"^\s*No\. of Data Rows\s*:", re.M)
+ANALYSIS_LINE = re.compile(r"^\s*\.?(?:tran|dc|ac|op|noise|tf|sens|pz|disto)\b", re.M | re.I)
 
 
 class RunError(SoleakError):
@@ -65,6 +68,11 @@ class Deck:
     def transient(self):
         return re.search(r"^\s*\.?tran\s", self.text, re.M | re.I) is not None
 
+    @property
+    def analyses(self):
+        """The analyses that the deck asks for, as dot lines or control commands."""
+        return len(ANALYSIS_LINE.findall(self.text))
+
     def key(self):
         digest = hashlib.sha256(self.text.encode())
         for name in sorted(self.files):
@@ -79,6 +87,8 @@ class Result:
     values: dict
     seconds: float = None
     timepoints: int = None
+    cpu_seconds: float = None
+    analyses: int = None
 
     def __getitem__(self, name):
         return self.values[name]
@@ -88,15 +98,12 @@ class Result:
 
 
 def analysis_time(text):
-    """ngspice's own analysis time in seconds and its transient timepoints, as its rusage
-    command prints them, each None where the log lacks it. Two differing times are an error."""
-    times = {float(value) for value in ANALYSIS.findall(text)}
-    if len(times) > 1:
-        raise RunError(f"the log gives {len(times)} different analysis times")
-    points = {int(value) for value in TIMEPOINTS.findall(text)}
-    if len(points) > 1:
-        raise RunError(f"the log gives {len(points)} different counts of timepoints")
-    return (times.pop() if times else None), (points.pop() if points else None)
+    """ngspice's own analysis time in seconds, its transient timepoints and the analyses it ran,
+    from its log. Each time ngspice prints is the sum since it started, so the last counts;
+    a figure the log lacks is None."""
+    times = ANALYSIS.findall(text)
+    points = TIMEPOINTS.findall(text)
+    return (float(times[-1]) if times else None), (int(points[-1]) if points else None), len(DATA_ROWS.findall(text))
 
 
 def parse_log(text, measures, folder):
@@ -165,7 +172,9 @@ class Runner:
         self.decks = 0
         self.reused = 0
         self.seconds = 0.0
+        self.analysis_seconds = 0.0
         self.untimed = 0
+        self.repeated = 0
         self.parts = {}
 
     def run(self, decks):
@@ -201,21 +210,29 @@ class Runner:
             return list(pool.map(one, decks))
 
     def _account(self, deck, result):
-        """Cost of DECK, reused or not: its analysis time as its first run recorded it."""
+        """Cost of DECK, reused or not, as its first run recorded it: the processor time of
+        its ngspice process and ngspice's own analysis time. A run without either is untimed,
+        and one whose log ran more analyses than the deck asks for is repeated."""
         self.decks += 1
         part = self.parts.setdefault(
             deck.part or self.step,
-            {"decks": 0, "transients": 0, "instance_us": 0.0, "core_seconds": 0.0, "untimed": 0},
+            {"decks": 0, "transients": 0, "instance_us": 0.0, "core_seconds": 0.0, "analysis_seconds": 0.0,
+             "untimed": 0, "repeated": 0},
         )
         part["decks"] += 1
         part["transients"] += deck.transient
         part["instance_us"] += deck.work * 1e6
-        if result.seconds is None:
+        if result.seconds is None or result.cpu_seconds is None:
             self.untimed += 1
             part["untimed"] += 1
         else:
-            self.seconds += result.seconds
-            part["core_seconds"] += result.seconds
+            self.seconds += result.cpu_seconds
+            self.analysis_seconds += result.seconds
+            part["core_seconds"] += result.cpu_seconds
+            part["analysis_seconds"] += result.seconds
+        if result.analyses is None or result.analyses > deck.analyses:
+            self.repeated += 1
+            part["repeated"] += 1
 
     def _run_one(self, deck):
         """The deck's result and whether its folder was reused."""
@@ -227,7 +244,8 @@ class Runner:
             saved = json.loads(stamp.read_text())
             present = all((folder / name).is_file() for name in deck.outputs)
             if saved.get("key") == key and sorted(saved["values"]) == sorted(measures) and present:
-                return Result(folder, saved["values"], saved.get("seconds"), saved.get("timepoints")), True
+                return Result(folder, saved["values"], saved.get("seconds"), saved.get("timepoints"),
+                              saved.get("cpu_seconds"), saved.get("analyses")), True
         if folder.exists():
             shutil.rmtree(folder)
         folder.mkdir(parents=True)
@@ -238,25 +256,36 @@ class Runner:
         command = shlex.split(os.environ.get("SOLEAK_RUNNER", "")) + [
             "ngspice", "-b", "deck.sp", "-o", "run.log",
         ]
-        try:
-            process = subprocess.run(
-                command, cwd=folder, env=kit.environment(), capture_output=True, text=True
-            )
-        except FileNotFoundError as error:
-            raise RunError(f"{folder}: cannot start {command[0]}") from error
-        (folder / "run.out").write_text(process.stdout + process.stderr)
-        if process.returncode != 0:
-            raise RunError(f"{folder}: ngspice exited with {process.returncode}")
+        stdout, stderr, returncode, cpu_seconds = _execute(command, folder)
+        (folder / "run.out").write_text(stdout + stderr)
+        if returncode != 0:
+            raise RunError(f"{folder}: ngspice exited with {returncode}")
         log = (folder / "run.log").read_text(errors="replace") if (folder / "run.log").exists() else ""
-        values = parse_log(log + "\n" + process.stdout, measures, folder)
-        try:
-            seconds, timepoints = analysis_time(log + "\n" + process.stdout)
-        except RunError as error:
-            raise RunError(f"{folder}: {error}") from error
+        values = parse_log(log + "\n" + stdout, measures, folder)
+        seconds, timepoints, analyses = analysis_time(log + "\n" + stdout)
         for name in deck.outputs:
             if not (folder / name).is_file():
                 raise RunError(f"{folder}: ngspice wrote no {name}")
         stamp.write_text(json.dumps(
-            {"key": key, "values": values, "seconds": seconds, "timepoints": timepoints}, indent=1
+            {"key": key, "values": values, "seconds": seconds, "timepoints": timepoints, "cpu_seconds": cpu_seconds,
+             "analyses": analyses}, indent=1
         ))
-        return Result(folder, values, seconds, timepoints), False
+        return Result(folder, values, seconds, timepoints, cpu_seconds, analyses), False
+
+
+def _execute(command, folder):
+    """Standard output, standard error, exit status and processor seconds of COMMAND run in
+    FOLDER. The process is reaped with wait4, which gives its own processor time and that of
+    the processes it waited for, apart from every other run of the pool."""
+    paths = (folder / "run.stdout.partial", folder / "run.stderr.partial")
+    try:
+        with open(paths[0], "wb") as out, open(paths[1], "wb") as err:
+            process = subprocess.Popen(command, cwd=folder, env=kit.environment(), stdout=out, stderr=err)
+            _, status, usage = os.wait4(process.pid, 0)
+            process.returncode = os.waitstatus_to_exitcode(status)
+    except FileNotFoundError as error:
+        raise RunError(f"{folder}: cannot start {command[0]}") from error
+    texts = [path.read_text(errors="replace") for path in paths]
+    for path in paths:
+        path.unlink()
+    return texts[0], texts[1], process.returncode, usage.ru_utime + usage.ru_stime

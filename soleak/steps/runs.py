@@ -11,13 +11,14 @@ def runner(step, corner, cell, jobs):
 
 
 def record(step, corner, cell, used):
-    """Transients, instance-microseconds and ngspice's analysis time that a step needed,
-    reused folders included, in all and by part of the step, and the step's wall time since
-    its runner was made with the parallel runs it had."""
+    """Transients, instance-microseconds, the processor seconds of the ngspice processes and
+    ngspice's own analysis time that a step needed, reused folders included, in all and by part
+    of the step, and the step's wall time since its runner was made with the parallel runs it had."""
     write_json(
         counts_path(step, corner, cell),
         {"step": step, "corner": corner.name, "cell": cell, "transients": used.transients,
          "simulated": used.simulated, "instance_us": used.work * 1e6, "decks": used.decks, "reused": used.reused,
-         "core_seconds": used.seconds, "untimed": used.untimed, "parts": used.parts,
+         "core_seconds": used.seconds, "analysis_seconds": used.analysis_seconds, "untimed": used.untimed,
+         "repeated": used.repeated, "parts": used.parts,
          "wall_seconds": time.monotonic() - used.started, "jobs": used.jobs},
     )
