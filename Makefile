@@ -112,12 +112,15 @@ tools:
 signoff: libraries
 	$(MAKE) signoff-run
 
-# each run streams to the terminal and into build/signoff.NAME.out. It fails on a non-zero
-# status of signoff and on a last line other than SIGNOFF PASS or SIGNOFF OPEN.
+# each run streams to the terminal and into build/signoff.NAME.out, and its wall seconds go to
+# build/signoff.NAME.seconds for the cost account. It fails on a non-zero status of signoff and
+# on a last line other than SIGNOFF PASS or SIGNOFF OPEN.
 signoff-run:
 	mkdir -p build
 	set -o pipefail; for name in anchor scaled; do \
+	  start=$$(date +%s); \
 	  signoff run signoff/$$name.toml 2>&1 | tee build/signoff.$$name.out; status=$$?; \
+	  echo $$(( $$(date +%s) - start )) > build/signoff.$$name.seconds; \
 	  last=$$(tail -n 1 build/signoff.$$name.out); \
 	  if [ $$status -ne 0 ]; then echo "make: signoff $$name exited with status $$status: $$last"; exit 1; fi; \
 	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "make: signoff $$name ended: $$last"; exit 1;; esac; \
@@ -134,9 +137,10 @@ test: tools $(PY_STAMP)
 	$(MAKE) signoff
 	$(MAKE) cost
 
-# the cost account of the build with the tests and sign-off, and the projection of the CI set
+# the cost account of the build with the tests and sign-off, and the projection of the CI set,
+# printed and kept in build/reports/cost.txt
 cost:
-	$(SOLEAK) cost
+	$(SOLEAK) cost -o build/reports/cost.txt
 
 # liberty-parser reads the built libraries too
 peer: libraries

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This is the project's table of failing cases found in the plan, with the fix each got and the test or run that covers it. R1 to R9 come from the first review of the architecture. R10 to R13 were found while the first slice was built. P1 to P4 are the cases of a second review of the plan, each shown by the shortest simulation named in its row. H1 to H9 come from a review of the plan as built, by a reviewer who had only the requirements and the plan. F1 to F13 come from the review of the first slice, rebuilt on a clean clone with an empty HOME and read as a new user would. G1 to G17 come from a review of the plan after those repairs, by a reviewer who had only the requirements and the plan; it worked G1, G2, G3 and G11 in simulation or OpenSTA and the rest by reasoning. B1 to B4 were found while the Liberty package was completed. L1 to L15 come from a review of the Liberty package, by a reviewer who had only the requirements of that part and the manual's sections on it. It ran each case but L9 in part, where the kit's cell sizes were reasoned from cuts. D1 to D11 come from a review of the switching-resistance engine, the solver and the device report, by a reviewer who had only the requirements of that part and the manual's sections on the solver and on scaling. It ran D1 to D7 in ngspice and reasoned D8 to D11. The figures of D1, D2 and D4 come from its runs on a clone of commit 53dd19b. U1 to U20 come from a review of the landed toolkit and its own checks. The toolkit was rebuilt on a clean clone with an empty HOME and tried as a new user would on the kit's Liberty and on the other kits' Liberty on this machine, and the own checks were changed one line at a time in a copy while the fast tests ran on each change. U21 to U31 were found while those were repaired. S1 is the defect of the landed layout that the split of the build steps repairs. S2 to S14 come from a review of the plan of that split, by a reviewer who had only its requirements and the plan. It showed S3, S4 and S5 by small experiments in copies of the source (a wheel of a stand-in tree, the reach of the planned reports, the import graph read three ways) and reasoned the rest. K1 to K4 were found while the validation corners and the kit comparison were built.
+This is the project's table of failing cases found in the plan, with the fix each got and the test or run that covers it. R1 to R9 come from the first review of the architecture. R10 to R13 were found while the first slice was built. P1 to P4 are the cases of a second review of the plan, each shown by the shortest simulation named in its row. H1 to H9 come from a review of the plan as built, by a reviewer who had only the requirements and the plan. F1 to F13 come from the review of the first slice, rebuilt on a clean clone with an empty HOME and read as a new user would. G1 to G17 come from a review of the plan after those repairs, by a reviewer who had only the requirements and the plan; it worked G1, G2, G3 and G11 in simulation or OpenSTA and the rest by reasoning. B1 to B4 were found while the Liberty package was completed. L1 to L15 come from a review of the Liberty package, by a reviewer who had only the requirements of that part and the manual's sections on it. It ran each case but L9 in part, where the kit's cell sizes were reasoned from cuts. D1 to D11 come from a review of the switching-resistance engine, the solver and the device report, by a reviewer who had only the requirements of that part and the manual's sections on the solver and on scaling. It ran D1 to D7 in ngspice and reasoned D8 to D11. The figures of D1, D2 and D4 come from its runs on a clone of commit 53dd19b. U1 to U20 come from a review of the landed toolkit and its own checks. The toolkit was rebuilt on a clean clone with an empty HOME and tried as a new user would on the kit's Liberty and on the other kits' Liberty on this machine, and the own checks were changed one line at a time in a copy while the fast tests ran on each change. U21 to U31 were found while those were repaired. S1 is the defect of the landed layout that the split of the build steps repairs. S2 to S14 come from a review of the plan of that split, by a reviewer who had only its requirements and the plan. It showed S3, S4 and S5 by small experiments in copies of the source (a wheel of a stand-in tree, the reach of the planned reports, the import graph read three ways) and reasoned the rest. K1 to K4 were found while the validation corners and the kit comparison were built. C1 was found by the first cost account of a build. C2 to C12 come from a review of the plan of the cost account, by a reviewer who had only its requirements and the plan. It showed C2 to C5 and C11 by short ngspice runs of decks of its own and reasoned the rest, and it did not read the project's source. C13 was found by the first clean-clone CI run of the account.
 
 .. list-table::
    :header-rows: 1
@@ -687,3 +687,68 @@ This is the project's table of failing cases found in the plan, with the fix eac
      - medium
      - Each kind of work is held to its limit at each corner alone. The limits of the anchor and of the scale step are those of the one corner that each had. The limits of the checks are halved to 75 transients and 7.5 instance-microseconds a corner, as they covered the anchor and sensor_standby together, so that no corner may use more than before.
      - tests/test_gates.py, test_budget_holds_at_each_corner_alone in both orders, test_budget_just_past_its_limit and test_budget_at_its_limit; tests/test_gate_check.py, test_budget_just_past_its_limit_fails.
+   * - C1
+     - Every cell deck simulated its transient twice. The template held a ``.tran`` line, the measures as ``.meas`` lines and a ``run`` command in its control block, and ``ngspice -b`` ran the command and then the ``.tran`` line once more for the measures. The log of each held two transient solutions and printed every measure twice with the same value. The budget's counts, one transient a deck, did not see it.
+     - high
+     - The template has no ``run`` command, and ngspice runs its ``.tran`` line once. The runner counts the analyses that a log shows against those that its deck asks for, and ``soleak cost`` fails on a run that ran more.
+     - tests/test_runner.py, test_cell_deck_simulates_once_and_gives_its_time and test_deck_with_a_meas_line_and_a_run_command_simulates_twice; ``tests/cases/probes/compare_runs.py`` on the builds of two clean-clone CI runs, of 099eafc and of 57d79f0, finds every value of all 422 run folders the same.
+   * - C2
+     - The plan failed a run whose log gave two different analysis times, as the guard against a deck that simulates twice. ngspice prints the sum since it started, so a deck with a ``.tran`` line and a ``run`` command that simulated twice printed one time, while a sound deck that runs its analysis in the control block and ends it with ``rusage time tranpoints`` printed that time and the sum again at the end of batch mode.
+     - high
+     - The last time printed counts. The guard counts analyses instead, one line of data rows each, against the deck's own analysis lines and commands (C1).
+     - tests/test_runner.py, test_last_analysis_time_counts in both orders, test_analyses_are_counted_by_their_data_rows and test_deck_counts_the_analyses_it_asks_for.
+   * - C3
+     - ngspice's analysis time runs as wall time: two single-threaded runs that shared one core each reported 4.44 s while each used 2.6 s of processor time. It also leaves out parsing and subcircuit expansion, 1.6 s of 9.9 s for a deck of 13 instances of sg13g2_dfrbp_2.
+     - high
+     - The runner reaps each ngspice process with wait4 and records its processor time, which the account counts as core-seconds, with ngspice's analysis time beside it. Every template sets num_threads to 1, as the reviewer's runs without it took many times longer.
+     - tests/test_runner.py, test_run_records_its_times_and_reuse_keeps_them; the account of the clean-clone CI run, ``doc/reports/cost.txt``.
+   * - C4
+     - The plan could not reach the goal of 45 minutes, and it left three of the issue's candidates untried: shorter sequences, fewer extra slowest states and the screening decks as part of the fixed sample. The reviewer cut a deck of its own from 60 to 18 ns and moved no figure by more than 0.19 ps.
+     - high
+     - Each was measured on the project's decks, and none is taken, since each moves some figures by more than 0.25 ps and 0.5%. Settle times of 4 solver t50 in place of 6 saved 11% of the analysis time of a full build but moved 171 of its 6880 delays and transitions past that limit, by up to 1.19 ps (3.1%), the fall of Q_N at 1 fF and the fastest slew at slow_1p08V_125C. Settle times of 3 t50 left Q at 1.14 V before an edge of the anchor's screening, and the run failed. The screening decks and the fixed sample's decks give the same state at the same point up to 0.80 ps (1.9%) apart, at the slowest slew and 1 fF. The extra slowest states are segments of the same row decks as the slowest state, so leaving one out changes the deck that the other figures come from. The projection's miss stands on ``signoff/pending`` as ``weakness:ci_projection``.
+     - ``tests/cases/probes/compare_runs.py`` on a build with SETTLE_T50 = 4 against one of 0503e8c, both ``make libraries reports`` on this machine; the comparison of screening and sample figures is the manual's section on cost.
+   * - C5
+     - The plan took each unit's cost from sg13g2_dfrbp_2 alone, while a deck's time grows with its cell's size. A deck of 13 instances took 1.35 times as long for sg13g2_sdfbbp_1 as for sg13g2_dfrbp_2, 1.16 times for sg13g2_sdfrbpq_1 and 0.42 times for sg13g2_dlhq_1.
+     - medium
+     - The account counts the transistors of each cell in the kit's SPICE file, 34 for sg13g2_dfrbp_2, 18, 20, 20, 42 and 48 for the others, and the projection takes core-seconds a unit and a transistor. Counts grow with the units alone.
+     - tests/test_cost.py, test_projection_against_a_hand_sum, test_transistors_are_counted_a_subcircuit and test_cell_without_a_subcircuit_fails.
+   * - C6
+     - The overhead, a step's wall time beyond its core-seconds over its parallel runs, held the parsing of each deck, which grows with the decks, and the plan projected it by cells.
+     - medium
+     - The processor time of C3 holds the parsing, so it is in each part's core-seconds and grows with the part's units. Python's own work for each deck, rendering it and reading its log, stays in the overhead and is projected by cells.
+     - tests/test_cost.py, test_projection_against_a_hand_sum and test_overhead_is_never_below_zero.
+   * - C7
+     - The reviewer read transients as decks with a ``.tran`` line, so that a transient of a control block would not count, and a deck may run several transients.
+     - low
+     - Not a defect of the build: the runner's pattern takes ``tran`` with or without the dot, so the transients of the control blocks count (20 of the 24 decks of each devices step). A deck that runs more analyses than it asks for fails the account (C2).
+     - tests/test_runner.py, test_budget_counts_transients_only.
+   * - C8
+     - The reviewer read ``make cost`` as running before the build, since CI runs the tests first.
+     - low
+     - Not a defect: ``make test`` runs the account last, after the build, the own gates, the peer parser and sign-off.
+     - The clean-clone CI runs, whose logs end in the account.
+   * - C9
+     - Limits of ``budget.toml`` set from the projection of six cells would be five to six times looser than the one cell built needs, and limits drawn again from each build's own projection would always pass.
+     - medium
+     - Each limit is the largest count of its category at any corner of the built cells plus 10%, committed, so that growth beyond it fails. A cell added to the build raises the limits by its own account.
+     - ``soleak check``, budget lines; tests/test_gates.py and tests/test_gate_check.py, just past and at each limit.
+   * - C10
+     - The plan's total left out the install, the project's own gates and the peer parser.
+     - low
+     - ``make test`` writes its start to ``build/test.start``. The account takes the run's time from there and counts what the tests, the steps that run ngspice and sign-off do not hold as other work, projected with the cells. Parts that add up to more than the run fail. The install stays out, and ``.ci/run`` prints the minutes after it.
+     - tests/test_cost.py, test_run_seconds, test_missing_garbled_or_future_start_fails, test_parts_longer_than_the_run_fail and test_render_of_four_corners_against_a_hand_sum.
+   * - C11
+     - One cost an arc state for the fixed sample mixes arcs of different kinds: a constraint arc needs a search of many transients at each point. The SET_B arcs of sg13g2_sdfbbp_1 are simulated under both clear_preset_var settings.
+     - low
+     - The CI set's plan characterises no constraint, which stands on ``signoff/pending`` under its own unbuilt rows, so every arc of the account is a delay arc. The planner counts the side states of sg13g2_sdfbbp_1 at 56, as the issue counts them, with its SET_B arcs under both settings.
+     - tests/test_cost.py, test_units_of_the_flip_flop; the manual's table of units.
+   * - C12
+     - The plan named neither the review table nor the CI wall times before and after.
+     - low
+     - This table holds the review, and the closing note of the work gives both wall times with their commits.
+     - This table.
+   * - C13
+     - The account took sign-off's time as the sum of the seconds of its checks, which overlap. On the clean-clone CI run of commit 57d79f0 the tests, the steps that ran ngspice and sign-off came to 2082 s against 2081 s for the whole run, and the account stopped on its own check that the parts fit in the run.
+     - medium
+     - ``make signoff-run`` writes the wall seconds of each configuration to ``build/signoff.NAME.seconds``. The account takes the faults' seconds from the report and the rest of the wall time as the part that grows with the cells, and fails where the faults take longer than their run.
+     - tests/test_cost.py, test_signoff_faults_stay_and_the_rest_grows_with_cells, test_missing_or_garbled_signoff_seconds_fail and test_faults_longer_than_their_run_fail just past and at the limit.

@@ -64,7 +64,7 @@ The build runs these steps for each cell. Each reads and writes files under ``bu
    * - cost
      - ``soleak cost``
      - ``build/counts/``, ``build/tests.xml``, ``build/signoff/NAME/report.json``, the kit's anchor Liberty
-     - the cost account on standard output, and with ``-o FILE`` in FILE as well
+     - the cost account on standard output, and with ``-o FILE`` in FILE as well, ``build/reports/cost.txt`` under make
 
 Each ngspice run has its own folder under ``build/runs/CORNER/CELL/STEP/``, where STEP is devices, flavours, anchor, capacitance, scale (the light columns of the rescale step), solver or sample, with the deck, a copy of the kit's ``.spiceinit``, the cell's netlist where the deck reads it, the log, and ``result.json`` with the measured values and ngspice's analysis time. A folder is reused when its deck, its files, the kit's SPICE, model, OSDI and ``.spiceinit`` files and the ngspice version are all unchanged. Runs are single-threaded and are started by a pool of ``-j`` workers, by default as many as the cores that the process's CPU affinity allows (sign-off sets OMP_NUM_THREADS=1, which must not reduce them). Each finished run prints one line with its step, cell and corner and how many of its batch are done. A non-zero exit, an ngspice error line, a failed, missing or non-finite measure, or an output off its expected rail raises an error that names the folder. The runner prefix ``SOLEAK_RUNNER`` sends each run through a site's batch system.
 
@@ -764,7 +764,7 @@ A row of a part that is not built yet and judges no written library stands until
 
 The write step starts from the skeleton and refuses any difference from it that no edit declares. The library is named soleak_sg13g2_stdcell_CORNER, and its default operating conditions, nom_voltage and nom_temperature take the corner's name, supply and temperature. The kit's default_cell_leakage_power and default_leakage_power_density are removed, so that no cell carries a leakage figure while leakage is not written, and the comment says that no constraint, internal power or leakage is written, so that STA checks no setup or hold on these cells. The written revision names soleak's version and the kit revision read from the skeleton, as in ``soleak 0.1.0 from sg13g2_stdcell 0.1.4``. The written date is the date of soleak's version, ``__date__`` beside ``__version__`` in ``soleak/__init__.py``, so that a rebuild of the same source writes the same header. The comment names the kit's date and revision, and a kit library without them stops the write. A table whose grid differs in size from its template's takes a template named for its size, such as ``TIMING_DELAY_7x9`` for 7 slews by 9 loads, with the kit template's variables and the grid of the first such table as its indices. Every table carries its own indices. ``soleak merge`` adds a template that only some cell libraries hold, and where the inputs give one template different indices it keeps the first input's only if every table that uses it carries its own.
 
-The build counts its transients and instance-microseconds, reused folders included, and ``soleak check`` compares the sums of each category of work at each corner with ``budget.toml``: the anchor step, the scaled work (the rescale step, and the fixed sample at a target or validation corner) and the checks (devices, flavours, solver, capacitance, and the fixed sample at the anchor). A limit holds at every corner alone, so that a new corner brings its own budget and no corner's work can grow into another's. The limits stay counts, since core-seconds vary from machine to machine. The cost account below gives what each count costs in core-seconds. There is no reduced CI set: a cell that CI cannot build and sign off within 60 minutes is left out of the release and stands on ``signoff/pending`` by name.
+The build counts its transients and instance-microseconds, reused folders included, and ``soleak check`` compares the sums of each category of work at each corner with ``budget.toml``: the anchor step, the scaled work (the rescale step, and the fixed sample at a target or validation corner) and the checks (devices, flavours, solver, capacitance, and the fixed sample at the anchor). A limit holds at every corner alone, so that a new corner brings its own budget and no corner's work can grow into another's. Each limit is the largest count of its category at any corner of the built cells in the cost account below, plus 10% rounded up, so that any growth of the work fails. A cell added to the build raises the limits by its own account. The limits stay counts, since core-seconds vary from machine to machine, and the account gives what each count costs in core-seconds. There is no reduced CI set: a cell that CI cannot build and sign off within 60 minutes is left out of the release and stands on ``signoff/pending`` by name.
 
 Cost of a build
 ---------------
@@ -862,7 +862,41 @@ A stimulus serves the timing groups of a cell that share a related pin and a gri
      - 6
      - 2
 
-``soleak cost``, which ``make cost`` runs as the last step of ``make test``, prints the account. It gives the figures by corner, step and cell and by part of each step with its core-seconds a unit, the units of the CI set with the transistors of each cell in the kit's SPICE file, and a projection of the CI set at the build's corners on two cores. A deck's time grows with the size of its cell as well as with its instances, so the projection takes each part's core-seconds a unit and a transistor of the built cells at the same corner, times the units and transistors of the CI set, and each count a unit. It divides the core-seconds between two cores with no idle core and adds each step's overhead a cell, the step's wall time beyond its core-seconds over its parallel runs, which holds Python's own time and the cores that a stage of few decks leaves idle. Sign-off's fault entries count as measured, from ``build/signoff/NAME/report.json``, and its other checks grow in proportion to the cells. The tests count as measured, from the JUnit file ``build/tests.xml`` that ``make test`` has pytest write. The rest of the run, from the start that ``make test`` writes to ``build/test.start`` to the account, is the other steps of the build, the own gates and the peer parser, and grows with the cells too. The projection also gives the counts of the CI set in each category of ``budget.toml``. A build without four corners, a count without these figures, an untimed or repeated run, a step that reused a run, a missing sign-off report, JUnit file or start, and parts that add up to more than the run took, each stop the command. ``tests/test_cost.py`` holds the projection to a hand sum and each input to its refusals.
+``soleak cost``, which ``make cost`` runs as the last step of ``make test`` and keeps in ``build/reports/cost.txt``, prints the account. It gives the figures by corner, step and cell and by part of each step with its core-seconds a unit, the units of the CI set with the transistors of each cell in the kit's SPICE file, and a projection of the CI set at the build's corners on two cores. A deck's time grows with the size of its cell as well as with its instances, so the projection takes each part's core-seconds a unit and a transistor of the built cells at the same corner, times the units and transistors of the CI set, and each count a unit. It divides the core-seconds between two cores with no idle core and adds each step's overhead a cell, the step's wall time beyond its core-seconds over its parallel runs, which holds Python's own time and the cores that a stage of few decks leaves idle. Each configuration of sign-off counts its wall time, which ``make signoff-run`` writes to ``build/signoff.NAME.seconds``, since the seconds of its checks overlap and add up to more. Its fault entries count as measured in ``build/signoff/NAME/report.json``, and the rest of its time grows in proportion to the cells. The tests count as measured, from the JUnit file ``build/tests.xml`` that ``make test`` has pytest write. The rest of the run, from the start that ``make test`` writes to ``build/test.start`` to the account, is the other steps of the build, the own gates and the peer parser, and grows with the cells too. The projection also gives the counts of the CI set in each category of ``budget.toml``. A build without four corners, a count without these figures, an untimed or repeated run, a step that reused a run, a missing sign-off report, sign-off time, JUnit file or start, faults longer than their sign-off run, and parts that add up to more than the run took, each stop the command. ``tests/test_cost.py`` holds the projection to a hand sum and each input to its refusals.
+
+The first account of a build showed that every cell deck simulated its transient twice (design review C1). The template held its ``.tran`` line, its ``.meas`` lines and a ``run`` command, and ``ngspice -b`` ran the command and then the ``.tran`` line once more for the measures. The template now holds no ``run`` command. Against the clean-clone CI run of commit 099eafc, the build of the clean-clone CI run of commit 57d79f0 gives every value of all 422 run folders the same (``.venv/bin/python tests/cases/probes/compare_runs.py OLD/build NEW/build``). The cut halves the time of every deck that the bench writes, the rows, refinement, screening, light columns, capacitance and fixed sample.
+
+A cut of the simulation's cost must leave every delay and transition of the decks it changes within 0.25 ps or 0.5% of the old figure, whichever is larger, and every fixed sample within its bound. The instances of a deck share one time step, and at the lightest load the step control moves a transition by a few tenths of a picosecond with whatever else the deck holds. So every cut below moved some figures past that limit and none is taken (design review C4).
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - saving
+     - largest change of a figure
+   * - a step limit of 1 ns in place of 100 ps, on the rows CLK.0.row0 and RESET_B.1.row6 of sg13g2_dfrbp_2 at typ_1p20V_25C
+     - 19% of the analysis time
+     - 0.63 ps (2.6%), the fall transition of Q_N at 1 fF
+   * - the load midpoints left out of the same two rows, 7 instances of 13
+     - 6 of 13 instances
+     - 0.30 ps (0.9%) and 0.31 ps (1.8%), transitions at 1 fF
+   * - one instance a deck in place of 13, on CLK.0.row0
+     - 15% of the analysis time
+     - 0.40 ps (1.2%), the fall transition of Q_N at 1 fF
+   * - settle times of 4 solver t50 in place of 6, a whole build of four corners
+     - 11% of the analysis time, 28% of the instance-microseconds
+     - 171 of 6880 figures past the limit, up to 1.19 ps (3.1%), the fall transition of Q_N at 1 fF and the fastest slew at slow_1p08V_125C
+   * - settle times of 3 solver t50
+     - none
+     - the anchor's screening failed, with Q at 1.14 V before an edge
+   * - the screening decks, with the kit's SPICE file, in place of the fixed sample's decks at the grid corners
+     - 4 of the 7 points of a table
+     - 0.80 ps (1.9%) between the two decks for the same state and point, a transition at the slowest slew and 1 fF
+   * - an extra slowest state characterised only where it competes
+     - the segments of that state
+     - not measured; the extra states are segments of the same row decks as the slowest state, so leaving one out changes the deck that every other figure of its rows comes from
+
+The first three were the row decks of ``soleak anchor sg13g2_dfrbp_2`` as commit 099eafc writes them, each run by hand with ``ngspice -b`` before and after the change, the first two with the ``run`` command of that commit on both sides and the third without it on both sides. The settle times were changed in a copy of commit 0503e8c and built with ``make libraries reports``, and the figures compared with ``compare_runs.py`` against a build of 0503e8c. The screening and sample figures were compared by a script kept outside the repository, on the same build of 0503e8c, over 256 delays and transitions of the RESET_B arcs at the four corners.
 
 
 Editing Liberty

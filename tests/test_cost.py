@@ -209,33 +209,54 @@ def test_missing_or_garbled_tests_file_fails(tmp_path, text):
         cost.tests_seconds(path)
 
 
-def signoff_report(folder, name, checks):
-    path = folder / name / "report.json"
+def signoff_report(folder, name, checks, wall=None):
+    path = folder / "signoff" / name / "report.json"
     path.parent.mkdir(parents=True)
     path.write_text(json.dumps({"checks": checks}))
+    if wall is not None:
+        (folder / f"signoff.{name}.seconds").write_text(f"{wall}\n")
 
 
-def test_signoff_faults_stay_and_checks_grow_with_cells(tmp_path):
+def test_signoff_faults_stay_and_the_rest_grows_with_cells(tmp_path):
+    """The checks' own seconds overlap, 20 + 6 + 300 against a run of 320 s."""
     signoff_report(tmp_path, "anchor", {"arcs": {"seconds": 20.0}, "logic": {"seconds": 6.0},
-                                        "faults": {"seconds": 300.0}})
-    signoff_report(tmp_path, "scaled", {"arcs": {"seconds": 40.0}, "faults": {"seconds": 25.0}})
+                                        "faults": {"seconds": 300.0}}, wall=320)
+    signoff_report(tmp_path, "scaled", {"arcs": {"seconds": 40.0}, "faults": {"seconds": 25.0}}, wall=70)
     found = cost.signoff_seconds(1, 6, tmp_path)
-    assert found["anchor"]["projected"] == pytest.approx(300 + 26 * 6)
-    assert found["scaled"]["projected"] == pytest.approx(25 + 40 * 6)
+    assert found["anchor"]["projected"] == pytest.approx(300 + 20 * 6)
+    assert found["scaled"]["projected"] == pytest.approx(25 + 45 * 6)
 
 
 def test_signoff_report_without_faults_fails(tmp_path):
-    signoff_report(tmp_path, "anchor", {"arcs": {"seconds": 20.0}})
-    signoff_report(tmp_path, "scaled", {"arcs": {"seconds": 40.0}, "faults": {"seconds": 25.0}})
+    signoff_report(tmp_path, "anchor", {"arcs": {"seconds": 20.0}}, wall=30)
+    signoff_report(tmp_path, "scaled", {"arcs": {"seconds": 40.0}, "faults": {"seconds": 25.0}}, wall=70)
     with pytest.raises(CostError, match="no checks with their faults"):
         cost.signoff_seconds(1, 6, tmp_path)
 
 
-def test_signoff_check_without_seconds_fails(tmp_path):
-    signoff_report(tmp_path, "anchor", {"arcs": {}, "faults": {"seconds": 3.0}})
-    signoff_report(tmp_path, "scaled", {"arcs": {"seconds": 40.0}, "faults": {"seconds": 25.0}})
-    with pytest.raises(CostError, match="without its seconds"):
+def test_signoff_faults_without_seconds_fail(tmp_path):
+    signoff_report(tmp_path, "anchor", {"arcs": {}, "faults": {}}, wall=30)
+    signoff_report(tmp_path, "scaled", {"arcs": {"seconds": 40.0}, "faults": {"seconds": 25.0}}, wall=70)
+    with pytest.raises(CostError, match="the faults without their seconds"):
         cost.signoff_seconds(1, 6, tmp_path)
+
+
+@pytest.mark.parametrize("wall", [None, "soon"])
+def test_missing_or_garbled_signoff_seconds_fail(tmp_path, wall):
+    signoff_report(tmp_path, "anchor", {"faults": {"seconds": 3.0}}, wall=wall)
+    with pytest.raises(CostError, match="signoff.anchor.seconds"):
+        cost.signoff_seconds(1, 6, tmp_path)
+
+
+@pytest.mark.parametrize("wall, fails", [(299, True), (300, False)])
+def test_faults_longer_than_their_run_fail(tmp_path, wall, fails):
+    signoff_report(tmp_path, "anchor", {"faults": {"seconds": 300.0}}, wall=wall)
+    signoff_report(tmp_path, "scaled", {"faults": {"seconds": 25.0}}, wall=70)
+    if fails:
+        with pytest.raises(CostError, match="faults of 300 s in a run of 299 s"):
+            cost.signoff_seconds(1, 6, tmp_path)
+    else:
+        assert cost.signoff_seconds(1, 6, tmp_path)["anchor"]["checks"] == 0
 
 
 def test_missing_signoff_report_fails(tmp_path):
@@ -246,13 +267,14 @@ def test_missing_signoff_report_fails(tmp_path):
 def test_render_needs_four_corners():
     rows = cost.account(built_a())
     with pytest.raises(CostError, match="1 corners, the CI set 4"):
-        cost.render(rows, UNITS, ["a"], 500.0, {"anchor": {"faults": 1, "checks": 1, "projected": 2}}, 2000.0)
+        cost.render(rows, UNITS, ["a"], 500.0, {"anchor": {"wall": 2, "faults": 1, "checks": 1, "projected": 2}},
+                    2000.0)
 
 
 def test_render_of_four_corners_against_a_hand_sum():
     counts = [data | {"corner": corner} for corner in ("c1", "c2", "c3", "c4") for data in built_a()]
     rows = cost.account(counts)
-    signoff = {"anchor": {"faults": 100.0, "checks": 20.0, "projected": 100 + 20 * 2}}
+    signoff = {"anchor": {"wall": 120.0, "faults": 100.0, "checks": 20.0, "projected": 100 + 20 * 2}}
     elapsed = 500 + 4 * (230 + 40 + 9) + 120 + 30
     text, projected, whole = cost.render(rows, UNITS, ["a"], 500.0, signoff, elapsed)
     build = 4 * projected["c1"]["wall_seconds"]
@@ -277,12 +299,12 @@ def test_missing_garbled_or_future_start_fails(tmp_path, text):
 
 def test_parts_longer_than_the_run_fail():
     rows = cost.account(built_a())
-    signoff = {"anchor": {"faults": 100.0, "checks": 20.0, "projected": 140.0}}
+    signoff = {"anchor": {"wall": 120.0, "faults": 100.0, "checks": 20.0, "projected": 140.0}}
     with pytest.raises(CostError, match="more than the 700 s of the run"):
         cost.other_seconds(700.0, 500.0, rows, signoff)
 
 
 def test_parts_just_within_the_run_leave_nothing_else():
     rows = cost.account(built_a())
-    signoff = {"anchor": {"faults": 100.0, "checks": 20.0, "projected": 140.0}}
+    signoff = {"anchor": {"wall": 120.0, "faults": 100.0, "checks": 20.0, "projected": 140.0}}
     assert cost.other_seconds(500 + 279 + 120, 500.0, rows, signoff) == 0

@@ -243,21 +243,33 @@ def tests_seconds(path=None):
 
 
 def signoff_seconds(built_cells, cells, folder=None):
-    """Sign-off's seconds for CELLS: each check of each configuration from its report, the
-    faults as measured and every other check in proportion to the cells, from BUILT_CELLS."""
-    folder = records.BUILD / "signoff" if folder is None else Path(folder)
+    """Sign-off's seconds for CELLS: the wall seconds of each configuration, which make writes
+    to build/signoff.NAME.seconds, with its fault entries as measured in its report and the rest
+    in proportion to the cells, from BUILT_CELLS. Its checks' own seconds may overlap, so their
+    sum is not the configuration's time."""
+    folder = records.BUILD if folder is None else Path(folder)
     found = {}
     for name in SIGNOFF:
-        path = folder / name / "report.json"
+        path = folder / "signoff" / name / "report.json"
         checks = read_json(path).get("checks")
         if not isinstance(checks, dict) or "faults" not in checks:
             raise CostError(f"{path}: no checks with their faults")
         try:
             faults = float(checks["faults"]["seconds"])
-            others = sum(float(check["seconds"]) for key, check in checks.items() if key != "faults")
         except (KeyError, TypeError, ValueError) as error:
-            raise CostError(f"{path}: a check without its seconds ({error})") from error
-        found[name] = {"faults": faults, "checks": others, "projected": faults + others * cells / built_cells}
+            raise CostError(f"{path}: the faults without their seconds ({error})") from error
+        wall_path = folder / f"signoff.{name}.seconds"
+        if not wall_path.is_file():
+            raise CostError(f"no {wall_path}; make signoff-run writes it")
+        try:
+            wall = float(int(wall_path.read_text().strip()))
+        except ValueError as error:
+            raise CostError(f"{wall_path}: {error}") from error
+        if faults > wall:
+            raise CostError(f"{path}: faults of {faults:.0f} s in a run of {wall:.0f} s")
+        others = wall - faults
+        found[name] = {"wall": wall, "faults": faults, "checks": others,
+                       "projected": faults + others * cells / built_cells}
     return found
 
 
@@ -281,7 +293,7 @@ def other_seconds(elapsed, tests, rows, signoff):
     steps of the build, the own gates and the peer parser. Parts that add up to more than the
     run took fail, since their figures come from another run."""
     parts = tests + sum(row["wall_seconds"] for row in rows.values()) + sum(
-        entry["faults"] + entry["checks"] for entry in signoff.values())
+        entry["wall"] for entry in signoff.values())
     if parts > elapsed:
         raise CostError(f"the tests, steps and sign-off took {parts:.0f} s, more than the {elapsed:.0f} s of the run")
     return elapsed - parts
@@ -350,8 +362,8 @@ def render(rows, units, built, tests, signoff, elapsed, corners_expected=CI_CORN
     lines.append(f"This run took {elapsed / 60:.1f} min from the start of make test to the account, with "
                  f"{len(built)} built cells.")
     for name, entry in signoff.items():
-        lines.append(f"Sign-off {name}: faults {entry['faults']:.0f} s as measured, other checks "
-                     f"{entry['checks']:.0f} s, {entry['projected']:.0f} s projected.")
+        lines.append(f"Sign-off {name}: {entry['wall']:.0f} s, of which faults {entry['faults']:.0f} s as measured "
+                     f"and the rest {entry['checks']:.0f} s, {entry['projected']:.0f} s projected.")
     lines.append(f"Tests: {tests:.0f} s as measured. Other work of the run: {other:.0f} s, "
                  f"{other * grown:.0f} s projected.")
     lines.append(f"Projected for the CI set: build {build_seconds / 60:.1f} min, sign-off {signoff_total / 60:.1f} min, "
