@@ -112,6 +112,9 @@ def test_projection_against_a_hand_sum():
     # overhead: anchor 230 - 412 / 2 = 24 s a cell, sample 40 - 30 = 10 s a cell, flavours 1 s once
     assert projected["overhead"] == pytest.approx(24 * 2 + 10 * 2 + 1)
     assert projected["wall_seconds"] == pytest.approx(hand / 2 + 69)
+    assert projected["parts"] == pytest.approx({
+        ("anchor", "rows"): 400 / 60 * 195, ("anchor", "screening"): 12 / 120 * 570,
+        ("sample", "sample"): 60 / 180 * 1530, ("flavours", "all"): 16})
 
 
 def test_unit_costs_per_corner_apart():
@@ -280,6 +283,11 @@ def test_render_of_four_corners_against_a_hand_sum():
     build = 4 * projected["c1"]["wall_seconds"]
     assert whole == pytest.approx(build + 140 + 500 + 30 * 2)
     assert "Other work of the run: 30 s, 60 s projected." in text
+    # the parts summed over the four corners, the largest first
+    sample = 4 * 60 / 180 * 1530
+    assert f"sample       sample              {sample:>9.0f}{sample / 2 / 60:>16.1f}" in text
+    table = text[text.index("Projected core-seconds"):]
+    assert table.index("anchor       rows") < table.index("sample       sample")
 
 
 def test_run_seconds(tmp_path):
@@ -308,3 +316,16 @@ def test_parts_just_within_the_run_leave_nothing_else():
     rows = cost.account(built_a())
     signoff = {"anchor": {"wall": 120.0, "faults": 100.0, "checks": 20.0, "projected": 140.0}}
     assert cost.other_seconds(500 + 279 + 120, 500.0, rows, signoff) == 0
+
+
+@pytest.mark.parametrize("sample_seconds, first", [(60.0, "anchor       rows"), (6000.0, "sample       sample")])
+def test_parts_come_largest_first_in_either_order(sample_seconds, first):
+    counts = [data | {"corner": corner} for corner in ("c1", "c2", "c3", "c4") for data in built_a()]
+    for data in counts:
+        if data["step"] == "sample":
+            data["parts"]["sample"]["core_seconds"] = sample_seconds
+            data["core_seconds"] = sample_seconds
+    signoff = {"anchor": {"wall": 120.0, "faults": 100.0, "checks": 20.0, "projected": 140.0}}
+    text, _, _ = cost.render(cost.account(counts), UNITS, ["a"], 500.0, signoff, 1e5)
+    table = text[text.index("Projected core-seconds"):]
+    assert table.splitlines()[2].startswith(first)

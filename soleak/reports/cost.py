@@ -1,6 +1,7 @@
-"""The cost account of a build: ngspice's own analysis time, transients and instance-microseconds
-of each step by cell and corner, counted in stimuli and side states, and a projection of the CI
-set at its four corners on two cores with the tests and sign-off."""
+"""The cost account of a build: the processor time of the ngspice runs beside ngspice's own
+analysis time, transients and instance-microseconds of each step by cell and corner, counted in
+stimuli and side states, and a projection of the CI set at its four corners on two cores with
+the tests and sign-off."""
 
 import re
 import time
@@ -195,7 +196,7 @@ def projection(rows, units, cores=CI_CORES):
     corners = sorted({corner for corner, _, _ in rows})
     found = {}
     for corner in corners:
-        total = {measure: 0.0 for measure in MEASURES} | {"overhead": 0.0, "steps": {}}
+        total = {measure: 0.0 for measure in MEASURES} | {"overhead": 0.0, "steps": {}, "parts": {}}
         for (where, step, part), entry in costs.items():
             if where != corner:
                 continue
@@ -208,12 +209,14 @@ def projection(rows, units, cores=CI_CORES):
             for measure in MEASURES:
                 total[measure] += share[measure]
                 steps[measure] += share[measure]
+            total["parts"][(step, part)] = share["core_seconds"]
         for (where, step, cell), row in rows.items():
             if where == corner and step == FIXED_STEP:
                 steps = total["steps"].setdefault(step, {m: 0.0 for m in MEASURES})
                 for measure in MEASURES:
                     total[measure] += row[measure]
                     steps[measure] += row[measure]
+                total["parts"][(step, "all")] = total["parts"].get((step, "all"), 0.0) + row["core_seconds"]
         for (where, step), seconds in extra.items():
             if where == corner:
                 total["overhead"] += seconds * (1 if step == FIXED_STEP else len(units))
@@ -349,6 +352,14 @@ def render(rows, units, built, tests, signoff, elapsed, corners_expected=CI_CORN
         lines.append(f"{corner:<18}{total['transients']:>12.0f}{total['instance_us']:>13.2f}"
                      f"{_figure(total['core_seconds']):>9}{_figure(total['overhead']):>12}"
                      f"{total['wall_seconds'] / 60:>10.1f}")
+    lines += ["", f"Projected core-seconds of the CI set by part, over the {len(projected)} corners"]
+    lines.append(f"{'step':<13}{'part':<20}{'core-s':>9}{'min on ' + str(CI_CORES) + ' cores':>16}")
+    parts = {}
+    for total in projected.values():
+        for key, seconds in total["parts"].items():
+            parts[key] = parts.get(key, 0.0) + seconds
+    for (step, part), seconds in sorted(parts.items(), key=lambda item: (-item[1], item[0])):
+        lines.append(f"{step:<13}{part:<20}{_figure(seconds):>9}{seconds / CI_CORES / 60:>16.1f}")
     lines += ["", "Projected counts of the CI set by category of budget.toml"]
     lines.append(f"{'corner':<18}{'category':<10}{'transients':>12}{'instance-us':>13}")
     for corner, total in projected.items():
