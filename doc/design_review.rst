@@ -691,7 +691,7 @@ This is the project's table of failing cases found in the plan, with the fix eac
      - Every cell deck simulated its transient twice. The template held a ``.tran`` line, the measures as ``.meas`` lines and a ``run`` command in its control block, and ``ngspice -b`` ran the command and then the ``.tran`` line once more for the measures. The log of each held two transient solutions and printed every measure twice with the same value. The budget's counts, one transient a deck, did not see it.
      - high
      - The template has no ``run`` command, and ngspice runs its ``.tran`` line once. The runner counts the analyses that a log shows against those that its deck asks for, and ``soleak cost`` fails on a run that ran more.
-     - tests/test_runner.py, test_cell_deck_simulates_once_and_gives_its_time and test_deck_with_a_meas_line_and_a_run_command_simulates_twice; ``tests/cases/probes/compare_runs.py`` on the builds of the clean-clone CI runs of 099eafc, 57d79f0 and 277be2d finds every value of all 422 run folders the same.
+     - tests/test_runner.py, test_cell_deck_simulates_once_and_gives_its_time and test_deck_with_a_meas_line_and_a_run_command_simulates_twice; ``tests/cases/probes/compare_runs.py`` on the builds of the clean-clone CI runs of 099eafc, 57d79f0, 277be2d and ec3f6ab finds every value of all 422 run folders the same.
    * - C2
      - The plan failed a run whose log gave two different analysis times, as the guard against a deck that simulates twice. ngspice prints the sum since it started, so a deck with a ``.tran`` line and a ``run`` command that simulated twice printed one time, while a sound deck that runs its analysis in the control block and ends it with ``rusage time tranpoints`` printed that time and the sum again at the end of batch mode.
      - high

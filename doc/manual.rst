@@ -864,9 +864,9 @@ A stimulus serves the timing groups of a cell that share a related pin and a gri
 
 ``soleak cost``, which ``make cost`` runs as the last step of ``make test`` and keeps in ``build/reports/cost.txt``, prints the account. It gives the figures by corner, step and cell and by part of each step with its core-seconds a unit, the units of the CI set with the transistors of each cell in the kit's SPICE file, and a projection of the CI set at the build's corners on two cores, by corner and by part. A deck's time grows with the size of its cell as well as with its instances, so the projection takes each part's core-seconds a unit and a transistor of the built cells at the same corner, times the units and transistors of the CI set, and each count a unit. It divides the core-seconds between two cores with no idle core and adds each step's overhead a cell, the step's wall time beyond its core-seconds over its parallel runs, which holds Python's own time and the cores that a stage of few decks leaves idle. Each configuration of sign-off counts its wall time, which ``make signoff-run`` writes to ``build/signoff.NAME.seconds``, since the seconds of its checks overlap and add up to more. Its fault entries count as measured in ``build/signoff/NAME/report.json``, and the rest of its time grows in proportion to the cells. The tests count as measured, from the JUnit file ``build/tests.xml`` that ``make test`` has pytest write. The rest of the run, from the start that ``make test`` writes to ``build/test.start`` to the account, is the other steps of the build, the own gates and the peer parser, and grows with the cells too. The projection also gives the counts of the CI set in each category of ``budget.toml``. A build without four corners, a count without these figures, an untimed or repeated run, a step that reused a run, a missing sign-off report, sign-off time, JUnit file or start, faults longer than their sign-off run, and parts that add up to more than the run took, each stop the command. ``tests/test_cost.py`` holds the projection to a hand sum and each input to its refusals.
 
-``doc/reports/cost.txt`` is ``build/reports/cost.txt`` of the clean-clone CI run of commit 277be2d on two cores (``taskset -c 0,1 bash .ci/run`` with an empty HOME), which took 37.5 minutes, 36 of them after the install. Its build of sg13g2_dfrbp_2 at four corners took 1870 core-seconds of ngspice, 1649 of them in ngspice's own analyses and the rest before them, in reading and setting up the decks. The anchor step took 625 of them, its 26 row decks 459, and the fixed samples 75 to 95 a corner. The tests took 524 s, sign-off 417 s for the anchor, 392 of them its fault entries, and 106 s for the scaled corners. Projected to the six cells of the CI set at the four corners, the run takes 193 minutes on two cores after the install: 163 for the build, 17 for sign-off, 9 for the tests and 5 for the rest. It misses the goal of 45 minutes by 148 minutes and stands on ``signoff/pending`` as ``weakness:ci_projection``. From the part costs of that account, the fixed samples take about 56 minutes of the projected build, since they run every side state of every arc at every corner and sg13g2_sdfbbp_1 alone has 120 arc states of 48 transistors. The screening at the four corners takes about 23, the rows 23, the light columns of the three scaled corners 21, and capacitance, refinement and the second capacitance the rest.
+``doc/reports/cost.txt`` is ``build/reports/cost.txt`` of the clean-clone CI run of commit ec3f6ab on two cores (``taskset -c 0,1 bash .ci/run`` with an empty HOME), which took 33.1 minutes, 32 of them after the install. Its build of sg13g2_dfrbp_2 at four corners took 1598 core-seconds of ngspice, 1408 of them in ngspice's own analyses and the rest before them, in reading and setting up the decks. The anchor step took 488 of them, its 26 row decks 364, and the fixed samples 60 to 89 a corner. The same decks took 1870 core-seconds in the clean-clone CI run of commit 277be2d, so core-seconds vary by some 15% from run to run on this machine, and ``budget.toml`` holds counts. The tests took 483 s, sign-off 368 s for the anchor, 340 of them its fault entries, and 96 s for the scaled corners. Projected to the six cells of the CI set at the four corners, the run takes 170 minutes on two cores after the install: 142 for the build, 15 for sign-off, 8 for the tests and 4 for the rest. It misses the goal of 45 minutes by 125 minutes and stands on ``signoff/pending`` as ``weakness:ci_projection``. By part, over the four corners, the fixed samples take 50 minutes of the projected build, since they run every side state of every arc at every corner and sg13g2_sdfbbp_1 alone has 120 arc states of 48 transistors. The screening takes 23, the rows 18, the light columns of the three scaled corners 18, the capacitance 9, the refinement 6 and the second capacitance 4.
 
-The first account of a build showed that every cell deck simulated its transient twice (design review C1). The template held its ``.tran`` line, its ``.meas`` lines and a ``run`` command, and ``ngspice -b`` ran the command and then the ``.tran`` line once more for the measures. The template now holds no ``run`` command. Against the clean-clone CI run of commit 099eafc, the builds of the clean-clone CI runs of commits 57d79f0 and 277be2d give every value of all 422 run folders the same (``.venv/bin/python tests/cases/probes/compare_runs.py OLD/build NEW/build``). The cut halves the time of every deck that the bench writes, the rows, refinement, screening, light columns, capacitance and fixed sample. The clean-clone CI run of 099eafc took 49.6 minutes on two cores, and that of 277be2d 37.5 minutes, the account included.
+The first account of a build showed that every cell deck simulated its transient twice (design review C1). The template held its ``.tran`` line, its ``.meas`` lines and a ``run`` command, and ``ngspice -b`` ran the command and then the ``.tran`` line once more for the measures. The template now holds no ``run`` command. Against the clean-clone CI run of commit 099eafc, the builds of the clean-clone CI runs of commits 57d79f0, 277be2d and ec3f6ab give every value of all 422 run folders the same (``.venv/bin/python tests/cases/probes/compare_runs.py OLD/build NEW/build``). The cut halves the time of every deck that the bench writes, the rows, refinement, screening, light columns, capacitance and fixed sample. The clean-clone CI run of 099eafc took 49.6 minutes on two cores, and those of 277be2d and ec3f6ab 37.5 and 33.1 minutes, the account included.
 
 A cut of the simulation's cost must leave every delay and transition of the decks it changes within 0.25 ps or 0.5% of the old figure, whichever is larger, and every fixed sample within its bound. The instances of a deck share one time step, and at the lightest load the step control moves a transition by a few tenths of a picosecond with whatever else the deck holds. So every cut below moved some figures past that limit and none is taken (design review C4).
 
