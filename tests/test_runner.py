@@ -136,7 +136,7 @@ def test_run_records_its_times_and_reuse_keeps_them(tmp_path, inputs):
     runner = Runner(tmp_path / "runs", jobs=1, step="timed")
     (result,) = runner.run([divider("timed", inputs)])
     assert result.seconds > 0 and result.cpu_seconds > 0
-    assert runner.seconds == pytest.approx(result.cpu_seconds) and runner.untimed == 0
+    assert runner.core_seconds == pytest.approx(result.cpu_seconds) and runner.untimed == 0
     assert runner.analysis_seconds == pytest.approx(result.seconds)
     again = Runner(tmp_path / "runs", jobs=1, step="timed")
     (kept,) = again.run([divider("timed", inputs)])

@@ -155,13 +155,12 @@ def unit_costs(rows, units):
             if part not in UNITS:
                 raise CostError(f"{step} at {corner}: part {part!r} has no unit")
             entry = found.setdefault((corner, step, part),
-                                     {m: 0.0 for m in MEASURES} | {"units": 0, "weighted": 0, "cells": []})
+                                     {m: 0.0 for m in MEASURES} | {"units": 0, "weighted": 0})
             for measure in MEASURES:
                 entry[measure] += float(figures[measure])
             count = unit_count(units[cell], UNITS[part])
             entry["units"] += count
             entry["weighted"] += count * units[cell]["devices"]
-            entry["cells"].append(cell)
     for key, entry in found.items():
         if entry["units"] <= 0:
             raise CostError(f"{' '.join(key)}: the built cells have no {UNITS[key[2]]}")

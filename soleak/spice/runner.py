@@ -171,7 +171,7 @@ class Runner:
         self.started = time.monotonic()
         self.decks = 0
         self.reused = 0
-        self.seconds = 0.0
+        self.core_seconds = 0.0
         self.analysis_seconds = 0.0
         self.untimed = 0
         self.repeated = 0
@@ -226,7 +226,7 @@ class Runner:
             self.untimed += 1
             part["untimed"] += 1
         else:
-            self.seconds += result.cpu_seconds
+            self.core_seconds += result.cpu_seconds
             self.analysis_seconds += result.seconds
             part["core_seconds"] += result.cpu_seconds
             part["analysis_seconds"] += result.seconds

@@ -18,7 +18,7 @@ def record(step, corner, cell, used):
         counts_path(step, corner, cell),
         {"step": step, "corner": corner.name, "cell": cell, "transients": used.transients,
          "simulated": used.simulated, "instance_us": used.work * 1e6, "decks": used.decks, "reused": used.reused,
-         "core_seconds": used.seconds, "analysis_seconds": used.analysis_seconds, "untimed": used.untimed,
+         "core_seconds": used.core_seconds, "analysis_seconds": used.analysis_seconds, "untimed": used.untimed,
          "repeated": used.repeated, "parts": used.parts,
          "wall_seconds": time.monotonic() - used.started, "jobs": used.jobs},
     )
